@@ -1,0 +1,257 @@
+"""Slicer block runs for the Cirlock lane bench (bench/lane.py) and the offset bench.
+
+Cirlock architecture, Blocks and ports: `slicer inp inn ck q qb ts t4 t3 t2 t1 t0 vdd vss`,
+StrongARM deciding at ck's rising edge, SR latch holding q for one DCO period, trim = sign ts
+plus 5-bit magnitude t4..t0 of capacitance on the integrating nodes.
+
+Each function writes one plain ngspice deck into `workdir` that includes a model header (which
+sets .temp and `.param vdd`: build/hand/CORNER.spice or signoff's $SIGNOFF_HEADER) and a file
+holding the slicer subcircuit (spice/slicer.sp or signoff's $SIGNOFF_NETLIST). The bench around
+the slicer is ideal: a 500 MHz 0/vdd clock with 40 ps linear edges, input sources at the common
+mode, 15 fF on q and on qb (10 fF of wire and a deserialiser flip-flop input). The bisection runs
+inside ngspice's control language, one transient per step, one decision per step, noise-free;
+ngspice runs single-threaded through build/hand/.spiceinit.
+
+Signed trim code c in -31..+31: ts = 1 for c > 0, magnitude |c| on t4..t0. A positive code adds
+capacitance on the inp side's integrating node, so the input offset at which the decision flips
+rises with the code.
+"""
+
+import os
+import re
+import resource
+import subprocess
+
+PERIOD = 2e-9        # one DCO period at 500 MHz
+EDGE = 40e-12        # clock buffer edges, 0-100 % linear
+TD = 0.5e-9          # delay of the first rising edge of ck
+LOAD = 15e-15        # q and qb: 10 fF of wire + 5 fF deserialiser input
+TRIM_BITS = 5
+# ngspice start-up file for hand runs (one thread): build/hand/.spiceinit of this repository
+USERINIT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "hand")
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfINFaA]+)\s*$")
+
+
+def trim_levels(code):
+    """Signed code -> (ts, [t4, t3, t2, t1, t0]) as 0/1."""
+    code = int(code)
+    if not -31 <= code <= 31:
+        raise ValueError(f"trim code {code} outside -31..+31")
+    mag = abs(code)
+    return (1 if code > 0 else 0), [(mag >> k) & 1 for k in range(TRIM_BITS - 1, -1, -1)]
+
+
+def _common(header, cells, code, vcm):
+    ts, bits = trim_levels(code)
+    trims = "\n".join(
+        f"Vt{k} t{k} 0 {{{'vdd' if b else '0'}}}"
+        for k, b in zip(range(TRIM_BITS - 1, -1, -1), bits))
+    return f"""\
+.include {os.path.abspath(header)}
+.include {os.path.abspath(cells)}
+.param vcm={vcm}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vck ck 0 pulse(0 {{vdd}} {TD:g} {EDGE:g} {EDGE:g} {PERIOD/2 - EDGE:g} {PERIOD:g})
+Vts ts 0 {{{'vdd' if ts else '0'}}}
+{trims}
+Xdut inp inn ck q qb ts t4 t3 t2 t1 t0 vdd vss slicer
+Cq q 0 {LOAD:g}
+Cqb qb 0 {LOAD:g}
+.option noinit
+"""
+
+
+def _run(workdir, name, text):
+    """Run one deck; return (values printed as `name = number`, CPU seconds of ngspice)."""
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", USERINIT)
+    env["OMP_NUM_THREADS"] = "1"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log, "w") as f:
+        f.write(p.stdout)
+    values = {}
+    for line in p.stdout.splitlines():
+        m = _VALUE.match(line)
+        if m:
+            try:
+                values[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    if p.returncode != 0 or "result_ok" not in values:
+        raise RuntimeError(f"ngspice failed on {deck} (rc {p.returncode}); see {log}")
+    return values, cpu
+
+
+def offset(workdir, header, cells, code, steps=14, vcm=0.9, span=0.128):
+    """Input offset in volts at which the decision flips, trim code `code` (-31..+31).
+
+    Bisection on the differential input v(inp) - v(inn) over [-span, +span], `steps` steps,
+    each a two-period transient with the input held: the first decision brings the SR latch to
+    the steady state of a held input, the second is the one read. q = 1 means the input is
+    above the offset. Raises if the flip lies outside the span.
+    """
+    t_read = TD + EDGE / 2 + PERIOD + 0.45 * PERIOD    # second decision, before ck falls
+    text = f"""\
+* Cirlock slicer: input offset at trim code {code} by bisection ({steps} steps)
+{_common(header, cells, code, vcm)}
+Vp inp 0 dc {vcm}
+Vn inn 0 dc {vcm}
+.control
+let lo = {-span}
+let hi = {span}
+let k = 0
+while k < {steps}
+  let mid = (lo + hi) / 2
+  let vpv = {vcm} + mid / 2
+  let vnv = {vcm} - mid / 2
+  alter vp dc = $&vpv
+  alter vn dc = $&vnv
+  tran 5p {t_read:g}
+  let last = length(v(q)) - 1
+  let dq = v(q)[last] - v(qb)[last]
+  if dq > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let off = (lo + hi) / 2
+echo "offset = $&off"
+echo "runs = {steps}"
+echo "result_ok = 1"
+.endc
+.end
+"""
+    tag = f"p{code}" if code > 0 else (f"m{-code}" if code < 0 else "0")
+    values, cpu = _run(workdir, f"slicer_offset_{tag}", text)
+    off = values["offset"]
+    if abs(off) > span * (1 - 2.0 ** (1 - steps)):
+        raise RuntimeError(f"offset at code {code} outside +/-{span} V (bisection ends at {off})")
+    return off
+
+
+def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12)):
+    """Aperture delay of the slicer: the instant, relative to ck's rising crossing of vdd/2, at
+    which a differential input step from -20 mV to +20 mV (2 ps ramp, centred on the instant)
+    changes the decision. Positive when the slicer samples after the clock crossing.
+
+    Two periods a run: the first decision, with -20 mV held, sets q low; the step is placed
+    around the second rising edge. The ends of `window` are run first (the decision must be 1
+    with the step at the early end and 0 at the late end), then `steps` bisection steps.
+    clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with +20 mV well before the
+    edge (the early end's run).
+    Returns dict(aperture_s, clk_to_q_s, runs, cpu_s).
+    """
+    amp = 0.020
+    t_edge = TD + PERIOD + EDGE / 2                    # second rising crossing of vdd/2
+    t_read = TD + EDGE / 2 + PERIOD + 0.45 * PERIOD
+    ramp = 2e-12
+    lo_v, hi_v = vcm - amp / 2, vcm + amp / 2           # inp before/after; inn mirrors it
+    text = f"""\
+* Cirlock slicer: aperture delay by bisection of a -20 mV to +20 mV step ({steps} steps)
+{_common(header, cells, 0, vcm)}
+Vp inp 0 pwl(0 {lo_v} 1n {lo_v} 1.002n {hi_v})
+Vn inn 0 pwl(0 {hi_v} 1n {hi_v} 1.002n {lo_v})
+.control
+let tedge = {t_edge:.6e}
+let ramp = {ramp:g}
+let lo = {window[0]:g}
+let hi = {window[1]:g}
+let k = -2
+let bad = 1
+let cq = 0
+while k < {steps}
+  if k = -2
+    let mid = lo
+  else
+    if k = -1
+      let mid = hi
+    else
+      let mid = (lo + hi) / 2
+    end
+  end
+  let t0 = tedge + mid - ramp / 2
+  let t1 = tedge + mid + ramp / 2
+  alter @vp[pwl] = [ 0 {lo_v} $&t0 {lo_v} $&t1 {hi_v} ]
+  alter @vn[pwl] = [ 0 {hi_v} $&t0 {hi_v} $&t1 {lo_v} ]
+  tran 2p {t_read:g}
+  let last = length(v(q)) - 1
+  let dq = v(q)[last] - v(qb)[last]
+  if k = -2
+    if dq > 0
+      let bad = 0
+    end
+    let vh = v(vdd)[0] / 2
+    meas tran tq_early when v(q)=$&vh rise=1 from={t_edge - PERIOD / 4:g}
+    let cq = tq_early - tedge
+  else
+    if k = -1
+      if dq > 0
+        let bad = 1
+      end
+    else
+      if dq > 0
+        let lo = mid
+      else
+        let hi = mid
+      end
+    end
+  end
+  destroy all
+  let k = k + 1
+end
+let ap = (lo + hi) / 2
+echo "aperture = $&ap"
+echo "clk_to_q = $&cq"
+echo "bracket_bad = $&bad"
+echo "runs = {steps + 2}"
+echo "result_ok = 1"
+.endc
+.end
+"""
+    values, cpu = _run(workdir, "slicer_aperture", text)
+    if values.get("clk_to_q", 0) <= 0:
+        raise RuntimeError(f"aperture: no clock-to-q edge; see {workdir}/slicer_aperture.log")
+    if values.get("bracket_bad", 1) != 0:
+        raise RuntimeError("aperture: the decision does not change across the window "
+                           f"{window}; see {workdir}/slicer_aperture.log")
+    return dict(aperture_s=values["aperture"], clk_to_q_s=values["clk_to_q"],
+                runs=int(values["runs"]), cpu_s=cpu)
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--workdir", default="build/work/slicer/run")
+    ap.add_argument("--header", default="build/hand/tt_027C_1v80.spice")
+    ap.add_argument("--cells", default="spice/slicer.sp")
+    ap.add_argument("--codes", default="0")
+    ap.add_argument("--aperture", action="store_true")
+    a = ap.parse_args()
+    for c in [int(x) for x in a.codes.split(",") if x]:
+        t = resource.getrusage(resource.RUSAGE_CHILDREN)
+        v = offset(a.workdir, a.header, a.cells, c)
+        u = resource.getrusage(resource.RUSAGE_CHILDREN)
+        tag = f"p{c}" if c > 0 else (f"m{-c}" if c < 0 else "0")
+        print(f"offset_code_{tag} = {v:.6e}")
+        print(f"offset_cpu_s_{tag} = {u.ru_utime + u.ru_stime - t.ru_utime - t.ru_stime:.2f}")
+    if a.aperture:
+        r = aperture(a.workdir, a.header, a.cells)
+        print(f"aperture_s = {r['aperture_s']:.6e}")
+        print(f"clk_to_q_s = {r['clk_to_q_s']:.6e}")
+        print(f"aperture_runs = {r['runs']}")
+        print(f"aperture_cpu_s = {r['cpu_s']:.2f}")

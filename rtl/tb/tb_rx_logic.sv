@@ -1,0 +1,579 @@
+`timescale 1ps/1ps
+// tb_rx_logic: self-checking Icarus bench of the Cirlock receive logic (first cut).
+//
+// Cases:
+//   rowcol     all 64 codes: the brief's r/c formulas, cells on == n through the cell's local
+//              decode, exactly one cell changed per step (also across row boundaries)
+//   integrator clamps at 0 and 63.0, step size at C_INT 8, 0, 12 and 15 (acts as 12)
+//   dsm1       mean of n over 4096 words == x exactly, for several x; n within 0..63 at the ends
+//   prop_path  C_PROP 0..15 (9..15 act as 8) with votes +1, 0, -1; reset; load
+//   bbpd_vote  vote sign from a PRBS7 bit sequence with explicit late and early edge samples
+//   loop       rx_logic against a reference of the documented behaviour, clk250 edge by edge:
+//              vote, word, p, integrator, accumulator, fine code and r, c at every word clock,
+//              through late, early and quiet stretches at C_INT 8, and at 0 and 4 against both
+//              fine ends
+//   reset      start code while rst_n is low; dco_rst
+//   load       codes shown while ld is high with clk250 stopped; state read-back; word phase
+//              (first word clock after the release) for phases 0..3; loop runs on from the state
+//   latency    clk250 edges from the capture of a word's last group to p and to r, c
+//   band       steps by band_up / band_dn, held at 7 and 0, no step with both
+// Prints "tb_rx_logic: N passed, M failed".
+module tb_rx_logic;
+    int n_pass = 0;
+    int n_fail = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) n_pass++;
+        else begin
+            n_fail++;
+            $display("FAIL: %s", what);
+        end
+    endtask
+
+    // ------------------------------------------------------------------ reference functions
+    function automatic logic [15:0] rc_ref(input int n);   // {r, c} by the brief's formulas
+        int row, col;
+        logic [7:0] r, c;
+        row = n / 8;
+        col = n % 8;
+        for (int i = 0; i < 8; i++) r[i] = (i < row);
+        for (int j = 0; j < 8; j++) c[j] = (row % 2 == 0) ? (j < col) : (j < 8 - col);
+        return {r, c};
+    endfunction
+
+    function automatic logic [63:0] cells(input logic [7:0] r, input logic [7:0] c);
+        logic [63:0] on;
+        for (int i = 0; i < 8; i++)
+            for (int j = 0; j < 8; j++) begin
+                logic below;
+                below = (i == 0) ? 1'b1 : r[i-1];
+                on[8*i+j] = r[i] | (below & ~r[i] & ((i % 2 == 0) ? c[j] : ~c[j]));
+            end
+        return on;
+    endfunction
+
+    function automatic int clamp_int(input int v);
+        if (v < 0) return 0;
+        if (v > 63 * 4096) return 63 * 4096;
+        return v;
+    endfunction
+
+    // ------------------------------------------------------------------ rowcol, all codes
+    logic [5:0] rc_n;
+    logic [7:0] rc_r, rc_c;
+    rowcol u_rowcol (.n(rc_n), .r(rc_r), .c(rc_c));
+
+    task automatic test_rowcol;
+        logic [63:0] prev, now;
+        for (int n = 0; n < 64; n++) begin
+            rc_n = 6'(n);
+            #1;
+            now = cells(rc_r, rc_c);
+            check({rc_r, rc_c} == rc_ref(n), $sformatf("rowcol n=%0d r=%b c=%b", n, rc_r, rc_c));
+            check($countones(now) == n, $sformatf("rowcol n=%0d cells on %0d", n, $countones(now)));
+            if (n > 0)
+                check($countones(now ^ prev) == 1 && (now & ~prev) != 0,
+                      $sformatf("rowcol step %0d->%0d changes %0d cells", n - 1, n, $countones(now ^ prev)));
+            prev = now;
+        end
+    endtask
+
+    // ------------------------------------------------------------------ integrator
+    logic              i_clk = 0, i_rst_n = 1, i_ld = 0;
+    logic [17:0]        i_ld_acc, i_acc;
+    logic signed [17:0] i_step;
+    logic               i_lo, i_hi;
+    logic signed [5:0]  i_vote;
+    logic [3:0]         i_c_int;
+    integrator u_integrator (.clk(i_clk), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
+                             .vote(i_vote), .c_int(i_c_int), .acc(i_acc), .step(i_step),
+                             .clamp_lo(i_lo), .clamp_hi(i_hi));
+
+    task automatic int_case(input int start, input int vote, input int c_int, input int words,
+                            input int want, input string what);
+        i_ld_acc = 18'(start);
+        #1 i_ld = 1;                       // load data settles before ld rises (netlist runs)
+        #1 i_ld = 0;
+        #1;
+        i_vote = 6'(vote);
+        i_c_int = 4'(c_int);
+        // one word clock registers the scaled vote (the load cleared the step), then `words` adds
+        repeat (words + 1) begin #1 i_clk = 1; #1 i_clk = 0; end
+        check(int'(i_acc) == want, $sformatf("integrator %s: %0d, expected %0d", what, i_acc, want));
+    endtask
+
+    task automatic test_integrator;
+        i_rst_n = 0; #1;
+        check(i_acc == 18'(32 * 4096), "integrator reset to 32.0");
+        i_rst_n = 1; #1;
+        int_case(32 * 4096, 16, 8, 1, 32 * 4096 + 256, "32.0 + 16 votes at C_INT 8");
+        int_case(32 * 4096, -16, 0, 1, 16 * 4096, "32.0 - 16 votes at C_INT 0");
+        int_case(32 * 4096, 5, 12, 1, 32 * 4096 + 5, "32.0 + 5 votes at C_INT 12");
+        int_case(32 * 4096, 5, 15, 1, 32 * 4096 + 5, "C_INT 15 acts as 12");
+        int_case(63 * 4096 - 100, 16, 8, 1, 63 * 4096, "clamp at 63.0 from below");
+        int_case(60 * 4096, 16, 0, 5, 63 * 4096, "held at 63.0 over 5 UP words");
+        int_case(63 * 4096, -1, 12, 1, 63 * 4096 - 1, "leaves 63.0 on a DN vote");
+        int_case(100, -16, 8, 1, 0, "clamp at 0 from above");
+        int_case(3 * 4096, -16, 0, 5, 0, "held at 0 over 5 DN words");
+        int_case(0, 1, 12, 1, 1, "leaves 0 on an UP vote");
+    endtask
+
+    // ------------------------------------------------------------------ dsm1
+    logic        s_clk = 0, s_rst_n = 1, s_ld = 0;
+    logic [11:0] s_ld_acc, s_acc;
+    logic [17:0] s_ld_x, s_x;
+    logic [5:0]  s_n, s_n_d, s_n_l;
+    dsm1 u_dsm1 (.clk(s_clk), .rst_n(s_rst_n), .ld(s_ld), .ld_acc(s_ld_acc), .ld_x(s_ld_x),
+                 .x(s_x), .step(18'sd0), .clamp_lo(1'b0), .clamp_hi(1'b0), .acc(s_acc),
+                 .n(s_n), .n_d(s_n_d), .n_l(s_n_l));
+
+    task automatic dsm_case(input int x, input int acc0);
+        int sum, lo, hi;
+        s_ld_acc = 12'(acc0);
+        s_ld_x = 18'(x);
+        s_x = 18'(x);
+        #1 s_ld = 1;
+        #1 s_ld = 0;
+        #1;
+        check(s_n == 6'(x / 4096 + ((acc0 < x % 4096) ? 1 : 0)) && s_acc == 12'(acc0),
+              $sformatf("dsm1 load x=%0d acc=%0d: n=%0d", x, acc0, s_n));
+        sum = 0; lo = 99; hi = -1;
+        for (int k = 0; k < 4096; k++) begin
+            #1 s_clk = 1; #1 s_clk = 0;
+            sum += int'(s_n);
+            if (int'(s_n) < lo) lo = int'(s_n);
+            if (int'(s_n) > hi) hi = int'(s_n);
+            // the stored pair fixes the code (the relation the state load relies on)
+            if (s_n != 6'(x / 4096 + ((int'(s_acc) < x % 4096) ? 1 : 0))) begin
+                check(0, $sformatf("dsm1 x=%0d word %0d: n=%0d not int+(acc<frac)", x, k, s_n));
+                break;
+            end
+        end
+        check(sum == x, $sformatf("dsm1 mean x=%0d/4096: sum of n over 4096 words %0d", x, sum));
+        check(lo >= x / 4096 && hi <= x / 4096 + 1 && hi <= 63,
+              $sformatf("dsm1 x=%0d/4096: n in %0d..%0d", x, lo, hi));
+    endtask
+
+    task automatic test_dsm1;
+        s_rst_n = 0; #1;
+        check(s_n == 6'd32 && s_acc == 0, "dsm1 reset to n 32, acc 0");
+        s_rst_n = 1; #1;
+        dsm_case(20 * 4096 + 1234, 0);
+        dsm_case(20 * 4096 + 1234, 3000);
+        dsm_case(32 * 4096, 77);
+        dsm_case(1, 0);
+        dsm_case(4095, 4095);
+        dsm_case(62 * 4096 + 4095, 4095);
+        dsm_case(63 * 4096, 4095);
+        dsm_case(0, 123);
+        dsm_case(5 * 4096 + 700, 700);
+        dsm_case(5 * 4096 + 700, 699);
+    endtask
+
+    // ------------------------------------------------------------------ prop_path
+    logic              q_clk = 0, q_rst_n = 1, q_ld = 0;
+    logic [7:0]        q_ld_p, q_p;
+    logic signed [5:0] q_vote;
+    logic [3:0]        q_c_prop;
+    prop_path u_prop (.clk(q_clk), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
+                      .c_prop(q_c_prop), .p(q_p));
+
+    task automatic test_prop;
+        logic [7:0] want;
+        q_rst_n = 0; #1;
+        check(q_p == 0, "prop_path reset: all off");
+        q_rst_n = 1;
+        for (int cp = 0; cp < 16; cp++) begin
+            q_c_prop = 4'(cp);
+            for (int k = 0; k < 8; k++) want[k] = (k < cp);
+            q_vote = 1;   #1 q_clk = 1; #1 q_clk = 0;
+            check(q_p == want, $sformatf("prop_path C_PROP %0d vote +1: p %b", cp, q_p));
+            q_vote = 0;   #1 q_clk = 1; #1 q_clk = 0;
+            check(q_p == want, $sformatf("prop_path C_PROP %0d vote 0 holds: p %b", cp, q_p));
+            q_vote = -1;  #1 q_clk = 1; #1 q_clk = 0;
+            check(q_p == 0, $sformatf("prop_path C_PROP %0d vote -1: p %b", cp, q_p));
+            q_vote = 0;   #1 q_clk = 1; #1 q_clk = 0;
+            check(q_p == 0, $sformatf("prop_path C_PROP %0d vote 0 holds off: p %b", cp, q_p));
+        end
+        q_ld_p = 8'hA5;
+        #1 q_ld = 1;
+        #1;
+        check(q_p == 8'hA5, "prop_path load");
+        q_ld = 0;
+    endtask
+
+    // ------------------------------------------------------------------ bit streams
+    localparam int NB = 8192;          // stream bits
+    logic d_bits [0:NB];
+    logic e_bits [0:NB];
+    int   m_bits [0:NB];
+    logic [6:0] lfsr = 7'h7F;
+
+    function automatic logic prbs7_next();
+        logic b;
+        b = lfsr[6] ^ lfsr[5];
+        lfsr = {lfsr[5:0], b};
+        return b;
+    endfunction
+
+    // mode per bit: 1 late (edge sample shows the next bit), -1 early (shows this bit),
+    // 0 quiet (constant data)
+    task automatic make_stream(input int seg_mode [], input int seg_bits []);
+        int i = 0;
+        foreach (seg_mode[s])
+            for (int k = 0; k < seg_bits[s] && i <= NB; k++) begin
+                m_bits[i] = seg_mode[s];
+                d_bits[i] = (seg_mode[s] == 0) ? ((i > 0) ? d_bits[i-1] : 1'b0) : prbs7_next();
+                i++;
+            end
+        for (; i <= NB; i++) begin m_bits[i] = 0; d_bits[i] = d_bits[i-1]; end
+        for (i = 0; i < NB; i++)
+            e_bits[i] = (m_bits[i] > 0) ? d_bits[i+1] : d_bits[i];
+        e_bits[NB] = d_bits[NB];
+    endtask
+
+    function automatic int vote_ref(input int s);   // word whose first stream bit is s
+        int v = 0;
+        for (int i = s - 1; i <= s + 14; i++) begin
+            if (i < 0) continue;
+            if (d_bits[i] != d_bits[i+1]) v += (e_bits[i] == d_bits[i+1]) ? 1 : -1;
+        end
+        return v;
+    endfunction
+
+    // ------------------------------------------------------------------ bbpd_vote
+    logic              v_clk = 0, v_rst_n = 1, v_ld = 0, v_cap_v = 0;
+    logic [1:0]        v_phase;
+    logic [3:0]        v_cap_d, v_cap_e;
+    logic signed [5:0] v_vote;
+    bbpd_vote u_bbpd (.clk250(v_clk), .rst_n(v_rst_n), .ld(v_ld), .phase(v_phase),
+                      .cap_d(v_cap_d), .cap_e(v_cap_e), .cap_v(v_cap_v), .vote(v_vote));
+
+    // Clock stream groups g0 .. g0+ngroups-1 through bbpd_vote, the stream's group 4w + k being
+    // group k of word w; after each group-0 clock the previous word's vote is checked against
+    // the reference (the count buffer loads one clk250 period after the word's last group).
+    task automatic vote_stream(input int g0, input int ngroups, input string tag, input int want);
+        for (int g = g0; g < g0 + ngroups; g++) begin
+            v_phase = 2'(g % 4);
+            for (int k = 0; k < 4; k++) begin
+                v_cap_d[k] = d_bits[4 * g + k];
+                v_cap_e[k] = e_bits[4 * g + k];
+            end
+            v_cap_v = 1'b1;
+            #1 v_clk = 1;
+            #1 v_clk = 0;
+            if (g % 4 == 0 && g >= 4) begin
+                int s = 4 * g - 16;         // first bit of the word just completed
+                int nt = 0;
+                int vr;
+                vr = (want == 99) ? vote_ref(s) : want;
+                for (int i = s - 1; i <= s + 14; i++) if (i >= 0) nt += (d_bits[i] != d_bits[i+1]);
+                check(int'(v_vote) == vr, $sformatf("vote %s word at bit %0d: %0d, reference %0d", tag, s, v_vote, vr));
+                if (want == 99 && s > 0 && m_bits[s - 1] == 1 && m_bits[s + 14] == 1)
+                    check(int'(v_vote) == nt && nt > 0, $sformatf("vote late word at %0d: %0d, transitions %0d", s, v_vote, nt));
+                else if (want == 99 && s > 0 && m_bits[s - 1] == -1 && m_bits[s + 14] == -1)
+                    check(int'(v_vote) == -nt && nt > 0, $sformatf("vote early word at %0d: %0d, transitions %0d", s, v_vote, nt));
+            end
+        end
+    endtask
+
+    task automatic test_vote;
+        int mode [] = '{1, -1, 1, -1};
+        int bits [] = '{2048, 2048, 2048, 2048};
+        make_stream(mode, bits);
+        v_rst_n = 0; #1;
+        check(v_vote == 0, "vote reset");
+        v_rst_n = 1; #1;
+        vote_stream(0, 2001, "PRBS7", 99);
+        // hand-made stream: 1010... (d[k] = 1 for even k); a late clock gives +16 a word, an
+        // early one -16; the first word after a load has no pair 0 (15), and the first early
+        // word's pair 0 uses the last late edge sample (+1 - 15)
+        for (int i = 0; i < 200; i++) d_bits[i] = (i % 2 == 0);
+        for (int i = 0; i < 200; i++) e_bits[i] = (i < 64) ? d_bits[i + 1] : d_bits[i];
+        v_ld = 1; #1 v_ld = 0; #1;
+        vote_stream(0, 4, "hand", 0);
+        vote_stream(4, 4, "hand first late", 15);
+        vote_stream(8, 8, "hand late", 16);
+        vote_stream(16, 4, "hand late to early", 16);
+        vote_stream(20, 4, "hand first early", -14);
+        vote_stream(24, 12, "hand early", -16);
+        for (int i = 144; i < 200; i++) begin d_bits[i] = 0; e_bits[i] = 1; end
+        vote_stream(36, 4, "hand last early", -16);
+        vote_stream(40, 8, "no transitions", 0);
+        v_ld = 1; #1;
+        check(v_vote == 0, "vote cleared by a load");
+        v_ld = 0;
+    endtask
+
+    // ------------------------------------------------------------------ rx_logic
+    logic              clk250 = 0, clk_run = 0;
+    logic              rst_n = 1, ld = 0;
+    logic [3:0]        d4 = 0, e4 = 0, c_int = 8, c_prop = 3;
+    logic              band_up = 0, band_dn = 0;
+    logic [42:0]       ld_state = '0;
+    logic [2:0]        band;
+    logic [7:0]        r, c, p;
+    logic [15:0]       word;
+    logic              word_clk, dco_rst;
+    logic signed [5:0] vote;
+    logic [5:0]        fine;
+    logic [42:0]       state;
+
+    rx_logic dut (.clk250(clk250), .rst_n(rst_n), .d4(d4), .e4(e4), .c_int(c_int),
+                  .c_prop(c_prop), .band_up(band_up), .band_dn(band_dn), .ld(ld), .ld_state(ld_state), .band(band), .r(r), .c(c),
+                  .p(p), .word(word), .word_clk(word_clk), .dco_rst(dco_rst), .vote(vote),
+                  .fine(fine), .state(state));
+
+    always #2000 if (clk_run) clk250 = ~clk250;
+
+    // Drive the stream from edge index j0 on: group j goes out at clk250's falling edge
+    // before capture edge j (the deserialiser's launch edge).
+    int edge_j = -1;                   // index of the last clk250 rising edge since release
+
+    task automatic drive_group(input int j);
+        for (int k = 0; k < 4; k++) begin
+            d4[k] = d_bits[4 * j + k];
+            e4[k] = e_bits[4 * j + k];
+        end
+    endtask
+
+    // Reference loop state, updated at each word clock
+    int I_ref, A_ref, n_ref, vq_ref;
+    logic [7:0] p_ref;
+
+    function automatic logic [7:0] on_cells(input int cp);
+        logic [7:0] v;
+        for (int k = 0; k < 8; k++) v[k] = (k < cp);
+        return v;
+    endfunction
+
+    // Run `edges` clk250 edges after a release (reset or load) whose word phase was P, checking
+    // every word clock against the reference. Returns through the globals.
+    task automatic run_loop(input int edges, input int P, input string tag, output int n_words);
+        logic wc_prev;
+        int   bad = 0;
+        n_words = 0;
+        wc_prev = word_clk;
+        // called with clk250 low, before the first edge after the release
+        for (int j = 0; j < edges; j++) begin
+            drive_group(j);
+            @(posedge clk250);
+            edge_j = j;
+            #1;
+            if (word_clk && !wc_prev) begin
+                // vote counts loaded 2 edges ago; the word's last group was captured at edge
+                // j - 4, its first stream bit is 4 * (j - 7)
+                int vr, carry, sh;
+                vr = vote_ref(4 * (j - 7));
+                sh = (c_int > 12) ? 0 : 12 - int'(c_int);
+                I_ref = clamp_int(I_ref + vq_ref * (1 << sh));
+                carry = (A_ref + I_ref % 4096) >= 4096;
+                A_ref = (A_ref + I_ref % 4096) % 4096;
+                n_ref = I_ref / 4096 + carry;
+                vq_ref = vr;
+                if (vr > 0) p_ref = on_cells(int'(c_prop));
+                else if (vr < 0) p_ref = 8'h00;
+                n_words++;
+                if (int'(vote) != vr || p != p_ref || int'(state[39:22]) != I_ref ||
+                    int'(state[21:10]) != A_ref || int'(fine) != n_ref || {r, c} != rc_ref(n_ref) ||
+                    (j >= 10 && word != {d_bits[4*(j-3)-1], d_bits[4*(j-3)-2], d_bits[4*(j-3)-3],
+                                         d_bits[4*(j-3)-4], d_bits[4*(j-3)-5], d_bits[4*(j-3)-6],
+                                         d_bits[4*(j-3)-7], d_bits[4*(j-3)-8], d_bits[4*(j-3)-9],
+                                         d_bits[4*(j-3)-10], d_bits[4*(j-3)-11], d_bits[4*(j-3)-12],
+                                         d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
+                                         d_bits[4*(j-3)-16]})) begin
+                    if (bad < 5)
+                        $display("FAIL: loop %s edge %0d: vote %0d/%0d p %h/%h I %0d/%0d A %0d/%0d n %0d/%0d",
+                                 tag, j, vote, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
+                                 fine, n_ref);
+                    bad++;
+                end
+            end
+            wc_prev = word_clk;
+            @(negedge clk250);
+        end
+        check(bad == 0, $sformatf("loop %s: %0d of %0d word clocks differ from the reference", tag, bad, n_words));
+    endtask
+
+    task automatic do_reset;
+        clk_run = 0;
+        #10 rst_n = 0;
+        #10;
+        check(band == 3 && r == 8'h0F && c == 8'h00 && p == 8'h00 && fine == 32 && dco_rst == 1
+              && state == {3'd3, 18'(32 * 4096), 12'd0, 8'd0, 2'd0},
+              $sformatf("reset start code: band %0d r %b c %b p %b fine %0d dco_rst %b",
+                        band, r, c, p, fine, dco_rst));
+        #10 rst_n = 1;
+        #1 check(dco_rst == 0, "dco_rst follows rst_n");
+        I_ref = 32 * 4096; A_ref = 0; n_ref = 32; vq_ref = 0; p_ref = 0;
+        clk250 = 0;
+        #500 clk_run = 1;
+    endtask
+
+    task automatic test_loop;
+        int nw;
+        int mode [] = '{0, 1, -1, 0, 1, 1, -1};
+        int bits [] = '{64, 1600, 3000, 200, 1000, 1000, 1328};
+        make_stream(mode, bits);
+        c_int = 8; c_prop = 3;
+        do_reset();
+        run_loop(NB / 4 - 8, 0, "C_INT 8 C_PROP 3", nw);
+        check(I_ref != 32 * 4096, "loop C_INT 8 moved the integrator");
+        // fast gain: both fine ends through the whole logic
+        begin
+            int mode2 [] = '{1, -1, 1};
+            int bits2 [] = '{1024, 2048, 5120};
+            make_stream(mode2, bits2);
+        end
+        c_int = 0; c_prop = 8;
+        do_reset();
+        run_loop(NB / 4 - 8, 0, "C_INT 0 C_PROP 8, both ends", nw);
+        check(fine == 63 && r == 8'b0111_1111 && c == 8'b0000_0001, "loop at the top code 63");
+        // fractional steps against both clamps
+        begin
+            int mode3 [] = '{1, -1, 1, -1};
+            int bits3 [] = '{1500, 3000, 2200, 1492};
+            make_stream(mode3, bits3);
+        end
+        c_int = 4; c_prop = 2;
+        do_reset();
+        run_loop(NB / 4 - 8, 0, "C_INT 4 C_PROP 2, both ends", nw);
+    endtask
+
+    // Watch the two fine ends inside the C_INT 0 run
+    int seen_top = 0, seen_bottom = 0;
+    always @(posedge word_clk) begin
+        #2;
+        if (fine == 63 && state[39:22] == 18'(63 * 4096)) seen_top++;
+        if (fine == 0 && state[39:22] == 0) seen_bottom++;
+    end
+
+    // ------------------------------------------------------------------ state load
+    task automatic test_load;
+        int nw;
+        int mode [] = '{1, -1};
+        int bits [] = '{4096, 4096};
+        make_stream(mode, bits);
+        c_int = 8; c_prop = 3;
+        for (int P = 0; P < 4; P++) begin
+            int band_l = 5 - P, I_l = 20 * 4096 + 2048 + 37 * P, A_l = 2000 + 300 * P;
+            logic [7:0] p_l;
+            int n_l;
+            int first_rise;
+            logic wc0;
+            p_l = 8'h07 >> P;
+            clk_run = 0;
+            #100;
+            ld_state = {3'(band_l), 18'(I_l), 12'(A_l), p_l, 2'(P)};
+            #10 ld = 1;
+            #10;
+            n_l = I_l / 4096 + ((A_l < I_l % 4096) ? 1 : 0);
+            check(band == 3'(band_l) && p == p_l && fine == 6'(n_l) && {r, c} == rc_ref(n_l) &&
+                  state == ld_state && word_clk == (P == 3 || P == 0),
+                  $sformatf("load phase %0d: codes band %0d p %h n %0d (expected %0d, %h, %0d), state %h",
+                            P, band, p, fine, band_l, p_l, n_l, state));
+            // clk250 runs while ld is high: nothing moves
+            clk250 = 0;
+            clk_run = 1;
+            repeat (6) @(posedge clk250);
+            #1 check(state == ld_state && {r, c} == rc_ref(n_l), $sformatf("load phase %0d: held while ld is high", P));
+            @(negedge clk250);
+            ld = 0;
+            I_ref = I_l; A_ref = A_l; n_ref = n_l; vq_ref = 0; p_ref = p_l;
+            // first word clock after the release: the edge where the phase goes from 2 to 3
+            wc0 = word_clk;
+            first_rise = -1;
+            for (int j = 0; j < 4; j++) begin
+                @(posedge clk250); #1;
+                if (word_clk && !wc0 && first_rise < 0) first_rise = j;
+                wc0 = word_clk;
+            end
+            check(first_rise == (6 - P) % 4, $sformatf("load phase %0d: first word clock at edge %0d, expected %0d",
+                                                     P, first_rise, (6 - P) % 4));
+            // run on from the state: replay with the reference from a fresh load
+            clk_run = 0;
+            #100;
+            ld = 1; #10;
+            clk250 = 0;
+            clk_run = 1;
+            @(negedge clk250);
+            ld = 0;
+            I_ref = I_l; A_ref = A_l; n_ref = n_l; vq_ref = 0; p_ref = p_l;
+            run_loop(600, P, $sformatf("after load, phase %0d", P), nw);
+            check(band == 3'(band_l), $sformatf("load phase %0d: band kept", P));
+        end
+    endtask
+
+    // ------------------------------------------------------------------ latency
+    task automatic test_latency;
+        int mode [] = '{0, 1, 0};
+        int bits [] = '{12 + 16 * 8, 16, 4000};    // the late word is word-aligned (see below)
+        int e_last, e_p = -1, e_rc = -1;
+        logic [7:0] p0, r0, c0;
+        make_stream(mode, bits);
+        // after reset (phase 0) the first edge captures group 1 of a word, so a word starts at
+        // stream group 3 + 4m: stream bit 12 + 16m. The late word is bits 140..155 (m = 8, groups
+        // 35..38): quiet before and after, so it is the only word that votes; its last group is
+        // stream group 38.
+        c_int = 0; c_prop = 3;
+        do_reset();
+        e_last = 38;
+        p0 = p; r0 = r; c0 = c;
+        for (int j = 0; j < 60; j++) begin
+            drive_group(j);
+            @(posedge clk250);
+            #1;
+            if (e_p < 0 && p != p0) e_p = j;
+            if (e_rc < 0 && (r != r0 || c != c0)) e_rc = j;
+            @(negedge clk250);
+        end
+        $display("latency: last group captured at clk250 edge %0d; p changes %0d edges later, r/c %0d edges later",
+                 e_last, e_p - e_last, e_rc - e_last);
+        $display("latency: from the word's first group: p %0d, r/c %0d clk250 edges (%0.2f, %0.2f word clocks)",
+                 e_p - e_last + 3, e_rc - e_last + 3, (e_p - e_last + 3) / 4.0, (e_rc - e_last + 3) / 4.0);
+        check(e_p - e_last == 4, $sformatf("latency to p: %0d clk250 edges, expected 4", e_p - e_last));
+        check(e_rc - e_last == 8, $sformatf("latency to r/c: %0d clk250 edges, expected 8", e_rc - e_last));
+    endtask
+
+    // ------------------------------------------------------------------ band steps
+    task automatic test_band;
+        int want;
+        do_reset();
+        want = 3;
+        for (int k = 0; k < 12; k++) begin            // six steps up from 3 (held at 7), six down
+            @(negedge word_clk);
+            band_up = (k < 6);
+            band_dn = (k >= 6);
+            @(posedge word_clk); #1;
+            if (k < 6) want = (want < 7) ? want + 1 : 7;
+            else       want = (want > 0) ? want - 1 : 0;
+            check(int'(band) == want, $sformatf("band step %0d: band %0d, expected %0d", k, band, want));
+        end
+        for (int k = 0; k < 3; k++) begin              // band_dn still high: to 0, then held there
+            @(negedge word_clk);
+            @(posedge word_clk); #1;
+        end
+        check(band == 0, $sformatf("band held at 0: %0d", band));
+        band_up = 1; band_dn = 1;                       // both: no step
+        @(posedge word_clk); #1;
+        check(band == 0, "band: up and down together do not step");
+        band_up = 0; band_dn = 0;
+        clk_run = 0;
+    endtask
+
+    initial begin
+        test_rowcol();
+        test_integrator();
+        test_dsm1();
+        test_prop();
+        test_vote();
+        test_loop();
+        check(seen_top > 0 && seen_bottom > 0,
+              $sformatf("loop reached both fine ends (top %0d, bottom %0d word clocks)", seen_top, seen_bottom));
+        test_load();
+        test_latency();
+        test_band();
+        $display("tb_rx_logic: %0d passed, %0d failed", n_pass, n_fail);
+        $finish;
+    end
+endmodule

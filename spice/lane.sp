@@ -1,0 +1,60 @@
+* lane: the Cirlock receiver slice from the pads to the deserialiser outputs (parent, never a cell).
+* Cirlock architecture, "Lane" and "Blocks and ports". Decks include the leaf cells (signoff's
+* $SIGNOFF_NETLIST, or spice/NAME.sp by hand), then spice/dco.sp, then this file.
+*
+* Ports: padp padn        receive pads (the channel's 200 fF pads sit in the bench, bench/link.sp)
+*        cal cal_b        offset-calibration short (term), from the logic; low/high in traffic
+*        b2..b0 r7..r0 c7..c0 p7..p0 dco_rst   DCO codes from the logic (CMOS levels on vddo)
+*        d0..d3 e0..e3    data and edge bits to the logic, launched on clk250's falling edge;
+*                         time order: d0 earliest of its 4 ns group, e[k] half a UI after d[k]
+*        clk250 clk250_b  DCO / 2, clock of the deserialisers and the logic's register stage
+*        vdd vddo vss     main supply, quiet DCO and clock-buffer supply (review R2), ground
+*
+* Wire loads stand in for layout until a block is drawn (architecture, "Wire loads"): pad to
+* slicer inputs 40 fF a side, 30 fF on each clock phase, slicer to deserialiser 10 fF,
+* deserialiser and divider to logic 25 fF. Ring and vring loads are in dco.sp, row nodes in
+* dco_array.
+*
+* Trims: the four slicers' offset trims are tied to code zero (no imbalance) until the offset
+* calibration of the logic drives them (next step of the delivery plan).
+
+.subckt lane padp padn cal cal_b b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
++ p7 p6 p5 p4 p3 p2 p1 p0 dco_rst d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo vss
+
+* termination, isolation switches and the calibration short
+xterm padp padn inp inn vcm cal cal_b vdd vss term
+cwinp inp vss 40f
+cwinn inn vss 40f
+
+* DCO: array, ring and clock buffers on vddo
+xdco vddo b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 p7 p6 p5 p4 p3 p2 p1 p0
++ dco_rst ck0 ck90 ck180 ck270 vss dco
+cwck0 ck0 vss 30f
+cwck90 ck90 vss 30f
+cwck180 ck180 vss 30f
+cwck270 ck270 vss 30f
+
+* four half-rate slicers: data at 0 and 180 degrees, edge at 90 and 270 degrees
+xsd0 inp inn ck0 qd0 qbd0 vss vss vss vss vss vss vdd vss slicer
+xse90 inp inn ck90 qe90 qbe90 vss vss vss vss vss vss vdd vss slicer
+xsd180 inp inn ck180 qd180 qbd180 vss vss vss vss vss vss vdd vss slicer
+xse270 inp inn ck270 qe270 qbe270 vss vss vss vss vss vss vdd vss slicer
+cwqd0 qd0 vss 10f
+cwqe90 qe90 vss 10f
+cwqd180 qd180 vss 10f
+cwqe270 qe270 vss 10f
+
+* divider and deserialisers
+xdiv ck0 ck180 clk250 clk250_b vdd vss clkdiv2
+xdsd qd0 qd180 ck0 ck180 clk250 clk250_b d0 d1 d2 d3 vdd vss deser4
+xdse qe90 qe270 ck90 ck270 clk250 clk250_b e0 e1 e2 e3 vdd vss deser4
+cwd0 d0 vss 25f
+cwd1 d1 vss 25f
+cwd2 d2 vss 25f
+cwd3 d3 vss 25f
+cwe0 e0 vss 25f
+cwe1 e1 vss 25f
+cwe2 e2 vss 25f
+cwe3 e3 vss 25f
+cwclk clk250 vss 25f
+.ends lane
