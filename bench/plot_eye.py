@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Draws the lane's eye at the sampler input from a lane run folder (eye.npz, bench/lane.py).
+
+    build/venv/bin/python bench/plot_eye.py RUN_FOLDER OUT.png
+
+Each checked bit's waveform is drawn from half a UI before to half a UI after its own data
+sampling instant (the ck0/ck180 crossing at the slicer plus the aperture delay), so the eye is
+centred on where the lane samples; the band between the lowest 1 and the highest 0 is shaded.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+UI = 1e-9
+
+
+def main():
+    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    data = np.load(folder / "eye.npz")
+    t, vd, own, labels = data["t"], data["vd"], data["own"], data["labels"]
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=80)
+    phase = np.linspace(-1.0, 1.0, 201)
+    for centre, bit in zip(own[1:-1], labels[1:-1]):
+        ax.plot(phase, 1e3 * np.interp(centre + phase * UI, t, vd), lw=0.5,
+                color="tab:blue" if bit else "tab:red", alpha=0.35)
+    ax.plot(data["theta"], 1e3 * data["low1"], "k", lw=1.2)
+    ax.plot(data["theta"], 1e3 * data["high0"], "k", lw=1.2)
+    ax.axvline(0.0, color="gray", lw=0.8, ls="--")
+    ax.axhline(0.0, color="gray", lw=0.8)
+    ax.set_xlabel("time from the data sampling instant (UI)")
+    ax.set_ylabel("v(inp) - v(inn) (mV)")
+    corner = folder.name
+    ax.set_title(f"Lane eye at the sampler input, {len(own)} checked bits\n"
+                 f"run: bench/lane.py at {corner} ({folder})", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

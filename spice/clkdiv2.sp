@@ -1,0 +1,69 @@
+* clkdiv2: divide-by-two of the 500 MHz DCO clock for both deserialisers and rx_logic's
+* register stage (Cirlock architecture, Blocks and ports).
+*
+*   ck0, ck180 : complementary 500 MHz phases from clkbuf (0/1.8 V)
+*   clk250     : toggles on each rising edge of ck0 (plus the divider's delay)
+*   clk250_b   : its complement
+*   each output drives two deser4 (4 flops a deser, about 12 fF) and 25 fF of wire to the logic
+*
+* One static master-slave toggle flop. Its clocks are local: cki = not ck180 (rises with ck0)
+* and ckib = not ck0, one small inverter a phase, so each DCO phase sees about 2 fF here.
+* Master latch: transmission gate open while cki is low, clocked-inverter keeper while high;
+* slave latch: the reverse, so the state moves on cki's rising edge, that is ck0's rising edge.
+* The master's input is the slave's inverting node s: every ck0 rising edge inverts the state.
+*
+* Start: there is no reset and none is needed. The state has no forbidden value: whatever level
+* the slave holds at power-up, the flop toggles from it on the first ck0 edges, and either phase
+* of clk250 against the 500 MHz clock serves the lane, because deser4 frames on its own clocks
+* and q0 is the earliest sample whichever phase clk250 takes (spice/deser4.sp). The slave's
+* keeper is deliberately unbalanced (its pull-down stronger than its pull-up, and the slave
+* inverter the reverse), so an unclocked start or a simulator's operating point leaves the slave
+* decided rather than balanced at mid-rail.
+*
+.subckt clkdiv2 ck0 ck180 clk250 clk250_b vdd vss
+
+* local clocks: cki follows ck0, ckib follows ck180 (one inverter each, matched)
+XCKP  cki  ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCKN  cki  ck180 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCKBP ckib ck0   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCKBN ckib ck0   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+
+* master: s -> m while cki low
+XT1N m ckib s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1P m cki  s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* m -> mb
+XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* master keeper mb -> m, active while cki high (minimum devices: it only holds)
+XF1P1 f1p mb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XF1P2 m   ckib f1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XF1N2 m   cki  f1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XF1N1 f1n mb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* slave: mb -> s while cki high
+XT2N s cki  mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT2P s ckib mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* s -> sb (= state Q); pull-up favoured (p 1.26 against n 0.42)
+XI2P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XI2N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* slave keeper sb -> s, active while cki low; pull-down favoured (n 0.84 against p 0.42)
+XF2P1 f2p sb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XF2P2 s   cki f2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XF2N2 s   ckib f2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XF2N1 f2n sb  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* output buffers, two inverters a side: clk250 from sb, clk250_b from s; clk250_b leads by one
+* internal inverter: 25 ps at tt (32 ss, 15 ff), harmless to deser4's output flops, whose data
+* is still for a nanosecond around the edge. ck0 rising to clk250: 0.24 ns at tt (0.33 ss,
+* 0.19 ff). Measured in bench/blocks/deser_tb.sp.
+* final stage n 2 / p 4 drives about 50 fF (two deser4 and the wire) in about 60 ps
+XB1P  b1 sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XB1N  b1 sb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XB2P  clk250 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XB2N  clk250 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XB3P  b3 s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XB3N  b3 s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XB4P  clk250_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XB4N  clk250_b b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+
+.ends clkdiv2

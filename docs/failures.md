@@ -1,0 +1,70 @@
+# Design failures met, with cause and fix
+
+One entry a failure, as met while building the lane (Cirlock issue "The whole lane at typical").
+Each names the block or bench, what was seen, why, and what changed.
+
+## Channel and transmitter (bench/link.sp, bench/channel.sp)
+
+- **ac measure of a differential pair found no vector.** Cause: `meas ac ... find vdb(arp,arn)`
+  inside `.control` does not take a two-node `v(a,b)`. Fix: `let sdd21 = 2*(v(arp)-v(arn))`, then
+  measure `vdb(sdd21)`.
+- **The aggressor's operating point used 0 V while its PWL started at 0.4 V** (ngspice note "dc
+  value used for op"). Cause: the PWL source had no DC value. Fix: `dc 0.4` on that source.
+- **The first skin-effect fit gave 250 pH/mm of internal inductance.** Cause: only the resistance
+  was fitted, to a shape with no matching reactance. Fix: fit the whole complex impedance of the
+  causal form Rdc·sqrt(1 + j f/fc): 153 pH/mm at DC, fit within 2.3 %.
+- **delay_ps read 1063 ps.** Cause: the highest sample of a flat-topped pulse sits at the end of its
+  top. Fix: cursors and delay taken from the pulse centre (the midpoint of its half-peak crossings).
+
+## Slicer (spice/slicer.sp)
+
+- **+1 mV decided as 0 after a 0.** Cause: a NAND SR latch on the StrongARM outputs loads them
+  differently with its state, more than 1 mV of hysteresis. Fix: inverter buffers on the outputs,
+  then a NOR SR latch.
+- **The sign bit alone moved the offset by ±1.1 mV.** Cause: NAND-driven trim control nodes had one
+  or two PMOS pull-ups depending on ts, so the varactors saw a different ground on each side. Fix:
+  every control node driven by an inverter; residual within the 7.8 µV bisection step.
+- **One-sided trim reached only 43 mV at code 31, with 6-10 mV steps at 7/8 and 15/16.** Cause: the
+  offset goes roughly as ln(Cp/Cn), so one-sided capacitance compresses, and off-state varactor
+  capacitance dilutes the trim. Fix: bits 3-4 move a unit from one side to the other, and longer
+  varactors (l = 0.27-0.29 µm).
+- **An LSB pair split across the two sides lost 85 % of its step at codes ±30/31.** Cause: with the
+  large bits set, the small varactor acts on the lightly loaded side. Fix: the bit swaps the small
+  varactor for the wider one on the same side.
+- **Bench: `let a = b > c` wrote a file; `compose v values 0 1 -1` read `1 -1` as one expression.**
+  Cause: ngspice's control language. Fix: `gt`, and vectors filled element by element.
+
+## Logic and its co-simulation (rtl/, bench/blocks/cosim_smoke.sp, bench/lane.py)
+
+- **A single 51-bit d_cosim output made ngspice spin without progress (10 CPU minutes in the smoke
+  deck, 15 in the first behavioural lane run); a 33-bit port lost its low bits.** Cause: ivlng
+  carries at most 32 bits a port. Fix: `dout[50:32]` and `dout[31:0]` declared in that order; the
+  d_cosim node list is unchanged (most significant bit first).
+- **Outputs that the Verilog set on its own at time 0 never reached ngspice.** Cause: ivlng drops
+  them before the first input from ngspice. Fix: dout held at zero until 2 ps.
+- **Outputs lagged by 1 ns.** Cause: d_cosim's `delay` defaults to 1 ns. Fix: `delay=1p`.
+- **r and c loaded stale values.** Cause: ld rose in the same time step as the file data. Fix: the
+  load reaches the logic 1 ps after the file is read.
+- **`+C_INT=6` was ignored.** Cause: ngspice lower-cases `sim_args`. Fix: the wrapper matches
+  `c_int=` and `c_prop=`.
+- **The vote summed at 250 MHz needed 7 ns in a 4 ns period** (quick sky130hd placement at
+  ss_100C_1v60, not the project's flow). Cause: adder depth in one clk250 cycle. Fix: per-group
+  flags and counts into a count buffer (0.25 word clock more latency).
+- **Integrator, delta-sigma and row/column decode needed about 20 ns in a 16 ns word.** Cause: all
+  in series. Fix: the scaled vote registered first, the delta-sigma in carry-save form beside the
+  integrator adder.
+- **A held band register became an SR latch that sky130hd cannot map.** Fix: `band_up`/`band_dn`
+  inputs (tied low until the sequencer drives them).
+
+## Lane (bench/lane.py, bench/behav/)
+
+- **The behavioural lane's deserialiser output scrambled 30 of 128 bits while the slicers decided
+  every bit right.** Cause: the stand-in framed its bits with registers on both clk250 edges; with
+  clk250 60 ps behind ck0, a register clocked on cka had already moved when clk250 rose, so a
+  b-bit came from the next pair. Fix: the stand-in now frames as the product deserialiser does (all
+  framing registers on ckb, output on clk250's falling edge), which holds for either clkdiv2 phase
+  and for the edge instance half a UI later.
+- **The lane with four transistor slicers took 235 CPU s.** Cause: the default solver with a 10 ps
+  step ceiling. Fix: `.options klu` and a 20 ps ceiling, 35 % less CPU on a 40 ns trial of the same
+  deck; the settle before checking shortened from 24 to 16 ns (the channel's pulse lasts about
+  2 ns).
