@@ -242,7 +242,7 @@ def align_deck(header, cells, nbits, tstop):
     ]) + "\n"
 
 
-def lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, dac_high):
+def lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, dac_high, raw="lane.raw"):
     lines, victim = link_lines(tx_t0, nbits)
     code_ports = " ".join(CODES)
     dout_d = " ".join(f"{n}_d" for n in DOUT)
@@ -285,14 +285,16 @@ def lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, dac_high):
     deck += [
         f".save {' '.join(saves)}",
         "* KLU and a 20 ps step ceiling: 35 % less CPU than the default solver at 10 ps in a",
-        "* 40 ns trial of this deck (docs/failures.md, lane run time)",
-        ".options klu",
+        "* 40 ns trial of this deck. rshunt: 10 Gohm from every node to ground (0.18 nA a node at",
+        "* 1.8 V) stops the time step collapsing on microvolt ringing in a flip-flop's body network",
+        "* (docs/failures.md, lane run time)",
+        ".options klu rshunt=1e10",
         f".tran 5p {tstop:.4e} 0 20p",
         ".control",
         "set filetype=binary",
         "run",
         "rusage trantime",
-        f"write lane.raw {' '.join(saves)}",
+        f"write {raw} {' '.join(saves)}",
         ".endc",
         ".end",
     ]
@@ -368,7 +370,10 @@ def main():
         n_ic = 32
     else:
         import dcorun
-        found = dcorun.find_code(folder / "dco", header, cells)
+        try:
+            found = dcorun.find_code(folder / "dco", header, cells)
+        except RuntimeError as error:       # no band holds 500 MHz here: the lane cannot run
+            fail(f"the DCO block runs found no code for 500 MHz at {corner}: {error}")
         band, n_real = found["band"], found["n_real"]
         n_ic = int(round(n_real))
         start = dcorun.run(folder / "dco", header, cells, band, n_ic, save_ic=True)
@@ -391,7 +396,6 @@ def main():
         import slicerrun
         aperture = slicerrun.aperture(folder / "slicer", header, cells)["aperture_s"]
     print(f"aperture_ps = {aperture * 1e12:.2f}")
-    print(f"clock_path_ps = {(t_ck0 + aperture) * 1e12:.2f}")
 
     # 3. eye centre at the sampler input from the link and the termination alone
     nb_align = 48
@@ -402,15 +406,30 @@ def main():
     print(f"link_delay_to_centre_ps = {phi_c * 1e12:.1f}")
     print(f"link_eye_width_ui = {width_align:.3f}")
 
-    # 4. the lane from that state
-    t_first = t_ck0 + aperture                      # first data sampling instant after the .ic
-    tx_t0 = (t_first - phi_c) % UI
-    nbits = int((SETTLE + 16e-9 + (BITS_CHECKED // 4 + 2) * 4 * UI) / UI) + 8
-    tstop = tx_t0 + (nbits - 4) * UI
+    # 4. the lane from that state. The first ck0 crossing after the .ic is taken from a 3 ns run
+    # of the lane deck itself, with the clock loads it really has (slicer, deserialiser and
+    # divider pins and the wire); the DCO block run's own loads only estimate it.
+    # the logic's state: band, integrator (6.12) less half the proportional cells' mean share
+    # (the loop dithers p between none and C_PROP = 3 cells), accumulator, p, word phase
     integ = int(round((n_real - prop_codes * 1.5) * 4096))
     integ = max(0, min(63 * 4096, integ))
     (folder / "logic_state.txt").write_text(f"{band:x}\n{integ:x}\n0\n0\n0\n")
     build_logic(folder)
+    pre, _ = lane_deck(header, cells, dco_file, 0.0, 8, 3e-9, ic, vdd, raw="pre.raw")
+    (folder / "pre.sp").write_text(pre)
+    ngspice(folder / "pre.sp", folder)
+    pre_raw = rawfile.read(folder / "pre.raw")
+    first = rawfile.crossings(pre_raw["time"], vec(pre_raw, "xlane.ck0"), vdd / 2)
+    if len(first) == 0:
+        fail("no ck0 edge in the first 3 ns after the DCO's .ic")
+    print(f"ck0_block_run_ps = {t_ck0 * 1e12:.2f}")
+    t_ck0 = float(first[0])
+    print(f"ck0_lane_ps = {t_ck0 * 1e12:.2f}")
+    print(f"clock_path_ps = {(t_ck0 + aperture) * 1e12:.2f}")
+    t_first = t_ck0 + aperture                      # first data sampling instant after the .ic
+    tx_t0 = (t_first - phi_c) % UI
+    nbits = int((SETTLE + 16e-9 + (BITS_CHECKED // 4 + 2) * 4 * UI) / UI) + 8
+    tstop = tx_t0 + (nbits - 4) * UI
     deck, victim = lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, vdd)
     (folder / "lane.sp").write_text(deck)
     log = ngspice(folder / "lane.sp", folder)

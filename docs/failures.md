@@ -68,3 +68,16 @@ Each names the block or bench, what was seen, why, and what changed.
   step ceiling. Fix: `.options klu` and a 20 ps ceiling, 35 % less CPU on a 40 ns trial of the same
   deck; the settle before checking shortened from 24 to 16 ns (the channel's pulse lasts about
   2 ns).
+- **The whole transistor lane crawled at 0.07-0.3 ps time steps from 22.7 ns on and did not reach
+  25 ns in 400 s, with the logic in the loop or with fixed codes, under trapezoidal and Gear
+  integration and at a looser reltol.** Cause: microvolt ringing in the body-resistance nodes of
+  one deserialiser output flip-flop (xdse.xq3, output held high) capped the time step: a numerical
+  oscillation, not a circuit one (every circuit node moved once in that window). Fix: `.options
+  rshunt=1e10` (10 Gohm from every node to ground, 0.18 nA a node): the same 25 ns deck ran in
+  94 s; 1e12 was not enough.
+- **The first whole-lane run started its checking 22.5 ps early and the bench refused to count.**
+  Cause: the first ck0 crossing after the DCO's .ic was taken from the DCO block run, whose clock
+  loads (60 fF a phase) are heavier than the lane's (30 fF of wire and the slicer, deserialiser and
+  divider pins): the lane's ck0 came 15 ps earlier; the rest was the DCO's frequency, 0.03 % below
+  the block run's interpolation. Fix: a 3 ns run of the lane deck itself gives the first ck0
+  crossing.
