@@ -27,7 +27,7 @@ lane: setup
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)
-	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) docs/channel_loss.png
+	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o docs/channel_loss.png
 
 # The whole sign-off run, then the list of what is not met.
 test: setup

@@ -81,3 +81,13 @@ Each names the block or bench, what was seen, why, and what changed.
   divider pins): the lane's ck0 came 15 ps earlier; the rest was the DCO's frequency, 0.03 % below
   the block run's interpolation. Fix: a 3 ns run of the lane deck itself gives the first ck0
   crossing.
+
+## DCO (spice/dco_array.sp)
+
+- **At ff_n40C_1v89 no band holds 500 MHz (band 0 at fine code 0 is already above it), while at
+  ss_105C_1v71 it sits in band 7 at fine code 26.3** (bench `lane`'s block runs, sign-off run of
+  2026-12-20). Cause: the ring's fixed-code spread from ss to ff is still wider than the span of
+  the eight bands, the failure that review R1 foresaw: the reference current is set by poly, but
+  the ring's frequency at a given current still moves with the transistors and the temperature.
+  Fix: open (signoff/pending): a lower band-0 ratio and a wider band span, or less spread in the
+  ring, with bench `dco` to hold rows dco_band and dco_fine_step at every corner.

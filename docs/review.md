@@ -10,7 +10,7 @@ pending** (the fix is in the design, its row or bench not yet), **not built** (n
 
 | finding | fix in the design | test or row | status |
 |---|---|---|---|
-| R1 eight bands cannot place 500 MHz at every corner | series res_generic_po in `spice/dco_array.sp` sets most of the ring current; 8 equal-ratio bands | rows `dco_band`, `dco_fine_step`, `dco_step_uniformity` at every corner (bench `dco`), band span and least overlap printed | fix built (first cut), test pending: bench `dco` not built |
+| R1 eight bands cannot place 500 MHz at every corner | series res_generic_po in `spice/dco_array.sp` sets most of the ring current; 8 equal-ratio bands | rows `dco_band`, `dco_fine_step`, `dco_step_uniformity` at every corner (bench `dco`), band span and least overlap printed | fix built (first cut) and not yet enough: the lane's block runs put 500 MHz in band 3 at tt and band 7 at ss, and in no band at ff (band 0 at code 0 is above it); bench `dco` not built (pending) |
 | R2 DCO supply sensitivity | DCO and clkbuf on their own pin `vddo` (`spice/dco.sp`, `spice/lane.sp`) | stretch row `dco_supply`; model case with a vddo step | fix built, test pending: bench `dco` and model not built |
 | R3 the lane starts from the model's digital state but not its analog state | `bench/lane.py`: DCO nodes as `.ic` from a DCO run at the handed-over code, clock-path delay (clkbuf and slicer aperture) measured at the corner, transmitter started a pulse length before checking, logic loaded through its state-load port (`rtl/cosim/rx_cosim.sv`), refusal beyond 20 ps | bench `lane` phase check (`phase_ps`); rows `lane_errors`, `model_margin`, stretch row `model_phase` | built for the lane's own set phase; the model's phase (`model_margin`, `model_phase`) pending: model not built |
 | R4 `model_margin` compared two loops that dither on their own | margin taken at the lane's own data sampling instants | row `model_margin` | not built: the model comes next (the lane already prints `margin_mv` at its own instants) |
