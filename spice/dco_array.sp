@@ -11,9 +11,9 @@
 * series resistance would change the fine step by the band span, about 1.7x from band 0 to 7.
 * The ring's f goes as I^0.64 at band 0 and as I^0.55 at band 7 (vring 0.90 -> 1.14 V), which
 * alone would leave band 7's fine step 14 % below band 0's. RFIX, a 65 kohm poly from vddo to
-* vring, adds a current that follows neither code: 15 % of band 0's ring current, 5 % of band 7's,
-* so it dilutes the low bands' steps more than the high ones' and evens them out (measured fine
-* step at code 32: 0.161 to 0.165 % across the eight bands).
+* vring, adds a current that follows neither code: about 15 % of band 0's ring current and 5 % of
+* band 7's, so it dilutes the low bands' steps more than the high ones' and evens them out
+* (measured at typical: fine step median 0.159 % in band 0, 0.162 % in band 3, 0.161 % in band 7).
 *
 * Fine ladder (reference paper, Fig. 12.1.2): row node row<i> is fed from vddo through the cells of
 * row i and from row<i-1> through a series poly resistor RS; row 0 is fed through RB. Row 0 fills
@@ -32,8 +32,9 @@
 * p[k] high = cell on = f up. All eight are 0.51 of a fine step at DC.
 *
 * Bands: 3b decoded to a thermometer of 7 legs, M(b) (leg width / MP1 width) from 1.70 to 4.70, each
-* increment sized for an 8 % frequency step. Each leg has its own series switch at the same current
-* density as the always-on dummy in the MP1 diode, so the ratio is set by widths alone.
+* increment sized from the measured f(b, 32) for an 8 % frequency step (7.90 to 8.00 % measured).
+* Each leg has its own series switch at the same current density as the always-on dummy in the
+* MP1 diode, so the ratio is set by widths alone.
 *
 * Ports: vddo vring b2 b1 b0 r7..r0 c7..c0 p7..p0 vss (all codes CMOS 0/vddo, high = 1)
 .subckt dco_array vddo vring b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
@@ -238,10 +239,10 @@ XD6 en6 b2 b1 vddo vss dco_array_nand2
 XD7 en7 b2 b1 b0 vddo vss dco_array_nand3
 
 *---- decap on vring: with the legs as a current source the ring alone loads vring (about
-* 2.2 kohm at band 0); 0.2 pF MIM plus 50 fF of wire gives tau about 0.6 ns, so a proportional
-* or code step is settled to 1e-4 within 6 ns of the 16 ns word. The ring's two complementary
-* edges a stage keep the ripple small: 8-10 mV peak to peak on vring (0.7 pF gave 3 mV and a
-* 1.7 ns tau)
+* 2.2 kohm at band 0); 0.2 pF MIM plus 50 fF of wire gives tau about 0.6 ns. With the mirror's
+* own poles (na, pg) a fine or proportional step has 97 % of its period change after 6 ns and
+* 99.7 % after 8 ns of the 16 ns word, always the right way. The ring's two complementary edges a
+* stage keep the ripple small: 8-10 mV peak to peak on vring (0.7 pF gave 3 mV but a 1.7 ns tau)
 XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * RFIX: 65 kohm poly, 12-15 uA into vring that follows neither code (see the band note above)
 XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=395

@@ -5,10 +5,12 @@
 * Stage 1: o0 -> o270, o180 -> o90; stage 2: o90 -> o0, o270 -> o180 (the crossing gives the odd
 * inversion of the differential loop). Cross-coupled keepers on o0/o180 and o90/o270 make the two
 * rails of each stage complementary and give the negative conductance a two-stage ring needs to
-* oscillate: keepers at 0.45x of the main inverters or less let the ring decay to its mid-rail
-* equilibrium, at 2x they latch it at vring = 1.8 V; 0.75x sits in the middle of that window.
-* Low-Vt devices: vring is about 1.05 V at 500 MHz, where a pfet_01v8 with L >= 0.35 um hardly
-* conducts. L = 0.5 um keeps the stage slow (500 ps) at a useful current and its gds low.
+* oscillate. Measured on a fixed vring: keepers at 1/3 of the main inverters let the ring decay to
+* its mid-rail equilibrium at every vring from 0.7 to 1.3 V, at 0.42x below 0.9 V; at 2x they latch
+* it at 1.8 V; 0.5x and 0.83x ran from 0.7-0.8 V up to 1.8 V. 0.75x sits inside that window.
+* Low-Vt devices: vring is 0.99 V at 500 MHz (0.90 V at band 0, 1.17 V at band 7), where a
+* pfet_01v8 with L >= 0.35 um gives about 1 uA/um (|Vt| near 1 V). L = 0.5 um keeps the stage slow
+* (500 ps) at a useful current (115-130 uA) and its gds low.
 *
 * dco_rst high pulls o0 and o270 to vss: the held state is o0 = 0, o270 = 0, o180 = 1, o90 = 0,
 * with every main inverter except X3 (o0) and X1/K3 (o270) agreeing with it, so there is no

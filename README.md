@@ -44,6 +44,10 @@ checked over 128 bits of PRBS7 against the transmitted sequence.
 | DCO code for 500 MHz | band 3, fine 33.08 | tt_027C_1v80 | bench `lane` (block runs) | `dco_band`: pending (bench `dco`) |
 | DCO code for 500 MHz | band 7, fine 26.35 | ss_105C_1v71 | bench `lane` (block runs) | |
 | DCO code for 500 MHz | none: band 0 at code 0 is already above 500 MHz | ff_n40C_1v89 | bench `lane` (block runs) | the lane cannot run at ff: pending |
+| DCO fine step, band 3, all 63 steps | median 0.162 %, max 0.166 %, max/median 1.03, every step rising | tt_027C_1v80 | hand runs of `bench/dcorun.py` (bands 0 and 7 on a spread of steps: max 0.164 %) | `dco_fine_step`, `dco_monotonic`: pending (bench `dco`) |
+| DCO band steps, overlap, span | 7.9-8.0 %, 14.9-15.9 fine steps, 1.887x | tt_027C_1v80 | hand runs of `bench/dcorun.py` | |
+| DCO eight proportional cells | 0.50 of a fine step | tt_027C_1v80 | hand runs of `bench/dcorun.py` | `dco_prop`: pending (bench `dco`) |
+| DCO power: ring and array, clkbuf | 0.388 mW, 0.687 mW | tt_027C_1v80 | hand deck `bench/blocks/dco_tb.sp` | |
 | channel loss at 500 MHz | 5.24 dB | tt_027C_1v80 | bench `channel` | `channel_loss` (5 to 5.5): met |
 | channel pulse against the IFFT of its S21 | 0.084 % of peak | tt_027C_1v80 | bench `channel` | `channel_pulse` (max 5): met |
 | far-end crosstalk, aggressor alone | 3.38 mV | tt_027C_1v80 | bench `channel` | `crosstalk` (stretch, printed) |

@@ -90,4 +90,32 @@ Each names the block or bench, what was seen, why, and what changed.
   the eight bands, the failure that review R1 foresaw: the reference current is set by poly, but
   the ring's frequency at a given current still moves with the transistors and the temperature.
   Fix: open (signoff/pending): a lower band-0 ratio and a wider band span, or less spread in the
-  ring, with bench `dco` to hold rows dco_band and dco_fine_step at every corner.
+  ring, with bench `dco` to hold rows dco_band and dco_fine_step at every corner. The
+  fixed-code spread from ss to ff is 1.80x against the plan's 1.6x; at ff, f(band 0, code 0) is
+  504.8 MHz (hand runs of bench/dcorun.py).
+
+- **The ring did not oscillate with keepers at a third of the main inverters' strength**: below
+  that the ring decays to its mid-rail equilibrium. Fix: keepers at 0.75x (0.5x and 0.83x also
+  ran; 2x latched at 1.8 V).
+- **The ring was too weak at vring near 1 V.** Cause: pfet_01v8 at L >= 0.35 um has |Vt| near
+  1 V. Fix: low-Vt devices in the ring and the mirror.
+- **A band made of series resistance could not meet the 0.2 % fine step:** the fine step scales
+  1.7x across the bands. Fix: the band is a mirror ratio on a poly-set reference current, so every
+  band gets the same percentage.
+- **The fine step was 14 % smaller in band 7 than in band 0**: the ring's f goes as I^0.64 at
+  band 0 and I^0.55 at band 7. Fix: RFIX, 65 kohm of poly from vddo to vring.
+- **The measured frequency jumped 0.03 % at single codes.** Cause: the measurement window was tied
+  to the run's end while vring was still settling (time constant 1.7 ns). Fix: 0.2 pF decap (0.6
+  ns), the window fixed 6 ns after release, a second deck when too few periods are caught.
+- **A 10 um PMOS cell switched at its gate kicked the ring about 40 ps the wrong way a fine step**:
+  its channel charge (about 15 fC) came from the row node. Fix: a small switch at vddo plus a
+  static PMOS; the proportional cells likewise, with half-size dummies driven by p (they kicked
+  about 30 ps the wrong way an eight-cell step before).
+- **A 10 um static PMOS behind a switch took about 12 ns to fill.** Cause: its long channel. Fix:
+  the ladder redesigned for 43-75 kohm cells (static L 0.85-1.65 um).
+- **clkbuf's duty error was +22.6 ps**: the level shifter's slow rising edge. Fix: an NMOS-skewed
+  first inverter; now -4.2 ps at tt.
+- **`.ic` with `uic` did not restart the DCO where it stopped** (first period 2395 ps): inconsistent
+  device charges. Fix: `.ic` without `uic` (first period 2003.5 ps), as bench/lane.py does.
+- **dcorun's CPU figures were wrong when runs went in threads**: RUSAGE_CHILDREN mixes children.
+  Fix: per-child `os.wait4`.
