@@ -61,8 +61,9 @@ At ss_105C_1v71 the same run gives 0 errors over 128 bits (bits compared 128), a
 so the rows `lane_errors`, `lane_bits`, `eye_height` and `eye_width` are open there. That run met 4
 of the 23 binding rows (`lane_errors_typical`, `energy_per_bit`, `channel_loss`,
 `channel_pulse`) and printed SIGNOFF FAIL, because the four ff rows were not yet on the pending
-list; they are now, and every other item it failed is on that list with its reason. `.ci/run`
-prints the verdict of each CI run.
+list. With them on it, `.ci/run` on a clean clone of commit 4e61c1c gave the same figures (0 errors
+over 128 bits at tt and ss) and SIGNOFF OPEN, in 33 min 21 s. Later commits change only documents,
+pending rows without a colon, and comments in the DCO's SPICE.
 
 ![eye at tt](docs/eye_tt.png)
 
