@@ -12,10 +12,14 @@ Only numpy beyond the standard library. Each ngspice is single-threaded (SPICE_U
 to build/hand when the caller has not set it).
 """
 import os
-import re
-import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO_SP = os.path.join(ROOT, "spice", "dco.sp")
@@ -36,41 +40,6 @@ def rowcol(n):
     else:
         c = [1 if j < 8 - col else 0 for j in range(8)]
     return r, c
-
-
-def _read_raw(path):
-    """ngspice binary raw file (one transient plot) -> dict name -> array."""
-    with open(path, "rb") as f:
-        data = f.read()
-    k = data.find(b"Binary:\n")
-    if k < 0:
-        raise RuntimeError("dcorun: %s is not a binary raw file" % path)
-    head = data[:k].decode("latin-1").splitlines()
-    nvar = npts = None
-    names, invars = [], False
-    for line in head:
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            invars = True
-        elif invars:
-            p = line.split()
-            if len(p) >= 3:
-                names.append(p[1])
-    a = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8").reshape(npts, nvar)
-    return {nm.lower(): a[:, i] for i, nm in enumerate(names)}
-
-
-def _crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation); level may be an array."""
-    d = v - level
-    if rising:
-        idx = np.where((d[:-1] < 0) & (d[1:] >= 0))[0]
-    else:
-        idx = np.where((d[:-1] > 0) & (d[1:] <= 0))[0]
-    return t[idx] - d[idx] * (t[idx + 1] - t[idx]) / (d[idx + 1] - d[idx])
 
 
 def _deck(header, cells, band, n, prop, tstop, tmax, save_all):
@@ -102,21 +71,10 @@ def _deck(header, cells, band, n, prop, tstop, tmax, save_all):
 
 def _ngspice(deck, raw, log, workdir):
     """Runs one deck; returns this child's CPU seconds. Raises when ngspice fails."""
-    if os.path.exists(raw):
-        os.remove(raw)
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "build", "hand"))
-    with open(log, "w") as lf:
-        proc = subprocess.Popen(["ngspice", "-b", "-r", raw, deck], stdout=lf,
-                                stderr=subprocess.STDOUT, env=env, cwd=workdir)
-        # this child's own CPU time (callers may run several at once from threads)
-        _, status, ru = os.wait4(proc.pid, 0)
-        proc.returncode = rc = os.waitstatus_to_exitcode(status)
-    text = open(log, errors="replace").read()
-    if rc != 0 or not os.path.exists(raw) or re.search(r"(?im)^\s*error\b|simulation interrupted|"
-                                                       r"timestep too small", text):
-        raise RuntimeError("dcorun: ngspice failed on %s (rc %d), see %s" % (deck, rc, log))
-    return ru.ru_utime + ru.ru_stime
+    try:
+        return spicerun.run(deck, workdir, raw=os.path.basename(raw), write_raw=True).cpu_s
+    except spicerun.SpiceError as error:
+        raise RuntimeError(f"dcorun: {error}") from error
 
 
 def run(workdir, header, cells, band, n, prop=0, cycles=4, settle_s=6e-9, save_ic=False,
@@ -147,10 +105,10 @@ def run(workdir, header, cells, band, n, prop=0, cycles=4, settle_s=6e-9, save_i
             f.write(_deck(os.path.abspath(header), os.path.abspath(cells), band, n, prop, tstop,
                           tmax, save_ic))
         cpu += _ngspice(deck, raw, log, workdir)
-        d = _read_raw(raw)
+        d = rawfile.read(raw)
         t = d["time"]
         vdd = float(np.median(d["v(vddo)"]))
-        up0 = _crossings(t, d["v(ck0)"], vdd / 2, True)
+        up0 = measure.crossings(t, d["v(ck0)"], vdd / 2, True)
         late = up0[up0 > T_RELEASE + 0.5 * settle_s]
         if len(up0[up0 > t_settle]) >= cycles + 1 or len(late) < 2 or attempt == 1:
             break
@@ -166,14 +124,14 @@ def _analyse(d, band, n, prop, cycles, t_settle, save_ic):
     """Figures of one run from its raw data (see run)."""
     t = d["time"]
     vdd = float(np.median(d["v(vddo)"]))
-    up0 = _crossings(t, d["v(ck0)"], vdd / 2, True)
+    up0 = measure.crossings(t, d["v(ck0)"], vdd / 2, True)
     res = {"band": band, "n": n, "prop": prop, "vdd": vdd}
     # start from rest (R8): the first ck0 rising edge after dco_rst falls
     res["t_start_s"] = float(up0[up0 > T_RELEASE][0] - T_RELEASE) if np.any(up0 > T_RELEASE) \
         else float("nan")
     ck = {ph: d["v(ck%s)" % ph] for ph in ("0", "90", "180", "270")}
-    up = {ph: _crossings(t, v, vdd / 2, True) for ph, v in ck.items()}
-    dn = {ph: _crossings(t, v, vdd / 2, False) for ph, v in ck.items()}
+    up = {ph: measure.crossings(t, v, vdd / 2, True) for ph, v in ck.items()}
+    dn = {ph: measure.crossings(t, v, vdd / 2, False) for ph, v in ck.items()}
     c0 = up["0"][up["0"] > t_settle]
     res.update(freq_hz=0.0, period_s=0.0, duty_err_ps=float("nan"), quad_err_ps=float("nan"),
                duty_ps={}, quad_ps={}, power_w=float("nan"), vring_v=float("nan"))
@@ -214,8 +172,8 @@ def _analyse(d, band, n, prop, cycles, t_settle, save_ic):
         quad[ph] = float(np.mean(qs) * 1e12) if qs else float("nan")
     # ring phases: o180 against o0 at vring/2 (R8 start check: 180 +/- 10 degrees)
     o0, o180 = d["v(xdco.o0)"], d["v(xdco.o180)"]
-    r0 = _crossings(t, o0 - vring / 2, 0.0, True)
-    r180 = _crossings(t, o180 - vring / 2, 0.0, True)
+    r0 = measure.crossings(t, o0 - vring / 2, 0.0, True)
+    r180 = measure.crossings(t, o180 - vring / 2, 0.0, True)
     ph = []
     for ta in r0[(r0 >= t_a) & (r0 < t_b)]:
         u = r180[r180 > ta]
@@ -228,7 +186,7 @@ def _analyse(d, band, n, prop, cycles, t_settle, save_ic):
     res["quad_err_ps"] = float(max(abs(quad[ph]) for ph in ("90", "180", "270")))
     if save_ic:
         o0 = d["v(xdco.o0)"]
-        tic = _crossings(t, o0 - vring / 2, 0.0, True)
+        tic = measure.crossings(t, o0 - vring / 2, 0.0, True)
         tic = tic[tic >= t_a]
         if len(tic) == 0:
             raise RuntimeError("dcorun: no o0 crossing after settling: no state")

@@ -27,7 +27,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,8 +36,10 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
+import spicerun  # noqa: E402
 
 UI = 1e-9                 # 1.0 Gb/s
 LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
@@ -56,17 +57,11 @@ def fail(message):
 
 
 def ngspice(deck_path, folder):
-    """Run one deck single-threaded in its folder; return the log, raise on any ngspice error."""
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "hand"))
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (deck_path.stem + ".log")).write_text(log)
-    bad = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", log)
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {deck_path}: {bad.group(0) if bad else 'exit ' + str(done.returncode)}")
-    return log
+    """Run one deck in its folder; return the log, stop the bench on any ngspice error."""
+    try:
+        return spicerun.run(deck_path, folder).log
+    except spicerun.SpiceError as error:
+        fail(str(error))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -121,60 +116,6 @@ def vec(raw, *names):
             if key in raw:
                 return raw[key]
     fail(f"the lane's raw file has none of {names}")
-
-
-def fold_eye(t, vd, centres, labels, bins=100):
-    """Eye of vd around each bit centre (time), labelled with the transmitted bit.
-
-    Returns (theta, low1, high0): for each phase theta in UI the lowest 1 and the highest 0."""
-    theta = (np.arange(bins) + 0.5) / bins - 0.5
-    low1 = np.full(bins, np.inf)
-    high0 = np.full(bins, -np.inf)
-    for centre, bit in zip(centres, labels):
-        v = np.interp(centre + theta * UI, t, vd)
-        if bit:
-            low1 = np.minimum(low1, v)
-        else:
-            high0 = np.maximum(high0, v)
-    return theta, low1, high0
-
-
-def eye_figures(theta, low1, high0):
-    """Width at 0 V (UI), its centre (UI) and the height there (V), from a folded eye."""
-    open_ = (low1 > 0) & (high0 < 0)
-    if not open_.any():
-        return 0.0, 0.0, float(np.max(low1 - high0))
-    # longest run of open bins, the phase axis taken as circular
-    n = len(open_)
-    best_len, best_start = 0, 0
-    for start in range(n):
-        if open_[start] and not open_[start - 1]:
-            length = 0
-            while length < n and open_[(start + length) % n]:
-                length += 1
-            if length > best_len:
-                best_len, best_start = length, start
-    if best_len == 0:          # every bin open
-        best_len, best_start = n, 0
-    mid = (best_start + (best_len - 1) / 2.0) % n
-    centre = theta[0] + mid * (theta[1] - theta[0])
-    k = int(round(mid)) % n
-    return best_len / n, float(centre), float(low1[k] - high0[k])
-
-
-def check_bits(received, sent):
-    """Best alignment of the received bits against the periodic PRBS7 sequence `sent` (127 long).
-
-    Returns (errors, offset): received[i] is compared with sent[(i + offset) % 127]."""
-    rec = np.array(received, dtype=int)
-    ref = np.array(sent, dtype=int)
-    best = (len(rec) + 1, 0)
-    for offset in range(len(ref)):
-        expect = ref[(np.arange(len(rec)) + offset) % len(ref)]
-        errors = int(np.sum(expect != rec))
-        if errors < best[0]:
-            best = (errors, offset)
-    return best
 
 
 # ---------------------------------------------------------------------------------------------
@@ -308,31 +249,11 @@ CORNER_VDD = {"tt_027C_1v80": 1.8, "ss_105C_1v71": 1.71, "ff_n40C_1v89": 1.89}
 
 
 def eye_centre_from_link(raw, bits, skip):
-    """Phase (s after each bit's launch instant) of the eye centre at the sampler input.
-
-    For each candidate phase, the worst signed margin over the bits after `skip` is
-    min_j (2 b_j - 1) * v(j UI + phase); the centre is the middle of the widest open span."""
-    t, vd = raw["time"], raw["v(inp)"] - raw["v(inn)"]
-    phases = np.arange(0.0, 4 * UI, 2e-12)
-    first = int(math.ceil(skip / UI))
-    last = len(bits) - 5
-    js = np.arange(first, last)
-    sign = 2 * np.array(bits)[js] - 1
-    worst = np.array([np.min(sign * np.interp(js * UI + ph, t, vd)) for ph in phases])
-    open_ = worst > 0
-    if not open_.any():
-        fail("the link's eye at the sampler input is closed in the alignment run")
-    best_len, best_start, k = 0, 0, 0
-    while k < len(open_):
-        if open_[k]:
-            start = k
-            while k < len(open_) and open_[k]:
-                k += 1
-            if k - start > best_len:
-                best_len, best_start = k - start, start
-        k += 1
-    centre = phases[best_start] + (best_len - 1) * (phases[1] - phases[0]) / 2
-    return centre, best_len * (phases[1] - phases[0]) / UI, float(np.max(worst))
+    """Phase (s after each bit's launch instant) of the eye centre at the sampler input."""
+    try:
+        return measure.eye_centre(raw["time"], raw["v(inp)"] - raw["v(inn)"], bits, skip)
+    except ValueError as error:
+        fail(f"alignment run: {error}")
 
 
 def build_logic(folder):
@@ -419,7 +340,7 @@ def main():
     (folder / "pre.sp").write_text(pre)
     ngspice(folder / "pre.sp", folder)
     pre_raw = rawfile.read(folder / "pre.raw")
-    first = rawfile.crossings(pre_raw["time"], vec(pre_raw, "xlane.ck0"), vdd / 2)
+    first = measure.crossings(pre_raw["time"], vec(pre_raw, "xlane.ck0"), vdd / 2)
     if len(first) == 0:
         fail("no ck0 edge in the first 3 ns after the DCO's .ic")
     print(f"ck0_block_run_ps = {t_ck0 * 1e12:.2f}")
@@ -444,10 +365,10 @@ def analyse(folder, raw, victim, tx_t0, phi_c, aperture, vdd):
     vd = vec(raw, "xlane.inp") - vec(raw, "xlane.inn")
     half = vdd / 2
     # data sampling instants: ck0 and ck180 rising at the slicers, plus the aperture delay
-    samples = np.sort(np.concatenate([rawfile.crossings(t, vec(raw, "xlane.ck0"), half),
-                                      rawfile.crossings(t, vec(raw, "xlane.ck180"), half)])) + aperture
+    samples = np.sort(np.concatenate([measure.crossings(t, vec(raw, "xlane.ck0"), half),
+                                      measure.crossings(t, vec(raw, "xlane.ck180"), half)])) + aperture
     # deserialiser frames at clk250's rising edge, where the logic captures them
-    edges = rawfile.crossings(t, vec(raw, "clk250"), half)
+    edges = measure.crossings(t, vec(raw, "clk250"), half)
     edges = edges[edges > SETTLE]
     nframes = BITS_CHECKED // 4
     if len(edges) < nframes:
@@ -461,7 +382,7 @@ def analyse(folder, raw, victim, tx_t0, phi_c, aperture, vdd):
         for k in range(4):
             received.append(int(np.interp(tc, t, dq[k]) > half))
             capture.append(tc)
-    errors, offset = check_bits(received, prbs.prbs7(127, TX_SEED))
+    errors, offset = measure.check_bits(received, prbs.prbs7(127, TX_SEED))
 
     # the transmitted bit behind each received bit: same PRBS7 position, the latest whose centre
     # reached the sampler at least 1 ns before its capture
@@ -482,8 +403,8 @@ def analyse(folder, raw, victim, tx_t0, phi_c, aperture, vdd):
     phase_start = float(np.mean(own[:16] - centres[:16]))
     phase_rms = float(np.sqrt(np.mean((own - centres) ** 2)))
 
-    theta, low1, high0 = fold_eye(t, vd, own, labels)
-    width, centre_ui, height = eye_figures(theta, low1, high0)
+    theta, low1, high0 = measure.fold_eye(t, vd, own, labels)
+    width, centre_ui, height = measure.eye_figures(theta, low1, high0)
     at_own = np.interp(own, t, vd)
     signs = np.where(np.array(labels) == 1, at_own, -at_own)
     margin = float(np.min(signs))
@@ -498,7 +419,7 @@ def analyse(folder, raw, victim, tx_t0, phi_c, aperture, vdd):
 
     # the logic's vote over the checked words (observation): two's complement from the bridges
     vbits = [vec(raw, f"vote{k}") for k in range(6)]
-    wclk = rawfile.crossings(t, vec(raw, "word_clk"), half)
+    wclk = measure.crossings(t, vec(raw, "word_clk"), half)
     wclk = wclk[(wclk > lo_t) & (wclk < hi_t)]
     votes = []
     for tw in wclk:

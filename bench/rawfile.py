@@ -37,13 +37,3 @@ def read(path):
     table = body[: nvars * npoints].reshape(npoints, nvars)
     return {name: table[:, i].copy() for i, name in enumerate(names)}
 
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (linear interpolation), rising or falling."""
-    above = v > level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

@@ -18,19 +18,17 @@ rises with the code.
 """
 
 import os
-import re
-import resource
-import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
 
 PERIOD = 2e-9        # one DCO period at 500 MHz
 EDGE = 40e-12        # clock buffer edges, 0-100 % linear
 TD = 0.5e-9          # delay of the first rising edge of ck
 LOAD = 15e-15        # q and qb: 10 fF of wire + 5 fF deserialiser input
 TRIM_BITS = 5
-# ngspice start-up file for hand runs (one thread): build/hand/.spiceinit of this repository
-USERINIT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "hand")
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfINFaA]+)\s*$")
 
 
 def trim_levels(code):
@@ -68,30 +66,13 @@ def _run(workdir, name, text):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as f:
         f.write(text)
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", USERINIT)
-    env["OMP_NUM_THREADS"] = "1"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log, "w") as f:
-        f.write(p.stdout)
-    values = {}
-    for line in p.stdout.splitlines():
-        m = _VALUE.match(line)
-        if m:
-            try:
-                values[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
-    if p.returncode != 0 or "result_ok" not in values:
-        raise RuntimeError(f"ngspice failed on {deck} (rc {p.returncode}); see {log}")
-    return values, cpu
+    try:
+        done = spicerun.run(deck, workdir, need=("result_ok",))
+    except spicerun.SpiceError as error:
+        raise RuntimeError(str(error)) from error
+    return done.values, done.cpu_s
 
 
 def offset(workdir, header, cells, code, steps=14, vcm=0.9, span=0.128):
@@ -235,6 +216,7 @@ echo "result_ok = 1"
 
 if __name__ == "__main__":
     import argparse
+    import resource
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--workdir", default="build/work/slicer/run")
     ap.add_argument("--header", default="build/hand/tt_027C_1v80.spice")

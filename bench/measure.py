@@ -1,0 +1,145 @@
+"""Measurements shared by the benches: crossings, period, eye, bit check, bisection."""
+import numpy as np
+
+UI = 1e-9
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation), rising or falling."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("crossings: t and v must be arrays of the same length, two points or more")
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period(t, v, level, cycles=None):
+    """Mean period of v from its rising crossings of level (the last `cycles` of them).
+
+    Returns 0.0 when there are fewer than two crossings: a stopped clock has no frequency."""
+    up = crossings(t, v, level)
+    if cycles is not None:
+        up = up[-(cycles + 1):]
+    if len(up) < 2:
+        return 0.0
+    return float((up[-1] - up[0]) / (len(up) - 1))
+
+
+def frequency(t, v, level, cycles=None):
+    """1 / period, or 0.0 for a clock with no two rising crossings."""
+    p = period(t, v, level, cycles)
+    return 1.0 / p if p > 0 else 0.0
+
+
+def longest_open_span(open_, circular=False):
+    """(start, length) of the longest run of True in open_; (0, 0) when none is open.
+
+    circular: the axis wraps (a phase axis), so a run may continue from the end to the start."""
+    open_ = np.asarray(open_, dtype=bool)
+    n = len(open_)
+    if n == 0 or not open_.any():
+        return 0, 0
+    if open_.all():
+        return 0, n
+    # runs on the axis unrolled twice when it wraps, so that a run across the end is whole
+    seq = np.concatenate([open_, open_]) if circular else open_
+    best_len, best_start, run = 0, 0, 0
+    for k, is_open in enumerate(seq):
+        run = run + 1 if is_open else 0
+        if run > best_len:
+            best_len, best_start = run, k - run + 1
+    return best_start % n, min(best_len, n)
+
+
+def fold_eye(t, vd, centres, labels, bins=100, ui=UI):
+    """Eye of vd around each bit centre (time), labelled with the transmitted bit.
+
+    Returns (theta, low1, high0): for each phase theta in UI the lowest 1 and the highest 0."""
+    if len(centres) != len(labels) or len(centres) == 0:
+        raise ValueError("fold_eye: one label for each centre, at least one")
+    theta = (np.arange(bins) + 0.5) / bins - 0.5
+    low1 = np.full(bins, np.inf)
+    high0 = np.full(bins, -np.inf)
+    for centre, bit in zip(centres, labels):
+        v = np.interp(centre + theta * ui, t, vd)
+        if bit:
+            low1 = np.minimum(low1, v)
+        else:
+            high0 = np.maximum(high0, v)
+    if not np.isfinite(low1).all() or not np.isfinite(high0).all():
+        raise ValueError("fold_eye: both ones and zeros are needed for an eye")
+    return theta, low1, high0
+
+
+def eye_figures(theta, low1, high0):
+    """Width at 0 V (UI), its centre (UI) and the height there (V), from a folded eye."""
+    open_ = (low1 > 0) & (high0 < 0)
+    if not open_.any():
+        return 0.0, 0.0, float(np.max(low1 - high0))
+    n = len(open_)
+    start, length = longest_open_span(open_, circular=True)
+    mid = (start + (length - 1) / 2.0) % n
+    centre = theta[0] + mid * (theta[1] - theta[0])
+    k = int(round(mid)) % n
+    return length / n, float(centre), float(low1[k] - high0[k])
+
+
+def check_bits(received, sent):
+    """Best alignment of the received bits against the periodic sequence `sent`.
+
+    Returns (errors, offset): received[i] is compared with sent[(i + offset) % len(sent)]."""
+    rec = np.array(received, dtype=int)
+    ref = np.array(sent, dtype=int)
+    if rec.size == 0 or ref.size == 0:
+        raise ValueError("check_bits: no bits to compare")
+    if not np.isin(rec, (0, 1)).all() or not np.isin(ref, (0, 1)).all():
+        raise ValueError("check_bits: bits must be 0 or 1")
+    best = (len(rec) + 1, 0)
+    for offset in range(len(ref)):
+        expect = ref[(np.arange(len(rec)) + offset) % len(ref)]
+        errors = int(np.sum(expect != rec))
+        if errors < best[0]:
+            best = (errors, offset)
+    return best
+
+
+def eye_centre(t, vd, bits, skip, ui=UI, step=2e-12, phases_ui=4):
+    """Phase (s after each bit's launch) of the widest open span of the signed worst margin.
+
+    For each candidate phase the worst margin over bits j >= skip / ui is
+    min_j (2 b_j - 1) * vd(j ui + phase). Returns (centre, width in UI, best margin in V)."""
+    phases = np.arange(0.0, phases_ui * ui, step)
+    first = int(np.ceil(skip / ui))
+    js = np.arange(first, len(bits) - 5)
+    if len(js) == 0:
+        raise ValueError("eye_centre: too few bits after the skip")
+    sign = 2 * np.array(bits)[js] - 1
+    worst = np.array([np.min(sign * np.interp(js * ui + ph, t, vd)) for ph in phases])
+    start, length = longest_open_span(worst > 0)
+    if length == 0:
+        raise ValueError("eye_centre: the eye is closed")
+    centre = phases[start] + (length - 1) * step / 2
+    return centre, length * step / ui, float(np.max(worst))
+
+
+def bisect(decide, lo, hi, steps):
+    """Threshold of a monotonic decision: decide(x) is False at lo and True at hi.
+
+    Returns the midpoint of the last bracket after `steps` halvings."""
+    if steps < 1:
+        raise ValueError("bisect: at least one step")
+    if decide(lo) or not decide(hi):
+        raise ValueError("bisect: the decision does not change sign across the bracket")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if decide(mid):
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
