@@ -1,11 +1,4 @@
-// prop_path: the CDR loop's proportional path, the DCO's proportional cells p[7:0].
-//
-// At each word clock, from the word's vote (Cirlock architecture, Blocks and ports):
-//   vote > 0 : p[k] = 1 for k < C_PROP, the rest 0;
-//   vote < 0 : all off;
-//   vote = 0 : unchanged.
-// C_PROP 0..8 (9..15 act as 8). rst_n (asynchronous, active low) turns all cells off; ld
-// (asynchronous, active high) loads ld_p; rst_n has priority.
+// prop_path: proportional path of the loop
 module prop_path (
     input  logic              clk,
     input  logic              rst_n,
@@ -13,10 +6,13 @@ module prop_path (
     input  logic [7:0]        ld_p,
     input  logic signed [5:0] vote,
     input  logic [3:0]        c_prop,
+    input  logic              run,    // low: all cells off
+    input  logic              hold,   // high: no change
     output logic [7:0]        p
 );
-    logic [7:0] on;   // cells on for an UP word
+    logic [7:0] on;
 
+    // Cells on after an up vote, C_PROP 9..15 act as 8
     always_comb begin
         for (int k = 0; k < 8; k++)
             on[k] = (4'(k) < c_prop);
@@ -27,6 +23,10 @@ module prop_path (
             p <= '0;
         else if (ld)
             p <= ld_p;
+        else if (!run)
+            p <= '0;
+        else if (hold)
+            p <= p;
         else if (vote > 0)
             p <= on;
         else if (vote < 0)

@@ -1,6 +1,5 @@
 // rx_logic: Cirlock receive logic
 module rx_logic
-    import rx_pkg::*;
 (
     input  logic               clk250,
     input  logic               rst_n,
@@ -11,7 +10,7 @@ module rx_logic
     input  logic [3:0]         reg_addr,
     input  logic [7:0]         reg_wdata,
     input  logic               ld,
-    input  logic [STATE_W-1:0] ld_state,
+    input  logic [rx_pkg::STATE_W-1:0] ld_state,
     output logic [2:0]         band,
     output logic [7:0]         r,
     output logic [7:0]         c,
@@ -27,70 +26,149 @@ module rx_logic
     output logic               word_clk,
     output logic [7:0]         reg_rdata,
     output logic               trained,
-    output logic [STATE_W-1:0] state,
+    output logic [rx_pkg::STATE_W-1:0] state,
     output logic signed [5:0]  vote,
     output logic [5:0]         fine,
     output logic [2:0]         seq_state
 );
-    // Interface stub: the loop at fixed gains, no sequencer yet
+    // Resets: the watchdog resets the loop and holds the DCO, but keeps trims and registers
+    logic wd_rst, wd_sticky, rst_loop_n;
+
+    assign rst_loop_n = rst_n & ~wd_rst;
+    assign dco_rst    = ~rst_n | wd_rst;
+
+    watchdog u_wd (
+        .clk250(clk250), .refclk(refclk), .rst_n(rst_n), .ld(ld), .wd_rst(wd_rst),
+        .sticky(wd_sticky));
+
+    // 250 MHz capture and phase vote
     logic [1:0]        phase;
     logic [3:0]        cap_d, cap_e;
     logic              cap_v;
     logic signed [5:0] vote_w;
-    logic [17:0]       integ;
-    logic signed [17:0] step;
-    logic              clamp_lo, clamp_hi;
-    logic [11:0]       acc;
-    logic [5:0]        n_d, n_l;
-    logic [7:0]        r_d, c_d, r_l, c_l;
 
     reg_stage u_reg (
-        .clk250(clk250), .rst_n(rst_n), .ld(ld), .ld_phase(ld_state[PHASE_L +: PHASE_N]),
+        .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .ld_phase(ld_state[rx_pkg::PHASE_L +: rx_pkg::PHASE_N]),
         .d4(d4), .e4(e4), .phase(phase), .word_clk(word_clk), .cap_d(cap_d), .cap_e(cap_e),
         .cap_v(cap_v), .wd(word));
 
     bbpd_vote u_vote (
-        .clk250(clk250), .rst_n(rst_n), .ld(ld), .phase(phase), .cap_d(cap_d), .cap_e(cap_e),
-        .cap_v(cap_v), .vote(vote_w));
+        .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .phase(phase), .cap_d(cap_d),
+        .cap_e(cap_e), .cap_v(cap_v), .vote(vote_w));
 
-    always_ff @(posedge word_clk or negedge rst_n or posedge ld) begin
-        if (!rst_n)   vote <= '0;
-        else if (ld)  vote <= '0;
-        else          vote <= vote_w;
+    always_ff @(posedge word_clk or negedge rst_loop_n or posedge ld) begin
+        if (!rst_loop_n) vote <= '0;
+        else if (ld)     vote <= '0;
+        else             vote <= vote_w;
     end
 
+    // Registers
+    logic [3:0]  c_int, c_prop;
+    logic        hold, manual, recal, prbs_clr, trim_we;
+    logic [2:0]  band_man;
+    logic [5:0]  fine_man, trim_data;
+    logic [1:0]  trim_sel;
+    logic [23:0] trim;
+    logic [3:0]  cal_done, cal_fail;
+    logic [2:0]  restarts;
+    logic [15:0] prbs_errors;
+    logic        prbs_lock, prbs_seen;
+
+    regs u_regs (
+        .clk(word_clk), .rst_n(rst_n), .ld(ld), .ld_c_int(ld_state[rx_pkg::CINT_L +: rx_pkg::CINT_N]),
+        .ld_c_prop(ld_state[rx_pkg::CPROP_L +: rx_pkg::CPROP_N]), .we(reg_we), .addr(reg_addr),
+        .wdata(reg_wdata), .seq(seq_state), .trained(trained), .wd_sticky(wd_sticky),
+        .restarts(restarts), .cal_done(cal_done), .cal_fail(cal_fail), .band(band),
+        .fine(fine), .trim(trim), .prbs_errors(prbs_errors), .prbs_lock(prbs_lock),
+        .prbs_seen(prbs_seen), .c_int(c_int), .c_prop(c_prop), .hold(hold), .manual(manual),
+        .recal(recal), .prbs_clr(prbs_clr), .band_man(band_man), .fine_man(fine_man),
+        .trim_we(trim_we), .trim_sel(trim_sel), .trim_data(trim_data), .rdata(reg_rdata));
+
+    // Offset calibration
+    logic cal_start, cal_end;
+
+    offset_cal u_cal (
+        .clk250(clk250), .rst_n(rst_n), .ld(ld), .ld_trim(ld_state[rx_pkg::TRIM_L +: rx_pkg::TRIM_N]),
+        .ld_done(ld_state[rx_pkg::DONE_L +: rx_pkg::DONE_N]), .ld_fail(ld_state[rx_pkg::FAIL_L +: rx_pkg::FAIL_N]),
+        .start(cal_start), .cap_d(cap_d), .cap_e(cap_e), .cap_v(cap_v), .trim_we(trim_we),
+        .trim_sel(trim_sel), .trim_data(trim_data), .trim(trim), .cal(cal), .cal_b(cal_b),
+        .done(cal_end), .cal_done(cal_done), .cal_fail(cal_fail));
+
+    assign trim0 = trim[5:0];
+    assign trim1 = trim[11:6];
+    assign trim2 = trim[17:12];
+    assign trim3 = trim[23:18];
+
+    // Frequency detector
+    logic        fd_start, fd_n256, fd_done, ref_tog;
+    logic [13:0] fd_count;
+
+    freq_detect u_fd (
+        .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .refclk(refclk), .start(fd_start),
+        .n256(fd_n256), .done(fd_done), .count(fd_count), .ref_tog(ref_tog));
+
+    // Sequencer
+    logic        sload, loop_run;
+    logic [17:0] sload_val, integ;
+    logic [9:0]  last_step;
+    logic [6:0]  known;
+    logic [69:0] steps;
+
+    sequencer u_seq (
+        .clk(word_clk), .rst_n(rst_loop_n), .ld(ld), .ld_seq(ld_state[rx_pkg::SEQ_L +: rx_pkg::SEQ_N]),
+        .ld_band(ld_state[rx_pkg::BAND_L +: rx_pkg::BAND_N]), .ld_last(ld_state[rx_pkg::LAST_L +: rx_pkg::LAST_N]),
+        .ld_known(ld_state[rx_pkg::KNOWN_L +: rx_pkg::KNOWN_N]), .ld_step(ld_state[rx_pkg::STEP_L +: rx_pkg::STEP_N]),
+        .cal_ok(&cal_done), .cal_end(cal_end), .recal(recal), .cal_start(cal_start),
+        .ref_tog(ref_tog), .fd_done(fd_done), .fd_count(fd_count), .fd_start(fd_start),
+        .fd_n256(fd_n256), .vote(vote_w), .integ(integ), .manual(manual),
+        .band_man(band_man), .fine_man(fine_man), .sload(sload), .sload_val(sload_val),
+        .loop_run(loop_run), .band(band), .seq(seq_state), .trained(trained),
+        .restarts(restarts), .last_step(last_step), .known(known), .steps(steps));
+
+    // Proportional path
     prop_path u_prop (
-        .clk(word_clk), .rst_n(rst_n), .ld(ld), .ld_p(ld_state[P_L +: P_N]), .vote(vote_w),
-        .c_prop(rx_pkg::C_PROP_RST), .p(p));
+        .clk(word_clk), .rst_n(rst_loop_n), .ld(ld), .ld_p(ld_state[rx_pkg::P_L +: rx_pkg::P_N]),
+        .vote(vote_w), .c_prop(c_prop), .run(loop_run), .hold(hold), .p(p));
+
+    // Integral path
+    logic [17:0]        base;
+    logic signed [17:0] step;
+    logic               clamp_lo, clamp_hi;
+    logic [11:0]        acc;
+    logic [5:0]         n_d, n_l;
 
     integrator u_int (
-        .clk(word_clk), .rst_n(rst_n), .ld(ld), .ld_acc(ld_state[INTEG_L +: INTEG_N]),
-        .vote(vote_w), .c_int(rx_pkg::C_INT_RST), .acc(integ), .step(step), .clamp_lo(clamp_lo),
+        .clk(word_clk), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]),
+        .vote(vote_w), .c_int(c_int), .hold(hold || !loop_run), .sload(sload),
+        .sload_val(sload_val), .acc(integ), .base(base), .step(step), .clamp_lo(clamp_lo),
         .clamp_hi(clamp_hi));
 
     dsm1 u_dsm (
-        .clk(word_clk), .rst_n(rst_n), .ld(ld), .ld_acc(ld_state[ACC_L +: ACC_N]),
-        .ld_x(ld_state[INTEG_L +: INTEG_N]), .x(integ), .step(step), .clamp_lo(clamp_lo),
+        .clk(word_clk), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::ACC_L +: rx_pkg::ACC_N]),
+        .ld_x(ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]), .x(base), .step(step), .clamp_lo(clamp_lo),
         .clamp_hi(clamp_hi), .acc(acc), .n(fine), .n_d(n_d), .n_l(n_l));
+
+    // Row and column codes from flops; next and load values decoded apart
+    logic [7:0] r_d, c_d, r_l, c_l;
 
     rowcol u_rc_d (.n(n_d), .r(r_d), .c(c_d));
     rowcol u_rc_l (.n(n_l), .r(r_l), .c(c_l));
 
-    always_ff @(posedge word_clk or negedge rst_n or posedge ld) begin
-        if (!rst_n) begin
-            r <= '0;  c <= '0;  band <= '0;
+    always_ff @(posedge word_clk or negedge rst_loop_n or posedge ld) begin
+        if (!rst_loop_n) begin
+            r <= '0;  c <= '0;
         end else if (ld) begin
-            r <= r_l; c <= c_l; band <= ld_state[BAND_L +: BAND_N];
+            r <= r_l; c <= c_l;
         end else begin
             r <= r_d; c <= c_d;
         end
     end
 
-    assign trim0 = '0;  assign trim1 = '0;  assign trim2 = '0;  assign trim3 = '0;
-    assign cal = 1'b0;  assign cal_b = 1'b1;
-    assign dco_rst = ~rst_n;
-    assign trained = 1'b0;
-    assign seq_state = S_OFFSET_CAL;
-    assign reg_rdata = {reg_we, reg_addr[0], refclk, 5'd0} & 8'd0;
-    assign state = {ld_state[STATE_W-1:BAND_L+BAND_N], band, integ, acc, p, phase};
+    // PRBS checker
+    prbs7_check u_prbs (
+        .clk(word_clk), .rst_n(rst_loop_n), .ld(ld), .clr(prbs_clr), .word(word),
+        .lock(prbs_lock), .seen(prbs_seen), .errors(prbs_errors));
+
+    assign state = {steps, known, last_step, c_prop, c_int, cal_fail, cal_done, seq_state,
+                    trim, band, integ, acc, p, phase};
 endmodule

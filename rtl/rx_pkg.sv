@@ -7,7 +7,6 @@ package rx_pkg;
     localparam logic [2:0] S_TRAINED    = 3'd3;
 
     // Loop constants
-    localparam int          FRAC_W     = 12;                 // integrator fraction bits
     localparam logic [17:0] INTEG_TOP  = 18'(63 * 4096);     // integrator clamp, 63.0
     localparam logic [3:0]  C_INT_RST  = 4'd11;              // design review D10
     localparam logic [3:0]  C_PROP_RST = 4'd3;
@@ -47,8 +46,11 @@ package rx_pkg;
     localparam int STEP_L  = 103;  localparam int STEP_N  = 70;   // band step b (b to b+1), 6.4
     localparam int STATE_W = 173;
 
-    // State that rst_n gives (the start code, design review D2)
+    // State that rst_n gives (the start code, design review D2); used by the cosimulation
+    // wrapper and the benches, not by rx_logic itself
+    /* verilator lint_off UNUSEDPARAM */
     localparam logic [STATE_W-1:0] START_STATE =
         {70'd0, 7'd0, STEP_NOMINAL, C_PROP_RST, C_INT_RST, 4'd0, 4'd0, S_OFFSET_CAL,
          24'd0, 3'd0, 18'd0, 12'd0, 8'd0, 2'd0};
+    /* verilator lint_on UNUSEDPARAM */
 endpackage

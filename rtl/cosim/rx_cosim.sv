@@ -16,16 +16,15 @@
 // digits (rx_pkg layout), read at time 0. A missing, short or garbled file, or a field out of
 // range, prints a line starting with "rx_cosim: ERROR" and loads the start state instead.
 module rx_cosim
-    import rx_pkg::*;
 (
     input  logic [11:0]  din,
     output logic [77:64] dout_2,
     output logic [63:32] dout_1,
     output logic [31:0]  dout_0
 );
-    localparam int STATE_DIGITS = (STATE_W + 3) / 4;
+    localparam int STATE_DIGITS = (rx_pkg::STATE_W + 3) / 4;
 
-    logic [STATE_W-1:0] ld_state = START_STATE;
+    logic [rx_pkg::STATE_W-1:0] ld_state = rx_pkg::START_STATE;
     logic               loaded   = 1'b0;
 
     // Read and check the state file
@@ -62,19 +61,19 @@ module rx_cosim
             else if (digits != STATE_DIGITS)
                 $display("rx_cosim: ERROR: logic_state.txt holds %0d hex digits, not %0d; loading the start state",
                          digits, STATE_DIGITS);
-            else if (v[4*STATE_DIGITS-1:STATE_W] != '0)
-                $display("rx_cosim: ERROR: logic_state.txt is wider than %0d bits; loading the start state", STATE_W);
-            else if (v[INTEG_L +: INTEG_N] > INTEG_TOP)
-                $display("rx_cosim: ERROR: integrator %h above 63.0; loading the start state", v[INTEG_L +: INTEG_N]);
-            else if (v[SEQ_L +: SEQ_N] > S_TRAINED)
-                $display("rx_cosim: ERROR: sequencer state %0d unknown; loading the start state", v[SEQ_L +: SEQ_N]);
+            else if (v[4*STATE_DIGITS-1:rx_pkg::STATE_W] != '0)
+                $display("rx_cosim: ERROR: logic_state.txt is wider than %0d bits; loading the start state", rx_pkg::STATE_W);
+            else if (v[rx_pkg::INTEG_L +: rx_pkg::INTEG_N] > rx_pkg::INTEG_TOP)
+                $display("rx_cosim: ERROR: integrator %h above 63.0; loading the start state", v[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]);
+            else if (v[rx_pkg::SEQ_L +: rx_pkg::SEQ_N] > rx_pkg::S_TRAINED)
+                $display("rx_cosim: ERROR: sequencer state %0d unknown; loading the start state", v[rx_pkg::SEQ_L +: rx_pkg::SEQ_N]);
             else
-                ld_state = v[STATE_W-1:0];
+                ld_state = v[rx_pkg::STATE_W-1:0];
         end
         $display("rx_cosim: band %0d integrator %h acc %h p %h phase %0d state %0d c_int %0d c_prop %0d",
-                 ld_state[BAND_L +: BAND_N], ld_state[INTEG_L +: INTEG_N], ld_state[ACC_L +: ACC_N],
-                 ld_state[P_L +: P_N], ld_state[PHASE_L +: PHASE_N], ld_state[SEQ_L +: SEQ_N],
-                 ld_state[CINT_L +: CINT_N], ld_state[CPROP_L +: CPROP_N]);
+                 ld_state[rx_pkg::BAND_L +: rx_pkg::BAND_N], ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N], ld_state[rx_pkg::ACC_L +: rx_pkg::ACC_N],
+                 ld_state[rx_pkg::P_L +: rx_pkg::P_N], ld_state[rx_pkg::PHASE_L +: rx_pkg::PHASE_N], ld_state[rx_pkg::SEQ_L +: rx_pkg::SEQ_N],
+                 ld_state[rx_pkg::CINT_L +: rx_pkg::CINT_N], ld_state[rx_pkg::CPROP_L +: rx_pkg::CPROP_N]);
         // Raise the load only once the decoded load values have settled
         /* verilator lint_off STMTDLY */
         #1 loaded = 1'b1;
@@ -93,7 +92,7 @@ module rx_cosim
     logic [7:0]         reg_rdata;
     logic [5:0]         fine;
     logic [2:0]         seq_state;
-    logic [STATE_W-1:0] state;
+    logic [rx_pkg::STATE_W-1:0] state;
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign ld_core = din[10] & loaded;
