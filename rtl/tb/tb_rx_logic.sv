@@ -1,23 +1,5 @@
-`timescale 1ps/1ps
-// tb_rx_logic: self-checking Icarus bench of the Cirlock receive logic (first cut).
-//
-// Cases:
-//   rowcol     all 64 codes: the brief's r/c formulas, cells on == n through the cell's local
-//              decode, exactly one cell changed per step (also across row boundaries)
-//   integrator clamps at 0 and 63.0, step size at C_INT 8, 0, 12 and 15 (acts as 12)
-//   dsm1       mean of n over 4096 words == x exactly, for several x; n within 0..63 at the ends
-//   prop_path  C_PROP 0..15 (9..15 act as 8) with votes +1, 0, -1; reset; load
-//   bbpd_vote  vote sign from a PRBS7 bit sequence with explicit late and early edge samples
-//   loop       rx_logic against a reference of the documented behaviour, clk250 edge by edge:
-//              vote, word, p, integrator, accumulator, fine code and r, c at every word clock,
-//              through late, early and quiet stretches at C_INT 8, and at 0 and 4 against both
-//              fine ends
-//   reset      start code while rst_n is low; dco_rst
-//   load       codes shown while ld is high with clk250 stopped; state read-back; word phase
-//              (first word clock after the release) for phases 0..3; loop runs on from the state
-//   latency    clk250 edges from the capture of a word's last group to p and to r, c
-//   band       steps by band_up / band_dn, held at 7 and 0, no step with both
-// Prints "tb_rx_logic: N passed, M failed".
+`timescale 1ps/1fs
+// tb_rx_logic: Icarus bench of the receive logic
 module tb_rx_logic;
     int n_pass = 0;
     int n_fail = 0;
@@ -80,13 +62,15 @@ module tb_rx_logic;
 
     // ------------------------------------------------------------------ integrator
     logic              i_clk = 0, i_rst_n = 1, i_ld = 0;
-    logic [17:0]        i_ld_acc, i_acc;
+    logic [17:0]        i_ld_acc, i_acc, i_base;
     logic signed [17:0] i_step;
-    logic               i_lo, i_hi;
+    logic               i_lo, i_hi, i_hold = 0, i_sload = 0;
+    logic [17:0]        i_sval = '0;
     logic signed [5:0]  i_vote;
     logic [3:0]         i_c_int;
     integrator u_integrator (.clk(i_clk), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
-                             .vote(i_vote), .c_int(i_c_int), .acc(i_acc), .step(i_step),
+                             .vote(i_vote), .c_int(i_c_int), .hold(i_hold), .sload(i_sload),
+                             .sload_val(i_sval), .acc(i_acc), .base(i_base), .step(i_step),
                              .clamp_lo(i_lo), .clamp_hi(i_hi));
 
     task automatic int_case(input int start, input int vote, input int c_int, input int words,
@@ -104,7 +88,7 @@ module tb_rx_logic;
 
     task automatic test_integrator;
         i_rst_n = 0; #1;
-        check(i_acc == 18'(32 * 4096), "integrator reset to 32.0");
+        check(i_acc == 18'd0, "integrator reset to 0.0 (start code)");
         i_rst_n = 1; #1;
         int_case(32 * 4096, 16, 8, 1, 32 * 4096 + 256, "32.0 + 16 votes at C_INT 8");
         int_case(32 * 4096, -16, 0, 1, 16 * 4096, "32.0 - 16 votes at C_INT 0");
@@ -116,6 +100,15 @@ module tb_rx_logic;
         int_case(100, -16, 8, 1, 0, "clamp at 0 from above");
         int_case(3 * 4096, -16, 0, 5, 0, "held at 0 over 5 DN words");
         int_case(0, 1, 12, 1, 1, "leaves 0 on an UP vote");
+        // hold: no change; a synchronous load replaces the value and drops the pending step
+        i_hold = 1;
+        int_case(20 * 4096, 16, 0, 3, 20 * 4096, "held over 3 UP words");
+        i_hold = 0;
+        i_sval = 18'(41 * 4096 + 5); i_sload = 1;
+        #1 i_clk = 1; #1 i_clk = 0; i_sload = 0;
+        check(i_acc == 18'(41 * 4096 + 5), $sformatf("integrator synchronous load: %0d", i_acc));
+        #1 i_clk = 1; #1 i_clk = 0;
+        check(i_acc == 18'(41 * 4096 + 5), "integrator: no stale step after a synchronous load");
     endtask
 
     // ------------------------------------------------------------------ dsm1
@@ -156,7 +149,7 @@ module tb_rx_logic;
 
     task automatic test_dsm1;
         s_rst_n = 0; #1;
-        check(s_n == 6'd32 && s_acc == 0, "dsm1 reset to n 32, acc 0");
+        check(s_n == 6'd0 && s_acc == 0, "dsm1 reset to n 0, acc 0 (start code)");
         s_rst_n = 1; #1;
         dsm_case(20 * 4096 + 1234, 0);
         dsm_case(20 * 4096 + 1234, 3000);
@@ -175,8 +168,9 @@ module tb_rx_logic;
     logic [7:0]        q_ld_p, q_p;
     logic signed [5:0] q_vote;
     logic [3:0]        q_c_prop;
+    logic              q_run = 1, q_hold = 0;
     prop_path u_prop (.clk(q_clk), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
-                      .c_prop(q_c_prop), .p(q_p));
+                      .c_prop(q_c_prop), .run(q_run), .hold(q_hold), .p(q_p));
 
     task automatic test_prop;
         logic [7:0] want;
@@ -200,6 +194,11 @@ module tb_rx_logic;
         #1;
         check(q_p == 8'hA5, "prop_path load");
         q_ld = 0;
+        q_c_prop = 3; q_hold = 1; q_vote = 1; #1 q_clk = 1; #1 q_clk = 0;
+        check(q_p == 8'hA5, "prop_path hold: unchanged on an UP vote");
+        q_hold = 0; q_run = 0; #1 q_clk = 1; #1 q_clk = 0;
+        check(q_p == 8'h00, "prop_path not running: all off");
+        q_run = 1;
     endtask
 
     // ------------------------------------------------------------------ bit streams
@@ -305,30 +304,47 @@ module tb_rx_logic;
         v_ld = 0;
     endtask
 
-    // ------------------------------------------------------------------ rx_logic
+    // ------------------------------------------------------------------ rx_logic, loop
+    localparam int SW = rx_pkg::STATE_W;
+
     logic              clk250 = 0, clk_run = 0;
-    logic              rst_n = 1, ld = 0;
+    logic              rst_n = 1, ld = 0, refclk = 0;
     logic [3:0]        d4 = 0, e4 = 0, c_int = 8, c_prop = 3;
-    logic              band_up = 0, band_dn = 0;
-    logic [42:0]       ld_state = '0;
-    logic [2:0]        band;
-    logic [7:0]        r, c, p;
+    logic [SW-1:0]     ld_state = rx_pkg::START_STATE;
+    logic [2:0]        band, seq_state;
+    logic [7:0]        r, c, p, reg_rdata;
+    logic [5:0]        trim0, trim1, trim2, trim3;
     logic [15:0]       word;
-    logic              word_clk, dco_rst;
+    logic              word_clk, dco_rst, cal, cal_b, trained;
     logic signed [5:0] vote;
     logic [5:0]        fine;
-    logic [42:0]       state;
+    logic [SW-1:0]     state;
 
-    rx_logic dut (.clk250(clk250), .rst_n(rst_n), .d4(d4), .e4(e4), .c_int(c_int),
-                  .c_prop(c_prop), .band_up(band_up), .band_dn(band_dn), .ld(ld), .ld_state(ld_state), .band(band), .r(r), .c(c),
-                  .p(p), .word(word), .word_clk(word_clk), .dco_rst(dco_rst), .vote(vote),
-                  .fine(fine), .state(state));
+    rx_logic dut (.clk250(clk250), .rst_n(rst_n), .refclk(refclk), .d4(d4), .e4(e4),
+                  .reg_we(1'b0), .reg_addr(4'd0), .reg_wdata(8'd0), .ld(ld), .ld_state(ld_state),
+                  .band(band), .r(r), .c(c), .p(p), .trim0(trim0), .trim1(trim1), .trim2(trim2),
+                  .trim3(trim3), .cal(cal), .cal_b(cal_b), .dco_rst(dco_rst), .word(word),
+                  .word_clk(word_clk), .reg_rdata(reg_rdata), .trained(trained), .state(state),
+                  .vote(vote), .fine(fine), .seq_state(seq_state));
 
     always #2000 if (clk_run) clk250 = ~clk250;
 
-    // Drive the stream from edge index j0 on: group j goes out at clk250's falling edge
-    // before capture edge j (the deserialiser's launch edge).
-    int edge_j = -1;                   // index of the last clk250 rising edge since release
+    // A state with the loop's fields set, the rest as the start state
+    function automatic logic [SW-1:0] mk_state(input int bnd, input int integ, input int acc,
+                                               input logic [7:0] pp, input int ph, input int sq,
+                                               input int ci, input int cp);
+        logic [SW-1:0] v;
+        v = rx_pkg::START_STATE;
+        v[rx_pkg::BAND_L  +: rx_pkg::BAND_N]  = 3'(bnd);
+        v[rx_pkg::INTEG_L +: rx_pkg::INTEG_N] = 18'(integ);
+        v[rx_pkg::ACC_L   +: rx_pkg::ACC_N]   = 12'(acc);
+        v[rx_pkg::P_L     +: rx_pkg::P_N]     = pp;
+        v[rx_pkg::PHASE_L +: rx_pkg::PHASE_N] = 2'(ph);
+        v[rx_pkg::SEQ_L   +: rx_pkg::SEQ_N]   = 3'(sq);
+        v[rx_pkg::CINT_L  +: rx_pkg::CINT_N]  = 4'(ci);
+        v[rx_pkg::CPROP_L +: rx_pkg::CPROP_N] = 4'(cp);
+        return v;
+    endfunction
 
     task automatic drive_group(input int j);
         for (int k = 0; k < 4; k++) begin
@@ -347,18 +363,16 @@ module tb_rx_logic;
         return v;
     endfunction
 
-    // Run `edges` clk250 edges after a release (reset or load) whose word phase was P, checking
-    // every word clock against the reference. Returns through the globals.
-    task automatic run_loop(input int edges, input int P, input string tag, output int n_words);
+    // Run `edges` clk250 edges after a release (reset or load), checking every word clock
+    // against the reference.
+    task automatic run_loop(input int edges, input string tag, output int n_words);
         logic wc_prev;
         int   bad = 0;
         n_words = 0;
         wc_prev = word_clk;
-        // called with clk250 low, before the first edge after the release
         for (int j = 0; j < edges; j++) begin
             drive_group(j);
             @(posedge clk250);
-            edge_j = j;
             #1;
             if (word_clk && !wc_prev) begin
                 // vote counts loaded 2 edges ago; the word's last group was captured at edge
@@ -395,19 +409,31 @@ module tb_rx_logic;
         check(bad == 0, $sformatf("loop %s: %0d of %0d word clocks differ from the reference", tag, bad, n_words));
     endtask
 
-    task automatic do_reset;
+    // Reset, then load PHASE_LOCK at band 3, 32.0 with the gains; refclk stays still, so
+    // neither the time-outs nor the watchdog run
+    task automatic do_start;
+        clk_run = 0;
+        #10 rst_n = 0;
+        #10 rst_n = 1;
+        ld_state = mk_state(3, 32 * 4096, 0, 8'h00, 0, 2, int'(c_int), int'(c_prop));
+        #10 ld = 1;
+        #10 ld = 0;
+        I_ref = 32 * 4096; A_ref = 0; n_ref = 32; vq_ref = 0; p_ref = 0;
+        clk250 = 0;
+        #500 clk_run = 1;
+    endtask
+
+    task automatic test_reset_code;
         clk_run = 0;
         #10 rst_n = 0;
         #10;
-        check(band == 3 && r == 8'h0F && c == 8'h00 && p == 8'h00 && fine == 32 && dco_rst == 1
-              && state == {3'd3, 18'(32 * 4096), 12'd0, 8'd0, 2'd0},
+        check(band == 0 && r == 8'h00 && c == 8'h00 && p == 8'h00 && fine == 0 && dco_rst == 1 &&
+              cal == 0 && cal_b == 1 && {trim3, trim2, trim1, trim0} == 0 && trained == 0 &&
+              seq_state == rx_pkg::S_OFFSET_CAL && state == rx_pkg::START_STATE,
               $sformatf("reset start code: band %0d r %b c %b p %b fine %0d dco_rst %b",
                         band, r, c, p, fine, dco_rst));
         #10 rst_n = 1;
         #1 check(dco_rst == 0, "dco_rst follows rst_n");
-        I_ref = 32 * 4096; A_ref = 0; n_ref = 32; vq_ref = 0; p_ref = 0;
-        clk250 = 0;
-        #500 clk_run = 1;
     endtask
 
     task automatic test_loop;
@@ -416,31 +442,32 @@ module tb_rx_logic;
         int bits [] = '{64, 1600, 3000, 200, 1000, 1000, 1328};
         make_stream(mode, bits);
         c_int = 8; c_prop = 3;
-        do_reset();
-        run_loop(NB / 4 - 8, 0, "C_INT 8 C_PROP 3", nw);
+        do_start();
+        run_loop(NB / 4 - 8, "C_INT 8 C_PROP 3", nw);
         check(I_ref != 32 * 4096, "loop C_INT 8 moved the integrator");
-        // fast gain: both fine ends through the whole logic
         begin
             int mode2 [] = '{1, -1, 1};
             int bits2 [] = '{1024, 2048, 5120};
             make_stream(mode2, bits2);
         end
         c_int = 0; c_prop = 8;
-        do_reset();
-        run_loop(NB / 4 - 8, 0, "C_INT 0 C_PROP 8, both ends", nw);
+        do_start();
+        run_loop(NB / 4 - 8, "C_INT 0 C_PROP 8, both ends", nw);
         check(fine == 63 && r == 8'b0111_1111 && c == 8'b0000_0001, "loop at the top code 63");
-        // fractional steps against both clamps
         begin
             int mode3 [] = '{1, -1, 1, -1};
             int bits3 [] = '{1500, 3000, 2200, 1492};
             make_stream(mode3, bits3);
         end
         c_int = 4; c_prop = 2;
-        do_reset();
-        run_loop(NB / 4 - 8, 0, "C_INT 4 C_PROP 2, both ends", nw);
+        do_start();
+        run_loop(NB / 4 - 8, "C_INT 4 C_PROP 2, both ends", nw);
+        c_int = 11; c_prop = 3;
+        do_start();
+        run_loop(600, "C_INT 11 C_PROP 3 (reset gains)", nw);
+        clk_run = 0;
     endtask
 
-    // Watch the two fine ends inside the C_INT 0 run
     int seen_top = 0, seen_bottom = 0;
     always @(posedge word_clk) begin
         #2;
@@ -464,23 +491,24 @@ module tb_rx_logic;
             p_l = 8'h07 >> P;
             clk_run = 0;
             #100;
-            ld_state = {3'(band_l), 18'(I_l), 12'(A_l), p_l, 2'(P)};
+            ld_state = mk_state(band_l, I_l, A_l, p_l, P, 2, 8, 3);
+            ld_state[rx_pkg::TRIM_L +: 24] = 24'hA5C3_1F ^ 24'(P);
+            ld_state[rx_pkg::STEP_L +: 10] = 10'(47 * 16 + P);
+            ld_state[rx_pkg::KNOWN_L] = 1'b1;
             #10 ld = 1;
             #10;
             n_l = I_l / 4096 + ((A_l < I_l % 4096) ? 1 : 0);
             check(band == 3'(band_l) && p == p_l && fine == 6'(n_l) && {r, c} == rc_ref(n_l) &&
-                  state == ld_state && word_clk == (P == 3 || P == 0),
+                  state == ld_state && word_clk == (P == 3 || P == 0) &&
+                  {trim3, trim2, trim1, trim0} == ld_state[rx_pkg::TRIM_L +: 24],
                   $sformatf("load phase %0d: codes band %0d p %h n %0d (expected %0d, %h, %0d), state %h",
                             P, band, p, fine, band_l, p_l, n_l, state));
-            // clk250 runs while ld is high: nothing moves
             clk250 = 0;
             clk_run = 1;
             repeat (6) @(posedge clk250);
             #1 check(state == ld_state && {r, c} == rc_ref(n_l), $sformatf("load phase %0d: held while ld is high", P));
             @(negedge clk250);
             ld = 0;
-            I_ref = I_l; A_ref = A_l; n_ref = n_l; vq_ref = 0; p_ref = p_l;
-            // first word clock after the release: the edge where the phase goes from 2 to 3
             wc0 = word_clk;
             first_rise = -1;
             for (int j = 0; j < 4; j++) begin
@@ -490,7 +518,6 @@ module tb_rx_logic;
             end
             check(first_rise == (6 - P) % 4, $sformatf("load phase %0d: first word clock at edge %0d, expected %0d",
                                                      P, first_rise, (6 - P) % 4));
-            // run on from the state: replay with the reference from a fresh load
             clk_run = 0;
             #100;
             ld = 1; #10;
@@ -499,24 +526,23 @@ module tb_rx_logic;
             @(negedge clk250);
             ld = 0;
             I_ref = I_l; A_ref = A_l; n_ref = n_l; vq_ref = 0; p_ref = p_l;
-            run_loop(600, P, $sformatf("after load, phase %0d", P), nw);
+            run_loop(600, $sformatf("after load, phase %0d", P), nw);
             check(band == 3'(band_l), $sformatf("load phase %0d: band kept", P));
         end
+        clk_run = 0;
     endtask
 
     // ------------------------------------------------------------------ latency
     task automatic test_latency;
         int mode [] = '{0, 1, 0};
-        int bits [] = '{12 + 16 * 8, 16, 4000};    // the late word is word-aligned (see below)
+        int bits [] = '{12 + 16 * 8, 16, 4000};
         int e_last, e_p = -1, e_rc = -1;
         logic [7:0] p0, r0, c0;
         make_stream(mode, bits);
-        // after reset (phase 0) the first edge captures group 1 of a word, so a word starts at
-        // stream group 3 + 4m: stream bit 12 + 16m. The late word is bits 140..155 (m = 8, groups
-        // 35..38): quiet before and after, so it is the only word that votes; its last group is
-        // stream group 38.
+        // after the load (phase 0) the first edge captures group 1 of a word, so a word starts
+        // at stream group 3 + 4m; the late word is bits 140..155, its last group stream group 38
         c_int = 0; c_prop = 3;
-        do_reset();
+        do_start();
         e_last = 38;
         p0 = p; r0 = r; c0 = c;
         for (int j = 0; j < 60; j++) begin
@@ -527,52 +553,213 @@ module tb_rx_logic;
             if (e_rc < 0 && (r != r0 || c != c0)) e_rc = j;
             @(negedge clk250);
         end
-        $display("latency: last group captured at clk250 edge %0d; p changes %0d edges later, r/c %0d edges later",
-                 e_last, e_p - e_last, e_rc - e_last);
         $display("latency: from the word's first group: p %0d, r/c %0d clk250 edges (%0.2f, %0.2f word clocks)",
                  e_p - e_last + 3, e_rc - e_last + 3, (e_p - e_last + 3) / 4.0, (e_rc - e_last + 3) / 4.0);
         check(e_p - e_last == 4, $sformatf("latency to p: %0d clk250 edges, expected 4", e_p - e_last));
         check(e_rc - e_last == 8, $sformatf("latency to r/c: %0d clk250 edges, expected 8", e_rc - e_last));
-    endtask
-
-    // ------------------------------------------------------------------ band steps
-    task automatic test_band;
-        int want;
-        do_reset();
-        want = 3;
-        for (int k = 0; k < 12; k++) begin            // six steps up from 3 (held at 7), six down
-            @(negedge word_clk);
-            band_up = (k < 6);
-            band_dn = (k >= 6);
-            @(posedge word_clk); #1;
-            if (k < 6) want = (want < 7) ? want + 1 : 7;
-            else       want = (want > 0) ? want - 1 : 0;
-            check(int'(band) == want, $sformatf("band step %0d: band %0d, expected %0d", k, band, want));
-        end
-        for (int k = 0; k < 3; k++) begin              // band_dn still high: to 0, then held there
-            @(negedge word_clk);
-            @(posedge word_clk); #1;
-        end
-        check(band == 0, $sformatf("band held at 0: %0d", band));
-        band_up = 1; band_dn = 1;                       // both: no step
-        @(posedge word_clk); #1;
-        check(band == 0, "band: up and down together do not step");
-        band_up = 0; band_dn = 0;
         clk_run = 0;
     endtask
 
+    // ------------------------------------------------------------------ freq_detect
+    logic        f_clk = 0, f_ref = 0, f_rst_n = 1, f_start = 0, f_n256 = 0, f_done, f_tog;
+    logic [13:0] f_count;
+    real         f_half = 2000.0;
+    freq_detect u_fd (.clk250(f_clk), .rst_n(f_rst_n), .ld(1'b0), .refclk(f_ref), .start(f_start),
+                      .n256(f_n256), .done(f_done), .count(f_count), .ref_tog(f_tog));
+
+    task automatic fd_case(input real period_ps, input int n, input string what);
+        real want;
+        f_half = period_ps / 2.0;
+        f_n256 = (n == 256);
+        @(posedge f_clk) f_start <= 1;
+        wait (f_done);
+        @(posedge f_clk) f_start <= 0;
+        want = n * 64000.0 / period_ps;
+        check($abs(real'(f_count) - want) <= 1.0,
+              $sformatf("freq_detect %s: %0d counts over %0d periods, expected %0.1f", what, f_count, n, want));
+        wait (!f_done);
+    endtask
+
+    task automatic test_fd;
+        fork
+            forever #(f_half) f_clk = ~f_clk;
+            forever #32000 f_ref = ~f_ref;
+        join_none
+        #1 f_rst_n = 0;
+        #100 f_rst_n = 1;
+        fd_case(4000.0, 32, "lock, N = 32");
+        fd_case(4000.0, 256, "lock, N = 256");
+        fd_case(4200.0, 32, "-4.8 %, N = 32");
+        fd_case(3900.0, 256, "+2.6 %, N = 256");
+        fd_case(5330.0, 32, "band 0 start, N = 32");
+        f_rst_n = 0;
+        disable fork;
+    endtask
+
+    // ------------------------------------------------------------------ offset_cal
+    logic        o_clk = 0, o_rst_n = 1, o_start = 0, o_cal, o_cal_b, o_done;
+    logic [3:0]  o_d = 0, o_e = 0, o_cdone, o_cfail;
+    logic [23:0] o_trim;
+    real         o_os [4];                    // offsets of D0, E90, D180, E270 (V)
+    int          o_seed = 11;
+    offset_cal u_oc (.clk250(o_clk), .rst_n(o_rst_n), .ld(1'b0), .ld_trim(24'd0), .ld_done(4'd0),
+                     .ld_fail(4'd0), .start(o_start), .cap_d(o_d), .cap_e(o_e), .cap_v(1'b1),
+                     .trim_we(1'b0), .trim_sel(2'd0), .trim_data(6'd0), .trim(o_trim),
+                     .cal(o_cal), .cal_b(o_cal_b), .done(o_done), .cal_done(o_cdone),
+                     .cal_fail(o_cfail));
+
+    localparam real LSB = 1.84e-3;            // slicer trim step (slicer block, first cut)
+
+    // Threshold a trim code adds: a positive code raises the input at which the decision flips
+    function automatic real trim_v(input logic [5:0] t);
+        return (t[5] ? 1.0 : -1.0) * real'(t[4:0]) * LSB;
+    endfunction
+
+    int y_seed = 7;
+    function automatic logic slice(input real v, input real os, input logic [5:0] t, input bit sys);
+        real n;
+        if (sys) n = real'($dist_normal(y_seed, 0, 1000)) * 1.0e-6;    // 1 mV rms
+        else     n = real'($dist_normal(o_seed, 0, 1000)) * 1.0e-6;
+        return (v + os - trim_v(t) + n) > 0.0;
+    endfunction
+
+    // Inputs shorted: each group carries two decisions of each slicer
+    always @(posedge o_clk) begin
+        #1;
+        o_d[1] = slice(0.0, o_os[0], o_trim[5:0], 1'b0);   o_d[3] = slice(0.0, o_os[0], o_trim[5:0], 1'b0);
+        o_e[1] = slice(0.0, o_os[1], o_trim[11:6], 1'b0);  o_e[3] = slice(0.0, o_os[1], o_trim[11:6], 1'b0);
+        o_d[0] = slice(0.0, o_os[2], o_trim[17:12], 1'b0); o_d[2] = slice(0.0, o_os[2], o_trim[17:12], 1'b0);
+        o_e[0] = slice(0.0, o_os[3], o_trim[23:18], 1'b0); o_e[2] = slice(0.0, o_os[3], o_trim[23:18], 1'b0);
+    end
+
+    task automatic oc_case(input real os0, input real os1, input real os2, input real os3,
+                           input logic [3:0] want_fail, input string what);
+        int cycles = 0;
+        o_os[0] = os0; o_os[1] = os1; o_os[2] = os2; o_os[3] = os3;
+        @(negedge o_clk) o_start = 1;
+        while (!o_done && cycles < 20000) begin @(posedge o_clk); cycles++; end
+        check(o_done && !o_cal && o_cal_b && o_cdone == 4'hF,
+              $sformatf("offset_cal %s: done after %0d clk250 periods (%0.2f us)", what, cycles, cycles * 0.004));
+        check(cycles * 4 <= 20000, $sformatf("offset_cal %s: %0d ns, limit 20 us", what, cycles * 4));
+        check(o_cfail == want_fail, $sformatf("offset_cal %s: cal_fail %b, expected %b", what, o_cfail, want_fail));
+        for (int i = 0; i < 4; i++) begin
+            real res;
+            res = o_os[i] - trim_v(o_trim[6*i +: 6]);
+            if (want_fail[i])
+                check(o_trim[6*i +: 5] == 5'd31 && o_trim[6*i+5] == (o_os[i] > 0),
+                      $sformatf("offset_cal %s: slicer %0d ends at the range end, code %h", what, i, o_trim[6*i +: 6]));
+            else
+                check($abs(res) <= 1.5 * LSB,
+                      $sformatf("offset_cal %s: slicer %0d offset %0.1f mV, code %h, residual %0.2f mV",
+                                what, i, o_os[i] * 1e3, o_trim[6*i +: 6], res * 1e3));
+        end
+        $display("offset_cal %s: trims %h %h %h %h", what, o_trim[5:0], o_trim[11:6], o_trim[17:12], o_trim[23:18]);
+        @(negedge o_clk) o_start = 0;
+        @(negedge o_clk);
+    endtask
+
+    task automatic test_offset_cal;
+        fork
+            forever #2000 o_clk = ~o_clk;
+        join_none
+        #1 o_rst_n = 0;
+        #10 o_rst_n = 1;
+        oc_case(20.0e-3, -33.0e-3, 5.3e-3, -0.9e-3, 4'b0000, "four offsets");
+        oc_case(-44.0e-3, 52.0e-3, 0.4e-3, -12.0e-3, 4'b0000, "four offsets, other signs");
+        oc_case(80.0e-3, -80.0e-3, 10.0e-3, -70.0e-3, 4'b1011, "beyond the range (cannot succeed)");
+        // abort: start falls during the search, cal falls and the search stops
+        o_os[0] = 1e-3; o_os[1] = 1e-3; o_os[2] = 1e-3; o_os[3] = 1e-3;
+        @(negedge o_clk) o_start = 1;
+        repeat (400) @(posedge o_clk);
+        check(o_cal && !o_done, "offset_cal: searching with cal high");
+        @(negedge o_clk) o_start = 0;
+        @(posedge o_clk); #1;
+        check(!o_cal && o_cal_b, "offset_cal: an abort lowers cal");
+        o_rst_n = 0;
+        disable fork;
+    endtask
+
+    // ------------------------------------------------------------------ prbs7_check
+    logic        b_clk = 0, b_rst_n = 1, b_clr = 0, b_lock, b_seen;
+    logic [15:0] b_word = 0, b_errors;
+    logic [6:0]  b_lfsr = 7'h35;
+    prbs7_check u_pc (.clk(b_clk), .rst_n(b_rst_n), .ld(1'b0), .clr(b_clr), .word(b_word),
+                      .lock(b_lock), .seen(b_seen), .errors(b_errors));
+
+    function automatic logic [15:0] prbs_word();
+        logic [15:0] w;
+        for (int k = 0; k < 16; k++) begin
+            w[k] = b_lfsr[6] ^ b_lfsr[5];
+            b_lfsr = {b_lfsr[5:0], w[k]};
+        end
+        return w;
+    endfunction
+
+    task automatic b_tick;
+        #5 b_clk = 1; #5 b_clk = 0;
+    endtask
+
+    task automatic test_prbs;
+        int locked_at = -1;
+        #1 b_rst_n = 0;
+        #5 b_rst_n = 1;
+        for (int w = 0; w < 8; w++) begin
+            b_word = prbs_word(); b_tick();
+            if (b_lock && locked_at < 0) locked_at = w;
+        end
+        check(locked_at >= 0 && locked_at <= 3, $sformatf("prbs7_check: locked after %0d words", locked_at + 1));
+        check(b_errors == 0, $sformatf("prbs7_check: %0d errors on a clean stream", b_errors));
+        // five single-bit errors, one every 10 words
+        for (int w = 0; w < 60; w++) begin
+            b_word = prbs_word();
+            if (w % 10 == 3 && w < 50) b_word[w % 16] = ~b_word[w % 16];
+            b_tick();
+        end
+        check(b_errors == 5 && b_lock, $sformatf("prbs7_check: 5 bit errors counted as %0d, lock %b", b_errors, b_lock));
+        // a burst drops the lock; the checker locks again on a clean stream
+        b_word = ~prbs_word(); b_tick();
+        check(!b_lock, "prbs7_check: a burst drops the lock");
+        for (int w = 0; w < 6; w++) begin b_word = prbs_word(); b_tick(); end
+        check(b_lock && b_seen, "prbs7_check: locks again");
+        b_clr = 1; b_word = prbs_word(); b_tick(); b_clr = 0;
+        check(b_errors == 0, "prbs7_check: clear");
+        // all zeros never lock
+        b_rst_n = 0; #1 b_rst_n = 1;
+        for (int w = 0; w < 8; w++) begin b_word = 0; b_tick(); end
+        check(!b_lock && !b_seen, "prbs7_check: no lock on zeros");
+        // saturation
+        for (int w = 0; w < 10; w++) begin b_word = prbs_word(); b_tick(); end
+        force u_pc.errors = 16'hFFFE;
+        b_word = prbs_word(); b_tick();
+        release u_pc.errors;
+        b_word = prbs_word() ^ 16'h0003; b_tick();
+        check(b_errors == 16'hFFFF, $sformatf("prbs7_check: count saturates at FFFF (%h)", b_errors));
+    endtask
+
+    // ------------------------------------------------------------------ bring-up with a DCO
+    `include "tb_rx_system.svh"
+
     initial begin
+        if ($test$plusargs("system_only")) begin
+            test_system();
+            $display("tb_rx_logic: %0d passed, %0d failed", n_pass, n_fail);
+            $finish;
+        end
         test_rowcol();
         test_integrator();
         test_dsm1();
         test_prop();
         test_vote();
+        test_reset_code();
         test_loop();
         check(seen_top > 0 && seen_bottom > 0,
               $sformatf("loop reached both fine ends (top %0d, bottom %0d word clocks)", seen_top, seen_bottom));
         test_load();
         test_latency();
-        test_band();
+        test_fd();
+        test_offset_cal();
+        test_prbs();
+        test_system();
         $display("tb_rx_logic: %0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
