@@ -1,30 +1,4 @@
-// bbpd_vote: Alexander (bang-bang) phase vote over each 16-bit word, counted group by group at
-// 250 MHz; the word clock reads the vote decoded from registered counts.
-//
-// Bit order (Cirlock architecture, Logic; the lane relies on it): within a word d[k] is in time
-// order, d[0] the earliest bit; e[k] is the edge sample half a UI after d[k], between d[k] and
-// d[k+1]. A word votes 16 pairs: pair 0 is (d[15], e[15], d[0]) with d[15] and e[15] from the
-// previous word; pair k = 1..15 is (d[k-1], e[k-1], d[k]).
-// For a pair (a, ea, b) with a transition a != b:
-//   ea == b : the edge sample already shows the new bit, the clock samples late,
-//             vote UP = +1 (raise the DCO frequency);
-//   ea == a : the edge sample still shows the old bit, the clock samples early, vote DN = -1.
-// No transition: 0. The word's vote is the sum over its 16 pairs, -16..+16.
-//
-// Pipelining: at each clk250 rising edge the capture register (reg_stage) holds group `phase`
-// of a word: its 4 data bits cap_d[3:0] and edge samples cap_e[3:0] (cap_e[3] after cap_d[3]).
-// The group's 4 pairs are (last_d, last_e, cap_d[0]) with the previous group's last bit and edge
-// sample, then (cap_d[k-1], cap_e[k-1], cap_d[k]) for k = 1..3.
-//   edge 1: the pairs' UP and DN flags register, with the group's phase;
-//   edge 2: their counts (0..4 each) go to the group's slot; for group 3 the four groups' counts
-//           load the word's count buffer (at the edge where `phase` goes from 0 to 1).
-// `vote` is decoded from the count buffer (sum of UP counts minus sum of DN counts); it holds for
-// 4 clk250 periods and the word clock reads it 8 ns after it loads (reg_stage). Each 250 MHz path
-// is one group's pair logic, or a 4-bit count and its slot; the 16-pair sums run in the word
-// clock's 8 ns window.
-// A pair votes only when both of its groups hold captured samples (cap_v, last_v): the partial
-// word after a reset or a state load casts no stale votes. rst_n (asynchronous, active low) and
-// ld (asynchronous, active high) clear the flags and counts; rst_n has priority.
+// bbpd_vote: bang-bang phase vote of a word
 module bbpd_vote (
     input  logic              clk250,
     input  logic              rst_n,
@@ -46,10 +20,12 @@ module bbpd_vote (
     logic [11:0] w_up, w_dn;               // count buffer of the whole word, 3 bits a group
     logic [4:0] n_up, n_dn;                // the word's counts, 0..16
 
+    // Pairs (d[k-1], e[k-1], d[k]); the first takes the previous group's last bit
     assign a  = {cap_d[2:0], last_d};
     assign ea = {cap_e[2:0], last_e};
     assign va = {cap_v, cap_v, cap_v, last_v & cap_v};
 
+    // Up: the edge sample already shows the new bit (late clock); down: still the old one
     assign up = va & (a ^ cap_d) & ~(ea ^ cap_d);
     assign dn = va & (a ^ cap_d) & ~(ea ^ a);
 
@@ -86,6 +62,7 @@ module bbpd_vote (
         end
     end
 
+    // Word's vote from the count buffer
     assign n_up = {2'b00, w_up[2:0]} + {2'b00, w_up[5:3]} + {2'b00, w_up[8:6]} + {2'b00, w_up[11:9]};
     assign n_dn = {2'b00, w_dn[2:0]} + {2'b00, w_dn[5:3]} + {2'b00, w_dn[8:6]} + {2'b00, w_dn[11:9]};
     assign vote = $signed({1'b0, n_up}) - $signed({1'b0, n_dn});

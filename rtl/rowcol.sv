@@ -1,13 +1,4 @@
-// rowcol: fine code to the row and column thermometers of the DCO fine array.
-//
-// Cirlock architecture, Blocks and ports (dco_array): fine code n = 8*row + col; rows below
-// `row` are fully on; row `row` has `col` cells on, counted from the left in even rows and from
-// the right in odd rows. Each cell (i, j) decodes locally:
-//   on(i, j) = r[i] | (r[i-1] & ~r[i] & (i even ? c[j] : ~c[j]))     (r[-1] taken as 1)
-// so the column word is the plain thermometer of `col` in even rows and the thermometer of
-// 8 - col in odd rows (the odd row's cells use ~c). Stepping n by one therefore changes exactly
-// one cell, also across a row boundary: n = 8k+7 -> 8k+8 sets r[k] and moves c by one bit.
-// r[7] stays 0 (n <= 63, row 7 is never full). Purely combinational.
+// rowcol: fine code to row and column codes
 module rowcol (
     input  logic [5:0] n,
     output logic [7:0] r,

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Tests of the cosimulation wrapper rtl/cosim/rx_cosim.sv: state file and vector order."""
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STATE_W = 173
+DIGITS = (STATE_W + 3) // 4
+
+passed = 0
+failed = 0
+
+
+def check(ok, what):
+    global passed, failed
+    if ok:
+        passed += 1
+        print(f"ok   {what}", flush=True)
+    else:
+        failed += 1
+        print(f"FAIL {what}", flush=True)
+
+
+def rowcol(n):
+    """Row and column codes of fine code n (Cirlock architecture, DCO)."""
+    row, col = divmod(n, 8)
+    r = sum(1 << i for i in range(8) if i < row)
+    cnt = 8 - col if row % 2 else col
+    c = sum(1 << j for j in range(8) if j < cnt)
+    return r, c
+
+
+def state(band, integ, acc, p, phase, trims, seq, c_int=11, c_prop=3):
+    v = phase | p << 2 | acc << 10 | integ << 22 | band << 40
+    for i, t in enumerate(trims):
+        v |= t << (43 + 6 * i)
+    v |= seq << 67 | 0xF << 70 | c_int << 78 | c_prop << 82 | 780 << 86
+    return v
+
+
+def compile_tb(folder):
+    files = [str(ROOT / f) for f in (ROOT / "rtl" / "files.txt").read_text().split()]
+    out = folder / "cosim_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", "cosim_tb", *files,
+                           str(ROOT / "rtl" / "cosim" / "rx_cosim.sv"),
+                           str(ROOT / "rtl" / "tb" / "cosim_tb.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        print(done.stdout + done.stderr)
+        return None
+    return out
+
+
+def run(vvp, folder, text):
+    path = folder / "logic_state.txt"
+    if path.exists():
+        path.unlink()
+    if text is not None:
+        path.write_text(text)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    return done.stdout
+
+
+def fields(out, tag):
+    m = re.search(rf"^dout {tag} (.*)$", out, re.M)
+    if not m:
+        return None
+    items = m.group(1).split()
+    return dict(zip(items[0::2], items[1::2]))
+
+
+with tempfile.TemporaryDirectory() as tmp:
+    tmp = Path(tmp)
+    vvp = compile_tb(tmp)
+    check(vvp is not None, "rx_cosim and cosim_tb compile")
+    if vvp is None:
+        print(f"{passed} passed, {failed} failed")
+        sys.exit(1)
+
+    # Known state: band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
+    # trims 0x21, 0x0A, 0x3F, 0x15, TRAINED
+    trims = [0x21, 0x0A, 0x3F, 0x15]
+    s = state(5, 0x14800, 0x800, 0x07, 1, trims, 3)
+    out = run(vvp, tmp, f"{s:0{DIGITS}x}\n")
+    f = fields(out, "loaded")
+    r, c = rowcol(20)
+    check("ERROR" not in out, "valid file: no ERROR line")
+    check(f is not None and int(f["band"]) == 5, f"band from dout[2:0]: {f and f['band']}")
+    check(f is not None and int(f["r"], 2) == r and int(f["c"], 2) == c,
+          f"r, c from dout[10:3], dout[18:11]: {f and (f['r'], f['c'])}, expected {r:08b} {c:08b}")
+    check(f is not None and int(f["p"], 2) == 0x07, f"p from dout[26:19]: {f and f['p']}")
+    check(f is not None and [int(f[f"trim{i}"], 16) for i in range(4)] == trims,
+          f"trims from dout[50:27]: {f and [f[f'trim{i}'] for i in range(4)]}")
+    check(f is not None and f["cal"] == "0" and f["cal_b"] == "1" and f["dco_rst"] == "0"
+          and f["trained"] == "1", f"cal, cal_b, dco_rst, trained: {f}")
+    m = re.search(r"^state ([0-9a-f]+)$", out, re.M)
+    check(m is not None and int(m.group(1), 16) == s, "state output equals the loaded state")
+    f2 = fields(out, "running")
+    check(f2 is not None and f2["trained"] == "1" and int(f2["band"]) == 5,
+          f"runs on from the state: {f2}")
+
+    # Unequal states give unequal outputs (band and p not swapped with others)
+    s = state(2, 0x2A000, 0, 0x80, 3, [0, 0x3F, 0, 0], 2)
+    out = run(vvp, tmp, f"{s:0{DIGITS}x}\n")
+    f = fields(out, "loaded")
+    r, c = rowcol(42)
+    check(f is not None and int(f["band"]) == 2 and int(f["p"], 2) == 0x80
+          and int(f["r"], 2) == r and int(f["c"], 2) == c and int(f["trim1"], 16) == 0x3F
+          and f["trained"] == "0", f"second state: {f}")
+
+    # Bad files: ERROR line and the start state (band 0, fine 0)
+    good = f"{s:0{DIGITS}x}"
+    for what, text in [("missing file", None), ("short line", good[1:] + "\n"),
+                       ("garbled character", good[:10] + "g" + good[11:] + "\n"),
+                       ("too wide", "f" + good[1:] + "\n"),
+                       ("integrator above 63.0",
+                        f"{state(2, 0x3F001, 0, 0, 0, [0] * 4, 2):0{DIGITS}x}\n"),
+                       ("unknown sequencer state",
+                        f"{state(2, 0x1000, 0, 0, 0, [0] * 4, 5):0{DIGITS}x}\n"),
+                       ("empty file", "")]:
+        out = run(vvp, tmp, text)
+        f = fields(out, "loaded")
+        check("rx_cosim: ERROR" in out and f is not None and int(f["band"]) == 0
+              and int(f["r"], 2) == 0 and int(f["c"], 2) == 0,
+              f"{what}: ERROR line and the start state")
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)

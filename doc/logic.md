@@ -1,9 +1,38 @@
 # Cirlock receive logic
 
 The receive logic (`rtl/`, synthesisable SystemVerilog, files in compile order in
-`rtl/files.txt`) takes the deserialisers' 4-bit groups at 250 MHz, assembles 16-bit words,
-votes the clock's phase from the edge samples and steers the DCO; a sequencer brings the lane up
-from reset (offset calibration, frequency acquisition, phase lock) and keeps it trained.
+`rtl/files.txt`, the package `rx_pkg` first) takes the deserialisers' 4-bit groups at 250 MHz,
+assembles 16-bit words, votes the clock's phase from the edge samples and steers the DCO; a
+sequencer brings the lane up from reset (offset calibration, frequency acquisition, phase lock)
+and keeps it trained across DCO bands.
+
+```
+ d4,e4 ─ reg_stage (clk250) ─┬─ word, word_clk (clk250 / 4) ─ prbs7_check
+                             ├─ bbpd_vote ─ vote ─┬─ integrator (C_INT) ─ dsm1 ─ rowcol ─ r, c
+                             │                    └─ prop_path (C_PROP) ─ p
+                             └─ offset_cal ─ trim0..3, cal, cal_b
+ refclk ─ freq_detect (clk250) ─ sequencer (word_clk) ─ band, integrator loads, hold
+ refclk ─ watchdog (refclk domain) ─ dco_rst, loop reset
+ reg_we/addr/wdata ─ regs (word_clk) ─ reg_rdata, C_INT, C_PROP, MODE
+```
+
+| file | clock | job |
+|---|---|---|
+| `rx_pkg.sv` | - | constants, sequencer states, state layout, start state |
+| `reg_stage.sv` | clk250 | capture register, word assembly, word_clk |
+| `bbpd_vote.sv` | clk250 | Alexander vote of each word, -16..+16 |
+| `integrator.sv` | word_clk | integral path, 6.12 fine codes, clamped to [0, 63.0] |
+| `dsm1.sv` | word_clk | first-order delta-sigma of the fraction, fine code 0..63 |
+| `rowcol.sv` | - | fine code to the array's row and column codes |
+| `prop_path.sv` | word_clk | proportional cells |
+| `freq_detect.sv` | clk250 | clk250 counted over 32 or 256 refclk periods |
+| `offset_cal.sv` | clk250 | slicer offset search, trims, cal |
+| `sequencer.sv` | word_clk | bring-up states, band hand-offs, time-outs |
+| `watchdog.sv` | refclk | restarts a stopped DCO |
+| `prbs7_check.sv` | word_clk | PRBS7 lock and error count |
+| `regs.sv` | word_clk | register file |
+| `rx_logic.sv` | - | top level |
+| `cosim/rx_cosim.sv` | - | d_cosim wrapper for the transistor lane |
 
 ## Ports of `rx_logic`
 
@@ -73,3 +102,178 @@ one line of exactly 44 hex digits (STATE_W bits, zero-padded, as Python's `f"{s:
 A missing, short or garbled file, an integrator above 63.0 or an unknown sequencer state prints a
 line starting with `rx_cosim: ERROR` and loads the start state; treat that line as a failure.
 The load reaches rx_logic 1 ps after the file is read, while din's ld is high.
+
+## Time order and bit order
+
+d4[k] is in time order, d4[0] the earliest bit of its 4 ns group; e4[k] is the edge sample half
+a UI after d4[k], between d4[k] and d4[k+1]; e4[3] lies between d4[3] and the next group's d4[0].
+A word is four groups in time order: word[4g+k] is group g's d4[k], word[0] the earliest bit.
+`word` changes 4 ns after word_clk's rising edge and is read on its next rising edge.
+
+Which slicer gives which bit (`spice/deser4.sp`: q0..q3 are B3, A2, B2, A1):
+
+| slicer | trim | bits |
+|---|---|---|
+| D0 | trim0 | d4[1], d4[3] |
+| E90 | trim1 | e4[1], e4[3] |
+| D180 | trim2 | d4[0], d4[2] |
+| E270 | trim3 | e4[0], e4[2] |
+
+## Phase vote and loop
+
+A word votes 16 pairs (d[k-1], e[k-1], d[k]), the first with the previous word's last bit.
+For a transition, an edge sample that already shows the new bit means the clock samples late:
++1 (raise the DCO frequency); one that still shows the old bit: -1. No transition: 0.
+
+| path | law | reset |
+|---|---|---|
+| integrator | adds vote x 2^-C_INT codes a word (C_INT 0..12, 13..15 act as 12), clamps to [0, 63.0] | 0.0 |
+| dsm1 | n = integer + carry of the fraction's accumulator; mean of n equals the integrator | n 0, acc 0 |
+| prop_path | vote > 0: the first C_PROP cells on (9..15 act as 8); vote < 0: all off; 0: unchanged | all off |
+| rowcol | n = 8 row + col; rows below `row` on; odd rows count from the right; one cell a step | r 0, c 0 |
+
+The loop runs only in PHASE_LOCK and TRAINED: elsewhere the integrator holds and p is off.
+MODE's hold bit freezes both the integrator and p.
+
+Latency, counted by the Icarus bench: the clk250 edge that captures a word's last group is E0;
+E1 registers its vote flags and loads the word buffer; E2 loads the word's vote counts; word_clk
+rises at E4 (p changes, the integrator registers the step); at E8 the integrator, the delta-sigma,
+r and c move. From the word's first group that is 1.75 and 2.75 word clocks; with up to one
+clk250 period in the deserialiser, a slicer decision reaches p within 2 and r, c within 3 word
+clocks.
+
+| gain | reset | why |
+|---|---|---|
+| C_INT | 11 | a one-sided PRBS7 vote moves 19 ppm over the 3-word latency, a fifth of the proportional half step (design review D10) |
+| C_PROP | 3 | 3 of 8 cells, +/-152 ppm |
+
+## Resets and the state load
+
+| event | what it resets | what it keeps |
+|---|---|---|
+| rst_n low (asynchronous) | everything: start state, OFFSET_CAL after the release | - |
+| watchdog | the loop, the frequency detector, the sequencer (to OFFSET_CAL, which passes straight to FREQ_ACQ) | trims, cal_done/cal_fail, registers |
+| ld high (asynchronous load) | every flop: the state fields from ld_state, all others to their reset values | - |
+
+The start state is band 0, fine 0 (integrator 0.0), p off: the slowest code the DCO has at every
+corner (design review D2). dco_rst = ~rst_n | watchdog, from the pin and a flop, without a
+glitch. rst_n and the watchdog's release need no synchroniser: dco_rst holds the ring (and
+with it clk250) during reset, and the first clk250 edge comes only after the ring starts.
+
+ld is an asynchronous load (rst_n has priority). While ld is high the outputs show the loaded
+codes; when it falls the logic runs on from that state at the next clk250 edge. ld_state must be
+settled before ld rises (in simulation not in the same time step), and ld must fall a recovery
+time before a clk250 rising edge. The fine code shown after a load is
+n = integ[17:12] + (acc < integ[11:0]). The word being assembled, the pending vote, a count in
+progress and a band step not yet learned are dropped by a load; a load in FREQ_ACQ starts the
+acquisition from its first count, a load in PHASE_LOCK starts a new 64-word window, a load in
+OFFSET_CAL with cal_done = 1111 goes straight to FREQ_ACQ. `state` gives the same fields, for the
+model's hand-over to the transistor lane; `state` equals ld_state right after a load.
+
+## Sequencer
+
+| state | does | ends | time-out (refclk periods) |
+|---|---|---|---|
+| 0 OFFSET_CAL | runs offset_cal unless every slicer is calibrated since rst_n (or MODE asks again) | offset_cal done | 625 (2 x 20 us) |
+| 1 FREQ_ACQ | the counts below; loop held, p off | integrator loaded | 3200 (2 x 102 us) |
+| 2 PHASE_LOCK | loop runs | vote sign changed >= 16 times in a 64-word window | 1563 (2 x 50 us) |
+| 3 TRAINED | loop runs, band hand-offs | only at the ends of bands 0 and 7 | none |
+
+A time-out restarts FREQ_ACQ and keeps the trims; STATUS counts restarts (saturating at 7).
+
+FREQ_ACQ counts, each after the codes are loaded and one whole refclk period of settling:
+
+| step | band, code | N | result |
+|---|---|---|---|
+| band search | 0, 1, ... at 32 | 32 | step up while the count is more than half a band (20 counts) below 512 |
+| fine estimate | - | - | n = 32 + round((512 - count) x 1953 ppm / FINE_PPM) |
+| neighbour | band above at 32 (the band below was counted on the way) | 32 | when n < 12 or n > 51: keep the band whose n is nearer 32 |
+| fine | lock band, n | 256 | integrator = n + (4096 - count) x 244 ppm / FINE_PPM, fraction kept |
+| hand-off up | lock band at 59, band above at 59 - step | 256 each | step b (band b to b+1) from the count difference |
+| hand-off down | lock band at 4, band below at 4 + step | 256 each | step b-1 |
+
+The first step estimate comes from the two N = 32 counts of adjacent bands (or the nominal
+79000 / 1620 = 48.8 codes). FINE_PPM = 1620 (the DCO's first-cut median fine step) is a
+localparam in rx_pkg. Steps outside 24..54 codes are not learned. Worst case: 9 counts at
+N = 32 and 5 at N = 256, about 102 us.
+
+In TRAINED, when the integer code reaches 59 (or falls below 4) the band steps up (down) by one
+and the integrator loads the present value minus (plus) the step of that boundary: the measured
+step, or the last step learned when that boundary was never measured. Band, r and c change on
+the same word_clk edge. 1024 words after a hand-off the settled integrator gives the step of
+that boundary again (the code before the hand-off minus the code after). Only band 7 at 63.0 and
+band 0 at 0.0 fall back to FREQ_ACQ.
+
+## Offset calibration
+
+With cal high (cal_b low) the term opens its series switches and shorts the slicer side. After
+256 groups (1 us) of settling, each search step waits 16 groups after a code change and counts
+32 groups, 64 decisions a slicer; more than 32 ones means the slicer says 1 too often. The first
+step (code 0) sets the sign: ts = 1 (a positive code, which raises the input at which the
+decision flips) for a slicer that says 1 too often. Then t4..t0 are tried from the top, each kept
+while the decisions still lean the same way. A last count at the final code sets cal_fail for a
+slicer whose magnitude is 31 and whose 64 decisions are all still on the side that asked for
+more. The four slicers are searched together: 7 counts, 592 groups, 2.4 us at 250 MHz (3.3 us
+from band 0 in the bench). The sequencer goes on with the trims found, failed or not.
+
+## Frequency detector and watchdog
+
+freq_detect synchronises refclk into clk250 (two flops and an edge flop), waits for one refclk
+edge, skips one whole period, then counts clk250 periods over the next N periods (16 a period at
+lock; N = 32 gives 1953 ppm a count, N = 256 gives 244 ppm). It also toggles ref_tog at each
+refclk edge, the sequencer's time base.
+
+The watchdog divides clk250 by 64 (a toggle every 32 periods; clk250 / 16 would alias with
+refclk at lock) and passes it through two flops into the refclk domain. 8 refclk periods without
+a toggle assert dco_rst and the loop reset for 4 refclk periods and set the sticky STATUS bit.
+
+## Registers
+
+Written at word_clk's rising edge while reg_we is high; reg_rdata is the register at reg_addr.
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | [3:0] c_int, [7:4] c_prop | 0x3B (11, 3) |
+| 1 | MODE | [0] hold loop, [1] manual codes, [2] restart calibration (self-clearing), [3] clear PRBS count (self-clearing) | 0 |
+| 2 | STATUS | [2:0] state, [3] trained, [4] watchdog fired (sticky), [7:5] restarts | - |
+| 3 | CAL | [3:0] cal_done, [7:4] cal_fail (trim order) | 0 |
+| 4 | BAND | read: band; write: manual band | 0 |
+| 5 | FINE | read: fine code; write: manual fine code | 0 |
+| 6-9 | TRIM0-3 | [5:0] {ts, t4..t0}; a write sets the trim while no search runs | 0 |
+| 10, 11 | PRBS_ERR | error count, low and high byte | 0 |
+| 12 | PRBS | [0] lock, [1] pattern seen since the last clear | 0 |
+
+Manual codes load BAND and FINE every word, hold the loop and stop the sequencer; clearing the
+bit restarts FREQ_ACQ.
+
+## PRBS checker
+
+x^7 + x^6 + 1 on `word`, word[0] first. Unlocked, it predicts each bit from the bits received
+7 and 6 before (self-synchronising) and locks after two error-free words that are not all zeros.
+Locked, the predictor runs on its own, so one bit error counts once; more than 4 errors in a word
+drop the lock. The count saturates at 65535.
+
+## Tests
+
+| command | what | result |
+|---|---|---|
+| `iverilog -g2012 -I rtl/tb -o build/tb_rx_logic.vvp -s tb_rx_logic $(cat rtl/files.txt) rtl/tb/tb_rx_logic.sv && vvp -n build/tb_rx_logic.vvp` | unit cases, the loop against a reference, state load, latency, freq_detect, offset_cal (incl. slicers beyond the range), PRBS checker, and a bring-up in a behavioural lane (see below) | last line `tb_rx_logic: N passed, M failed` |
+| `python3 bench/logic_reset.py` | every output bit after rst_n, six instants, reg_rdata at all 16 addresses | `reset_unknown_bits = N` |
+| `python3 tests/test_logic_reset.py` | the reset test's own tests, including a planted uninitialised output | `N passed, M failed` |
+| `verilator --lint-only -Wall $(cat rtl/files.txt) --top-module rx_logic` | lint | clean |
+| `yosys -p "read_verilog -sv $(cat rtl/files.txt); hierarchy -top rx_logic; proc; check -assert"` | Yosys reads it | no problems |
+
+The bring-up case runs a second rx_logic with a behavioural DCO (7.9 % a band, 0.162 % a fine
+cell, a proportional cell 1/16 of a fine cell, 500 MHz at band 3 code 33.3), a PRBS7
+transmitter at +100 ppm with 80 ps edges, four slicers with offsets of +20, -33, +80 and -0.9 mV,
+1 mV rms noise, 2 ps rms jitter and 1.84 mV trim steps, and refclk at 15.625 MHz. It checks
+reset to TRAINED within 200 us, the trims, D180's cal_fail, PRBS errors after training, the
+registers, a drift that hands off to the next band (code after the hand-off, the learned step,
+errors across it), the watchdog when clk250 stops (restart without calibration, trims kept,
+sticky bit), the fine end of band 7 (back to FREQ_ACQ) and manual codes. `+system_only` runs only
+this case; `+trace` prints the loop once a microsecond.
+
+Yosys's slang front end refuses flops with both an asynchronous reset and an asynchronous load
+(`read_slang`: "multiple asynchronous loads unsupported"), so the logic is read with
+`read_verilog -sv`, which has no `import`: the modules name the package's constants as
+`rx_pkg::NAME`.
