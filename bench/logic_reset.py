@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus reset test of the receive logic (Cirlock architecture, "Benches": logic).
-
-Compiles rx_logic (rtl/files.txt) with rtl/tb/reset_test.sv, which drives every input to a known
-value, holds rst_n low with clk250 and refclk running, releases it and prints every output of
-rx_logic (reg_rdata at each of the 16 addresses) at six instants after the release. Counts the
-output bits that are X or Z over all instants and prints `reset_unknown_bits = N`. Every output
-port of rx_logic, read from its source, must be reported at every instant with its width, or the
-run fails. Exits non-zero when the test cannot be compiled, run or read.
-
---root DIR runs the test on the copy of the logic under DIR (DIR/rtl/...).
-"""
+"""Icarus reset test of the receive logic (Cirlock architecture, Benches: logic)."""
 import argparse
 import re
 import shutil

@@ -81,7 +81,7 @@ with tempfile.TemporaryDirectory() as tmp:
         print(f"{passed} passed, {failed} failed")
         sys.exit(1)
 
-    # Known state: band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
+    # Known state (unequal fields, no field a palindrome of bits where it matters): band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
     # trims 0x21, 0x0A, 0x3F, 0x15, TRAINED
     trims = [0x21, 0x0A, 0x3F, 0x15]
     s = state(5, 0x14800, 0x800, 0x07, 1, trims, 3)
@@ -127,6 +127,64 @@ with tempfile.TemporaryDirectory() as tmp:
         check("rx_cosim: ERROR" in out and f is not None and int(f["band"]) == 0
               and int(f["r"], 2) == 0 and int(f["c"], 2) == 0,
               f"{what}: ERROR line and the start state")
+
+
+# Through ngspice's d_cosim (ivlng): the three output ports, most significant first
+INS = ["refclk", "ld", "rst_n", "clk250", "e3", "e2", "e1", "e0", "d3", "d2", "d1", "d0"]
+OUTS = (["trained"] + [f"vote{i}" for i in range(5, -1, -1)] + [f"word{i}" for i in range(15, -1, -1)]
+        + ["word_clk", "dco_rst", "cal_b", "cal"]
+        + [f"trim{t}_{i}" for t in (3, 2, 1, 0) for i in range(5, -1, -1)]
+        + [f"p{i}" for i in range(7, -1, -1)] + [f"c{i}" for i in range(7, -1, -1)]
+        + [f"r{i}" for i in range(7, -1, -1)] + [f"band{i}" for i in range(2, -1, -1)])
+
+
+def ngspice_deck(watch):
+    lines = ["* rx_cosim through d_cosim",
+             "Vld ld 0 PWL(0 1.8 300p 1.8 320p 0)", "Vrst rst_n 0 1.8", "Vref refclk 0 0",
+             "Vclk clk250 0 PULSE(0 1.8 1n 20p 20p 1.98n 4n)"]
+    lines += [f"V{n} {n} 0 0" for n in INS[4:]]
+    lines.append(f"Aadc [ {' '.join(INS)} ] [ {' '.join(n + '_d' for n in INS)} ] adc_in")
+    lines.append(".model adc_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p")
+    lines.append(f"Alogic [ {' '.join(n + '_d' for n in INS)} ] [ {' '.join(n + '_d' for n in OUTS)} ] rxlogic")
+    lines.append('.model rxlogic d_cosim simulation="ivlng" sim_args=["rx_cosim.vvp"] delay=1p')
+    lines.append(f"Adac [ {' '.join(n + '_d' for n in watch)} ] [ {' '.join(watch)} ] dac_out")
+    lines.append(".model dac_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p")
+    lines += [f"R{n} {n} 0 100k" for n in watch]
+    lines += [".control", "tran 10p 10n"]
+    lines += [f"meas tran m_{n} find v({n}) at=5n" for n in watch]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+if len(OUTS) != 78:
+    check(False, f"output list holds {len(OUTS)} nodes, not 78")
+elif shutil.which("ngspice") is None:
+    check(False, "ngspice not found: d_cosim check not run")
+else:
+    with tempfile.TemporaryDirectory() as tmp:
+        tmp = Path(tmp)
+        files = [str(ROOT / f) for f in (ROOT / "rtl" / "files.txt").read_text().split()]
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "rx_cosim.vvp"), "-s", "rx_cosim",
+                               *files, str(ROOT / "rtl" / "cosim" / "rx_cosim.sv")],
+                              capture_output=True, text=True)
+        check(done.returncode == 0, "rx_cosim compiles for ivlng")
+        trims = [0x21, 0x0A, 0x3F, 0x15]
+        s = state(6, 0x14800, 0x800, 0x07, 1, trims, 3)
+        (tmp / "logic_state.txt").write_text(f"{s:0{DIGITS}x}\n")
+        watch = (["trained", "cal", "cal_b", "dco_rst"] + [f"band{i}" for i in range(3)]
+                 + [f"trim{t}_{i}" for t in range(4) for i in range(6)] + [f"p{i}" for i in range(8)])
+        (tmp / "chk.sp").write_text(ngspice_deck(watch))
+        done = subprocess.run(["ngspice", "-b", "chk.sp"], capture_output=True, text=True, cwd=tmp)
+        got = {m.group(1): float(m.group(2))
+               for m in re.finditer(r"^m_(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)}
+        check(len(got) == len(watch), f"ngspice: {len(got)} of {len(watch)} outputs measured")
+        want = {"trained": 1, "cal": 0, "cal_b": 1, "dco_rst": 0}
+        want.update({f"band{i}": (6 >> i) & 1 for i in range(3)})
+        want.update({f"trim{t}_{i}": (trims[t] >> i) & 1 for t in range(4) for i in range(6)})
+        want.update({f"p{i}": (0x07 >> i) & 1 for i in range(8)})
+        bad = [n for n in watch if n not in got or abs(got[n] - 1.8 * want[n]) > 0.1]
+        check(not bad and "rx_cosim: ERROR" not in done.stdout,
+              f"ngspice d_cosim: band, trims, p, cal, dco_rst, trained as loaded (wrong: {bad})")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

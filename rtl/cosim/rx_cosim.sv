@@ -1,22 +1,20 @@
 `timescale 1ps/1ps
 // rx_cosim: rx_logic for the lane's d_cosim
-//
-// Vectors (bit order also in doc/logic.md; ivlng maps each node list most significant bit first):
-//   din[11:0]  = {refclk, ld, rst_n, clk250, e4[3:0], d4[3:0]}
-//   dout[77:0] = {trained, vote[5:0], word[15:0], word_clk, dco_rst, cal_b, cal,
-//                 trim3, trim2, trim1, trim0, p[7:0], c[7:0], r[7:0], band[2:0]}
-//   band [2:0], r [10:3], c [18:11], p [26:19], trim0 [32:27], trim1 [38:33], trim2 [44:39],
-//   trim3 [50:45], cal 51, cal_b 52, dco_rst 53, word_clk 54, word [70:55], vote [76:71],
-//   trained 77.
-// ivlng carries at most 32 bits a port, so dout goes out as dout_2 [77:64], dout_1 [63:32] and
-// dout_0 [31:0], declared in that order. It also drops outputs set at time 0: dout is held at
-// zero until 2 ps.
-//
-// logic_state.txt in the working folder: one line holding the state as exactly STATE_DIGITS hex
-// digits (rx_pkg layout), read at time 0. A missing, short or garbled file, or a field out of
-// range, prints a line starting with "rx_cosim: ERROR" and loads the start state instead.
-module rx_cosim
-(
+module rx_cosim (
+    // Vectors (also in doc/logic.md; ivlng maps each node list most significant bit first):
+    //   din[11:0]  = {refclk, ld, rst_n, clk250, e4[3:0], d4[3:0]}
+    //   dout[77:0] = {trained, vote[5:0], word[15:0], word_clk, dco_rst, cal_b, cal,
+    //                 trim3, trim2, trim1, trim0, p[7:0], c[7:0], r[7:0], band[2:0]}
+    //   band [2:0], r [10:3], c [18:11], p [26:19], trim0 [32:27], trim1 [38:33], trim2 [44:39],
+    //   trim3 [50:45], cal 51, cal_b 52, dco_rst 53, word_clk 54, word [70:55], vote [76:71],
+    //   trained 77.
+    // ivlng carries at most 32 bits a port, so dout goes out as dout_2 [77:64], dout_1 [63:32] and
+    // dout_0 [31:0], declared in that order. It also drops outputs set at time 0: dout is held at
+    // zero until 2 ps.
+    //
+    // logic_state.txt in the working folder: one line holding the state as exactly 44 hex
+    // digits (rx_pkg layout), read at time 0. A missing, short or garbled file, or a field out of
+    // range, prints a line starting with "rx_cosim: ERROR" and loads the start state instead.
     input  logic [11:0]  din,
     output logic [77:64] dout_2,
     output logic [63:32] dout_1,

@@ -1,5 +1,4 @@
-// Bring-up of a second rx_logic in a behavioural lane: DCO law, transmitter, four slicers with
-// offsets and trims, refclk. Included by tb_rx_logic.
+// tb_rx_system: bring-up in a behavioural lane
 
     logic              y_clk250 = 0, y_rst_n = 1, y_refclk = 0, y_ld = 0, y_we = 0, y_dead = 0;
     logic [3:0]        y_addr = 0, y_d4 = 0, y_e4 = 0;
@@ -114,6 +113,20 @@
     always @(posedge y_cal) y_cal_rises++;
     always @(posedge y_dco_rst) y_dco_rst_rises++;
 
+    // Band, r and c change on one word_clk edge
+    logic [2:0]  y_band_q = 0;
+    logic [15:0] y_rc_q = 0;
+    int          y_band_alone = 0, y_band_moves = 0;
+    always @(posedge y_word_clk) begin
+        #1;
+        if (y_band != y_band_q && !y_dco_rst && !y_ld) begin
+            y_band_moves++;
+            if ({y_r, y_c} == y_rc_q) y_band_alone++;
+        end
+        y_band_q = y_band;
+        y_rc_q   = {y_r, y_c};
+    end
+
     // Trace of the loop in PHASE_LOCK and TRAINED, one line a microsecond
     initial if ($test$plusargs("trace")) forever begin
         #1000000;
@@ -220,6 +233,9 @@
         y_read(4'd10, e_lo); y_read(4'd11, e_hi);
         check({e_hi, e_lo} == 0 && y_trained,
               $sformatf("system: %0d PRBS errors across the hand-off", {e_hi, e_lo}));
+
+        check(y_band_moves > 0 && y_band_alone == 0,
+              $sformatf("system: %0d band changes, %0d without r and c on the same edge", y_band_moves, y_band_alone));
 
         // Watchdog: clk250 stops
         dco_rises0 = y_dco_rst_rises;
