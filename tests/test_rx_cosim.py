@@ -81,7 +81,7 @@ with tempfile.TemporaryDirectory() as tmp:
         print(f"{passed} passed, {failed} failed")
         sys.exit(1)
 
-    # Known state (unequal fields, no field a palindrome of bits where it matters): band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
+    # Known state: band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
     # trims 0x21, 0x0A, 0x3F, 0x15, TRAINED
     trims = [0x21, 0x0A, 0x3F, 0x15]
     s = state(5, 0x14800, 0x800, 0x07, 1, trims, 3)

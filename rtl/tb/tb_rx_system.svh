@@ -113,15 +113,16 @@
     always @(posedge y_cal) y_cal_rises++;
     always @(posedge y_dco_rst) y_dco_rst_rises++;
 
-    // Band, r and c change on one word_clk edge
+    // Band, r and c change on one word_clk edge: at a hand-off the code jumps by a band step on
+    // the edge that moves the band
     logic [2:0]  y_band_q = 0;
     logic [15:0] y_rc_q = 0;
     int          y_band_alone = 0, y_band_moves = 0;
     always @(posedge y_word_clk) begin
         #1;
-        if (y_band != y_band_q && !y_dco_rst && !y_ld) begin
+        if (y_band != y_band_q && y_seq == rx_pkg::S_TRAINED && !y_dco_rst && !y_ld) begin
             y_band_moves++;
-            if ({y_r, y_c} == y_rc_q) y_band_alone++;
+            if ({y_r, y_c} == y_rc_q || {y_r, y_c} != rc_ref(int'(y_fine))) y_band_alone++;
         end
         y_band_q = y_band;
         y_rc_q   = {y_r, y_c};
@@ -189,6 +190,7 @@
         y_read(4'd12, v);
         check(v[0] == 1, "system: PRBS checker locked 20 us after training");
         y_read(4'd10, e_lo); y_read(4'd11, e_hi);
+        $display("system: %0d PRBS errors in 20 us trained", {e_hi, e_lo});
         check({e_hi, e_lo} == 0, $sformatf("system: %0d PRBS errors in 20 us trained", {e_hi, e_lo}));
 
         // Registers
@@ -225,17 +227,20 @@
         begin
             real st;
             st = real'(y_state[rx_pkg::STEP_L + 10 * band0 +: 10]) / 16.0;
+            $display("system: band step %0d learned %0.2f codes, law %0.2f", band0, st,
+                     $ln(BAND_RATIO) / $ln(FINE_RATIO));
             check(y_state[rx_pkg::KNOWN_L + band0] &&
                   $abs(st - $ln(BAND_RATIO) / $ln(FINE_RATIO)) <= 1.5,
                   $sformatf("system: band step %0d learned %0.2f codes, law %0.2f", band0, st,
                             $ln(BAND_RATIO) / $ln(FINE_RATIO)));
         end
         y_read(4'd10, e_lo); y_read(4'd11, e_hi);
+        $display("system: %0d PRBS errors across the hand-off", {e_hi, e_lo});
         check({e_hi, e_lo} == 0 && y_trained,
               $sformatf("system: %0d PRBS errors across the hand-off", {e_hi, e_lo}));
 
         check(y_band_moves > 0 && y_band_alone == 0,
-              $sformatf("system: %0d band changes, %0d without r and c on the same edge", y_band_moves, y_band_alone));
+              $sformatf("system: %0d hand-offs, %0d without r and c on the same edge", y_band_moves, y_band_alone));
 
         // Watchdog: clk250 stops
         dco_rises0 = y_dco_rst_rises;
