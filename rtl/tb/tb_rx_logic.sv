@@ -397,7 +397,7 @@ module tb_rx_logic;
                                          d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
                                          d_bits[4*(j-3)-16]})) begin
                     if (bad < 5)
-                        $display("FAIL: loop %s edge %0d: vote %0d/%0d p %h/%h I %0d/%0d A %0d/%0d n %0d/%0d",
+                        $display("  differs: loop %s edge %0d: vote %0d/%0d p %h/%h I %0d/%0d A %0d/%0d n %0d/%0d",
                                  tag, j, vote, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
                                  fine, n_ref);
                     bad++;

@@ -255,13 +255,33 @@ drop the lock. The count saturates at 65535.
 
 ## Tests
 
-| command | what | result |
-|---|---|---|
-| `iverilog -g2012 -I rtl/tb -o build/tb_rx_logic.vvp -s tb_rx_logic $(cat rtl/files.txt) rtl/tb/tb_rx_logic.sv && vvp -n build/tb_rx_logic.vvp` | unit cases, the loop against a reference, state load, latency, freq_detect, offset_cal (incl. slicers beyond the range), PRBS checker, and a bring-up in a behavioural lane (see below) | last line `tb_rx_logic: N passed, M failed` |
-| `python3 bench/logic_reset.py` | every output bit after rst_n, six instants, reg_rdata at all 16 addresses | `reset_unknown_bits = N` |
-| `python3 tests/test_logic_reset.py` | the reset test's own tests, including a planted uninitialised output | `N passed, M failed` |
-| `verilator --lint-only -Wall $(cat rtl/files.txt) --top-module rx_logic` | lint | clean |
-| `yosys -p "read_verilog -sv $(cat rtl/files.txt); hierarchy -top rx_logic; proc; check -assert"` | Yosys reads it | no problems |
+| command | what |
+|---|---|
+| `python3 bench/logic.py` | the Icarus bench below and the reset test; prints `failures = M` and `reset_unknown_bits = N`, exits non-zero when either cannot run |
+| `iverilog -g2012 -I rtl/tb -o build/tb_rx_logic.vvp -s tb_rx_logic $(cat rtl/files.txt) rtl/tb/tb_rx_logic.sv && vvp -n build/tb_rx_logic.vvp` | unit cases, the loop against a reference, state load, latency, freq_detect, offset_cal (with slicers beyond the range), PRBS checker, and a bring-up in a behavioural lane; last line `tb_rx_logic: N passed, M failed` |
+| `python3 bench/logic_reset.py` | every output bit after rst_n at six instants, reg_rdata at all 16 addresses: `reset_unknown_bits = N` |
+| `python3 tests/test_logic_reset.py`, `tests/test_rx_cosim.py`, `tests/test_logic_bench.py` | the reset test with a planted uninitialised output (`tests/cases/reset_uninit.patch`), the cosimulation wrapper (state file, vector order, and once through ngspice's d_cosim), the bench's reader |
+| `verilator --lint-only -Wall $(cat rtl/files.txt) --top-module rx_logic` | lint |
+| `yosys -p "read_verilog -sv $(cat rtl/files.txt); hierarchy -top rx_logic; proc; check -assert"` | Yosys reads it |
+
+Results of the RTL simulations (Icarus 13.0, behavioural lane, no corner):
+
+| figure | value |
+|---|---|
+| tb_rx_logic | 1407 passed, 0 failed (about 100 CPU s) |
+| reset_unknown_bits | 0 |
+| latency, decision to p / to r, c | 1.75 / 2.75 word clocks from the word's first group |
+| reset to TRAINED | 98.0 us: OFFSET_CAL 3.3, FREQ_ACQ 91.6, PHASE_LOCK 3.1 |
+| offset search, +20 / -33 / +5.3 / -0.9 mV | codes +10, -17, +2, 0: residuals 1.6, 1.7, 1.6, 0.9 mV |
+| slicers at +80, -80, -70 mV | cal_fail set, codes at +/-31, done in 2.4 us |
+| PRBS errors, 20 us trained | 0 |
+| band hand-off by drift | band 3 to 4, code 12 after it, 0 PRBS errors; step learned 46.81 codes against the law's 46.97 |
+| watchdog | dco_rst within 12 refclk periods of clk250 stopping; TRAINED again without calibration |
+| Verilator -Wall, Yosys check | clean, 0 problems |
+
+The fault `tests/faults/vote_edge_early.patch` (each transition paired with the edge sample one
+UI early) makes this bench fail its vote cases and, in the bring-up, gives PRBS errors while the
+sequencer still reaches TRAINED: its sign-change test does not see the fault, the errors do.
 
 The bring-up case runs a second rx_logic with a behavioural DCO (7.9 % a band, 0.162 % a fine
 cell, a proportional cell 1/16 of a fine cell, 500 MHz at band 3 code 33.3), a PRBS7
