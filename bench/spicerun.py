@@ -6,6 +6,7 @@ own CPU seconds. Any ngspice error, a non-zero exit or a missing raw file raises
 """
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -70,3 +71,11 @@ def run(deck, folder=None, raw=None, need=(), write_raw=False):
     if missing:
         raise SpiceError(f"{deck} printed no {', '.join(missing)} (log {log_path})")
     return Result(log, values, usage.ru_utime + usage.ru_stime)
+
+
+def print_cpu():
+    """Print this process's CPU time and its finished children's, as `cpu_s = N`."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {total:.1f}", flush=True)
