@@ -23,11 +23,11 @@ setup: $(PY) build/hand/.spiceinit
 # The lane at typical through signoff's bench runner; prints its figures and draws its eye.
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(TT)
-	$(PY) bench/plot_eye.py build/signoff/cirlock.sim.lane/spec/lane/$(TT) docs/eye_tt.png
+	$(PY) bench/plot_eye.py build/signoff/cirlock.sim.lane/spec/lane/$(TT) doc/eye_tt.png
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)
-	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o docs/channel_loss.png
+	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o doc/channel_loss.png
 
 # The whole sign-off run, then the list of what is not met.
 test: setup

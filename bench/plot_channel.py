@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draws docs/channel_loss.png from one run of the channel bench (bench/channel.sp).
+"""Draws doc/channel_loss.png from one run of the channel bench (bench/channel.sp).
 
-    python3 bench/plot_channel.py RUN_FOLDER [-o docs/channel_loss.png]
+    python3 bench/plot_channel.py RUN_FOLDER [-o doc/channel_loss.png]
 
 RUN_FOLDER holds the deck's channel_ac.txt and channel_tran.txt, e.g. the folder that
 `signoff sim signoff/cirlock.toml channel --corner tt_027C_1v80` leaves at
@@ -39,7 +39,7 @@ def run_name(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path)
-    parser.add_argument("-o", "--out", type=Path, default=HERE.parent / "docs" / "channel_loss.png")
+    parser.add_argument("-o", "--out", type=Path, default=HERE.parent / "doc" / "channel_loss.png")
     args = parser.parse_args()
 
     result = channel_post.analyse(args.folder)

@@ -33,61 +33,63 @@
 * Flops: static transmission-gate master-slave, clocked-inverter keepers, rising edge of ck
 * (ckn its complement); q through an output inverter from the slave's input node.
 *
+* Junction areas of every device: ad = as = W x 0.29 um and pd = ps = 2 (W + 0.29 um), one
+* contacted diffusion 0.29 um long a side (a common sky130 estimate; shared strips are smaller).
 .subckt deser4_ff d ck ckn q vdd vss
 * master, transparent while ck low
-XT1N m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT1P m ck  d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1N m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P m ck  d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * master keeper, active while ck high (minimum: it only holds)
-XF1P1 f1p mb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF1P2 m   ckn f1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF1N2 m   ck  f1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF1N1 f1n mb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XF1P1 f1p mb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1P2 m   ckn f1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N2 m   ck  f1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N1 f1n mb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slave, transparent while ck high
-XT2N s ck  mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT2P s ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XI2P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI2N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT2N s ck  mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P s ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slave keeper, active while ck low
-XF2P1 f2p sb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF2P2 s   ck  f2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF2N2 s   ckn f2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF2N1 f2n sb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XF2P1 f2p sb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P2 s   ck  f2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N2 s   ckn f2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N1 f2n sb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output: q = not s = d; minimum inverter for an internal load of one or two flop inputs
-XOP q s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XON q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XOP q s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XON q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends deser4_ff
 
 * output flop: as deser4_ff, output inverter n 1 / p 2 for 25 fF of wire and the logic's input
 .subckt deser4_ffo d ck ckn q vdd vss
-XT1N m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT1P m ck  d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF1P1 f1p mb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF1P2 m   ckn f1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF1N2 m   ck  f1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF1N1 f1n mb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT2N s ck  mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT2P s ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XI2P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI2N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF2P1 f2p sb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF2P2 s   ck  f2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XF2N2 s   ckn f2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XF2N1 f2n sb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1N m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P m ck  d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1P1 f1p mb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1P2 m   ckn f1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N2 m   ck  f1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N1 f1n mb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N s ck  mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P s ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P1 f2p sb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P2 s   ck  f2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N2 s   ckn f2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N1 f2n sb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output: 25 fF of wire plus a logic input, edges about 60 ps
-XOP q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XON q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XOP q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends deser4_ffo
 
 .subckt deser4 a b cka ckb clk250 clk250_b q0 q1 q2 q3 vdd vss
 * local clocks, n 1 / p 2: about 20 fF each (five flops), edges about 50 ps
-XLBP ckbi cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XLBN ckbi cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XLAP ckai ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XLAN ckai ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XLBP ckbi cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBN ckbi cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLAP ckai ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLAN ckai ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * retiming: mid-window capture, 1 UI after each input's own clock
 XA1 a  ckbi ckai a1 vdd vss deser4_ff
 XB1 b  ckai ckbi b1 vdd vss deser4_ff

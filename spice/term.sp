@@ -48,9 +48,10 @@ XRDT vdd vcm sky130_fd_pr__res_generic_po w=0.5 l=149.2
 XRDB vcm vss sky130_fd_pr__res_generic_po w=0.5 l=149.2
 
 * vcm decap: 1200 um2 of gate each, about 9 pF each at 0.9 V; l = 2 keeps the channel's series
-* resistance low for edges of a few hundred ps
-XCDN vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60
-XCDP vdd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=2 nf=60
+* resistance low for edges of a few hundred ps. Junction areas: 60 fingers of 10 um, strips
+* 0.29 um long (source and drain at the body, so they load only the rail)
+XCDN vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XCDP vdd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * series isolation switches, on when cal = 0 (cal_b = 1): R_on 85 ohm at 0.9 V, ss_105C_1v71
 * nfet: 10 fingers of 10 um; 5 drain strips on the slicer side, 6 source strips on the pad

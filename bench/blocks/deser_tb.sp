@@ -17,10 +17,10 @@
 * delay (ck0 rising to clk250) and output skew, and the power of each block from its own supply
 * (the clock inputs' charge comes from the ideal clock sources and is not in these figures).
 * Corner: the header below; swap it for ss_105C_1v71 or ff_n40C_1v89.
-* Run: SPICE_USERINIT_DIR=/work/main/build/hand ngspice -b bench/blocks/deser_tb.sp
-.include /work/main/build/hand/tt_027C_1v80.spice
-.include /work/main/spice/clkdiv2.sp
-.include /work/main/spice/deser4.sp
+* Run: SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/deser_tb.sp
+.include build/hand/tt_027C_1v80.spice
+.include spice/clkdiv2.sp
+.include spice/deser4.sp
 
 Vck0   ck0   0 PULSE(0 {vdd} 0.98n 40p 40p 960p 2n)
 Vck90  ck90  0 PULSE({vdd} 0 0.48n 40p 40p 960p 2n)

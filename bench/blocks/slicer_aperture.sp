@@ -1,6 +1,6 @@
 * Cirlock slicer: aperture delay (block bench, hand run).
-* Run from build/work/slicer/:
-*   SPICE_USERINIT_DIR=/work/main/build/hand ngspice -b /work/main/bench/blocks/slicer_aperture.sp
+* Run from the repository root:
+*   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_aperture.sp
 * The instant, relative to ck's rising crossing of vdd/2, at which a differential input step
 * from -20 mV to +20 mV (2 ps ramp centred on the instant, common mode 0.9 V) changes the
 * decision; positive when the slicer samples after the clock crossing. Two periods a run: the
@@ -9,8 +9,8 @@
 * 12 bisection steps (0.2 ps). Trims low. Same deck as bench/slicerrun.py aperture().
 * Printed: aperture_ps, clk_to_q_20mv_ps (q rising, +20 mV well before the edge), bracket_bad.
 
-.include /work/main/build/hand/tt_027C_1v80.spice
-.include /work/main/spice/slicer.sp
+.include build/hand/tt_027C_1v80.spice
+.include spice/slicer.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,6 +1,6 @@
 * Cirlock slicer: decisions, clock-to-q and power at 500 MHz (block bench, hand run).
-* Run from build/work/slicer/:
-*   SPICE_USERINIT_DIR=/work/main/build/hand ngspice -b /work/main/bench/blocks/slicer_tb.sp
+* Run from the repository root:
+*   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_tb.sp
 * Ideal bench sources: 500 MHz 0/vdd clock with 40 ps linear edges, inputs at 0.9 V common
 * mode, trims low (code zero, as tied in the lane), 15 fF on q and qb (10 fF of wire + a
 * deserialiser flip-flop input).
@@ -12,8 +12,8 @@
 * vdd/2) for +/-1 mV and +/-10 mV, supply power over cycles 10-17 (q toggling every period)
 * and 18-25 (q held), and the charge the ck pin draws on a rising edge (its buffer's cost).
 
-.include /work/main/build/hand/tt_027C_1v80.spice
-.include /work/main/spice/slicer.sp
+.include build/hand/tt_027C_1v80.spice
+.include spice/slicer.sp
 
 .param vcm=0.9
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * Cirlock slicer: input offset at trim codes 0, +1, -1, +31, -31 (block bench, hand run).
-* Run from build/work/slicer/:
-*   SPICE_USERINIT_DIR=/work/main/build/hand ngspice -b /work/main/bench/blocks/slicer_trim.sp
+* Run from the repository root:
+*   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_trim.sp
 * Signed code c: ts = 1 for c > 0, |c| on t4..t0. For each code, bisection on the
 * differential input v(inp) - v(inn) over +/-128 mV, 14 steps (7.8 uV), one decision a step,
 * noise-free: each step is a two-period transient with the input held, and the second decision
@@ -8,8 +8,8 @@
 * Printed: offset_<code>_mv (the input at which q flips), trim_lsb_mv from codes +/-1,
 * trim_range_pos_mv / trim_range_neg_mv at codes +31 / -31, all relative to code 0.
 
-.include /work/main/build/hand/tt_027C_1v80.spice
-.include /work/main/spice/slicer.sp
+.include build/hand/tt_027C_1v80.spice
+.include spice/slicer.sp
 
 .param vcm=0.9
 Vdd vdd 0 {vdd}

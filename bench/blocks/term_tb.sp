@@ -4,9 +4,9 @@
 * R_on x 72 fF alone), the vcm decap, the data leak (peak |inp-inn|) and the residual (mean
 * inp-inn) with cal = 1, and vcm's excursions under common-mode and crosstalk currents.
 * Corner: the header below (tt_027C_1v80); for ss_105C_1v71 swap the header line.
-* Run: SPICE_USERINIT_DIR=/work/main/build/hand ngspice -b bench/blocks/term_tb.sp
-.include /work/main/build/hand/tt_027C_1v80.spice
-.include /work/main/spice/term.sp
+* Run: SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/term_tb.sp
+.include build/hand/tt_027C_1v80.spice
+.include spice/term.sp
 
 * ---- main instance: bench transmitter, pads, slicer load, cal stepped at 20 ns ----
 * TX: 50 ohm a side, open-circuit 0.9 +/- 0.2 V (400 mVppd into 100 ohm: +/-200 mV differential

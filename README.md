@@ -57,7 +57,7 @@ checked over 128 bits of PRBS7 against the transmitted sequence.
 
 At ss_105C_1v71 the same run gives 0 errors over 128 bits (bits compared 128), an eye of
 247.9 mV and 0.980 UI, 1.443 pJ/bit, 123.7 mV of margin and a start phase of +2.2 ps (bench
-`lane`). At ff_n40C_1v89 the lane cannot run: no DCO band holds 500 MHz (docs/failures.md, DCO),
+`lane`). At ff_n40C_1v89 the lane cannot run: no DCO band holds 500 MHz (doc/failures.md, DCO),
 so the rows `lane_errors`, `lane_bits`, `eye_height` and `eye_width` are open there. That run met 4
 of the 23 binding rows (`lane_errors_typical`, `energy_per_bit`, `channel_loss`,
 `channel_pulse`) and printed SIGNOFF FAIL, because the four ff rows were not yet on the pending
@@ -65,9 +65,9 @@ list. With them on it, `.ci/run` on a clean clone of commit 4e61c1c gave the sam
 over 128 bits at tt and ss) and SIGNOFF OPEN, in 33 min 21 s. Later commits change only documents,
 pending rows without a colon, and comments in the DCO's SPICE.
 
-![eye at tt](docs/eye_tt.png)
+![eye at tt](doc/eye_tt.png)
 
-![channel loss](docs/channel_loss.png)
+![channel loss](doc/channel_loss.png)
 
 The eye plot is drawn by `bench/plot_eye.py` from the run folder above; the channel plot by
 `bench/plot_channel.py` from a `signoff sim` run of bench `channel` at tt_027C_1v80 (its title
@@ -91,14 +91,14 @@ means that everything that failed is on the pending list.
 | `rtl/` | the loop's logic (`rx_logic` and its modules), `rtl/cosim/rx_cosim.sv` (its d_cosim wrapper), `rtl/tb/` (an Icarus bench of the modules, run by hand) |
 | `bench/` | the benches: `channel.sp` and `channel_post.py` (bench `channel`), `lane.py` (bench `lane`), the transmitter and channel models `link.sp` and `prbs.py`, block runs `dcorun.py` and `slicerrun.py`, behavioural stand-ins `behav/` (the lane was closed on them first), hand decks `blocks/` |
 | `signoff/` | `cirlock.toml` (cells and benches), `cirlock.limits.toml` (the locked limits, an equal copy), `pending` (what is not met, and why) |
-| `docs/` | `review.md` (the review table), `failures.md` (design failures with cause and fix), plots |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures with cause and fix), `crossed_corners.md` (hand runs of the blocks at crossed corners), plots |
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `docs/eye_tt.png` |
-| `make channel` | the channel bench at typical; draws `docs/channel_loss.png` |
+| `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `doc/eye_tt.png` |
+| `make channel` | the channel bench at typical; draws `doc/channel_loss.png` |
 | `make test` | the whole `signoff run signoff/cirlock.toml`, then the pending list (what `.ci/run` calls) |
 
 The plan's `make dco`, `make offset`, `make model`, `make budget` and `make datasheet` are not built

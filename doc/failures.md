@@ -1,6 +1,6 @@
 # Design failures met, with cause and fix
 
-One entry a failure, as met while building the lane (Cirlock issue "The whole lane at typical").
+One entry a failure, as met while building the lane and its blocks.
 Each names the block or bench, what was seen, why, and what changed.
 
 ## Channel and transmitter (bench/link.sp, bench/channel.sp)
