@@ -1,4 +1,5 @@
-# Cirlock: make lane (the transistor lane at typical), make test (the whole sign-off run).
+# Cirlock: make lane (the transistor lane at typical), make unit (the measurement tests), make test
+# (the measurement tests, then the whole sign-off run).
 # Targets of the plan not built yet (dco, offset, model, budget, datasheet) are absent and
 # listed in signoff/pending.
 SHELL := /bin/bash
@@ -8,7 +9,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)/build/hand
 
-.PHONY: setup lane channel test pending clean
+.PHONY: setup unit lane channel test pending clean
 
 # Python packages the benches and plots import, in a venv under build/; hand-run headers.
 $(PY):
@@ -29,8 +30,12 @@ channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)
 	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o doc/channel_loss.png
 
-# The whole sign-off run, then the list of what is not met.
-test: setup
+# The measurement code's own tests: bench/measure.py, rawfile.py, spicerun.py, channel_post.py
+unit: setup
+	$(PY) tests/run_tests.py
+
+# The measurement tests, the whole sign-off run, then the list of what is not met.
+test: setup unit
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -1,0 +1,226 @@
+"""bench/measure.py against signals with known answers."""
+import numpy as np
+
+import measure
+import prbs
+from checks import close, raises
+
+UI = 1e-9
+F_CLOCK = 500e6
+
+
+# ---- synthetic NRZ
+def nrz(bits, amplitude, delay=0.0, jitter=0.0, ramp=0.05 * UI, amplitudes=None):
+    """Waveform of `bits` (bit k launched at k UI + delay), with straight ramps of `ramp`
+    centred on each boundary; boundary k moves by -jitter for even k and +jitter for odd k
+    where the bit changes. amplitudes: a level for each bit (default `amplitude`)."""
+    levels = [(a if a is not None else amplitude) * (2 * b - 1)
+              for a, b in zip(amplitudes or [None] * len(bits), bits)]
+    points = [(0.0, levels[0])]
+    for k in range(1, len(bits)):
+        edge = k * UI + delay
+        if bits[k] != bits[k - 1]:
+            edge += jitter if k % 2 else -jitter
+        points += [(edge - ramp / 2, levels[k - 1]), (edge + ramp / 2, levels[k])]
+    points.append(((len(bits) + 1) * UI + delay, levels[-1]))
+    t = np.arange(0.0, points[-1][0], 1e-12)
+    times, values = zip(*points)
+    return t, np.interp(t, times, values)
+
+
+def weak_pattern():
+    """PRBS7 with one weak 1 inside a run of ones (0.12 V) and one weak 0 inside a run of
+    zeros (0.08 V); the strong level is 0.2 V. Returns bits and per-bit amplitudes."""
+    bits = prbs.prbs7(127)
+    amplitudes = [0.2] * len(bits)
+    ones = next(k for k in range(10, 120) if bits[k - 1:k + 2] == [1, 1, 1])
+    zeros = next(k for k in range(10, 120) if bits[k - 1:k + 2] == [0, 0, 0])
+    amplitudes[ones] = 0.12
+    amplitudes[zeros] = 0.08
+    return bits, amplitudes
+
+
+# ---- crossings, period, frequency
+def test_crossings_rising_and_falling():
+    t = np.arange(0.0, 10e-9, 0.1e-12)
+    v = np.sin(2 * np.pi * F_CLOCK * t)
+    level = 0.3
+    phase = np.arcsin(level) / (2 * np.pi * F_CLOCK)
+    up = measure.crossings(t, v, level, rising=True)
+    down = measure.crossings(t, v, level, rising=False)
+    assert len(up) == 5 and len(down) == 5, (len(up), len(down))
+    for k in range(5):
+        close(up[k], phase + k / F_CLOCK, 1e-15, f"rising crossing {k}")
+        close(down[k], 0.5 / F_CLOCK - phase + k / F_CLOCK, 1e-15, f"falling crossing {k}")
+    # swapped edges must not agree
+    assert np.min(np.abs(up - down)) > 0.3e-9
+
+
+def test_crossings_garbled_input():
+    raises(ValueError, measure.crossings, [0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+    raises(ValueError, measure.crossings, [0.0], [0.0], 0.5)
+
+
+def test_period_and_frequency_500mhz():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * F_CLOCK * t)
+    close(measure.frequency(t, v, 0.9) / F_CLOCK, 1.0, 1e-6, "frequency / 500 MHz")
+    close(measure.period(t, v, 0.9) * F_CLOCK, 1.0, 1e-6, "period x 500 MHz")
+
+
+def test_period_takes_the_last_cycles():
+    # 10 ns at 400 MHz, then 500 MHz: the last cycles are the 500 MHz ones
+    t = np.arange(0.0, 30e-9, 1e-12)
+    phase = np.where(t < 10e-9, 400e6 * t, 4.0 + F_CLOCK * (t - 10e-9))
+    v = np.sin(2 * np.pi * phase + 0.1)
+    close(measure.frequency(t, v, 0.0, cycles=5) / F_CLOCK, 1.0, 1e-6, "last 5 cycles")
+    first_then_last = measure.frequency(t, v, 0.0)
+    assert first_then_last < 0.99 * F_CLOCK, first_then_last
+
+
+def test_stopped_clock_gives_zero():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    assert measure.period(t, np.full_like(t, 1.8), 0.9) == 0.0
+    assert measure.frequency(t, np.zeros_like(t), 0.9) == 0.0
+    one_edge = np.where(t > 5e-9, 1.8, 0.0)
+    assert measure.frequency(t, one_edge, 0.9) == 0.0
+
+
+# ---- longest open span
+def test_longest_open_span():
+    span = measure.longest_open_span
+    assert span([False, True, True, False, True, True, True, False]) == (4, 3)
+    # both orders: the longer run first, then last
+    assert span([True, True, True, False, True, False]) == (0, 3)
+    assert span([False, True, False, True, True, True]) == (3, 3)
+    assert span([False] * 5) == (0, 0)
+    assert span([True] * 5) == (0, 5)
+    assert span([]) == (0, 0)
+
+
+def test_longest_open_span_wraps():
+    open_ = [True, True, False, False, True]
+    assert measure.longest_open_span(open_) == (0, 2)
+    assert measure.longest_open_span(open_, circular=True) == (4, 3)
+    open_ = [True, False, True, True, False, True, True]
+    assert measure.longest_open_span(open_, circular=True) == (5, 3)
+
+
+# ---- eye
+def fold(bits, amplitudes, shift_ui=0.0, invert=False):
+    t, v = nrz(bits, 0.2, jitter=0.15 * UI, amplitudes=amplitudes)
+    ks = range(1, len(bits) - 1)
+    centres = [(k + 0.5 + shift_ui) * UI for k in ks]
+    labels = [bits[k] ^ int(invert) for k in ks]
+    return measure.eye_figures(*measure.fold_eye(t, v, centres, labels))
+
+
+def test_eye_known_height_and_width():
+    bits, amplitudes = weak_pattern()
+    width, centre, height = fold(bits, amplitudes)
+    close(width, 0.70, 0.011, "eye width (UI)")
+    close(centre, 0.0, 0.011, "eye centre (UI)")
+    # the weak 1 (0.12 V) and the weak 0 (0.08 V), not the strong 0.4 V
+    close(height, 0.20, 0.002, "eye height (V)")
+
+
+def test_eye_both_bit_orders():
+    bits, amplitudes = weak_pattern()
+    forward = fold(bits, amplitudes)
+    backward = fold(bits[::-1], amplitudes[::-1])
+    close(backward[2], forward[2], 0.002, "height, pattern reversed")
+    close(backward[0], forward[0], 0.011, "width, pattern reversed")
+
+
+def test_eye_centre_sign():
+    bits, amplitudes = weak_pattern()
+    width, centre, _ = fold(bits, amplitudes, shift_ui=0.1)
+    close(centre, -0.1, 0.011, "eye centre with the bit centres 0.1 UI late")
+    close(width, 0.70, 0.011, "eye width, shifted")
+
+
+def test_eye_inverted_labels_close():
+    bits, amplitudes = weak_pattern()
+    width, _, height = fold(bits, amplitudes, invert=True)
+    assert width == 0.0, width
+    assert height < 0.0, height
+
+
+def test_eye_figures_wrap():
+    theta = (np.arange(100) + 0.5) / 100 - 0.5
+    low1 = np.full(100, -0.1)
+    high0 = np.full(100, 0.1)
+    open_ = (np.arange(100) < 10) | (np.arange(100) >= 90)
+    low1[open_] = 0.05
+    high0[open_] = -0.03
+    width, centre, height = measure.eye_figures(theta, low1, high0)
+    close(width, 0.20, 1e-12, "wrapped width")
+    close(abs(centre), 0.5, 1e-9, "wrapped centre")
+    close(height, 0.08, 1e-12, "wrapped height")
+
+
+def test_fold_eye_garbled_input():
+    t, v = nrz([0, 1, 0, 1], 0.2)
+    raises(ValueError, measure.fold_eye, t, v, [1.5e-9, 2.5e-9], [1])
+    raises(ValueError, measure.fold_eye, t, v, [1.5e-9, 2.5e-9], [1, 1])
+    raises(ValueError, measure.fold_eye, t, v, [], [])
+
+
+# ---- bit check
+def test_check_bits_offset_and_errors():
+    sent = prbs.prbs7(127)
+    for offset in (37, 90):
+        received = [sent[(i + offset) % 127] for i in range(150)]
+        for i in (3, 60, 140):
+            received[i] ^= 1
+        assert measure.check_bits(received, sent) == (3, offset)
+    inverted = [1 - sent[(i + 5) % 127] for i in range(127)]
+    errors, _ = measure.check_bits(inverted, sent)
+    assert errors > 50, errors
+
+
+def test_check_bits_garbled_input():
+    raises(ValueError, measure.check_bits, [], [0, 1])
+    raises(ValueError, measure.check_bits, [0, 1, 2], [0, 1])
+    raises(ValueError, measure.check_bits, [0, 1], [])
+
+
+# ---- eye centre
+def test_eye_centre_known_phase():
+    forward = weak_pattern()
+    backward = (forward[0][::-1], forward[1][::-1])
+    cases = ((forward, 0.3e-9, 0.8e-9), (forward, 0.6e-9, 1.1e-9), (backward, 0.3e-9, 0.8e-9))
+    for (bits, amplitudes), delay, expect in cases:
+        t, v = nrz(bits, 0.2, delay=delay, jitter=0.15 * UI, amplitudes=amplitudes)
+        centre, width, margin = measure.eye_centre(t, v, bits, skip=2e-9)
+        close(centre, expect, 4e-12, f"eye centre, delay {delay * 1e9:.1f} ns")
+        close(width, 0.70, 0.005, "eye width")
+        close(margin, 0.08, 1e-3, "best margin: the weak 0")
+
+
+def test_eye_centre_closed_or_short():
+    bits = prbs.prbs7(40)
+    t, v = nrz(bits, 0.2)
+    raises(ValueError, measure.eye_centre, t, -np.abs(v), bits, skip=2e-9)
+    raises(ValueError, measure.eye_centre, t, v, bits, skip=38e-9)
+
+
+# ---- bisection
+def test_bisect_known_threshold():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > 0.3141
+
+    close(measure.bisect(decide, 0.0, 1.0, 30), 0.3141, 1e-8, "threshold")
+    assert len(calls) == 32, len(calls)
+    close(measure.bisect(lambda x: x > -2.5, -4.0, 4.0, 20), -2.5, 1e-5, "negative threshold")
+
+
+def test_bisect_without_sign_change_raises():
+    raises(ValueError, measure.bisect, lambda x: True, 0.0, 1.0, 10)
+    raises(ValueError, measure.bisect, lambda x: False, 0.0, 1.0, 10)
+    # a bracket given the wrong way round
+    raises(ValueError, measure.bisect, lambda x: x > 0.5, 1.0, 0.0, 10)
+    raises(ValueError, measure.bisect, lambda x: x > 0.5, 0.0, 1.0, 0)

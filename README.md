@@ -99,7 +99,8 @@ means that everything that failed is on the pending list.
 |---|---|
 | `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `doc/eye_tt.png` |
 | `make channel` | the channel bench at typical; draws `doc/channel_loss.png` |
-| `make test` | the whole `signoff run signoff/cirlock.toml`, then the pending list (what `.ci/run` calls) |
+| `make unit` | the measurement code's tests (`tests/run_tests.py`): prints `N passed, M failed` and fails on any failure |
+| `make test` | `make unit`, then the whole `signoff run signoff/cirlock.toml`, then the pending list (what `.ci/run` calls) |
 
 The plan's `make dco`, `make offset`, `make model`, `make budget` and `make datasheet` are not built
 yet; they are listed in `signoff/pending`. Each target sets up what it needs on a fresh machine: a
