@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Crossed corners of the lane's blocks."""
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "build/hand/tt_027C_1v80.spice"
+CORNERS = ["ss_n40C_1v71", "ff_105C_1v71", "ss_027C_1v80", "ff_027C_1v80"]
+
+# hand decks and the figures each must print
+BENCHES = {
+    "term": ("bench/blocks/term_tb.sp",
+             ["term_r_diff_ohm", "term_ron_0v9_ohm", "term_tau_slicer_load_ps", "term_leak_mv",
+              "term_residual_mv", "term_vcm_v"]),
+    "slicer": ("bench/blocks/slicer_tb.sp",
+               ["dec_p1mv", "dec_m1mv", "dec_p10mv", "dec_m10mv", "dec_m1mv_after_p250mv",
+                "dec_p1mv_after_m250mv", "clk_to_q_rise_1mv", "clk_to_q_fall_1mv"]),
+    "slicer_trim": ("bench/blocks/slicer_trim.sp",
+                    ["trim_lsb_mv", "trim_range_pos_mv", "trim_range_neg_mv"]),
+    "deser": ("bench/blocks/deser_tb.sp",
+              ["deser_errors", "deser_frames", "deser_q_change_after_rise_ns",
+               "deser_q_change_before_rise_ns", "deser_frame_setup_data_ns",
+               "deser_frame_hold_data_ns", "deser_frame_setup_edge_ns", "deser_frame_hold_edge_ns",
+               "clkdiv2_delay_ps", "clkdiv2_skew_ps"]),
+}
+
+
+def deck_at(bench, corner):
+    """A copy of the bench's deck under build/crossed/CORNER with the corner's header."""
+    source, _ = BENCHES[bench]
+    text = (ROOT / source).read_text()
+    if text.count(HEADER) != 1:
+        raise SystemExit(f"crossed: {source} does not include {HEADER} exactly once")
+    header = ROOT / "build" / "hand" / f"{corner}.spice"
+    if not header.exists():
+        raise SystemExit(f"crossed: {header} is missing (run bench/hand/setup.sh)")
+    # includes absolute, so the copy runs in its own folder
+    text = text.replace(HEADER, str(header)).replace(".include spice/", f".include {ROOT}/spice/")
+    folder = ROOT / "build" / "crossed" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_one(bench, corner):
+    deck = deck_at(bench, corner)
+    print(f"# start {bench} at {corner}", flush=True)
+    try:
+        result = spicerun.run(deck, need=BENCHES[bench][1])
+    except spicerun.SpiceError as error:
+        print(f"# FAILED {bench} at {corner}: {error}", flush=True)
+        return bench, corner, None
+    print(f"# done {bench} at {corner}: {result.cpu_s:.0f} CPU s", flush=True)
+    return bench, corner, result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    jobs = [(bench, corner) for bench in (args.bench or list(BENCHES))
+            for corner in (args.corner or CORNERS)]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_one(*job), jobs))
+    failed = 0
+    for bench, corner, result in results:
+        if result is None:
+            failed += 1
+            print(f"{bench} {corner} run_failed = 1")
+            continue
+        for name in BENCHES[bench][1]:
+            print(f"{bench} {corner} {name} = {result.values[name]:.6g}")
+        print(f"{bench} {corner} cpu_s = {result.cpu_s:.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

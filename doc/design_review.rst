@@ -1,0 +1,249 @@
+Cirlock design review
+=====================
+
+The plan was read by reviewers who had no part in it, three times for the first version
+(findings R1-R10: ordinary operation; limits, errors and mode changes; budgets), once more for
+its second reading (cases S1-S3), and again after the first transistor lane (findings D1-D13).
+Each row gives the failing case, its severity, the fix now in the plan or the reason for none,
+and the test or run that covers it.
+
+The last column says what this tree holds: **built** means the fix is in the design and its
+test runs; **planned** means the test (or the fix) is assigned in the plan and not built in this
+tree yet, and its row stands in ``signoff/pending``. Severity: **high** stops the lane or
+passes a broken design; **medium** breaks a row at some corner or mode; **low** costs time or
+clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - In this tree
+   * - R1
+     - Eight coarse bands span 1.7-2.1x, while a ring fed through PMOS resistors moves 2-3x at a
+       fixed code from ss_105C_1v71 to ff_n40C_1v89; ``dco_band`` fails at ss or ff.
+     - high
+     - A series res_generic_po sets most of the ring current (spread ≤ 1.6x); 8 equal-ratio
+       bands of about 8 %; the same fine percentage in every band; overlap ≥ 12 fine steps.
+     - Bench ``dco`` rows ``dco_band``, ``dco_fine_step``, ``dco_step_uniformity`` at every
+       corner; it prints band span and least overlap.
+     - Fix built (first cut, not yet enough: D1). Bench ``dco`` planned.
+   * - R2
+     - f ∝ V² gives about 1100 ppm per mV of supply; a 3 mV step walks the phase 0.04 UI a
+       word beyond the proportional path.
+     - medium
+     - DCO and clkbuf on their own pin ``vddo``; sensitivity printed; a vddo regulator is the
+       first block beyond the specification.
+     - Bench ``dco_time`` vddo step (stretch row ``dco_supply``); bench ``model`` vddo-step
+       case.
+     - ``vddo`` pin built. Tests planned.
+   * - R3
+     - The transistor lane starts its DCO and divider nodes from ``.op`` and leaves the
+       clock-path delay out of the saved phase; the 127 checked bits fall inside re-lock.
+     - high
+     - Phase defined at the slicer aperture with the corner's clock-path delay; DCO nodes as
+       ``.ic`` from a DCO run; TX and aggressor start a pulse early; state-load port; the lane
+       refuses to count beyond 20 ps from the model's phase.
+     - Bench ``lane`` phase check (``phase_ps``); rows ``lane_errors``, ``model_margin``;
+       stretch row ``model_phase``.
+     - Lane phase check built (against its own set phase). Model rows planned.
+   * - R4
+     - ``model_margin`` compared two loops that dither on their own: 60 ps of drift moves the
+       eye height 20 %, so the row passes or fails by chance.
+     - medium
+     - Margin taken at the lane's own sampling instants; the model's figure is its pulse
+       superposition at those instants.
+     - Bench ``model`` row ``model_margin``.
+     - Lane prints ``margin_mv`` at its own instants. Row planned.
+   * - R5
+     - q valid only ±0.3 ns around clk250's rising edge against a 0.5-1 ns logic clock tree:
+       capture mixes two 4-bit groups.
+     - high
+     - ``deser4`` launches q on clk250's falling edge (±1.7 ns at tt); the flow's SDC carries
+       the measured window as input delays and the divider's latency.
+     - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; the window from hand deck
+       ``bench/blocks/deser_tb.sp`` (``deser_q_change_*``), crossed corners in
+       ``doc/crossed_corners.md``.
+     - Fix and window deck built. Bench ``flow`` planned.
+   * - R6
+     - The frequency detector keeps a band whose fine range ends short of the target; drift
+       after training pins the integrator; 63 + 4095/4096 makes the ΔΣ emit 64, which wraps
+       to 0.
+     - medium
+     - Integrator clamped to [0, 63.0]; neighbour band tried within 12 codes of an end; in
+       TRAINED the band steps at codes 4 and 59 with a measured equivalent code.
+     - Bench ``logic`` cases at both fine ends; stretch row ``drift_errors``.
+     - Clamp built, checked by the Icarus bench ``rtl/tb/tb_rx_logic.sv`` run by hand. Rest
+       planned.
+   * - R7
+     - Shunt switches across the 100 Ω termination leave 70-90 % of the far end's data at the
+       slicers during calibration; trims end anywhere in ±60 mV.
+     - high
+     - Series isolation switches pad to slicers opened by ``cal`` (R_on ≤ 100 Ω at ss, leak
+       ≤ 1 mV), the short on the slicer side; the model applies the measured leak.
+     - Bench ``model`` row ``cal_in_traffic``; bench ``logic`` case with the far end sending
+       during cal; leak from hand deck ``bench/blocks/term_tb.sp`` (``term_leak_mv``).
+     - Switches built; leak deck run at every crossed corner. Rows planned.
+   * - R8
+     - A pseudo-differential ring can sit latched at power-up; clk250 stops and no reset,
+       time-out or status works; a code with no edges gives NaN.
+     - high
+     - ``dco_rst`` start-up hold; asynchronous reset of the codes; a watchdog in the refclk
+       domain; a code with no edges prints frequency 0.
+     - Bench ``dco_time`` row ``dco_start`` (o0-o180 at 180 ± 10°); bench ``logic`` watchdog
+       case; frequency 0 for a stopped clock in ``tests/test_measure.py``.
+     - Hold and the zero-frequency test built. Watchdog and rows planned.
+   * - R9
+     - A 6-bit binary fine search at N = 256 takes 98 µs against 80 µs; time-outs in DCO words
+       shorten 30 % at ff.
+     - medium
+     - Bands at N = 32, the fine code moved by the measured difference, one N = 256 count;
+       time-outs in refclk periods at twice each worst case.
+     - Bench ``model`` row ``reset_to_trained`` (time in each state printed).
+     - Planned.
+   * - R10
+     - 512 transient codes a corner and tables rebuilt by two benches: about 49,000 CPU s
+       against 57,600 in 8 cores x 120 min.
+     - medium
+     - Parallel band decks, short settles, tables only where the lane needs them; CI ≤ 45
+       minutes, never past 60.
+     - ``.ci/run``'s printed run time; a CPU table for each bench.
+     - Run time printed (33 min 21 s on a clean clone at the first lane). Per-bench CPU lines
+       planned.
+   * - S1
+     - The lane passes even if the phase detector pairs the wrong samples: with a symmetric
+       eye, a wrong pairing still locks somewhere.
+     - high
+     - Time order of d4 and e4 stated in ``spice/lane.sp``, ``spice/deser4.sp`` and
+       ``rtl/rx_logic.sv`` (e4[k] half a UI after d4[k]) and checked by hand benches.
+     - Bench ``lane_sign`` (lane runs started 100 ps early and 100 ps late: failing figures
+       unless the votes have the right sign); the logic ``[[fault]]`` (e[k-2] for e[k-1]),
+       caught by bench ``model`` rows ``lock_plus_300ppm``, ``lock_minus_300ppm``.
+     - Order checked by ``bench/blocks/deser_tb.sp`` and ``rtl/tb/tb_rx_logic.sv`` (hand).
+       ``lane_sign`` and the fault planned.
+   * - S2
+     - A watchdog that samples clk250 / 16 at the refclk rate aliases: at lock clk250 / 16
+       is exactly refclk, so the sampled toggle can stand still on a running DCO.
+     - medium
+     - The watchdog takes clk250 / 64, which flips every two refclk periods at 500 MHz and
+       within eight at the slowest band.
+     - Bench ``logic`` watchdog case; bench ``model`` 0 ppm run long enough for the watchdog.
+     - Planned (watchdog not built).
+   * - S3
+     - The second band hand-off after training has no measured code: the equivalent code is
+       extrapolated from one neighbour.
+     - medium
+     - FREQ_ACQ measures equivalent codes for every adjacent pair of bands (now at the codes
+       each hand-off loads: D11).
+     - Stretch row ``drift_errors`` (model drift across two band boundaries); bench ``logic``
+       band hand-off case.
+     - Planned (frequency detector and sequencer not built).
+   * - D1
+     - 500 MHz lies below band 0 code 0 at ff_n40C_1v89 (504.8 MHz); ``lane_errors``,
+       ``lane_bits`` and the eye rows fail at ff. The spread (1.80x) fits the span (1.887x).
+     - high
+     - Slow the law by about 3.2 % so that each extreme keeps about 2.3 %, checked with the
+       ring's mismatch.
+     - Bench ``dco`` row ``dco_band`` at every corner; bench ``lane`` at ff.
+     - Planned; the ff lane rows stand in ``signoff/pending``.
+   * - D2
+     - The start code (band 3, code 32) gives about 670 MHz at ff: clk250 at 3.0 ns against
+       logic timed at 4 ns.
+     - medium
+     - Start at band 0, fine 0 and search upwards; constrain the flow at clk250 = 3.5 ns.
+     - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; bench ``logic``
+       bring-up from reset with the ff code table.
+     - Planned.
+   * - D3
+     - One DCO code takes 40 CPU s from rest: 512 codes at 3 corners is about 17 CPU hours.
+     - medium
+     - Fast bench ``dco`` (DC array current composed with the ring's f(I)), bench
+       ``dco_time`` near lock only, composition held to a quarter of a fine step.
+     - Row ``dco_law_agreement`` (locked); ``.ci/run``'s printed time and each bench's CPU.
+     - Planned.
+   * - D4
+     - 160 MOSFETs had no ad, as, pd or ps, which the kit defaults to zero: flop timing, the
+       deserialiser window and the DCO's steps read optimistic.
+     - medium
+     - Junction areas on every device (ad = as = W x 0.29 µm, pd = ps = 2 (W + 0.29 µm)).
+     - Hand deck ``bench/blocks/deser_tb.sp`` at tt before and after; bench ``lane`` and the
+       DCO benches on the corrected netlists.
+     - Built in ``clkdiv2``, ``deser4`` and the term's decap (slicer and the term's switches
+       had them); window at tt 1.72 → 1.66 ns before clk250's rise. ``dco_array`` and the
+       lane rerun planned.
+   * - D5
+     - Nothing catches a factor of 2, a swapped edge or a garbled raw file in the code that
+       decides every lane and channel figure.
+     - medium
+     - Short tests with known answers, both orders where a worst is picked, failing inputs.
+     - ``tests/run_tests.py`` (``make unit``, run by ``make test`` before ``signoff run``).
+     - Built: 35 passed, 0 failed.
+   * - D6
+     - README's results mix schematic, block and hand runs without marking model, schematic
+       or extracted.
+     - low
+     - A column saying model, schematic or extracted.
+     - The README results table and the datasheet.
+     - Planned.
+   * - D7
+     - README sends the reader to a specification outside the repository, which a clone does
+       not have, and files name the work items that built them.
+     - medium
+     - README states the specification's figures itself; no file points outside the
+       repository or to a work item.
+     - A search of the tree with ``git grep`` (by hand, not a CI gate).
+     - ``doc/`` and the hand decks fixed; README, ``bench/lane.py``, ``rtl/`` and
+       ``signoff/pending`` planned.
+   * - D8
+     - Each lane deck spends about 3.5 minutes in dynamic gmin stepping before its first time
+       step, about 7 of the corner's 26 minutes.
+     - low
+     - An operating point that converges directly (node sets from the pre-run's own op in the
+       same bench run, or supplies ramped from zero), never a cache across benches.
+     - The lane's CPU and wall time printed by ``.ci/run``.
+     - Planned.
+   * - D9
+     - The DCO's row-to-row elements are res_generic_po, not PMOS, and the ring is fed by
+       mirror legs: a departure from the specification's structure.
+     - low, accepted
+     - None: PMOS row resistors move the fine step about ±30 % with the PMOS/poly ratio, which
+       breaks 0.2 % at ss or leaves gaps at ff (R1). Stated in the datasheet with its reason.
+     - Bench ``dco`` rows ``dco_fine_step``, ``dco_step_uniformity`` at every corner.
+     - Planned.
+   * - D10
+     - At C_INT = 8 a one-sided vote moves the integrator 152 ppm over the latency, as much as
+       the proportional path: the loop swings to ±300 ps within about 10^4 words.
+     - high
+     - C_INT resets to 11 (19 ppm over the latency); the budget carries the ratio.
+     - Bench ``model`` rows ``lock_plus_300ppm``, ``lock_minus_300ppm``, ``lock_bits``; the
+       model's 100 ps phase-step case.
+     - Planned (register block and model not built).
+   * - D11
+     - One N = 256 count extrapolated 16-35 codes leaves 500-1150 ppm after a hand-off, and
+       the band leg switching faster than the mirror kicks the phase about 90 ps.
+     - medium
+     - FREQ_ACQ counts the lock band at codes 4 and 59 and each neighbour at the code its
+       hand-off loads; the band legs settle with the mirror; the model carries the kick.
+     - Stretch row ``drift_errors`` (two boundaries); bench ``dco_time`` hand-off run.
+     - Planned.
+   * - D12
+     - A patch to ``spice/slicer.sp`` leaves the extracted slicer unchanged, so the model-row
+       circuit fault reaches no row but LVS.
+     - medium
+     - The model-row fault is planted in ``dco_array``, which stays schematic: the
+       proportional switches driven by p instead of its inverse.
+     - That ``[[fault]]``, caught by bench ``model`` rows ``lock_plus_300ppm``,
+       ``lock_minus_300ppm``.
+     - Planned.
+   * - D13
+     - Drawing the slicer would drop the wire loads between blocks: the pad-to-slicer τ at ss
+       falls from 14.4 to about 11 ps and the extracted lane reads lighter than the chip.
+     - medium
+     - The wire loads between blocks stay in ``spice/lane.sp`` until the lane's routing is
+       drawn; only the slicer's internal nets come from extraction.
+     - The extracted lane rows (``lane_errors``, ``eye_height``, ``eye_width``).
+     - Loads built in ``spice/lane.sp``. Extraction planned.
