@@ -7,10 +7,10 @@
 * with no transitions (hold); the transient CPU time, for the CPU time per simulated microsecond.
 *
 * Build and run from a run folder (build outputs stay under build/):
-*   cd /work/main/build/work/rtl
+*   root=$PWD; mkdir -p build/work/rtl; cd build/work/rtl     (from the repository root)
 *   iverilog -g2012 -Wall -Wno-timescale -o rx_cosim.vvp -s rx_cosim \
-*       /work/main/rtl/cosim/rx_cosim.sv $(sed 's#^#/work/main/#' /work/main/rtl/files.txt)
-*   SPICE_USERINIT_DIR=build/hand ngspice -b /work/main/bench/blocks/cosim_smoke.sp
+*       $root/rtl/cosim/rx_cosim.sv $(sed "s#^#$root/#" $root/rtl/files.txt)
+*   SPICE_USERINIT_DIR=$root/build/hand ngspice -b $root/bench/blocks/cosim_smoke.sp
 * The deck writes logic_state.txt into the run folder; rx_cosim reads it at time 0.
 * CPU: ngspice's "Transient analysis time" runs with the elapsed time here (the Icarus coroutine
 * hands over between threads at every time step), so take the CPU time from the process, e.g.
