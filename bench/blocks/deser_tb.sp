@@ -125,141 +125,112 @@ while k lt 127
   let reg[0] = nb
   let k = k + 1
 end
-* clk250 rising edges and frame checks
+* clk250 rising edges and frame checks. clk250's period is exactly 4 ns (the ideal 2 ns clock
+* divided by two), so each edge is searched for within 0.5 ns of its expected time: a measure
+* that finds nothing prints an error, and none may.
+meas tran t1 when v(clk250)=vh rise=1
 let nerr_d = 0
 let nerr_e = 0
 let nfr = 0
-let t1 = 0
-let m = 1
-while m le 36
-  set mm = $&m
-  let tm = -1
-  meas tran tm when v(clk250)=vh rise=$mm
-  if tm gt 0
-    if t1 eq 0
-      let t1 = tm
-    end
-    let kc = floor(tm*1e9 - 3)
-    let k0 = kc - 5
-    if k0 ge 0
-      if tm lt 139.5e-9
-        set tt = $&tm
-        let nfr = nfr + 1
-        let i = 0
-        while i lt 4
-          let kd = k0 + i - 127*floor((k0 + i)/127)
-          let ke = k0 + i + 64 - 127*floor((k0 + i + 64)/127)
-          set ii = $&i
-          meas tran vqd find v(qd$ii) at=$tt
-          meas tran vqe find v(qe$ii) at=$tt
-          let bd = vqd gt vh
-          let be = vqe gt vh
-          if bd ne prbs[kd]
-            let nerr_d = nerr_d + 1
-          end
-          if be ne prbs[ke]
-            let nerr_e = nerr_e + 1
-          end
-          let i = i + 1
-        end
+let tm = t1
+while tm lt 139.5e-9
+  let tlo = tm - 0.5e-9
+  let thi = tm + 0.5e-9
+  set tlos = $&tlo
+  set this = $&thi
+  meas tran tme when v(clk250)=vh rise=1 from=$tlos to=$this
+  let kc = floor(tme*1e9 - 3)
+  let k0 = kc - 5
+  if k0 ge 0
+    set tt = $&tme
+    let nfr = nfr + 1
+    let i = 0
+    while i lt 4
+      let kd = k0 + i - 127*floor((k0 + i)/127)
+      let ke = k0 + i + 64 - 127*floor((k0 + i + 64)/127)
+      set ii = $&i
+      meas tran vqd find v(qd$ii) at=$tt
+      meas tran vqe find v(qe$ii) at=$tt
+      let bd = vqd gt vh
+      let be = vqe gt vh
+      if bd ne prbs[kd]
+        let nerr_d = nerr_d + 1
       end
+      if be ne prbs[ke]
+        let nerr_e = nerr_e + 1
+      end
+      let i = i + 1
     end
   end
-  let m = m + 1
+  let tm = tme + 4e-9
 end
 let nerr = nerr_d + nerr_e
-* q valid window: every q transition after 10 ns against the clk250 rising edges (period 4 ns)
+meas tran tf1 when v(clk250)=vh fall=1
+* Transitions of a node from 10 to 139 ns, found in 1 ns windows: no node here changes twice within
+* 2 ns, so a window whose two ends differ holds exactly one crossing, and only those are measured.
+* q: against the clk250 rising edges (valid window); the ckb-domain flops A1, A2, B2, B3:
+* against clk250's falling edge (frame margins: latest change before it, next change after it).
 let after_min = 4e-9
 let before_min = 4e-9
-foreach q qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3
-  let n = 1
-  let go = 1
-  while go gt 0
-    set nn = $&n
-    let tq = -1
-    meas tran tq when v($q)=vh cross=$nn
-    if tq lt 0
-      let go = 0
-    else
-      if tq gt 10e-9
-        let tprev = t1 + 4e-9*floor((tq - t1)/4e-9)
-        let aft = tq - tprev
-        let bef = tprev + 4e-9 - tq
-        if aft lt after_min
-          let after_min = aft
-        end
-        if bef lt before_min
-          let before_min = bef
-        end
-      end
-      let n = n + 1
-      if n gt 200
-        let go = 0
-      end
-    end
-  end
-end
-* frame margins: the ckb-domain flop outputs (A1, A2, B2, B3) against clk250's falling edge
-* (the q launch): time from their latest change to it, and from it to their next change
-meas tran tf1 when v(clk250)=vh fall=1
 let su_d = 4e-9
 let ho_d = 4e-9
-foreach q xd.a1 xd.a2 xd.b2 xd.b3
-  let n = 1
-  let go = 1
-  while go gt 0
-    set nn = $&n
-    let tq = -1
-    meas tran tq when v($q)=vh cross=$nn
-    if tq lt 0
-      let go = 0
-    else
-      if tq gt 10e-9
-        let tprev = tf1 + 4e-9*floor((tq - tf1)/4e-9)
-        let aft = tq - tprev
-        let bef = tprev + 4e-9 - tq
-        if aft lt ho_d
-          let ho_d = aft
-        end
-        if bef lt su_d
-          let su_d = bef
-        end
-      end
-      let n = n + 1
-      if n gt 200
-        let go = 0
-      end
-    end
-  end
-end
 let su_e = 4e-9
 let ho_e = 4e-9
-foreach q xe.a1 xe.a2 xe.b2 xe.b3
-  let n = 1
-  let go = 1
-  while go gt 0
-    set nn = $&n
-    let tq = -1
-    meas tran tq when v($q)=vh cross=$nn
-    if tq lt 0
-      let go = 0
-    else
-      if tq gt 10e-9
-        let tprev = tf1 + 4e-9*floor((tq - tf1)/4e-9)
-        let aft = tq - tprev
-        let bef = tprev + 4e-9 - tq
-        if aft lt ho_e
-          let ho_e = aft
-        end
-        if bef lt su_e
-          let su_e = bef
-        end
-      end
-      let n = n + 1
-      if n gt 200
-        let go = 0
-      end
+foreach q qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3
+  let tw = 10e-9
+  while tw lt 139e-9
+    let twe = tw + 1e-9
+    set tws = $&tw
+    set twes = $&twe
+    meas tran va find v($q) at=$tws
+    meas tran vb find v($q) at=$twes
+    if (va gt vh) ne (vb gt vh)
+      meas tran tq when v($q)=vh cross=1 from=$tws to=$twes
+      let tprev = t1 + 4e-9*floor((tq - t1)/4e-9)
+      let aft = tq - tprev
+      let bef = tprev + 4e-9 - tq
+      let after_min = (aft lt after_min)*aft + (aft ge after_min)*after_min
+      let before_min = (bef lt before_min)*bef + (bef ge before_min)*before_min
     end
+    let tw = twe
+  end
+end
+foreach q xd.a1 xd.a2 xd.b2 xd.b3
+  let tw = 10e-9
+  while tw lt 139e-9
+    let twe = tw + 1e-9
+    set tws = $&tw
+    set twes = $&twe
+    meas tran va find v($q) at=$tws
+    meas tran vb find v($q) at=$twes
+    if (va gt vh) ne (vb gt vh)
+      meas tran tq when v($q)=vh cross=1 from=$tws to=$twes
+      let tprev = tf1 + 4e-9*floor((tq - tf1)/4e-9)
+      let aft = tq - tprev
+      let bef = tprev + 4e-9 - tq
+      let ho_d = (aft lt ho_d)*aft + (aft ge ho_d)*ho_d
+      let su_d = (bef lt su_d)*bef + (bef ge su_d)*su_d
+    end
+    let tw = twe
+  end
+end
+foreach q xe.a1 xe.a2 xe.b2 xe.b3
+  let tw = 10e-9
+  while tw lt 139e-9
+    let twe = tw + 1e-9
+    set tws = $&tw
+    set twes = $&twe
+    meas tran va find v($q) at=$tws
+    meas tran vb find v($q) at=$twes
+    if (va gt vh) ne (vb gt vh)
+      meas tran tq when v($q)=vh cross=1 from=$tws to=$twes
+      let tprev = tf1 + 4e-9*floor((tq - tf1)/4e-9)
+      let aft = tq - tprev
+      let bef = tprev + 4e-9 - tq
+      let ho_e = (aft lt ho_e)*aft + (aft ge ho_e)*ho_e
+      let su_e = (bef lt su_e)*bef + (bef ge su_e)*su_e
+    end
+    let tw = twe
   end
 end
 let su_d_ns = su_d*1e9
