@@ -34,6 +34,31 @@ Each names the block or bench, what was seen, why, and what changed.
 - **Bench: `let a = b > c` wrote a file; `compose v values 0 1 -1` read `1 -1` as one expression.**
   Cause: ngspice's control language. Fix: `gt`, and vectors filled element by element.
 
+## Termination, divider and deserialiser at the crossed corners (doc/crossed_corners.md)
+
+- **The series isolation switch reached 143.5 ohm at 0.9 V and 1.52 kohm at 1.0 V at
+  ss_n40C_1v71** (against 85 and 228 ohm at ss_105C_1v71; pad-to-slicer tau 23.5 ps against
+  14.4). Cause: at -40 C the slow nfet_01v8_lvt keeps too high a threshold under 0.9 V of
+  source-body bias for its 0.81 V of gate drive, and the pfet_01v8 is barely on at mid-rail.
+  Tried: a pfet_01v8_lvt (l = 0.35) in place of the pfet, 130 and 554 ohm; the nfet at 150 um,
+  96 ohm and 1.1 kohm with tau 19.2 ps (more width brings its own capacitance). Open: a larger
+  change (a lower common mode for the switch, or a boosted gate) is needed; on the pending list.
+- **The trim reached only +/-35.4 mV at ss_n40C_1v71** (+/-43.6 mV at ss_027C_1v80 with low
+  passives, +/-52.5 mV at tt, +/-67.6 mV at ff_105C_1v71); the LSB scales with it (1.27 mV
+  against 1.84 mV at tt). Cause, not isolated by a run: the offset that a varactor step makes
+  follows the input pair's integration, which is slowest at slow, cold corners. Open: on the
+  pending list; the offset bench's mismatch run decides how much range is needed.
+- **The deserialiser's hand deck printed 17 'measure ... out of interval' errors a run**, so the
+  bench runner (bench/spicerun.py) refused it at every corner. Cause: its loops ended on a measure
+  that found no further edge. Fix: every edge is searched for in a window where it must lie
+  (clk250's edges within 0.5 ns of a 4 ns grid, other transitions in 1 ns windows whose ends
+  differ); the figures at tt were unchanged to the last digit.
+- **With junction areas, ck0 to clk250 grew from 244 to 273 ps at tt** and the deserialiser's
+  output window before clk250's rising edge shrank from 1.72 to 1.66 ns (hand deck
+  bench/blocks/deser_tb.sp before and after). Cause: the kit defaults ad, as, pd and ps to zero, so
+  the first netlists had no junction capacitance. Fix: areas on every device of clkdiv2 and
+  deser4 (design review D4); the window still holds +/-1.66 ns.
+
 ## Logic and its co-simulation (rtl/, bench/blocks/cosim_smoke.sp, bench/lane.py)
 
 - **A single 51-bit d_cosim output made ngspice spin without progress (10 CPU minutes in the smoke
