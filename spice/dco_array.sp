@@ -158,45 +158,45 @@ XCI7 cb7 c7 vddo vss dco_array_inv
 * about 10 fC from row7 and nprop and kicked the ring by about 30 ps the wrong way for an
 * eight-cell step, more than the step itself gives in a word.
 XPI0  pn0  p0   vddo  vss  dco_array_inv
-XPDA0 row7 p0   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS0  mp0  pn0  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB0 mp0  p0   mp0  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR0  nprop vss   mp0  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA0 row7 p0   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS0  mp0  pn0  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB0 mp0  p0   mp0  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR0  nprop vss   mp0  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI1  pn1  p1   vddo  vss  dco_array_inv
-XPDA1 row7 p1   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS1  mp1  pn1  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB1 mp1  p1   mp1  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR1  nprop vss   mp1  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA1 row7 p1   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS1  mp1  pn1  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB1 mp1  p1   mp1  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1  nprop vss   mp1  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI2  pn2  p2   vddo  vss  dco_array_inv
-XPDA2 row7 p2   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS2  mp2  pn2  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB2 mp2  p2   mp2  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR2  nprop vss   mp2  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA2 row7 p2   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS2  mp2  pn2  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB2 mp2  p2   mp2  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2  nprop vss   mp2  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI3  pn3  p3   vddo  vss  dco_array_inv
-XPDA3 row7 p3   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS3  mp3  pn3  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB3 mp3  p3   mp3  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR3  nprop vss   mp3  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA3 row7 p3   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS3  mp3  pn3  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB3 mp3  p3   mp3  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR3  nprop vss   mp3  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI4  pn4  p4   vddo  vss  dco_array_inv
-XPDA4 row7 p4   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS4  mp4  pn4  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB4 mp4  p4   mp4  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR4  nprop vss   mp4  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA4 row7 p4   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS4  mp4  pn4  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB4 mp4  p4   mp4  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR4  nprop vss   mp4  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI5  pn5  p5   vddo  vss  dco_array_inv
-XPDA5 row7 p5   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS5  mp5  pn5  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB5 mp5  p5   mp5  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR5  nprop vss   mp5  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA5 row7 p5   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS5  mp5  pn5  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB5 mp5  p5   mp5  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR5  nprop vss   mp5  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI6  pn6  p6   vddo  vss  dco_array_inv
-XPDA6 row7 p6   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS6  mp6  pn6  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB6 mp6  p6   mp6  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR6  nprop vss   mp6  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA6 row7 p6   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS6  mp6  pn6  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB6 mp6  p6   mp6  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR6  nprop vss   mp6  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI7  pn7  p7   vddo  vss  dco_array_inv
-XPDA7 row7 p7   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPS7  mp7  pn7  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPDB7 mp7  p7   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR7  nprop vss   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55
+XPDA7 row7 p7   row7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS7  mp7  pn7  row7  vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB7 mp7  p7   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR7  nprop vss   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *---- mirrors. L = 1 um everywhere for output resistance; I_ref in each branch
 * MN1: diode of the reference branch, Vgs about 0.88 V at 43.6 uA
@@ -210,22 +210,22 @@ XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 
 *---- band legs: L = 1 um low-Vt PMOS under pg; the base leg (always on) and seven increments,
 * each sized from the measured f(b, 32) for an 8 % band step (16.96 um ... 47.0 um in total)
-XSWB sb  vss vddo vddo sky130_fd_pr__pfet_01v8 w=16.96 l=0.15
-XLB  vring pg sb vddo sky130_fd_pr__pfet_01v8_lvt w=16.96 l=1
-XSW1 s1 en1 vddo vddo sky130_fd_pr__pfet_01v8 w=2.61 l=0.15
-XL1  vring pg s1 vddo sky130_fd_pr__pfet_01v8_lvt w=2.61 l=1
-XSW2 s2 en2 vddo vddo sky130_fd_pr__pfet_01v8 w=2.98 l=0.15
-XL2  vring pg s2 vddo sky130_fd_pr__pfet_01v8_lvt w=2.98 l=1
-XSW3 s3 en3 vddo vddo sky130_fd_pr__pfet_01v8 w=3.48 l=0.15
-XL3  vring pg s3 vddo sky130_fd_pr__pfet_01v8_lvt w=3.48 l=1
-XSW4 s4 en4 vddo vddo sky130_fd_pr__pfet_01v8 w=4.08 l=0.15
-XL4  vring pg s4 vddo sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1
-XSW5 s5 en5 vddo vddo sky130_fd_pr__pfet_01v8 w=4.80 l=0.15
-XL5  vring pg s5 vddo sky130_fd_pr__pfet_01v8_lvt w=4.80 l=1
-XSW6 s6 en6 vddo vddo sky130_fd_pr__pfet_01v8 w=5.59 l=0.15
-XL6  vring pg s6 vddo sky130_fd_pr__pfet_01v8_lvt w=5.59 l=1
-XSW7 s7 en7 vddo vddo sky130_fd_pr__pfet_01v8 w=6.54 l=0.15
-XL7  vring pg s7 vddo sky130_fd_pr__pfet_01v8_lvt w=6.54 l=1
+XSWB sb  vss vddo vddo sky130_fd_pr__pfet_01v8 w=16.96 l=0.15 ad=4.9184 as=4.9184 pd=34.5 ps=34.5
+XLB  vring pg sb vddo sky130_fd_pr__pfet_01v8_lvt w=16.96 l=1 ad=4.9184 as=4.9184 pd=34.5 ps=34.5
+XSW1 s1 en1 vddo vddo sky130_fd_pr__pfet_01v8 w=2.61 l=0.15 ad=0.7569 as=0.7569 pd=5.8 ps=5.8
+XL1  vring pg s1 vddo sky130_fd_pr__pfet_01v8_lvt w=2.61 l=1 ad=0.7569 as=0.7569 pd=5.8 ps=5.8
+XSW2 s2 en2 vddo vddo sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+XL2  vring pg s2 vddo sky130_fd_pr__pfet_01v8_lvt w=2.98 l=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+XSW3 s3 en3 vddo vddo sky130_fd_pr__pfet_01v8 w=3.48 l=0.15 ad=1.0092 as=1.0092 pd=7.54 ps=7.54
+XL3  vring pg s3 vddo sky130_fd_pr__pfet_01v8_lvt w=3.48 l=1 ad=1.0092 as=1.0092 pd=7.54 ps=7.54
+XSW4 s4 en4 vddo vddo sky130_fd_pr__pfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
+XL4  vring pg s4 vddo sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
+XSW5 s5 en5 vddo vddo sky130_fd_pr__pfet_01v8 w=4.80 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XL5  vring pg s5 vddo sky130_fd_pr__pfet_01v8_lvt w=4.80 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XSW6 s6 en6 vddo vddo sky130_fd_pr__pfet_01v8 w=5.59 l=0.15 ad=1.6211 as=1.6211 pd=11.76 ps=11.76
+XL6  vring pg s6 vddo sky130_fd_pr__pfet_01v8_lvt w=5.59 l=1 ad=1.6211 as=1.6211 pd=11.76 ps=11.76
+XSW7 s7 en7 vddo vddo sky130_fd_pr__pfet_01v8 w=6.54 l=0.15 ad=1.8966 as=1.8966 pd=13.66 ps=13.66
+XL7  vring pg s7 vddo sky130_fd_pr__pfet_01v8_lvt w=6.54 l=1 ad=1.8966 as=1.8966 pd=13.66 ps=13.66
 
 *---- band decoder: en<k> low (leg k on) when band >= k
 * en1 = NOR3(b2,b1,b0); en2 = NOR2(b2,b1); en3 = AOI21(b1,b0,b2); en4 = NOT b2;
@@ -255,72 +255,72 @@ XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=395
 * static PMOS behind a switch took 12 ns to fill). The switch's own charge goes to vddo and to node
 * m; the short static channel fills from the m side within about 0.1 ns.
 .subckt dco_array_cell vddo row ri rp cs vss lsw=10
-XN1 g  rp x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 x  cs vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3 g  ri vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 y  rp vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 y  cs vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP3 g  ri y    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN1 g  rp x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 x  cs vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 g  ri vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 y  rp vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 y  cs vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 g  ri y    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * switch: about 10 kohm on, 0.5 fC of channel charge
-XSW m   g   vddo vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSW m   g   vddo vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the cell's resistance: W = 0.42 um, L = lsw, about 39 kohm a um at Vsg = 1.8 V, plus the switch
-XR  row vss m    vddo sky130_fd_pr__pfet_01v8 w=0.42 l={lsw}
+XR  row vss m    vddo sky130_fd_pr__pfet_01v8 w=0.42 l={lsw} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dco_array_cell
 
 * static gates of the decoders (minimum devices: the codes are static within a word)
 .subckt dco_array_inv y a vddo vss
-XN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_inv
 
 .subckt dco_array_nor2 y a b vddo vss
-XNA y a vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNB y b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPA m a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPB y b m    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNA y a vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB y b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA m a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB y b m    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_nor2
 
 .subckt dco_array_nor3 y a b c vddo vss
-XNA y a vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNB y b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC y c vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPA m1 a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPB m2 b m1   vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPC y  c m2   vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNA y a vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB y b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC y c vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA m1 a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB m2 b m1   vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC y  c m2   vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_nor3
 
 .subckt dco_array_nand2 y a b vddo vss
-XNA y a m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNB m b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPA y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPB y b vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNA y a m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB m b vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB y b vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_nand2
 
 .subckt dco_array_nand3 y a b c vddo vss
-XNA y  a m1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNB m1 b m2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC m2 c vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPA y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPB y b vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPC y c vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNA y  a m1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB m1 b m2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC m2 c vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA y a vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB y b vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC y c vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_nand3
 
 * y = NOT((a1 AND a2) OR b)
 .subckt dco_array_aoi21 y a1 a2 b vddo vss
-XN1 y a1 m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 m a2 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3 y b  vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 k a1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 k a2 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP3 y b  k    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN1 y a1 m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 m a2 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 y b  vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 k a1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 k a2 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 y b  k    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_aoi21
 
 * y = NOT((a1 OR a2) AND b)
 .subckt dco_array_oai21 y a1 a2 b vddo vss
-XN1 m a1 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 m a2 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3 y b  m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 k a1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 y a2 k    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP3 y b  vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN1 m a1 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 m a2 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 y b  m   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 k a1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 y a2 k    vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 y b  vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dco_array_oai21
