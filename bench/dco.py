@@ -56,10 +56,13 @@ def main():
     for b in range(dcolaw.BANDS):
         print(f"# band {b}: {f[b][0] / 1e6:.3f} .. {f[b][63] / 1e6:.3f} MHz, hold "
               f"{law['hold_v'][b]:.4f} V")
-    print(f"# 500 MHz: band {fig['band_500']} code {fig['code_500']:.2f}")
+    if fig["code_500"] == fig["code_500"]:
+        print(f"code_500 = {fig['code_500']:.4f}")
+    else:
+        print(f"# 500 MHz lies in no band; nearest: band {fig['band_500']}")
     for name in ("nonmonotonic_steps", "max_fine_step_pct", "min_fine_step_pct",
                  "median_fine_step_pct", "fine_step_ratio", "band_margin_pct", "band_500",
-                 "code_500", "prop_to_fine", "band_span", "least_overlap_steps",
+                 "prop_to_fine", "band_span", "least_overlap_steps",
                  "min_fine_range_pct", "band_step_min_pct", "band_step_max_pct"):
         print(f"{name} = {fig[name]:.6g}")
     print(f"prop_rel_ppm = {law['prop_rel'] * 1e6:.6g}")

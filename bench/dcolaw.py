@@ -33,7 +33,7 @@ RING_POINTS = 20         # ring currents, log-spaced across the array's range
 RING_MARGIN = 1.04       # range widened by this ratio at each end
 RING_RELEASE = 0.5e-9    # dco_rst falls here
 RING_SETTLE = 7e-9       # after the release, before measuring (more than 10 vring time constants)
-RING_WINDOW = 14e-9      # measuring window: 3.9 periods at 280 MHz, 13 at 960 MHz
+RING_WINDOW = 18e-9      # measuring window: 4.6 periods at 260 MHz, 17 at 960 MHz
 RING_MIN_PERIODS = 3
 EXTRA_CODES = 3          # prop and supply points at the 500 MHz code and this many either side
 

@@ -205,8 +205,8 @@ XMN1 na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMN2 pg na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MP1: PMOS diode (low Vt: Vsg about 0.87 V; the legs keep 0.65 V to 0.9 V of Vsd), behind an
 * always-on switch at the legs' current density (4.4 uA/um)
-XSW0 sd  vss vddo vddo sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XSW0 sd  vss vddo vddo sky130_fd_pr__pfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=10.6 l=1 ad=3.074 as=3.074 pd=21.78 ps=21.78
 
 *---- band legs: L = 1 um low-Vt PMOS under pg; the base leg (always on) and seven increments,
 * each sized from the measured f(b, 32) for an 8 % band step (16.96 um ... 47.0 um in total)
@@ -245,7 +245,7 @@ XD7 en7 b2 b1 b0 vddo vss dco_array_nand3
 * stage keep the ripple small: 8-10 mV peak to peak on vring (0.7 pF gave 3 mV but a 1.7 ns tau)
 XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * RFIX: 65 kohm poly, 12-15 uA into vring that follows neither code (see the band note above)
-XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=395
+XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=418.9
 .ends dco_array
 
 * unit fine cell: g = NOT((rp AND cs) OR ri). The cell is a small switch at vddo in series with a

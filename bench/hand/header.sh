@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # Writes the model header for one corner of signoff/cirlock.limits.toml, for decks run by
 # hand while designing (signoff writes its own header for its runs: $SIGNOFF_HEADER).
-# Usage: bench/hand/header.sh CORNER > FILE   (CORNER: tt_027C_1v80, ss_105C_1v71, ff_n40C_1v89)
+# Usage: bench/hand/header.sh CORNER > FILE   (CORNER: tt_027C_1v80, ss_105C_1v71, ff_n40C_1v89,
+# or a crossed corner for hand runs outside CI (Cirlock design review D1): ss_n40C_1v71 (slow,
+# cold), ff_105C_1v71 and ff_105C_1v89 (fast, hot), ss_105C_1v71_rclow (slow transistors, low
+# passives), ff_n40C_1v89_rchigh (fast transistors, high passives))
 set -euo pipefail
 c=${1:?corner}
 k=$PDK_ROOT/sky130A/libs.tech/combined
@@ -9,6 +12,11 @@ case $c in
   tt_027C_1v80) p=tt; rc=res_typical__cap_typical; r=nom; cp=nom; t=27; v=1.8 ;;
   ss_105C_1v71) p=ss; rc=res_high__cap_high; r=high; cp=high; t=105; v=1.71 ;;
   ff_n40C_1v89) p=ff; rc=res_low__cap_low; r=low; cp=low; t=-40; v=1.89 ;;
+  ss_n40C_1v71) p=ss; rc=res_high__cap_high; r=high; cp=high; t=-40; v=1.71 ;;
+  ff_105C_1v71) p=ff; rc=res_low__cap_low; r=low; cp=low; t=105; v=1.71 ;;
+  ff_105C_1v89) p=ff; rc=res_low__cap_low; r=low; cp=low; t=105; v=1.89 ;;
+  ss_105C_1v71_rclow) p=ss; rc=res_low__cap_low; r=low; cp=low; t=105; v=1.71 ;;
+  ff_n40C_1v89_rchigh) p=ff; rc=res_high__cap_high; r=high; cp=high; t=-40; v=1.89 ;;
   *) echo "header.sh: unknown corner $c" >&2; exit 2 ;;
 esac
 cat <<HDR
