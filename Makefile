@@ -1,6 +1,6 @@
 # Cirlock: make lane (the transistor lane at typical), make test (the whole sign-off run).
-# Targets of the plan not built yet (dco, offset, model, budget, datasheet) are absent and
-# listed in signoff/pending.
+# make dco (the DCO benches and law plot at one corner). Targets of the plan not built yet (offset,
+# model, budget, datasheet) are absent and listed in signoff/pending.
 SHELL := /bin/bash
 CONFIG := signoff/cirlock.toml
 TT := tt_027C_1v80
@@ -39,3 +39,25 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- DCO ---------------------------------------------------------------------------------------
+# The DCO's two benches by hand at one corner (make dco CORNER=ss_105C_1v71; default typical):
+# the measurement code's tests, the composed law (bench/dco.py), the transients against it
+# (bench/dco_time.py), and the law plot doc/dco_law.png (bench/plot_dco.py).
+CORNER ?= $(TT)
+DCO_CROSSED := ss_n40C_1v71 ff_105C_1v71 ff_105C_1v89 ss_105C_1v71_rclow ff_n40C_1v89_rchigh
+
+.PHONY: dco dco-crossed
+dco: setup
+	$(PY) tests/test_dcolaw.py
+	$(PY) bench/dco.py --corner $(CORNER)
+	$(PY) bench/dco_time.py --corner $(CORNER)
+	mkdir -p doc
+	$(PY) bench/plot_dco.py build/work/dco/$(CORNER)/law.json -o doc/dco_law.png
+
+# The law at the crossed corners of design review D1 (hand runs outside CI; doc/crossed_corners.md).
+dco-crossed: setup
+	for c in $(DCO_CROSSED); do \
+	  bash bench/hand/header.sh $$c > build/hand/$$c.spice && \
+	  $(PY) bench/dco.py --corner $$c | tee build/work/dco-$$c.txt || exit 1; \
+	done

@@ -26,23 +26,26 @@ import spicerun  # noqa: E402
 from dco import setup  # noqa: E402
 
 T_RELEASE = 0.5e-9       # dco_rst falls here, after an operating point with the ring held
-SETTLE_START = 6e-9      # from the release to the first measured period (10 vring time constants)
-SETTLE_CODE = 8e-9       # from a code change: the mirror's 1.7 ns settles to 99.7 %
-CYCLES = 4               # periods measured in each window
+SETTLE_START = 4e-9      # from the release to the first measured period (7 vring time constants)
+SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's 1.7 ns settles to 99 %
+SETTLE_HANDOFF = 16e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns
+CYCLES = 2               # periods measured in each window
 EDGE = 50e-12            # 0-100 % edge of the bench's register outputs, before the CMOS drivers
 SUPPLY_STEP = 0.010      # V on vddo for the supply sensitivity
 PHASE_LIMIT_DEG = 10.0   # o0 to o180 at 180 +/- 10 degrees
-TMAX = 5e-12
+TMAX = 10e-12            # 0.02 fine steps from a run at 5 ps, for 0.6 of its CPU
 
 
 def bits(band, n, prop):
     return dcolaw.levels(band, n, prop)
 
 
-def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False):
+def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False, batch=None):
     """One DCO transient. segments: [(t, band, n, prop)], codes from one register edge at each t
     (the first at t = 0); every code bit and dco_rst come from a bench edge through two CMOS
-    inverters on the logic's own supply. supply: (t, dv) for a step on vddo."""
+    inverters on the logic's own supply. supply: (t, dv) for a step on vddo.
+    batch: [(tag, (band, n, prop), t_stop)] for several static-code runs in one process (their
+    bench sources altered between transients, each written to TAG.raw); segments unused."""
     L = ["* dco_time: the DCO from one register edge per code change",
          ".include %s" % header, ".include %s" % cells, ".include %s" % (ROOT / "spice" / "dco.sp")]
     if supply:
@@ -53,14 +56,20 @@ def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False):
         L.append("Vdd vddo 0 %.6g" % vdd)
     L.append("Vlog vlog 0 %.6g" % vdd)
     names = sorted(bits(0, 0, 0))
-    seq = [(t, bits(b, n, p)) for (t, b, n, p) in segments]
-    for name in names:
-        pts = [(0.0, seq[0][1][name])]
-        for t, lv in seq[1:]:
-            if lv[name] != pts[-1][1]:
-                pts += [(t, pts[-1][1]), (t + EDGE, lv[name])]
-        L.append(_source("s_" + name, pts, vdd))
-        L.append("xd_%s s_%s %s vlog 0 dco_time_buffer" % (name, name, name))
+    if batch:
+        first = bits(*batch[0][1])
+        for name in names:
+            L.append("Vs_%s s_%s 0 dc %.6g" % (name, name, vdd * first[name]))
+            L.append("xd_%s s_%s %s vlog 0 dco_time_buffer" % (name, name, name))
+    else:
+        seq = [(t, bits(b, n, p)) for (t, b, n, p) in segments]
+        for name in names:
+            pts = [(0.0, seq[0][1][name])]
+            for t, lv in seq[1:]:
+                if lv[name] != pts[-1][1]:
+                    pts += [(t, pts[-1][1]), (t + EDGE, lv[name])]
+            L.append(_source("s_" + name, pts, vdd))
+            L.append("xd_%s s_%s %s vlog 0 dco_time_buffer" % (name, name, name))
     L.append(_source("s_rst", [(0.0, 1), (T_RELEASE, 1), (T_RELEASE + EDGE, 0)], vdd))
     L.append("xd_rst s_rst rst vlog 0 dco_time_buffer")
     L += ["xdco vddo b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0",
@@ -80,8 +89,22 @@ def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False):
           "XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
           "XP2 y m vlog vlog sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
           ".ends dco_time_buffer",
-          ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
-          ".tran %.4gp %.6gn" % (TMAX * 1e12, t_stop * 1e9), ".end"]
+          ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"]
+    if not batch:
+        L += [".tran %.4gp %.6gn" % (TMAX * 1e12, t_stop * 1e9), ".end"]
+        return "\n".join(L) + "\n"
+    # static codes: one transient a code, the kit's set-up paid once
+    L += [".control", "set filetype=binary"]
+    state = dict(first)
+    for tag, code, stop in batch:
+        lv = bits(*code)
+        for name in names:
+            if lv[name] != state[name]:
+                L.append("alter vs_%s dc=%.6g" % (name, vdd * lv[name]))
+        state = lv
+        L += ["tran %.4gp %.6gn" % (TMAX * 1e12, stop * 1e9),
+              "write %s.raw %s" % (tag, " ".join(save)), "destroy all"]
+    L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -91,14 +114,25 @@ def _source(name, pts, vdd):
     return "V%s %s 0 pwl(%s)" % (name, name, body)
 
 
-def simulate(folder, tag, text):
+def simulate(folder, tag, text, raws=None):
+    """Runs one deck; returns ({raw tag: data}, cpu_s). raws: the raw files a batch writes
+    (default: TAG.raw, written by ngspice -r)."""
     path = Path(folder) / (tag + ".sp")
     path.write_text(text)
     try:
-        res = spicerun.run(path, folder, raw=tag + ".raw", write_raw=True)
+        if raws:
+            res = spicerun.run(path, folder, raw=raws[-1] + ".raw")
+        else:
+            res = spicerun.run(path, folder, raw=tag + ".raw", write_raw=True)
     except spicerun.SpiceError as error:
         raise RuntimeError("dco_time: %s" % error) from error
-    return rawfile.read(Path(folder) / (tag + ".raw")), res.cpu_s
+    out = {}
+    for r in raws or [tag]:
+        f = Path(folder) / (r + ".raw")
+        if not f.exists():
+            raise RuntimeError("dco_time: %s left no %s.raw" % (path, r))
+        out[r] = rawfile.read(f)
+    return out, res.cpu_s
 
 
 def window(t, ck0, vdd, t_from, cycles=CYCLES):
@@ -144,14 +178,14 @@ def glitches(d, t_sw, t_end, vdd):
     return out
 
 
-def phase_kick(up, t_sw, f1, f2):
+def phase_kick(up, t_sw, f1, f2, settle):
     """Time kick (s) of a code change against an instantaneous change from f1 to f2 at t_sw:
     mean of (actual - ideal) over the settled edges `up` (positive: edges late)."""
     before = up[up < t_sw]
     if len(before) == 0:
         raise RuntimeError("dco_time: no edge before the hand-off")
     t_a = before[-1]
-    late = up[up > t_sw + SETTLE_CODE][:CYCLES + 1]
+    late = up[up > t_sw + settle][:CYCLES + 1]
     if len(late) < 2:
         raise RuntimeError("dco_time: too few edges after the hand-off")
     k = np.array([np.count_nonzero((up > t_a) & (up <= x)) for x in late], float)
@@ -196,54 +230,59 @@ def run(folder, header, cells, vdd, workers):
     notes = ["law: 500 MHz at band %d code %.2f (%.1f CPU s)"
              % (band, law["code_500"], law["cpu_s"])]
     period = lambda b, n: 1.0 / f[b][n]
+    t1 = T_RELEASE + SETTLE_START
+    # a code change comes after the first window: CYCLES periods from the first edge after t1
+    t_change = lambda b, n: t1 + (CYCLES + 1.3) * period(b, n)
+    t_stop = lambda t_from, b, n: t_from + (CYCLES + 1.25) * period(b, n)
 
-    jobs = []
     # starts from rest and law checks: the start code, the fastest code, the ends of the band
-    # holding 500 MHz and of its neighbours
+    # holding 500 MHz and of its neighbours; static codes, batched a few to a process
     ends = {(0, 0), (7, 63)}
     for b in (band - 1, band, band + 1):
         if 0 <= b <= 7:
             ends |= {(b, 0), (b, 63)}
-    for b, n in sorted(ends):
-        t1 = T_RELEASE + SETTLE_START
-        jobs.append({"kind": "start", "tag": "start_b%d_n%02d" % (b, n), "segments": [(0.0, b, n, 0)],
-                     "t_stop": t1 + (CYCLES + 1.5) * period(b, n), "checks": [(b, n, t1)]})
+    starts = [("start_b%d_n%02d" % (b, n), (b, n, 0), t_stop(t1, b, n)) for b, n in sorted(ends)]
+    jobs = []
+    for w in range(max(1, workers)):
+        batch = starts[w::max(1, workers)]
+        if batch:
+            jobs.append({"kind": "start", "tag": "starts_%d" % w, "batch": batch,
+                         "t_stop": sum(x[2] for x in batch)})
     # the two row boundaries nearest lock, one upwards and one downwards, from one register edge
     rows = sorted(range(8, 64, 8), key=lambda k: (abs(k - law["code_500"]), k))[:2]
-    for k, (lo, hi) in enumerate([(r - 1, r) for r in rows]):
-        a, z = (lo, hi) if k == 0 else (hi, lo)
-        t1 = T_RELEASE + SETTLE_START
-        t_sw = t1 + (CYCLES + 0.5) * period(band, a)
+    for k, r in enumerate(rows):
+        a, z = (r - 1, r) if k == 0 else (r, r - 1)
+        t_sw = t_change(band, a)
         t2 = t_sw + SETTLE_CODE
         jobs.append({"kind": "row", "tag": "row_b%d_%02d_%02d" % (band, a, z),
                      "segments": [(0.0, band, a, 0), (t_sw, band, z, 0)], "t_sw": t_sw,
-                     "t_stop": t2 + (CYCLES + 1.5) * period(band, z),
-                     "checks": [(band, a, t1), (band, z, t2)]})
-    # the band hand-off with the logic's timing: band and fine code from one register edge
+                     "t_stop": t_stop(t2, band, z), "checks": [(band, a, t1), (band, z, t2)]})
+    # the band hand-off with the logic's timing: band and fine code from one register edge, to
+    # the neighbour's code nearest in frequency
     if band < 7:
         b1, n1, b2 = band, 59, band + 1
     else:
         b1, n1, b2 = band, 4, band - 1
     n2 = int(np.argmin(np.abs(np.log(f[b2] / f[b1][n1]))))
-    t1 = T_RELEASE + SETTLE_START
-    t_sw = t1 + (CYCLES + 0.5) * period(b1, n1)
-    t2 = t_sw + SETTLE_CODE
+    t_sw = t_change(b1, n1)
+    t2 = t_sw + SETTLE_HANDOFF
     jobs.append({"kind": "handoff", "tag": "handoff_b%d_%02d_b%d_%02d" % (b1, n1, b2, n2),
                  "segments": [(0.0, b1, n1, 0), (t_sw, b2, n2, 0)], "t_sw": t_sw,
-                 "t_stop": t2 + (CYCLES + 1.5) * period(b2, n2),
-                 "checks": [(b1, n1, t1), (b2, n2, t2)]})
+                 "t_stop": t_stop(t2, b2, n2), "checks": [(b1, n1, t1), (b2, n2, t2)]})
     # a step on vddo at the 500 MHz code
-    t_sw = t1 + (CYCLES + 0.5) * period(band, n500)
+    t_sw = t_change(band, n500)
     t2 = t_sw + SETTLE_CODE
     jobs.append({"kind": "supply", "tag": "supply_b%d_n%02d" % (band, n500),
                  "segments": [(0.0, band, n500, 0)], "t_sw": t_sw, "supply": (t_sw, SUPPLY_STEP),
-                 "t_stop": t2 + (CYCLES + 1.5) * period(band, n500), "checks": [(band, n500, t1)]})
+                 "t_stop": t_stop(t2, band, n500), "checks": [(band, n500, t1)]})
 
     def one(job):
+        if job["kind"] == "start":
+            text = deck(header, cells, None, None, vdd, batch=job["batch"])
+            return job, simulate(folder, job["tag"], text, raws=[x[0] for x in job["batch"]])
         text = deck(header, cells, job["segments"], job["t_stop"], vdd, job.get("supply"),
                     save_gates=job["kind"] in ("row", "handoff"))
-        d, cpu = simulate(folder, job["tag"], text)
-        return job, d, cpu
+        return job, simulate(folder, job["tag"], text)
 
     # the longest runs first
     jobs.sort(key=lambda j: -j["t_stop"])
@@ -254,57 +293,60 @@ def run(folder, header, cells, vdd, workers):
     errors, starts_failed, failed = [], 0, []
     res = {"supply_ppm_per_mv": float("nan"), "handoff_kick_ps": float("nan"),
            "handoff_glitches": 0, "row_change_glitches": 0}
-    for job, d, c in done:
+
+    def check(tag, d, b, n, t_from):
+        fm, _ = window(d["time"], d["v(ck0)"], float(d["v(vddo)"][0]), t_from)
+        if fm == 0.0:
+            failed.append("%s: no edges at band %d code %d" % (tag, b, n))
+            return 0.0
+        e = abs(math.log(fm / f[b][n])) / math.log1p(med[b])
+        errors.append(e)
+        notes.append("%s: band %d code %2d transient %.4f MHz, law %.4f MHz, %.3f fine steps"
+                     % (tag, b, n, fm / 1e6, f[b][n] / 1e6, e))
+        return fm
+
+    for job, (data, c) in done:
         cpu += c
-        t, ck0 = d["time"], d["v(ck0)"]
-        vdd_run = float(d["v(vddo)"][0])
-        for b, n, t_from in job["checks"]:
-            fm, up = window(t, ck0, vdd_run, t_from)
-            if fm == 0.0:
-                failed.append("%s: no edges at band %d code %d" % (job["tag"], b, n))
-                errors.append(float("inf"))
-                continue
-            e = abs(math.log(fm / f[b][n])) / math.log1p(med[b])
-            errors.append(e)
-            notes.append("%s: band %d code %2d transient %.4f MHz, law %.4f MHz, %.3f fine steps"
-                         % (job["tag"], b, n, fm / 1e6, f[b][n] / 1e6, e))
+        notes.append("%s: %.1f CPU s" % (job["tag"], c))
         if job["kind"] == "start":
-            b, n, t_from = job["checks"][0]
-            ph = ring_phase(d, t_from, t[-1])
-            ok = math.isfinite(ph) and abs(ph - 180.0) <= PHASE_LIMIT_DEG
-            starts_failed += 0 if ok else 1
-            notes.append("%s: o0 to o180 %.1f degrees%s" % (job["tag"], ph, "" if ok else " FAILED"))
+            for tag, (b, n, _), _ in job["batch"]:
+                d = data[tag]
+                fm = check(tag, d, b, n, t1)
+                ph = ring_phase(d, t1, d["time"][-1])
+                ok = fm > 0 and math.isfinite(ph) and abs(ph - 180.0) <= PHASE_LIMIT_DEG
+                starts_failed += 0 if ok else 1
+                notes.append("%s: o0 to o180 %.1f degrees%s" % (tag, ph, "" if ok else " FAILED"))
+            continue
+        d = data[job["tag"]]
+        t, ck0, vdd_run = d["time"], d["v(ck0)"], float(d["v(vddo)"][0])
+        fs = [check(job["tag"], d, b, n, tf) for b, n, tf in job["checks"]]
         if job["kind"] in ("row", "handoff"):
-            g = glitches(d, job["t_sw"], job["t_sw"] + SETTLE_CODE, vdd_run)
+            settle = SETTLE_CODE if job["kind"] == "row" else SETTLE_HANDOFF
+            g = glitches(d, job["t_sw"], job["t_sw"] + settle, vdd_run)
             key = "row_change_glitches" if job["kind"] == "row" else "handoff_glitches"
             res[key] += len(g)
             notes.append("%s: %d switches on briefly %s" % (job["tag"], len(g), " ".join(g)))
-        if job["kind"] == "handoff":
-            (b1, n1, ta), (b2, n2, tb) = job["checks"]
-            f1, _ = window(t, ck0, vdd_run, ta)
-            f2, _ = window(t, ck0, vdd_run, tb)
+        if job["kind"] == "handoff" and min(fs) > 0:
             up = measure.crossings(t, ck0, vdd_run / 2, True)
-            if f1 > 0 and f2 > 0:
-                res["handoff_kick_ps"] = phase_kick(up, job["t_sw"], f1, f2) * 1e12
-                notes.append("%s: %.4f -> %.4f MHz, kick %.1f ps"
-                             % (job["tag"], f1 / 1e6, f2 / 1e6, res["handoff_kick_ps"]))
+            res["handoff_kick_ps"] = phase_kick(up, job["t_sw"], fs[0], fs[1], SETTLE_HANDOFF) * 1e12
+            notes.append("%s: %.4f -> %.4f MHz, kick %.1f ps"
+                         % (job["tag"], fs[0] / 1e6, fs[1] / 1e6, res["handoff_kick_ps"]))
         if job["kind"] == "supply":
-            b, n, ta = job["checks"][0]
-            f1, _ = window(t, ck0, vdd_run, ta)
             f2, _ = window(t, ck0, vdd_run, job["t_sw"] + SETTLE_CODE)
-            if f1 > 0 and f2 > 0:
-                res["supply_ppm_per_mv"] = (f2 / f1 - 1.0) * 1e6 / (SUPPLY_STEP * 1e3)
+            if fs[0] > 0 and f2 > 0:
+                res["supply_ppm_per_mv"] = (f2 / fs[0] - 1.0) * 1e6 / (SUPPLY_STEP * 1e3)
                 notes.append("%s: %.4f MHz, %.4f MHz after +%.0f mV on vddo"
-                             % (job["tag"], f1 / 1e6, f2 / 1e6, SUPPLY_STEP * 1e3))
+                             % (job["tag"], fs[0] / 1e6, f2 / 1e6, SUPPLY_STEP * 1e3))
             else:
                 failed.append("%s: no edges around the vddo step" % job["tag"])
+    if not math.isfinite(res["handoff_kick_ps"]):
+        failed.append("the hand-off run gave no kick")
     for line in failed:
         notes.append("FAILED " + line)
-    if not math.isfinite(res["handoff_kick_ps"]):
-        failed.append("hand-off run gave no kick")
-    res.update({"law_error_steps": float(max(errors)) if errors else float("nan"), "start_failures": starts_failed,
-                "law_codes_checked": len(errors), "cpu_s": cpu, "notes": notes,
-                "failed_runs": failed, "band_500": band, "code_500": law["code_500"]})
+    res.update({"law_error_steps": float(max(errors)) if errors else float("nan"),
+                "start_failures": starts_failed, "law_codes_checked": len(errors), "cpu_s": cpu,
+                "notes": notes, "failed_runs": failed, "band_500": band,
+                "code_500": law["code_500"]})
     return res
 
 

@@ -10,10 +10,14 @@
 * network's share scales with the band (R1: the same percentage law in every band). A band made of
 * series resistance would change the fine step by the band span, about 1.7x from band 0 to 7.
 * The ring's f goes as I^0.64 at band 0 and as I^0.55 at band 7 (vring 0.90 -> 1.14 V), which
-* alone would leave band 7's fine step 14 % below band 0's. RFIX, a 65 kohm poly from vddo to
+* alone would leave band 7's fine step 14 % below band 0's. RFIX, a 69 kohm poly from vddo to
 * vring, adds a current that follows neither code: about 15 % of band 0's ring current and 5 % of
 * band 7's, so it dilutes the low bands' steps more than the high ones' and evens them out
 * (measured at typical: fine step median 0.159 % in band 0, 0.162 % in band 3, 0.161 % in band 7).
+*
+* Centring (design review D1): MP1 and RFIX are 6 % larger than the first cut, so every ring
+* current is 0.943 of it and the whole law 3.2 % slower; 500 MHz then lies 2.5 % inside band 0 at
+* ff_n40C_1v89 and 2.6 % inside band 7 at ss_105C_1v71 (bench dco).
 *
 * Fine ladder (reference paper, Fig. 12.1.2): row node row<i> is fed from vddo through the cells of
 * row i and from row<i-1> through a series poly resistor RS; row 0 is fed through RB. Row 0 fills
@@ -31,7 +35,7 @@
 * ladder: a local bypass of a series element, so the step does not depend on the fine code.
 * p[k] high = cell on = f up. All eight are 0.51 of a fine step at DC.
 *
-* Bands: 3b decoded to a thermometer of 7 legs, M(b) (leg width / MP1 width) from 1.70 to 4.70, each
+* Bands: 3b decoded to a thermometer of 7 legs, M(b) (leg width / MP1 width) from 1.60 to 4.43, each
 * increment sized from the measured f(b, 32) for an 8 % frequency step (7.90 to 8.00 % measured).
 * Each leg has its own series switch at the same current density as the always-on dummy in the
 * MP1 diode, so the ratio is set by widths alone.
@@ -203,8 +207,8 @@ XPR7  nprop vss   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0
 XMN1 na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN2: 1:1 copy into the PMOS diode
 XMN2 pg na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MP1: PMOS diode (low Vt: Vsg about 0.87 V; the legs keep 0.65 V to 0.9 V of Vsd), behind an
-* always-on switch at the legs' current density (4.4 uA/um)
+* MP1: PMOS diode (low Vt: Vsg about 0.87 V; the legs keep 0.65 V to 0.9 V of Vsd), 10.6 um for
+* the centring above, behind an always-on switch at the legs' current density (4.1 uA/um)
 XSW0 sd  vss vddo vddo sky130_fd_pr__pfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
 XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=10.6 l=1 ad=3.074 as=3.074 pd=21.78 ps=21.78
 
@@ -244,7 +248,7 @@ XD7 en7 b2 b1 b0 vddo vss dco_array_nand3
 * 99.7 % after 8 ns of the 16 ns word, always the right way. The ring's two complementary edges a
 * stage keep the ripple small: 8-10 mV peak to peak on vring (0.7 pF gave 3 mV but a 1.7 ns tau)
 XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* RFIX: 65 kohm poly, 12-15 uA into vring that follows neither code (see the band note above)
+* RFIX: 69 kohm poly (6 % longer for the centring), 11-14 uA into vring that follows neither code (see the band note above)
 XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=418.9
 .ends dco_array
 
