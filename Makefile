@@ -50,6 +50,7 @@ DCO_CROSSED := ss_n40C_1v71 ff_105C_1v71 ff_105C_1v89 ss_105C_1v71_rclow ff_n40C
 .PHONY: dco dco-crossed
 dco: setup
 	$(PY) tests/test_dcolaw.py
+	$(PY) tests/test_dco_time.py
 	$(PY) bench/dco.py --corner $(CORNER)
 	$(PY) bench/dco_time.py --corner $(CORNER)
 	mkdir -p doc
