@@ -26,9 +26,11 @@ import spicerun  # noqa: E402
 from dco import setup  # noqa: E402
 
 T_RELEASE = 0.5e-9       # dco_rst falls here, after an operating point with the ring held
-SETTLE_START = 4e-9      # from the release to the first measured period (7 vring time constants)
+SETTLE_START = 6e-9      # from the release to the first measured period: at ss the start settles
+                         # with a tail of about 0.9 ns (0.1 % left at 4 ns)
 SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's 1.7 ns settles to 99 %
-SETTLE_HANDOFF = 16e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns
+SETTLE_HANDOFF = 24e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns, with a
+                         # slower tail at ss (0.14 fine steps left at 16 ns)
 CYCLES = 2               # periods measured in each window
 EDGE = 50e-12            # 0-100 % edge of the bench's register outputs, before the CMOS drivers
 SUPPLY_STEP = 0.010      # V on vddo for the supply sensitivity

@@ -354,8 +354,9 @@ def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print):
     header), with `cells` holding dco_array, dco_ring and clkbuf. Returns a dict: f_hz (8 lists
     of 64, p = 0), vring_v (likewise), ring (currents, f, vring of the ring's transients),
     band_500, code_500, prop_rel (relative f change a proportional cell at the 500 MHz code,
-    signed), prop_f (f there with 0 and 8 cells), kv_ppm_per_mv (array's DC share of the supply
-    sensitivity there), figures (see figures()) and cpu_s."""
+    signed), prop_f (f there with 0 and 8 cells), kv_per_mv and kv_ppm_per_mv (relative f change
+    a mV of vddo there: the array's DC current at vddo +/- 5 mV through the ring's f(I); the ring
+    and clkbuf's own share is in bench dco_time's vddo step), figures (see figures()) and cpu_s."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     header, cells = os.path.abspath(header), os.path.abspath(cells)
@@ -463,6 +464,7 @@ def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print):
         "band_500": band, "code_500": n_real, "code_500_int": n_int,
         "prop_f": [f0, f8], "prop_rel": (f8 / f0 - 1.0) / 8.0,
         "kv_ppm_per_mv": (fp - fm) / f0 / (2 * SUPPLY_DV * 1e3) * 1e6,
+        "kv_per_mv": (fp - fm) / f0 / (2 * SUPPLY_DV * 1e3),
         "figures": fig, "cpu_s": cpu["array"] + cpu["ring"], "cpu_detail_s": cpu,
         "vdd": vdd,
     }
