@@ -26,8 +26,9 @@ import spicerun  # noqa: E402
 from dco import setup  # noqa: E402
 
 T_RELEASE = 0.5e-9       # dco_rst falls here, after an operating point with the ring held
-SETTLE_START = 6e-9      # from the release to the first measured period: at ss the start settles
-                         # with a tail of about 0.9 ns (0.1 % left at 4 ns)
+SETTLE_START = 6e-9      # from the release to the first measured period, and at least
+SETTLE_PERIODS = 3       # this many periods: a start settles with a tail of about 0.9 ns at ss
+                         # (0.1 % left at 4 ns) and over about 3 periods at the slowest code
 SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's 1.7 ns settles to 99 %
 SETTLE_HANDOFF = 24e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns, with a
                          # slower tail at ss (0.14 fine steps left at 16 ns)
@@ -232,9 +233,9 @@ def run(folder, header, cells, vdd, workers):
     notes = ["law: 500 MHz at band %d code %.2f (%.1f CPU s)"
              % (band, law["code_500"], law["cpu_s"])]
     period = lambda b, n: 1.0 / f[b][n]
-    t1 = T_RELEASE + SETTLE_START
-    # a code change comes after the first window: CYCLES periods from the first edge after t1
-    t_change = lambda b, n: t1 + (CYCLES + 1.3) * period(b, n)
+    t_first = lambda b, n: T_RELEASE + max(SETTLE_START, SETTLE_PERIODS * period(b, n))
+    # a code change comes after the first window: CYCLES periods from the first edge after it
+    t_change = lambda b, n: t_first(b, n) + (CYCLES + 1.3) * period(b, n)
     t_stop = lambda t_from, b, n: t_from + (CYCLES + 1.25) * period(b, n)
 
     # starts from rest and law checks: the start code, the fastest code, the ends of the band
@@ -243,7 +244,8 @@ def run(folder, header, cells, vdd, workers):
     for b in (band - 1, band, band + 1):
         if 0 <= b <= 7:
             ends |= {(b, 0), (b, 63)}
-    starts = [("start_b%d_n%02d" % (b, n), (b, n, 0), t_stop(t1, b, n)) for b, n in sorted(ends)]
+    starts = [("start_b%d_n%02d" % (b, n), (b, n, 0), t_stop(t_first(b, n), b, n))
+              for b, n in sorted(ends)]
     jobs = []
     for w in range(max(1, workers)):
         batch = starts[w::max(1, workers)]
@@ -258,7 +260,8 @@ def run(folder, header, cells, vdd, workers):
         t2 = t_sw + SETTLE_CODE
         jobs.append({"kind": "row", "tag": "row_b%d_%02d_%02d" % (band, a, z),
                      "segments": [(0.0, band, a, 0), (t_sw, band, z, 0)], "t_sw": t_sw,
-                     "t_stop": t_stop(t2, band, z), "checks": [(band, a, t1), (band, z, t2)]})
+                     "t_stop": t_stop(t2, band, z),
+                     "checks": [(band, a, t_first(band, a)), (band, z, t2)]})
     # the band hand-off with the logic's timing: band and fine code from one register edge, to
     # the neighbour's code nearest in frequency
     if band < 7:
@@ -270,13 +273,14 @@ def run(folder, header, cells, vdd, workers):
     t2 = t_sw + SETTLE_HANDOFF
     jobs.append({"kind": "handoff", "tag": "handoff_b%d_%02d_b%d_%02d" % (b1, n1, b2, n2),
                  "segments": [(0.0, b1, n1, 0), (t_sw, b2, n2, 0)], "t_sw": t_sw,
-                 "t_stop": t_stop(t2, b2, n2), "checks": [(b1, n1, t1), (b2, n2, t2)]})
+                 "t_stop": t_stop(t2, b2, n2),
+                 "checks": [(b1, n1, t_first(b1, n1)), (b2, n2, t2)]})
     # a step on vddo at the 500 MHz code
     t_sw = t_change(band, n500)
     t2 = t_sw + SETTLE_CODE
     jobs.append({"kind": "supply", "tag": "supply_b%d_n%02d" % (band, n500),
                  "segments": [(0.0, band, n500, 0)], "t_sw": t_sw, "supply": (t_sw, SUPPLY_STEP),
-                 "t_stop": t_stop(t2, band, n500), "checks": [(band, n500, t1)]})
+                 "t_stop": t_stop(t2, band, n500), "checks": [(band, n500, t_first(band, n500))]})
 
     def one(job):
         if job["kind"] == "start":
@@ -313,8 +317,8 @@ def run(folder, header, cells, vdd, workers):
         if job["kind"] == "start":
             for tag, (b, n, _), _ in job["batch"]:
                 d = data[tag]
-                fm = check(tag, d, b, n, t1)
-                ph = ring_phase(d, t1, d["time"][-1])
+                fm = check(tag, d, b, n, t_first(b, n))
+                ph = ring_phase(d, t_first(b, n), d["time"][-1])
                 ok = fm > 0 and math.isfinite(ph) and abs(ph - 180.0) <= PHASE_LIMIT_DEG
                 starts_failed += 0 if ok else 1
                 notes.append("%s: o0 to o180 %.1f degrees%s" % (tag, ph, "" if ok else " FAILED"))
