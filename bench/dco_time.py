@@ -225,9 +225,12 @@ def main():
 
 
 def run(folder, header, cells, vdd, workers):
-    law = dcolaw.law(folder, header, cells, workers=workers)
+    # the law near lock: every code of the band holding 500 MHz and of its neighbours; two
+    # processes, as the kit's set-up costs about 10 s a process
+    law = dcolaw.law(folder, header, cells, workers=min(workers, 2), near_lock=True)
     f = np.array(law["f_hz"])
-    med = np.median(dcolaw.fine_steps(f), axis=1)
+    # every law error in median fine steps of the band holding 500 MHz
+    step = law["median_step"]
     band = law["band_500"]
     n500 = law["code_500_int"]
     notes = ["law: 500 MHz at band %d code %.2f (%.1f CPU s)"
@@ -247,8 +250,10 @@ def run(folder, header, cells, vdd, workers):
     starts = [("start_b%d_n%02d" % (b, n), (b, n, 0), t_stop(t_first(b, n), b, n))
               for b, n in sorted(ends)]
     jobs = []
-    for w in range(max(1, workers)):
-        batch = starts[w::max(1, workers)]
+    # two processes: the kit's set-up (about 19 s) paid twice
+    groups = min(2, max(1, workers))
+    for w in range(groups):
+        batch = starts[w::groups]
         if batch:
             jobs.append({"kind": "start", "tag": "starts_%d" % w, "batch": batch,
                          "t_stop": sum(x[2] for x in batch)})
@@ -305,7 +310,7 @@ def run(folder, header, cells, vdd, workers):
         if fm == 0.0:
             failed.append("%s: no edges at band %d code %d" % (tag, b, n))
             return 0.0
-        e = abs(math.log(fm / f[b][n])) / math.log1p(med[b])
+        e = abs(math.log(fm / f[b][n])) / math.log1p(step)
         errors.append(e)
         notes.append("%s: band %d code %2d transient %.4f MHz, law %.4f MHz, %.3f fine steps"
                      % (tag, b, n, fm / 1e6, f[b][n] / 1e6, e))

@@ -79,7 +79,11 @@ def band_margin(f_hz, target_hz=TARGET_HZ):
     """(margin in % of target, best band, real fine code): the band whose fine range holds
     target_hz farthest from its ends. The margin is negative when no band holds it (the
     distance to the nearest end outside). The code interpolates log f between integer codes."""
-    f = _check_table(f_hz)
+    return _band_margin_rows(_check_table(f_hz), target_hz)
+
+
+def _band_margin_rows(f, target_hz):
+    """band_margin over any rows of whole bands (64 codes each)."""
     if not target_hz > 0:
         raise ValueError("dcolaw: target frequency must be positive")
     margins = np.minimum(target_hz - f[:, 0], f[:, -1] - target_hz) / target_hz * 100.0
@@ -349,14 +353,17 @@ def _groups(items, workers):
     return [items[k::workers] for k in range(workers)]
 
 
-def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print):
+def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print, near_lock=False):
     """The DCO's code-to-frequency law at the corner of `header` (SIGNOFF_HEADER or a hand
     header), with `cells` holding dco_array, dco_ring and clkbuf. Returns a dict: f_hz (8 lists
     of 64, p = 0), vring_v (likewise), ring (currents, f, vring of the ring's transients),
     band_500, code_500, prop_rel (relative f change a proportional cell at the 500 MHz code,
     signed), prop_f (f there with 0 and 8 cells), kv_per_mv and kv_ppm_per_mv (relative f change
     a mV of vddo there: the array's DC current at vddo +/- 5 mV through the ring's f(I); the ring
-    and clkbuf's own share is in bench dco_time's vddo step), figures (see figures()) and cpu_s."""
+    and clkbuf's own share is in bench dco_time's vddo step), figures (see figures()) and cpu_s.
+    near_lock: every code only in the band estimated to hold target_hz and its neighbours, codes
+    0, 32 and 63 elsewhere (nan at the codes not run); no proportional or supply points and no
+    figures. Falls back to the whole law when the estimate misses."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     header, cells = os.path.abspath(header), os.path.abspath(cells)
@@ -411,11 +418,13 @@ def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print):
     est_band, est_code = _estimate_500(est, target_hz)
 
     # 3. every code of every band at its hold voltage; conductance at three codes; the extras
+    swept = [b for b in range(BANDS) if not near_lock or abs(b - est_band) <= 1]
     pts = []
     for b in range(BANDS):
-        pts += [(b, n, 0, hold[b], 0.0) for n in range(CODES)]
+        pts += [(b, n, 0, hold[b], 0.0) for n in (range(CODES) if b in swept else SLOPE_CODES)]
         pts += [(b, n, 0, hold[b] + SLOPE_DV, 0.0) for n in SLOPE_CODES]
-    pts += _extras(est_band, est_code, hold)
+    if not near_lock:
+        pts += _extras(est_band, est_code, hold)
     cur, c = _run_points(folder, header, cells, vdd, pts, workers, "law", pool)
     cpu["array"] += c
     table = dict(zip(pts, cur))
@@ -435,11 +444,27 @@ def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print):
         i = ring.solve(i_hold, hold[b], _conductance(slopes, b, n))
         return ring.f(i), ring.vring(i)
 
-    f_hz = [[0.0] * CODES for _ in range(BANDS)]
-    v_hz = [[0.0] * CODES for _ in range(BANDS)]
+    f_hz = [[float("nan")] * CODES for _ in range(BANDS)]
+    v_hz = [[float("nan")] * CODES for _ in range(BANDS)]
     for b in range(BANDS):
-        for n in range(CODES):
+        for n in (range(CODES) if b in swept else SLOPE_CODES):
             f_hz[b][n], v_hz[b][n] = f_at(b, n)
+    if near_lock:
+        sub = np.array([f_hz[b] for b in swept])
+        margin, k, n_real = _band_margin_rows(sub, target_hz)
+        inner = 0 < k < len(swept) - 1 or swept[k] in (0, BANDS - 1)
+        if margin < 0 or not inner:
+            log("dcolaw: %.4g Hz not in the bands run near the estimate; the whole law instead"
+                % target_hz)
+            return law(folder, header, cells, workers, target_hz, log, near_lock=False)
+        med = float(np.median(sub[k, 1:] / sub[k, :-1] - 1.0))
+        res = {"f_hz": f_hz, "vring_v": v_hz, "hold_v": [hold[b] for b in range(BANDS)],
+               "band_500": swept[k], "code_500": n_real,
+               "code_500_int": min(max(int(round(n_real)), 0), CODES - 1),
+               "band_margin_pct": margin, "median_step": med, "swept": swept,
+               "cpu_s": cpu["array"] + cpu["ring"], "cpu_detail_s": cpu, "vdd": vdd}
+        log("dcolaw: law near lock (bands %s) done, %.1f CPU s" % (swept, res["cpu_s"]))
+        return res
     fig = figures(f_hz, target_hz=target_hz)
     band, n_real = fig["band_500"], fig["code_500"]
     n_int = int(round(n_real)) if math.isfinite(n_real) else (0 if fig["band_margin_pct"] < 0
