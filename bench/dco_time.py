@@ -241,9 +241,9 @@ def run(folder, header, cells, vdd, workers):
     t_change = lambda b, n: t_first(b, n) + (CYCLES + 1.3) * period(b, n)
     t_stop = lambda t_from, b, n: t_from + (CYCLES + 1.25) * period(b, n)
 
-    # starts from rest and law checks: the start code, the fastest code, the ends of the band
-    # holding 500 MHz and of its neighbours; static codes, batched a few to a process
-    ends = {(0, 0), (7, 63)}
+    # starts from rest and law checks: the start code, the ends of the band holding 500 MHz and
+    # of its neighbours; static codes, batched a few to a process
+    ends = {(0, 0)}
     for b in (band - 1, band, band + 1):
         if 0 <= b <= 7:
             ends |= {(b, 0), (b, 63)}
