@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Bench dco: the DCO's composed law at one corner.
-
-Cirlock architecture, DCO (Characterisation) and Benches. Under signoff: SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR from the environment. By hand: --corner C uses
-build/hand/C.spice and spice/{dco_array,dco_ring,clkbuf}.sp. Writes law.json in its folder.
-"""
+"""Bench dco: the DCO's composed law."""
 import argparse
 import json
 import os
@@ -21,7 +16,9 @@ CELLS = ["dco_array", "dco_ring", "clkbuf"]
 
 
 def setup(bench, corner):
-    """(header, cells file, folder) under signoff or by hand."""
+    """(header, cells file, folder): SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR under
+    signoff; by hand build/hand/CORNER.spice, spice/{dco_array,dco_ring,clkbuf}.sp and
+    build/work/BENCH/CORNER."""
     header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / bench / corner)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Ring mismatch: spread of the DCO ring's frequency at a fixed current.
-
-Cirlock architecture, DCO (Centring: the ring's mismatch must fit in the margin). A hand run
-outside CI: dco_ring and clkbuf fed by the bench current of the 500 MHz code (from bench dco's
-law.json at the corner), with the kit's mismatch switched on, one ngspice process a seed
-(fixed seeds 1..N). Prints the nominal frequency, the samples' mean and sigma in %.
-"""
+"""Spread of the DCO ring's frequency under mismatch."""
 import argparse
 import json
 import os
@@ -23,6 +17,8 @@ import dcolaw  # noqa: E402
 
 
 def main():
+    # a hand run outside CI (Cirlock architecture, DCO, Centring): dco_ring and clkbuf fed by
+    # the 500 MHz current of bench dco's law.json, the kit's mismatch on, one process a seed
     parser = argparse.ArgumentParser(description="ring mismatch at the 500 MHz current")
     parser.add_argument("--corner", default="tt_027C_1v80")
     parser.add_argument("--samples", type=int, default=20)

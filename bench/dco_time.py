@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Bench dco_time: full DCO transients against the composed law.
-
-Cirlock architecture, DCO (Characterisation) and Benches; design review R8, D3 and D11. Under
-signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR from the environment. By hand:
---corner C uses build/hand/C.spice and spice/{dco_array,dco_ring,clkbuf}.sp.
-"""
+"""Bench dco_time: full DCO transients against the composed law."""
 import argparse
 import json
 import math
@@ -225,6 +220,7 @@ def main():
 
 
 def run(folder, header, cells, vdd, workers):
+    """Cirlock architecture, DCO (Characterisation); design review R8, D3 and D11."""
     # the law near lock: every code of the band holding 500 MHz and of its neighbours; two
     # processes, as the kit's set-up costs about 10 s a process
     law = dcolaw.law(folder, header, cells, workers=min(workers, 2), near_lock=True)

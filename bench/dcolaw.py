@@ -1,15 +1,4 @@
-"""Code-to-frequency law of the Cirlock DCO.
-
-Cirlock architecture, DCO (Characterisation). The array is static, so its output current into
-vring is found at every code of every band by DC operating points, with vring held at the ring's
-own operating voltage for that band and the array's output conductance applied; the ring's f(I)
-and vring(I) are measured once, in transient, on dco_ring and clkbuf fed by a bench current
-source; the two are composed. Many operating points run in one ngspice process (alter in
-.control).
-
-    law(folder, header, cells, workers=3) -> dict (f_hz[band][n], prop_rel, band_500, ...)
-    figures(f_hz, prop_f=None) -> dict of the bench's figures from a law table
-"""
+"""Code-to-frequency law of the Cirlock DCO."""
 import math
 import os
 import re
@@ -355,7 +344,12 @@ def _groups(items, workers):
 
 def law(folder, header, cells, workers=3, target_hz=TARGET_HZ, log=print, near_lock=False):
     """The DCO's code-to-frequency law at the corner of `header` (SIGNOFF_HEADER or a hand
-    header), with `cells` holding dco_array, dco_ring and clkbuf. Returns a dict: f_hz (8 lists
+    header), with `cells` holding dco_array, dco_ring and clkbuf (Cirlock architecture, DCO,
+    Characterisation). The array is static: its output current into vring comes from DC
+    operating points at every code, vring held at the ring's own operating voltage for the band
+    and the array's output conductance applied; the ring's f(I) and vring(I) come from
+    transients of dco_ring and clkbuf fed by a bench current source; the two are composed.
+    Returns a dict: f_hz (8 lists
     of 64, p = 0), vring_v (likewise), ring (currents, f, vring of the ring's transients),
     band_500, code_500, prop_rel (relative f change a proportional cell at the 500 MHz code,
     signed), prop_f (f there with 0 and 8 cells), kv_per_mv and kv_ppm_per_mv (relative f change

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# Planted fault on a copy: copies bench/ and spice/ to DEST, links the hand headers and the venv,
-# and applies PATCH there (patch -p1). The repository itself is never patched.
+# Planted fault on a copy
 # Usage: tests/faults/apply.sh tests/faults/NAME.patch DEST
 set -euo pipefail
 patch_file=$(realpath "${1:?patch}")
 dest=${2:?destination folder}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 case "$(realpath -m "$dest")" in "$root"|"$root"/spice*|"$root"/bench*) echo "apply.sh: $dest is the repository itself" >&2; exit 2 ;; esac
+# copy bench/ and spice/, link the hand headers and the venv, patch the copy only
 rm -rf "$dest"
 mkdir -p "$dest/build"
 cp -r "$root/bench" "$root/spice" "$dest/"
