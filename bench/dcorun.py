@@ -12,6 +12,7 @@ Only numpy beyond the standard library. Each ngspice is single-threaded (SPICE_U
 to build/hand when the caller has not set it).
 """
 import os
+import re
 import sys
 
 import numpy as np

@@ -40,7 +40,7 @@ def trim_levels(code):
     return (1 if code > 0 else 0), [(mag >> k) & 1 for k in range(TRIM_BITS - 1, -1, -1)]
 
 
-def _common(header, cells, code, vcm):
+def _common(header, cells, code, vcm, edge=EDGE):
     ts, bits = trim_levels(code)
     trims = "\n".join(
         f"Vt{k} t{k} 0 {{{'vdd' if b else '0'}}}"
@@ -51,7 +51,7 @@ def _common(header, cells, code, vcm):
 .param vcm={vcm}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vck ck 0 pulse(0 {{vdd}} {TD:g} {EDGE:g} {EDGE:g} {PERIOD/2 - EDGE:g} {PERIOD:g})
+Vck ck 0 pulse(0 {{vdd}} {TD:g} {edge:g} {edge:g} {PERIOD/2 - edge:g} {PERIOD:g})
 Vts ts 0 {{{'vdd' if ts else '0'}}}
 {trims}
 Xdut inp inn ck q qb ts t4 t3 t2 t1 t0 vdd vss slicer
@@ -125,7 +125,7 @@ echo "result_ok = 1"
     return off
 
 
-def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12)):
+def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE):
     """Aperture delay of the slicer: the instant, relative to ck's rising crossing of vdd/2, at
     which a differential input step from -20 mV to +20 mV (2 ps ramp, centred on the instant)
     changes the decision. Positive when the slicer samples after the clock crossing.
@@ -135,16 +135,17 @@ def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-1
     with the step at the early end and 0 at the late end), then `steps` bisection steps.
     clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with +20 mV well before the
     edge (the early end's run).
+    edge: the clock's 0-100 % ramp (the lane's clock buffers give about 125 ps).
     Returns dict(aperture_s, clk_to_q_s, runs, cpu_s).
     """
     amp = 0.020
-    t_edge = TD + PERIOD + EDGE / 2                    # second rising crossing of vdd/2
-    t_read = TD + EDGE / 2 + PERIOD + 0.45 * PERIOD
+    t_edge = TD + PERIOD + edge / 2                    # second rising crossing of vdd/2
+    t_read = TD + edge / 2 + PERIOD + 0.45 * PERIOD
     ramp = 2e-12
     lo_v, hi_v = vcm - amp / 2, vcm + amp / 2           # inp before/after; inn mirrors it
     text = f"""\
 * Cirlock slicer: aperture delay by bisection of a -20 mV to +20 mV step ({steps} steps)
-{_common(header, cells, 0, vcm)}
+{_common(header, cells, 0, vcm, edge)}
 Vp inp 0 pwl(0 {lo_v} 1n {lo_v} 1.002n {hi_v})
 Vn inn 0 pwl(0 {hi_v} 1n {hi_v} 1.002n {lo_v})
 .control

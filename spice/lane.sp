@@ -5,6 +5,8 @@
 * Ports: padp padn        receive pads (the channel's 200 fF pads sit in the bench, bench/link.sp)
 *        cal cal_b        offset-calibration short (term), from the logic; low/high in traffic
 *        b2..b0 r7..r0 c7..c0 p7..p0 dco_rst   DCO codes from the logic (CMOS levels on vddo)
+*        trimK_5..trimK_0 slicer K's trim {ts, t4..t0} from the logic, K = 0..3 for D0, E90,
+*                         D180, E270 (the logic's trim0..trim3)
 *        d0..d3 e0..e3    data and edge bits to the logic, launched on clk250's falling edge;
 *                         time order: d0 earliest of its 4 ns group, e[k] half a UI after d[k]
 *        clk250 clk250_b  DCO / 2, clock of the deserialisers and the logic's register stage
@@ -14,12 +16,11 @@
 * slicer inputs 40 fF a side, 30 fF on each clock phase, slicer to deserialiser 10 fF,
 * deserialiser and divider to logic 25 fF. Ring and vring loads are in dco.sp, row nodes in
 * dco_array.
-*
-* Trims: the four slicers' offset trims are tied to code zero (no imbalance) until the offset
-* calibration of the logic drives them (next step of the delivery plan).
 
 .subckt lane padp padn cal cal_b b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
-+ p7 p6 p5 p4 p3 p2 p1 p0 dco_rst d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo vss
++ p7 p6 p5 p4 p3 p2 p1 p0 dco_rst trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0
++ trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
++ trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo vss
 
 * termination, isolation switches and the calibration short
 xterm padp padn inp inn vcm cal cal_b vdd vss term
@@ -35,10 +36,10 @@ cwck180 ck180 vss 30f
 cwck270 ck270 vss 30f
 
 * four half-rate slicers: data at 0 and 180 degrees, edge at 90 and 270 degrees
-xsd0 inp inn ck0 qd0 qbd0 vss vss vss vss vss vss vdd vss slicer
-xse90 inp inn ck90 qe90 qbe90 vss vss vss vss vss vss vdd vss slicer
-xsd180 inp inn ck180 qd180 qbd180 vss vss vss vss vss vss vdd vss slicer
-xse270 inp inn ck270 qe270 qbe270 vss vss vss vss vss vss vdd vss slicer
+xsd0 inp inn ck0 qd0 qbd0 trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vdd vss slicer
+xse90 inp inn ck90 qe90 qbe90 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vdd vss slicer
+xsd180 inp inn ck180 qd180 qbd180 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vdd vss slicer
+xse270 inp inn ck270 qe270 qbe270 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vdd vss slicer
 cwqd0 qd0 vss 10f
 cwqe90 qe90 vss 10f
 cwqd180 qd180 vss 10f

@@ -1,0 +1,750 @@
+#!/usr/bin/env python3
+"""Block runs for the Cirlock model's parameter file"""
+import argparse
+import math
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import dcorun  # noqa: E402
+import measure as measurement  # noqa: E402
+import prbs  # noqa: E402
+import rawfile  # noqa: E402
+import slicerrun  # noqa: E402
+import spicerun  # noqa: E402
+
+UI = 1e-9
+LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
+CORNER_VDD = {"tt_027C_1v80": 1.8, "ss_105C_1v71": 1.71, "ff_n40C_1v89": 1.89}
+PULSE_DT = 5e-12          # sample step of both pulse responses
+PULSE_SPAN = 6e-9         # recorded length of each pulse response (4e-5 of the peak left at 4 ns)
+VICTIM_BIT = 2            # the isolated 1 of the victim: launched at 2 ns
+AGGRESSOR_BIT = 9         # the aggressor's: launched at 9.5 ns, when the victim's has died out
+PULSE_STOP = 15.6e-9
+CAL_AT = 30e-9            # cal rises here in the leak run
+CAL_STOP = 50e-9
+TRIM_MAX = 31
+CLOCK_EDGE = 125e-12      # 0-100 % ramp of the bench clocks: the clock buffers give 100 ps 10-90
+KT = 1.380649e-23
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+_print_lock = threading.Lock()
+# at most two ngspice processes at a time, whichever thread starts them
+SLOTS = threading.BoundedSemaphore(2)
+
+
+def say(text):
+    with _print_lock:
+        print(text, flush=True)
+
+
+def spice(deck_path, text, **kw):
+    """Write and run one deck; return spicerun's Result. Any ngspice failure stops the runs."""
+    deck_path = Path(deck_path)
+    deck_path.parent.mkdir(parents=True, exist_ok=True)
+    deck_path.write_text(text)
+    try:
+        with SLOTS:
+            return spicerun.run(deck_path, deck_path.parent, **kw)
+    except spicerun.SpiceError as error:
+        raise BlockRunError(str(error)) from error
+
+
+# ---------------------------------------------------------------------------------------------
+# cells
+
+def slotted(function, *args, **kw):
+    """Run a block-run function (one ngspice at a time inside) in one of the two slots."""
+    with SLOTS:
+        return function(*args, **kw)
+
+
+def subckt_names(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def leaf_cells(folder, netlist=None):
+    """folder/cells.sp: the given netlist (signoff's) or spice/LEAF.sp; every leaf must be there."""
+    text = Path(netlist).read_text() if netlist else "\n".join(
+        (ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES)
+    missing = [leaf for leaf in LEAVES if leaf not in subckt_names(text)]
+    if missing:
+        raise BlockRunError(f"the cells' netlist lacks {', '.join(missing)}")
+    path = Path(folder) / "cells.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* leaf cells of the block runs\n" + text + "\n")
+    return path
+
+
+# ---------------------------------------------------------------------------------------------
+# measurement code (tests/test_blockruns.py)
+
+def pulse_from_runs(base, pulse, t_launch, t0, dt, n):
+    """Half the difference of two runs (time, value) on the grid t_launch + t0 + k dt."""
+    grid = t_launch + t0 + dt * np.arange(n)
+    for t, _ in (base, pulse):
+        if len(t) < 2 or grid[0] < t[0] or grid[-1] > t[-1]:
+            raise ValueError("pulse_from_runs: the grid runs outside a run's time")
+    return (np.interp(grid, *pulse) - np.interp(grid, *base)) / 2
+
+
+def mid_level(base_level, pulses, dt, ui=UI):
+    """Mid level of v = mid + sum s_j p(t - jT): the all-zeros level plus each pulse's mean sum."""
+    return float(base_level + sum(float(np.sum(p)) * dt / ui for p in pulses))
+
+
+def leak_ratio(t, vd, traffic, cal, period=2e-9, step=1e-12):
+    """Data leak in cal over the data in traffic.
+
+    Traffic: peak excursion of vd about its mean. Cal: the slicers' kickback repeats every clock
+    period, so vd is folded on the period, its mean shape taken away, and the peak of what is
+    left (the far end's data through the open switches) is the leak."""
+    def window(span):
+        m = (t >= span[0]) & (t <= span[1])
+        if np.count_nonzero(m) < 10:
+            raise ValueError("leak_ratio: a window holds too few points")
+        return t[m], vd[m]
+    tt, vt = window(traffic)
+    traffic_swing = float(np.max(np.abs(vt - np.mean(vt))))
+    if traffic_swing <= 0:
+        raise ValueError("leak_ratio: no signal in traffic")
+    tc, vc = window(cal)
+    per = int(round(period / step))
+    folds = int((tc[-1] - tc[0]) / period)
+    if folds < 3:
+        raise ValueError("leak_ratio: the cal window holds fewer than three clock periods")
+    grid = tc[0] + step * np.arange(folds * per)
+    table = np.interp(grid, tc, vc).reshape(folds, per)
+    return float(np.max(np.abs(table - table.mean(axis=0)))) / traffic_swing
+
+
+def integrated_noise(freq, density, band, t_int):
+    """rms input noise of one decision: sqrt(S / (2 T_int)), S the mean of density^2 over band.
+
+    An integrating sampler that integrates white noise of one-sided density S for T_int has an
+    equivalent noise bandwidth of 1 / (2 T_int)."""
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    m = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(m) < 2 or not np.all(np.isfinite(density[m])) or t_int <= 0:
+        raise ValueError("integrated_noise: too few points in the band, or no integration time")
+    white = float(np.mean(density[m] ** 2))
+    return math.sqrt(white / (2 * t_int)), white
+
+
+def clock_figures(t, o0, vring, ck, vdd, t_from, cycles):
+    """From one DCO run: period, o0 (vring/2) to ck0 (vdd/2) delay, each phase's rising crossing
+    against ck0's plus its share of the period, and each phase's duty error (high time - T/2).
+
+    ck: {0: ck0, 90: ck90, 180: ck180, 270: ck270} arrays."""
+    up0 = measurement.crossings(t, ck[0], vdd / 2)
+    up0 = up0[up0 > t_from]
+    if len(up0) < cycles + 1:
+        raise ValueError(f"clock_figures: {len(up0)} ck0 edges after {t_from:.3g} s, "
+                         f"{cycles + 1} needed")
+    up0 = up0[:cycles + 1]
+    period = float((up0[-1] - up0[0]) / cycles)
+    ring = measurement.crossings(t, o0 - vring / 2, 0.0)
+    delays = []
+    for edge in up0[1:]:
+        before = ring[(ring < edge) & (ring > edge - period)]
+        if len(before) == 0:
+            raise ValueError("clock_figures: no o0 edge within a period before ck0's")
+        delays.append(edge - before[-1])
+    phase, duty = {}, {}
+    for name, frac in ((0, 0.0), (90, 0.25), (180, 0.5), (270, 0.75)):
+        ups = measurement.crossings(t, ck[name], vdd / 2)
+        downs = measurement.crossings(t, ck[name], vdd / 2, rising=False)
+        errs, highs = [], []
+        for edge in up0[:-1]:
+            want = edge + frac * period
+            near = ups[np.argmin(np.abs(ups - want))] if len(ups) else np.nan
+            if not abs(near - want) < period / 4:
+                raise ValueError(f"clock_figures: ck{name} has no edge near its place")
+            errs.append(near - want)
+            fall = downs[downs > near]
+            if len(fall):
+                highs.append(fall[0] - near - period / 2)
+        phase[name] = float(np.mean(errs))
+        duty[name] = float(np.mean(highs)) if highs else float("nan")
+    return {"period_s": period, "o0_to_ck0_s": float(np.mean(delays)), "phase_s": phase,
+            "duty_s": duty}
+
+
+def write_params(path, record):
+    """The parameter file: one record a line, name then values (model's parameter file format)."""
+    lines = ["# Cirlock model parameters, written by bench/blockruns.py from block runs"]
+    for name, value in record.items():
+        if name == "corner":
+            lines.append(f"corner {value}")
+            continue
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"write_params: {name} is empty or not finite")
+        lines.append(name + " " + " ".join(f"{x:.9g}" for x in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """Reads a parameter file back: {name: numpy array, corner: str}."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, *rest = line.split()
+        if not rest:
+            raise ValueError(f"read_params: {name} has no value")
+        out[name] = rest[0] if name == "corner" else np.array(rest, dtype=float)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# pulse responses and the calibration leak
+
+def clock_sources(phases=(0, 90, 180, 270)):
+    """500 MHz clocks for the four slicers, edges of the clock buffers, 30 fF of wire each."""
+    lines = []
+    for ph in phases:
+        delay = 0.2e-9 + ph / 360 * 2e-9
+        lines += [f"vck{ph} cks{ph} 0 pulse(0 {{vdd}} {delay:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g}"
+                  f" {1e-9 - CLOCK_EDGE:.4g} 2n)",
+                  f"rck{ph} cks{ph} ck{ph} 100",
+                  f"cwck{ph} ck{ph} 0 30f"]
+    return lines
+
+
+def front_deck(title, header, cells, victim_pwl, aggressor_pwl, tstop, cal_pwl=None):
+    """Transmitter, channel, pads, term, 40 fF wires and the four clocked slicers (trim 0)."""
+    cal = ["vcal cal 0 0", "vcalb cal_b 0 {vdd}"] if cal_pwl is None else [
+        f"vcals cals 0 PWL({cal_pwl[0]})", "rcal cals cal 200",
+        f"vcalbs calbs 0 PWL({cal_pwl[1]})", "rcalb calbs cal_b 200"]
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {cells}",
+        f".include {ROOT}/bench/link.sp",
+        "vdd vdd 0 {vdd}",
+        f"vtx dtx 0 PWL({victim_pwl})",
+        "xtx dtx 0 tp tn txdrv",
+        f"vag dag 0 PWL({aggressor_pwl})",
+        "xtxa dag 0 ap an txdrv",
+        "xch tp tn padp padn ap an apr anr chan25",
+        "xrx padp padn rxpads",
+        "xrxa apr anr rxpads",
+        "rapt apr acm 50",
+        "rant anr acm 50",
+        "vacm acm 0 0.9",
+        "xterm padp padn inp inn vcm cal cal_b vdd 0 term",
+        *cal,
+        "* pad-to-slicer wire",
+        "cwinp inp 0 40f",
+        "cwinn inn 0 40f",
+        "* the four slicers at trim code zero, each q and qb with 15 fF (wire and deserialiser)",
+        *[f"xs{ph} inp inn ck{ph} q{ph} qb{ph} 0 0 0 0 0 0 vdd 0 slicer\n"
+          f"cq{ph} q{ph} 0 15f\ncqb{ph} qb{ph} 0 15f" for ph in (0, 90, 180, 270)],
+        *clock_sources(),
+        ".save v(inp) v(inn)",
+        f".tran 5p {tstop:.4e} 0 10p",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write front.raw v(inp) v(inn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def isolated(nbits, one_at):
+    return [1 if k == one_at else 0 for k in range(nbits)]
+
+
+def run_front(folder, name, text):
+    sub = Path(folder) / name
+    done = spice(sub / f"{name}.sp", text, raw="front.raw")
+    raw = rawfile.read(sub / "front.raw")
+    return raw["time"], raw["v(inp)"] - raw["v(inn)"], done.cpu_s
+
+
+def pulse_runs(folder, header, cells, pool):
+    """Victim and aggressor pulse responses at the sampler input (base run and pulse run)."""
+    nbits = int(PULSE_STOP / UI) + 1
+    zeros = prbs.pwl([0] * 4, ui=UI)
+    victim = prbs.pwl(isolated(nbits, VICTIM_BIT), ui=UI)
+    aggressor = prbs.pwl(isolated(nbits, AGGRESSOR_BIT), ui=UI, t0=UI / 2)
+    base = pool.submit(run_front, folder, "pulse_base", front_deck(
+        "Cirlock block run: sampler input with both transmitters sending zeros", header, cells,
+        zeros, zeros, PULSE_STOP))
+    pulse = pool.submit(run_front, folder, "pulse_one", front_deck(
+        "Cirlock block run: one isolated 1 from the victim, then one from the aggressor",
+        header, cells, victim, aggressor, PULSE_STOP))
+    tb, vb, cpu_b = base.result()
+    tp, vp, cpu_p = pulse.result()
+    n = int(round(PULSE_SPAN / PULSE_DT))
+    p = pulse_from_runs((tb, vb), (tp, vp), VICTIM_BIT * UI, 0.0, PULSE_DT, n)
+    x = pulse_from_runs((tb, vb), (tp, vp), AGGRESSOR_BIT * UI + UI / 2, 0.0, PULSE_DT, n)
+    m = (tb > 2e-9) & (tb < PULSE_STOP)
+    base_level = float(np.trapezoid(vb[m], tb[m]) / (tb[m][-1] - tb[m][0]))
+    return {"victim": p, "aggressor": x, "victim_mid_v": mid_level(base_level, (p, x), PULSE_DT),
+            "cpu_s": cpu_b + cpu_p}
+
+
+def leak_run(folder, header, cells):
+    """The term's differential at the slicer inputs in cal over that in traffic, far end sending."""
+    nbits = int(CAL_STOP / UI) + 2
+    victim = prbs.pwl(prbs.prbs7(nbits, 0x7F), ui=UI)
+    aggressor = prbs.pwl(prbs.prbs7(nbits, 0x35), ui=UI, t0=UI / 2)
+    rise = f"0 0 {CAL_AT:.4g} 0 {CAL_AT + 100e-12:.4g} {{vdd}}"
+    fall = f"0 {{vdd}} {CAL_AT:.4g} {{vdd}} {CAL_AT + 100e-12:.4g} 0"
+    t, vd, cpu = run_front(folder, "cal_leak", front_deck(
+        "Cirlock block run: PRBS7 from the far end, cal rising at 30 ns", header, cells,
+        victim, aggressor, CAL_STOP, cal_pwl=(rise, fall)))
+    alpha = leak_ratio(t, vd, (8e-9, CAL_AT - 1e-9), (CAL_AT + 3.9e-9, CAL_STOP))
+    return {"cal_leak": alpha, "cpu_s": cpu}
+
+
+# ---------------------------------------------------------------------------------------------
+# slicer: offset and trim table, aperture, noise
+
+def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
+    """One ngspice for a run of codes: bisection each, the bracket taken from the code before.
+
+    One decision a step: a one-period transient, q read 0.74 ns after ck crosses vdd/2 (q
+    settles 410 ps after ck at +/-10 mV at typical). The SR latch's state before the decision does not
+    reach the StrongARM (each of om, op drives one inverter)."""
+    lo_b, hi_b = bracket
+    lines = [
+        "* Cirlock block run: slicer offset at a run of trim codes, one process",
+        f".include {header}",
+        f".include {cells}",
+        "vdd vdd 0 {vdd}",
+        f"vck cks 0 pulse(0 {{vdd}} 0.1n {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {1e-9 - CLOCK_EDGE:.4g} 2n)",
+        "rck cks ck 100",
+        "cck ck 0 30f",
+        "vts ts 0 0", "vt4 t4 0 0", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0",
+        "vp inp 0 dc 0.9",
+        "vn inn 0 dc 0.9",
+        "xdut inp inn ck q qb ts t4 t3 t2 t1 t0 vdd 0 slicer",
+        "cq q 0 15f",
+        "cqb qb 0 15f",
+        ".option noinit",
+        ".control",
+        "op",
+        "let vddv = v(vdd)",
+        "set vddl = \"$&vddv\"",
+        "destroy all",
+    ]
+    for j, code in enumerate(codes):
+        ts, bits = slicerrun.trim_levels(code)
+        lines += [f"let lv = {ts} * $vddl\nalter vts dc = $&lv"]
+        lines += [f"let lv = {b} * $vddl\nalter vt{4 - k} dc = $&lv" for k, b in enumerate(bits)]
+        if j == 0:
+            lines += [f"let lo = {-first_span}", f"let hi = {first_span}", f"let nstep = {first_steps}"]
+        else:
+            lines += [f"let lo = prev + {lo_b}", f"let hi = prev + {hi_b}", f"let nstep = {steps}"]
+        lines += [
+            "let lo0 = lo", "let hi0 = hi", "let k = 0",
+            "while k < nstep",
+            "  let mid = (lo + hi) / 2",
+            "  let vpv = 0.9 + mid / 2",
+            "  let vnv = 0.9 - mid / 2",
+            "  alter vp dc = $&vpv",
+            "  alter vn dc = $&vnv",
+            "  tran 5p 0.9n",
+            "  let last = length(v(q)) - 1",
+            "  let dq = v(q)[last] - v(qb)[last]",
+            "  if dq > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+            "  destroy all",
+            "  let k = k + 1",
+            "end",
+            "let prev = (lo + hi) / 2",
+            "let edge = (hi - lo) * 1.5",
+            "let out = ((prev - lo0) lt edge) + ((hi0 - prev) lt edge)",
+            f"echo \"trim_{'p' if code > 0 else 'm'}{abs(code)} = $&prev\"",
+            f"echo \"trim_out_{'p' if code > 0 else 'm'}{abs(code)} = $&out\"",
+        ]
+    lines += ["echo \"result_ok = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_key(code):
+    return f"{'p' if code > 0 else 'm'}{abs(code)}"
+
+
+def trim_table(folder, header, cells, pool):
+    """Offset at every trim code -31..+31 (two processes: codes 0..+31 and 0..-31)."""
+    runs = {}
+    for sign, name in ((1, "trim_up"), (-1, "trim_down")):
+        codes = [sign * c for c in range(TRIM_MAX + 1)]
+        bracket = (-1.0e-3, 6.0e-3) if sign > 0 else (-6.0e-3, 1.0e-3)
+        text = trim_deck(header, cells, codes, 0.128, bracket, 8, 14)
+        runs[name] = (codes, pool.submit(spice, Path(folder) / name / f"{name}.sp", text,
+                                         need=("result_ok",)))
+    offsets, cpu, redo = {}, 0.0, []
+    for name, (codes, future) in runs.items():
+        done = future.result()
+        cpu += done.cpu_s
+        for code in codes:
+            key = trim_key(code)
+            if f"trim_{key}" not in done.values:
+                raise BlockRunError(f"the trim run printed no offset for code {code}")
+            if done.values.get(f"trim_out_{key}", 1) != 0:
+                if code == 0:
+                    raise BlockRunError("the offset at code 0 lies outside +/-128 mV")
+                redo.append(code)
+            offsets.setdefault(code, done.values[f"trim_{key}"])
+    # a code whose flip lay outside its bracket: one full bisection each
+    for code in redo:
+        say(f"blockruns: trim code {code} outside its bracket; full bisection")
+        text = trim_deck(header, cells, [code], 0.128, (0, 0), 0, 14)
+        done = spice(Path(folder) / f"trim_redo_{trim_key(code)}" / "trim.sp", text,
+                     need=("result_ok",))
+        cpu += done.cpu_s
+        if done.values.get(f"trim_out_{trim_key(code)}", 1) != 0:
+            raise BlockRunError(f"the offset at trim code {code} lies outside +/-128 mV")
+        offsets[code] = done.values[f"trim_{trim_key(code)}"]
+    table = np.array([offsets[c] - offsets[0] for c in range(-TRIM_MAX, TRIM_MAX + 1)])
+    return {"offset_v": offsets[0], "trim_v": table, "redone": len(redo), "cpu_s": cpu}
+
+
+def noise_run(folder, header, cells):
+    """Input-referred noise of one decision (method in the deck's comments)."""
+    pair = slicer_pair_lines(cells)
+    text = "\n".join([
+        "* Cirlock block run: slicer noise. The StrongARM integrates its input pair's drain current",
+        "* on the integrating nodes from the clock edge until they fall one threshold below vdd, when",
+        "* the latch takes over. Step 1: .noise of the slicer's own tail and input devices (copied",
+        "* from the cell) at their integration bias (clock high, gates at 0.9 V, drains at vdd less",
+        "* half the cross-coupled NMOS threshold), output the drain-current difference, input the",
+        "* differential gate voltage: its input-referred density S. Step 2: a one-period transient",
+        "* of the whole slicer gives the integration time T_int (clock crossing vdd/2 to the",
+        "* integrating nodes' mean one threshold below vdd). sigma = sqrt(S / (2 T_int)).",
+        f".include {header}",
+        f".include {cells}",
+        "vdd vdd 0 {vdd}",
+        "* noise replica of the integration phase",
+        "vgp gp 0 dc 0.9 ac 1",
+        "vgn gn 0 dc 0.9",
+        "vckn ckn 0 {vdd}",
+        "vdp dp 0 {vdd-0.38}",
+        "vdn dn 0 {vdd-0.38}",
+        *pair,
+        "hdiff dout dmid vdp 1",
+        "hdiffn dmid 0 vdn -1",
+        "* the whole slicer for T_int",
+        "vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 960p 2n)",
+        "rck cks ck 100",
+        "cck ck 0 30f",
+        "vip inp 0 0.9",
+        "vin inn 0 0.9",
+        "xdut inp inn ck q qb 0 0 0 0 0 0 vdd 0 slicer",
+        "cq q 0 15f",
+        "cqb qb 0 15f",
+        ".control",
+        "noise v(dout) vgp dec 10 1e7 1e10",
+        "setplot noise1",
+        "wrdata noise_density.txt inoise_spectrum",
+        "op",
+        "let vth = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]",
+        "echo \"latch_vth = $&vth\"",
+        "set vthv = \"$&vth\"",
+        "tran 2p 0.6n",
+        "let half = v(vdd)[0] / 2",
+        "meas tran t_ck when v(ck)=$&half rise=1",
+        "let trip = v(vdd)[0] - $vthv",
+        "let xm = (v(xdut.xp) + v(xdut.xn)) / 2",
+        "meas tran t_trip when xm=$&trip fall=1",
+        "let tint = t_trip - t_ck",
+        "echo \"t_int = $&tint\"",
+        "echo \"result_ok = 1\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    sub = Path(folder) / "noise"
+    done = spice(sub / "noise.sp", text, need=("result_ok", "t_int", "latch_vth"))
+    data = np.loadtxt(sub / "noise_density.txt")
+    sigma, white = integrated_noise(data[:, 0], data[:, 1], (1e8, 1e9), done.values["t_int"])
+    return {"slicer_noise_v": sigma, "density": math.sqrt(white), "t_int_s": done.values["t_int"],
+            "cpu_s": done.cpu_s}
+
+
+def slicer_pair_lines(cells):
+    """The slicer's tail and input pair, copied from its cell, for the noise replica."""
+    text = Path(cells).read_text().splitlines()
+    inside, found = False, {}
+    for line in text:
+        low = line.strip().lower()
+        if low.startswith(".subckt") and low.split()[1] == "slicer":
+            inside = True
+            continue
+        if inside and low.startswith(".ends"):
+            break
+        if inside and low.split() and low.split()[0] in ("xm0", "xm1", "xm2"):
+            found[low.split()[0]] = line.split()
+    if len(found) != 3:
+        raise BlockRunError("the slicer cell has no devices XM0, XM1, XM2 (tail and input pair)"
+                            " for the noise replica")
+    tail, m1, m2 = found["xm0"], found["xm1"], found["xm2"]
+    if [tail[1], tail[2], m1[1], m1[2], m1[3], m2[1], m2[2], m2[3]] != \
+            ["tail", "ck", "xp", "inp", "tail", "xn", "inn", "tail"]:
+        raise BlockRunError("the slicer's XM0..XM2 are not the tail and input pair this run expects")
+    return [" ".join(["xr0", "rtail", "ckn", "0", "0"] + tail[5:]),
+            " ".join(["xr1", "dp", "gp", "rtail", "0"] + m1[5:]),
+            " ".join(["xr2", "dn", "gn", "rtail", "0"] + m2[5:])]
+
+
+# ---------------------------------------------------------------------------------------------
+# DCO: code table (stand-in until the DCO law), clock path, phase errors
+
+def dco_standin(folder, header, cells, pool):
+    """Stand-in code table from a few full DCO transients, filled as an exponential law.
+
+    The lock band's ends (from the search for 500 MHz) give the fine step; code 0 of a
+    neighbouring band gives the band ratio; every band is assumed to share both."""
+    with SLOTS:
+        found = dcorun.find_code(Path(folder) / "dco", header, cells)
+    band = found["band"]
+    runs = {(r["band"], r["n"]): r["freq_hz"] for r in found["runs"]}
+    cpu = sum(r["cpu_s"] for r in found["runs"])
+    neighbour = band + 1 if band < 7 else band - 1
+    if (neighbour, 0) not in runs:
+        with SLOTS:
+            rr = dcorun.run(Path(folder) / "dco", header, cells, neighbour, 0)
+        runs[(neighbour, 0)] = rr["freq_hz"]
+        cpu += rr["cpu_s"]
+    f0, f63, fn = runs[(band, 0)], runs[(band, 63)], runs[(neighbour, 0)]
+    if min(f0, f63, fn) <= 0:
+        raise BlockRunError("the DCO gave no edges at a code of the stand-in table")
+    step = math.log(f63 / f0) / 63
+    ratio = (fn / f0) ** (1 / (neighbour - band))
+    table = np.array([f0 * ratio ** (b - band) * math.exp(n * step)
+                      for b in range(8) for n in range(64)])
+    return {"f_hz": table, "band": band, "n_real": found["n_real"], "step": step, "ratio": ratio,
+            "runs": len(found["runs"]) + 1, "cpu_s": cpu}
+
+
+def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title=""):
+    """The lane (spice/lane.sp) with its codes held by DC levels: the DCO with its real loads."""
+    r, c = dcorun.rowcol(n)
+    levels = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    levels.update({f"r{k}": r[k] for k in range(8)})
+    levels.update({f"c{k}": c[k] for k in range(8)})
+    levels.update({f"p{k}": 1 if k < prop else 0 for k in range(8)})
+    codes = " ".join(LANE_CODES)
+    lines = [
+        f"* Cirlock block run: {title or 'the lane at DC codes'}, band {band} code {n} p {prop}",
+        f".include {header}",
+        f".include {cells}",
+        f".include {ROOT}/spice/dco.sp",
+        f".include {ROOT}/spice/lane.sp",
+        f".include {ROOT}/bench/link.sp",
+        "vdd vdd 0 {vdd}",
+        f"vddo vddo 0 {{vdd+{vddo_mv * 1e-3:.6g}}}",
+        "xrx padp padn rxpads",
+        f"xlane padp padn cal cal_b {codes} dco_rst {' '.join(TRIM_PORTS)}"
+        " d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo 0 lane",
+        "vcal cal 0 0",
+        "vcalb cal_b 0 {vdd}",
+        *[f"vt{k} {name} 0 0" for k, name in enumerate(TRIM_PORTS)],
+        *[f"v{name} {name} 0 {{vdd*{levels[name]}}}" for name in LANE_CODES],
+        f"vrst dco_rst 0 pwl(0 {{vdd}} {dcorun.T_RELEASE * 1e9:.4g}n {{vdd}}"
+        f" {dcorun.T_RELEASE * 1e9 + 0.05:.4g}n 0)",
+        f".save {' '.join(save)}",
+        ".options rshunt=1e10",
+        f".tran 5p {tstop:.4e} 0 10p",
+        ".control",
+        "set filetype=binary",
+        "run",
+        f"write dcrun.raw {' '.join(save)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+LANE_CODES = ["b2", "b1", "b0"] + [f"r{i}" for i in range(7, -1, -1)] + \
+             [f"c{i}" for i in range(7, -1, -1)] + [f"p{i}" for i in range(7, -1, -1)]
+TRIM_PORTS = [f"trim{s}_{b}" for s in range(4) for b in range(5, -1, -1)]
+CLOCK_SAVES = ["v(xlane.xdco.o0)", "v(xlane.xdco.vring)", "v(xlane.ck0)", "v(xlane.ck90)",
+               "v(xlane.ck180)", "v(xlane.ck270)"]
+SETTLE = dcorun.T_RELEASE + 6e-9
+
+
+def clock_run(folder, header, cells, band, n, prop=0, cycles=4, vddo_mv=0.0, name="clock"):
+    """One DCO run at DC codes inside the lane (its real clock loads): clock figures and f."""
+    tstop = SETTLE + (cycles + 1.3) * 2.2e-9
+    sub = Path(folder) / name
+    done = spice(sub / f"{name}.sp", lane_dc_deck(header, cells, band, n, prop, tstop, CLOCK_SAVES,
+                                                  vddo_mv, "DCO with its loads in the lane"),
+                 raw="dcrun.raw")
+    raw = rawfile.read(sub / "dcrun.raw")
+    vdd = float(np.max(raw["v(xlane.ck0)"]))
+    figs = clock_figures(raw["time"], raw["v(xlane.xdco.o0)"], raw["v(xlane.xdco.vring)"],
+                         {ph: raw[f"v(xlane.ck{ph})"] for ph in (0, 90, 180, 270)}, vdd, SETTLE,
+                         cycles)
+    figs["freq_hz"] = 1 / figs["period_s"]
+    t = raw["time"]
+    low = measurement.crossings(t, raw["v(xlane.ck0)"], 0.1 * vdd)
+    high = measurement.crossings(t, raw["v(xlane.ck0)"], 0.9 * vdd)
+    low = low[low > SETTLE][:cycles]
+    high = np.array([high[high > x][0] for x in low])
+    figs["edge_10_90_s"] = float(np.mean(high - low))
+    figs["cpu_s"] = done.cpu_s
+    return figs
+
+
+def dco_prop_kv(folder, header, cells, band, n, pool):
+    """Proportional step and supply sensitivity from full DCO runs at the lock code (stand-in
+    for the DCO law's figures): p = 0 and 3 cells, and vddo 10 mV up."""
+    base = pool.submit(slotted, dcorun.run, Path(folder) / "dco", header, cells, band, n)
+    prop = pool.submit(slotted, dcorun.run, Path(folder) / "dco", header, cells, band, n, 3)
+    f0, f3 = base.result(), prop.result()
+    kv_text = dcorun._deck(os.path.abspath(header), os.path.abspath(cells), band, n, 0,
+                           dcorun.T_RELEASE + 6e-9 + 5.2 * 2e-9, 5e-12, False)
+    kv_text = kv_text.replace("Vdd vddo 0 {vdd}", "Vdd vddo 0 {vdd+0.01}")
+    sub = Path(folder) / "dco_kv"
+    done = spice(sub / "dco_kv.sp", kv_text, raw="kv.raw", write_raw=True)
+    d = rawfile.read(sub / "kv.raw")
+    fk = measurement.frequency(d["time"][d["time"] > SETTLE], d["v(ck0)"][d["time"] > SETTLE],
+                           float(np.median(d["v(vddo)"])) / 2)
+    if min(f0["freq_hz"], f3["freq_hz"], fk) <= 0:
+        raise BlockRunError("a DCO run for the proportional step or vddo gave no edges")
+    return {"prop_rel": (f3["freq_hz"] / f0["freq_hz"]) ** (1 / 3) - 1,
+            "kv_per_mv": (fk / f0["freq_hz"] - 1) / 10.0,
+            "cpu_s": f0["cpu_s"] + f3["cpu_s"] + done.cpu_s}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def measure_all(folder, header, cells, corner):
+    """Every block run at the corner; returns the record for the parameter file and the notes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = Path(header).resolve(), Path(cells).resolve()
+    notes = {}
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        say("blockruns: DCO law stand-in (full transients at a few codes)")
+        law_f = pool.submit(dco_standin, folder, header, cells, pool)
+        say("blockruns: pulse responses, slicer trim table, calibration leak, aperture, noise")
+        pulse_f = pool.submit(pulse_runs, folder, header, cells, pool)
+        trim_f = pool.submit(trim_table, folder, header, cells, pool)
+        leak_f = pool.submit(leak_run, folder, header, cells)
+        noise_f = pool.submit(noise_run, folder, header, cells)
+        pulses = pulse_f.result()
+        say(f"blockruns: pulse runs done ({pulses['cpu_s']:.1f} CPU s)")
+        trims = trim_f.result()
+        say(f"blockruns: trim table done ({trims['cpu_s']:.1f} CPU s, {trims['redone']} redone)")
+        noise = noise_f.result()
+        say(f"blockruns: noise done ({noise['cpu_s']:.1f} CPU s)")
+        leak = leak_f.result()
+        say(f"blockruns: cal leak done ({leak['cpu_s']:.1f} CPU s)")
+        law = law_f.result()
+        say(f"blockruns: DCO stand-in done ({law['cpu_s']:.1f} CPU s, {law['runs']} runs)")
+        n_lock = int(round(law["n_real"]))
+        clock_f = pool.submit(clock_run, folder, header, cells, law["band"], n_lock)
+        pk_f = pool.submit(dco_prop_kv, folder, header, cells, law["band"], n_lock, pool)
+        clock = clock_f.result()
+        say(f"blockruns: clock run done ({clock['cpu_s']:.1f} CPU s)")
+        # the aperture with the clock buffer's own edge (a 10-90 % time is 0.8 of a ramp)
+        aperture = slotted(slicerrun.aperture, folder / "aperture", header, cells,
+                           edge=clock["edge_10_90_s"] / 0.8)
+        say(f"blockruns: aperture done ({aperture['cpu_s']:.1f} CPU s)")
+        pk = pk_f.result()
+        say(f"blockruns: proportional step and vddo runs done ({pk['cpu_s']:.1f} CPU s)")
+    period = clock["period_s"]
+    record = {
+        "corner": corner,
+        "ui_s": UI,
+        "pulse_dt_s": PULSE_DT,
+        "victim_t0_s": 0.0,
+        "victim": pulses["victim"],
+        "victim_mid_v": pulses["victim_mid_v"],
+        "aggressor_t0_s": 0.0,
+        "aggressor": pulses["aggressor"],
+        "dco_f_hz": law["f_hz"],
+        "dco_prop_rel": pk["prop_rel"],
+        "dco_kick_s": float("nan"),
+        "dco_kv_per_mv": pk["kv_per_mv"],
+        "clock_path_s": clock["o0_to_ck0_s"] + aperture["aperture_s"],
+        "phase_err_s": [clock["phase_s"][ph] for ph in (0, 90, 180, 270)],
+        "slicer_noise_v": noise["slicer_noise_v"],
+        "slicer_offset_v": [trims["offset_v"]] * 4,
+        "trim_v": trims["trim_v"],
+        "cal_leak": leak["cal_leak"],
+        "aperture_s": aperture["aperture_s"],
+    }
+    notes.update(period_s=period, duty_s=clock["duty_s"], edge_10_90_s=clock["edge_10_90_s"], lock_band=law["band"],
+                 lock_code=law["n_real"], noise_density=noise["density"], t_int_s=noise["t_int_s"],
+                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, pk)),
+                 law_standin=True)
+    return record, notes
+
+
+def measure(folder, header, cells, corner):
+    """Writes folder/params.txt from block runs at the corner; returns its path."""
+    record, notes = measure_all(folder, header, cells, corner)
+    report(record, notes)
+    return write_params(Path(folder) / "params.txt", record)
+
+
+def report(record, notes):
+    p, x = record["victim"], record["aggressor"]
+    k = int(np.argmax(np.abs(p)))
+    lines = [
+        ("pulse_peak_mv", p[k] * 1e3), ("pulse_peak_ps", k * record["pulse_dt_s"] * 1e12),
+        ("aggressor_peak_mv", float(np.max(np.abs(x))) * 1e3),
+        ("victim_mid_mv", record["victim_mid_v"] * 1e3),
+        ("dco_lock_band", notes["lock_band"]), ("dco_lock_code", notes["lock_code"]),
+        ("dco_prop_rel_ppm", record["dco_prop_rel"] * 1e6),
+        ("dco_kv_ppm_per_mv", record["dco_kv_per_mv"] * 1e6),
+        ("clock_period_ps", notes["period_s"] * 1e12),
+        ("clock_path_ps", record["clock_path_s"] * 1e12),
+        *[(f"phase_err_{ph}_ps", v * 1e12) for ph, v in zip((0, 90, 180, 270), record["phase_err_s"])],
+        *[(f"duty_err_{ph}_ps", notes["duty_s"][ph] * 1e12) for ph in (0, 90, 180, 270)],
+        ("clock_edge_10_90_ps", notes["edge_10_90_s"] * 1e12),
+        ("aperture_ps", record["aperture_s"] * 1e12),
+        ("slicer_noise_uv", record["slicer_noise_v"] * 1e6),
+        ("slicer_noise_density_nv", notes["noise_density"] * 1e9),
+        ("slicer_t_int_ps", notes["t_int_s"] * 1e12),
+        ("slicer_offset_mv", record["slicer_offset_v"][0] * 1e3),
+        ("trim_lsb_mv", (record["trim_v"][32] - record["trim_v"][30]) / 2 * 1e3),
+        ("trim_pos_mv", record["trim_v"][-1] * 1e3), ("trim_neg_mv", record["trim_v"][0] * 1e3),
+        ("trim_max_step_mv", float(np.max(np.diff(record["trim_v"]))) * 1e3),
+        ("trim_min_step_mv", float(np.min(np.diff(record["trim_v"]))) * 1e3),
+        ("cal_leak", record["cal_leak"]),
+        ("blockruns_cpu_s", notes["cpu_s"]),
+    ]
+    for name, value in lines:
+        say(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block runs for the Cirlock model")
+    parser.add_argument("--corner", default="tt_027C_1v80")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "blockruns" / corner)
+    cells = leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
+    try:
+        path = measure(folder, header, cells, corner)
+    except (BlockRunError, RuntimeError, ValueError) as error:
+        print(f"blockruns.py: error: {error}", file=sys.stderr)
+        sys.exit(1)
+    say(f"blockruns: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Tests of the block runs' measurement code"""
+import sys
+import tempfile
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import blockruns  # noqa: E402
+
+UI = 1e-9
+
+
+def bump(t, centre, width, height):
+    return height * np.exp(-((t - centre) / width) ** 2)
+
+
+# pulse extraction
+
+def test_pulse_known_answer():
+    t = np.linspace(0, 20e-9, 4001)
+    base = -0.1 + 0.002 * np.sin(2 * np.pi * 5e8 * t)          # kickback ripple in both runs
+    pulse = base + 2 * bump(t, 3.8e-9, 0.3e-9, 0.05)             # the one bit launched at 3 ns
+    p = blockruns.pulse_from_runs((t, base), (t, pulse), 3e-9, 0.0, 5e-12, 1200)
+    k = int(np.argmax(p))
+    assert abs(p[k] - 0.05) < 1e-4, p[k]
+    assert abs(k * 5e-12 - 0.8e-9) < 6e-12, k
+
+
+def test_pulse_swapped_runs_change_sign():
+    t = np.linspace(0, 20e-9, 4001)
+    base = np.zeros_like(t)
+    pulse = 2 * bump(t, 3.8e-9, 0.3e-9, 0.05)
+    p = blockruns.pulse_from_runs((t, pulse), (t, base), 3e-9, 0.0, 5e-12, 1200)
+    assert np.max(p) < 1e-9 and np.min(p) < -0.049
+
+
+def test_pulse_outside_run_fails():
+    t = np.linspace(0, 5e-9, 1001)
+    v = np.zeros_like(t)
+    try:
+        blockruns.pulse_from_runs((t, v), (t, v), 3e-9, 0.0, 5e-12, 1200)
+    except ValueError:
+        return
+    raise AssertionError("a grid beyond the run was accepted")
+
+
+def test_mid_level():
+    dt = 5e-12
+    p = np.full(200, 0.1)            # area 0.1 V x 1 ns = one UI at 0.1 V
+    x = np.zeros(200)
+    assert abs(blockruns.mid_level(-0.1, (p, x), dt) - 0.0) < 1e-12
+    assert abs(blockruns.mid_level(-0.1, (p, p), dt) - 0.1) < 1e-12
+
+
+# calibration leak
+
+def test_leak_known_answer_and_order():
+    t = np.linspace(0, 80e-9, 80001)
+    kick = 0.001 * np.sin(2 * np.pi * 5e8 * t) ** 7                  # repeats every 2 ns
+    data = 0.2 * np.sin(2 * np.pi * 0.13e9 * t)                      # not periodic in 2 ns
+    vd = np.where(t < 40e-9, data, 0.01 * data) + kick
+    alpha = blockruns.leak_ratio(t, vd, (5e-9, 39e-9), (45e-9, 80e-9))
+    assert abs(alpha - 0.01) < 1e-3, alpha
+    swapped = blockruns.leak_ratio(t, vd, (45e-9, 80e-9), (5e-9, 39e-9))
+    assert swapped > 50, swapped
+
+
+def test_leak_kickback_alone_is_no_leak():
+    t = np.linspace(0, 80e-9, 80001)
+    vd = np.where(t < 40e-9, 0.2 * np.sin(2 * np.pi * 0.13e9 * t), 0.0) + \
+        0.001 * np.cos(2 * np.pi * 5e8 * t) ** 3
+    alpha = blockruns.leak_ratio(t, vd, (5e-9, 39e-9), (45e-9, 80e-9))
+    assert alpha < 1e-4, alpha
+
+
+def test_leak_empty_window_fails():
+    t = np.linspace(0, 10e-9, 101)
+    try:
+        blockruns.leak_ratio(t, np.sin(t * 1e9), (0, 5e-9), (20e-9, 30e-9))
+    except ValueError:
+        return
+    raise AssertionError("an empty window was accepted")
+
+
+# noise integration
+
+def test_noise_known_answer():
+    f = np.logspace(7, 10, 31)
+    density = np.full_like(f, 4e-9)                 # 4 nV/rtHz, white
+    density[f < 5e7] = 40e-9                        # flicker outside the band is ignored
+    sigma, white = blockruns.integrated_noise(f, density, (1e8, 1e9), 50e-12)
+    # 16e-18 V^2/Hz over 1 / (2 x 50 ps) = 10 GHz: 1.6e-7 V^2, 0.4 mV
+    assert abs(sigma - 4e-4) < 1e-9, sigma
+    assert abs(white - 16e-18) < 1e-24
+    sigma2, _ = blockruns.integrated_noise(f, density, (1e8, 1e9), 100e-12)
+    assert abs(sigma2 - 4e-4 / np.sqrt(2)) < 1e-9
+
+
+def test_noise_garbled_fails():
+    f = np.logspace(7, 10, 31)
+    for density, t_int in ((np.full_like(f, np.nan), 50e-12), (np.full_like(f, 4e-9), 0.0)):
+        try:
+            blockruns.integrated_noise(f, density, (1e8, 1e9), t_int)
+        except ValueError:
+            continue
+        raise AssertionError("a garbled noise input was accepted")
+
+
+# clock figures
+
+def square(t, period, delay, high):
+    phase = np.mod(t - delay, period)
+    return np.where(phase < high, 1.8, 0.0) * 1.0
+
+
+def ramp_clock(t, period, delay, high, edge=20e-12):
+    """A trapezoid clock: rising crossing of 0.9 V at delay + k period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - edge - high + edge) / edge, 0, 1)
+    return 1.8 * (up - down)
+
+
+def test_clock_figures_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    T = 2e-9
+    o0 = ramp_clock(t, T, 1.0e-9, T / 2) / 1.8      # ring: 0..1 V
+    vring = np.ones_like(t)
+    ck = {0: ramp_clock(t, T, 1.1e-9, T / 2),
+          90: ramp_clock(t, T, 1.1e-9 + T / 4 + 3e-12, T / 2),
+          180: ramp_clock(t, T, 1.1e-9 + T / 2 - 2e-12, T / 2 + 10e-12),
+          270: ramp_clock(t, T, 1.1e-9 + 3 * T / 4, T / 2)}
+    figs = blockruns.clock_figures(t, o0, vring, ck, 1.8, 4e-9, 4)
+    assert abs(figs["period_s"] - T) < 1e-14
+    assert abs(figs["o0_to_ck0_s"] - 0.1e-9) < 0.5e-12, figs["o0_to_ck0_s"]
+    assert abs(figs["phase_s"][90] - 3e-12) < 0.5e-12, figs["phase_s"]
+    assert abs(figs["phase_s"][180] + 2e-12) < 0.5e-12, figs["phase_s"]
+    assert abs(figs["phase_s"][0]) < 1e-15
+    assert abs(figs["duty_s"][180] - 10e-12) < 0.5e-12, figs["duty_s"]
+
+
+def test_clock_figures_missing_phase_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    T = 2e-9
+    ck = {0: ramp_clock(t, T, 1.1e-9, T / 2), 90: np.zeros_like(t),
+          180: ramp_clock(t, T, 2.1e-9, T / 2), 270: ramp_clock(t, T, 2.6e-9, T / 2)}
+    try:
+        blockruns.clock_figures(t, ramp_clock(t, T, 1e-9, T / 2) / 1.8, np.ones_like(t), ck,
+                                1.8, 4e-9, 4)
+    except ValueError:
+        return
+    raise AssertionError("a stopped phase was accepted")
+
+
+# parameter file
+
+def test_params_round_trip_and_bad_values():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "params.txt"
+        blockruns.write_params(path, {"corner": "tt_027C_1v80", "ui_s": 1e-9,
+                                      "trim_v": [-1e-3, 0.0, 2.5e-3]})
+        back = blockruns.read_params(path)
+        assert back["corner"] == "tt_027C_1v80"
+        assert back["ui_s"][0] == 1e-9
+        assert list(back["trim_v"]) == [-1e-3, 0.0, 2.5e-3]
+        for bad in (float("nan"), []):
+            try:
+                blockruns.write_params(path, {"ui_s": bad})
+            except ValueError:
+                continue
+            raise AssertionError(f"{bad!r} was written")
+
+
+def test_leaf_cells_missing_block_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "net.sp"
+        netlist.write_text(".subckt term a b\n.ends\n")
+        try:
+            blockruns.leaf_cells(folder, netlist)
+        except blockruns.BlockRunError:
+            return
+        raise AssertionError("a netlist without the slicer was accepted")
+
+
+def main():
+    tests = [(name, fn) for name, fn in sorted(globals().items())
+             if name.startswith("test_") and callable(fn)]
+    passed = failed = 0
+    for name, fn in tests:
+        try:
+            fn()
+            passed += 1
+            print(f"ok   {name}")
+        except Exception:
+            failed += 1
+            print(f"FAIL {name}")
+            traceback.print_exc()
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
