@@ -626,6 +626,70 @@ def dco_prop_kv(folder, header, cells, band, n, pool):
             "cpu_s": f0["cpu_s"] + f3["cpu_s"] + done.cpu_s}
 
 
+def kick_from_edges(edges, t_switch, settle, cycles):
+    """Phase step at t_switch (s; > 0 = later edges): the line through the edges after the
+    settle, against edge number, taken back to the switch, less the switch instant. Edges are
+    numbered in order, so the list must hold every edge (a clock that skips one is refused)."""
+    edges = np.asarray(edges, float)
+    index = np.arange(len(edges))
+    before = index[edges < t_switch][-(cycles + 1):]
+    after = index[edges > t_switch + settle][:cycles + 1]
+    if len(before) < cycles + 1 or len(after) < cycles + 1:
+        raise ValueError("kick_from_edges: too few edges on a side of the switch")
+    gaps = np.diff(edges[before[0]:after[-1] + 1])
+    if np.max(gaps) > 1.5 * np.min(gaps):
+        raise ValueError("kick_from_edges: the clock skipped an edge")
+    t1, a1 = np.polyfit(before, edges[before], 1)
+    t2, a2 = np.polyfit(after, edges[after], 1)
+    at_switch = (t_switch - a1) / t1
+    return float(a2 + t2 * at_switch - t_switch)
+
+
+def dco_kick(folder, header, cells, law, band):
+    """Band hand-off up from fine code 59 to the neighbour's equivalent code, one DCO run with
+    every code changing at one instant (the logic's register edge)."""
+    up = band + 1 if band < 7 else band
+    lo = up - 1
+    n_from = 59
+    n_to = int(round(n_from - math.log(law["ratio"]) / law["step"]))
+    if not 0 <= n_to <= 63:
+        raise BlockRunError(f"no equivalent code in band {up} for band {lo} code {n_from}")
+    t_switch, settle, cycles = SETTLE + 8.3e-9, 8e-9, 4
+    tstop = t_switch + settle + (cycles + 1.5) * 2.2e-9
+    r0, c0 = dcorun.rowcol(n_from)
+    r1, c1 = dcorun.rowcol(n_to)
+    old = {f"b{k}": (lo >> k) & 1 for k in range(3)}
+    new = {f"b{k}": (up >> k) & 1 for k in range(3)}
+    for k in range(8):
+        old[f"r{k}"], old[f"c{k}"], new[f"r{k}"], new[f"c{k}"] = r0[k], c0[k], r1[k], c1[k]
+        old[f"p{k}"] = new[f"p{k}"] = 0
+    ts = f"{t_switch:.6e}"
+    te = f"{t_switch + 20e-12:.6e}"
+    lines = [
+        f"* Cirlock block run: DCO band hand-off, band {lo} code {n_from} to band {up} code {n_to}",
+        f".include {header}", f".include {cells}", f".include {ROOT}/spice/dco.sp",
+        "vdd vddo 0 {vdd}",
+        *[f"v{name} {name} 0 pwl(0 {{vdd*{old[name]}}} {ts} {{vdd*{old[name]}}} {te}"
+          f" {{vdd*{new[name]}}})" for name in LANE_CODES],
+        f"vrst rst 0 pwl(0 {{vdd}} {dcorun.T_RELEASE * 1e9:.4g}n {{vdd}}"
+        f" {dcorun.T_RELEASE * 1e9 + 0.05:.4g}n 0)",
+        "xdco vddo " + " ".join(LANE_CODES) + " rst ck0 ck90 ck180 ck270 0 dco",
+        *[f"cl{ph} ck{ph} 0 60f" for ph in (0, 90, 180, 270)],
+        ".save v(ck0) v(vddo)",
+        ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
+        f".tran 5p {tstop:.4e}",
+        ".end",
+    ]
+    sub = Path(folder) / "dco_kick"
+    done = spice(sub / "dco_kick.sp", "\n".join(lines) + "\n", raw="kick.raw", write_raw=True)
+    d = rawfile.read(sub / "kick.raw")
+    edges = measurement.crossings(d["time"], d["v(ck0)"], float(np.median(d["v(vddo)"])) / 2)
+    edges = edges[edges > SETTLE]
+    kick = kick_from_edges(edges, t_switch, settle, cycles)
+    return {"kick_s": kick if up > lo else -kick, "from": (lo, n_from), "to": (up, n_to),
+            "cpu_s": done.cpu_s}
+
+
 # ---------------------------------------------------------------------------------------------
 
 def measure_all(folder, header, cells, corner):
@@ -655,6 +719,7 @@ def measure_all(folder, header, cells, corner):
         n_lock = int(round(law["n_real"]))
         clock_f = pool.submit(clock_run, folder, header, cells, law["band"], n_lock)
         pk_f = pool.submit(dco_prop_kv, folder, header, cells, law["band"], n_lock, pool)
+        kick_f = pool.submit(dco_kick, folder, header, cells, law, law["band"])
         clock = clock_f.result()
         say(f"blockruns: clock run done ({clock['cpu_s']:.1f} CPU s)")
         # the aperture with the clock buffer's own edge (a 10-90 % time is 0.8 of a ramp)
@@ -663,6 +728,8 @@ def measure_all(folder, header, cells, corner):
         say(f"blockruns: aperture done ({aperture['cpu_s']:.1f} CPU s)")
         pk = pk_f.result()
         say(f"blockruns: proportional step and vddo runs done ({pk['cpu_s']:.1f} CPU s)")
+        kick = kick_f.result()
+        say(f"blockruns: band hand-off run done ({kick['cpu_s']:.1f} CPU s)")
     period = clock["period_s"]
     record = {
         "corner": corner,
@@ -675,7 +742,7 @@ def measure_all(folder, header, cells, corner):
         "aggressor": pulses["aggressor"],
         "dco_f_hz": law["f_hz"],
         "dco_prop_rel": pk["prop_rel"],
-        "dco_kick_s": float("nan"),
+        "dco_kick_s": kick["kick_s"],
         "dco_kv_per_mv": pk["kv_per_mv"],
         "clock_path_s": clock["o0_to_ck0_s"] + aperture["aperture_s"],
         "phase_err_s": [clock["phase_s"][ph] for ph in (0, 90, 180, 270)],
@@ -687,7 +754,8 @@ def measure_all(folder, header, cells, corner):
     }
     notes.update(period_s=period, duty_s=clock["duty_s"], edge_10_90_s=clock["edge_10_90_s"], lock_band=law["band"],
                  lock_code=law["n_real"], noise_density=noise["density"], t_int_s=noise["t_int_s"],
-                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, pk)),
+                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, pk,
+                                                      kick)),
                  law_standin=True)
     return record, notes
 
@@ -709,6 +777,7 @@ def report(record, notes):
         ("dco_lock_band", notes["lock_band"]), ("dco_lock_code", notes["lock_code"]),
         ("dco_prop_rel_ppm", record["dco_prop_rel"] * 1e6),
         ("dco_kv_ppm_per_mv", record["dco_kv_per_mv"] * 1e6),
+        ("dco_kick_ps", record["dco_kick_s"] * 1e12),
         ("clock_period_ps", notes["period_s"] * 1e12),
         ("clock_path_ps", record["clock_path_s"] * 1e12),
         *[(f"phase_err_{ph}_ps", v * 1e12) for ph, v in zip((0, 90, 180, 270), record["phase_err_s"])],

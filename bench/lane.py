@@ -1,30 +1,6 @@
 #!/usr/bin/env python3
-"""The lane bench of Cirlock (Cirlock architecture, "Benches": lane).
-
-At one corner it
- 1. finds the DCO code nearest 500 MHz and the DCO's node voltages at that code, from block runs
-    of the DCO (bench/dcorun.py) through the corner's header and the cells' netlist;
- 2. measures the slicer's aperture delay (bench/slicerrun.py), so that the lane's data sampling
-    instant is the ck0/ck180 crossing at the slicer plus that delay;
- 3. finds the eye centre at the sampler input from a run of the transmitter, channel and the
-    termination alone, and delays the transmitter so that the data slicers sample at that centre;
- 4. runs the whole lane on transistors from that state: the DCO nodes from the DCO run (.ic), the
-    logic in d_cosim loaded through its state-load port (rtl/cosim/rx_cosim.sv), the transmitter
-    and the aggressor started one pulse length before checking;
- 5. checks 128 bits of the deserialisers' output against the transmitted PRBS7, and prints
-    errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj, the sampling phase at the start of
-    checking (phase_ps) and the smallest |v| at the data sampling instants (margin_mv).
-It refuses to count (prints bits_checked = 0 and errors = 128) when the sampling phase at the
-start of checking is more than 20 ps from the eye centre where it was set (review R3).
-
-Under signoff (bench `lane`): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER
-come from the environment. By hand: --corner C uses build/hand/C.spice and spice/*.sp, and
---behav term,slicer,clkdiv2,deser4,dco (or all) puts the behavioural stand-ins of bench/behav/
-in place of those blocks (the lane was first closed on them; Cirlock issue "The whole lane at
-typical").
-"""
+"""The Cirlock lane from the model's state"""
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -36,19 +12,44 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import blockruns  # noqa: E402
+import dcorun  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
-UI = 1e-9                 # 1.0 Gb/s
-LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
-DCO_LEAVES = ["dco_array", "dco_ring", "clkbuf"]
+UI = 1e-9
 BITS_CHECKED = 128        # 32 frames of 4 bits: every PRBS7 pattern once, and one more bit
-SETTLE = 16e-9            # channel fill (one pulse length, about 2 ns) and the first loop words
-PHASE_LIMIT = 20e-12      # review R3: refuse to count beyond this
-TX_SEED = 0x7F            # PRBS7 start state of the victim transmitter (fixed)
-AGG_SEED = 0x35           # and of the aggressor on the neighbouring trace (fixed)
+PHASE_LIMIT = 20e-12      # refuse to count beyond this (design review R3)
+FILL = 4.5e-9             # the channel's pulse length: transmitter on before the logic runs
+CHECK_AFTER = 12e-9       # first checked frame this long after the logic starts
+TX_SEED = 0x7F            # PRBS7 start states of the victim and the aggressor (the model's)
+AGG_SEED = 0x35
+SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
+SIGN_WORDS = 3            # words voted in each sign run
+REFCLK_PERIOD = 64e-9     # 15.625 MHz
+MODEL = ROOT / "build" / "model" / "cirlock_model"
+
+CODES = blockruns.LANE_CODES
+TRIMS = blockruns.TRIM_PORTS
+# d_cosim vectors of rtl/cosim/rx_cosim.sv, most significant bit first
+DIN = ["refclk", "ld", "rst_n", "clk250", "e3", "e2", "e1", "e0", "d3", "d2", "d1", "d0"]
+DOUT = ["trained"] + [f"vote{i}" for i in range(5, -1, -1)] + \
+       [f"word{i}" for i in range(15, -1, -1)] + ["word_clk", "dco_rst", "cal_b", "cal"] + \
+       [f"trim{s}_{b}" for s in range(3, -1, -1) for b in range(5, -1, -1)] + \
+       [f"p{i}" for i in range(7, -1, -1)] + [f"c{i}" for i in range(7, -1, -1)] + \
+       [f"r{i}" for i in range(7, -1, -1)] + ["b2", "b1", "b0"]
+DOUT_PORTS = [DOUT[:14], DOUT[14:46], DOUT[46:]]       # dout_2 [77:64], dout_1, dout_0
+LANE_DRIVEN = set(CODES) | set(TRIMS) | {"dco_rst", "cal", "cal_b"}
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
 
 
 def fail(message):
@@ -56,185 +57,208 @@ def fail(message):
     sys.exit(1)
 
 
-def ngspice(deck_path, folder):
-    """Run one deck in its folder; return the log, stop the bench on any ngspice error."""
+def ngspice(deck_path, text, **kw):
+    deck_path = Path(deck_path)
+    deck_path.write_text(text)
     try:
-        return spicerun.run(deck_path, folder).log
+        return spicerun.run(deck_path, deck_path.parent, **kw)
     except spicerun.SpiceError as error:
-        fail(str(error))
+        raise LaneError(str(error)) from error
 
-
-# ---------------------------------------------------------------------------------------------
-# cells: the leaf netlist, with behavioural stand-ins where asked
-
-def subckt_blocks(text):
-    """Split a netlist into {subckt name: text} and the rest."""
-    blocks, rest, current, name = {}, [], None, None
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            name, current = low.split()[1], [line]
-            continue
-        if current is not None:
-            current.append(line)
-            if low.startswith(".ends"):
-                blocks[name] = "\n".join(current)
-                current = None
-            continue
-        rest.append(line)
-    return blocks, rest
-
-
-def make_cells(folder, netlist, behav):
-    """Write folder/cells.sp: the signoff netlist (or spice/*.sp), stand-ins replacing `behav`."""
-    replaced = set(behav) | (set(DCO_LEAVES) if "dco" in behav else set())
-    text = Path(netlist).read_text() if netlist else "\n".join(
-        (ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES if leaf not in replaced)
-    blocks, rest = subckt_blocks(text)
-    missing = [leaf for leaf in LEAVES if leaf not in blocks and leaf not in replaced]
-    if missing:
-        fail(f"the cells' netlist lacks {', '.join(missing)}")
-    out = ["* cells of the lane run, written by bench/lane.py"] + rest
-    for name, body in blocks.items():
-        if name in behav or (name in DCO_LEAVES and "dco" in behav):
-            continue
-        out.append(body)
-    for name in sorted(behav - {"dco"}):     # the behavioural dco is a parent: the deck includes it
-        out.append((ROOT / "bench" / "behav" / f"{name}.sp").read_text())
-    path = folder / "cells.sp"
-    path.write_text("\n".join(out) + "\n")
-    return path
-
-
-# ---------------------------------------------------------------------------------------------
-# analysis of the lane run
 
 def vec(raw, *names):
-    """One vector of the raw file, by any of the names ngspice may give it."""
     for name in names:
         for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
             if key in raw:
                 return raw[key]
-    fail(f"the lane's raw file has none of {names}")
+    raise LaneError(f"the raw file has none of {names}")
 
 
 # ---------------------------------------------------------------------------------------------
-# decks
+# the model
 
-CODES = ["b2", "b1", "b0"] + [f"r{i}" for i in range(7, -1, -1)] + \
-        [f"c{i}" for i in range(7, -1, -1)] + [f"p{i}" for i in range(7, -1, -1)]
-DIN = ["ld", "rst_n", "clk250", "e3", "e2", "e1", "e0", "d3", "d2", "d1", "d0"]      # din[10:0]
-DOUT = [f"vote{i}" for i in range(5, -1, -1)] + [f"word{i}" for i in range(15, -1, -1)] + \
-       ["word_clk", "dco_rst"] + [f"p{i}" for i in range(7, -1, -1)] + \
-       [f"c{i}" for i in range(7, -1, -1)] + [f"r{i}" for i in range(7, -1, -1)] + ["b2", "b1", "b0"]
+def run_model(params, case, folder, *options):
+    if not MODEL.exists():
+        raise LaneError(f"no model binary {MODEL} (make model)")
+    done = subprocess.run([str(MODEL), str(params), case, *map(str, options)], cwd=folder,
+                          capture_output=True, text=True)
+    (Path(folder) / f"model_{case}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LaneError(f"the model's {case} case failed: {done.stderr.strip()[-400:]}")
+    figures = spicerun.values_of(done.stdout)
+    hexes = re.findall(r"(?m)^state_hex = ([0-9a-fA-F]+)\s*$", done.stdout)
+    return figures, (hexes[0] if hexes else None)
 
 
-def pwl_source(name, node, bits, t0, vhi=0.4, vlo=-0.4):
-    return f"{name} {node} 0 PWL({prbs.pwl(bits, ui=UI, t0=t0, vhi=vhi, vlo=vlo)})"
+def train(folder, params):
+    state = Path(folder) / "logic_state.txt"
+    figures, state_hex = run_model(params, "train", folder, "--state-file", state)
+    need = ["tx_bit", "phase_tx_ps", "band", "fine", "prop_cells", "trim0", "trim1", "trim2",
+            "trim3", "ring_edge_after_tx_ps", "period_ps"]
+    missing = [name for name in need if name not in figures]
+    if missing or not state.exists():
+        raise LaneError(f"the model's train case gave no {', '.join(missing) or 'state file'}")
+    return figures
 
 
-def link_lines(tx_t0, nbits):
-    """Victim and aggressor transmitters, the coupled channel, the pads and the aggressor's end."""
-    victim = prbs.prbs7(nbits, TX_SEED)
-    aggressor = prbs.prbs7(nbits, AGG_SEED)
+def superpose(folder, params, instants, indices, launch0):
+    """The model's pulse superposition at lane instants (instants counted from bit 0's launch)."""
+    pairs = Path(folder) / "superpose_pairs.txt"
+    out = Path(folder) / "superpose_out.txt"
+    pairs.write_text("".join(f"{t - launch0:.6e} {j}\n" for t, j in zip(instants, indices)))
+    run_model(params, "superpose", folder, "--pairs", pairs, "--out", out)
+    table = np.loadtxt(out, comments="#", ndmin=2)
+    if table.shape[0] != len(instants):
+        raise LaneError("the model's superposition returned a different number of instants")
+    return table[:, 2]
+
+
+def pulse_centre(params):
+    """Delay from a bit's launch to its pulse centre (midpoint of the half-peak crossings)."""
+    p = params["victim"]
+    k = int(np.argmax(p))
+    half = p[k] / 2
+    rise = next(i - 1 + (half - p[i - 1]) / (p[i] - p[i - 1]) for i in range(k, 0, -1)
+                if p[i - 1] <= half)
+    fall = next(i + (p[i] - half) / (p[i] - p[i + 1]) for i in range(k, len(p) - 1)
+                if p[i + 1] <= half)
+    return float(params["victim_t0_s"][0] + (rise + fall) / 2 * params["pulse_dt_s"][0])
+
+
+# ---------------------------------------------------------------------------------------------
+# the DCO start run: the lane at the model's codes, its state at a ring edge
+
+def code_levels(figures):
+    band, fine, prop = int(figures["band"]), int(round(figures["fine"])), int(figures["prop_cells"])
+    return band, fine, prop, [int(figures[f"trim{s}"]) for s in range(4)]
+
+
+def start_run(folder, header, cells, figures, vdd):
+    """Lane at the handed-over codes from rest (dco_rst released): every node at o0's rising
+    edge after the settle, the ring period, and ck0's delay after that edge."""
+    band, fine, prop, trims = code_levels(figures)
+    cycles = 4
+    tstop = blockruns.SETTLE + (cycles + 2) * 2.2e-9
+    text = blockruns.lane_dc_deck(header, cells, band, fine, prop, tstop, ["all"],
+                                  title="DCO start run for the lane")
+    for s, code in enumerate(trims):
+        from slicerrun import trim_levels
+        ts, bits = trim_levels(code)
+        for b, level in zip(range(5, -1, -1), [ts] + bits):
+            text = text.replace(f"vt{s * 6 + 5 - b} trim{s}_{b} 0 0",
+                                f"vt{s * 6 + 5 - b} trim{s}_{b} 0 {{vdd*{level}}}")
+    sub = Path(folder) / "start"
+    sub.mkdir(parents=True, exist_ok=True)
+    done = ngspice(sub / "start.sp", text, raw="dcrun.raw")
+    raw = rawfile.read(sub / "dcrun.raw")
+    t = raw["time"]
+    vring = vec(raw, "xlane.xdco.vring")
+    edges = measure.crossings(t, vec(raw, "xlane.xdco.o0") - vring / 2, 0.0)
+    edges = edges[edges > blockruns.SETTLE]
+    if len(edges) < cycles + 1:
+        raise LaneError("the DCO start run gave too few ring edges")
+    period = float((edges[cycles] - edges[0]) / cycles)
+    t_ic = float(edges[0])
+    ck0 = measure.crossings(t, vec(raw, "xlane.ck0"), vdd / 2)
+    ck0_after = float(ck0[ck0 > t_ic][0] - t_ic)
+    ic, nodeset = {}, {}
+    for name, values in raw.items():
+        m = re.match(r"^v\((.+)\)$", name) or re.match(r"^([a-z0-9_.]+)$", name)
+        if not m or name == "time" or "#" in name or name.startswith("i("):
+            continue
+        node = m.group(1)
+        if not node.startswith("xlane."):
+            continue
+        (ic if node.startswith("xlane.xdco.") else nodeset)[node] = float(np.interp(t_ic, t, values))
+    return {"ic": ic, "nodeset": nodeset, "period_s": period, "ck0_after_s": ck0_after,
+            "freq_hz": 1 / period, "cpu_s": done.cpu_s}
+
+
+# ---------------------------------------------------------------------------------------------
+# the lane deck
+
+def link_lines(j0, t0, nbits):
+    """Victim from model bit j0 launched at t0, aggressor half a UI later, the coupled channel."""
+    victim = prbs.prbs7(127 + nbits, TX_SEED)
+    aggressor = prbs.prbs7(127 + nbits, AGG_SEED)
+    shift = j0 % 127
+    victim, aggressor = victim[shift:shift + nbits], aggressor[shift:shift + nbits]
     return [
-        "* victim transmitter: PRBS7 from state 0x7F; aggressor on the neighbouring trace, its own",
-        "* PRBS7 at the same swing, co-directional, its edges half a UI from the victim's so that its",
-        "* far-end crosstalk pulses fall on the victim's bit centres (the harder alignment)",
-        pwl_source("vtx", "dtx", victim, tx_t0),
+        "* victim transmitter: the model's PRBS7 from bit j0 on; aggressor on the neighbouring",
+        "* trace, its own PRBS7, edges half a UI after the victim's",
+        f"vtx dtx 0 PWL({prbs.pwl(victim, ui=UI, t0=t0)})",
         "xtx dtx 0 tp tn txdrv",
-        pwl_source("vag", "dag", aggressor, tx_t0 + UI / 2),
+        f"vag dag 0 PWL({prbs.pwl(aggressor, ui=UI, t0=t0 + UI / 2)})",
         "xtxa dag 0 ap an txdrv",
         "xch tp tn padp padn ap an apr anr chan25",
         "xrx padp padn rxpads",
         "xrxa apr anr rxpads",
-        "* the aggressor's own receiver: 50 ohm a side to 0.9 V",
         "rapt apr acm 50",
         "rant anr acm 50",
         "vacm acm 0 0.9",
     ], victim
 
 
-def align_deck(header, cells, nbits, tstop):
-    """Transmitter, channel, pads and the termination with the slicer-side loads (no clocks)."""
-    lines, _ = link_lines(0.0, nbits)
-    return "\n".join([
-        "* Cirlock lane bench: eye centre at the sampler input (transmitter, channel, term)",
-        f".include {header}",
-        f".include {cells}",
-        f".include {ROOT}/bench/link.sp",
-        "vdd vdd 0 {vdd}",
-        *lines,
-        "xterm padp padn inp inn vcm cal cal_b vdd 0 term",
-        "vcal cal 0 0",
-        "vcalb cal_b 0 {vdd}",
-        "* pad-to-slicer wire (40 fF a side) and four slicer inputs (about 5 fF each, a stand-in",
-        "* for their gates in this run only)",
-        "cwp inp 0 60f",
-        "cwn inn 0 60f",
-        ".save v(inp) v(inn)",
-        f".tran 5p {tstop:.4e}",
-        ".control",
-        "set filetype=binary",
-        "run",
-        "write align.raw v(inp) v(inn)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, dac_high, raw="lane.raw"):
-    lines, victim = link_lines(tx_t0, nbits)
-    code_ports = " ".join(CODES)
+def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd):
+    lines, victim = link_lines(j0, tx_t0, nbits)
+    din_d = " ".join(f"{n}_d" for n in DIN)
+    ports = " ".join(f"[ {' '.join(f'{n}_d' for n in part)} ]" for part in DOUT_PORTS)
     dout_d = " ".join(f"{n}_d" for n in DOUT)
-    dout_a = " ".join(DOUT)
     deck = [
         "* Cirlock lane: transmitter, channel, the transistor lane and the logic in d_cosim",
         f".include {header}",
         f".include {cells}",
-        f".include {dco_file}",
+        f".include {ROOT}/spice/dco.sp",
         f".include {ROOT}/spice/lane.sp",
         f".include {ROOT}/bench/link.sp",
         "vdd vdd 0 {vdd}",
-        "* vddo: the quiet DCO supply pin, at the corner's vdd in every bench (architecture, Lane)",
+        "* vddo: the DCO's own supply pin, at the corner's vdd",
         "vddo vddo 0 {vdd}",
         *lines,
-        f"xlane padp padn cal cal_b {code_ports} dco_rst d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b"
-        " vdd vddo 0 lane",
-        "* the calibration short is open in traffic (offset calibration comes with the next logic)",
-        "vcal cal 0 0",
-        "vcalb cal_b 0 {vdd}",
-        "* the logic: state-load strobe for the first 300 ps, reset released",
-        "vld ld 0 PWL(0 {vdd} 300p {vdd} 320p 0)",
+        f"xlane padp padn cal cal_b {' '.join(CODES)} dco_rst {' '.join(TRIMS)}"
+        " d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo 0 lane",
+        "* the logic: state load held while the channel fills, reset released; refclk 15.625 MHz",
+        "* through 1 kohm",
+        f"vld lds 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + 50e-12:.6e} 0)",
+        "rld lds ld 1k",
+        "cld ld 0 5f",
         "vrst rst_n 0 {vdd}",
-        "aadc [ " + " ".join(DIN) + " ] [ " + " ".join(f"{n}_d" for n in DIN) + " ] adc_in",
+        f"vref refs 0 pulse(0 {{vdd}} 5n 200p 200p {REFCLK_PERIOD / 2 - 200e-12:.4e}"
+        f" {REFCLK_PERIOD:.4e})",
+        "rref refs refclk 1k",
+        "cref refclk 0 5f",
+        f"aadc [ {' '.join(DIN)} ] [ {din_d} ] adc_in",
         ".model adc_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p",
-        "alogic [ " + " ".join(f"{n}_d" for n in DIN) + " ] [ " + dout_d + " ] rxlogic",
-        "* d_cosim (rtl/cosim/rx_cosim.sv): node lists most significant bit first; its output delay",
-        "* after a Verilog event is 1 ps (the model's default is 1 ns)",
+        f"alogic [ {din_d} ] {ports} rxlogic",
+        "* d_cosim (rtl/cosim/rx_cosim.sv): node lists most significant bit first; output delay",
+        "* after a Verilog event 1 ps (the model's default is 1 ns)",
         '.model rxlogic d_cosim simulation="ivlng" sim_args=["rx_cosim.vvp"] delay=1p',
-        "adac [ " + dout_d + " ] [ " + dout_a + " ] dac_out",
-        f".model dac_out dac_bridge out_low=0 out_high={dac_high} out_undef={dac_high / 2}"
+        f"adac [ {dout_d} ] [ {' '.join(DOUT)} ] dac_out",
+        f".model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}"
         " t_rise=20p t_fall=20p",
-        "* the logic's outputs drive the DCO's code inputs; the others end in light loads",
-        *[f"rl{n} {n} 0 1meg" for n in DOUT if n not in CODES and n != "dco_rst"],
+        "* outputs that drive no block end in light loads",
+        *[f"rl{n} {n} 0 1meg" for n in DOUT if n not in LANE_DRIVEN],
+        "* DCO nodes from the start run at o0's rising edge; every other lane node set near its",
+        "* value there, so that the operating point converges without gmin stepping",
     ]
-    deck += [f".ic v(xlane.xdco.{node})={volts:.6f}" for node, volts in sorted(ic.items())]
-    saves = ["v(xlane.inp)", "v(xlane.inn)", "v(xlane.ck0)", "v(xlane.ck180)", "v(clk250)",
-             "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(vote5)", "v(vote4)", "v(vote3)", "v(vote2)",
-             "v(vote1)", "v(vote0)", "v(word_clk)", "i(vdd)", "i(vddo)"]
+    deck += [f".ic v({node})={volts:.6f}" for node, volts in sorted(start["ic"].items())]
+    deck += [f".nodeset v({node})={volts:.6f}" for node, volts in sorted(start["nodeset"].items())]
+    saves = ["v(xlane.inp)", "v(xlane.inn)", "v(xlane.ck0)", "v(xlane.ck180)",
+             "v(xlane.xdco.o0)", "v(xlane.xdco.vring)", "v(clk250)", "v(d0)", "v(d1)", "v(d2)",
+             "v(d3)", "v(word_clk)", "v(trained)", "v(cal)", "i(vdd)", "i(vddo)"] + \
+            [f"v(vote{k})" for k in range(6)]
     deck += [
         f".save {' '.join(saves)}",
         "* KLU and a 20 ps step ceiling: 35 % less CPU than the default solver at 10 ps in a",
-        "* 40 ns trial of this deck. rshunt: 10 Gohm from every node to ground (0.18 nA a node at",
-        "* 1.8 V) stops the time step collapsing on microvolt ringing in a flip-flop's body network",
-        "* (docs/failures.md, lane run time)",
+        "* 40 ns trial. rshunt: 10 Gohm from every node to ground stops the time step collapsing",
+        "* on microvolt ringing in a flip-flop's body network",
         ".options klu rshunt=1e10",
         f".tran 5p {tstop:.4e} 0 20p",
         ".control",
         "set filetype=binary",
+        "rusage",
         "run",
-        "rusage trantime",
+        "rusage",
         f"write {raw} {' '.join(saves)}",
         ".endc",
         ".end",
@@ -242,212 +266,220 @@ def lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, dac_high, raw="l
     return "\n".join(deck) + "\n", victim
 
 
-# ---------------------------------------------------------------------------------------------
-# the bench
-
-CORNER_VDD = {"tt_027C_1v80": 1.8, "ss_105C_1v71": 1.71, "ff_n40C_1v89": 1.89}
-
-
-def eye_centre_from_link(raw, bits, skip):
-    """Phase (s after each bit's launch instant) of the eye centre at the sampler input."""
-    try:
-        return measure.eye_centre(raw["time"], raw["v(inp)"] - raw["v(inn)"], bits, skip)
-    except ValueError as error:
-        fail(f"alignment run: {error}")
-
-
 def build_logic(folder):
     files = [ROOT / line.strip() for line in (ROOT / "rtl" / "files.txt").read_text().splitlines()
              if line.strip() and not line.startswith("#")]
-    out = folder / "rx_cosim.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(out), "-s", "rx_cosim",
-                           str(ROOT / "rtl" / "cosim" / "rx_cosim.sv"), *map(str, files)],
+    done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o",
+                           str(Path(folder) / "rx_cosim.vvp"), "-s", "rx_cosim",
+                           *map(str, files), str(ROOT / "rtl" / "cosim" / "rx_cosim.sv")],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        fail(f"iverilog failed: {done.stderr.strip()}")
+        raise LaneError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default="tt_027C_1v80")
-    parser.add_argument("--behav", default="", help="blocks in behavioural stand-ins: "
-                        "term,slicer,clkdiv2,deser4,dco or all")
-    args = parser.parse_args()
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "lane" / corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or CORNER_VDD[corner])
-    behav = {"term", "slicer", "clkdiv2", "deser4", "dco"} if args.behav == "all" else \
-        {b for b in args.behav.split(",") if b}
-    cells = make_cells(folder, netlist, behav)
-
-    # 1. the DCO code nearest 500 MHz and the DCO's nodes there (block runs)
-    if "dco" in behav:
-        band, n_real, prop_codes = 3, 32.0, 0.0
-        ic, t_ck0 = {"ph": 0.0}, 0.0
-        dco_file = ROOT / "bench" / "behav" / "dco.sp"
-        n_ic = 32
-    else:
-        import dcorun
-        try:
-            found = dcorun.find_code(folder / "dco", header, cells)
-        except RuntimeError as error:       # no band holds 500 MHz here: the lane cannot run
-            fail(f"the DCO block runs found no code for 500 MHz at {corner}: {error}")
-        band, n_real = found["band"], found["n_real"]
-        n_ic = int(round(n_real))
-        start = dcorun.run(folder / "dco", header, cells, band, n_ic, save_ic=True)
-        with_prop = dcorun.run(folder / "dco", header, cells, band, n_ic, prop=3)
-        step = math.log(found["f_hi_hz"] / found["f_lo_hz"]) / (found["n_hi"] - found["n_lo"])
-        prop_codes = math.log(with_prop["freq_hz"] / start["freq_hz"]) / step / 3
-        ic, t_ck0 = start["ic"], start["t_ck0_after_ic_s"]
-        dco_file = ROOT / "spice" / "dco.sp"
-        print(f"dco_runs = {found['n_runs'] + 2}")
-        print(f"dco_freq_at_ic_mhz = {start['freq_hz'] / 1e6:.4f}")
-        print(f"dco_power_uw = {start.get('power_w', float('nan')) * 1e6:.1f}")
-    print(f"dco_band = {band}")
-    print(f"dco_fine_code = {n_real:.3f}")
-    print(f"prop_cell_codes = {prop_codes:.4f}")
-
-    # 2. aperture delay of the data slicers
-    if "slicer" in behav:
-        aperture = 1e-12
-    else:
-        import slicerrun
-        aperture = slicerrun.aperture(folder / "slicer", header, cells)["aperture_s"]
-    print(f"aperture_ps = {aperture * 1e12:.2f}")
-
-    # 3. eye centre at the sampler input from the link and the termination alone
-    nb_align = 48
-    (folder / "align.sp").write_text(align_deck(header, cells, nb_align, nb_align * UI))
-    ngspice(folder / "align.sp", folder)
-    phi_c, width_align, _ = eye_centre_from_link(rawfile.read(folder / "align.raw"),
-                                                 prbs.prbs7(nb_align, TX_SEED), 10e-9)
-    print(f"link_delay_to_centre_ps = {phi_c * 1e12:.1f}")
-    print(f"link_eye_width_ui = {width_align:.3f}")
-
-    # 4. the lane from that state. The first ck0 crossing after the .ic is taken from a 3 ns run
-    # of the lane deck itself, with the clock loads it really has (slicer, deserialiser and
-    # divider pins and the wire); the DCO block run's own loads only estimate it.
-    # the logic's state: band, integrator (6.12) less half the proportional cells' mean share
-    # (the loop dithers p between none and C_PROP = 3 cells), accumulator, p, word phase
-    integ = int(round((n_real - prop_codes * 1.5) * 4096))
-    integ = max(0, min(63 * 4096, integ))
-    (folder / "logic_state.txt").write_text(f"{band:x}\n{integ:x}\n0\n0\n0\n")
-    build_logic(folder)
-    pre, _ = lane_deck(header, cells, dco_file, 0.0, 8, 3e-9, ic, vdd, raw="pre.raw")
-    (folder / "pre.sp").write_text(pre)
-    ngspice(folder / "pre.sp", folder)
-    pre_raw = rawfile.read(folder / "pre.raw")
-    first = measure.crossings(pre_raw["time"], vec(pre_raw, "xlane.ck0"), vdd / 2)
-    if len(first) == 0:
-        fail("no ck0 edge in the first 3 ns after the DCO's .ic")
-    print(f"ck0_block_run_ps = {t_ck0 * 1e12:.2f}")
-    t_ck0 = float(first[0])
-    print(f"ck0_lane_ps = {t_ck0 * 1e12:.2f}")
-    print(f"clock_path_ps = {(t_ck0 + aperture) * 1e12:.2f}")
-    t_first = t_ck0 + aperture                      # first data sampling instant after the .ic
-    tx_t0 = (t_first - phi_c) % UI
-    nbits = int((SETTLE + 16e-9 + (BITS_CHECKED // 4 + 2) * 4 * UI) / UI) + 8
-    tstop = tx_t0 + (nbits - 4) * UI
-    deck, victim = lane_deck(header, cells, dco_file, tx_t0, nbits, tstop, ic, vdd)
-    (folder / "lane.sp").write_text(deck)
-    log = ngspice(folder / "lane.sp", folder)
-    cpu = re.search(r"(?i)transient analysis time\s*=\s*([\d.eE+-]+)", log)
-    if cpu:
-        print(f"lane_cpu_s = {float(cpu.group(1)):.1f}")
-    analyse(folder, rawfile.read(folder / "lane.raw"), victim, tx_t0, phi_c, aperture, vdd)
+def placement(figures, start, shift):
+    """Where the lane's transmitter goes: model bit j launches ring_edge_after_tx before the
+    lane's ring edge K (the first after the fill), plus `shift` (> 0: data later, clock early)."""
+    period = start["period_s"]
+    k = int(np.ceil(FILL / period))
+    t_edge = k * period
+    j = int(figures["tx_bit"])
+    t_j = t_edge - figures["ring_edge_after_tx_ps"] * 1e-12 + shift
+    back = int(np.floor(t_j / UI))
+    j0, t0 = j - back, t_j - back * UI
+    return {"j0": j0, "t0": t0, "t_edge": t_edge, "launch0": t0 - j0 * UI,
+            "t_release": t_edge - 0.3e-9}
 
 
-def analyse(folder, raw, victim, tx_t0, phi_c, aperture, vdd):
+# ---------------------------------------------------------------------------------------------
+# analysis
+
+def lane_instants(raw, aperture, vdd):
+    t = raw["time"]
+    both = np.concatenate([measure.crossings(t, vec(raw, "xlane.ck0"), vdd / 2),
+                           measure.crossings(t, vec(raw, "xlane.ck180"), vdd / 2)])
+    return np.sort(both) + aperture
+
+
+def votes_of(raw, vdd, lo, hi):
+    """The logic's word votes (two's complement from the bridges), read before each word clock."""
+    t = raw["time"]
+    bits = [vec(raw, f"vote{k}") for k in range(6)]
+    clocks = measure.crossings(t, vec(raw, "word_clk"), vdd / 2)
+    votes = []
+    for tw in clocks[(clocks > lo) & (clocks < hi)]:
+        value = sum((int(np.interp(tw - 0.5e-9, t, bits[k]) > vdd / 2) << k) for k in range(6))
+        votes.append(value - 64 if value >= 32 else value)
+    return votes
+
+
+def analyse(folder, raw, victim, place, centre, aperture, vdd, figures):
+    """Bit check, eye, margin, energy and the sampling phase against the model's."""
     t = raw["time"]
     vd = vec(raw, "xlane.inp") - vec(raw, "xlane.inn")
-    half = vdd / 2
-    # data sampling instants: ck0 and ck180 rising at the slicers, plus the aperture delay
-    samples = np.sort(np.concatenate([measure.crossings(t, vec(raw, "xlane.ck0"), half),
-                                      measure.crossings(t, vec(raw, "xlane.ck180"), half)])) + aperture
+    samples = lane_instants(raw, aperture, vdd)
     # deserialiser frames at clk250's rising edge, where the logic captures them
-    edges = measure.crossings(t, vec(raw, "clk250"), half)
-    edges = edges[edges > SETTLE]
+    edges = measure.crossings(t, vec(raw, "clk250"), vdd / 2)
+    edges = edges[edges > place["t_release"] + CHECK_AFTER]
     nframes = BITS_CHECKED // 4
     if len(edges) < nframes:
-        print(f"lane: only {len(edges)} clk250 edges after the settle; the DCO or divider stopped")
-        print(f"bits_checked = 0\nerrors = {BITS_CHECKED}")
-        return
+        raise LaneError(f"only {len(edges)} clk250 edges after the settle; the DCO or divider"
+                        " stopped")
     edges = edges[:nframes]
     dq = [vec(raw, f"d{k}") for k in range(4)]
     received, capture = [], []
     for tc in edges:
         for k in range(4):
-            received.append(int(np.interp(tc, t, dq[k]) > half))
+            received.append(int(np.interp(tc, t, dq[k]) > vdd / 2))
             capture.append(tc)
     errors, offset = measure.check_bits(received, prbs.prbs7(127, TX_SEED))
-
-    # the transmitted bit behind each received bit: same PRBS7 position, the latest whose centre
+    # the lane bit behind each received bit: same PRBS7 position, the latest whose centre
     # reached the sampler at least 1 ns before its capture
+    lane_launch0 = place["t0"]                      # lane bit 0 is model bit j0
+    shift = place["j0"] % 127
     centres, indices = [], []
     for i, tc in enumerate(capture):
-        j = (offset + i) % 127
-        while tx_t0 + phi_c + (j + 127) * UI <= tc - UI:
-            j += 127
-        indices.append(j)
-        centres.append(tx_t0 + phi_c + j * UI)
+        k = (offset + i - shift) % 127
+        while lane_launch0 + centre + (k + 127) * UI <= tc - UI:
+            k += 127
+        indices.append(place["j0"] + k)
+        centres.append(lane_launch0 + centre + k * UI)
     centres = np.array(centres)
-    latency = np.array(capture) - centres
-    # each checked bit's own sampling instant: the lane's instant nearest its set centre
-    near = samples[np.clip(np.searchsorted(samples, centres), 1, len(samples) - 1)]
-    prev = samples[np.clip(np.searchsorted(samples, centres) - 1, 0, len(samples) - 1)]
-    own = np.where(np.abs(near - centres) < np.abs(prev - centres), near, prev)
-    labels = [victim[j] for j in indices]
-    phase_start = float(np.mean(own[:16] - centres[:16]))
-    phase_rms = float(np.sqrt(np.mean((own - centres) ** 2)))
-
+    pos = np.clip(np.searchsorted(samples, centres), 1, len(samples) - 1)
+    own = np.where(np.abs(samples[pos] - centres) < np.abs(samples[pos - 1] - centres),
+                   samples[pos], samples[pos - 1])
+    labels = [victim[j - place["j0"]] for j in indices]
     theta, low1, high0 = measure.fold_eye(t, vd, own, labels)
     width, centre_ui, height = measure.eye_figures(theta, low1, high0)
-    at_own = np.interp(own, t, vd)
-    signs = np.where(np.array(labels) == 1, at_own, -at_own)
-    margin = float(np.min(signs))
-
+    signs = np.where(np.array(labels) == 1, 1.0, -1.0)
+    lane_margin = signs * np.interp(own, t, vd)
     lo_t, hi_t = own[0] - UI / 2, own[-1] + UI / 2
     win = (t >= lo_t) & (t <= hi_t)
-    p_vdd = -vdd * vec(raw, "vdd#branch", "i(vdd)")
-    p_vddo = -vdd * vec(raw, "vddo#branch", "i(vddo)")
-    e_vdd = float(np.trapezoid(p_vdd[win], t[win]))
-    e_vddo = float(np.trapezoid(p_vddo[win], t[win]))
-    nbits = len(own)
-
-    # the logic's vote over the checked words (observation): two's complement from the bridges
-    vbits = [vec(raw, f"vote{k}") for k in range(6)]
-    wclk = measure.crossings(t, vec(raw, "word_clk"), half)
-    wclk = wclk[(wclk > lo_t) & (wclk < hi_t)]
-    votes = []
-    for tw in wclk:
-        value = sum((int(np.interp(tw - 0.5e-9, t, vbits[k]) > half) << k) for k in range(6))
-        votes.append(value - 64 if value >= 32 else value)
-
+    e_vdd = float(np.trapezoid(-vdd * vec(raw, "vdd#branch", "i(vdd)")[win], t[win]))
+    e_vddo = float(np.trapezoid(-vdd * vec(raw, "vddo#branch", "i(vddo)")[win], t[win]))
+    # the lane's phase as the model states it: D0/D180 instant minus its bit's launch + UI/2
+    launch = lane_launch0 + (np.array(indices) - place["j0"]) * UI
+    phase = own - launch - UI / 2
     np.savez(folder / "eye.npz", t=t[win], vd=vd[win], own=own, labels=np.array(labels),
              theta=theta, low1=low1, high0=high0)
-    refuse = abs(phase_start) > PHASE_LIMIT
+    return {"errors": errors, "received": len(received), "own": own, "indices": indices,
+            "labels": labels, "lane_margin": lane_margin, "height": height, "width": width,
+            "centre_ui": centre_ui, "energy_pj": (e_vdd + e_vddo) / len(own) * 1e12,
+            "energy_vdd_pj": e_vdd / len(own) * 1e12, "energy_vddo_pj": e_vddo / len(own) * 1e12,
+            "phase": phase, "votes": votes_of(raw, vdd, lo_t, hi_t)}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def prepare(folder, header, cells, corner, vdd):
+    """Block runs, the model to TRAINED, the DCO start run."""
+    say("lane: block runs")
+    params_path = blockruns.measure(folder / "blocks", header, cells, corner)
+    params = blockruns.read_params(params_path)
+    say("lane: the model to TRAINED")
+    figures = train(folder, params_path)
+    for name in ("band", "fine", "prop_cells", "trim0", "trim1", "trim2", "trim3", "tx_bit",
+                 "phase_tx_ps", "ring_edge_after_tx_ps"):
+        say(f"model_{name} = {figures[name]:.6g}")
+    say("lane: DCO start run at the model's codes")
+    start = start_run(folder, header, cells, figures, vdd)
+    say(f"start_run_cpu_s = {start['cpu_s']:.1f}")
+    say(f"start_freq_mhz = {start['freq_hz'] / 1e6:.4f}")
+    say(f"start_ck0_after_o0_ps = {start['ck0_after_s'] * 1e12:.2f}")
+    build_logic(folder)
+    return params_path, params, figures, start
+
+
+def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
+    nbits = int(np.ceil((tstop - place["t0"]) / UI)) + 2
+    deck, victim = lane_deck(header, cells, start, place["j0"], place["t0"], nbits,
+                             place["t_release"], tstop, f"{name}.raw", vdd)
+    done = ngspice(folder / f"{name}.sp", deck, raw=f"{name}.raw")
+    say(f"{name}_cpu_s = {done.cpu_s:.1f}")
+    op = re.findall(r"(?i)gmin stepping", done.log)
+    say(f"{name}_gmin_stepping = {len(op)}")
+    return rawfile.read(folder / f"{name}.raw"), victim
+
+
+def main_lane(folder, header, cells, corner, vdd):
+    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
+    aperture = float(params["aperture_s"][0])
+    centre = pulse_centre(params)
+    place = placement(figures, start, 0.0)
+    tstop = place["t_release"] + CHECK_AFTER + (BITS_CHECKED + 12) * UI
+    say(f"lane: the transistor lane, {tstop * 1e9:.1f} ns")
+    raw, victim = run_lane(folder, header, cells, start, figures, place, tstop, "lane", vdd)
+    a = analyse(folder, raw, victim, place, centre, aperture, vdd, figures)
+    model_phase = figures["phase_tx_ps"] * 1e-12
+    phase_start = float(np.mean(a["phase"][:16]))
+    # the model's data sampling instants: its handover phase carried on at each bit (the model
+    # prints no trajectory after the handover)
+    phase_error = float(np.sqrt(np.mean((a["phase"] - model_phase) ** 2)))
+    model_v = superpose(folder, params_path, a["own"], a["indices"], place["launch0"])
+    model_margin = float(np.min(np.where(np.array(a["labels"]) == 1, model_v, -model_v)))
+    lane_margin = float(np.min(a["lane_margin"]))
+    refuse = abs(phase_start - model_phase) > PHASE_LIMIT
     if refuse:
-        print(f"lane: the sampling phase at the start of checking is {phase_start * 1e12:.1f} ps "
-              f"from the eye centre where it was set, beyond {PHASE_LIMIT * 1e12:.0f} ps (review R3);"
-              " the bench refuses to count")
-    print(f"bits_checked = {0 if refuse else len(received)}")
-    print(f"errors = {BITS_CHECKED if refuse else errors}")
-    print(f"phase_ps = {phase_start * 1e12:.2f}")
-    print(f"phase_rms_ps = {phase_rms * 1e12:.2f}")
-    print(f"latency_ns = {float(np.mean(latency)) * 1e9:.3f}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.3f}")
-    print(f"eye_centre_ui = {centre_ui:.3f}")
-    print(f"margin_mv = {margin * 1e3:.2f}")
-    print(f"energy_pj = {(e_vdd + e_vddo) / nbits * 1e12:.3f}")
-    print(f"energy_vdd_pj = {e_vdd / nbits * 1e12:.3f}")
-    print(f"energy_vddo_pj = {e_vddo / nbits * 1e12:.3f}")
-    if votes:
-        print(f"vote_mean = {float(np.mean(votes)):.3f}")
-        print(f"words_voted = {len(votes)}")
+        say(f"lane: the lane's sampling phase at the start of checking is "
+            f"{(phase_start - model_phase) * 1e12:.1f} ps from the model's, beyond "
+            f"{PHASE_LIMIT * 1e12:.0f} ps (design review R3); the bench refuses to count")
+    say(f"bits_checked = {0 if refuse else a['received']}")
+    say(f"errors = {BITS_CHECKED if refuse else a['errors']}")
+    say(f"phase_lane_ps = {phase_start * 1e12:.2f}")
+    say(f"phase_model_ps = {model_phase * 1e12:.2f}")
+    say(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    say(f"eye_height_mv = {a['height'] * 1e3:.2f}")
+    say(f"eye_width_ui = {a['width']:.3f}")
+    say(f"eye_centre_ui = {a['centre_ui']:.3f}")
+    say(f"margin_mv = {lane_margin * 1e3:.2f}")
+    say(f"model_margin_mv = {model_margin * 1e3:.2f}")
+    say(f"margin_error_pct = {abs(model_margin - lane_margin) / abs(lane_margin) * 100:.2f}")
+    say(f"energy_pj = {a['energy_pj']:.3f}")
+    say(f"energy_vdd_pj = {a['energy_vdd_pj']:.3f}")
+    say(f"energy_vddo_pj = {a['energy_vddo_pj']:.3f}")
+    if a["votes"]:
+        say(f"vote_mean = {float(np.mean(a['votes'])):.3f}")
+        say(f"words_voted = {len(a['votes'])}")
+
+
+def main_sign(folder, header, cells, corner, vdd):
+    """Two short lanes, transmitter 100 ps late (clock early) and 100 ps early (clock late)."""
+    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
+    sign_errors, means = 0, {}
+    for name, shift, want in (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1)):
+        # data later than the model's phase: the clock samples early and must vote to slow
+        # down (negative); data earlier: the clock samples late and must vote to speed up
+        place = placement(figures, start, shift)
+        tstop = place["t_release"] + (SIGN_WORDS + 2.5) * 16 * UI
+        raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, f"sign_{name}", vdd)
+        votes = votes_of(raw, vdd, place["t_release"] + 16 * UI, tstop)
+        if not votes:
+            raise LaneError(f"the {name} run read no word vote")
+        means[name] = float(np.mean(votes))
+        say(f"votes_{name} = {' '.join(str(v) for v in votes)}")
+        say(f"vote_mean_{name} = {means[name]:.3f}")
+        if not np.sign(means[name]) == want:
+            sign_errors += 1
+    say(f"sign_errors = {sign_errors}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The Cirlock lane from the model's state")
+    parser.add_argument("--corner", default="tt_027C_1v80")
+    parser.add_argument("--sign", action="store_true", help="the two short sign runs")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
+    name = "lane_sign" if args.sign else "lane"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / name / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or blockruns.CORNER_VDD[corner])
+    try:
+        cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
+        (main_sign if args.sign else main_lane)(folder.resolve(), header.resolve(),
+                                                cells.resolve(), corner, vdd)
+    except (LaneError, blockruns.BlockRunError, RuntimeError, ValueError) as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

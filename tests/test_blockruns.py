@@ -156,6 +156,31 @@ def test_clock_figures_missing_phase_fails():
     raise AssertionError("a stopped phase was accepted")
 
 
+# band hand-off kick
+
+def test_kick_known_answer_and_sign():
+    t_switch = 20e-9
+    before = np.arange(0, t_switch, 2e-9) + 0.3e-9
+    k = np.arange(len(before), len(before) + 12)
+    # after the switch: period 1.98 ns, edges 90 ps later than the old line carried on
+    after = 0.3e-9 + 2e-9 * (t_switch - 0.3e-9) / 2e-9 + 1.98e-9 * (k - (t_switch - 0.3e-9) / 2e-9) \
+        + 90e-12
+    kick = blockruns.kick_from_edges(np.concatenate([before, after]), t_switch, 4e-9, 4)
+    assert abs(kick - 90e-12) < 1e-13, kick
+    early = blockruns.kick_from_edges(np.concatenate([before, after - 180e-12]), t_switch, 4e-9, 4)
+    assert abs(early + 90e-12) < 1e-13, early
+
+
+def test_kick_missing_edge_fails():
+    edges = np.arange(0, 40e-9, 2e-9)
+    edges = np.delete(edges, 11)
+    try:
+        blockruns.kick_from_edges(edges, 20e-9, 4e-9, 4)
+    except ValueError:
+        return
+    raise AssertionError("a skipped edge was accepted")
+
+
 # parameter file
 
 def test_params_round_trip_and_bad_values():
