@@ -39,3 +39,19 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- bit-level model
+# The C++ model around the Verilated rx_logic, one binary in build/model/. Rebuilt whenever a
+# source under rtl/ or model/ changes, so that a patched copy of rtl/ is what the model runs.
+MODEL_BIN := build/model/cirlock_model
+MODEL_SRC := $(wildcard model/*.cpp model/*.hpp)
+RTL_SRC := $(shell cat rtl/files.txt)
+
+.PHONY: model
+model: $(MODEL_BIN)
+
+$(MODEL_BIN): $(MODEL_SRC) $(RTL_SRC) rtl/files.txt
+	mkdir -p build/model
+	verilator --cc --exe --build -O2 -j 2 -Wno-fatal --top-module rx_logic \
+	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" -Mdir build/model/obj -o ../cirlock_model \
+	    $(RTL_SRC) $(filter %.cpp,$(MODEL_SRC))

@@ -1,0 +1,235 @@
+// Cirlock model lane
+
+#include "lane.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+#include "Vrx_logic.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr double kInfinity = std::numeric_limits<double>::infinity();
+constexpr double kRefHalf = 32e-9;      // refclk 15.625 MHz
+constexpr double kReset = 200e-9;       // rst_n held low from 0
+constexpr double kDivider = 0.25e-9;    // ck0 rising to clk250's edge (clkdiv2 at typical)
+constexpr double kStart = 2e-9;         // ring's first edge after dco_rst falls
+
+}  // namespace
+
+Lane::Lane(const Params &params, const Scenario &scenario)
+    : par_(params), s_(scenario), tx_(params.ui_s, scenario.ppm),
+      link_(params, tx_, scenario.victim_state, scenario.aggressor_state), dco_(params),
+      random_(scenario.seed), context_(new VerilatedContext), top_(new Vrx_logic(context_.get())) {
+    // offsets: the block run's, plus the stated spread (+/-spread and +/-spread/3) in a seeded
+    // order, plus any planted extra
+    double spread[4] = {+1.0, -1.0, +1.0 / 3.0, -1.0 / 3.0};
+    for (int i = 3; i > 0; --i) {
+        int k = static_cast<int>(random_.uniform() * (i + 1));
+        std::swap(spread[i], spread[k]);
+    }
+    for (int i = 0; i < 4; ++i)
+        offset_[i] = par_.slicer_offset_v[i] + s_.spread_v * spread[i] + s_.extra_offset_v[i];
+
+    centre_ = link_.pulse_centre_s();
+    for (auto &cycle : history_)
+        for (auto &bit : cycle) bit = 0;
+
+    // reset held from time 0
+    // an edge on rst_n, so that the asynchronous reset acts
+    release_at_ = kReset;
+    top_->rst_n = 1;
+    eval();
+    top_->rst_n = 0;
+    top_->clk250 = 0;
+    top_->d4 = 0;
+    top_->e4 = 0;
+    top_->ld = 0;
+    logic_inputs_at_reset();
+    eval();
+    read_codes();
+}
+
+Lane::~Lane() { top_->final(); }
+
+void Lane::set_phase_step(double seconds) {
+    tx_.set_step(tx_.index_near(t_) + 64, seconds);
+}
+
+void Lane::set_sinusoidal(double uipp, double hz) { tx_.set_sinusoidal(uipp, hz); }
+
+// ---------------------------------------------------------------- events
+
+void Lane::step() {
+    double t_clock = ring_running_ ? t_edge_ + kDivider : kInfinity;
+    double t_release = released_ ? kInfinity : release_at_;
+
+    if (next_ref_ <= t_clock && next_ref_ <= t_release) {
+        t_ = next_ref_;
+        next_ref_ += kRefHalf;
+        refclk_ = !refclk_;
+        set_refclk(refclk_);
+        eval();
+        after_eval();
+        return;
+    }
+    if (t_release <= t_clock) {
+        t_ = t_release;
+        released_ = true;
+        top_->rst_n = 1;
+        eval();
+        after_eval();
+        return;
+    }
+    dco_cycle();
+}
+
+// One DCO period from the ck0 edge at t_edge_: four decisions, then the clk250 edge that
+// follows it.
+void Lane::dco_cycle() {
+    const double t_ck0 = t_edge_;
+
+    // a ring that latches stops here, until dco_rst
+    if (stop_at_ >= 0.0 && t_ck0 >= stop_at_) {
+        stop_at_ = -1.0;
+        ring_running_ = false;
+        ring_latched_ = true;
+        t_ = t_ck0;
+        return;
+    }
+
+    // period from the codes now set
+    double drift = t_ck0 > drift_start_ ? drift_per_s_ * (t_ck0 - drift_start_) : 0.0;
+    double vddo = t_ck0 > vddo_at_ ? vddo_mv_ : 0.0;
+    period_ = dco_.period(f_codes_ * s_.dco_scale, drift, vddo);
+
+    // sampling instants and decisions: D0, E90, D180, E270
+    uint8_t *decided = history_[cycle_ & 7];
+    for (int i = 0; i < 4; ++i) {
+        double t_s = t_ck0 + 0.25 * i * period_ + par_.clock_path_s + par_.phase_err_s[i] +
+                     s_.rj_s * random_.normal();
+        decided[i] = static_cast<uint8_t>(decide(i, t_s));
+        if (i == 0) {
+            // D0's phase against the centre of the bit it decides
+            int64_t j = static_cast<int64_t>(std::floor((t_s - centre_) / tx_.bit_s() + 0.5));
+            double phase = t_s - tx_.launch(j) - centre_;
+            while (phase > 0.5 * tx_.bit_s()) phase = t_s - tx_.launch(++j) - centre_;
+            while (phase < -0.5 * tx_.bit_s()) phase = t_s - tx_.launch(--j) - centre_;
+            if (counting_ && d0_bit_valid_ && j - d0_bit_ != 2) ++slips_;
+            d0_bit_ = j;
+            d0_bit_valid_ = true;
+            d0_phase_ = phase;
+            d0_instant_ = t_s;
+        }
+    }
+    decisions_ += 4;
+    ++cycle_;
+
+    // clk250 edge: refclk edges before it first
+    const double t_clock = t_ck0 + kDivider;
+    while (next_ref_ <= t_clock) {
+        t_ = next_ref_;
+        next_ref_ += kRefHalf;
+        refclk_ = !refclk_;
+        set_refclk(refclk_);
+        eval();
+        after_eval();
+        if (!ring_running_) return;     // the watchdog held the ring
+    }
+    t_ = t_clock;
+    if (clk250_) {
+        // falling: the deserialisers launch the groups of the last three periods
+        const uint8_t *m3 = history_[(cycle_ - 4) & 7];   // cycle_ now counts the one done
+        const uint8_t *m2 = history_[(cycle_ - 3) & 7];
+        const uint8_t *m1 = history_[(cycle_ - 2) & 7];
+        top_->d4 = static_cast<uint8_t>(m3[2] | (m2[0] << 1) | (m2[2] << 2) | (m1[0] << 3));
+        top_->e4 = static_cast<uint8_t>(m3[3] | (m2[1] << 1) | (m2[3] << 2) | (m1[1] << 3));
+        clk250_ = 0;
+    } else {
+        clk250_ = 1;
+    }
+    top_->clk250 = clk250_;
+    eval();
+    int band_before = band_;
+    after_eval();
+
+    // next edge, with the kick of a band hand-off
+    t_edge_ = t_ck0 + period_;
+    if (band_ != band_before) t_edge_ += dco_.kick(band_before, band_);
+}
+
+void Lane::eval() { top_->eval(); }
+
+// After any change of the logic: codes, the ring's hold, and the word hooks.
+void Lane::after_eval() {
+    read_codes();
+
+    if (top_->dco_rst) {
+        ring_running_ = false;
+        ring_latched_ = false;
+    } else if (!ring_running_ && !ring_latched_ && released_) {
+        ring_running_ = true;
+        t_edge_ = t_ + kStart;
+    }
+
+    int word_clk = top_->word_clk;
+    if (word_clk && !word_clk_) on_word();
+    word_clk_ = word_clk;
+
+    int wd = watchdog_status();
+    if (wd && !last_watchdog_) ++watchdog_trips_;
+    last_watchdog_ = wd;
+}
+
+int Lane::decide(int slicer, double t) {
+    if (slicer == s_.stuck_slicer) return s_.stuck_value;
+    double v = link_.v(t);
+    if (cal_) v *= par_.cal_leak;
+    double noise = par_.slicer_noise_v > 0.0 ? par_.slicer_noise_v * random_.normal() : 0.0;
+    return v - offset_[slicer] - par_.trim_v[trim_[slicer] + 31] + noise > 0.0 ? 1 : 0;
+}
+
+// ---------------------------------------------------------------- word clock
+
+void Lane::on_word() {
+    ++words_;
+    int state = seq_state();
+    if (last_state_ >= 0 && last_state_ < kStates)
+        state_time_[last_state_] += t_ - last_word_t_;
+    if (last_state_ != state && state == kFreqAcq && last_state_ != kOffsetCal && last_state_ >= 0)
+        ++restarts_;
+    last_word_t_ = t_;
+    last_state_ = state;
+
+    // calibration's residual, once cal falls
+    if (!cal_done_ && released_ && state != kOffsetCal && words_ > 4) {
+        cal_done_ = true;
+        cal_residual_v_ = 0.0;
+        for (int i = 0; i < 4; ++i) {
+            double left = std::fabs(offset_[i] + par_.trim_v[trim_[i] + 31]);
+            if (left > cal_residual_v_) cal_residual_v_ = left;
+        }
+    }
+
+    if (counting_) {
+        unsigned word = top_->word;
+        for (int k = 0; k < 16; ++k) bert_.push((word >> k) & 1u);
+    }
+    if (tracing_ && words_ % static_cast<uint64_t>(trace_every_) == 0)
+        trace_.push_back({t_, state, band_, fine(), d0_phase_});
+}
+
+void Lane::read_codes() {
+    int band = top_->band;
+    uint8_t r = top_->r, c = top_->c, p = top_->p;
+    if (band != band_ || r != r_ || c != c_ || p != prop_) {
+        band_ = band;
+        r_ = r;
+        c_ = c;
+        prop_ = p;
+        f_codes_ = dco_.frequency(band_, r_, c_, prop_);
+    }
+    read_slicer_controls();
+}

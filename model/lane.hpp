@@ -1,0 +1,177 @@
+// Cirlock model lane
+#pragma once
+
+#include <cstdint>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "bert.hpp"
+#include "dco.hpp"
+#include "link.hpp"
+#include "params.hpp"
+#include "random.hpp"
+
+class Vrx_logic;
+class VerilatedContext;
+
+// What the far end, the slicers and the DCO do in one run, besides the parameters.
+struct Scenario {
+    double ppm = 0.0;                 // transmitter frequency offset, > 0 = faster
+    double rj_s = 2e-12;              // random jitter on each sampling instant, rms
+    double sj_uipp = 0.0;             // transmitter's sinusoidal jitter
+    double sj_hz = 1e6;
+    double sj_start_s = 0.0;          // instant from which it is applied (after training)
+    uint64_t seed = 1;
+    unsigned victim_state = 0x7F;     // PRBS7 start states, as the lane bench
+    unsigned aggressor_state = 0x35;
+    double spread_v = 45e-3;          // slicer offset spread, +/- across the four slicers
+    double extra_offset_v[4] = {0, 0, 0, 0};
+    int stuck_slicer = -1;            // a slicer whose decision never changes
+    int stuck_value = 0;
+    double dco_scale = 1.0;           // every code's frequency times this
+};
+
+// Sequencer states, as the logic encodes them
+enum SeqState { kOffsetCal = 0, kFreqAcq = 1, kPhaseLock = 2, kTrained = 3, kStates = 4 };
+
+struct TracePoint {
+    double t;
+    int state;
+    int band;
+    int fine;
+    double phase_s;
+};
+
+class Lane {
+public:
+    Lane(const Params &params, const Scenario &scenario);
+    ~Lane();
+
+    // one event: a refclk edge, the reset's release, or a DCO cycle with its clk250 edge
+    void step();
+    void run_until(double t_stop) {
+        while (t_ < t_stop) step();
+    }
+
+    // disturbances from an instant on
+    void set_drift(double start_s, double per_s) { drift_start_ = start_s; drift_per_s_ = per_s; }
+    void set_vddo_step(double at_s, double mv) { vddo_at_ = at_s; vddo_mv_ = mv; }
+    void set_phase_step(double seconds);
+    void set_sinusoidal(double uipp, double hz);
+    void stop_ring_at(double t) { stop_at_ = t; }
+
+    // error counting on the received words
+    void start_count() { bert_ = Bert(); counting_ = true; slips_ = 0; }
+    const Bert &bert() const { return bert_; }
+    uint64_t slips() const { return slips_; }
+    void trace(bool on, int every_words) { tracing_ = on; trace_every_ = every_words; }
+    const std::vector<TracePoint> &trace_points() const { return trace_; }
+
+    // observations
+    double time() const { return t_; }
+    bool trained() const;
+    int seq_state() const;
+    bool ring_running() const { return ring_running_; }
+    double state_time(int s) const { return state_time_[s]; }
+    int restarts() const { return restarts_; }
+    int watchdog_trips() const { return watchdog_trips_; }
+    bool cal_done_seen() const { return cal_done_; }
+    double cal_residual_v() const { return cal_residual_v_; }
+    int cal_fail_bits() const;
+    int band() const { return band_; }
+    int fine() const { return fine_cells_on(r_, c_); }
+    int prop_cells() const { return cells_set(prop_); }
+    int trim_code(int i) const { return trim_[i]; }
+    double slicer_offset_v(int i) const { return offset_[i]; }
+    double d0_phase_s() const { return d0_phase_; }              // against the pulse centre
+    int64_t d0_bit() const { return d0_bit_; }
+    double d0_instant_s() const { return d0_instant_; }
+    double ring_edge_s() const { return t_edge_; }
+    double period_s() const { return period_; }
+    double launch_s(int64_t j) { return tx_.launch(j); }
+    double pulse_centre_s() const { return centre_; }
+    int word_phase() const;
+    std::string state_hex() const;
+    int state_bits() const;
+    uint64_t decisions() const { return decisions_; }
+    long codes_beyond_table() const { return dco_.codes_beyond_table; }
+
+private:
+    // the logic's ports (logic_ports.cpp)
+    void logic_inputs_at_reset();
+    void read_slicer_controls();
+    void set_refclk(int level);
+    int watchdog_status() const;
+
+    void eval();
+    void after_eval();
+    void dco_cycle();
+    void on_word();
+    void read_codes();
+    int decide(int slicer, double t);
+
+    const Params &par_;
+    Scenario s_;
+    Transmitter tx_;
+    Link link_;
+    Dco dco_;
+    Random random_;
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vrx_logic> top_;
+
+    // time and clocks
+    double t_ = 0.0;
+    double next_ref_ = 0.0;
+    double release_at_ = 0.0;
+    bool released_ = false;
+    bool ring_running_ = false;
+    bool ring_latched_ = false;
+    double t_edge_ = 0.0;
+    double period_ = 2e-9;
+    double stop_at_ = -1.0;
+    uint64_t cycle_ = 0;
+    int clk250_ = 0;
+    int refclk_ = 0;
+    int word_clk_ = 0;
+
+    // disturbances
+    double drift_start_ = 1e9, drift_per_s_ = 0.0;
+    double vddo_at_ = 1e9, vddo_mv_ = 0.0;
+
+    // codes the logic drives
+    int band_ = 0;
+    uint8_t r_ = 0, c_ = 0, prop_ = 0;
+    int trim_[4] = {0, 0, 0, 0};
+    int cal_ = 0;
+    double f_codes_ = 500e6;
+
+    // slicers
+    double offset_[4];
+    uint8_t history_[8][4];
+    uint64_t decisions_ = 0;
+
+    // D0's sampling phase
+    double centre_ = 0.0;
+    double d0_phase_ = 0.0;
+    double d0_instant_ = 0.0;
+    int64_t d0_bit_ = 0;
+    bool d0_bit_valid_ = false;
+    uint64_t slips_ = 0;
+
+    // words
+    Bert bert_;
+    bool counting_ = false;
+    uint64_t words_ = 0;
+    bool tracing_ = false;
+    int trace_every_ = 1;
+    std::vector<TracePoint> trace_;
+    double state_time_[kStates] = {0, 0, 0, 0};
+    double last_word_t_ = 0.0;
+    int last_state_ = -1;
+    int restarts_ = 0;
+    int watchdog_trips_ = 0;
+    int last_watchdog_ = 0;
+    bool cal_done_ = false;
+    double cal_residual_v_ = -1.0;
+};

@@ -1,0 +1,446 @@
+// Cirlock bit-level model
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "lane.hpp"
+#include "link.hpp"
+#include "params.hpp"
+#include "verilated.h"
+
+namespace {
+
+const char *kUsage =
+    "usage: cirlock_model PARAMS CASE [--option value ...]\n"
+    "cases: lock, drift, phase-step, vddo-step, jtol-point, watchdog, stop-dco, train, trace,\n"
+    "       superpose, decode\n"
+    "options: --ppm --bits --label --seed --rj-ps --sj-uipp --sj-hz --drift --step-ps --mv\n"
+    "         --settle-us --limit-us --state-file --csv --pairs --out --extra-offset-mv I:MV\n"
+    "         --stuck I:V --dco-scale K --spread-mv MV --stop-us T --r R --c C\n";
+
+struct Options {
+    std::map<std::string, std::string> values;
+
+    bool has(const std::string &name) const { return values.count(name) != 0; }
+
+    double number(const std::string &name, double fallback) const {
+        auto found = values.find(name);
+        if (found == values.end()) return fallback;
+        char *end = nullptr;
+        double x = std::strtod(found->second.c_str(), &end);
+        if (end == found->second.c_str() || *end != '\0' || !std::isfinite(x))
+            throw std::runtime_error("option --" + name + ": '" + found->second + "' is not a number");
+        return x;
+    }
+
+    std::string text(const std::string &name, const std::string &fallback) const {
+        auto found = values.find(name);
+        return found == values.end() ? fallback : found->second;
+    }
+};
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+void figure(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+void note(const std::string &text) {
+    std::printf("# %s\n", text.c_str());
+    std::fflush(stdout);
+}
+
+std::string format(const char *pattern, double a, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+Scenario scenario_of(const Options &o) {
+    Scenario s;
+    s.ppm = o.number("ppm", 0.0);
+    s.rj_s = o.number("rj-ps", 2.0) * 1e-12;
+    s.seed = static_cast<uint64_t>(o.number("seed", 1));
+    s.spread_v = o.number("spread-mv", 45.0) * 1e-3;
+    s.dco_scale = o.number("dco-scale", 1.0);
+    if (o.has("extra-offset-mv")) {
+        std::string spec = o.text("extra-offset-mv", "");
+        size_t colon = spec.find(':');
+        if (colon == std::string::npos) throw std::runtime_error("--extra-offset-mv takes SLICER:MV");
+        int i = std::stoi(spec.substr(0, colon));
+        if (i < 0 || i > 3) throw std::runtime_error("--extra-offset-mv: slicer 0..3");
+        s.extra_offset_v[i] = std::stod(spec.substr(colon + 1)) * 1e-3;
+    }
+    if (o.has("stuck")) {
+        std::string spec = o.text("stuck", "");
+        size_t colon = spec.find(':');
+        if (colon == std::string::npos) throw std::runtime_error("--stuck takes SLICER:VALUE");
+        s.stuck_slicer = std::stoi(spec.substr(0, colon));
+        s.stuck_value = std::stoi(spec.substr(colon + 1)) ? 1 : 0;
+        if (s.stuck_slicer < 0 || s.stuck_slicer > 3) throw std::runtime_error("--stuck: slicer 0..3");
+    }
+    return s;
+}
+
+void assumptions(const Params &p, const Scenario &s) {
+    note(format("estimates: %.3g ps rms random jitter on each sampling instant, %.3g mV rms slicer noise,",
+                s.rj_s * 1e12, p.slicer_noise_v * 1e3) +
+         format(" slicer offsets spread +/-%.3g mV, transmitter at %+.4g ppm", s.spread_v * 1e3, s.ppm));
+}
+
+// Reset to TRAINED: false if the limit passes first.
+bool bring_up(Lane &lane, double limit_s) {
+    double next_note = 20e-6;
+    while (!lane.trained() && lane.time() < limit_s) {
+        lane.step();
+        if (lane.time() >= next_note) {
+            note(format("t = %.0f us: state %.0f, band %.0f, fine %.0f", lane.time() * 1e6, lane.seq_state(),
+                        lane.band(), lane.fine()));
+            next_note += 20e-6;
+        }
+    }
+    return lane.trained();
+}
+
+void print_bring_up(Lane &lane, bool trained) {
+    figure("trained_us", trained ? lane.time() * 1e6 : 1e9);
+    figure("t_offset_cal_us", lane.state_time(kOffsetCal) * 1e6);
+    figure("t_freq_acq_us", lane.state_time(kFreqAcq) * 1e6);
+    figure("t_phase_lock_us", lane.state_time(kPhaseLock) * 1e6);
+    figure("restarts", lane.restarts());
+    figure("cal_residual_mv", lane.cal_done_seen() ? lane.cal_residual_v() * 1e3 : 1e9);
+    figure("cal_fail_bits", lane.cal_fail_bits());
+    for (int i = 0; i < 4; ++i)
+        note(format("slicer %.0f: offset %+.2f mV, trim code %+.0f", i, lane.slicer_offset_v(i) * 1e3,
+                    lane.trim_code(i)));
+    if (!trained) note("never trained: the lock figures below count every bit as an error");
+}
+
+// Count bits on the received words.
+void count_bits(Lane &lane, double bits, const std::string &label) {
+    lane.start_count();
+    double next_note = 1e6;
+    while (static_cast<double>(lane.bert().bits) < bits) {
+        lane.step();
+        if (static_cast<double>(lane.bert().bits) >= next_note) {
+            note(label + format(": %.0f bits, %.0f errors, band %.0f, fine %.0f", static_cast<double>(lane.bert().bits),
+                        static_cast<double>(lane.bert().errors), lane.band(), lane.fine()));
+            next_note += 1e6;
+        }
+    }
+}
+
+// ---------------------------------------------------------------- cases
+
+int case_lock(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    std::string label = o.text("label", "lock");
+    double bits = o.number("bits", 1e7);
+    double start = cpu_seconds();
+    Lane lane(p, s);
+    bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
+    print_bring_up(lane, trained);
+    count_bits(lane, bits, label);
+    double errors = trained ? static_cast<double>(lane.bert().errors) : bits;
+    figure("errors_" + label, errors);
+    figure("slips_" + label, static_cast<double>(lane.slips()));
+    figure("resyncs_" + label, static_cast<double>(lane.bert().resyncs));
+    figure("bits_per_run", static_cast<double>(lane.bert().bits));
+    figure("watchdog_trips", lane.watchdog_trips());
+    figure("codes_beyond_table", static_cast<double>(lane.codes_beyond_table()));
+    double cpu = cpu_seconds() - start;
+    figure("bits_per_s", lane.time() / p.ui_s / cpu);
+    figure("cpu_s", cpu);
+    return 0;
+}
+
+// A drift of the DCO after training, from 0 to --drift (relative) over the counted bits.
+int case_drift(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    double bits = o.number("bits", 1e7);
+    double total = o.number("drift", -0.14);
+    Lane lane(p, s);
+    bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
+    print_bring_up(lane, trained);
+    int band_start = lane.band();
+    note(format("drift from 0 to %+.3g %% of f over %.3g bits, from band %.0f fine %.0f", total * 100, bits,
+                lane.band(), lane.fine()));
+    lane.set_drift(lane.time(), total / (bits * p.ui_s));
+    count_bits(lane, bits, "drift");
+    figure("errors_drift", trained ? static_cast<double>(lane.bert().errors) : bits);
+    figure("slips_drift", static_cast<double>(lane.slips()));
+    figure("drift_bits", static_cast<double>(lane.bert().bits));
+    figure("drift_band_steps", std::abs(lane.band() - band_start));
+    note(format("drift ends in band %.0f fine %.0f", lane.band(), lane.fine()));
+    return 0;
+}
+
+// Settle after training, apply a disturbance, count.
+Lane *settled(const Params &p, const Scenario &s, const Options &o, bool &trained) {
+    Lane *lane = new Lane(p, s);
+    trained = bring_up(*lane, o.number("limit-us", 1000.0) * 1e-6);
+    print_bring_up(*lane, trained);
+    lane->run_until(lane->time() + o.number("settle-us", 20.0) * 1e-6);
+    return lane;
+}
+
+int case_phase_step(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    double step = o.number("step-ps", 100.0) * 1e-12;
+    double bits = o.number("bits", 1e6);
+    note(format("transmitter phase step of %.0f ps at %.1f us", step * 1e12, lane->time() * 1e6));
+    lane->start_count();
+    lane->set_phase_step(step);
+    count_bits(*lane, bits, "phase step");
+    figure("phase_step_slips", trained ? static_cast<double>(lane->slips()) : 1e9);
+    figure("phase_step_errors", trained ? static_cast<double>(lane->bert().errors) : bits);
+    figure("phase_step_bits", static_cast<double>(lane->bert().bits));
+    return 0;
+}
+
+int case_vddo_step(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    double mv = o.number("mv", 1.0);
+    double bits = o.number("bits", 1e6);
+    note(format("vddo step of %+.2f mV at %.1f us (%.0f ppm of f)", mv, lane->time() * 1e6,
+                mv * p.dco_kv_per_mv * 1e6));
+    lane->start_count();
+    lane->set_vddo_step(lane->time(), mv);
+    count_bits(*lane, bits, "vddo step");
+    figure("vddo_step_mv", mv);
+    figure("vddo_step_errors", trained ? static_cast<double>(lane->bert().errors) : bits);
+    figure("vddo_step_slips", static_cast<double>(lane->slips()));
+    figure("vddo_step_bits", static_cast<double>(lane->bert().bits));
+    return 0;
+}
+
+int case_jtol_point(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    double uipp = o.number("sj-uipp", 0.0);
+    double hz = o.number("sj-hz", 1e6);
+    double bits = o.number("bits", 1e6);
+    note(format("sinusoidal jitter %.4f UIpp at %.3g Hz from %.1f us", uipp, hz, lane->time() * 1e6));
+    lane->set_sinusoidal(uipp, hz);
+    count_bits(*lane, bits, "jitter");
+    figure("sj_uipp", uipp);
+    figure("sj_errors", trained ? static_cast<double>(lane->bert().errors + lane->slips()) : bits);
+    figure("sj_bits", static_cast<double>(lane->bert().bits));
+    return 0;
+}
+
+int case_watchdog(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    double bits = o.number("bits", 1e7);
+    Lane lane(p, s);
+    bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
+    print_bring_up(lane, trained);
+    count_bits(lane, bits, "0 ppm");
+    figure("watchdog_trips", trained ? lane.watchdog_trips() : 1e9);
+    figure("errors_0ppm", trained ? static_cast<double>(lane.bert().errors) : bits);
+    figure("bits_0ppm", static_cast<double>(lane.bert().bits));
+    return 0;
+}
+
+// The ring latches after training: the watchdog must restart it and the lane train again.
+int case_stop_dco(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    double stop = lane->time();
+    lane->stop_ring_at(stop);
+    note(format("ring latched at %.1f us", stop * 1e6));
+    // out of TRAINED first, then back
+    double limit = stop + o.number("limit-us", 1000.0) * 1e-6;
+    while (lane->trained() && lane->time() < limit) lane->step();
+    bool left = !lane->trained();
+    double left_at = lane->time();
+    while (!lane->trained() && lane->time() < limit) lane->step();
+    bool again = lane->trained();
+    figure("stop_watchdog_trips", lane->watchdog_trips());
+    figure("stop_left_trained_us", left ? (left_at - stop) * 1e6 : 1e9);
+    figure("stop_retrained_us", again && left ? (lane->time() - stop) * 1e6 : 1e9);
+    count_bits(*lane, o.number("bits", 1e5), "after restart");
+    figure("stop_errors", again ? static_cast<double>(lane->bert().errors) : 1e9);
+    return 0;
+}
+
+// Reset to TRAINED and a short settle; the state and phase from which a transistor lane starts.
+int case_train(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    if (!trained) {
+        note("never trained: no state written");
+        return 1;
+    }
+    // stop just after a word clock's rising edge
+    lane->start_count();
+    uint64_t words = 0;
+    while (lane->bert().bits < 16 * 2) {
+        lane->step();
+        words = lane->bert().bits;
+    }
+    (void)words;
+    std::string path = o.text("state-file", "");
+    if (!path.empty()) {
+        std::ofstream out(path);
+        if (!out) throw std::runtime_error("cannot write " + path);
+        out << lane->state_hex() << "\n";
+    }
+    int64_t j = lane->d0_bit();
+    double tx_centre = lane->launch_s(j) + 0.5 * p.ui_s;
+    figure("state_bits", lane->state_bits());
+    std::printf("state_hex = %s\n", lane->state_hex().c_str());
+    figure("tx_bit", static_cast<double>(j));
+    figure("phase_tx_ps", (lane->d0_instant_s() - tx_centre) * 1e12);
+    figure("phase_centre_ps", lane->d0_phase_s() * 1e12);
+    figure("band", lane->band());
+    figure("fine", lane->fine());
+    figure("prop_cells", lane->prop_cells());
+    for (int i = 0; i < 4; ++i) figure("trim" + std::to_string(i), lane->trim_code(i));
+    figure("word_phase", lane->word_phase());
+    figure("ring_edge_after_tx_ps", (lane->ring_edge_s() - lane->launch_s(j)) * 1e12);
+    figure("period_ps", lane->period_s() * 1e12);
+    figure("t_us", lane->time() * 1e6);
+    note("phase_tx_ps: D0's sampling instant (ring o0 edge + clock path) minus the centre of");
+    note("transmitted bit tx_bit (its launch + UI/2); ring_edge_after_tx_ps: the next ring o0 rising");
+    note("edge after that bit's launch; tx_bit counts from the transmitter's first bit, PRBS7 from 0x7F");
+    return 0;
+}
+
+int case_trace(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    Lane lane(p, s);
+    lane.trace(true, 4);
+    bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
+    print_bring_up(lane, trained);
+    lane.run_until(lane.time() + o.number("settle-us", 20.0) * 1e-6);
+    std::string path = o.text("csv", "");
+    if (path.empty()) throw std::runtime_error("trace needs --csv FILE");
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "# Cirlock model training trace, written by the model's trace case\n";
+    out << "time_us,state,band,fine,phase_ps\n";
+    for (const TracePoint &point : lane.trace_points()) {
+        char line[128];
+        std::snprintf(line, sizeof line, "%.4f,%d,%d,%d,%.2f\n", point.t * 1e6, point.state, point.band,
+                      point.fine, point.phase_s * 1e12);
+        out << line;
+    }
+    figure("trace_points", static_cast<double>(lane.trace_points().size()));
+    return 0;
+}
+
+// Pulse superposition at given instants: each line "instant_s bit_index", the instant counted
+// from the launch of transmitted bit 0; bits before 0 hold bit 0's level (a bench source).
+int case_superpose(const Params &p, const Options &o) {
+    std::string path = o.text("pairs", "");
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read the pairs file '" + path + "'");
+    Transmitter tx(p.ui_s, 0.0);
+    Link link(p, tx, static_cast<unsigned>(o.number("victim-state", 0x7F)),
+              static_cast<unsigned>(o.number("aggressor-state", 0x35)));
+    link.hold_before_start(true);
+    std::ofstream out;
+    if (o.has("out")) {
+        out.open(o.text("out", ""));
+        if (!out) throw std::runtime_error("cannot write " + o.text("out", ""));
+        out << "# instant_s bit_index v_v margin_v\n";
+    }
+    std::string line;
+    int count = 0, number = 0;
+    double least = INFINITY;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        if (!(words >> first) || first[0] == '#') continue;
+        double instant;
+        long long index;
+        std::string extra;
+        char *end = nullptr;
+        instant = std::strtod(first.c_str(), &end);
+        if (*end != '\0' || !(words >> index) || (words >> extra))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": needs 'instant_s bit_index'");
+        double v = link.v(instant);
+        double margin = link.victim_sign(index) * v;
+        if (margin < least) least = margin;
+        if (out.is_open()) {
+            char text[128];
+            std::snprintf(text, sizeof text, "%.6e %lld %.6e %.6e\n", instant, index, v, margin);
+            out << text;
+        }
+        ++count;
+    }
+    if (count == 0) throw std::runtime_error(path + ": no pairs");
+    figure("superposed", count);
+    figure("min_margin_mv", least * 1e3);
+    return 0;
+}
+
+// Fine code from row and column words, as the array decodes them.
+int case_decode(const Params &, const Options &o) {
+    int r = static_cast<int>(o.number("r", -1)), c = static_cast<int>(o.number("c", -1));
+    if (r < 0 || r > 255 || c < 0 || c > 255) throw std::runtime_error("decode needs --r and --c, 0..255");
+    figure("fine", fine_cells_on(static_cast<uint8_t>(r), static_cast<uint8_t>(c)));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    Verilated::commandArgs(1, argv);
+    if (argc < 3) {
+        std::fputs(kUsage, stderr);
+        return 2;
+    }
+    try {
+        Options o;
+        for (int k = 3; k < argc; k += 2) {
+            std::string name = argv[k];
+            if (name.rfind("--", 0) != 0 || k + 1 >= argc)
+                throw std::runtime_error("options go as --name value: '" + name + "'");
+            o.values[name.substr(2)] = argv[k + 1];
+        }
+        std::string which = argv[2];
+        Params p = read_params(argv[1]);
+        std::printf("# corner %s, case %s\n", p.corner.c_str(), which.c_str());
+        if (which == "lock") return case_lock(p, o);
+        if (which == "drift") return case_drift(p, o);
+        if (which == "phase-step") return case_phase_step(p, o);
+        if (which == "vddo-step") return case_vddo_step(p, o);
+        if (which == "jtol-point") return case_jtol_point(p, o);
+        if (which == "watchdog") return case_watchdog(p, o);
+        if (which == "stop-dco") return case_stop_dco(p, o);
+        if (which == "train") return case_train(p, o);
+        if (which == "trace") return case_trace(p, o);
+        if (which == "superpose") return case_superpose(p, o);
+        if (which == "decode") return case_decode(p, o);
+        std::fprintf(stderr, "cirlock_model: unknown case '%s'\n%s", which.c_str(), kUsage);
+        return 2;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "cirlock_model: error: %s\n", error.what());
+        return 1;
+    }
+}
