@@ -46,7 +46,6 @@ Lane::Lane(const Params &params, const Scenario &scenario)
     top_->clk250 = 0;
     top_->d4 = 0;
     top_->e4 = 0;
-    top_->ld = 0;
     logic_inputs_at_reset();
     eval();
     read_codes();
@@ -166,7 +165,10 @@ void Lane::eval() { top_->eval(); }
 void Lane::after_eval() {
     read_codes();
 
-    if (top_->dco_rst) {
+    int hold = dco_reset();
+    if (hold && !last_hold_ && released_) ++watchdog_trips_;
+    last_hold_ = hold;
+    if (hold) {
         ring_running_ = false;
         ring_latched_ = false;
     } else if (!ring_running_ && !ring_latched_ && released_) {
@@ -177,10 +179,6 @@ void Lane::after_eval() {
     int word_clk = top_->word_clk;
     if (word_clk && !word_clk_) on_word();
     word_clk_ = word_clk;
-
-    int wd = watchdog_status();
-    if (wd && !last_watchdog_) ++watchdog_trips_;
-    last_watchdog_ = wd;
 }
 
 int Lane::decide(int slicer, double t) {
@@ -203,22 +201,22 @@ void Lane::on_word() {
     last_word_t_ = t_;
     last_state_ = state;
 
-    // calibration's residual, once cal falls
-    if (!cal_done_ && released_ && state != kOffsetCal && words_ > 4) {
-        cal_done_ = true;
-        cal_residual_v_ = 0.0;
-        for (int i = 0; i < 4; ++i) {
-            double left = std::fabs(offset_[i] + par_.trim_v[trim_[i] + 31]);
-            if (left > cal_residual_v_) cal_residual_v_ = left;
-        }
-    }
-
     if (counting_) {
         unsigned word = top_->word;
         for (int k = 0; k < 16; ++k) bert_.push((word >> k) & 1u);
     }
     if (tracing_ && words_ % static_cast<uint64_t>(trace_every_) == 0)
         trace_.push_back({t_, state, band_, fine(), d0_phase_});
+}
+
+// The residual input offset that calibration leaves, when cal first falls.
+void Lane::after_cal() {
+    cal_done_ = true;
+    cal_residual_v_ = 0.0;
+    for (int i = 0; i < 4; ++i) {
+        double left = std::fabs(offset_[i] + par_.trim_v[trim_[i] + 31]);
+        if (left > cal_residual_v_) cal_residual_v_ = left;
+    }
 }
 
 void Lane::read_codes() {
@@ -231,5 +229,7 @@ void Lane::read_codes() {
         prop_ = p;
         f_codes_ = dco_.frequency(band_, r_, c_, prop_);
     }
+    int was_cal = cal_;
     read_slicer_controls();
+    if (was_cal && !cal_ && !cal_done_) after_cal();
 }

@@ -102,12 +102,13 @@ private:
     void logic_inputs_at_reset();
     void read_slicer_controls();
     void set_refclk(int level);
-    int watchdog_status() const;
+    int dco_reset() const;
 
     void eval();
     void after_eval();
     void dco_cycle();
     void on_word();
+    void after_cal();
     void read_codes();
     int decide(int slicer, double t);
 
@@ -171,7 +172,7 @@ private:
     int last_state_ = -1;
     int restarts_ = 0;
     int watchdog_trips_ = 0;
-    int last_watchdog_ = 0;
+    int last_hold_ = 1;
     bool cal_done_ = false;
     double cal_residual_v_ = -1.0;
 };
