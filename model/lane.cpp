@@ -51,7 +51,12 @@ Lane::Lane(const Params &params, const Scenario &scenario)
     read_codes();
 }
 
-Lane::~Lane() { top_->final(); }
+double simulated_bits_total = 0.0;
+
+Lane::~Lane() {
+    simulated_bits_total += t_ / par_.ui_s;
+    top_->final();
+}
 
 void Lane::set_phase_step(double seconds) {
     tx_.set_step(tx_.index_near(t_) + 64, seconds);

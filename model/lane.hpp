@@ -43,6 +43,9 @@ struct TracePoint {
     double phase_s;
 };
 
+// DCO periods simulated by every lane of this process, for the rate printed
+extern double simulated_bits_total;
+
 class Lane {
 public:
     Lane(const Params &params, const Scenario &scenario);

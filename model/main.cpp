@@ -1,5 +1,6 @@
 // Cirlock bit-level model
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -143,7 +144,6 @@ int case_lock(const Params &p, const Options &o) {
     assumptions(p, s);
     std::string label = o.text("label", "lock");
     double bits = o.number("bits", 1e7);
-    double start = cpu_seconds();
     Lane lane(p, s);
     bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
     print_bring_up(lane, trained);
@@ -155,22 +155,36 @@ int case_lock(const Params &p, const Options &o) {
     figure("bits_per_run", static_cast<double>(lane.bert().bits));
     figure("watchdog_trips", lane.watchdog_trips());
     figure("codes_beyond_table", static_cast<double>(lane.codes_beyond_table()));
-    double cpu = cpu_seconds() - start;
-    figure("bits_per_s", lane.time() / p.ui_s / cpu);
-    figure("cpu_s", cpu);
     return 0;
 }
 
-// A drift of the DCO after training, from 0 to --drift (relative) over the counted bits.
+// A drift of the DCO after training that carries the fine code across two band hand-offs:
+// from 0 to --drift (relative; by default sized from the code table) over the counted bits.
+// From a lock in band 0..3 the DCO slows (the code rises to 59, the band steps up), from band
+// 4..7 it speeds up, so that both hand-offs stay inside the table.
+double drift_for_two_hand_offs(const Params &p, int band, int fine) {
+    std::vector<double> steps;
+    for (int b = 0; b < 8; ++b)
+        for (int n = 0; n < 63; ++n) steps.push_back(p.dco_f_hz[64 * b + n + 1] / p.dco_f_hz[64 * b + n] - 1.0);
+    std::nth_element(steps.begin(), steps.begin() + steps.size() / 2, steps.end());
+    double fine_step = steps[steps.size() / 2];
+    double band_codes = std::log(p.dco_f_hz[64 * 4 + 32] / p.dco_f_hz[64 * 3 + 32]) / std::log1p(fine_step);
+    bool up = band <= 3;
+    double to_first = up ? 59 - fine : fine - 4;
+    double codes = to_first + band_codes + 12.0;
+    double total = std::pow(1.0 + fine_step, codes) - 1.0;
+    return up ? -total / (1.0 + total) : total;
+}
+
 int case_drift(const Params &p, const Options &o) {
     Scenario s = scenario_of(o);
     assumptions(p, s);
     double bits = o.number("bits", 1e7);
-    double total = o.number("drift", -0.14);
     Lane lane(p, s);
     bool trained = bring_up(lane, o.number("limit-us", 1000.0) * 1e-6);
     print_bring_up(lane, trained);
     int band_start = lane.band();
+    double total = o.has("drift") ? o.number("drift", 0.0) : drift_for_two_hand_offs(p, lane.band(), lane.fine());
     note(format("drift from 0 to %+.3g %% of f over %.3g bits, from band %.0f fine %.0f", total * 100, bits,
                 lane.band(), lane.fine()));
     lane.set_drift(lane.time(), total / (bits * p.ui_s));
@@ -178,6 +192,7 @@ int case_drift(const Params &p, const Options &o) {
     figure("errors_drift", trained ? static_cast<double>(lane.bert().errors) : bits);
     figure("slips_drift", static_cast<double>(lane.slips()));
     figure("drift_bits", static_cast<double>(lane.bert().bits));
+    figure("drift_pct", total * 100);
     figure("drift_band_steps", std::abs(lane.band() - band_start));
     note(format("drift ends in band %.0f fine %.0f", lane.band(), lane.fine()));
     return 0;
@@ -407,6 +422,8 @@ int case_decode(const Params &, const Options &o) {
     return 0;
 }
 
+int run_case(const std::string &which, const Params &p, const Options &o);
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -426,21 +443,34 @@ int main(int argc, char **argv) {
         std::string which = argv[2];
         Params p = read_params(argv[1]);
         std::printf("# corner %s, case %s\n", p.corner.c_str(), which.c_str());
-        if (which == "lock") return case_lock(p, o);
-        if (which == "drift") return case_drift(p, o);
-        if (which == "phase-step") return case_phase_step(p, o);
-        if (which == "vddo-step") return case_vddo_step(p, o);
-        if (which == "jtol-point") return case_jtol_point(p, o);
-        if (which == "watchdog") return case_watchdog(p, o);
-        if (which == "stop-dco") return case_stop_dco(p, o);
-        if (which == "train") return case_train(p, o);
-        if (which == "trace") return case_trace(p, o);
-        if (which == "superpose") return case_superpose(p, o);
-        if (which == "decode") return case_decode(p, o);
-        std::fprintf(stderr, "cirlock_model: unknown case '%s'\n%s", which.c_str(), kUsage);
-        return 2;
+        double start = cpu_seconds();
+        int status = run_case(which, p, o);
+        double cpu = cpu_seconds() - start;
+        figure("sim_bits", simulated_bits_total);
+        figure("cpu_s", cpu);
+        if (cpu > 0 && simulated_bits_total > 0) figure("bits_per_s", simulated_bits_total / cpu);
+        return status;
     } catch (const std::exception &error) {
         std::fprintf(stderr, "cirlock_model: error: %s\n", error.what());
         return 1;
     }
 }
+
+namespace {
+
+int run_case(const std::string &which, const Params &p, const Options &o) {
+    if (which == "lock") return case_lock(p, o);
+    if (which == "drift") return case_drift(p, o);
+    if (which == "phase-step") return case_phase_step(p, o);
+    if (which == "vddo-step") return case_vddo_step(p, o);
+    if (which == "jtol-point") return case_jtol_point(p, o);
+    if (which == "watchdog") return case_watchdog(p, o);
+    if (which == "stop-dco") return case_stop_dco(p, o);
+    if (which == "train") return case_train(p, o);
+    if (which == "trace") return case_trace(p, o);
+    if (which == "superpose") return case_superpose(p, o);
+    if (which == "decode") return case_decode(p, o);
+    throw std::runtime_error("unknown case '" + which + "'");
+}
+
+}  // namespace

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Cirlock bench model: block runs at the corner, then the bit-level model's cases.
+
+Under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER from the
+environment. By hand: --corner C (build/hand/C.spice and spice/*.sp); --params FILE runs the
+model on a parameter file instead of block runs (development only; it says so).
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "cirlock_model"
+LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|inf|nan))\s*$")
+
+LOCK_BITS = 1e7
+JTOL_BITS = 1e6
+JTOL_HZ = 1e6
+JTOL_LOW, JTOL_HIGH, JTOL_STEPS = 0.0, 2.0, 6     # UIpp bracket and halvings
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+def parse(text, need, where):
+    """The `name = number` lines of a model run; every name in `need` must be there."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        m = VALUE.match(line)
+        if not m:
+            raise BenchError(f"{where}: unparsed line '{line}'")
+        values[m.group(1)] = float(m.group(2))
+    missing = [name for name in need if name not in values]
+    if missing:
+        raise BenchError(f"{where}: printed no {', '.join(missing)}")
+    return values
+
+
+def run_model(params, case, need, **options):
+    """One model case; returns its figures. Raises on a crash or a missing figure."""
+    args = [str(MODEL), str(params), case]
+    for name, value in options.items():
+        args += [f"--{name.replace('_', '-')}", str(value)]
+    label = " ".join(args[2:])
+    say(f"model {label}")
+    proc = subprocess.run(args, capture_output=True, text=True)
+    for line in proc.stdout.splitlines():
+        if line.startswith("#") and not line.startswith("# t ="):
+            print(f"#   {label}: {line[2:]}", flush=True)
+    if proc.returncode != 0:
+        raise BenchError(f"model {label} exited {proc.returncode}: {proc.stderr.strip()}")
+    return parse(proc.stdout, need, f"model {label}")
+
+
+def jitter_tolerance(point, low=JTOL_LOW, high=JTOL_HIGH, steps=JTOL_STEPS):
+    """Largest sinusoidal jitter (UIpp) with no errors, by bisection on point(uipp) -> errors."""
+    return measure.bisect(lambda uipp: point(uipp) > 0, low, high, steps)
+
+
+def block_params(args, folder):
+    """Parameter file from block runs at the corner (bench/blockruns.py)."""
+    if args.params:
+        say(f"parameters from {args.params}, not from block runs (development run)")
+        return Path(args.params)
+    try:
+        import blockruns  # noqa: E402
+    except ImportError as error:
+        raise BenchError(f"the block runs cannot be loaded: {error}")
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header.exists():
+        raise BenchError(f"no corner header {header}")
+    if netlist:
+        cells = Path(netlist)
+    else:
+        cells = folder / "cells.sp"
+        cells.write_text("\n".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+    say(f"block runs at {corner}")
+    return Path(blockruns.measure(folder, header, cells, corner))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt_027C_1v80")
+    parser.add_argument("--params", help="parameter file (skips the block runs)")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "model" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+
+    # the model, rebuilt from rtl/ and model/
+    say("make -s model")
+    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0 or not MODEL.exists():
+        raise BenchError(f"make model failed:\n{build.stdout}\n{build.stderr}")
+
+    params = block_params(args, folder)
+    blocks_cpu = cpu_children()
+    say(f"parameters {params}, block runs {blocks_cpu:.1f} CPU s")
+
+    bring_up = ["trained_us", "t_offset_cal_us", "t_freq_acq_us", "t_phase_lock_us", "restarts",
+                "cal_residual_mv", "cal_fail_bits"]
+    cases = {
+        "p300": lambda: run_model(params, "lock", bring_up + ["errors_p300ppm", "slips_p300ppm", "bits_per_run"],
+                                  ppm=300, bits=LOCK_BITS, label="p300ppm"),
+        "m300": lambda: run_model(params, "lock", bring_up + ["errors_m300ppm", "slips_m300ppm", "bits_per_run"],
+                                  ppm=-300, bits=LOCK_BITS, label="m300ppm"),
+        "drift": lambda: run_model(params, "drift", ["errors_drift", "drift_band_steps", "drift_bits"],
+                                   bits=LOCK_BITS),
+        "watchdog": lambda: run_model(params, "watchdog", ["watchdog_trips", "errors_0ppm", "bits_0ppm"],
+                                      bits=LOCK_BITS),
+        "step": lambda: run_model(params, "phase-step", ["phase_step_slips", "phase_step_errors"],
+                                  step_ps=100, bits=1e6),
+        "vddo": lambda: run_model(params, "vddo-step", ["vddo_step_errors", "vddo_step_slips", "vddo_step_mv"],
+                                  mv=1.0, bits=1e6),
+        "jtol": lambda: jitter_tolerance(
+            lambda uipp: run_model(params, "jtol-point", ["sj_errors"], sj_uipp=f"{uipp:.6f}", sj_hz=JTOL_HZ,
+                                   bits=JTOL_BITS)["sj_errors"]),
+        "trace": lambda: run_model(params, "trace", ["trace_points"], csv=folder / "training_trace.csv"),
+    }
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {name: pool.submit(job) for name, job in cases.items()}
+        result = {name: future.result() for name, future in futures.items()}
+    model_cpu = cpu_children() - blocks_cpu
+
+    p, m = result["p300"], result["m300"]
+    bits = (2 + 2) * LOCK_BITS + 2e6 + 8 * JTOL_BITS
+    figures = [
+        ("errors_p300ppm", p["errors_p300ppm"]),
+        ("errors_m300ppm", m["errors_m300ppm"]),
+        ("slips_p300ppm", p["slips_p300ppm"]),
+        ("slips_m300ppm", m["slips_m300ppm"]),
+        ("bits_per_run", min(p["bits_per_run"], m["bits_per_run"])),
+        ("trained_us", max(p["trained_us"], m["trained_us"])),
+        ("t_offset_cal_us", p["t_offset_cal_us"]),
+        ("t_freq_acq_us", p["t_freq_acq_us"]),
+        ("t_phase_lock_us", p["t_phase_lock_us"]),
+        ("restarts", max(p["restarts"], m["restarts"])),
+        ("cal_residual_mv", max(p["cal_residual_mv"], m["cal_residual_mv"])),
+        ("cal_fail_bits", max(p["cal_fail_bits"], m["cal_fail_bits"])),
+        ("errors_drift", result["drift"]["errors_drift"]),
+        ("drift_band_steps", result["drift"]["drift_band_steps"]),
+        ("jtol_1mhz_uipp", result["jtol"]),
+        ("phase_step_slips", result["step"]["phase_step_slips"]),
+        ("phase_step_errors", result["step"]["phase_step_errors"]),
+        ("watchdog_trips", result["watchdog"]["watchdog_trips"]),
+        ("errors_0ppm", result["watchdog"]["errors_0ppm"]),
+        ("vddo_step_errors", result["vddo"]["vddo_step_errors"]),
+        ("vddo_step_slips", result["vddo"]["vddo_step_slips"]),
+        ("bits_per_s", bits / model_cpu if model_cpu > 0 else 0.0),
+        ("model_cpu_s", model_cpu),
+        ("blocks_cpu_s", blocks_cpu),
+    ]
+    say("rates are model estimates with 2 ps rms random jitter and the corner's slicer noise "
+        "(see each run's 'estimates' line)")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    say(f"bench model done in {time.time() - start:.0f} s wall")
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        sys.exit(1)
