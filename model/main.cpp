@@ -1,6 +1,7 @@
 // Cirlock bit-level model
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -22,10 +23,10 @@ namespace {
 const char *kUsage =
     "usage: cirlock_model PARAMS CASE [--option value ...]\n"
     "cases: lock, drift, phase-step, vddo-step, jtol-point, watchdog, stop-dco, train, trace,\n"
-    "       superpose, decode\n"
+    "       superpose, decode, count-stream\n"
     "options: --ppm --bits --label --seed --rj-ps --sj-uipp --sj-hz --drift --step-ps --mv\n"
     "         --settle-us --limit-us --state-file --csv --pairs --out --extra-offset-mv I:MV\n"
-    "         --stuck I:V --dco-scale K --spread-mv MV --stop-us T --r R --c C\n";
+    "         --stuck I:V --dco-scale K --spread-mv MV --r R --c C --stream FILE\n";
 
 struct Options {
     std::map<std::string, std::string> values;
@@ -414,6 +415,25 @@ int case_superpose(const Params &p, const Options &o) {
     return 0;
 }
 
+// The error counter on a stream of 0/1 characters (whitespace ignored).
+int case_count_stream(const Params &, const Options &o) {
+    std::string path = o.text("stream", "");
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read the stream file '" + path + "'");
+    Bert bert;
+    for (char ch; in.get(ch);) {
+        if (ch == '0' || ch == '1')
+            bert.push(ch - '0');
+        else if (!std::isspace(static_cast<unsigned char>(ch)))
+            throw std::runtime_error(path + ": a stream holds only 0 and 1");
+    }
+    if (bert.bits == 0) throw std::runtime_error(path + ": no bits");
+    figure("stream_bits", static_cast<double>(bert.bits));
+    figure("stream_errors", static_cast<double>(bert.errors));
+    figure("stream_resyncs", static_cast<double>(bert.resyncs));
+    return 0;
+}
+
 // Fine code from row and column words, as the array decodes them.
 int case_decode(const Params &, const Options &o) {
     int r = static_cast<int>(o.number("r", -1)), c = static_cast<int>(o.number("c", -1));
@@ -470,6 +490,7 @@ int run_case(const std::string &which, const Params &p, const Options &o) {
     if (which == "trace") return case_trace(p, o);
     if (which == "superpose") return case_superpose(p, o);
     if (which == "decode") return case_decode(p, o);
+    if (which == "count-stream") return case_count_stream(p, o);
     throw std::runtime_error("unknown case '" + which + "'");
 }
 

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Tests of the model's measurement code: parameter reader, pulse superposition, fine-code
+decode, error counter and the jitter-tolerance bisection.
+
+    python3 tests/test_model.py      (builds the model with make -s model first)
+"""
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import model as bench_model  # noqa: E402
+import prbs  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "cirlock_model"
+FIRSTCUT = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
+
+
+def run(*args):
+    return subprocess.run([str(MODEL), *map(str, args)], capture_output=True, text=True)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        if line.startswith("#") or "=" not in line:
+            continue
+        name, value = line.split("=")
+        out[name.strip()] = float(value)
+    return out
+
+
+def small_params(folder, victim, aggressor, dt=0.25e-9, victim_t0=0.1e-9, aggressor_t0=0.0, mid=0.01):
+    """A parameter file with short pulses and the first cut's other records."""
+    lines = []
+    for line in FIRSTCUT.read_text().splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in ("victim", "aggressor", "pulse_dt_s", "victim_t0_s", "aggressor_t0_s", "victim_mid_v"):
+            continue
+        lines.append(line)
+    lines += [f"pulse_dt_s {dt}", f"victim_t0_s {victim_t0}", f"aggressor_t0_s {aggressor_t0}",
+              f"victim_mid_v {mid}", "victim " + " ".join(map(str, victim)),
+              "aggressor " + " ".join(map(str, aggressor))]
+    path = Path(folder) / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pulse_at(pulse, t0, dt, tau):
+    """Linear interpolation of a sampled pulse, zero outside its record."""
+    x = (tau - t0) / dt
+    if x < 0 or x >= len(pulse) - 1:
+        return 0.0
+    i = int(x)
+    return pulse[i] + (pulse[i + 1] - pulse[i]) * (x - i)
+
+
+class Reader(unittest.TestCase):
+    def edited(self, folder, drop=None, replace=None, add=None):
+        lines = []
+        for line in FIRSTCUT.read_text().splitlines():
+            name = line.split()[0] if line.strip() else ""
+            if name == drop:
+                continue
+            if replace and name == replace[0]:
+                line = replace[1]
+            lines.append(line)
+        if add:
+            lines.append(add)
+        path = Path(folder) / "edited.txt"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_first_cut_reads(self):
+        result = run(FIRSTCUT, "decode", "--r", 0, "--c", 0)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(self.edited(folder, drop="cal_leak"), "decode", "--r", 0, "--c", 0)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("cal_leak is missing", result.stderr)
+
+    def test_garbled_number_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(self.edited(folder, replace=("dco_prop_rel", "dco_prop_rel 1.0e-4x")),
+                         "decode", "--r", 0, "--c", 0)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("not a number", result.stderr)
+
+    def test_short_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(self.edited(folder, replace=("phase_err_s", "phase_err_s 0 1e-12 2e-12")),
+                         "decode", "--r", 0, "--c", 0)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("phase_err_s has 3 values", result.stderr)
+
+    def test_unknown_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(self.edited(folder, add="slicer_gain 2"), "decode", "--r", 0, "--c", 0)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("unknown record", result.stderr)
+
+    def test_missing_file_fails(self):
+        result = run("/nonexistent/params.txt", "decode", "--r", 0, "--c", 0)
+        self.assertNotEqual(result.returncode, 0)
+
+
+class Superposition(unittest.TestCase):
+    def test_against_hand_sum(self):
+        victim = [0.0, 0.02, 0.10, 0.06, 0.01, 0.0]
+        aggressor = [0.0, 0.003, -0.002, 0.0]
+        dt, vt0, at0, mid = 0.25e-9, 0.1e-9, 0.05e-9, 0.01
+        v_bits = [2 * b - 1 for b in prbs.prbs7(200, 0x7F)]
+        a_bits = [2 * b - 1 for b in prbs.prbs7(200, 0x35)]
+        instants = [3.37e-9, 10.61e-9, 25.02e-9, 40.9e-9, 0.2e-9]
+        with tempfile.TemporaryDirectory() as folder:
+            params = small_params(folder, victim, aggressor, dt, vt0, at0, mid)
+            pairs = Path(folder) / "pairs.txt"
+            pairs.write_text("# instant index\n" + "".join(f"{t} {int(t / 1e-9)}\n" for t in instants))
+            out = Path(folder) / "v.txt"
+            result = run(params, "superpose", "--pairs", pairs, "--out", out)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+        self.assertEqual(len(rows), len(instants))
+        least = None
+        for t, row in zip(instants, rows):
+            hand = mid
+            for j in range(-10, 60):
+                s = v_bits[max(j, 0)]
+                a = a_bits[max(j, 0)]
+                hand += s * pulse_at(victim, vt0, dt, t - j * 1e-9)
+                hand += a * pulse_at(aggressor, at0, dt, t - j * 1e-9 - 0.5e-9)
+            self.assertAlmostEqual(float(row[2]), hand, delta=1e-9)
+            margin = v_bits[int(row[1])] * hand
+            self.assertAlmostEqual(float(row[3]), margin, delta=1e-9)
+            least = margin if least is None else min(least, margin)
+        self.assertAlmostEqual(figures(result.stdout)["min_margin_mv"], least * 1e3, delta=1e-5)
+
+    def test_garbled_pairs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            pairs = Path(folder) / "pairs.txt"
+            pairs.write_text("1e-9 x\n")
+            self.assertNotEqual(run(FIRSTCUT, "superpose", "--pairs", pairs).returncode, 0)
+            pairs.write_text("")
+            self.assertNotEqual(run(FIRSTCUT, "superpose", "--pairs", pairs).returncode, 0)
+
+
+class Decode(unittest.TestCase):
+    @staticmethod
+    def rowcol(n):
+        """The logic's row/column law: rows below row full, the column count inverted in odd rows."""
+        row, col = n >> 3, n & 7
+        ones = 8 - col if row & 1 else col
+        r = sum(1 << i for i in range(8) if i < row)
+        c = sum(1 << i for i in range(8) if i < ones)
+        return r, c
+
+    def test_every_code(self):
+        for n in range(64):
+            r, c = self.rowcol(n)
+            result = run(FIRSTCUT, "decode", "--r", r, "--c", c)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(figures(result.stdout)["fine"], n, f"code {n} (r {r:#x}, c {c:#x})")
+
+    def test_odd_row_uses_inverse(self):
+        # row 1 with c all ones has no cell of row 1 on: 8, not 16
+        self.assertEqual(figures(run(FIRSTCUT, "decode", "--r", 1, "--c", 255).stdout)["fine"], 8)
+        # row 2 (even) counts c directly: 16 + 3
+        self.assertEqual(figures(run(FIRSTCUT, "decode", "--r", 3, "--c", 7).stdout)["fine"], 19)
+
+
+class Counter(unittest.TestCase):
+    def count(self, bits):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "stream.txt"
+            path.write_text("".join(map(str, bits)))
+            result = run(FIRSTCUT, "count-stream", "--stream", path)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            return figures(result.stdout)
+
+    def test_clean_stream(self):
+        got = self.count(prbs.prbs7(1000, 0x2A))
+        self.assertEqual((got["stream_bits"], got["stream_errors"]), (1000, 0))
+
+    def test_one_flipped_bit(self):
+        bits = prbs.prbs7(1000, 0x7F)
+        bits[500] ^= 1
+        self.assertEqual(self.count(bits)["stream_errors"], 1)
+
+    def test_stuck_and_inverted_streams_fail(self):
+        self.assertGreater(self.count([0] * 500)["stream_errors"], 100)
+        self.assertGreater(self.count([1] * 500)["stream_errors"], 100)
+        self.assertGreater(self.count([1 - b for b in prbs.prbs7(500, 0x7F)])["stream_errors"], 100)
+
+    def test_dropped_bit_resyncs(self):
+        bits = prbs.prbs7(2000, 0x7F)
+        del bits[700]
+        got = self.count(bits)
+        self.assertGreaterEqual(got["stream_resyncs"], 1)
+        self.assertGreater(got["stream_errors"], 0)
+
+
+class Bisection(unittest.TestCase):
+    def test_known_threshold(self):
+        threshold = 0.437
+        found = bench_model.jitter_tolerance(lambda uipp: 5 if uipp > threshold else 0, 0.0, 2.0, 10)
+        self.assertAlmostEqual(found, threshold, delta=2.0 / 2 ** 10)
+
+    def test_no_failure_at_the_top_is_an_error(self):
+        with self.assertRaises(ValueError):
+            bench_model.jitter_tolerance(lambda uipp: 0, 0.0, 2.0, 6)
+
+    def test_failure_at_zero_is_an_error(self):
+        with self.assertRaises(ValueError):
+            bench_model.jitter_tolerance(lambda uipp: 1, 0.0, 2.0, 6)
+
+
+def main():
+    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        print(build.stdout + build.stderr)
+        print("0 passed, 1 failed (make model)")
+        return 1
+    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
+    result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
