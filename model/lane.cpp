@@ -206,6 +206,23 @@ void Lane::on_word() {
     last_word_t_ = t_;
     last_state_ = state;
 
+    // sign changes of the word vote, 64 words a window, while in PHASE_LOCK
+    if (state == kPhaseLock) {
+        int vote = static_cast<int8_t>(static_cast<uint8_t>(top_->vote << 2)) >> 2;
+        if (vote != 0) {
+            int sign = vote > 0 ? 1 : -1;
+            if (last_sign_ != 0 && sign != last_sign_) ++window_flips_;
+            last_sign_ = sign;
+        }
+        if (++window_words_ == 64) {
+            ++flip_windows_;
+            flip_sum_ += window_flips_;
+            if (window_flips_ > flip_max_) flip_max_ = window_flips_;
+            window_words_ = 0;
+            window_flips_ = 0;
+        }
+    }
+
     if (counting_) {
         unsigned word = top_->word;
         for (int k = 0; k < 16; ++k) bert_.push((word >> k) & 1u);

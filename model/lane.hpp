@@ -78,6 +78,9 @@ public:
     bool ring_running() const { return ring_running_; }
     double state_time(int s) const { return state_time_[s]; }
     int restarts() const { return restarts_; }
+    int flip_windows() const { return flip_windows_; }
+    int flip_max() const { return flip_max_; }
+    double flip_mean() const { return flip_windows_ ? flip_sum_ / flip_windows_ : 0.0; }
     int watchdog_trips() const { return watchdog_trips_; }
     bool cal_done_seen() const { return cal_done_; }
     double cal_residual_v() const { return cal_residual_v_; }
@@ -176,6 +179,9 @@ private:
     int restarts_ = 0;
     int watchdog_trips_ = 0;
     int last_hold_ = 1;
+    int last_sign_ = 0, window_words_ = 0, window_flips_ = 0;
+    int flip_windows_ = 0, flip_max_ = 0;
+    double flip_sum_ = 0.0;
     bool cal_done_ = false;
     double cal_residual_v_ = -1.0;
 };

@@ -121,6 +121,8 @@ void print_bring_up(Lane &lane, bool trained) {
     for (int i = 0; i < 4; ++i)
         note(format("slicer %.0f: offset %+.2f mV, trim code %+.0f", i, lane.slicer_offset_v(i) * 1e3,
                     lane.trim_code(i)));
+    note(format("PHASE_LOCK: vote sign changes in 64 words: mean %.1f, most %.0f, over %.0f windows",
+                lane.flip_mean(), lane.flip_max(), lane.flip_windows()));
     if (!trained) note("never trained: the lock figures below count every bit as an error");
 }
 

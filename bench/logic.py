@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Cirlock bench logic: the Verilated rx_logic with its loops closed around the model, and the
+logic's reset test in Icarus.
+
+    build/venv/bin/python bench/logic.py [--jobs 2]
+
+Each case runs the model (build/model/cirlock_model) on the first-cut parameters at typical:
+no process corner bears on the logic. A case that misses stays listed as a miss.
+"""
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+from model import BenchError, parse  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "cirlock_model"
+PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
+RESET_TEST = HERE / "logic_reset.py"
+NEVER = 1e9           # the model's figure for an event that did not happen
+LIMIT_US = 600        # reset to TRAINED, simulated
+CAL_LIMIT_US = 40     # twice the calibration's worst case
+
+# The first-cut table holds 500 MHz at band 3, code 33, 8 % a band and 0.162 % a code. These
+# scales move 500 MHz to band 0, code 2 and to band 7, code 61: the fine code's two ends.
+LOW_END_SCALE = 1.3245
+HIGH_END_SCALE = 0.7025
+
+BRING_UP = ["trained_us", "t_offset_cal_us", "restarts", "cal_residual_mv", "cal_fail_bits"]
+
+# name: (model case, options, figures needed, check on the figures, what the check asks)
+CASES = {
+    "bring_up_in_traffic": (
+        "lock", dict(ppm=100, bits=1e5, label="lock"), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0 and f["cal_fail_bits"] == 0,
+        "trained from reset with the far end sending, no errors over 1e5 bits, no cal_fail"),
+    "cal_in_traffic": (
+        "lock", dict(ppm=100, bits=1e4, label="lock", seed=2), BRING_UP,
+        lambda f: f["cal_residual_mv"] <= 12 and f["cal_fail_bits"] == 0,
+        "calibration with the far end sending (cal leak applied) leaves every slicer within 12 mV"),
+    "cal_offset_beyond_trim": (
+        "lock", dict(bits=1e4, label="lock", extra_offset_mv="0:100"), BRING_UP,
+        lambda f: int(f["cal_fail_bits"]) & 1 and f["t_offset_cal_us"] < CAL_LIMIT_US,
+        "D0 offset 100 mV beyond the spread: cal_fail[0] set, calibration ends in time"),
+    "cal_stuck_slicer": (
+        "lock", dict(bits=1e4, label="lock", stuck="1:1"), BRING_UP,
+        lambda f: int(f["cal_fail_bits"]) & 2 and f["t_offset_cal_us"] < CAL_LIMIT_US,
+        "E90 decision stuck at 1: cal_fail[1] set, calibration ends in time"),
+    "fine_low_end": (
+        "lock", dict(bits=1e5, label="lock", dco_scale=LOW_END_SCALE), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
+        "500 MHz at band 0, code 2: trained, no errors over 1e5 bits"),
+    "fine_high_end": (
+        "lock", dict(bits=1e5, label="lock", dco_scale=HIGH_END_SCALE), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
+        "500 MHz at band 7, code 61: trained, no errors over 1e5 bits"),
+    "hand_off_up": (
+        "drift", dict(bits=3e6, drift=-0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
+        "DCO slowing 14 % after training: two band steps up, no errors over 3e6 bits"),
+    "hand_off_down": (
+        "drift", dict(bits=3e6, drift=0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
+        "DCO speeding 14 % after training: two band steps down, no errors over 3e6 bits"),
+    "watchdog_stopped_dco": (
+        "stop-dco", dict(bits=1e5), BRING_UP + ["stop_watchdog_trips", "stop_retrained_us", "stop_errors"],
+        lambda f: f["stop_watchdog_trips"] >= 1 and f["stop_retrained_us"] < NEVER and f["stop_errors"] == 0,
+        "ring latched after training: the watchdog restarts it and the lane trains again, no errors"),
+}
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+def run_case(name):
+    case, options, need, check, about = CASES[name]
+    args = [str(MODEL), str(PARAMS), case, "--limit-us", str(LIMIT_US)]
+    for key, value in options.items():
+        args += [f"--{key.replace('_', '-')}", str(value)]
+    proc = subprocess.run(args, capture_output=True, text=True)
+    if proc.returncode != 0:
+        return name, False, f"the model exited {proc.returncode}: {proc.stderr.strip()}"
+    try:
+        figures = parse(proc.stdout, need, name)
+    except BenchError as error:
+        return name, False, str(error)
+    shown = ", ".join(f"{key} {figures[key]:g}" for key in need)
+    return name, bool(check(figures)), f"{about} ({shown})"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    say("make -s model")
+    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0 or not MODEL.exists():
+        print(f"logic.py: error: make model failed:\n{build.stdout}\n{build.stderr}", file=sys.stderr)
+        return 1
+
+    misses = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for name, passed, detail in pool.map(run_case, CASES):
+            say(f"case {name}: {'pass' if passed else 'MISS'}: {detail}")
+            if not passed:
+                misses.append(name)
+    for name in misses:
+        say(f"listed miss: {name}")
+    print(f"failures = {len(misses)}")
+    print(f"cases = {len(CASES)}")
+
+    # the reset test in Icarus, its figure passed through
+    if not RESET_TEST.exists():
+        print(f"logic.py: error: the reset test {RESET_TEST.name} is missing", file=sys.stderr)
+        return 1
+    say(f"reset test: {RESET_TEST.name}")
+    proc = subprocess.run([sys.executable, str(RESET_TEST)], cwd=ROOT, capture_output=True, text=True)
+    for line in proc.stdout.splitlines():
+        if line.startswith("#"):
+            print(line, flush=True)
+    try:
+        unknown = parse("\n".join(l for l in proc.stdout.splitlines() if "=" in l or l.startswith("#")),
+                        ["reset_unknown_bits"], RESET_TEST.name)["reset_unknown_bits"]
+    except BenchError as error:
+        print(f"logic.py: error: {error}", file=sys.stderr)
+        return 1
+    if proc.returncode != 0:
+        print(f"logic.py: error: {RESET_TEST.name} exited {proc.returncode}", file=sys.stderr)
+        return 1
+    print(f"reset_unknown_bits = {unknown:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
