@@ -71,7 +71,13 @@ def run_model(params, case, need, **options):
 
 
 def jitter_tolerance(point, low=JTOL_LOW, high=JTOL_HIGH, steps=JTOL_STEPS):
-    """Largest sinusoidal jitter (UIpp) with no errors, by bisection on point(uipp) -> errors."""
+    """Largest sinusoidal jitter (UIpp) with no errors, by bisection on point(uipp) -> errors.
+
+    Errors with no jitter at all give a tolerance of `low`; no errors at `high` is undecided and
+    raises."""
+    if point(low) > 0:
+        say(f"errors with {low} UIpp of sinusoidal jitter: tolerance {low}")
+        return low
     return measure.bisect(lambda uipp: point(uipp) > 0, low, high, steps)
 
 

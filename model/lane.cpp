@@ -203,6 +203,7 @@ void Lane::on_word() {
         state_time_[last_state_] += t_ - last_word_t_;
     if (last_state_ != state && state == kFreqAcq && last_state_ != kOffsetCal && last_state_ >= 0)
         ++restarts_;
+    if (status_restarts() > restarts_) restarts_ = status_restarts();
     last_word_t_ = t_;
     last_state_ = state;
 

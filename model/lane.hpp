@@ -109,6 +109,7 @@ private:
     void read_slicer_controls();
     void set_refclk(int level);
     int dco_reset() const;
+    int status_restarts() const;     // STATUS restarts[2:0], saturating at 7
 
     void eval();
     void after_eval();

@@ -39,6 +39,8 @@ void Lane::read_slicer_controls() {
 
 int Lane::dco_reset() const { return top_->dco_rst; }
 
+int Lane::status_restarts() const { return (top_->reg_rdata >> 5) & 7; }
+
 bool Lane::trained() const { return top_->trained; }
 
 int Lane::seq_state() const { return top_->seq_state; }

@@ -214,9 +214,8 @@ class Bisection(unittest.TestCase):
         with self.assertRaises(ValueError):
             bench_model.jitter_tolerance(lambda uipp: 0, 0.0, 2.0, 6)
 
-    def test_failure_at_zero_is_an_error(self):
-        with self.assertRaises(ValueError):
-            bench_model.jitter_tolerance(lambda uipp: 1, 0.0, 2.0, 6)
+    def test_failure_at_zero_is_zero(self):
+        self.assertEqual(bench_model.jitter_tolerance(lambda uipp: 1, 0.0, 2.0, 6), 0.0)
 
 
 def main():
