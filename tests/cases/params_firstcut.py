@@ -66,7 +66,7 @@ def main():
     trim = [c * trim_lsb for c in range(-31, 32)]
 
     out = [
-        "# Cirlock model parameters: first cut at typical, for development of the model only.",
+        "# Cirlock model parameters: first cut at typical, for the model's development and the logic bench.",
         "# Written by tests/cases/params_firstcut.py from the first-cut lane figures, not from",
         "# block runs: a two-pole pulse (200 and 80 ps, 100 ps ramp, 170 ps flight) scaled to a",
         "# 213 mV eye, crosstalk as the pulse's slope at a 3.4 mV peak, a DCO table of 8 % a band",

@@ -1,0 +1,78 @@
+# Cirlock bit-level model
+
+The model runs the receive logic, Verilated from `rtl/`, in a loop with a bit-by-bit description
+of the analog lane. It takes every analog figure from a parameter file that the block runs write
+at one corner, so a model run speaks for that corner only. You use it for what a transistor run
+cannot reach: training from reset, 10^7-bit error counts, drift and jitter tolerance.
+
+## The signal's path
+
+For each DCO period the model computes, in this order:
+
+| step | equation | parameters |
+|---|---|---|
+| transmitter | bit j leaves at L_j = j T/(1 + ppm) + A/2 T sin(2 pi f_sj L) (+ a phase step) | case options |
+| sampler input | v(t) = mid + sum_j s_j p(t - L_j) + sum_j a_j x(t - L_j - T/2), times cal_leak while `cal` is high | `victim`, `aggressor`, `cal_leak` |
+| DCO | period 1/(f(band, n) (1 + p dco_prop_rel) (1 + drift) (1 + kv dvddo)); a band step moves the next edge by dco_kick_s | `dco_f_hz`, `dco_prop_rel`, `dco_kick_s`, `dco_kv_per_mv` |
+| sampling | t_i = ring edge + i P/4 + clock_path_s + phase_err_s[i] + random jitter, i = D0, E90, D180, E270 | `clock_path_s`, `phase_err_s` |
+| decision | 1 when v(t_i) - os_i - trim_v[code_i] + noise > 0 | `slicer_offset_v`, `trim_v`, `slicer_noise_v` |
+| deserialisers | at the clk250 edge after ring edge m that launches a group: d4 = D180(m-3), D0(m-2), D180(m-2), D0(m-1); e4 the edge samples half a UI after each | the transistor deserialiser's order |
+| logic | rx_logic at clk250 = DCO/2 and refclk = 15.625 MHz; its band, r, c, p, trims and `cal` act from the next edge | `rtl/` |
+
+The fine code n is the number of cells on in the array, decoded from r and c as the array does
+(rows below `row` full, odd rows counted from the right). The slicer offsets os_i are the block
+run's offsets plus a stated spread of +45, -45, +15 and -15 mV, given to the four slicers in a
+seeded order. The far end sends PRBS7 from state 0x7F from reset; the aggressor sends PRBS7 from
+0x35, half a UI later. Random jitter is 2 ps rms on every sampling instant. Every random number
+comes from a fixed seed, so a run repeats exactly.
+
+The model counts errors on the logic's 16-bit words with its own PRBS7 checker. Seven bits seed
+it; a burst of 8 errors in 64 bits counts as a slip and seeds it again. It also counts slips of
+the D0 sampling instant (two successive D0 decisions that are not two bits apart).
+
+## Building and running
+
+`make model` builds `build/model/cirlock_model` from `rtl/` and `model/` (Verilator, `-O2`). Then:
+
+    build/model/cirlock_model PARAMS CASE [--option value ...]
+
+| case | what it runs | main figures |
+|---|---|---|
+| `lock` | reset to TRAINED at `--ppm`, then `--bits` counted | `trained_us`, `t_offset_cal_us`, `t_freq_acq_us`, `t_phase_lock_us`, `restarts`, `cal_residual_mv`, `errors_LABEL` |
+| `drift` | after TRAINED the DCO drifts by `--drift` (by default enough for two band hand-offs) over `--bits` | `errors_drift`, `drift_band_steps` |
+| `phase-step` | a `--step-ps` transmitter step 20 us after TRAINED | `phase_step_slips` |
+| `vddo-step` | a `--mv` step on vddo 20 us after TRAINED | `vddo_step_errors` |
+| `jtol-point` | sinusoidal jitter `--sj-uipp` at `--sj-hz` after TRAINED | `sj_errors` |
+| `watchdog` | a long run at 0 ppm | `watchdog_trips` |
+| `stop-dco` | the ring latches after TRAINED | `stop_watchdog_trips`, `stop_retrained_us` |
+| `train` | reset to TRAINED and a settle; writes the logic's state (`--state-file`) | `state_hex`, `phase_tx_ps`, `tx_bit`, `band`, `fine`, `prop_cells`, `trim0`-`trim3` |
+| `trace` | bring-up with a CSV of time, state, band, fine code and D0 phase (`--csv`) | `trace_points` |
+| `superpose` | v(t) at the instants of `--pairs` (lines `instant_s bit_index`, counted from the launch of bit 0, bits before 0 held at bit 0's level) | `min_margin_mv` |
+
+Every case prints `name = number` lines and progress lines starting with `#`, and ends with
+`sim_bits`, `cpu_s` and `bits_per_s`. Other options: `--seed`, `--rj-ps`, `--spread-mv`,
+`--extra-offset-mv SLICER:MV`, `--stuck SLICER:VALUE`, `--dco-scale K`, `--limit-us`.
+
+`bench/model.py` is the bench `model`: it rebuilds the model, writes the parameter file from the
+block runs at the corner, runs the cases two at a time and prints the figures of the locked rows.
+The jitter tolerance is a bisection between 0 and 2 UIpp, six halvings, 10^6 bits a point.
+`bench/logic.py` is the bench `logic`: the same model around the logic on the first-cut
+parameters (`tests/cases/params_firstcut_tt.txt`), with cases that check the logic's bring-up,
+calibration failures, fine-code ends, band hand-offs and watchdog.
+`bench/plot_training.py` draws `doc/training_trace.png` from a trace CSV.
+
+## Parameter file
+
+One record a line, a name and its numbers, SI units, `#` for comments. A missing, repeated,
+unknown or garbled record stops the model. The records are `corner`, `ui_s`, `pulse_dt_s`,
+`victim_t0_s`, `victim`, `victim_mid_v`, `aggressor_t0_s`, `aggressor`, `dco_f_hz` (512, index
+64 band + fine), `dco_prop_rel`, `dco_kick_s`, `dco_kv_per_mv`, `clock_path_s`, `phase_err_s` (4),
+`slicer_noise_v`, `slicer_offset_v` (4), `trim_v` (63, code -31..+31), `cal_leak` and
+`aperture_s`.
+
+## What the figures mean
+
+Every error count from the model is an estimate at 2 ps rms random jitter and the corner's slicer
+noise, over the bits it prints. The model holds no transistor dynamics beyond its parameters: the
+DCO changes frequency at the next edge after a code change, the slicer decides at one instant, and
+the channel is linear.
