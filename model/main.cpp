@@ -388,7 +388,7 @@ int case_superpose(const Params &p, const Options &o) {
     }
     std::string line;
     int count = 0, number = 0;
-    double least = INFINITY;
+    double least = INFINITY, least_abs = INFINITY;
     while (std::getline(in, line)) {
         ++number;
         std::istringstream words(line);
@@ -404,6 +404,7 @@ int case_superpose(const Params &p, const Options &o) {
         double v = link.v(instant);
         double margin = link.victim_sign(index) * v;
         if (margin < least) least = margin;
+        if (std::fabs(v) < least_abs) least_abs = std::fabs(v);
         if (out.is_open()) {
             char text[128];
             std::snprintf(text, sizeof text, "%.6e %lld %.6e %.6e\n", instant, index, v, margin);
@@ -414,6 +415,7 @@ int case_superpose(const Params &p, const Options &o) {
     if (count == 0) throw std::runtime_error(path + ": no pairs");
     figure("superposed", count);
     figure("min_margin_mv", least * 1e3);
+    figure("min_abs_v_mv", least_abs * 1e3);
     return 0;
 }
 

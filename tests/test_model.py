@@ -126,7 +126,7 @@ class Superposition(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stderr)
             rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
         self.assertEqual(len(rows), len(instants))
-        least = None
+        least = least_abs = None
         for t, row in zip(instants, rows):
             hand = mid
             for j in range(-10, 60):
@@ -138,7 +138,9 @@ class Superposition(unittest.TestCase):
             margin = v_bits[int(row[1])] * hand
             self.assertAlmostEqual(float(row[3]), margin, delta=1e-9)
             least = margin if least is None else min(least, margin)
+            least_abs = abs(hand) if least_abs is None else min(least_abs, abs(hand))
         self.assertAlmostEqual(figures(result.stdout)["min_margin_mv"], least * 1e3, delta=1e-5)
+        self.assertAlmostEqual(figures(result.stdout)["min_abs_v_mv"], least_abs * 1e3, delta=1e-5)
 
     def test_garbled_pairs_fail(self):
         with tempfile.TemporaryDirectory() as folder:
