@@ -11,6 +11,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,6 +29,10 @@ LOCK_BITS = 1e7
 JTOL_BITS = 1e6
 JTOL_HZ = 1e6
 JTOL_LOW, JTOL_HIGH, JTOL_STEPS = 0.0, 2.0, 6     # UIpp bracket and halvings
+
+
+SIMULATED = {"bits": 0.0}       # bits simulated by every model run of this bench
+SIMULATED_LOCK = threading.Lock()
 
 
 class BenchError(RuntimeError):
@@ -67,7 +72,10 @@ def run_model(params, case, need, **options):
             print(f"#   {label}: {line[2:]}", flush=True)
     if proc.returncode != 0:
         raise BenchError(f"model {label} exited {proc.returncode}: {proc.stderr.strip()}")
-    return parse(proc.stdout, need, f"model {label}")
+    values = parse(proc.stdout, need + ["sim_bits"], f"model {label}")
+    with SIMULATED_LOCK:
+        SIMULATED["bits"] += values["sim_bits"]
+    return values
 
 
 def jitter_tolerance(point, low=JTOL_LOW, high=JTOL_HIGH, steps=JTOL_STEPS):
@@ -102,6 +110,37 @@ def block_params(args, folder):
         cells.write_text("\n".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES))
     say(f"block runs at {corner}")
     return Path(blockruns.measure(folder, header, cells, corner))
+
+
+def summary(result, sim_bits, model_cpu, blocks_cpu):
+    """The bench's figures from the cases' results: the worse of the two offset runs where both
+    give one."""
+    p, m = result["p300"], result["m300"]
+    worse = {name: max(p[name], m[name]) for name in
+             ("trained_us", "t_offset_cal_us", "t_freq_acq_us", "t_phase_lock_us", "restarts",
+              "cal_residual_mv")}
+    return [
+        ("errors_p300ppm", p["errors_p300ppm"]),
+        ("errors_m300ppm", m["errors_m300ppm"]),
+        ("slips_p300ppm", p["slips_p300ppm"]),
+        ("slips_m300ppm", m["slips_m300ppm"]),
+        ("bits_per_run", min(p["bits_per_run"], m["bits_per_run"])),
+        *worse.items(),
+        ("cal_fail_bits", int(p["cal_fail_bits"]) | int(m["cal_fail_bits"])),
+        ("errors_drift", result["drift"]["errors_drift"]),
+        ("drift_band_steps", result["drift"]["drift_band_steps"]),
+        ("jtol_1mhz_uipp", result["jtol"]),
+        ("phase_step_slips", result["step"]["phase_step_slips"]),
+        ("phase_step_errors", result["step"]["phase_step_errors"]),
+        ("watchdog_trips", result["watchdog"]["watchdog_trips"]),
+        ("errors_0ppm", result["watchdog"]["errors_0ppm"]),
+        ("vddo_step_errors", result["vddo"]["vddo_step_errors"]),
+        ("vddo_step_slips", result["vddo"]["vddo_step_slips"]),
+        ("sim_bits", sim_bits),
+        ("bits_per_s", sim_bits / model_cpu if model_cpu > 0 else 0.0),
+        ("model_cpu_s", model_cpu),
+        ("blocks_cpu_s", blocks_cpu),
+    ]
 
 
 def main():
@@ -150,34 +189,7 @@ def main():
         result = {name: future.result() for name, future in futures.items()}
     model_cpu = cpu_children() - blocks_cpu
 
-    p, m = result["p300"], result["m300"]
-    bits = (2 + 2) * LOCK_BITS + 2e6 + 8 * JTOL_BITS
-    figures = [
-        ("errors_p300ppm", p["errors_p300ppm"]),
-        ("errors_m300ppm", m["errors_m300ppm"]),
-        ("slips_p300ppm", p["slips_p300ppm"]),
-        ("slips_m300ppm", m["slips_m300ppm"]),
-        ("bits_per_run", min(p["bits_per_run"], m["bits_per_run"])),
-        ("trained_us", max(p["trained_us"], m["trained_us"])),
-        ("t_offset_cal_us", p["t_offset_cal_us"]),
-        ("t_freq_acq_us", p["t_freq_acq_us"]),
-        ("t_phase_lock_us", p["t_phase_lock_us"]),
-        ("restarts", max(p["restarts"], m["restarts"])),
-        ("cal_residual_mv", max(p["cal_residual_mv"], m["cal_residual_mv"])),
-        ("cal_fail_bits", max(p["cal_fail_bits"], m["cal_fail_bits"])),
-        ("errors_drift", result["drift"]["errors_drift"]),
-        ("drift_band_steps", result["drift"]["drift_band_steps"]),
-        ("jtol_1mhz_uipp", result["jtol"]),
-        ("phase_step_slips", result["step"]["phase_step_slips"]),
-        ("phase_step_errors", result["step"]["phase_step_errors"]),
-        ("watchdog_trips", result["watchdog"]["watchdog_trips"]),
-        ("errors_0ppm", result["watchdog"]["errors_0ppm"]),
-        ("vddo_step_errors", result["vddo"]["vddo_step_errors"]),
-        ("vddo_step_slips", result["vddo"]["vddo_step_slips"]),
-        ("bits_per_s", bits / model_cpu if model_cpu > 0 else 0.0),
-        ("model_cpu_s", model_cpu),
-        ("blocks_cpu_s", blocks_cpu),
-    ]
+    figures = summary(result, SIMULATED["bits"], model_cpu, blocks_cpu)
     say("rates are model estimates with 2 ps rms random jitter and the corner's slicer noise "
         "(see each run's 'estimates' line)")
     for name, value in figures:

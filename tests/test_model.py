@@ -206,6 +206,29 @@ class Counter(unittest.TestCase):
         self.assertGreater(got["stream_errors"], 0)
 
 
+class Summary(unittest.TestCase):
+    @staticmethod
+    def result(p300, m300):
+        common = {"t_offset_cal_us": 2, "t_freq_acq_us": 90, "t_phase_lock_us": 5, "restarts": 0,
+                  "cal_fail_bits": 0, "bits_per_run": 1e7}
+        p = dict(common, errors_p300ppm=0, slips_p300ppm=0, **p300)
+        m = dict(common, errors_m300ppm=0, slips_m300ppm=0, **m300)
+        return {"p300": p, "m300": m, "drift": {"errors_drift": 0, "drift_band_steps": 2},
+                "jtol": 0.5, "step": {"phase_step_slips": 0, "phase_step_errors": 0},
+                "watchdog": {"watchdog_trips": 0, "errors_0ppm": 0},
+                "vddo": {"vddo_step_errors": 0, "vddo_step_slips": 0}}
+
+    def test_worse_run_in_both_orders(self):
+        for first, second in ((120.0, 180.0), (180.0, 120.0)):
+            got = dict(bench_model.summary(self.result(
+                {"trained_us": first, "cal_residual_mv": second / 20, "cal_fail_bits": 1},
+                {"trained_us": second, "cal_residual_mv": first / 20, "cal_fail_bits": 4}), 1e7, 10.0, 1.0))
+            self.assertEqual(got["trained_us"], 180.0)
+            self.assertEqual(got["cal_residual_mv"], 9.0)
+            self.assertEqual(got["cal_fail_bits"], 5)
+            self.assertEqual(got["bits_per_s"], 1e6)
+
+
 class Bisection(unittest.TestCase):
     def test_known_threshold(self):
         threshold = 0.437
