@@ -22,7 +22,6 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
-LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|inf|nan))\s*$")
 
 LOCK_BITS = 1e7
@@ -100,16 +99,17 @@ def block_params(args, folder):
         raise BenchError(f"the block runs cannot be loaded: {error}")
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header.exists():
         raise BenchError(f"no corner header {header}")
-    if netlist:
-        cells = Path(netlist)
-    else:
-        cells = folder / "cells.sp"
-        cells.write_text("\n".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+    try:
+        cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
+    except blockruns.BlockRunError as error:
+        raise BenchError(str(error))
     say(f"block runs at {corner}")
-    return Path(blockruns.measure(folder, header, cells, corner))
+    try:
+        return Path(blockruns.measure(folder, header, cells, corner))
+    except (blockruns.BlockRunError, RuntimeError) as error:
+        raise BenchError(f"block runs: {error}")
 
 
 def summary(result, sim_bits, model_cpu, blocks_cpu):
