@@ -55,3 +55,9 @@ $(MODEL_BIN): $(MODEL_SRC) $(RTL_SRC) rtl/files.txt
 	verilator --cc --exe --build -O2 -j 2 -Wno-fatal --top-module rx_logic \
 	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" -Mdir build/model/obj -o ../cirlock_model \
 	    $(RTL_SRC) $(filter %.cpp,$(MODEL_SRC))
+
+# The model's bring-up trace at typical, drawn from the CSV that bench/model.py leaves
+.PHONY: training-trace
+training-trace: setup
+	$(PY) bench/model.py --corner $(TT)
+	$(PY) bench/plot_training.py build/work/model/$(TT)/training_trace.csv doc/training_trace.png
