@@ -13,6 +13,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import dcolaw  # noqa: E402
 import dcorun  # noqa: E402
 import measure as measurement  # noqa: E402
 import prbs  # noqa: E402
@@ -28,8 +29,8 @@ PULSE_SPAN = 6e-9         # recorded length of each pulse response (4e-5 of the 
 VICTIM_BIT = 2            # the isolated 1 of the victim: launched at 2 ns
 AGGRESSOR_BIT = 9         # the aggressor's: launched at 9.5 ns, when the victim's has died out
 PULSE_STOP = 15.6e-9
-CAL_AT = 30e-9            # cal rises here in the leak run
-CAL_STOP = 50e-9
+CAL_AT = 22e-9            # cal rises here in the leak run
+CAL_STOP = 36e-9
 TRIM_MAX = 31
 CLOCK_EDGE = 125e-12      # 0-100 % ramp of the bench clocks: the clock buffers give 100 ps 10-90
 KT = 1.380649e-23
@@ -309,9 +310,9 @@ def leak_run(folder, header, cells):
     rise = f"0 0 {CAL_AT:.4g} 0 {CAL_AT + 100e-12:.4g} {{vdd}}"
     fall = f"0 {{vdd}} {CAL_AT:.4g} {{vdd}} {CAL_AT + 100e-12:.4g} 0"
     t, vd, cpu = run_front(folder, "cal_leak", front_deck(
-        "Cirlock block run: PRBS7 from the far end, cal rising at 30 ns", header, cells,
+        "Cirlock block run: PRBS7 from the far end, cal rising at 22 ns", header, cells,
         victim, aggressor, CAL_STOP, cal_pwl=(rise, fall)))
-    alpha = leak_ratio(t, vd, (8e-9, CAL_AT - 1e-9), (CAL_AT + 3.9e-9, CAL_STOP))
+    alpha = leak_ratio(t, vd, (6e-9, CAL_AT - 1e-9), (CAL_AT + 3.9e-9, CAL_STOP))
     return {"cal_leak": alpha, "cpu_s": cpu}
 
 
@@ -321,7 +322,7 @@ def leak_run(folder, header, cells):
 def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
     """One ngspice for a run of codes: bisection each, the bracket taken from the code before.
 
-    One decision a step: a one-period transient, q read 0.74 ns after ck crosses vdd/2 (q
+    One decision a step: a one-period transient, q read 0.64 ns after ck crosses vdd/2 (q
     settles 410 ps after ck at +/-10 mV at typical). The SR latch's state before the decision does not
     reach the StrongARM (each of om, op drives one inverter)."""
     lo_b, hi_b = bracket
@@ -362,7 +363,7 @@ def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
             "  let vnv = 0.9 - mid / 2",
             "  alter vp dc = $&vpv",
             "  alter vn dc = $&vnv",
-            "  tran 5p 0.9n",
+            "  tran 5p 0.8n",
             "  let last = length(v(q)) - 1",
             "  let dq = v(q)[last] - v(qb)[last]",
             "  if dq > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
@@ -388,8 +389,9 @@ def trim_table(folder, header, cells, pool):
     runs = {}
     for sign, name in ((1, "trim_up"), (-1, "trim_down")):
         codes = [sign * c for c in range(TRIM_MAX + 1)]
-        bracket = (-1.0e-3, 6.0e-3) if sign > 0 else (-6.0e-3, 1.0e-3)
-        text = trim_deck(header, cells, codes, 0.128, bracket, 8, 14)
+        # steps of 1.2-3.0 mV at typical: a 5 mV bracket and 6 steps, 78 uV (0.04 LSB)
+        bracket = (-0.5e-3, 4.5e-3) if sign > 0 else (-4.5e-3, 0.5e-3)
+        text = trim_deck(header, cells, codes, 0.128, bracket, 6, 14)
         runs[name] = (codes, pool.submit(spice, Path(folder) / name / f"{name}.sp", text,
                                          need=("result_ok",)))
     offsets, cpu, redo = {}, 0.0, []
@@ -508,31 +510,16 @@ def slicer_pair_lines(cells):
 # ---------------------------------------------------------------------------------------------
 # DCO: code table (stand-in until the DCO law), clock path, phase errors
 
-def dco_standin(folder, header, cells, pool):
-    """Stand-in code table from a few full DCO transients, filled as an exponential law.
-
-    The lock band's ends (from the search for 500 MHz) give the fine step; code 0 of a
-    neighbouring band gives the band ratio; every band is assumed to share both."""
+def dco_law(folder, header, cells):
+    """The DCO's code table, proportional step and supply sensitivity (the DCO law: array
+    operating points composed with the ring's f(I)), in one slot."""
     with SLOTS:
-        found = dcorun.find_code(Path(folder) / "dco", header, cells)
-    band = found["band"]
-    runs = {(r["band"], r["n"]): r["freq_hz"] for r in found["runs"]}
-    cpu = sum(r["cpu_s"] for r in found["runs"])
-    neighbour = band + 1 if band < 7 else band - 1
-    if (neighbour, 0) not in runs:
-        with SLOTS:
-            rr = dcorun.run(Path(folder) / "dco", header, cells, neighbour, 0)
-        runs[(neighbour, 0)] = rr["freq_hz"]
-        cpu += rr["cpu_s"]
-    f0, f63, fn = runs[(band, 0)], runs[(band, 63)], runs[(neighbour, 0)]
-    if min(f0, f63, fn) <= 0:
-        raise BlockRunError("the DCO gave no edges at a code of the stand-in table")
-    step = math.log(f63 / f0) / 63
-    ratio = (fn / f0) ** (1 / (neighbour - band))
-    table = np.array([f0 * ratio ** (b - band) * math.exp(n * step)
-                      for b in range(8) for n in range(64)])
-    return {"f_hz": table, "band": band, "n_real": found["n_real"], "step": step, "ratio": ratio,
-            "runs": len(found["runs"]) + 1, "cpu_s": cpu}
+        res = dcolaw.law(Path(folder) / "law", header, cells, workers=1,
+                         log=lambda text: say(f"blockruns: {text}"))
+    f_hz = np.array(res["f_hz"], dtype=float)
+    return {"f_hz": f_hz, "band": int(res["band_500"]), "n_int": int(res["code_500_int"]),
+            "n_real": float(res["code_500"]), "prop_rel": float(res["prop_rel"]),
+            "kv_per_mv": float(res["kv_ppm_per_mv"]) * 1e-6, "cpu_s": float(res["cpu_s"])}
 
 
 def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title=""):
@@ -582,7 +569,7 @@ CLOCK_SAVES = ["v(xlane.xdco.o0)", "v(xlane.xdco.vring)", "v(xlane.ck0)", "v(xla
 SETTLE = dcorun.T_RELEASE + 6e-9
 
 
-def clock_run(folder, header, cells, band, n, prop=0, cycles=4, vddo_mv=0.0, name="clock"):
+def clock_run(folder, header, cells, band, n, prop=0, cycles=3, vddo_mv=0.0, name="clock"):
     """One DCO run at DC codes inside the lane (its real clock loads): clock figures and f."""
     tstop = SETTLE + (cycles + 1.3) * 2.2e-9
     sub = Path(folder) / name
@@ -605,27 +592,6 @@ def clock_run(folder, header, cells, band, n, prop=0, cycles=4, vddo_mv=0.0, nam
     return figs
 
 
-def dco_prop_kv(folder, header, cells, band, n, pool):
-    """Proportional step and supply sensitivity from full DCO runs at the lock code (stand-in
-    for the DCO law's figures): p = 0 and 3 cells, and vddo 10 mV up."""
-    base = pool.submit(slotted, dcorun.run, Path(folder) / "dco", header, cells, band, n)
-    prop = pool.submit(slotted, dcorun.run, Path(folder) / "dco", header, cells, band, n, 3)
-    f0, f3 = base.result(), prop.result()
-    kv_text = dcorun._deck(os.path.abspath(header), os.path.abspath(cells), band, n, 0,
-                           dcorun.T_RELEASE + 6e-9 + 5.2 * 2e-9, 5e-12, False)
-    kv_text = kv_text.replace("Vdd vddo 0 {vdd}", "Vdd vddo 0 {vdd+0.01}")
-    sub = Path(folder) / "dco_kv"
-    done = spice(sub / "dco_kv.sp", kv_text, raw="kv.raw", write_raw=True)
-    d = rawfile.read(sub / "kv.raw")
-    fk = measurement.frequency(d["time"][d["time"] > SETTLE], d["v(ck0)"][d["time"] > SETTLE],
-                           float(np.median(d["v(vddo)"])) / 2)
-    if min(f0["freq_hz"], f3["freq_hz"], fk) <= 0:
-        raise BlockRunError("a DCO run for the proportional step or vddo gave no edges")
-    return {"prop_rel": (f3["freq_hz"] / f0["freq_hz"]) ** (1 / 3) - 1,
-            "kv_per_mv": (fk / f0["freq_hz"] - 1) / 10.0,
-            "cpu_s": f0["cpu_s"] + f3["cpu_s"] + done.cpu_s}
-
-
 def kick_from_edges(edges, t_switch, settle, cycles):
     """Phase step at t_switch (s; > 0 = later edges): the line through the edges after the
     settle, against edge number, taken back to the switch, less the switch instant. Edges are
@@ -646,14 +612,13 @@ def kick_from_edges(edges, t_switch, settle, cycles):
 
 
 def dco_kick(folder, header, cells, law, band):
-    """Band hand-off up from fine code 59 to the neighbour's equivalent code, one DCO run with
-    every code changing at one instant (the logic's register edge)."""
+    """Band hand-off up from fine code 59 to the neighbour's nearest code in the law, one DCO
+    run with every code changing at one instant (the logic's register edge)."""
     up = band + 1 if band < 7 else band
     lo = up - 1
     n_from = 59
-    n_to = int(round(n_from - math.log(law["ratio"]) / law["step"]))
-    if not 0 <= n_to <= 63:
-        raise BlockRunError(f"no equivalent code in band {up} for band {lo} code {n_from}")
+    f = law["f_hz"]
+    n_to = int(np.argmin(np.abs(np.log(f[up] / f[lo, n_from]))))
     t_switch, settle, cycles = SETTLE + 8.3e-9, 8e-9, 4
     tstop = t_switch + settle + (cycles + 1.5) * 2.2e-9
     r0, c0 = dcorun.rowcol(n_from)
@@ -686,8 +651,8 @@ def dco_kick(folder, header, cells, law, band):
     edges = measurement.crossings(d["time"], d["v(ck0)"], float(np.median(d["v(vddo)"])) / 2)
     edges = edges[edges > SETTLE]
     kick = kick_from_edges(edges, t_switch, settle, cycles)
-    return {"kick_s": kick if up > lo else -kick, "from": (lo, n_from), "to": (up, n_to),
-            "cpu_s": done.cpu_s}
+    # the residual step of the codes is in the line after the switch, not in the kick
+    return {"kick_s": kick, "from": (lo, n_from), "to": (up, n_to), "cpu_s": done.cpu_s}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -699,13 +664,17 @@ def measure_all(folder, header, cells, corner):
     header, cells = Path(header).resolve(), Path(cells).resolve()
     notes = {}
     with ThreadPoolExecutor(max_workers=16) as pool:
-        say("blockruns: DCO law stand-in (full transients at a few codes)")
-        law_f = pool.submit(dco_standin, folder, header, cells, pool)
-        say("blockruns: pulse responses, slicer trim table, calibration leak, aperture, noise")
+        say("blockruns: DCO law")
+        law_f = pool.submit(dco_law, folder, header, cells)
+        say("blockruns: pulse responses, slicer trim table, calibration leak, noise")
         pulse_f = pool.submit(pulse_runs, folder, header, cells, pool)
         trim_f = pool.submit(trim_table, folder, header, cells, pool)
         leak_f = pool.submit(leak_run, folder, header, cells)
         noise_f = pool.submit(noise_run, folder, header, cells)
+        law = law_f.result()
+        say(f"blockruns: DCO law done ({law['cpu_s']:.1f} CPU s)")
+        clock_f = pool.submit(clock_run, folder, header, cells, law["band"], law["n_int"])
+        kick_f = pool.submit(dco_kick, folder, header, cells, law, law["band"])
         pulses = pulse_f.result()
         say(f"blockruns: pulse runs done ({pulses['cpu_s']:.1f} CPU s)")
         trims = trim_f.result()
@@ -714,20 +683,12 @@ def measure_all(folder, header, cells, corner):
         say(f"blockruns: noise done ({noise['cpu_s']:.1f} CPU s)")
         leak = leak_f.result()
         say(f"blockruns: cal leak done ({leak['cpu_s']:.1f} CPU s)")
-        law = law_f.result()
-        say(f"blockruns: DCO stand-in done ({law['cpu_s']:.1f} CPU s, {law['runs']} runs)")
-        n_lock = int(round(law["n_real"]))
-        clock_f = pool.submit(clock_run, folder, header, cells, law["band"], n_lock)
-        pk_f = pool.submit(dco_prop_kv, folder, header, cells, law["band"], n_lock, pool)
-        kick_f = pool.submit(dco_kick, folder, header, cells, law, law["band"])
         clock = clock_f.result()
         say(f"blockruns: clock run done ({clock['cpu_s']:.1f} CPU s)")
         # the aperture with the clock buffer's own edge (a 10-90 % time is 0.8 of a ramp)
         aperture = slotted(slicerrun.aperture, folder / "aperture", header, cells,
                            edge=clock["edge_10_90_s"] / 0.8)
         say(f"blockruns: aperture done ({aperture['cpu_s']:.1f} CPU s)")
-        pk = pk_f.result()
-        say(f"blockruns: proportional step and vddo runs done ({pk['cpu_s']:.1f} CPU s)")
         kick = kick_f.result()
         say(f"blockruns: band hand-off run done ({kick['cpu_s']:.1f} CPU s)")
     period = clock["period_s"]
@@ -741,9 +702,9 @@ def measure_all(folder, header, cells, corner):
         "aggressor_t0_s": 0.0,
         "aggressor": pulses["aggressor"],
         "dco_f_hz": law["f_hz"],
-        "dco_prop_rel": pk["prop_rel"],
+        "dco_prop_rel": law["prop_rel"],
         "dco_kick_s": kick["kick_s"],
-        "dco_kv_per_mv": pk["kv_per_mv"],
+        "dco_kv_per_mv": law["kv_per_mv"],
         "clock_path_s": clock["o0_to_ck0_s"] + aperture["aperture_s"],
         "phase_err_s": [clock["phase_s"][ph] for ph in (0, 90, 180, 270)],
         "slicer_noise_v": noise["slicer_noise_v"],
@@ -754,9 +715,9 @@ def measure_all(folder, header, cells, corner):
     }
     notes.update(period_s=period, duty_s=clock["duty_s"], edge_10_90_s=clock["edge_10_90_s"], lock_band=law["band"],
                  lock_code=law["n_real"], noise_density=noise["density"], t_int_s=noise["t_int_s"],
-                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, pk,
-                                                      kick)),
-                 law_standin=True)
+                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, kick)),
+                 law_cpu_s=law["cpu_s"],
+                 )
     return record, notes
 
 
@@ -793,6 +754,7 @@ def report(record, notes):
         ("trim_max_step_mv", float(np.max(np.diff(record["trim_v"]))) * 1e3),
         ("trim_min_step_mv", float(np.min(np.diff(record["trim_v"]))) * 1e3),
         ("cal_leak", record["cal_leak"]),
+        ("dco_law_cpu_s", notes["law_cpu_s"]),
         ("blockruns_cpu_s", notes["cpu_s"]),
     ]
     for name, value in lines:
