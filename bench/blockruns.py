@@ -26,11 +26,13 @@ LEAVES = ["term", "slicer", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbu
 CORNER_VDD = {"tt_027C_1v80": 1.8, "ss_105C_1v71": 1.71, "ff_n40C_1v89": 1.89}
 PULSE_DT = 5e-12          # sample step of both pulse responses
 PULSE_SPAN = 6e-9         # recorded length of each pulse response (4e-5 of the peak left at 4 ns)
-VICTIM_BIT = 2            # the isolated 1 of the victim: launched at 2 ns
-AGGRESSOR_BIT = 9         # the aggressor's: launched at 9.5 ns, when the victim's has died out
-PULSE_STOP = 15.6e-9
-CAL_AT = 22e-9            # cal rises here in the leak run
-CAL_STOP = 36e-9
+QUIET = (1.5e-9, 5.5e-9)  # the front run's quiet start: the slicers' kickback, two clock periods
+VICTIM_BIT = 6            # the isolated 1 of the victim, launched at 6 ns
+AGGRESSOR_BIT = 12        # the aggressor's, launched at 12.5 ns, when the victim's has died out
+TRAFFIC_BIT = 19          # PRBS7 from both from here on
+TRAFFIC = (22e-9, 31e-9)
+CAL_AT = 31.5e-9          # cal rises here
+FRONT_STOP = 47e-9        # cal window: six clock periods after cal settles
 TRIM_MAX = 31
 CLOCK_EDGE = 125e-12      # 0-100 % ramp of the bench clocks: the clock buffers give 100 ps 10-90
 KT = 1.380649e-23
@@ -99,6 +101,19 @@ def pulse_from_runs(base, pulse, t_launch, t0, dt, n):
         if len(t) < 2 or grid[0] < t[0] or grid[-1] > t[-1]:
             raise ValueError("pulse_from_runs: the grid runs outside a run's time")
     return (np.interp(grid, *pulse) - np.interp(grid, *base)) / 2
+
+
+def periodic_base(t, vd, window, period, step=1e-12):
+    """The quiet window's mean shape over one period, repeated over the whole run: (t, v)."""
+    m = (t >= window[0]) & (t <= window[1])
+    folds = int((window[1] - window[0]) / period + 1e-9)
+    if folds < 1 or np.count_nonzero(m) < 10:
+        raise ValueError("periodic_base: the quiet window holds no whole period")
+    per = int(round(period / step))
+    grid = window[0] + step * np.arange(folds * per)
+    shape = np.interp(grid, t[m], vd[m]).reshape(folds, per).mean(axis=0)
+    whole = np.arange(t[0], t[-1] + step, step)
+    return whole, shape[np.mod(np.round((whole - window[0]) / step).astype(int), per)]
 
 
 def mid_level(base_level, pulses, dt, ui=UI):
@@ -268,10 +283,6 @@ def front_deck(title, header, cells, victim_pwl, aggressor_pwl, tstop, cal_pwl=N
     return "\n".join(lines) + "\n"
 
 
-def isolated(nbits, one_at):
-    return [1 if k == one_at else 0 for k in range(nbits)]
-
-
 def run_front(folder, name, text):
     sub = Path(folder) / name
     done = spice(sub / f"{name}.sp", text, raw="front.raw")
@@ -279,41 +290,29 @@ def run_front(folder, name, text):
     return raw["time"], raw["v(inp)"] - raw["v(inn)"], done.cpu_s
 
 
-def pulse_runs(folder, header, cells, pool):
-    """Victim and aggressor pulse responses at the sampler input (base run and pulse run)."""
-    nbits = int(PULSE_STOP / UI) + 1
-    zeros = prbs.pwl([0] * 4, ui=UI)
-    victim = prbs.pwl(isolated(nbits, VICTIM_BIT), ui=UI)
-    aggressor = prbs.pwl(isolated(nbits, AGGRESSOR_BIT), ui=UI, t0=UI / 2)
-    base = pool.submit(run_front, folder, "pulse_base", front_deck(
-        "Cirlock block run: sampler input with both transmitters sending zeros", header, cells,
-        zeros, zeros, PULSE_STOP))
-    pulse = pool.submit(run_front, folder, "pulse_one", front_deck(
-        "Cirlock block run: one isolated 1 from the victim, then one from the aggressor",
-        header, cells, victim, aggressor, PULSE_STOP))
-    tb, vb, cpu_b = base.result()
-    tp, vp, cpu_p = pulse.result()
-    n = int(round(PULSE_SPAN / PULSE_DT))
-    p = pulse_from_runs((tb, vb), (tp, vp), VICTIM_BIT * UI, 0.0, PULSE_DT, n)
-    x = pulse_from_runs((tb, vb), (tp, vp), AGGRESSOR_BIT * UI + UI / 2, 0.0, PULSE_DT, n)
-    m = (tb > 2e-9) & (tb < PULSE_STOP)
-    base_level = float(np.trapezoid(vb[m], tb[m]) / (tb[m][-1] - tb[m][0]))
-    return {"victim": p, "aggressor": x, "victim_mid_v": mid_level(base_level, (p, x), PULSE_DT),
-            "cpu_s": cpu_b + cpu_p}
-
-
-def leak_run(folder, header, cells):
-    """The term's differential at the slicer inputs in cal over that in traffic, far end sending."""
-    nbits = int(CAL_STOP / UI) + 2
-    victim = prbs.pwl(prbs.prbs7(nbits, 0x7F), ui=UI)
-    aggressor = prbs.pwl(prbs.prbs7(nbits, 0x35), ui=UI, t0=UI / 2)
+def front_run(folder, header, cells):
+    """One run of the transmitters, channel, term and the four clocked slicers: quiet (the
+    slicers' kickback alone), an isolated 1 from the victim, one from the aggressor, PRBS7 from
+    both in traffic, then cal. Pulse responses, their mid level and the cal leak."""
+    nbits = int(FRONT_STOP / UI) + 2
+    victim = [1 if k == VICTIM_BIT else 0 for k in range(TRAFFIC_BIT)] + \
+        prbs.prbs7(nbits - TRAFFIC_BIT, 0x7F)
+    aggressor = [1 if k == AGGRESSOR_BIT else 0 for k in range(TRAFFIC_BIT)] + \
+        prbs.prbs7(nbits - TRAFFIC_BIT, 0x35)
     rise = f"0 0 {CAL_AT:.4g} 0 {CAL_AT + 100e-12:.4g} {{vdd}}"
     fall = f"0 {{vdd}} {CAL_AT:.4g} {{vdd}} {CAL_AT + 100e-12:.4g} 0"
-    t, vd, cpu = run_front(folder, "cal_leak", front_deck(
-        "Cirlock block run: PRBS7 from the far end, cal rising at 22 ns", header, cells,
-        victim, aggressor, CAL_STOP, cal_pwl=(rise, fall)))
-    alpha = leak_ratio(t, vd, (6e-9, CAL_AT - 1e-9), (CAL_AT + 3.9e-9, CAL_STOP))
-    return {"cal_leak": alpha, "cpu_s": cpu}
+    t, vd, cpu = run_front(folder, "front", front_deck(
+        "Cirlock block run: quiet, one isolated 1 from the victim, one from the aggressor, PRBS7,"
+        " then cal", header, cells, prbs.pwl(victim, ui=UI), prbs.pwl(aggressor, ui=UI, t0=UI / 2),
+        FRONT_STOP, cal_pwl=(rise, fall)))
+    base = periodic_base(t, vd, QUIET, 2e-9)
+    n = int(round(PULSE_SPAN / PULSE_DT))
+    p = pulse_from_runs(base, (t, vd), VICTIM_BIT * UI, 0.0, PULSE_DT, n)
+    x = pulse_from_runs(base, (t, vd), AGGRESSOR_BIT * UI + UI / 2, 0.0, PULSE_DT, n)
+    base_level = float(np.mean(base[1]))
+    alpha = leak_ratio(t, vd, TRAFFIC, (CAL_AT + 3.5e-9, FRONT_STOP))
+    return {"victim": p, "aggressor": x, "victim_mid_v": mid_level(base_level, (p, x), PULSE_DT),
+            "cal_leak": alpha, "cpu_s": cpu}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -522,9 +521,15 @@ def dco_law(folder, header, cells):
             "kv_per_mv": float(res["kv_ppm_per_mv"]) * 1e-6, "cpu_s": float(res["cpu_s"])}
 
 
-def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title=""):
+def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title="",
+                 trims=(0, 0, 0, 0)):
     """The lane (spice/lane.sp) with its codes held by DC levels: the DCO with its real loads."""
     r, c = dcorun.rowcol(n)
+    trim_level = {}
+    for s, code in enumerate(trims):
+        ts, bits = slicerrun.trim_levels(code)
+        for b, level in zip(range(5, -1, -1), [ts] + bits):
+            trim_level[f"trim{s}_{b}"] = level
     levels = {f"b{k}": (band >> k) & 1 for k in range(3)}
     levels.update({f"r{k}": r[k] for k in range(8)})
     levels.update({f"c{k}": c[k] for k in range(8)})
@@ -544,7 +549,7 @@ def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title="
         " d0 d1 d2 d3 e0 e1 e2 e3 clk250 clk250_b vdd vddo 0 lane",
         "vcal cal 0 0",
         "vcalb cal_b 0 {vdd}",
-        *[f"vt{k} {name} 0 0" for k, name in enumerate(TRIM_PORTS)],
+        *[f"vt{k} {name} 0 {{vdd*{trim_level[name]}}}" for k, name in enumerate(TRIM_PORTS)],
         *[f"v{name} {name} 0 {{vdd*{levels[name]}}}" for name in LANE_CODES],
         f"vrst dco_rst 0 pwl(0 {{vdd}} {dcorun.T_RELEASE * 1e9:.4g}n {{vdd}}"
         f" {dcorun.T_RELEASE * 1e9 + 0.05:.4g}n 0)",
@@ -569,7 +574,7 @@ CLOCK_SAVES = ["v(xlane.xdco.o0)", "v(xlane.xdco.vring)", "v(xlane.ck0)", "v(xla
 SETTLE = dcorun.T_RELEASE + 6e-9
 
 
-def clock_run(folder, header, cells, band, n, prop=0, cycles=3, vddo_mv=0.0, name="clock"):
+def clock_run(folder, header, cells, band, n, prop=0, cycles=2, vddo_mv=0.0, name="clock"):
     """One DCO run at DC codes inside the lane (its real clock loads): clock figures and f."""
     tstop = SETTLE + (cycles + 1.3) * 2.2e-9
     sub = Path(folder) / name
@@ -619,8 +624,9 @@ def dco_kick(folder, header, cells, law, band):
     n_from = 59
     f = law["f_hz"]
     n_to = int(np.argmin(np.abs(np.log(f[up] / f[lo, n_from]))))
-    t_switch, settle, cycles = SETTLE + 8.3e-9, 8e-9, 4
-    tstop = t_switch + settle + (cycles + 1.5) * 2.2e-9
+    period = 1 / f[lo, n_from]
+    t_switch, settle, cycles = SETTLE + 2.6 * period, 6.5e-9, 2
+    tstop = t_switch + settle + (cycles + 0.8) * period
     r0, c0 = dcorun.rowcol(n_from)
     r1, c1 = dcorun.rowcol(n_to)
     old = {f"b{k}": (lo >> k) & 1 for k in range(3)}
@@ -666,23 +672,20 @@ def measure_all(folder, header, cells, corner):
     with ThreadPoolExecutor(max_workers=16) as pool:
         say("blockruns: DCO law")
         law_f = pool.submit(dco_law, folder, header, cells)
-        say("blockruns: pulse responses, slicer trim table, calibration leak, noise")
-        pulse_f = pool.submit(pulse_runs, folder, header, cells, pool)
+        say("blockruns: pulse responses and calibration leak, slicer trim table, noise")
+        front_f = pool.submit(front_run, folder, header, cells)
         trim_f = pool.submit(trim_table, folder, header, cells, pool)
-        leak_f = pool.submit(leak_run, folder, header, cells)
         noise_f = pool.submit(noise_run, folder, header, cells)
         law = law_f.result()
         say(f"blockruns: DCO law done ({law['cpu_s']:.1f} CPU s)")
         clock_f = pool.submit(clock_run, folder, header, cells, law["band"], law["n_int"])
         kick_f = pool.submit(dco_kick, folder, header, cells, law, law["band"])
-        pulses = pulse_f.result()
-        say(f"blockruns: pulse runs done ({pulses['cpu_s']:.1f} CPU s)")
+        pulses = front_f.result()
+        say(f"blockruns: pulse and cal leak run done ({pulses['cpu_s']:.1f} CPU s)")
         trims = trim_f.result()
         say(f"blockruns: trim table done ({trims['cpu_s']:.1f} CPU s, {trims['redone']} redone)")
         noise = noise_f.result()
         say(f"blockruns: noise done ({noise['cpu_s']:.1f} CPU s)")
-        leak = leak_f.result()
-        say(f"blockruns: cal leak done ({leak['cpu_s']:.1f} CPU s)")
         clock = clock_f.result()
         say(f"blockruns: clock run done ({clock['cpu_s']:.1f} CPU s)")
         # the aperture with the clock buffer's own edge (a 10-90 % time is 0.8 of a ramp)
@@ -710,12 +713,12 @@ def measure_all(folder, header, cells, corner):
         "slicer_noise_v": noise["slicer_noise_v"],
         "slicer_offset_v": [trims["offset_v"]] * 4,
         "trim_v": trims["trim_v"],
-        "cal_leak": leak["cal_leak"],
+        "cal_leak": pulses["cal_leak"],
         "aperture_s": aperture["aperture_s"],
     }
     notes.update(period_s=period, duty_s=clock["duty_s"], edge_10_90_s=clock["edge_10_90_s"], lock_band=law["band"],
                  lock_code=law["n_real"], noise_density=noise["density"], t_int_s=noise["t_int_s"],
-                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, leak, law, clock, kick)),
+                 cpu_s=sum(x["cpu_s"] for x in (pulses, trims, aperture, noise, law, clock, kick)),
                  law_cpu_s=law["cpu_s"],
                  )
     return record, notes

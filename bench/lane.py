@@ -42,6 +42,7 @@ DOUT = ["trained"] + [f"vote{i}" for i in range(5, -1, -1)] + \
        [f"r{i}" for i in range(7, -1, -1)] + ["b2", "b1", "b0"]
 DOUT_PORTS = [DOUT[:14], DOUT[14:46], DOUT[46:]]       # dout_2 [77:64], dout_1, dout_0
 LANE_DRIVEN = set(CODES) | set(TRIMS) | {"dco_rst", "cal", "cal_b"}
+LANE_OUTPUTS = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "clk250", "clk250_b"}
 
 
 class LaneError(RuntimeError):
@@ -140,13 +141,7 @@ def start_run(folder, header, cells, figures, vdd):
     cycles = 4
     tstop = blockruns.SETTLE + (cycles + 2) * 2.2e-9
     text = blockruns.lane_dc_deck(header, cells, band, fine, prop, tstop, ["all"],
-                                  title="DCO start run for the lane")
-    for s, code in enumerate(trims):
-        from slicerrun import trim_levels
-        ts, bits = trim_levels(code)
-        for b, level in zip(range(5, -1, -1), [ts] + bits):
-            text = text.replace(f"vt{s * 6 + 5 - b} trim{s}_{b} 0 0",
-                                f"vt{s * 6 + 5 - b} trim{s}_{b} 0 {{vdd*{level}}}")
+                                  title="DCO start run for the lane", trims=trims)
     sub = Path(folder) / "start"
     sub.mkdir(parents=True, exist_ok=True)
     done = ngspice(sub / "start.sp", text, raw="dcrun.raw")
@@ -167,7 +162,7 @@ def start_run(folder, header, cells, figures, vdd):
         if not m or name == "time" or "#" in name or name.startswith("i("):
             continue
         node = m.group(1)
-        if not node.startswith("xlane."):
+        if not node.startswith("xlane.") and node not in LANE_OUTPUTS:
             continue
         (ic if node.startswith("xlane.xdco.") else nodeset)[node] = float(np.interp(t_ic, t, values))
     return {"ic": ic, "nodeset": nodeset, "period_s": period, "ck0_after_s": ck0_after,

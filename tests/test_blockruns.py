@@ -48,6 +48,27 @@ def test_pulse_outside_run_fails():
     raise AssertionError("a grid beyond the run was accepted")
 
 
+def test_periodic_base_and_pulse_in_one_run():
+    t = np.linspace(0, 20e-9, 20001)
+    kick = 0.003 * np.sin(2 * np.pi * 5e8 * t + 0.4) ** 5               # repeats every 2 ns
+    vd = -0.2 + kick + 2 * bump(t, 6.8e-9, 0.3e-9, 0.05)
+    base = blockruns.periodic_base(t, vd, (1.5e-9, 5.5e-9), 2e-9)
+    p = blockruns.pulse_from_runs(base, (t, vd), 6e-9, 0.0, 5e-12, 1200)
+    k = int(np.argmax(p))
+    assert abs(p[k] - 0.05) < 2e-4, p[k]
+    assert abs(k * 5e-12 - 0.8e-9) < 6e-12, k
+    assert np.max(np.abs(p[k + 400:])) < 1e-4         # the kickback is gone after the pulse
+
+
+def test_periodic_base_short_window_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    try:
+        blockruns.periodic_base(t, np.zeros_like(t), (1e-9, 2e-9), 2e-9)
+    except ValueError:
+        return
+    raise AssertionError("a window shorter than a period was accepted")
+
+
 def test_mid_level():
     dt = 5e-12
     p = np.full(200, 0.1)            # area 0.1 V x 1 ns = one UI at 0.1 V
