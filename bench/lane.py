@@ -40,7 +40,7 @@ DOUT = ["trained"] + [f"vote{i}" for i in range(5, -1, -1)] + \
        [f"trim{s}_{b}" for s in range(3, -1, -1) for b in range(5, -1, -1)] + \
        [f"p{i}" for i in range(7, -1, -1)] + [f"c{i}" for i in range(7, -1, -1)] + \
        [f"r{i}" for i in range(7, -1, -1)] + ["b2", "b1", "b0"]
-DOUT_PORTS = [DOUT[:14], DOUT[14:46], DOUT[46:]]       # dout_2 [77:64], dout_1, dout_0
+# ivlng maps the one output list across the wrapper's three output ports in their order
 LANE_DRIVEN = set(CODES) | set(TRIMS) | {"dco_rst", "cal", "cal_b"}
 LANE_OUTPUTS = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "clk250", "clk250_b"}
 
@@ -197,7 +197,6 @@ def link_lines(j0, t0, nbits):
 def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd):
     lines, victim = link_lines(j0, tx_t0, nbits)
     din_d = " ".join(f"{n}_d" for n in DIN)
-    ports = " ".join(f"[ {' '.join(f'{n}_d' for n in part)} ]" for part in DOUT_PORTS)
     dout_d = " ".join(f"{n}_d" for n in DOUT)
     deck = [
         "* Cirlock lane: transmitter, channel, the transistor lane and the logic in d_cosim",
@@ -224,7 +223,7 @@ def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd
         "cref refclk 0 5f",
         f"aadc [ {' '.join(DIN)} ] [ {din_d} ] adc_in",
         ".model adc_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p",
-        f"alogic [ {din_d} ] {ports} rxlogic",
+        f"alogic [ {din_d} ] [ {dout_d} ] rxlogic",
         "* d_cosim (rtl/cosim/rx_cosim.sv): node lists most significant bit first; output delay",
         "* after a Verilog event 1 ps (the model's default is 1 ns)",
         '.model rxlogic d_cosim simulation="ivlng" sim_args=["rx_cosim.vvp"] delay=1p',
