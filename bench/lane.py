@@ -22,12 +22,15 @@ import spicerun  # noqa: E402
 UI = 1e-9
 BITS_CHECKED = 128        # 32 frames of 4 bits: every PRBS7 pattern once, and one more bit
 PHASE_LIMIT = 20e-12      # refuse to count beyond this (design review R3)
-FILL = 4.5e-9             # the channel's pulse length: transmitter on before the logic runs
+FILL = 3e-9              # the channel fills (the pulse is down to 1e-4 of its peak 2 ns after launch)
 CHECK_AFTER = 12e-9       # first checked frame this long after the logic starts
 TX_SEED = 0x7F            # PRBS7 start states of the victim and the aggressor (the model's)
 AGG_SEED = 0x35
 SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
 SIGN_WORDS = 3            # words voted in each sign run
+# data later than the model's phase: the clock samples early and must vote to slow down
+# (negative in bbpd_vote's convention); data earlier: the clock samples late, vote to speed up
+SIGN_RUNS = (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1))
 REFCLK_PERIOD = 64e-9     # 15.625 MHz
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 
@@ -440,9 +443,7 @@ def main_sign(folder, header, cells, corner, vdd):
     """Two short lanes, transmitter 100 ps late (clock early) and 100 ps early (clock late)."""
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
     sign_errors, means = 0, {}
-    for name, shift, want in (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1)):
-        # data later than the model's phase: the clock samples early and must vote to slow
-        # down (negative); data earlier: the clock samples late and must vote to speed up
+    for name, shift, want in SIGN_RUNS:
         place = placement(figures, start, shift)
         tstop = place["t_release"] + (SIGN_WORDS + 2.5) * 16 * UI
         raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, f"sign_{name}", vdd)

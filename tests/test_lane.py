@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Tests of the lane bench's measurement code"""
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import lane  # noqa: E402
+
+UI = 1e-9
+
+
+def params_with(pulse, dt=5e-12, t0=0.0):
+    return {"victim": np.asarray(pulse, float), "pulse_dt_s": np.array([dt]),
+            "victim_t0_s": np.array([t0])}
+
+
+def test_pulse_centre_known_answer():
+    t = np.arange(0, 6e-9, 5e-12)
+    # a triangle: half-peak crossings at 0.6 and 1.0 ns, centre 0.8 ns
+    pulse = np.clip(1 - np.abs(t - 0.8e-9) / 0.4e-9, 0, None) * 0.1
+    assert abs(lane.pulse_centre(params_with(pulse)) - 0.8e-9) < 1e-13
+    assert abs(lane.pulse_centre(params_with(pulse, t0=0.1e-9)) - 0.9e-9) < 1e-13
+    # a skewed pulse: the centre of its half-peak span, not its peak
+    skew = np.interp(t, [0, 0.5e-9, 0.7e-9, 1.9e-9, 6e-9], [0, 0, 0.1, 0, 0])
+    centre = lane.pulse_centre(params_with(skew))
+    assert abs(centre - (0.6e-9 + 1.3e-9) / 2) < 1e-13, centre
+
+
+def test_placement_known_answer_and_shift():
+    figures = {"tx_bit": 300, "ring_edge_after_tx_ps": 1600.0}
+    start = {"period_s": 2e-9}
+    place = lane.placement(figures, start, 0.0)
+    # first ring edge after the 3 ns fill: 4 ns; bit 300 launched 1.6 ns before it
+    assert abs(place["t_edge"] - 4e-9) < 1e-15
+    t_300 = place["t0"] + (300 - place["j0"]) * UI
+    assert abs(t_300 - 2.4e-9) < 1e-15, t_300
+    assert 0 <= place["t0"] < UI
+    assert abs(place["launch0"] - (t_300 - 300 * UI)) < 1e-15
+    late = lane.placement(figures, start, 100e-12)
+    t_late = late["t0"] + (300 - late["j0"]) * UI
+    assert abs(t_late - t_300 - 100e-12) < 1e-15
+    assert late["t_edge"] == place["t_edge"]
+
+
+def test_votes_twos_complement():
+    t = np.arange(0, 40e-9, 10e-12)
+    word_clk = np.where(np.mod(t, 16e-9) < 8e-9, 0.0, 1.8)     # rises at 8 and 24 ns
+    values = {0: -3, 1: 5}                                        # vote before each rise
+    raw = {"time": t, "v(word_clk)": word_clk}
+    for k in range(6):
+        bit = np.zeros_like(t)
+        for n, value in values.items():
+            code = value & 63
+            m = (t >= n * 16e-9) & (t < (n + 1) * 16e-9)
+            bit[m] = 1.8 * ((code >> k) & 1)
+        raw[f"v(vote{k})"] = bit
+    votes = lane.votes_of(raw, 1.8, 0.0, 40e-9)
+    assert votes == [-3, 5], votes
+
+
+def test_votes_missing_vector_fails():
+    t = np.arange(0, 40e-9, 10e-12)
+    try:
+        lane.votes_of({"time": t, "v(word_clk)": np.zeros_like(t)}, 1.8, 0.0, 40e-9)
+    except lane.LaneError:
+        return
+    raise AssertionError("a raw file without the vote bits was accepted")
+
+
+def test_sign_convention():
+    # data late (transmitter shifted later) means the clock samples early: the vote must slow
+    # the DCO (negative in bbpd_vote's convention), and the opposite for data early
+    assert lane.SIGN_RUNS == (("late_data", lane.SIGN_SHIFT, -1),
+                              ("early_data", -lane.SIGN_SHIFT, +1))
+    assert lane.SIGN_SHIFT > 0
+
+
+def main():
+    tests = [(name, fn) for name, fn in sorted(globals().items())
+             if name.startswith("test_") and callable(fn)]
+    passed = failed = 0
+    for name, fn in tests:
+        try:
+            fn()
+            passed += 1
+            print(f"ok   {name}")
+        except Exception:
+            failed += 1
+            print(f"FAIL {name}")
+            traceback.print_exc()
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
