@@ -522,7 +522,7 @@ def dco_law(folder, header, cells):
 
 
 def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title="",
-                 trims=(0, 0, 0, 0)):
+                 trims=(0, 0, 0, 0), tstart=0.0):
     """The lane (spice/lane.sp) with its codes held by DC levels: the DCO with its real loads."""
     r, c = dcorun.rowcol(n)
     trim_level = {}
@@ -555,7 +555,7 @@ def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title="
         f" {dcorun.T_RELEASE * 1e9 + 0.05:.4g}n 0)",
         f".save {' '.join(save)}",
         ".options rshunt=1e10",
-        f".tran 5p {tstop:.4e} 0 10p",
+        f".tran 5p {tstop:.4e} {tstart:.4e} 10p",
         ".control",
         "set filetype=binary",
         "run",

@@ -141,10 +141,12 @@ def start_run(folder, header, cells, figures, vdd):
     """Lane at the handed-over codes from rest (dco_rst released): every node at o0's rising
     edge after the settle, the ring period, and ck0's delay after that edge."""
     band, fine, prop, trims = code_levels(figures)
-    cycles = 4
-    tstop = blockruns.SETTLE + (cycles + 2) * 2.2e-9
+    cycles = 2
+    tstop = blockruns.SETTLE + (cycles + 1.5) * 2.2e-9
+    # every node is saved, from shortly before the settle ends
     text = blockruns.lane_dc_deck(header, cells, band, fine, prop, tstop, ["all"],
-                                  title="DCO start run for the lane", trims=trims)
+                                  title="DCO start run for the lane", trims=trims,
+                                  tstart=blockruns.SETTLE - 0.2e-9)
     sub = Path(folder) / "start"
     sub.mkdir(parents=True, exist_ok=True)
     done = ngspice(sub / "start.sp", text, raw="dcrun.raw")
