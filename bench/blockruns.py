@@ -205,7 +205,7 @@ def write_params(path, record):
         if name == "corner":
             lines.append(f"corner {value}")
             continue
-        values = np.atleast_1d(np.asarray(value, dtype=float))
+        values = np.asarray(value, dtype=float).ravel()
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise ValueError(f"write_params: {name} is empty or not finite")
         lines.append(name + " " + " ".join(f"{x:.9g}" for x in values))

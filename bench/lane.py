@@ -394,6 +394,8 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
     deck, victim = lane_deck(header, cells, start, place["j0"], place["t0"], nbits,
                              place["t_release"], tstop, f"{name}.raw", vdd)
     done = ngspice(folder / f"{name}.sp", deck, raw=f"{name}.raw")
+    if "rx_cosim: ERROR" in done.log or "rx_cosim: band" not in done.log:
+        raise LaneError(f"the logic did not load the model's state (log {folder / name}.log)")
     say(f"{name}_cpu_s = {done.cpu_s:.1f}")
     op = re.findall(r"(?i)gmin stepping", done.log)
     say(f"{name}_gmin_stepping = {len(op)}")

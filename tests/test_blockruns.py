@@ -207,9 +207,12 @@ def test_kick_missing_edge_fails():
 def test_params_round_trip_and_bad_values():
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "params.txt"
+        table = np.arange(16.0).reshape(2, 8) * 1e6
         blockruns.write_params(path, {"corner": "tt_027C_1v80", "ui_s": 1e-9,
-                                      "trim_v": [-1e-3, 0.0, 2.5e-3]})
+                                      "trim_v": [-1e-3, 0.0, 2.5e-3], "dco_f_hz": table})
         back = blockruns.read_params(path)
+        # a table of bands by codes goes out row by row: index 8 b + n here
+        assert back["dco_f_hz"][8 * 1 + 3] == table[1, 3]
         assert back["corner"] == "tt_027C_1v80"
         assert back["ui_s"][0] == 1e-9
         assert list(back["trim_v"]) == [-1e-3, 0.0, 2.5e-3]
