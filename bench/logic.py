@@ -16,7 +16,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-from model import BenchError, parse  # noqa: E402
+from model import BenchError, build_model, parse  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
@@ -98,10 +98,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    say("make -s model")
-    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-    if build.returncode != 0 or not MODEL.exists():
-        print(f"logic.py: error: make model failed:\n{build.stdout}\n{build.stderr}", file=sys.stderr)
+    try:
+        build_model()
+    except BenchError as error:
+        print(f"logic.py: error: {error}", file=sys.stderr)
         return 1
 
     misses = []

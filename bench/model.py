@@ -6,6 +6,7 @@ environment. By hand: --corner C (build/hand/C.spice and spice/*.sp); --params F
 model on a parameter file instead of block runs (development only; it says so).
 """
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -88,6 +89,19 @@ def jitter_tolerance(point, low=JTOL_LOW, high=JTOL_HIGH, steps=JTOL_STEPS):
     return measure.bisect(lambda uipp: point(uipp) > 0, low, high, steps)
 
 
+def build_model():
+    """make -s model, one process at a time: signoff runs the corners side by side."""
+    say("make -s model")
+    lock_path = ROOT / "build" / "model.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    if build.returncode != 0 or not MODEL.exists():
+        raise BenchError(f"make model failed:\n{build.stdout}\n{build.stderr}")
+
+
 def block_params(args, folder):
     """Parameter file from block runs at the corner (bench/blockruns.py)."""
     if args.params:
@@ -154,11 +168,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
 
-    # the model, rebuilt from rtl/ and model/
-    say("make -s model")
-    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-    if build.returncode != 0 or not MODEL.exists():
-        raise BenchError(f"make model failed:\n{build.stdout}\n{build.stderr}")
+    build_model()
 
     params = block_params(args, folder)
     blocks_cpu = cpu_children()
