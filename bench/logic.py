@@ -1,139 +1,80 @@
 #!/usr/bin/env python3
-"""Cirlock bench logic: the Verilated rx_logic with its loops closed around the model, and the
-logic's reset test in Icarus.
-
-    build/venv/bin/python bench/logic.py [--jobs 2]
-
-Each case runs the model (build/model/cirlock_model) on the first-cut parameters at typical:
-no process corner bears on the logic. A case that misses stays listed as a miss.
-"""
+"""Logic bench: the Icarus bench of rx_logic and the reset test (Cirlock architecture, Benches)."""
 import argparse
+import re
+import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-from model import BenchError, build_model, parse  # noqa: E402
+import logic_reset  # noqa: E402
 
-MODEL = ROOT / "build" / "model" / "cirlock_model"
-PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
-RESET_TEST = HERE / "logic_reset.py"
-NEVER = 1e9           # the model's figure for an event that did not happen
-LIMIT_US = 600        # reset to TRAINED, simulated
-CAL_LIMIT_US = 40     # twice the calibration's worst case
-
-# The first-cut table holds 500 MHz at band 3, code 33, 8 % a band and 0.162 % a code. These
-# scales move 500 MHz to band 0, code 2 and to band 7, code 61: the fine code's two ends.
-LOW_END_SCALE = 1.3245
-HIGH_END_SCALE = 0.7025
-
-BRING_UP = ["trained_us", "t_offset_cal_us", "restarts", "cal_residual_mv", "cal_fail_bits"]
-
-# name: (model case, options, figures needed, check on the figures, what the check asks)
-CASES = {
-    "bring_up_in_traffic": (
-        "lock", dict(ppm=100, bits=1e5, label="lock"), BRING_UP + ["errors_lock"],
-        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0 and f["cal_fail_bits"] == 0,
-        "trained from reset with the far end sending, no errors over 1e5 bits, no cal_fail"),
-    "cal_in_traffic": (
-        "lock", dict(ppm=100, bits=1e4, label="lock", seed=2), BRING_UP,
-        lambda f: f["cal_residual_mv"] <= 12 and f["cal_fail_bits"] == 0,
-        "calibration with the far end sending (cal leak applied) leaves every slicer within 12 mV"),
-    "cal_offset_beyond_trim": (
-        "lock", dict(bits=1e4, label="lock", extra_offset_mv="0:100"), BRING_UP,
-        lambda f: int(f["cal_fail_bits"]) & 1 and f["t_offset_cal_us"] < CAL_LIMIT_US,
-        "D0 offset 100 mV beyond the spread: cal_fail[0] set, calibration ends in time"),
-    "cal_stuck_slicer": (
-        "lock", dict(bits=1e4, label="lock", stuck="1:1"), BRING_UP,
-        lambda f: int(f["cal_fail_bits"]) & 2 and f["t_offset_cal_us"] < CAL_LIMIT_US,
-        "E90 decision stuck at 1: cal_fail[1] set, calibration ends in time"),
-    "fine_low_end": (
-        "lock", dict(bits=1e5, label="lock", dco_scale=LOW_END_SCALE), BRING_UP + ["errors_lock"],
-        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
-        "500 MHz at band 0, code 2: trained, no errors over 1e5 bits"),
-    "fine_high_end": (
-        "lock", dict(bits=1e5, label="lock", dco_scale=HIGH_END_SCALE), BRING_UP + ["errors_lock"],
-        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
-        "500 MHz at band 7, code 61: trained, no errors over 1e5 bits"),
-    "hand_off_up": (
-        "drift", dict(bits=3e6, drift=-0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
-        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
-        "DCO slowing 14 % after training: two band steps up, no errors over 3e6 bits"),
-    "hand_off_down": (
-        "drift", dict(bits=3e6, drift=0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
-        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
-        "DCO speeding 14 % after training: two band steps down, no errors over 3e6 bits"),
-    "watchdog_stopped_dco": (
-        "stop-dco", dict(bits=1e5), BRING_UP + ["stop_watchdog_trips", "stop_retrained_us", "stop_errors"],
-        lambda f: f["stop_watchdog_trips"] >= 1 and f["stop_retrained_us"] < NEVER and f["stop_errors"] == 0,
-        "ring latched after training: the watchdog restarts it and the lane trains again, no errors"),
-}
+SUMMARY = re.compile(r"^tb_rx_logic: (\d+) passed, (\d+) failed$", re.M)
 
 
-def say(text):
-    print(f"# {text}", flush=True)
+class BenchError(Exception):
+    pass
 
 
-def run_case(name):
-    case, options, need, check, about = CASES[name]
-    args = [str(MODEL), str(PARAMS), case, "--limit-us", str(LIMIT_US)]
-    for key, value in options.items():
-        args += [f"--{key.replace('_', '-')}", str(value)]
-    proc = subprocess.run(args, capture_output=True, text=True)
-    if proc.returncode != 0:
-        return name, False, f"the model exited {proc.returncode}: {proc.stderr.strip()}"
-    try:
-        figures = parse(proc.stdout, need, name)
-    except BenchError as error:
-        return name, False, str(error)
-    shown = ", ".join(f"{key} {figures[key]:g}" for key in need)
-    return name, bool(check(figures)), f"{about} ({shown})"
+def run_tb(root):
+    """Compile and run rtl/tb/tb_rx_logic.sv; returns (passed, failed, failing lines)."""
+    rtl = root / "rtl"
+    files = [str(root / f) for f in (rtl / "files.txt").read_text().split()]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    with tempfile.TemporaryDirectory() as tmp:
+        vvp = Path(tmp) / "tb_rx_logic.vvp"
+        print("logic: compiling tb_rx_logic", flush=True)
+        done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(rtl / "tb"),
+                               "-o", str(vvp), "-s", "tb_rx_logic", *files,
+                               str(rtl / "tb" / "tb_rx_logic.sv")], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError("iverilog failed:\n" + done.stdout + done.stderr)
+        print("logic: running tb_rx_logic (about 2 CPU minutes)", flush=True)
+        done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp)
+    if done.returncode != 0:
+        raise BenchError("tb_rx_logic did not finish:\n" + done.stdout[-2000:] + done.stderr)
+    for line in done.stdout.splitlines():
+        if line.startswith(("system:", "latency:", "offset_cal")):
+            print(f"logic: {line}")
+    return parse_tb(done.stdout)
+
+
+def parse_tb(text):
+    """(passed, failed, FAIL lines) from the bench's output; the summary must be there once."""
+    found = SUMMARY.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} summary lines in the bench's output, not 1")
+    fails = [line for line in text.splitlines() if line.startswith("FAIL")]
+    passed, failed = int(found[0][0]), int(found[0][1])
+    if failed != len(fails):
+        raise BenchError(f"summary says {failed} failed, {len(fails)} FAIL lines")
+    if passed + failed == 0:
+        raise BenchError("no case ran")
+    return passed, failed, fails
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--root", type=Path, default=ROOT, help="repository root holding rtl/")
     args = parser.parse_args()
-
+    root = args.root.resolve()
     try:
-        build_model()
-    except BenchError as error:
-        print(f"logic.py: error: {error}", file=sys.stderr)
+        passed, failed, fails = run_tb(root)
+        for line in fails:
+            print(f"logic: {line}")
+        print(f"logic: tb_rx_logic {passed} passed, {failed} failed", flush=True)
+        unknown = logic_reset.run(root)
+    except (BenchError, logic_reset.ResetTestError, OSError, ValueError) as err:
+        print(f"logic: ERROR: {err}", file=sys.stderr)
         return 1
-
-    misses = []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for name, passed, detail in pool.map(run_case, CASES):
-            say(f"case {name}: {'pass' if passed else 'MISS'}: {detail}")
-            if not passed:
-                misses.append(name)
-    for name in misses:
-        say(f"listed miss: {name}")
-    print(f"failures = {len(misses)}")
-    print(f"cases = {len(CASES)}")
-
-    # the reset test in Icarus, its figure passed through
-    if not RESET_TEST.exists():
-        print(f"logic.py: error: the reset test {RESET_TEST.name} is missing", file=sys.stderr)
-        return 1
-    say(f"reset test: {RESET_TEST.name}")
-    proc = subprocess.run([sys.executable, str(RESET_TEST)], cwd=ROOT, capture_output=True, text=True)
-    for line in proc.stdout.splitlines():
-        if line.startswith("#"):
-            print(line, flush=True)
-    try:
-        unknown = parse("\n".join(l for l in proc.stdout.splitlines() if "=" in l or l.startswith("#")),
-                        ["reset_unknown_bits"], RESET_TEST.name)["reset_unknown_bits"]
-    except BenchError as error:
-        print(f"logic.py: error: {error}", file=sys.stderr)
-        return 1
-    if proc.returncode != 0:
-        print(f"logic.py: error: {RESET_TEST.name} exited {proc.returncode}", file=sys.stderr)
-        return 1
-    print(f"reset_unknown_bits = {unknown:g}")
+    print(f"failures = {failed}")
+    print(f"reset_unknown_bits = {unknown}")
     return 0
 
 
