@@ -597,10 +597,12 @@ def clock_run(folder, header, cells, band, n, prop=0, cycles=2, vddo_mv=0.0, nam
     return figs
 
 
-def kick_from_edges(edges, t_switch, settle, cycles):
+def kick_from_edges(edges, t_switch, settle, cycles, ratio=None):
     """Phase step at t_switch (s; > 0 = later edges): the line through the edges after the
     settle, against edge number, taken back to the switch, less the switch instant. Edges are
-    numbered in order, so the list must hold every edge (a clock that skips one is refused)."""
+    numbered in order, so the list must hold every edge (a clock that skips one is refused).
+    ratio: the new period over the old one, when known (the law's), fixes the slope after the
+    switch, so that the mirror's last few ps of settling do not tilt the line."""
     edges = np.asarray(edges, float)
     index = np.arange(len(edges))
     before = index[edges < t_switch][-(cycles + 1):]
@@ -611,7 +613,11 @@ def kick_from_edges(edges, t_switch, settle, cycles):
     if np.max(gaps) > 1.5 * np.min(gaps):
         raise ValueError("kick_from_edges: the clock skipped an edge")
     t1, a1 = np.polyfit(before, edges[before], 1)
-    t2, a2 = np.polyfit(after, edges[after], 1)
+    if ratio is None:
+        t2, a2 = np.polyfit(after, edges[after], 1)
+    else:
+        t2 = t1 * ratio
+        a2 = float(np.mean(edges[after] - t2 * after))
     at_switch = (t_switch - a1) / t1
     return float(a2 + t2 * at_switch - t_switch)
 
@@ -625,8 +631,8 @@ def dco_kick(folder, header, cells, law, band):
     f = law["f_hz"]
     n_to = int(np.argmin(np.abs(np.log(f[up] / f[lo, n_from]))))
     period = 1 / f[lo, n_from]
-    t_switch, settle, cycles = SETTLE + 2.6 * period, 6.5e-9, 2
-    tstop = t_switch + settle + (cycles + 0.8) * period
+    t_switch, settle, cycles = SETTLE + 3.5 * period, 10e-9, 2
+    tstop = t_switch + settle + (cycles + 1.5) * period
     r0, c0 = dcorun.rowcol(n_from)
     r1, c1 = dcorun.rowcol(n_to)
     old = {f"b{k}": (lo >> k) & 1 for k in range(3)}
@@ -656,7 +662,7 @@ def dco_kick(folder, header, cells, law, band):
     d = rawfile.read(sub / "kick.raw")
     edges = measurement.crossings(d["time"], d["v(ck0)"], float(np.median(d["v(vddo)"])) / 2)
     edges = edges[edges > SETTLE]
-    kick = kick_from_edges(edges, t_switch, settle, cycles)
+    kick = kick_from_edges(edges, t_switch, settle, cycles, ratio=f[lo, n_from] / f[up, n_to])
     # the residual step of the codes is in the line after the switch, not in the kick
     return {"kick_s": kick, "from": (lo, n_from), "to": (up, n_to), "cpu_s": done.cpu_s}
 

@@ -404,6 +404,11 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
 
 def main_lane(folder, header, cells, corner, vdd):
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
+    lane_from(folder, header, cells, params_path, params, figures, start, vdd)
+
+
+def lane_from(folder, header, cells, params_path, params, figures, start, vdd):
+    """The lane from a handed-over state, its analysis against the model."""
     aperture = float(params["aperture_s"][0])
     centre = pulse_centre(params)
     place = placement(figures, start, 0.0)

@@ -190,6 +190,9 @@ def test_kick_known_answer_and_sign():
     assert abs(kick - 90e-12) < 1e-13, kick
     early = blockruns.kick_from_edges(np.concatenate([before, after - 180e-12]), t_switch, 4e-9, 4)
     assert abs(early + 90e-12) < 1e-13, early
+    fixed = blockruns.kick_from_edges(np.concatenate([before, after]), t_switch, 4e-9, 4,
+                                      ratio=0.99)
+    assert abs(fixed - 90e-12) < 1e-13, fixed
 
 
 def test_kick_missing_edge_fails():
