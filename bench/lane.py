@@ -94,9 +94,12 @@ def run_model(params, case, folder, *options):
     return figures, (hexes[0] if hexes else None)
 
 
-def train(folder, params):
+def train(folder, params, ppm):
+    """The model to TRAINED with the transistor lane's own slicers: the block runs' offsets and
+    no stated spread (the lane's slicers have no mismatch), the transmitter at `ppm`."""
     state = Path(folder) / "logic_state.txt"
-    figures, state_hex = run_model(params, "train", folder, "--state-file", state)
+    figures, state_hex = run_model(params, "train", folder, "--state-file", state,
+                                   "--spread-mv", 0, "--ppm", ppm)
     need = ["tx_bit", "phase_tx_ps", "band", "fine", "prop_cells", "trim0", "trim1", "trim2",
             "trim3", "ring_edge_after_tx_ps", "period_ps"]
     missing = [name for name in need if name not in figures]
@@ -105,11 +108,12 @@ def train(folder, params):
     return figures
 
 
-def superpose(folder, params, instants, indices, launch0):
-    """The model's pulse superposition at lane instants (instants counted from bit 0's launch)."""
+def superpose(folder, params, instants, indices):
+    """The model's pulse superposition at instants counted from bit 0's launch (its own
+    transmitter, bit j launched at j UI)."""
     pairs = Path(folder) / "superpose_pairs.txt"
     out = Path(folder) / "superpose_out.txt"
-    pairs.write_text("".join(f"{t - launch0:.6e} {j}\n" for t, j in zip(instants, indices)))
+    pairs.write_text("".join(f"{t:.9e} {j}\n" for t, j in zip(instants, indices)))
     run_model(params, "superpose", folder, "--pairs", pairs, "--out", out)
     table = np.loadtxt(out, comments="#", ndmin=2)
     if table.shape[0] != len(instants):
@@ -177,7 +181,7 @@ def start_run(folder, header, cells, figures, vdd):
 # ---------------------------------------------------------------------------------------------
 # the lane deck
 
-def link_lines(j0, t0, nbits):
+def link_lines(j0, t0, nbits, bit):
     """Victim from model bit j0 launched at t0, aggressor half a UI later, the coupled channel."""
     victim = prbs.prbs7(127 + nbits, TX_SEED)
     aggressor = prbs.prbs7(127 + nbits, AGG_SEED)
@@ -186,9 +190,9 @@ def link_lines(j0, t0, nbits):
     return [
         "* victim transmitter: the model's PRBS7 from bit j0 on; aggressor on the neighbouring",
         "* trace, its own PRBS7, edges half a UI after the victim's",
-        f"vtx dtx 0 PWL({prbs.pwl(victim, ui=UI, t0=t0)})",
+        f"vtx dtx 0 PWL({prbs.pwl(victim, ui=bit, t0=t0)})",
         "xtx dtx 0 tp tn txdrv",
-        f"vag dag 0 PWL({prbs.pwl(aggressor, ui=UI, t0=t0 + UI / 2)})",
+        f"vag dag 0 PWL({prbs.pwl(aggressor, ui=bit, t0=t0 + bit / 2)})",
         "xtxa dag 0 ap an txdrv",
         "xch tp tn padp padn ap an apr anr chan25",
         "xrx padp padn rxpads",
@@ -199,8 +203,8 @@ def link_lines(j0, t0, nbits):
     ], victim
 
 
-def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd):
-    lines, victim = link_lines(j0, tx_t0, nbits)
+def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd, bit):
+    lines, victim = link_lines(j0, tx_t0, nbits, bit)
     din_d = " ".join(f"{n}_d" for n in DIN)
     dout_d = " ".join(f"{n}_d" for n in DOUT)
     deck = [
@@ -276,18 +280,19 @@ def build_logic(folder):
         raise LaneError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def placement(figures, start, shift):
+def placement(figures, start, shift, bit=UI):
     """Where the lane's transmitter goes: model bit j launches ring_edge_after_tx before the
-    lane's ring edge K (the first after the fill), plus `shift` (> 0: data later, clock early)."""
+    lane's ring edge K (the first after the fill), plus `shift` (> 0: data later, clock early).
+    bit: the transmitter's bit time (UI at 0 ppm)."""
     period = start["period_s"]
     k = int(np.ceil(FILL / period))
     t_edge = k * period
     j = int(figures["tx_bit"])
     t_j = t_edge - figures["ring_edge_after_tx_ps"] * 1e-12 + shift
-    back = int(np.floor(t_j / UI))
-    j0, t0 = j - back, t_j - back * UI
-    return {"j0": j0, "t0": t0, "t_edge": t_edge, "launch0": t0 - j0 * UI,
-            "t_release": t_edge - 0.3e-9}
+    back = int(np.floor(t_j / bit))
+    j0, t0 = j - back, t_j - back * bit
+    return {"j0": j0, "t0": t0, "t_edge": t_edge, "launch0": t0 - j0 * bit,
+            "t_release": t_edge - 0.3e-9, "bit": bit}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -336,13 +341,14 @@ def analyse(folder, raw, victim, place, centre, aperture, vdd, figures):
     # reached the sampler at least 1 ns before its capture
     lane_launch0 = place["t0"]                      # lane bit 0 is model bit j0
     shift = place["j0"] % 127
+    bit = place["bit"]
     centres, indices = [], []
     for i, tc in enumerate(capture):
         k = (offset + i - shift) % 127
-        while lane_launch0 + centre + (k + 127) * UI <= tc - UI:
+        while lane_launch0 + centre + (k + 127) * bit <= tc - UI:
             k += 127
         indices.append(place["j0"] + k)
-        centres.append(lane_launch0 + centre + k * UI)
+        centres.append(lane_launch0 + centre + k * bit)
     centres = np.array(centres)
     pos = np.clip(np.searchsorted(samples, centres), 1, len(samples) - 1)
     own = np.where(np.abs(samples[pos] - centres) < np.abs(samples[pos - 1] - centres),
@@ -357,26 +363,27 @@ def analyse(folder, raw, victim, place, centre, aperture, vdd, figures):
     e_vdd = float(np.trapezoid(-vdd * vec(raw, "vdd#branch", "i(vdd)")[win], t[win]))
     e_vddo = float(np.trapezoid(-vdd * vec(raw, "vddo#branch", "i(vddo)")[win], t[win]))
     # the lane's phase as the model states it: D0/D180 instant minus its bit's launch + UI/2
-    launch = lane_launch0 + (np.array(indices) - place["j0"]) * UI
-    phase = own - launch - UI / 2
+    launch = lane_launch0 + (np.array(indices) - place["j0"]) * bit
+    phase = own - launch - bit / 2
     np.savez(folder / "eye.npz", t=t[win], vd=vd[win], own=own, labels=np.array(labels),
              theta=theta, low1=low1, high0=high0)
     return {"errors": errors, "received": len(received), "own": own, "indices": indices,
             "labels": labels, "lane_margin": lane_margin, "height": height, "width": width,
             "centre_ui": centre_ui, "energy_pj": (e_vdd + e_vddo) / len(own) * 1e12,
             "energy_vdd_pj": e_vdd / len(own) * 1e12, "energy_vddo_pj": e_vddo / len(own) * 1e12,
-            "phase": phase, "votes": votes_of(raw, vdd, lo_t, hi_t)}
+            "phase": phase, "after_launch": own - launch,
+            "votes": votes_of(raw, vdd, lo_t, hi_t)}
 
 
 # ---------------------------------------------------------------------------------------------
 
-def prepare(folder, header, cells, corner, vdd):
+def prepare(folder, header, cells, corner, vdd, ppm):
     """Block runs, the model to TRAINED, the DCO start run."""
     say("lane: block runs")
     params_path = blockruns.measure(folder / "blocks", header, cells, corner)
     params = blockruns.read_params(params_path)
     say("lane: the model to TRAINED")
-    figures = train(folder, params_path)
+    figures = train(folder, params_path, ppm)
     for name in ("band", "fine", "prop_cells", "trim0", "trim1", "trim2", "trim3", "tx_bit",
                  "phase_tx_ps", "ring_edge_after_tx_ps"):
         say(f"model_{name} = {figures[name]:.6g}")
@@ -390,9 +397,9 @@ def prepare(folder, header, cells, corner, vdd):
 
 
 def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
-    nbits = int(np.ceil((tstop - place["t0"]) / UI)) + 2
+    nbits = int(np.ceil((tstop - place["t0"]) / place["bit"])) + 2
     deck, victim = lane_deck(header, cells, start, place["j0"], place["t0"], nbits,
-                             place["t_release"], tstop, f"{name}.raw", vdd)
+                             place["t_release"], tstop, f"{name}.raw", vdd, place["bit"])
     done = ngspice(folder / f"{name}.sp", deck, raw=f"{name}.raw")
     if "rx_cosim: ERROR" in done.log or "rx_cosim: band" not in done.log:
         raise LaneError(f"the logic did not load the model's state (log {folder / name}.log)")
@@ -402,16 +409,16 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
     return rawfile.read(folder / f"{name}.raw"), victim
 
 
-def main_lane(folder, header, cells, corner, vdd):
-    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
-    lane_from(folder, header, cells, params_path, params, figures, start, vdd)
+def main_lane(folder, header, cells, corner, vdd, ppm):
+    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd, ppm)
+    lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm)
 
 
-def lane_from(folder, header, cells, params_path, params, figures, start, vdd):
+def lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm=0.0):
     """The lane from a handed-over state, its analysis against the model."""
     aperture = float(params["aperture_s"][0])
     centre = pulse_centre(params)
-    place = placement(figures, start, 0.0)
+    place = placement(figures, start, 0.0, UI / (1 + ppm * 1e-6))
     tstop = place["t_release"] + CHECK_AFTER + (BITS_CHECKED + 12) * UI
     say(f"lane: the transistor lane, {tstop * 1e9:.1f} ns")
     raw, victim = run_lane(folder, header, cells, start, figures, place, tstop, "lane", vdd)
@@ -421,7 +428,9 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd):
     # the model's data sampling instants: its handover phase carried on at each bit (the model
     # prints no trajectory after the handover)
     phase_error = float(np.sqrt(np.mean((a["phase"] - model_phase) ** 2)))
-    model_v = superpose(folder, params_path, a["own"], a["indices"], place["launch0"])
+    # each instant as its offset from its own bit's launch, on the model's transmitter
+    model_v = superpose(folder, params_path, np.array(a["indices"]) * UI + a["after_launch"],
+                        a["indices"])
     model_margin = float(np.min(np.where(np.array(a["labels"]) == 1, model_v, -model_v)))
     lane_margin = float(np.min(a["lane_margin"]))
     refuse = abs(phase_start - model_phase) > PHASE_LIMIT
@@ -448,12 +457,12 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd):
         say(f"words_voted = {len(a['votes'])}")
 
 
-def main_sign(folder, header, cells, corner, vdd):
+def main_sign(folder, header, cells, corner, vdd, ppm):
     """Two short lanes, transmitter 100 ps late (clock early) and 100 ps early (clock late)."""
-    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
+    params_path, params, figures, start = prepare(folder, header, cells, corner, vdd, ppm)
     sign_errors, means = 0, {}
     for name, shift, want in SIGN_RUNS:
-        place = placement(figures, start, shift)
+        place = placement(figures, start, shift, UI / (1 + ppm * 1e-6))
         tstop = place["t_release"] + (SIGN_WORDS + 2.5) * 16 * UI
         raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, f"sign_{name}", vdd)
         votes = votes_of(raw, vdd, place["t_release"] + 16 * UI, tstop)
@@ -471,6 +480,8 @@ def main():
     parser = argparse.ArgumentParser(description="The Cirlock lane from the model's state")
     parser.add_argument("--corner", default="tt_027C_1v80")
     parser.add_argument("--sign", action="store_true", help="the two short sign runs")
+    parser.add_argument("--ppm", type=float, default=0.0,
+                        help="transmitter frequency offset of the model and the lane (hand runs)")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build" / "hand" / f"{corner}.spice")
@@ -481,7 +492,7 @@ def main():
     try:
         cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
         (main_sign if args.sign else main_lane)(folder.resolve(), header.resolve(),
-                                                cells.resolve(), corner, vdd)
+                                                cells.resolve(), corner, vdd, args.ppm)
     except (LaneError, blockruns.BlockRunError, RuntimeError, ValueError) as error:
         fail(str(error))
 
