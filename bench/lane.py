@@ -2,6 +2,7 @@
 """The Cirlock lane from the model's state"""
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -27,7 +28,8 @@ CHECK_AFTER = 12e-9       # first checked frame this long after the logic starts
 TX_SEED = 0x7F            # PRBS7 start states of the victim and the aggressor (the model's)
 AGG_SEED = 0x35
 SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
-SIGN_WORDS = 3            # words voted in each sign run
+SIGN_AFTER = 31e-9        # each sign run goes on this long after the logic starts
+SIGN_WORKERS = 2          # the two sign runs side by side
 # data later than the model's phase: the clock samples early and must vote to slow down
 # (negative in bbpd_vote's convention); data earlier: the clock samples late, vote to speed up
 SIGN_RUNS = (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1))
@@ -305,14 +307,15 @@ def lane_instants(raw, aperture, vdd):
     return np.sort(both) + aperture
 
 
-def votes_of(raw, vdd, lo, hi):
-    """The logic's word votes (two's complement from the bridges), read before each word clock."""
+def votes_of(raw, vdd, lo, hi, after=2e-9):
+    """The logic's word votes (two's complement from the bridges), read `after` each rising
+    word clock in (lo, hi): the vote register loads on that edge."""
     t = raw["time"]
     bits = [vec(raw, f"vote{k}") for k in range(6)]
     clocks = measure.crossings(t, vec(raw, "word_clk"), vdd / 2)
     votes = []
-    for tw in clocks[(clocks > lo) & (clocks < hi)]:
-        value = sum((int(np.interp(tw - 0.5e-9, t, bits[k]) > vdd / 2) << k) for k in range(6))
+    for tw in clocks[(clocks > lo) & (clocks + after < hi)]:
+        value = sum((int(np.interp(tw + after, t, bits[k]) > vdd / 2) << k) for k in range(6))
         votes.append(value - 64 if value >= 32 else value)
     return votes
 
@@ -458,20 +461,33 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd, p
 
 
 def main_sign(folder, header, cells, corner, vdd, ppm):
-    """Two short lanes, transmitter 100 ps late (clock early) and 100 ps early (clock late)."""
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd, ppm)
-    sign_errors, means = 0, {}
-    for name, shift, want in SIGN_RUNS:
-        place = placement(figures, start, shift, UI / (1 + ppm * 1e-6))
-        tstop = place["t_release"] + (SIGN_WORDS + 2.5) * 16 * UI
-        raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, f"sign_{name}", vdd)
-        votes = votes_of(raw, vdd, place["t_release"] + 16 * UI, tstop)
+    sign_runs(folder, header, cells, figures, start, vdd, ppm)
+
+
+def sign_runs(folder, header, cells, figures, start, vdd, ppm=0.0):
+    """Two short lanes side by side, transmitter 100 ps late (clock early) and 100 ps early
+    (clock late), each until the first whole word's vote is out."""
+    runs = {}
+    with ThreadPoolExecutor(max_workers=SIGN_WORKERS) as pool:
+        for name, shift, want in SIGN_RUNS:
+            place = placement(figures, start, shift, UI / (1 + ppm * 1e-6))
+            # the first whole word's vote: 4 groups, 2 register edges and a word clock after
+            # the release, at most 7 clk250 periods and the bridges' delay
+            tstop = place["t_release"] + SIGN_AFTER
+            runs[name] = (place, tstop, want, pool.submit(
+                run_lane, folder, header, cells, start, figures, place, tstop, f"sign_{name}",
+                vdd))
+    sign_errors = 0
+    for name, (place, tstop, want, future) in runs.items():
+        raw, _ = future.result()
+        votes = votes_of(raw, vdd, place["t_release"], tstop)
         if not votes:
             raise LaneError(f"the {name} run read no word vote")
-        means[name] = float(np.mean(votes))
+        mean = float(np.mean(votes))
         say(f"votes_{name} = {' '.join(str(v) for v in votes)}")
-        say(f"vote_mean_{name} = {means[name]:.3f}")
-        if not np.sign(means[name]) == want:
+        say(f"vote_mean_{name} = {mean:.3f}")
+        if np.sign(mean) != want:
             sign_errors += 1
     say(f"sign_errors = {sign_errors}")
 

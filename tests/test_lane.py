@@ -49,13 +49,13 @@ def test_placement_known_answer_and_shift():
 def test_votes_twos_complement():
     t = np.arange(0, 40e-9, 10e-12)
     word_clk = np.where(np.mod(t, 16e-9) < 8e-9, 0.0, 1.8)     # rises at 8 and 24 ns
-    values = {0: -3, 1: 5}                                        # vote before each rise
+    values = {0: 7, 1: -3, 2: 5}                       # the register loads on each rise
     raw = {"time": t, "v(word_clk)": word_clk}
     for k in range(6):
         bit = np.zeros_like(t)
         for n, value in values.items():
             code = value & 63
-            m = (t >= n * 16e-9) & (t < (n + 1) * 16e-9)
+            m = (t >= n * 16e-9 - 7.9e-9) & (t < (n + 1) * 16e-9 - 7.9e-9)
             bit[m] = 1.8 * ((code >> k) & 1)
         raw[f"v(vote{k})"] = bit
     votes = lane.votes_of(raw, 1.8, 0.0, 40e-9)
