@@ -446,6 +446,8 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd, p
     say(f"phase_lane_ps = {phase_start * 1e12:.2f}")
     say(f"phase_model_ps = {model_phase * 1e12:.2f}")
     say(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    say("# phase_error_ps: rms over the checked bits of the lane's phase against the model's phase"
+        " at the handover (the model gives no trajectory after it)")
     say(f"eye_height_mv = {a['height'] * 1e3:.2f}")
     say(f"eye_width_ui = {a['width']:.3f}")
     say(f"eye_centre_ui = {a['centre_ui']:.3f}")
