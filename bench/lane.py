@@ -28,7 +28,7 @@ CHECK_AFTER = 12e-9       # first checked frame this long after the logic starts
 TX_SEED = 0x7F            # PRBS7 start states of the victim and the aggressor (the model's)
 AGG_SEED = 0x35
 SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
-SIGN_AFTER = 31e-9        # each sign run goes on this long after the logic starts
+SIGN_AFTER = 25e-9        # each sign run goes on this long after the logic starts
 SIGN_WORKERS = 2          # the two sign runs side by side
 # data later than the model's phase: the clock samples early and must vote to slow down
 # (negative in bbpd_vote's convention); data earlier: the clock samples late, vote to speed up
@@ -307,7 +307,7 @@ def lane_instants(raw, aperture, vdd):
     return np.sort(both) + aperture
 
 
-def votes_of(raw, vdd, lo, hi, after=2e-9):
+def votes_of(raw, vdd, lo, hi, after=0.5e-9):
     """The logic's word votes (two's complement from the bridges), read `after` each rising
     word clock in (lo, hi): the vote register loads on that edge."""
     t = raw["time"]
@@ -474,8 +474,8 @@ def sign_runs(folder, header, cells, figures, start, vdd, ppm=0.0):
     with ThreadPoolExecutor(max_workers=SIGN_WORKERS) as pool:
         for name, shift, want in SIGN_RUNS:
             place = placement(figures, start, shift, UI / (1 + ppm * 1e-6))
-            # the first whole word's vote: 4 groups, 2 register edges and a word clock after
-            # the release, at most 7 clk250 periods and the bridges' delay
+            # a partial word's vote and, for most loaded word phases, the first whole word's:
+            # 23 ns after the release at typical with the word phase at 0
             tstop = place["t_release"] + SIGN_AFTER
             runs[name] = (place, tstop, want, pool.submit(
                 run_lane, folder, header, cells, start, figures, place, tstop, f"sign_{name}",

@@ -55,7 +55,7 @@ def test_votes_twos_complement():
         bit = np.zeros_like(t)
         for n, value in values.items():
             code = value & 63
-            m = (t >= n * 16e-9 - 7.9e-9) & (t < (n + 1) * 16e-9 - 7.9e-9)
+            m = (t >= n * 16e-9 - 7.98e-9) & (t < (n + 1) * 16e-9 - 7.98e-9)
             bit[m] = 1.8 * ((code >> k) & 1)
         raw[f"v(vote{k})"] = bit
     votes = lane.votes_of(raw, 1.8, 0.0, 40e-9)
