@@ -30,6 +30,7 @@ AGG_SEED = 0x35
 SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
 SIGN_AFTER = 25e-9        # each sign run goes on this long after the logic starts
 SIGN_WORKERS = 2          # the two sign runs side by side
+SIGN_CORNER = "tt_027C_1v80"
 # data later than the model's phase: the clock samples early and must vote to slow down
 # (negative in bbpd_vote's convention); data earlier: the clock samples late, vote to speed up
 SIGN_RUNS = (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1))
@@ -507,6 +508,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / name / corner)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or blockruns.CORNER_VDD[corner])
+    if args.sign and corner != SIGN_CORNER:
+        say(f"lane_sign: the sign runs are made at {SIGN_CORNER} only (Cirlock architecture,"
+            f" Benches); nothing is run at {corner}")
+        return
     try:
         cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
         (main_sign if args.sign else main_lane)(folder.resolve(), header.resolve(),
