@@ -533,7 +533,9 @@ def lane_dc_deck(header, cells, band, n, prop, tstop, save, vddo_mv=0.0, title="
     levels = {f"b{k}": (band >> k) & 1 for k in range(3)}
     levels.update({f"r{k}": r[k] for k in range(8)})
     levels.update({f"c{k}": c[k] for k in range(8)})
-    levels.update({f"p{k}": 1 if k < prop else 0 for k in range(8)})
+    # prop: a count of cells from p0 up, or the eight p bits themselves (p0 first)
+    p_bits = [1 if k < prop else 0 for k in range(8)] if isinstance(prop, int) else list(prop)
+    levels.update({f"p{k}": p_bits[k] for k in range(8)})
     codes = " ".join(LANE_CODES)
     lines = [
         f"* Cirlock block run: {title or 'the lane at DC codes'}, band {band} code {n} p {prop}",

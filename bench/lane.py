@@ -139,15 +139,54 @@ def pulse_centre(params):
 # ---------------------------------------------------------------------------------------------
 # the DCO start run: the lane at the model's codes, its state at a ring edge
 
-def code_levels(figures):
-    band, fine, prop = int(figures["band"]), int(round(figures["fine"])), int(figures["prop_cells"])
-    return band, fine, prop, [int(figures[f"trim{s}"]) for s in range(4)]
+def state_layout(path=ROOT / "rtl" / "rx_pkg.sv"):
+    """Field (lsb, width) of the logic's state, read from rx_pkg's localparams NAME_L, NAME_N."""
+    text = Path(path).read_text()
+    lsb = dict(re.findall(r"localparam\s+int\s+(\w+)_L\s*=\s*(\d+)", text))
+    width = dict(re.findall(r"localparam\s+int\s+(\w+)_N\s*=\s*(\d+)", text))
+    fields = {name: (int(lsb[name]), int(width[name])) for name in lsb if name in width}
+    need = {"P", "ACC", "INTEG", "BAND", "TRIM", "SEQ"}
+    if not need <= set(fields):
+        raise LaneError(f"rx_pkg.sv lacks the state fields {sorted(need - set(fields))}")
+    return fields
+
+
+def decode_state(text, fields):
+    """The DCO codes and trims that the logic drives right after loading the state: band, the
+    fine code of a load (integer part, plus one when the accumulator is below the fraction, as
+    dsm1 loads it), the eight p bits and the four signed trim codes."""
+    value = int(text.strip(), 16)
+
+    def get(name):
+        lo, n = fields[name]
+        return (value >> lo) & ((1 << n) - 1)
+    integ, acc = get("INTEG"), get("ACC")
+    fine = (integ >> 12) + (1 if acc < (integ & 0xFFF) else 0)
+    if not 0 <= fine <= 63:
+        raise LaneError(f"the state's fine code {fine} is outside 0..63")
+    trims = []
+    for k in range(4):
+        code = (get("TRIM") >> (6 * k)) & 0x3F
+        trims.append((code & 0x1F) * (1 if code & 0x20 else -1))
+    return {"band": get("BAND"), "fine": fine, "p_bits": [(get("P") >> k) & 1 for k in range(8)],
+            "trims": trims, "seq": get("SEQ")}
+
+
+def code_levels(folder, figures):
+    """The codes of the start run, from the state file, checked against the model's figures."""
+    state = decode_state((Path(folder) / "logic_state.txt").read_text(), state_layout())
+    model = (int(figures["band"]), int(round(figures["fine"])), int(figures["prop_cells"]),
+             [int(figures[f"trim{s}"]) for s in range(4)])
+    mine = (state["band"], state["fine"], sum(state["p_bits"]), state["trims"])
+    if model != mine:
+        raise LaneError(f"the model's codes {model} differ from its state file's {mine}")
+    return state["band"], state["fine"], state["p_bits"], state["trims"]
 
 
 def start_run(folder, header, cells, figures, vdd):
     """Lane at the handed-over codes from rest (dco_rst released): every node at o0's rising
     edge after the settle, the ring period, and ck0's delay after that edge."""
-    band, fine, prop, trims = code_levels(figures)
+    band, fine, prop, trims = code_levels(folder, figures)
     cycles = 2
     tstop = blockruns.SETTLE + (cycles + 1.5) * 2.2e-9
     # every node is saved, from shortly before the settle ends

@@ -46,6 +46,36 @@ def test_placement_known_answer_and_shift():
     assert late["t_edge"] == place["t_edge"]
 
 
+def test_state_decode_known_answer():
+    fields = lane.state_layout()
+    lo = {name: fields[name][0] for name in fields}
+    # band 3, integrator 53 + 0x06a/4096, accumulator 0, p = cells 0 and 1, trims +5, -3, 0, -31
+    trims = [0x20 | 5, 3, 0, 31]
+    value = (3 << lo["BAND"]) | (0x3506A << lo["INTEG"]) | (0b11 << lo["P"]) | (3 << lo["SEQ"])
+    for k, code in enumerate(trims):
+        value |= code << (lo["TRIM"] + 6 * k)
+    state = lane.decode_state(f"{value:044x}", fields)
+    assert state["band"] == 3 and state["seq"] == 3
+    assert state["fine"] == 54, state          # accumulator 0 below the fraction: one up
+    assert state["p_bits"] == [1, 1, 0, 0, 0, 0, 0, 0]
+    assert state["trims"] == [5, -3, 0, -31], state["trims"]
+    # the accumulator above the fraction: no carry
+    value |= 0x800 << lo["ACC"]
+    assert lane.decode_state(f"{value:044x}", fields)["fine"] == 53
+
+
+def test_state_layout_garbled_fails():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "rx_pkg.sv"
+        path.write_text("localparam int BAND_L = 40;\n")
+        try:
+            lane.state_layout(path)
+        except lane.LaneError:
+            return
+    raise AssertionError("a package without the state fields was accepted")
+
+
 def test_votes_twos_complement():
     t = np.arange(0, 40e-9, 10e-12)
     word_clk = np.where(np.mod(t, 16e-9) < 8e-9, 0.0, 1.8)     # rises at 8 and 24 ns
