@@ -4,6 +4,7 @@ import argparse
 import os
 from concurrent.futures import ThreadPoolExecutor
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -555,6 +556,8 @@ def main():
         cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
         (main_sign if args.sign else main_lane)(folder.resolve(), header.resolve(),
                                                 cells.resolve(), corner, vdd, args.ppm)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        say(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     except (LaneError, blockruns.BlockRunError, RuntimeError, ValueError) as error:
         fail(str(error))
 
