@@ -92,7 +92,9 @@ def run_model(params, case, folder, *options):
                           capture_output=True, text=True)
     (Path(folder) / f"model_{case}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise LaneError(f"the model's {case} case failed: {done.stderr.strip()[-400:]}")
+        notes = [line[2:] for line in done.stdout.splitlines() if line.startswith("# ")][-3:]
+        raise LaneError(f"the model's {case} case failed: "
+                        f"{'; '.join(notes + [done.stderr.strip()[-300:]]).strip('; ')}")
     figures = spicerun.values_of(done.stdout)
     hexes = re.findall(r"(?m)^state_hex = ([0-9a-fA-F]+)\s*$", done.stdout)
     return figures, (hexes[0] if hexes else None)
