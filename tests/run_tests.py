@@ -6,7 +6,8 @@ import traceback
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-MODULES = ["test_measure", "test_rawfile", "test_spicerun", "test_channel_post"]
+MODULES = ["test_measure", "test_rawfile", "test_spicerun", "test_channel_post", "test_blockruns",
+           "test_lane"]
 
 
 def main():
