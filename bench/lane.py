@@ -468,9 +468,26 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd, p
     tstop = place["t_release"] + CHECK_AFTER + (BITS_CHECKED + 12) * UI
     say(f"lane: the transistor lane, {tstop * 1e9:.1f} ns")
     raw, victim = run_lane(folder, header, cells, start, figures, place, tstop, "lane", vdd)
+    report_lane(folder, raw, victim, place, params_path, params, figures, vdd)
+
+
+def handover_phase(samples, place, centre, count=4):
+    """The lane's phase as the model states it (data sampling instant less its bit's launch and
+    half a bit) over its first `count` data sampling instants after the handover edge."""
+    bit, t0 = place["bit"], place["t0"]
+    first = samples[samples >= place["t_edge"]][:count]
+    if len(first) < count:
+        raise LaneError("too few data sampling instants after the handover")
+    k = np.floor((first - t0 - centre) / bit + 0.5)
+    return float(np.mean(first - t0 - k * bit - bit / 2))
+
+
+def report_lane(folder, raw, victim, place, params_path, params, figures, vdd):
+    aperture = float(params["aperture_s"][0])
+    centre = pulse_centre(params)
     a = analyse(folder, raw, victim, place, centre, aperture, vdd, figures)
     model_phase = figures["phase_tx_ps"] * 1e-12
-    phase_start = float(np.mean(a["phase"][:16]))
+    phase_start = handover_phase(lane_instants(raw, aperture, vdd), place, centre)
     # the model's data sampling instants: its handover phase carried on at each bit (the model
     # prints no trajectory after the handover)
     phase_error = float(np.sqrt(np.mean((a["phase"] - model_phase) ** 2)))
@@ -481,12 +498,13 @@ def lane_from(folder, header, cells, params_path, params, figures, start, vdd, p
     lane_margin = float(np.min(a["lane_margin"]))
     refuse = abs(phase_start - model_phase) > PHASE_LIMIT
     if refuse:
-        say(f"lane: the lane's sampling phase at the start of checking is "
+        say(f"lane: the lane's sampling phase after the handover is "
             f"{(phase_start - model_phase) * 1e12:.1f} ps from the model's, beyond "
             f"{PHASE_LIMIT * 1e12:.0f} ps (design review R3); the bench refuses to count")
     say(f"bits_checked = {0 if refuse else a['received']}")
     say(f"errors = {BITS_CHECKED if refuse else a['errors']}")
     say(f"phase_lane_ps = {phase_start * 1e12:.2f}")
+    say(f"phase_checked_ps = {float(np.mean(a['phase'])) * 1e12:.2f}")
     say(f"phase_model_ps = {model_phase * 1e12:.2f}")
     say(f"phase_error_ps = {phase_error * 1e12:.2f}")
     say("# phase_error_ps: rms over the checked bits of the lane's phase against the model's phase"

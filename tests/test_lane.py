@@ -76,6 +76,21 @@ def test_state_layout_garbled_fails():
     raise AssertionError("a package without the state fields was accepted")
 
 
+def test_handover_phase_known_answer():
+    place = {"bit": UI, "t0": 0.3e-9, "t_edge": 4e-9}
+    centre = 0.7e-9
+    # data sampling every UI from 4.5 ns, each 12 ps after its bit's pulse centre
+    samples = np.arange(0.5e-9, 12e-9, UI) + 0.3e-9 + centre + 12e-12 - 0.5e-9
+    samples = samples[samples > 0]
+    phase = lane.handover_phase(samples, place, centre)
+    assert abs(phase - (centre + 12e-12 - 0.5e-9)) < 1e-15, phase
+    try:
+        lane.handover_phase(samples[samples < 5e-9], place, centre)
+    except lane.LaneError:
+        return
+    raise AssertionError("a run ending at the handover was accepted")
+
+
 def test_votes_twos_complement():
     t = np.arange(0, 40e-9, 10e-12)
     word_clk = np.where(np.mod(t, 16e-9) < 8e-9, 0.0, 1.8)     # rises at 8 and 24 ns
