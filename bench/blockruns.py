@@ -507,7 +507,7 @@ def slicer_pair_lines(cells):
 
 
 # ---------------------------------------------------------------------------------------------
-# DCO: code table (stand-in until the DCO law), clock path, phase errors
+# DCO: code table, clock path, phase errors, band hand-off
 
 def dco_law(folder, header, cells):
     """The DCO's code table, proportional step and supply sensitivity (the DCO law: array

@@ -2,11 +2,11 @@
 """The Cirlock lane from the model's state"""
 import argparse
 import os
-from concurrent.futures import ThreadPoolExecutor
 import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +15,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import blockruns  # noqa: E402
-import dcorun  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
