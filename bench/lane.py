@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The Cirlock lane from the model's state"""
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -83,6 +84,18 @@ def vec(raw, *names):
 
 # ---------------------------------------------------------------------------------------------
 # the model
+
+def build_model():
+    """make -s model, one build at a time (the model bench takes the same lock)."""
+    lock_path = ROOT / "build" / "model.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    if build.returncode != 0 or not MODEL.exists():
+        raise LaneError(f"make model failed:\n{build.stdout}\n{build.stderr}")
+
 
 def run_model(params, case, folder, *options):
     if not MODEL.exists():
@@ -428,6 +441,7 @@ def prepare(folder, header, cells, corner, vdd, ppm):
     params_path = blockruns.measure(folder / "blocks", header, cells, corner)
     params = blockruns.read_params(params_path)
     say("lane: the model to TRAINED")
+    build_model()
     figures = train(folder, params_path, ppm)
     for name in ("band", "fine", "prop_cells", "trim0", "trim1", "trim2", "trim3", "tx_bit",
                  "phase_tx_ps", "ring_edge_after_tx_ps"):
