@@ -192,7 +192,7 @@ def main():
         "jtol": lambda: jitter_tolerance(
             lambda uipp: run_model(params, "jtol-point", ["sj_errors"], sj_uipp=f"{uipp:.6f}", sj_hz=JTOL_HZ,
                                    bits=JTOL_BITS)["sj_errors"]),
-        "trace": lambda: run_model(params, "trace", ["trace_points"], csv=folder / "training_trace.csv"),
+        "trace": lambda: run_model(params, "trace", ["trace_points"], ppm=300, csv=folder / "training_trace.csv"),
     }
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {name: pool.submit(job) for name, job in cases.items()}

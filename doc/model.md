@@ -59,7 +59,8 @@ The jitter tolerance is a bisection between 0 and 2 UIpp, six halvings, 10^6 bit
 `bench/logic.py` is the bench `logic`: the same model around the logic on the first-cut
 parameters (`tests/cases/params_firstcut_tt.txt`), with cases that check the logic's bring-up,
 calibration failures, fine-code ends, band hand-offs and watchdog.
-`bench/plot_training.py` draws `doc/training_trace.png` from a trace CSV.
+`bench/plot_training.py` draws `doc/training_trace.png` from a trace CSV. The committed plot is
+the bring-up at +300 ppm on the block runs' parameters at typical (model).
 
 ## Parameter file
 
