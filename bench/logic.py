@@ -1,26 +1,30 @@
 #!/usr/bin/env python3
-"""Cirlock bench logic: the Verilated rx_logic with its loops closed around the model, and the
-logic's reset test in Icarus.
+"""Cirlock bench logic: the Verilated rx_logic with its loops closed around the model, the
+Icarus bench of rx_logic and the logic's reset test in Icarus.
 
     build/venv/bin/python bench/logic.py [--jobs 2]
 
-Each case runs the model (build/model/cirlock_model) on the first-cut parameters at typical:
-no process corner bears on the logic. A case that misses stays listed as a miss.
+Each model case runs build/model/cirlock_model on the first-cut parameters at typical: no
+process corner bears on the logic. A case that misses stays listed as a miss.
 """
 import argparse
+import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import logic_reset  # noqa: E402
 from model import BenchError, build_model, parse  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
-RESET_TEST = HERE / "logic_reset.py"
+SUMMARY = re.compile(r"^tb_rx_logic: (\d+) passed, (\d+) failed$", re.M)
 NEVER = 1e9           # the model's figure for an event that did not happen
 LIMIT_US = 600        # reset to TRAINED, simulated
 CAL_LIMIT_US = 40     # twice the calibration's worst case
@@ -93,6 +97,49 @@ def run_case(name):
     return name, bool(check(figures)), f"{about} ({shown})"
 
 
+# ---------------------------------------------------------------- the Icarus bench
+
+def run_tb(root):
+    """Compile and run rtl/tb/tb_rx_logic.sv; returns (passed, failed, failing lines)."""
+    rtl = root / "rtl"
+    files = [str(root / f) for f in (rtl / "files.txt").read_text().split()]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    with tempfile.TemporaryDirectory() as tmp:
+        vvp = Path(tmp) / "tb_rx_logic.vvp"
+        print("logic: compiling tb_rx_logic", flush=True)
+        done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(rtl / "tb"),
+                               "-o", str(vvp), "-s", "tb_rx_logic", *files,
+                               str(rtl / "tb" / "tb_rx_logic.sv")], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError("iverilog failed:\n" + done.stdout + done.stderr)
+        print("logic: running tb_rx_logic (about 2 CPU minutes)", flush=True)
+        done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp)
+    if done.returncode != 0:
+        raise BenchError("tb_rx_logic did not finish:\n" + done.stdout[-2000:] + done.stderr)
+    for line in done.stdout.splitlines():
+        if line.startswith(("system:", "latency:", "offset_cal")):
+            print(f"logic: {line}")
+    return parse_tb(done.stdout)
+
+
+def parse_tb(text):
+    """(passed, failed, FAIL lines) from the bench's output; the summary must be there once."""
+    found = SUMMARY.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} summary lines in the bench's output, not 1")
+    fails = [line for line in text.splitlines() if line.startswith("FAIL")]
+    passed, failed = int(found[0][0]), int(found[0][1])
+    if failed != len(fails):
+        raise BenchError(f"summary says {failed} failed, {len(fails)} FAIL lines")
+    if passed + failed == 0:
+        raise BenchError("no case ran")
+    return passed, failed, fails
+
+
+# ---------------------------------------------------------------- the bench
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=2)
@@ -110,30 +157,26 @@ def main():
             say(f"case {name}: {'pass' if passed else 'MISS'}: {detail}")
             if not passed:
                 misses.append(name)
-    for name in misses:
-        say(f"listed miss: {name}")
-    print(f"failures = {len(misses)}")
-    print(f"cases = {len(CASES)}")
 
-    # the reset test in Icarus, its figure passed through
-    if not RESET_TEST.exists():
-        print(f"logic.py: error: the reset test {RESET_TEST.name} is missing", file=sys.stderr)
-        return 1
-    say(f"reset test: {RESET_TEST.name}")
-    proc = subprocess.run([sys.executable, str(RESET_TEST)], cwd=ROOT, capture_output=True, text=True)
-    for line in proc.stdout.splitlines():
-        if line.startswith("#"):
-            print(line, flush=True)
+    # the Icarus bench and the reset test
     try:
-        unknown = parse("\n".join(l for l in proc.stdout.splitlines() if "=" in l or l.startswith("#")),
-                        ["reset_unknown_bits"], RESET_TEST.name)["reset_unknown_bits"]
-    except BenchError as error:
+        tb_passed, tb_failed, fails = run_tb(ROOT)
+        for line in fails:
+            print(f"logic: {line}")
+        print(f"logic: tb_rx_logic {tb_passed} passed, {tb_failed} failed", flush=True)
+        unknown = logic_reset.run(ROOT)
+    except (BenchError, logic_reset.ResetTestError, OSError, ValueError) as error:
         print(f"logic.py: error: {error}", file=sys.stderr)
         return 1
-    if proc.returncode != 0:
-        print(f"logic.py: error: {RESET_TEST.name} exited {proc.returncode}", file=sys.stderr)
-        return 1
-    print(f"reset_unknown_bits = {unknown:g}")
+
+    for name in misses:
+        say(f"listed miss: {name}")
+    print(f"failures = {len(misses) + tb_failed}")
+    print(f"cases = {len(CASES) + tb_passed + tb_failed}")
+    print(f"model_cases = {len(CASES)}")
+    print(f"model_case_misses = {len(misses)}")
+    print(f"tb_checks = {tb_passed + tb_failed}")
+    print(f"reset_unknown_bits = {unknown}")
     return 0
 
 
