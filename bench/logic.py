@@ -63,13 +63,13 @@ CASES = {
         lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
         "500 MHz at band 7, code 61: trained, no errors over 1e5 bits"),
     "hand_off_up": (
-        "drift", dict(bits=3e6, drift=-0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        "drift", dict(bits=1e7, drift=-0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
         lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
-        "DCO slowing 14 % after training: two band steps up, no errors over 3e6 bits"),
+        "DCO slowing 14 % after training: two band steps up, no errors over 1e7 bits"),
     "hand_off_down": (
-        "drift", dict(bits=3e6, drift=0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        "drift", dict(bits=1e7, drift=0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
         lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
-        "DCO speeding 14 % after training: two band steps down, no errors over 3e6 bits"),
+        "DCO speeding 14 % after training: two band steps down, no errors over 1e7 bits"),
     "watchdog_stopped_dco": (
         "stop-dco", dict(bits=1e5), BRING_UP + ["stop_watchdog_trips", "stop_retrained_us", "stop_errors"],
         lambda f: f["stop_watchdog_trips"] >= 1 and f["stop_retrained_us"] < NEVER and f["stop_errors"] == 0,
