@@ -22,12 +22,15 @@ import spicerun  # noqa: E402
 UI = 1e-9
 BITS_CHECKED = 128        # 32 frames of 4 bits: every PRBS7 pattern once, and one more bit
 PHASE_LIMIT = 20e-12      # refuse to count beyond this (design review R3)
-FILL = 4.5e-9             # the channel's pulse length: transmitter on before the logic runs
+FILL = 3e-9              # the channel fills (the pulse is down to 1e-4 of its peak 2 ns after launch)
 CHECK_AFTER = 12e-9       # first checked frame this long after the logic starts
 TX_SEED = 0x7F            # PRBS7 start states of the victim and the aggressor (the model's)
 AGG_SEED = 0x35
 SIGN_SHIFT = 100e-12      # the sign runs: transmitter this much early and late
 SIGN_WORDS = 3            # words voted in each sign run
+# data later than the model's phase: the clock samples early and must vote to slow down
+# (negative in bbpd_vote's convention); data earlier: the clock samples late, vote to speed up
+SIGN_RUNS = (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1))
 REFCLK_PERIOD = 64e-9     # 15.625 MHz
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 
@@ -40,7 +43,7 @@ DOUT = ["trained"] + [f"vote{i}" for i in range(5, -1, -1)] + \
        [f"trim{s}_{b}" for s in range(3, -1, -1) for b in range(5, -1, -1)] + \
        [f"p{i}" for i in range(7, -1, -1)] + [f"c{i}" for i in range(7, -1, -1)] + \
        [f"r{i}" for i in range(7, -1, -1)] + ["b2", "b1", "b0"]
-DOUT_PORTS = [DOUT[:14], DOUT[14:46], DOUT[46:]]       # dout_2 [77:64], dout_1, dout_0
+# ivlng maps the one output list across the wrapper's three output ports in their order
 LANE_DRIVEN = set(CODES) | set(TRIMS) | {"dco_rst", "cal", "cal_b"}
 LANE_OUTPUTS = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "clk250", "clk250_b"}
 
@@ -138,10 +141,12 @@ def start_run(folder, header, cells, figures, vdd):
     """Lane at the handed-over codes from rest (dco_rst released): every node at o0's rising
     edge after the settle, the ring period, and ck0's delay after that edge."""
     band, fine, prop, trims = code_levels(figures)
-    cycles = 4
-    tstop = blockruns.SETTLE + (cycles + 2) * 2.2e-9
+    cycles = 2
+    tstop = blockruns.SETTLE + (cycles + 1.5) * 2.2e-9
+    # every node is saved, from shortly before the settle ends
     text = blockruns.lane_dc_deck(header, cells, band, fine, prop, tstop, ["all"],
-                                  title="DCO start run for the lane", trims=trims)
+                                  title="DCO start run for the lane", trims=trims,
+                                  tstart=blockruns.SETTLE - 0.2e-9)
     sub = Path(folder) / "start"
     sub.mkdir(parents=True, exist_ok=True)
     done = ngspice(sub / "start.sp", text, raw="dcrun.raw")
@@ -197,7 +202,6 @@ def link_lines(j0, t0, nbits):
 def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd):
     lines, victim = link_lines(j0, tx_t0, nbits)
     din_d = " ".join(f"{n}_d" for n in DIN)
-    ports = " ".join(f"[ {' '.join(f'{n}_d' for n in part)} ]" for part in DOUT_PORTS)
     dout_d = " ".join(f"{n}_d" for n in DOUT)
     deck = [
         "* Cirlock lane: transmitter, channel, the transistor lane and the logic in d_cosim",
@@ -224,7 +228,7 @@ def lane_deck(header, cells, start, j0, tx_t0, nbits, t_release, tstop, raw, vdd
         "cref refclk 0 5f",
         f"aadc [ {' '.join(DIN)} ] [ {din_d} ] adc_in",
         ".model adc_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p",
-        f"alogic [ {din_d} ] {ports} rxlogic",
+        f"alogic [ {din_d} ] [ {dout_d} ] rxlogic",
         "* d_cosim (rtl/cosim/rx_cosim.sv): node lists most significant bit first; output delay",
         "* after a Verilog event 1 ps (the model's default is 1 ns)",
         '.model rxlogic d_cosim simulation="ivlng" sim_args=["rx_cosim.vvp"] delay=1p',
@@ -390,6 +394,8 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
     deck, victim = lane_deck(header, cells, start, place["j0"], place["t0"], nbits,
                              place["t_release"], tstop, f"{name}.raw", vdd)
     done = ngspice(folder / f"{name}.sp", deck, raw=f"{name}.raw")
+    if "rx_cosim: ERROR" in done.log or "rx_cosim: band" not in done.log:
+        raise LaneError(f"the logic did not load the model's state (log {folder / name}.log)")
     say(f"{name}_cpu_s = {done.cpu_s:.1f}")
     op = re.findall(r"(?i)gmin stepping", done.log)
     say(f"{name}_gmin_stepping = {len(op)}")
@@ -398,6 +404,11 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
 
 def main_lane(folder, header, cells, corner, vdd):
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
+    lane_from(folder, header, cells, params_path, params, figures, start, vdd)
+
+
+def lane_from(folder, header, cells, params_path, params, figures, start, vdd):
+    """The lane from a handed-over state, its analysis against the model."""
     aperture = float(params["aperture_s"][0])
     centre = pulse_centre(params)
     place = placement(figures, start, 0.0)
@@ -441,9 +452,7 @@ def main_sign(folder, header, cells, corner, vdd):
     """Two short lanes, transmitter 100 ps late (clock early) and 100 ps early (clock late)."""
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd)
     sign_errors, means = 0, {}
-    for name, shift, want in (("late_data", SIGN_SHIFT, -1), ("early_data", -SIGN_SHIFT, +1)):
-        # data later than the model's phase: the clock samples early and must vote to slow
-        # down (negative); data earlier: the clock samples late and must vote to speed up
+    for name, shift, want in SIGN_RUNS:
         place = placement(figures, start, shift)
         tstop = place["t_release"] + (SIGN_WORDS + 2.5) * 16 * UI
         raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, f"sign_{name}", vdd)
