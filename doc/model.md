@@ -82,7 +82,7 @@ the channel is linear.
 
 Bench `model` by hand (`bench/model.py --corner C`), block runs from the schematic at each corner,
 then the model; every error count is a model estimate at 2 ps rms random jitter and the corner's
-slicer noise (tt and ff 0.51 mV rms), over the bits shown.
+slicer noise (0.51, 0.60 and 0.46 mV rms at tt, ss and ff), over the bits shown.
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
