@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Cirlock bench logic: the Verilated rx_logic with its loops closed around the model, the
-Icarus bench of rx_logic and the logic's reset test in Icarus.
-
-    build/venv/bin/python bench/logic.py [--jobs 2]
-
-Each model case runs build/model/cirlock_model on the first-cut parameters at typical: no
-process corner bears on the logic. A case that misses stays listed as a miss.
-"""
+"""Cirlock bench logic"""
 import argparse
 import re
 import shutil
@@ -23,6 +16,7 @@ import logic_reset  # noqa: E402
 from model import BenchError, build_model, parse  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
+# the first-cut parameters at typical: no process corner bears on the logic
 PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
 SUMMARY = re.compile(r"^tb_rx_logic: (\d+) passed, (\d+) failed$", re.M)
 NEVER = 1e9           # the model's figure for an event that did not happen

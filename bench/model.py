@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Cirlock bench model: block runs at the corner, then the bit-level model's cases.
-
-Under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER from the
-environment. By hand: --corner C (build/hand/C.spice and spice/*.sp); --params FILE runs the
-model on a parameter file instead of block runs (development only; it says so).
-"""
+"""Cirlock bench model"""
 import argparse
 import fcntl
 import os

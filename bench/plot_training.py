@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the model's training trace: state, band, fine code and sampling phase against time.
-
-    build/venv/bin/python bench/plot_training.py TRACE.csv doc/training_trace.png
-"""
+"""Model training trace plot"""
 import sys
 
 import matplotlib

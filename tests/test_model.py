@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the model's measurement code: parameter reader, pulse superposition, fine-code
-decode, error counter and the jitter-tolerance bisection.
-
-    python3 tests/test_model.py      (builds the model with make -s model first)
-"""
+"""Model measurement tests"""
 import subprocess
 import sys
 import tempfile

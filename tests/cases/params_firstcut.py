@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""First-cut model parameters at typical, from the lane's first-cut figures.
-
-    python3 tests/cases/params_firstcut.py > tests/cases/params_firstcut_tt.txt
-"""
+"""First-cut model parameters"""
 import math
 
 UI = 1e-9
