@@ -23,8 +23,8 @@ Lane::Lane(const Params &params, const Scenario &scenario)
     : par_(params), s_(scenario), tx_(params.ui_s, scenario.ppm),
       link_(params, tx_, scenario.victim_state, scenario.aggressor_state), dco_(params),
       random_(scenario.seed), context_(new VerilatedContext), top_(new Vrx_logic(context_.get())) {
-    // offsets: the block run's, plus the stated spread (+/-spread and +/-spread/3) in a seeded
-    // order, plus any planted extra
+    // offsets: the block run's, the stated spread (+/-spread, +/-spread/3) in a seeded order,
+    // and a case's extra
     double spread[4] = {+1.0, -1.0, +1.0 / 3.0, -1.0 / 3.0};
     for (int i = 3; i > 0; --i) {
         int k = static_cast<int>(random_.uniform() * (i + 1));
@@ -37,8 +37,8 @@ Lane::Lane(const Params &params, const Scenario &scenario)
     for (auto &cycle : history_)
         for (auto &bit : cycle) bit = 0;
 
-    // reset held from time 0
-    // an edge on rst_n, so that the asynchronous reset acts
+    // Reset held from time 0. Verilator acts on an asynchronous reset only at its edge, so
+    // rst_n starts high for one evaluation.
     release_at_ = kReset;
     top_->rst_n = 1;
     eval();

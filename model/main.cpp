@@ -311,14 +311,9 @@ int case_train(const Params &p, const Options &o) {
         note("never trained: no state written");
         return 1;
     }
-    // stop just after a word clock's rising edge
+    // stop just after a word clock's rising edge, two words on
     lane->start_count();
-    uint64_t words = 0;
-    while (lane->bert().bits < 16 * 2) {
-        lane->step();
-        words = lane->bert().bits;
-    }
-    (void)words;
+    while (lane->bert().bits < 16 * 2) lane->step();
     std::string path = o.text("state-file", "");
     if (!path.empty()) {
         std::ofstream out(path);
