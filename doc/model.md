@@ -86,17 +86,19 @@ slicer noise (0.51, 0.60 and 0.46 mV rms at tt, ss and ff), over the bits shown.
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| errors at +300 ppm, 10^7 bits | 0 | never trained | 0 | 0 |
+| errors at +300 ppm, 10^7 bits | never trained | never trained | 0 | 0 |
 | errors at -300 ppm, 10^7 bits | 0 | 0 | never trained | 0 |
-| reset to trained (worse run) | 486 us, 2 restarts | never | never | 200 us |
+| reset to trained (worse run) | never, 5 restarts | never, 5 restarts | never, 6 restarts | 200 us |
 | calibration residual in traffic | 0.33 mV | 1.34 mV | 0.34 mV | 12 mV |
-| errors across two hand-offs (0 ppm) | never trained | 48 | never trained | stretch |
-| jitter tolerance at 1 MHz (0 ppm) | 0 (never trained) | 0.86 UIpp | 0 (never trained) | 0.3 UIpp stretch |
-| block runs, model (CPU) | 524 s, 36 s | 484 s, 39 s | 484 s, 33 s | 600 s together |
+| errors across two hand-offs (0 ppm) | never trained | 67 | never trained | stretch |
+| jitter tolerance at 1 MHz (0 ppm) | 0 (never trained) | 0.89 UIpp | 0 (never trained) | 0.3 UIpp stretch |
+| block runs, model (CPU) | 369 s, 35 s | 438 s, 34 s | 425 s, 38 s | 600 s together |
 
 Every run that never trains stays in PHASE_LOCK with its phase held within about 20 ps, and
-leaves it on the time-out: the loop at lock changes the sign of its word vote 9 to 12 times in
+leaves it on the time-out: the loop at lock changes the sign of its word vote 7 to 12 times in
 64 words on average (the delta-sigma's fine-code dither moves the phase 26 ps in a word, more
-than the proportional path's 2 to 3 ps), and PHASE_LOCK asks for 16. A trial on a copy of the
-logic that asks for 8 trained at every corner within 100 us and met every row above, the hand-offs
-aside (48 errors at ss, 77 at ff).
+than the proportional path's 2 to 3 ps), and PHASE_LOCK asks for 16. Whether a run gets there
+depends on where the integrator's fraction settles, so it changes with the offset and the corner.
+A trial on a copy of the logic that asks for 8 trained at every corner within 102 us with no
+errors at +/-300 ppm, and gave 0, 67 and 29 errors across the two hand-offs and 0.77, 0.89 and
+0.77 UIpp of jitter tolerance at tt, ss and ff.
