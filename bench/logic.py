@@ -1,24 +1,97 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus bench of rx_logic and the reset test (Cirlock architecture, Benches)."""
+"""Cirlock bench logic"""
 import argparse
 import re
 import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import logic_reset  # noqa: E402
+from model import BenchError, build_model, parse  # noqa: E402
 
+MODEL = ROOT / "build" / "model" / "cirlock_model"
+# the first-cut parameters at typical: no process corner bears on the logic
+PARAMS = ROOT / "tests" / "cases" / "params_firstcut_tt.txt"
 SUMMARY = re.compile(r"^tb_rx_logic: (\d+) passed, (\d+) failed$", re.M)
+NEVER = 1e9           # the model's figure for an event that did not happen
+LIMIT_US = 600        # reset to TRAINED, simulated
+CAL_LIMIT_US = 40     # twice the calibration's worst case
+
+# The first-cut table holds 500 MHz at band 3, code 33, 8 % a band and 0.162 % a code. These
+# scales move 500 MHz to band 0, code 2 and to band 7, code 61: the fine code's two ends.
+LOW_END_SCALE = 1.3245
+HIGH_END_SCALE = 0.7025
+
+BRING_UP = ["trained_us", "t_offset_cal_us", "restarts", "cal_residual_mv", "cal_fail_bits"]
+
+# name: (model case, options, figures needed, check on the figures, what the check asks)
+CASES = {
+    "bring_up_in_traffic": (
+        "lock", dict(ppm=100, bits=1e5, label="lock"), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0 and f["cal_fail_bits"] == 0,
+        "trained from reset with the far end sending, no errors over 1e5 bits, no cal_fail"),
+    "cal_in_traffic": (
+        "lock", dict(ppm=100, bits=1e4, label="lock", seed=2), BRING_UP,
+        lambda f: f["cal_residual_mv"] <= 12 and f["cal_fail_bits"] == 0,
+        "calibration with the far end sending (cal leak applied) leaves every slicer within 12 mV"),
+    "cal_offset_beyond_trim": (
+        "lock", dict(bits=1e4, label="lock", extra_offset_mv="0:100"), BRING_UP,
+        lambda f: int(f["cal_fail_bits"]) & 1 and f["t_offset_cal_us"] < CAL_LIMIT_US,
+        "D0 offset 100 mV beyond the spread: cal_fail[0] set, calibration ends in time"),
+    "cal_stuck_slicer": (
+        "lock", dict(bits=1e4, label="lock", stuck="1:1"), BRING_UP,
+        lambda f: int(f["cal_fail_bits"]) & 2 and f["t_offset_cal_us"] < CAL_LIMIT_US,
+        "E90 decision stuck at 1: cal_fail[1] set, calibration ends in time"),
+    "fine_low_end": (
+        "lock", dict(bits=1e5, label="lock", dco_scale=LOW_END_SCALE), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
+        "500 MHz at band 0, code 2: trained, no errors over 1e5 bits"),
+    "fine_high_end": (
+        "lock", dict(bits=1e5, label="lock", dco_scale=HIGH_END_SCALE), BRING_UP + ["errors_lock"],
+        lambda f: f["trained_us"] < NEVER and f["errors_lock"] == 0,
+        "500 MHz at band 7, code 61: trained, no errors over 1e5 bits"),
+    "hand_off_up": (
+        "drift", dict(bits=1e7, drift=-0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
+        "DCO slowing 14 % after training: two band steps up, no errors over 1e7 bits"),
+    "hand_off_down": (
+        "drift", dict(bits=1e7, drift=0.14), BRING_UP + ["errors_drift", "drift_band_steps"],
+        lambda f: f["errors_drift"] == 0 and f["drift_band_steps"] >= 2,
+        "DCO speeding 14 % after training: two band steps down, no errors over 1e7 bits"),
+    "watchdog_stopped_dco": (
+        "stop-dco", dict(bits=1e5), BRING_UP + ["stop_watchdog_trips", "stop_retrained_us", "stop_errors"],
+        lambda f: f["stop_watchdog_trips"] >= 1 and f["stop_retrained_us"] < NEVER and f["stop_errors"] == 0,
+        "ring latched after training: the watchdog restarts it and the lane trains again, no errors"),
+}
 
 
-class BenchError(Exception):
-    pass
+def say(text):
+    print(f"# {text}", flush=True)
 
+
+def run_case(name):
+    case, options, need, check, about = CASES[name]
+    args = [str(MODEL), str(PARAMS), case, "--limit-us", str(LIMIT_US)]
+    for key, value in options.items():
+        args += [f"--{key.replace('_', '-')}", str(value)]
+    proc = subprocess.run(args, capture_output=True, text=True)
+    if proc.returncode != 0:
+        return name, False, f"the model exited {proc.returncode}: {proc.stderr.strip()}"
+    try:
+        figures = parse(proc.stdout, need, name)
+    except BenchError as error:
+        return name, False, str(error)
+    shown = ", ".join(f"{key} {figures[key]:g}" for key in need)
+    return name, bool(check(figures)), f"{about} ({shown})"
+
+
+# ---------------------------------------------------------------- the Icarus bench
 
 def run_tb(root):
     """Compile and run rtl/tb/tb_rx_logic.sv; returns (passed, failed, failing lines)."""
@@ -59,21 +132,44 @@ def parse_tb(text):
     return passed, failed, fails
 
 
+# ---------------------------------------------------------------- the bench
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", type=Path, default=ROOT, help="repository root holding rtl/")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    root = args.root.resolve()
+
     try:
-        passed, failed, fails = run_tb(root)
+        build_model()
+    except BenchError as error:
+        print(f"logic.py: error: {error}", file=sys.stderr)
+        return 1
+
+    misses = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for name, passed, detail in pool.map(run_case, CASES):
+            say(f"case {name}: {'pass' if passed else 'MISS'}: {detail}")
+            if not passed:
+                misses.append(name)
+
+    # the Icarus bench and the reset test
+    try:
+        tb_passed, tb_failed, fails = run_tb(ROOT)
         for line in fails:
             print(f"logic: {line}")
-        print(f"logic: tb_rx_logic {passed} passed, {failed} failed", flush=True)
-        unknown = logic_reset.run(root)
-    except (BenchError, logic_reset.ResetTestError, OSError, ValueError) as err:
-        print(f"logic: ERROR: {err}", file=sys.stderr)
+        print(f"logic: tb_rx_logic {tb_passed} passed, {tb_failed} failed", flush=True)
+        unknown = logic_reset.run(ROOT)
+    except (BenchError, logic_reset.ResetTestError, OSError, ValueError) as error:
+        print(f"logic.py: error: {error}", file=sys.stderr)
         return 1
-    print(f"failures = {failed}")
+
+    for name in misses:
+        say(f"listed miss: {name}")
+    print(f"failures = {len(misses) + tb_failed}")
+    print(f"cases = {len(CASES) + tb_passed + tb_failed}")
+    print(f"model_cases = {len(CASES)}")
+    print(f"model_case_misses = {len(misses)}")
+    print(f"tb_checks = {tb_passed + tb_failed}")
     print(f"reset_unknown_bits = {unknown}")
     return 0
 

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Cirlock bench model: block runs at the corner, then the bit-level model's cases.
-
-Under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER from the
-environment. By hand: --corner C (build/hand/C.spice and spice/*.sp); --params FILE runs the
-model on a parameter file instead of block runs (development only; it says so).
-"""
+"""Cirlock bench model"""
 import argparse
 import fcntl
 import os
@@ -192,7 +187,7 @@ def main():
         "jtol": lambda: jitter_tolerance(
             lambda uipp: run_model(params, "jtol-point", ["sj_errors"], sj_uipp=f"{uipp:.6f}", sj_hz=JTOL_HZ,
                                    bits=JTOL_BITS)["sj_errors"]),
-        "trace": lambda: run_model(params, "trace", ["trace_points"], csv=folder / "training_trace.csv"),
+        "trace": lambda: run_model(params, "trace", ["trace_points"], ppm=300, csv=folder / "training_trace.csv"),
     }
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {name: pool.submit(job) for name, job in cases.items()}
