@@ -4,7 +4,6 @@ import argparse
 import fcntl
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -471,6 +470,9 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
 def main_lane(folder, header, cells, corner, vdd, ppm):
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd, ppm)
     lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm)
+    # the sign runs go with the typical lane, from the same handed-over state
+    if corner == SIGN_CORNER:
+        sign_runs(folder, header, cells, figures, start, vdd, ppm)
 
 
 def lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm=0.0):
@@ -589,8 +591,7 @@ def main():
         cells = blockruns.leaf_cells(folder, os.environ.get("SIGNOFF_NETLIST"))
         (main_sign if args.sign else main_lane)(folder.resolve(), header.resolve(),
                                                 cells.resolve(), corner, vdd, args.ppm)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        say(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+        spicerun.print_cpu()
     except (LaneError, blockruns.BlockRunError, RuntimeError, ValueError) as error:
         fail(str(error))
 

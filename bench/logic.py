@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import logic_reset  # noqa: E402
+import spicerun  # noqa: E402
 from model import BenchError, build_model, parse  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
@@ -171,6 +172,7 @@ def main():
     print(f"model_case_misses = {len(misses)}")
     print(f"tb_checks = {tb_passed + tb_failed}")
     print(f"reset_unknown_bits = {unknown}")
+    spicerun.print_cpu()
     return 0
 
 

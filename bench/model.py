@@ -16,6 +16,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|inf|nan))\s*$")
@@ -200,6 +201,7 @@ def main():
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     say(f"bench model done in {time.time() - start:.0f} s wall")
+    spicerun.print_cpu()
 
 
 def cpu_children():

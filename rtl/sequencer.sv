@@ -345,7 +345,9 @@ module sequencer
                     end
                     // ------------------------------------------------ PHASE_LOCK
                     rx_pkg::S_PHASE_LOCK: begin
-                        // Sign changes of the vote over 64 words
+                        // Sign changes of the vote over 64 words. The locked loop makes 7 to 16
+                        // (the delta-sigma's dither moves the phase about 26 ps a word against
+                        // the proportional path's 3 ps), so done asks for 8, not 16.
                         logic [6:0] f;
                         f = flips;
                         if (vote != 0) begin
@@ -356,7 +358,7 @@ module sequencer
                         wcnt <= wcnt + 6'd1;
                         if (wcnt == 6'd63) begin
                             flips <= '0;
-                            if (f >= 7'd16) begin
+                            if (f >= 7'd8) begin
                                 st <= rx_pkg::S_TRAINED; tcnt <= '0;
                             end
                         end else begin

@@ -176,7 +176,7 @@ model's hand-over to the transistor lane; `state` equals ld_state right after a 
 |---|---|---|---|
 | 0 OFFSET_CAL | runs offset_cal unless every slicer is calibrated since rst_n (or MODE asks again) | offset_cal done | 625 (2 x 20 us) |
 | 1 FREQ_ACQ | the counts below; loop held, p off | integrator loaded | 3200 (2 x 102 us) |
-| 2 PHASE_LOCK | loop runs | vote sign changed >= 16 times in a 64-word window | 1563 (2 x 50 us) |
+| 2 PHASE_LOCK | loop runs | vote sign changed >= 8 times in a 64-word window | 1563 (2 x 50 us) |
 | 3 TRAINED | loop runs, band hand-offs | only at the ends of bands 0 and 7 | none |
 
 A time-out restarts FREQ_ACQ and keeps the trims; STATUS counts restarts (saturating at 7).
