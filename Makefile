@@ -27,12 +27,16 @@ channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)
 	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o doc/channel_loss.png
 
-# The measurement code's own tests: bench/measure.py, rawfile.py, spicerun.py, channel_post.py
+# The project's own tests: the measurement code, the DCO benches' and the model's measurements,
+# the logic's reset test, its cosimulation wrapper and its bench's reader.
+UNIT_SCRIPTS := tests/test_dcolaw.py tests/test_dco_time.py tests/test_model.py \
+	tests/test_logic_reset.py tests/test_rx_cosim.py tests/test_logic_bench.py
 unit: setup
 	$(PY) tests/run_tests.py
+	for t in $(UNIT_SCRIPTS); do echo "-- $$t"; $(PY) $$t || exit 1; done
 
-# The measurement tests, the whole sign-off run, then the list of what is not met.
-test: setup unit
+# The tests, the model's build, the whole sign-off run, then the list of what is not met.
+test: setup unit model
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The Cirlock lane from the model's state"""
 import argparse
-import fcntl
 import os
 import re
 import subprocess
@@ -16,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import blockruns  # noqa: E402
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
@@ -85,15 +85,11 @@ def vec(raw, *names):
 # the model
 
 def build_model():
-    """make -s model, one build at a time (the model bench takes the same lock)."""
-    lock_path = ROOT / "build" / "model.lock"
-    lock_path.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock_path, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-        fcntl.flock(lock, fcntl.LOCK_UN)
-    if build.returncode != 0 or not MODEL.exists():
-        raise LaneError(f"make model failed:\n{build.stdout}\n{build.stderr}")
+    """make -s model under the model bench's lock."""
+    try:
+        model_bench.build_model()
+    except model_bench.BenchError as error:
+        raise LaneError(str(error)) from error
 
 
 def run_model(params, case, folder, *options):

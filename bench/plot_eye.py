@@ -35,7 +35,8 @@ def main():
     ax.set_ylabel("v(inp) - v(inn) (mV)")
     corner = folder.name
     ax.set_title(f"Lane eye at the sampler input, {len(own)} checked bits\n"
-                 f"run: bench/lane.py at {corner} ({folder})", fontsize=7)
+                 f"run: bench lane at {corner}, schematic ({folder.name} of {folder.parent.parent.parent.parent.name})",
+                 fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out}")

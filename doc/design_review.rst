@@ -31,7 +31,7 @@ clarity.
        bands of about 8 %; the same fine percentage in every band; overlap ≥ 12 fine steps.
      - Bench ``dco`` rows ``dco_band``, ``dco_fine_step``, ``dco_step_uniformity`` at every
        corner; it prints band span and least overlap.
-     - Fix built (first cut, not yet enough: D1). Bench ``dco`` planned.
+     - Built: bench ``dco`` in CI at every corner (the centred DCO, D1).
    * - R2
      - f ∝ V² gives about 1100 ppm per mV of supply; a 3 mV step walks the phase 0.04 UI a
        word beyond the proportional path.
@@ -40,7 +40,8 @@ clarity.
        first block beyond the specification.
      - Bench ``dco_time`` vddo step (stretch row ``dco_supply``); bench ``model`` vddo-step
        case.
-     - ``vddo`` pin built. Tests planned.
+     - Built: ``dco_time`` prints ``supply_ppm_per_mv`` (618 ppm/mV at tt); the model's vddo-step
+       case gives no error at every corner.
    * - R3
      - The transistor lane starts its DCO and divider nodes from ``.op`` and leaves the
        clock-path delay out of the saved phase; the 127 checked bits fall inside re-lock.
@@ -50,7 +51,8 @@ clarity.
        refuses to count beyond 20 ps from the model's phase.
      - Bench ``lane`` phase check (``phase_ps``); rows ``lane_errors``, ``model_margin``;
        stretch row ``model_phase``.
-     - Lane phase check built (against its own set phase). Model rows planned.
+     - Built: the lane starts from the model's trained state and refuses to count beyond 20 ps from
+       the model's phase (bench ``lane``).
    * - R4
      - ``model_margin`` compared two loops that dither on their own: 60 ps of drift moves the
        eye height 20 %, so the row passes or fails by chance.
@@ -58,7 +60,8 @@ clarity.
      - Margin taken at the lane's own sampling instants; the model's figure is its pulse
        superposition at those instants.
      - Bench ``model`` row ``model_margin``.
-     - Lane prints ``margin_mv`` at its own instants. Row planned.
+     - Built: bench ``lane`` prints ``margin_error_pct`` against the model's superposition at the
+       lane's own instants.
    * - R5
      - q valid only ±0.3 ns around clk250's rising edge against a 0.5-1 ns logic clock tree:
        capture mixes two 4-bit groups.
@@ -68,7 +71,7 @@ clarity.
      - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; the window from hand deck
        ``bench/blocks/deser_tb.sp`` (``deser_q_change_*``), crossed corners in
        ``doc/crossed_corners.md``.
-     - Fix and window deck built. Bench ``flow`` planned.
+     - Fix and window deck built. Bench ``flow`` not built (``signoff/pending``: ``review-R5``).
    * - R6
      - The frequency detector keeps a band whose fine range ends short of the target; drift
        after training pins the integrator; 63 + 4095/4096 makes the ΔΣ emit 64, which wraps
@@ -77,8 +80,9 @@ clarity.
      - Integrator clamped to [0, 63.0]; neighbour band tried within 12 codes of an end; in
        TRAINED the band steps at codes 4 and 59 with a measured equivalent code.
      - Bench ``logic`` cases at both fine ends; stretch row ``drift_errors``.
-     - Clamp built, checked by the Icarus bench ``rtl/tb/tb_rx_logic.sv`` run by hand. Rest
-       planned.
+     - Built: clamp, neighbour-band rule and band steps in TRAINED; bench ``logic`` cases
+       ``fine_low_end``, ``fine_high_end``, ``hand_off_up``, ``hand_off_down``; the model's drift
+       case.
    * - R7
      - Shunt switches across the 100 Ω termination leave 70-90 % of the far end's data at the
        slicers during calibration; trims end anywhere in ±60 mV.
@@ -87,7 +91,8 @@ clarity.
        ≤ 1 mV), the short on the slicer side; the model applies the measured leak.
      - Bench ``model`` row ``cal_in_traffic``; bench ``logic`` case with the far end sending
        during cal; leak from hand deck ``bench/blocks/term_tb.sp`` (``term_leak_mv``).
-     - Switches built; leak deck run at every crossed corner. Rows planned.
+     - Built: row ``cal_in_traffic`` (bench ``model``) and the logic bench's case with the far end
+       sending during cal.
    * - R8
      - A pseudo-differential ring can sit latched at power-up; clk250 stops and no reset,
        time-out or status works; a code with no edges gives NaN.
@@ -96,7 +101,8 @@ clarity.
        domain; a code with no edges prints frequency 0.
      - Bench ``dco_time`` row ``dco_start`` (o0-o180 at 180 ± 10°); bench ``logic`` watchdog
        case; frequency 0 for a stopped clock in ``tests/test_measure.py``.
-     - Hold and the zero-frequency test built. Watchdog and rows planned.
+     - Built: row ``dco_start`` (bench ``dco_time``), the watchdog and bench ``logic`` case
+       ``watchdog_stopped_dco``.
    * - R9
      - A 6-bit binary fine search at N = 256 takes 98 µs against 80 µs; time-outs in DCO words
        shorten 30 % at ff.
@@ -104,7 +110,7 @@ clarity.
      - Bands at N = 32, the fine code moved by the measured difference, one N = 256 count;
        time-outs in refclk periods at twice each worst case.
      - Bench ``model`` row ``reset_to_trained`` (time in each state printed).
-     - Planned.
+     - Built: row ``reset_to_trained`` (bench ``model``, time in each state printed).
    * - R10
      - 512 transient codes a corner and tables rebuilt by two benches: about 49,000 CPU s
        against 57,600 in 8 cores x 120 min.
@@ -112,8 +118,7 @@ clarity.
      - Parallel band decks, short settles, tables only where the lane needs them; CI ≤ 45
        minutes, never past 60.
      - ``.ci/run``'s printed run time; a CPU table for each bench.
-     - Run time printed (33 min 21 s on a clean clone at the first lane). Per-bench CPU lines
-       planned.
+     - Built: ``.ci/run`` prints the run time and each bench's ``cpu_s`` at each corner.
    * - S1
      - The lane passes even if the phase detector pairs the wrong samples: with a symmetric
        eye, a wrong pairing still locks somewhere.
@@ -123,8 +128,9 @@ clarity.
      - Bench ``lane_sign`` (lane runs started 100 ps early and 100 ps late: failing figures
        unless the votes have the right sign); the logic ``[[fault]]`` (e[k-2] for e[k-1]),
        caught by bench ``model`` rows ``lock_plus_300ppm``, ``lock_minus_300ppm``.
-     - Order checked by ``bench/blocks/deser_tb.sp`` and ``rtl/tb/tb_rx_logic.sv`` (hand).
-       ``lane_sign`` and the fault planned.
+     - Built: bench ``lane`` at tt runs the two lanes started 100 ps early and late and prints
+       ``sign_errors``, which ``.ci/run`` holds at 0; the ``[[fault]]`` ``vote_edge_early`` on rows
+       ``lock_plus_300ppm``.
    * - S2
      - A watchdog that samples clk250 / 16 at the refclk rate aliases: at lock clk250 / 16
        is exactly refclk, so the sampled toggle can stand still on a running DCO.
@@ -132,7 +138,8 @@ clarity.
      - The watchdog takes clk250 / 64, which flips every two refclk periods at 500 MHz and
        within eight at the slowest band.
      - Bench ``logic`` watchdog case; bench ``model`` 0 ppm run long enough for the watchdog.
-     - Planned (watchdog not built).
+     - Built: the watchdog (clk250 / 64); the model's long 0 ppm run prints ``watchdog_trips``;
+       bench ``logic`` case ``watchdog_stopped_dco``.
    * - S3
      - The second band hand-off after training has no measured code: the equivalent code is
        extrapolated from one neighbour.
@@ -141,7 +148,8 @@ clarity.
        each hand-off loads: D11).
      - Stretch row ``drift_errors`` (model drift across two band boundaries); bench ``logic``
        band hand-off case.
-     - Planned (frequency detector and sequencer not built).
+     - Built: FREQ_ACQ counts the lock band at codes 4 and 59 and each neighbour; the model's drift
+       case crosses two band boundaries (stretch row ``drift_errors``).
    * - D1
      - 500 MHz lies below band 0 code 0 at ff_n40C_1v89 (504.8 MHz); ``lane_errors``,
        ``lane_bits`` and the eye rows fail at ff. The spread (1.80x) fits the span (1.887x).
@@ -149,7 +157,8 @@ clarity.
      - Slow the law by about 3.2 % so that each extreme keeps about 2.3 %, checked with the
        ring's mismatch.
      - Bench ``dco`` row ``dco_band`` at every corner; bench ``lane`` at ff.
-     - Planned; the ff lane rows stand in ``signoff/pending``.
+     - Built: the law is 3.2 % slower; rows ``dco_band`` at every corner; the lane runs at ff.
+       Crossed corners in ``doc/crossed_corners.md`` (two misses listed in ``signoff/pending``).
    * - D2
      - The start code (band 3, code 32) gives about 670 MHz at ff: clk250 at 3.0 ns against
        logic timed at 4 ns.
@@ -157,14 +166,16 @@ clarity.
      - Start at band 0, fine 0 and search upwards; constrain the flow at clk250 = 3.5 ns.
      - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; bench ``logic``
        bring-up from reset with the ff code table.
-     - Planned.
+     - Built: start code band 0, fine 0; bench ``logic`` bring-up from reset. The flow's 3.5 ns
+       constraint waits for bench ``flow``.
    * - D3
      - One DCO code takes 40 CPU s from rest: 512 codes at 3 corners is about 17 CPU hours.
      - medium
      - Fast bench ``dco`` (DC array current composed with the ring's f(I)), bench
        ``dco_time`` near lock only, composition held to a quarter of a fine step.
      - Row ``dco_law_agreement`` (locked); ``.ci/run``'s printed time and each bench's CPU.
-     - Planned.
+     - Built: benches ``dco`` and ``dco_time`` (row ``dco_law_agreement``); faults aimed at bench
+       ``dco``; ``.ci/run`` prints each bench's CPU.
    * - D4
      - 160 MOSFETs had no ad, as, pd or ps, which the kit defaults to zero: flop timing, the
        deserialiser window and the DCO's steps read optimistic.
@@ -172,23 +183,21 @@ clarity.
      - Junction areas on every device (ad = as = W x 0.29 µm, pd = ps = 2 (W + 0.29 µm)).
      - Hand deck ``bench/blocks/deser_tb.sp`` at tt before and after; bench ``lane`` and the
        DCO benches on the corrected netlists.
-     - Built in ``clkdiv2``, ``deser4`` and the term's decap (slicer and the term's switches
-       had them); window at tt 1.72 → 1.66 ns before clk250's rise. ``dco_array`` and the
-       lane rerun planned.
+     - Built: junction areas on every MOSFET of every block.
    * - D5
      - Nothing catches a factor of 2, a swapped edge or a garbled raw file in the code that
        decides every lane and channel figure.
      - medium
      - Short tests with known answers, both orders where a worst is picked, failing inputs.
      - ``tests/run_tests.py`` (``make unit``, run by ``make test`` before ``signoff run``).
-     - Built: 35 passed, 0 failed.
+     - Built: ``make unit`` (``tests/``), run by ``make test`` before ``signoff run``.
    * - D6
      - README's results mix schematic, block and hand runs without marking model, schematic
        or extracted.
      - low
      - A column saying model, schematic or extracted.
      - The README results table and the datasheet.
-     - Planned.
+     - Built: README's results table has a source column (model, schematic or extracted).
    * - D7
      - README sends the reader to a specification outside the repository, which a clone does
        not have, and files name the work items that built them.
@@ -196,8 +205,8 @@ clarity.
      - README states the specification's figures itself; no file points outside the
        repository or to a work item.
      - A search of the tree with ``git grep`` (by hand, not a CI gate).
-     - ``doc/`` and the hand decks fixed; README, ``bench/lane.py``, ``rtl/`` and
-       ``signoff/pending`` planned.
+     - Built: README states the specification; no file names an issue, a brief, a lead or a folder
+       outside the project.
    * - D8
      - Each lane deck spends about 3.5 minutes in dynamic gmin stepping before its first time
        step, about 7 of the corner's 26 minutes.
@@ -205,7 +214,8 @@ clarity.
      - An operating point that converges directly (node sets from the pre-run's own op in the
        same bench run, or supplies ramped from zero), never a cache across benches.
      - The lane's CPU and wall time printed by ``.ci/run``.
-     - Planned.
+     - Built: the lane's node sets come from its own start run; the lane prints
+       ``lane_gmin_stepping = 0``.
    * - D9
      - The DCO's row-to-row elements are res_generic_po, not PMOS, and the ring is fed by
        mirror legs: a departure from the specification's structure.
@@ -213,7 +223,8 @@ clarity.
      - None: PMOS row resistors move the fine step about ±30 % with the PMOS/poly ratio, which
        breaks 0.2 % at ss or leaves gaps at ff (R1). Stated in the datasheet with its reason.
      - Bench ``dco`` rows ``dco_fine_step``, ``dco_step_uniformity`` at every corner.
-     - Planned.
+     - Accepted; the deviation is stated in the DCO's netlist comments. The datasheet that states
+       it is not built (``signoff/pending``: ``datasheet``).
    * - D10
      - At C_INT = 8 a one-sided vote moves the integrator 152 ppm over the latency, as much as
        the proportional path: the loop swings to ±300 ps within about 10^4 words.
@@ -221,7 +232,8 @@ clarity.
      - C_INT resets to 11 (19 ppm over the latency); the budget carries the ratio.
      - Bench ``model`` rows ``lock_plus_300ppm``, ``lock_minus_300ppm``, ``lock_bits``; the
        model's 100 ps phase-step case.
-     - Planned (register block and model not built).
+     - Built: C_INT resets to 11; the model's 100 ps phase step (``phase_step_slips``) and the lock
+       rows.
    * - D11
      - One N = 256 count extrapolated 16-35 codes leaves 500-1150 ppm after a hand-off, and
        the band leg switching faster than the mirror kicks the phase about 90 ps.
@@ -229,7 +241,8 @@ clarity.
      - FREQ_ACQ counts the lock band at codes 4 and 59 and each neighbour at the code its
        hand-off loads; the band legs settle with the mirror; the model carries the kick.
      - Stretch row ``drift_errors`` (two boundaries); bench ``dco_time`` hand-off run.
-     - Planned.
+     - Built: FREQ_ACQ's hand-off counts; ``dco_time`` prints ``handoff_kick_ps``, about twice the
+       plan's 90 ps (``signoff/pending``: ``dco-handoff-kick``), which the model carries.
    * - D12
      - A patch to ``spice/slicer.sp`` leaves the extracted slicer unchanged, so the model-row
        circuit fault reaches no row but LVS.
@@ -238,7 +251,7 @@ clarity.
        proportional switches driven by p instead of its inverse.
      - That ``[[fault]]``, caught by bench ``model`` rows ``lock_plus_300ppm``,
        ``lock_minus_300ppm``.
-     - Planned.
+     - Built: the ``[[fault]]`` ``prop_switch_polarity`` on row ``lock_plus_300ppm``.
    * - D13
      - Drawing the slicer would drop the wire loads between blocks: the pad-to-slicer τ at ss
        falls from 14.4 to about 11 ps and the extracted lane reads lighter than the chip.
@@ -246,4 +259,5 @@ clarity.
      - The wire loads between blocks stay in ``spice/lane.sp`` until the lane's routing is
        drawn; only the slicer's internal nets come from extraction.
      - The extracted lane rows (``lane_errors``, ``eye_height``, ``eye_width``).
-     - Loads built in ``spice/lane.sp``. Extraction planned.
+     - Loads built in ``spice/lane.sp``. Extraction waits for the drawn slicer
+       (``signoff/pending``: ``layout-slicer``).

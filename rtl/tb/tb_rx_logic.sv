@@ -13,7 +13,7 @@ module tb_rx_logic;
     endtask
 
     // ------------------------------------------------------------------ reference functions
-    function automatic logic [15:0] rc_ref(input int n);   // {r, c} by the brief's formulas
+    function automatic logic [15:0] rc_ref(input int n);   // {r, c} by the array's law
         int row, col;
         logic [7:0] r, c;
         row = n / 8;

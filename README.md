@@ -1,12 +1,14 @@
 # Cirlock
 
-Cirlock is a 1.0 Gb/s NRZ receiver slice for chiplet links on SKY130 at 1.8 V. It takes a
-differential signal from the pads of a 25 mm organic-package trace to a 16-bit word at 62.5 MHz.
-The path runs through a 100 Ω termination, four half-rate StrongARM slicers with offset-trim DACs
-and two 1:4 deserialisers. Its clock comes from an all-digital bang-bang CDR built around a
-digitally controlled ring oscillator (DCO). The loop's logic is synthesisable SystemVerilog. The
-specification is `../shared/specification.md`; its limits are locked in
-`signoff/cirlock.limits.toml`.
+Cirlock is a 1.0 Gb/s NRZ receiver slice for chiplet links on SKY130 at 1.8 V ±5 %, −40 to
+105 °C. It takes a differential signal from the pads of a 25 mm organic-package trace to a 16-bit
+word at 62.5 MHz. The path runs through a 100 Ω termination, four half-rate StrongARM slicers with
+offset-trim DACs and two 1:4 deserialisers. Its clock comes from an all-digital bang-bang CDR built
+around a digitally controlled ring oscillator (DCO) with 3-bit bands, a 6-bit segmented-thermometer
+fine array and eight proportional cells. The loop's logic is synthesisable SystemVerilog; it
+calibrates the slicers' offsets, acquires the frequency against a 15.625 MHz reference, locks the
+phase and keeps the lane trained across DCO bands. A C++ bit-level model runs the same logic,
+Verilated, for training and long runs.
 
 ```
  bench TX ──25 mm coupled RLGC──┐ padp/padn (200 fF each)        aggressor PRBS on the next trace
@@ -18,60 +20,90 @@ specification is `../shared/specification.md`; its limits are locked in
         │ ck0         │ ck90       │ ck180       │ ck270
         └──deser4 (data)──┘  └──deser4 (edge)──┘             1:4 per type; clk250 from clkdiv2
                  │ d4[3:0], e4[3:0] launched on clk250 falling, captured on its rising edge
-        rx_logic (SystemVerilog): 250 MHz register stage → 16b words @62.5 MHz
-          vote → integrator(C_INT) → ΔΣ → row/col ─┐  prop(C_PROP) ─┐  band ─┐
+        rx_logic (SystemVerilog): 250 MHz register stage → 16b words @62.5 MHz, PRBS7 checker
+          vote → integrator(C_INT) → ΔΣ → row/col ─┐  prop(C_PROP) ─┐  band ─┐  trims, cal, dco_rst
+          offset_cal, freq_detect (refclk), sequencer, watchdog, registers
                                                    ▼                ▼        ▼
-   vddo ─ dco_array (PMOS resistor array: 3b bands, 8x8 fine, 8 prop) → vring → dco_ring
-              (2-stage pseudo-differential, 4 phases, start-up hold) → clkbuf → ck0 ck90 ck180 ck270
+   vddo ─ dco_array (PMOS cell array + poly ladder set I_ref; mirror legs = 3b bands) → vring
+              → dco_ring (2-stage pseudo-differential, 4 phases, dco_rst hold) → clkbuf → ck0..ck270
 ```
+
+## What the specification asks
+
+The far-end transmitter is a bench model: 400 mVppd into 100 Ω from 50 Ω a side, 80 ps edges,
+200 fF of pad capacitance, through 25 mm of coupled trace that is 5 dB down at 500 MHz, with a PRBS
+aggressor on the next trace. The limits are locked in `signoff/cirlock.limits.toml`.
+
+| requirement | limit | judged on |
+|---|---|---|
+| errors over 127 bits of PRBS7 at 1.0 Gb/s, every corner | 0 | transistor lane, logic in the loop (slicer extracted once drawn) |
+| differential eye at the sampler input, every corner | ≥ 100 mV and ≥ 0.6 UI | transistor lane |
+| residual slicer offset after trim, 30-sample mismatch run | ≤ 12 mV | extracted slicer |
+| DCO: monotonic, fine step, 500 MHz inside a band | no falling step, ≤ 0.2 %, ≥ 0.5 % inside | schematic |
+| lock at ±300 ppm over 10^7 bits, 2 ps rms random jitter | 0 errors | model (an estimate) |
+| reset to trained (calibration, acquisition, lock) | ≤ 200 µs | model |
+| energy per bit at typical, DCO and clock buffers included, logic apart | ≤ 20 pJ | transistor lane |
+| model's sampling margin against the transistors, every corner | within 20 % | model and lane |
+| logic: unknown output bits after reset in Icarus | 0 | RTL |
+| logic's flow: setup and hold slack at the slow and fast corners, DRC | ≥ 0 ns, 0 markers | routed logic |
+
+Stretch rows are printed and gate nothing: jitter tolerance ≥ 0.3 UIpp at 1 MHz, every fine step
+within 2x of the median, drift across band boundaries, supply sensitivity of the DCO.
 
 ## Results
 
-Figures from `signoff run signoff/cirlock.toml` of 2026-12-20 (run folder
-`build/signoff/cirlock/`; bench `lane` at each corner, bench `channel` at tt), unless the row names
-a hand deck. The lane is every block in transistors, with the logic in the loop through d_cosim,
-checked over 128 bits of PRBS7 against the transmitted sequence.
+Every figure below is from the schematic (hand-written SPICE with junction areas and the plan's
+wire loads) or from the model, as its column says; no block is drawn yet, so none is extracted.
+Unless the row names another run, the figures come from `signoff sim signoff/cirlock.toml BENCH`
+runs of 2026-12-20 on this tree (bench `model` at all three corners, bench `lane` at tt) and from
+hand runs of `bench/lane.py --corner CORNER` at ss and ff; the sign-off run of `.ci/run` repeats
+them all. The lane is every block in transistors with the logic in the loop through d_cosim,
+started from the state that the logic reached on the model, and checked by the bench over 128 bits
+of PRBS7 against the transmitted sequence.
 
-| figure | value | corner | run | locked row |
-|---|---|---|---|---|
-| lane errors | 0 of 128 bits | tt_027C_1v80 | bench `lane` | `lane_errors_typical` (max 0): met |
-| bits compared by the bench | 128 | tt_027C_1v80 | bench `lane` | `lane_bits` (min 127): met at tt |
-| eye height at the sampler input | 213.2 mV | tt_027C_1v80 | bench `lane` | `eye_height` (min 100): met at tt |
-| eye width at 0 V | 0.970 UI | tt_027C_1v80 | bench `lane` | `eye_width` (min 0.6): met at tt |
-| energy per bit, 1.8 V supplies of the lane (logic apart) | 1.595 pJ/bit (vdd 0.628, vddo 0.967) | tt_027C_1v80 | bench `lane` | `energy_per_bit` (max 20): met |
-| smallest \|v\| at the data sampling instants | 106.7 mV | tt_027C_1v80 | bench `lane` | (printed; `model_margin` waits for the model) |
-| sampling phase at the start of checking, from where it was set | +14.8 ps (refused beyond 20) | tt_027C_1v80 | bench `lane` | review R3 |
-| DCO code for 500 MHz | band 3, fine 33.08 | tt_027C_1v80 | bench `lane` (block runs) | `dco_band`: pending (bench `dco`) |
-| DCO code for 500 MHz | band 7, fine 26.35 | ss_105C_1v71 | bench `lane` (block runs) | |
-| DCO code for 500 MHz | none: band 0 at code 0 is already above 500 MHz | ff_n40C_1v89 | bench `lane` (block runs) | the lane cannot run at ff: pending |
-| DCO fine step, band 3, all 63 steps | median 0.162 %, max 0.166 %, max/median 1.03, every step rising | tt_027C_1v80 | hand runs of `bench/dcorun.py` (bands 0 and 7 on a spread of steps: max 0.164 %) | `dco_fine_step`, `dco_monotonic`: pending (bench `dco`) |
-| DCO band steps, overlap, span | 7.9-8.0 %, 14.9-15.9 fine steps, 1.887x | tt_027C_1v80 | hand runs of `bench/dcorun.py` | |
-| DCO eight proportional cells | 0.50 of a fine step | tt_027C_1v80 | hand runs of `bench/dcorun.py` | `dco_prop`: pending (bench `dco`) |
-| DCO power: ring and array, clkbuf | 0.388 mW, 0.687 mW | tt_027C_1v80 | hand deck `bench/blocks/dco_tb.sp` | |
-| channel loss at 500 MHz | 5.24 dB | tt_027C_1v80 | bench `channel` | `channel_loss` (5 to 5.5): met |
-| channel pulse against the IFFT of its S21 | 0.084 % of peak | tt_027C_1v80 | bench `channel` | `channel_pulse` (max 5): met |
-| far-end crosstalk, aggressor alone | 3.38 mV | tt_027C_1v80 | bench `channel` | `crosstalk` (stretch, printed) |
-| slicer aperture delay | 47.4 ps | tt_027C_1v80 | bench `lane` (block run) | |
-| slicer trim LSB, range | 1.84 mV, +/-52.5 mV | tt_027C_1v80 | hand deck `bench/blocks/slicer_trim.sp` | (`offset_trimmed`: pending, bench `offset`) |
-| logic bench | 1360 passed, 0 failed | RTL | hand run of `rtl/tb/tb_rx_logic.sv` (Icarus) | (`logic_failures`: bench `logic` not built) |
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | run | locked row |
+|---|---|---|---|---|---|---|
+| lane errors over the checked bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
+| eye height at the sampler input | 213.9 mV | 248.5 mV | 185.1 mV | schematic | bench `lane` | `eye_height` (min 100) |
+| eye width at 0 V | 0.960 UI | 0.970 UI | 0.980 UI | schematic | bench `lane` | `eye_width` (min 0.6) |
+| smallest \|v\| at the lane's data instants; model against lane | 106.7 mV; 0.75 % | 124.0 mV; 1.57 % | 92.3 mV; 0.62 % | schematic and model | bench `lane` | `model_margin` (max 20 %) |
+| sampling phase, lane against model (rms over the checked bits) | 13.2 ps | 9.5 ps | 10.7 ps | schematic and model | bench `lane` | `model_phase` (stretch) |
+| energy per bit, lane's 1.8 V supplies (logic apart) | 1.647 pJ | 1.492 pJ | 1.829 pJ | schematic | bench `lane` | `energy_per_bit` (max 20) |
+| sign runs (lanes started 100 ps early and late): wrong vote signs | 0 (votes +4.0 and −1.0) | | | schematic | bench `lane` at tt | held by `.ci/run` |
+| errors over 10^7 bits at +300 / −300 ppm after training (estimate, 2 ps rms jitter) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
+| reset to trained (calibration, acquisition, lock) | 101.5 µs | 73.3 µs | 59.6 µs | model | bench `model` | `reset_to_trained` (max 200) |
+| worst slicer offset left by calibration, far end sending | 0.33 mV | 1.34 mV | 0.34 mV | model | bench `model` | `cal_in_traffic` (max 12) |
+| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 67 | 29 | model | bench `model` | `drift_errors` (stretch) |
+| sinusoidal jitter tolerated at 1 MHz | 0.77 UIpp | 0.89 UIpp | 0.77 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
+| 100 ps phase step, slips; watchdog trips at 0 ppm | 0; 0 | 0; 0 | 0; 0 | model | bench `model` | |
+| DCO: band and fine code of 500 MHz, margin inside the band | 3 / 53.0, 1.65 % | 7 / 46.0, 2.63 % | 0 / 15.2, 2.50 % | schematic | hand runs of bench `dco` | `dco_band` (min 0.5 %) |
+| DCO: largest fine step, max/median, falling steps | 0.168 %, 1.04, 0 | 0.165 %, 1.08, 0 | 0.183 %, 1.06, 0 | schematic | hand runs of bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
+| DCO: eight proportional cells | 0.60 fine step | 0.57 | 0.44 | schematic | hand runs of bench `dco` | `dco_prop` (0.1 to 1) |
+| DCO: law against full transients; failed starts | 0.028 steps; 0 | 0.095; 0 | 0.037; 0 | schematic | hand runs of bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
+| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −180 ps | 619; +59 ps | 609; −146 ps | schematic | hand runs of bench `dco_time` | `dco_supply` (stretch) |
+| channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` (sign-off run of the first lane) | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
+| logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` (hand run) | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
 
-At ss_105C_1v71 the same run gives 0 errors over 128 bits (bits compared 128), an eye of
-247.9 mV and 0.980 UI, 1.443 pJ/bit, 123.7 mV of margin and a start phase of +2.2 ps (bench
-`lane`). At ff_n40C_1v89 the lane cannot run: no DCO band holds 500 MHz (doc/failures.md, DCO),
-so the rows `lane_errors`, `lane_bits`, `eye_height` and `eye_width` are open there. That run met 4
-of the 23 binding rows (`lane_errors_typical`, `energy_per_bit`, `channel_loss`,
-`channel_pulse`) and printed SIGNOFF FAIL, because the four ff rows were not yet on the pending
-list. With them on it, `.ci/run` on a clean clone of commit 4e61c1c gave the same figures (0 errors
-over 128 bits at tt and ss) and SIGNOFF OPEN, in 33 min 21 s. Later commits change only documents,
-pending rows without a colon, and comments in the DCO's SPICE.
+The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise (0.51,
+0.60 and 0.46 mV rms from the block runs' noise run), over the bits printed: a short run proves
+no low error rate. The slicers' offsets in the model carry a stated spread of ±45 mV and ±15 mV
+across the four slicers. The crossed corners (slow and cold, fast and hot at low supply, passives
+against transistors) were run by hand on each block's own bench; `doc/crossed_corners.md` has
+them, and what they miss stands in `signoff/pending`.
 
 ![eye at tt](doc/eye_tt.png)
 
+![DCO law at tt](doc/dco_law.png)
+
+![training trace](doc/training_trace.png)
+
 ![channel loss](doc/channel_loss.png)
 
-The eye plot is drawn by `bench/plot_eye.py` from the run folder above; the channel plot by
-`bench/plot_channel.py` from a `signoff sim` run of bench `channel` at tt_027C_1v80 (its title
-names the run).
+The eye is drawn by `bench/plot_eye.py` from a lane run folder, the DCO law by
+`bench/plot_dco.py` from a run of bench `dco` at tt (schematic), the training trace by
+`bench/plot_training.py` from the model's bring-up at +300 ppm on the block runs' parameters at tt
+(model), the channel by `bench/plot_channel.py` from a run of bench `channel` at tt. Each plot's
+title names its run.
 
 Rows of the specification that are not met, or not built yet, are listed with their reasons in
 `signoff/pending`. CI prints that list after every run.
@@ -79,35 +111,49 @@ Rows of the specification that are not met, or not built yet, are listed with th
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`). `make test` runs
-`signoff run signoff/cirlock.toml`, which simulates every bench at every corner of the locked
-limits and compares the lock. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+the project's tests (`make unit`), builds the model, and runs `signoff run signoff/cirlock.toml`,
+which simulates every bench at every corner of the locked limits, plants the three faults in
+copies of the project and compares the lock. Only a last line of **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` also holds the
+typical lane's sign runs at no wrong vote, prints each bench's CPU time and the run's time.
+
+| fault (`tests/faults/`) | slip | caught by |
+|---|---|---|
+| `odd_row_not_inverted.patch` | one odd row of the DCO's fine array counts from the left | row `dco_monotonic` (bench `dco`) |
+| `prop_switch_polarity.patch` | the proportional cells' switches driven by p, not its inverse | row `lock_plus_300ppm` (bench `model`, through the measured proportional step) |
+| `vote_edge_early.patch` | the vote pairs a transition with the edge sample one UI early | row `lock_plus_300ppm` (bench `model`) |
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE on the SKY130 kit: `term`, `slicer`, `clkdiv2`, `deser4`, `dco_array`, `dco_ring`, `clkbuf` (the leaf cells), and the parents `dco.sp` and `lane.sp` |
-| `rtl/` | the loop's logic (`rx_logic` and its modules), `rtl/cosim/rx_cosim.sv` (its d_cosim wrapper), `rtl/tb/` (an Icarus bench of the modules, run by hand) |
-| `bench/` | the benches: `channel.sp` and `channel_post.py` (bench `channel`), `lane.py` (bench `lane`), the transmitter and channel models `link.sp` and `prbs.py`, block runs `dcorun.py` and `slicerrun.py`, behavioural stand-ins `behav/` (the lane was closed on them first), hand decks `blocks/` |
-| `signoff/` | `cirlock.toml` (cells and benches), `cirlock.limits.toml` (the locked limits, an equal copy), `pending` (what is not met, and why) |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures with cause and fix), `crossed_corners.md` (hand runs of the blocks at crossed corners), plots |
+| `rtl/` | the logic (`rx_logic` and its modules, `doc/logic.md`), `rtl/cosim/rx_cosim.sv` (its d_cosim wrapper), `rtl/tb/` (Icarus benches and the reset test) |
+| `model/` | the C++ bit-level model around the Verilated logic (`doc/model.md`) |
+| `bench/` | benches `channel`, `dco`, `dco_time`, `model`, `lane` and `logic`; the block runs (`blockruns.py`, `dcolaw.py`, `dcorun.py`, `slicerrun.py`); one ngspice runner (`spicerun.py`), one raw reader (`rawfile.py`) and the measurements (`measure.py`); the transmitter and channel (`link.sp`, `prbs.py`); hand decks `blocks/` and the crossed-corner runner `crossed.py` |
+| `tests/` | the project's own tests, `cases/` (inputs the project writes) and `faults/` (the planted bugs) |
+| `signoff/` | `cirlock.toml` (cells, benches, faults), `cirlock.limits.toml` and `slicer.limits.toml` (the locked limits, equal copies), `pending` (what is not met, and why) |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures with cause and fix), `crossed_corners.md`, `logic.md`, `model.md`, plots |
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `doc/eye_tt.png` |
+| `make test` | the project's tests, the model's build, the whole `signoff run signoff/cirlock.toml`, then the pending list (what `.ci/run` calls) |
+| `make dco [CORNER=...]` | benches `dco` and `dco_time` by hand at one corner; draws `doc/dco_law.png` |
+| `make model` | builds the model, `build/model/cirlock_model` |
+| `make training-trace` | bench `model` by hand at tt, then `doc/training_trace.png` |
 | `make channel` | the channel bench at typical; draws `doc/channel_loss.png` |
-| `make unit` | the measurement code's tests (`tests/run_tests.py`): prints `N passed, M failed` and fails on any failure |
-| `make test` | `make unit`, then the whole `signoff run signoff/cirlock.toml`, then the pending list (what `.ci/run` calls) |
+| `make unit` | the project's own tests; each script prints `N passed, M failed` |
+| `make dco-crossed` | bench `dco` at the crossed corners (outside CI) |
 
-The plan's `make dco`, `make offset`, `make model`, `make budget` and `make datasheet` are not built
-yet; they are listed in `signoff/pending`. Each target sets up what it needs on a fresh machine: a
-Python venv under `build/` with numpy and matplotlib, and the hand-run headers in `build/hand/`.
-Hand runs of a single bench: `bench/hand/setup.sh`, then
+`make lane` and `make test` set up what they need on a fresh machine: a Python venv under
+`build/` with numpy and matplotlib, and the hand-run headers in `build/hand/`. The plan's
+`make offset`, `make budget` and `make datasheet` are not built yet; they are listed in
+`signoff/pending`. Hand runs of a single bench: `bench/hand/setup.sh`, then
 `SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/DECK.sp`, or
-`build/venv/bin/python bench/lane.py --corner tt_027C_1v80 [--behav term,slicer,clkdiv2,deser4,dco]`.
+`build/venv/bin/python bench/lane.py --corner tt_027C_1v80`.
 
-Tools used: ngspice 45 with d_cosim (Icarus Verilog through ivlng), Icarus Verilog, Verilator
-(lint), Python 3 with numpy and matplotlib, and `signoff`.
+Tools used: ngspice 45 with d_cosim (Icarus Verilog through ivlng), Icarus Verilog, Verilator,
+Yosys (read check), g++, Python 3 with numpy and matplotlib, and `signoff`.

@@ -109,15 +109,14 @@ Each names the block or bench, what was seen, why, and what changed.
 
 ## DCO (spice/dco_array.sp)
 
-- **At ff_n40C_1v89 no band holds 500 MHz (band 0 at fine code 0 is already above it), while at
-  ss_105C_1v71 it sits in band 7 at fine code 26.3** (bench `lane`'s block runs, sign-off run of
-  2026-12-20). Cause: the ring's fixed-code spread from ss to ff is still wider than the span of
-  the eight bands, the failure that review R1 foresaw: the reference current is set by poly, but
-  the ring's frequency at a given current still moves with the transistors and the temperature.
-  Fix: open (signoff/pending): a lower band-0 ratio and a wider band span, or less spread in the
-  ring, with bench `dco` to hold rows dco_band and dco_fine_step at every corner. The
-  fixed-code spread from ss to ff is 1.80x against the plan's 1.6x; at ff, f(band 0, code 0) is
-  504.8 MHz (hand runs of bench/dcorun.py).
+- **At ff_n40C_1v89 no band held 500 MHz (f(band 0, code 0) 504.8 MHz, -0.96 %), while at
+  ss_105C_1v71 it sat 3.9 % inside band 7.** Cause: the law was off centre (design review D1).
+  Fix: the mirror diode MP1 and its switch SW0 widened from 10 to 10.6 um and RFIX lengthened from
+  395 to 418.9 um, so every ring current is 0.943 of the first cut's and the law about 3.2 %
+  slower. Margins now 1.65 % at tt, 2.63 % at ss, 2.50 % at ff (bench `dco`, schematic).
+- **The first centring attempt (MP1 10.55 um) left ss at 2.88 % and ff at 2.21 %.** Cause: the
+  scale was estimated without the extra current through RFIX and the legs when vring falls. Fix:
+  6 % instead of 5.5 %.
 
 - **The ring did not oscillate with keepers at a third of the main inverters' strength**: below
   that the ring decays to its mid-rail equilibrium. Fix: keepers at 0.75x (0.5x and 0.83x also
@@ -144,3 +143,73 @@ Each names the block or bench, what was seen, why, and what changed.
   device charges. Fix: `.ic` without `uic` (first period 2003.5 ps), as bench/lane.py does.
 - **dcorun's CPU figures were wrong when runs went in threads**: RUSAGE_CHILDREN mixes children.
   Fix: per-child `os.wait4`.
+- **bench `dco` at ss: the ring's slowest point gave only 3 edges after the settle.** Cause: a
+  14 ns window. Fix: 18 ns.
+- **DC operating points slowed from 0.06 s to 0.4 s each.** Cause: each `op` in `.control` leaves
+  a plot behind. Fix: `destroy all` after each point; 186 points take 27 CPU s instead of 52.
+- **`dco_time` missed the law by 0.24 fine steps at the vddo step and 0.35 after the hand-off.**
+  Causes: the first window ran past the step, and 8 ns of settling left 0.07 % of the mirror's
+  change. Fix: code and supply changes come after the first window; the hand-off settles 16 ns.
+- **`dco_time` at ss missed by 0.44 fine steps at band 6, code 0 with a 4 ns settle.** Cause: the
+  start's tail; the slowest code needs about 3 periods. Fix: at least 6 ns and 3 periods.
+- **`dco_time` took 1108 CPU s against the 720 planned.** Cause: the kit's set-up costs about 19 s
+  a deck, and 12 decks ran at a 5 ps step. Fix: static starts batched in two processes, a 10 ps
+  step (0.02 fine steps from the 5 ps result), two periods a window, the law near lock only.
+- **A band hand-off kicks the phase by -180 ps at tt, -146 ps at ff and +59 ps at ss** (bench
+  `dco_time`), against about 90 ps in the plan. Cause: the legs switch within vring's 0.6 ns while
+  47 fine steps come through the mirror (time constant about 1.8 ns). Fix: open; the model carries
+  the measured kick (`dco_kick_s` of the block runs).
+
+## Block runs and the lane from the model's state (bench/blockruns.py, bench/lane.py)
+
+- **The lane's operating point fell into dynamic gmin stepping, about 3.5 minutes a deck**
+  (design review D8). Fix: the node values of the lane's own start run at the handed-over codes,
+  as `.nodeset` (and `.ic` on the DCO's nodes); no lane deck steps gmin now.
+- **The aperture read 47 ps with the bench's 40 ps clock edge; with the clock buffer's own 110 ps
+  edge it is 59 ps at tt (82 ps at ss),** 12 ps of the lane's phase check. Fix: the aperture and
+  the trim table are measured with the measured clock edge; the trim LSB is then 1.77 mV and its
+  range +/-50.55 mV at tt.
+- **The 1.1 mV seen at the slicer inputs during cal was the slicers' own periodic kickback, not the
+  far end's data.** Fix: the kickback is taken from a quiet stretch and removed; the leak of the
+  data is about 1e-4.
+- **The first lane from a handed-over state ran 18 ps early.** Cause: the start run used the
+  integrator's integer code, but the logic loads integer + 1 when the delta-sigma accumulator is
+  below the fraction. Fix: the bench decodes the state as the logic loads it.
+- **The DCO's code table went into the parameter file as rows.** Fix: flattened band by band, with
+  a test.
+- **The hand-off run had too few edges, and a 6.5 ns settle tilted the fitted line.** Fix: a 10 ns
+  settle and the law's slope.
+
+## Bit-level model (model/, bench/model.py, bench/logic.py)
+
+- **The model read band 0 where the logic's start code was expected.** Cause: Verilator applies an
+  asynchronous reset only on an edge, so starting with `rst_n` low did nothing. Fix: `rst_n` high
+  for one evaluation, then low.
+- **The trace plot crashed.** Cause: numpy read the CSV's comment line as its header. Fix: comment
+  lines dropped before reading.
+- **Three corners building the model at once raced in one build folder.** Fix: a file lock around
+  `make model`.
+- **The model never reached TRAINED at tt, ss or ff (5 or 6 restarts).** Cause: PHASE_LOCK asked
+  for 16 sign changes of the word vote in 64 words, but the locked loop makes 7 to 12 on average
+  (about 16 at most): the delta-sigma's fine-code dither moves the phase about 26 ps a word, far
+  more than the proportional path's 3 ps, so the vote changes sign less often than a pure
+  bang-bang loop would. Fix: the done test asks for 8 changes; on a copy of the logic with 8 the
+  model trained in 60 to 102 us at every corner with no error at +/-300 ppm.
+
+## Logic (rtl/)
+
+- **A package name imported in a module header and used only in a port connection became an
+  implicit 1-bit wire in Icarus,** so C_PROP and C_INT would have been cut to 1 bit; Icarus only
+  warned. Fix: `rx_pkg::NAME` everywhere.
+- **A `for` loop in an `always_ff` with both an asynchronous reset and a load made the loop
+  variable a flop and a logic loop in Yosys** (`check -assert` failed). Fix: flat vectors, with
+  the next values in `always_comb`.
+- **A reset low from time 0 gave no negative edge in Icarus, so the flops stayed X.** Fix: the
+  benches pulse reset high, low, high.
+- **Yosys's `read_slang` refuses flops with both an asynchronous reset and an asynchronous load**
+  ("multiple asynchronous loads unsupported"). Fix: the logic is read with `read_verilog -sv`,
+  with the package's constants written as `rx_pkg::NAME`.
+- **A vote paired with the wrong edge sample still flips its sign often enough to pass PHASE_LOCK's
+  done test**, so TRAINED does not prove that the phase detector works. Not a fix but a rule: only
+  the error rows (the model's lock rows, the lane's errors) do.
+
