@@ -54,12 +54,11 @@ within 2x of the median, drift across band boundaries, supply sensitivity of the
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and the plan's
 wire loads) or from the model, as its column says; no block is drawn yet, so none is extracted.
-Unless the row names another run, the figures come from `signoff sim signoff/cirlock.toml BENCH`
-runs of 2026-12-20 on this tree (bench `model` at all three corners, bench `lane` at tt) and from
-hand runs of `bench/lane.py --corner CORNER` at ss and ff; the sign-off run of `.ci/run` repeats
-them all. The lane is every block in transistors with the logic in the loop through d_cosim,
-started from the state that the logic reached on the model, and checked by the bench over 128 bits
-of PRBS7 against the transmitted sequence.
+Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
+clone of commit 6802b2e (2026-12-20: SIGNOFF OPEN, 21 of 25 rows met and the 4 others listed in
+`signoff/pending`, the three faults caught, 41 min 12 s). The lane is every block in transistors
+with the logic in the loop through d_cosim, started from the state that the logic reached on the
+model, and checked by the bench over 128 bits of PRBS7 against the transmitted sequence.
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | run | locked row |
 |---|---|---|---|---|---|---|
@@ -69,20 +68,20 @@ of PRBS7 against the transmitted sequence.
 | smallest \|v\| at the lane's data instants; model against lane | 106.7 mV; 0.75 % | 124.0 mV; 1.57 % | 92.3 mV; 0.62 % | schematic and model | bench `lane` | `model_margin` (max 20 %) |
 | sampling phase, lane against model (rms over the checked bits) | 13.2 ps | 9.5 ps | 10.7 ps | schematic and model | bench `lane` | `model_phase` (stretch) |
 | energy per bit, lane's 1.8 V supplies (logic apart) | 1.647 pJ | 1.492 pJ | 1.829 pJ | schematic | bench `lane` | `energy_per_bit` (max 20) |
-| sign runs (lanes started 100 ps early and late): wrong vote signs | 0 (votes +4.0 and −1.0) | | | schematic | bench `lane` at tt | held by `.ci/run` |
+| sign runs (lanes started 100 ps early and late): wrong vote signs | 0 (mean votes +4.0 early, −1.0 late) | | | schematic | bench `lane` at tt | held by `.ci/run` |
 | errors over 10^7 bits at +300 / −300 ppm after training (estimate, 2 ps rms jitter) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
 | reset to trained (calibration, acquisition, lock) | 101.5 µs | 73.3 µs | 59.6 µs | model | bench `model` | `reset_to_trained` (max 200) |
 | worst slicer offset left by calibration, far end sending | 0.33 mV | 1.34 mV | 0.34 mV | model | bench `model` | `cal_in_traffic` (max 12) |
 | errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 67 | 29 | model | bench `model` | `drift_errors` (stretch) |
 | sinusoidal jitter tolerated at 1 MHz | 0.77 UIpp | 0.89 UIpp | 0.77 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
 | 100 ps phase step, slips; watchdog trips at 0 ppm | 0; 0 | 0; 0 | 0; 0 | model | bench `model` | |
-| DCO: band and fine code of 500 MHz, margin inside the band | 3 / 53.0, 1.65 % | 7 / 46.0, 2.63 % | 0 / 15.2, 2.50 % | schematic | hand runs of bench `dco` | `dco_band` (min 0.5 %) |
-| DCO: largest fine step, max/median, falling steps | 0.168 %, 1.04, 0 | 0.165 %, 1.08, 0 | 0.183 %, 1.06, 0 | schematic | hand runs of bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
-| DCO: eight proportional cells | 0.60 fine step | 0.57 | 0.44 | schematic | hand runs of bench `dco` | `dco_prop` (0.1 to 1) |
-| DCO: law against full transients; failed starts | 0.028 steps; 0 | 0.095; 0 | 0.037; 0 | schematic | hand runs of bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
-| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −180 ps | 619; +59 ps | 609; −146 ps | schematic | hand runs of bench `dco_time` | `dco_supply` (stretch) |
-| channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` (sign-off run of the first lane) | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
-| logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` (hand run) | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
+| DCO: band and fine code of 500 MHz, margin inside the band | 3 / 53.0, 1.65 % | 7 / 46.0, 2.63 % | 0 / 15.2, 2.50 % | schematic | bench `dco` | `dco_band` (min 0.5 %) |
+| DCO: largest fine step, max/median, falling steps | 0.168 %, 1.04, 0 | 0.165 %, 1.08, 0 | 0.183 %, 1.06, 0 | schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
+| DCO: eight proportional cells | 0.60 fine step | 0.57 | 0.44 | schematic | bench `dco` | `dco_prop` (0.1 to 1) |
+| DCO: law against full transients; failed starts | 0.028 steps; 0 | 0.095; 0 | 0.037; 0 | schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
+| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −180 ps | 619; +59 ps | 609; −146 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
+| channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
+| logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
 
 The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise (0.51,
 0.60 and 0.46 mV rms from the block runs' noise run), over the bits printed: a short run proves
@@ -90,6 +89,11 @@ no low error rate. The slicers' offsets in the model carry a stated spread of ±
 across the four slicers. The crossed corners (slow and cold, fast and hot at low supply, passives
 against transistors) were run by hand on each block's own bench; `doc/crossed_corners.md` has
 them, and what they miss stands in `signoff/pending`.
+
+CPU time of each bench in that run (seconds, each bench's own process and children; the plan's
+budget in brackets): lane 1743 (tt, with the two sign runs), 1348 (ss), 1706 (ff) [1500]; model
+656, 659, 692 [600]; dco 125, 128, 144 [240]; dco_time 677, 563, 764 [720]; logic 131 [180]. The
+three faults took 631 s of wall time after the rows' 1808 s.
 
 ![eye at tt](doc/eye_tt.png)
 
