@@ -241,6 +241,22 @@ def clock_sources(phases=(0, 90, 180, 270)):
     return lines
 
 
+def link(victim_pwl, aggressor_pwl):
+    """Victim and aggressor transmitters, the coupled channel, both pads, the aggressor's end."""
+    return [
+        f"vtx dtx 0 PWL({victim_pwl})",
+        "xtx dtx 0 tp tn txdrv",
+        f"vag dag 0 PWL({aggressor_pwl})",
+        "xtxa dag 0 ap an txdrv",
+        "xch tp tn padp padn ap an apr anr chan25",
+        "xrx padp padn rxpads",
+        "xrxa apr anr rxpads",
+        "rapt apr acm 50",
+        "rant anr acm 50",
+        "vacm acm 0 0.9",
+    ]
+
+
 def front_deck(title, header, cells, victim_pwl, aggressor_pwl, tstop, cal_pwl=None):
     """Transmitter, channel, pads, term, 40 fF wires and the four clocked slicers (trim 0)."""
     cal = ["vcal cal 0 0", "vcalb cal_b 0 {vdd}"] if cal_pwl is None else [
@@ -252,16 +268,7 @@ def front_deck(title, header, cells, victim_pwl, aggressor_pwl, tstop, cal_pwl=N
         f".include {cells}",
         f".include {ROOT}/bench/link.sp",
         "vdd vdd 0 {vdd}",
-        f"vtx dtx 0 PWL({victim_pwl})",
-        "xtx dtx 0 tp tn txdrv",
-        f"vag dag 0 PWL({aggressor_pwl})",
-        "xtxa dag 0 ap an txdrv",
-        "xch tp tn padp padn ap an apr anr chan25",
-        "xrx padp padn rxpads",
-        "xrxa apr anr rxpads",
-        "rapt apr acm 50",
-        "rant anr acm 50",
-        "vacm acm 0 0.9",
+        *link(victim_pwl, aggressor_pwl),
         "xterm padp padn inp inn vcm cal cal_b vdd 0 term",
         *cal,
         "* pad-to-slicer wire",

@@ -242,16 +242,8 @@ def link_lines(j0, t0, nbits, bit):
     return [
         "* victim transmitter: the model's PRBS7 from bit j0 on; aggressor on the neighbouring",
         "* trace, its own PRBS7, edges half a UI after the victim's",
-        f"vtx dtx 0 PWL({prbs.pwl(victim, ui=bit, t0=t0)})",
-        "xtx dtx 0 tp tn txdrv",
-        f"vag dag 0 PWL({prbs.pwl(aggressor, ui=bit, t0=t0 + bit / 2)})",
-        "xtxa dag 0 ap an txdrv",
-        "xch tp tn padp padn ap an apr anr chan25",
-        "xrx padp padn rxpads",
-        "xrxa apr anr rxpads",
-        "rapt apr acm 50",
-        "rant anr acm 50",
-        "vacm acm 0 0.9",
+        *blockruns.link(prbs.pwl(victim, ui=bit, t0=t0),
+                        prbs.pwl(aggressor, ui=bit, t0=t0 + bit / 2)),
     ], victim
 
 

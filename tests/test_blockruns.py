@@ -2,8 +2,9 @@
 """Tests of the block runs' measurement code"""
 import sys
 import tempfile
-import traceback
 from pathlib import Path
+
+import checks
 
 import numpy as np
 
@@ -238,22 +239,5 @@ def test_leaf_cells_missing_block_fails():
         raise AssertionError("a netlist without the slicer was accepted")
 
 
-def main():
-    tests = [(name, fn) for name, fn in sorted(globals().items())
-             if name.startswith("test_") and callable(fn)]
-    passed = failed = 0
-    for name, fn in tests:
-        try:
-            fn()
-            passed += 1
-            print(f"ok   {name}")
-        except Exception:
-            failed += 1
-            print(f"FAIL {name}")
-            traceback.print_exc()
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
-
-
 if __name__ == "__main__":
-    main()
+    checks.run_tests(globals())

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Tests of the lane bench's measurement code"""
 import sys
-import traceback
 from pathlib import Path
+
+import checks
 
 import numpy as np
 
@@ -124,22 +125,5 @@ def test_sign_convention():
     assert lane.SIGN_SHIFT > 0
 
 
-def main():
-    tests = [(name, fn) for name, fn in sorted(globals().items())
-             if name.startswith("test_") and callable(fn)]
-    passed = failed = 0
-    for name, fn in tests:
-        try:
-            fn()
-            passed += 1
-            print(f"ok   {name}")
-        except Exception:
-            failed += 1
-            print(f"FAIL {name}")
-            traceback.print_exc()
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
-
-
 if __name__ == "__main__":
-    main()
+    checks.run_tests(globals())

@@ -3,22 +3,14 @@
 import sys
 from pathlib import Path
 
+import checks
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import logic  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def check(ok, what):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"ok   {what}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {what}", flush=True)
+tally = checks.Tally()
+check = tally.check
 
 
 def refuses(text, what):
@@ -41,5 +33,4 @@ refuses("FAIL: a\ntb_rx_logic: 3 passed, 0 failed\n", "a FAIL line the summary d
 refuses("tb_rx_logic: 0 passed, 0 failed\n", "a run with no case")
 refuses("tb_rx_logic: 3 passed, x failed\n", "a garbled summary")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+tally.finish()

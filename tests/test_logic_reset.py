@@ -6,6 +6,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import checks
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import logic_reset  # noqa: E402
@@ -13,18 +15,8 @@ import logic_reset  # noqa: E402
 SCRIPT = ROOT / "bench" / "logic_reset.py"
 PLANTED = ROOT / "tests" / "cases" / "reset_uninit.patch"
 
-passed = 0
-failed = 0
-
-
-def check(ok, what):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"ok   {what}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {what}", flush=True)
+tally = checks.Tally()
+check = tally.check
 
 
 def run_script(root):
@@ -108,5 +100,4 @@ refuses(lines_for(logic_reset.SAMPLES, "000"), "a wrong width")
 refuses(lines_for(logic_reset.SAMPLES, "00q0"), "a garbled value")
 refuses(lines_for(logic_reset.SAMPLES) + ["out 0 a"], "a short line")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+tally.finish()

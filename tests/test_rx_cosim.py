@@ -3,26 +3,17 @@
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
+
+import checks
 
 ROOT = Path(__file__).resolve().parent.parent
 STATE_W = 173
 DIGITS = (STATE_W + 3) // 4
 
-passed = 0
-failed = 0
-
-
-def check(ok, what):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"ok   {what}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {what}", flush=True)
+tally = checks.Tally()
+check = tally.check
 
 
 def rowcol(n):
@@ -78,8 +69,7 @@ with tempfile.TemporaryDirectory() as tmp:
     vvp = compile_tb(tmp)
     check(vvp is not None, "rx_cosim and cosim_tb compile")
     if vvp is None:
-        print(f"{passed} passed, {failed} failed")
-        sys.exit(1)
+        tally.finish()
 
     # Known state: band 5, integrator 20.5, accumulator 0x800 (no carry: n = 20), p 0x07,
     # trims 0x21, 0x0A, 0x3F, 0x15, TRAINED
@@ -186,5 +176,4 @@ else:
         check(not bad and "rx_cosim: ERROR" not in done.stdout,
               f"ngspice d_cosim: band, trims, p, cal, dco_rst, trained as loaded (wrong: {bad})")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+tally.finish()
