@@ -55,8 +55,8 @@ within 2x of the median, drift across band boundaries, supply sensitivity of the
 Every figure below is from the schematic (hand-written SPICE with junction areas and the plan's
 wire loads) or from the model, as its column says; no block is drawn yet, so none is extracted.
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit 6802b2e (2026-12-20: SIGNOFF OPEN, 21 of 25 rows met and the 4 others listed in
-`signoff/pending`, the three faults caught, 41 min 12 s). The lane is every block in transistors
+clone of commit 39a3c2f (2026-12-20: SIGNOFF OPEN, 21 of 25 rows met and the 4 others listed in
+`signoff/pending`, the three faults caught, 38 min 53 s). The lane is every block in transistors
 with the logic in the loop through d_cosim, started from the state that the logic reached on the
 model, and checked by the bench over 128 bits of PRBS7 against the transmitted sequence.
 
@@ -91,9 +91,9 @@ against transistors) were run by hand on each block's own bench; `doc/crossed_co
 them, and what they miss stands in `signoff/pending`.
 
 CPU time of each bench in that run (seconds, each bench's own process and children; the plan's
-budget in brackets): lane 1743 (tt, with the two sign runs), 1348 (ss), 1706 (ff) [1500]; model
-656, 659, 692 [600]; dco 125, 128, 144 [240]; dco_time 677, 563, 764 [720]; logic 131 [180]. The
-three faults took 631 s of wall time after the rows' 1808 s.
+budget in brackets): lane 1617 (tt, with the two sign runs) [1740], 1232 (ss), 1541 (ff) [1500];
+model 629, 620, 577 [600]; dco 159, 163, 176 [240]; dco_time 689, 598, 751 [720]; logic 99
+[180]. The three faults took 680 s of wall time after the rows' 1616 s.
 
 ![eye at tt](doc/eye_tt.png)
 

@@ -264,7 +264,10 @@ drop the lock. The count saturates at 65535.
 | `verilator --lint-only -Wall $(cat rtl/files.txt) --top-module rx_logic` | lint |
 | `yosys -p "read_verilog -sv $(cat rtl/files.txt); hierarchy -top rx_logic; proc; check -assert"` | Yosys reads it |
 
-Results of the RTL simulations (Icarus 13.0, behavioural lane, no corner):
+Results of hand runs of the RTL simulations (Icarus 13.0, behavioural lane, no corner), made
+while PHASE_LOCK's done test still asked for 16 sign changes; with 8, bench `logic` in the CI run
+of 39a3c2f gives 0 failures of 1416 cases (1407 Icarus checks and 9 cases around the model) and
+`reset_unknown_bits = 0`:
 
 | figure | value |
 |---|---|
