@@ -438,7 +438,8 @@ def noise_run(folder, header, cells):
         "* half the cross-coupled NMOS threshold), output the drain-current difference, input the",
         "* differential gate voltage: its input-referred density S. Step 2: a one-period transient",
         "* of the whole slicer gives the integration time T_int (clock crossing vdd/2 to the",
-        "* integrating nodes' mean one threshold below vdd). sigma = sqrt(S / (2 T_int)).",
+        "* integrating nodes' mean one threshold below vdd). sigma = sqrt(S / (2 T_int)). The",
+        "* threshold is a copy of the latch NMOS biased as when precharged (every node at vdd).",
         f".include {header}",
         f".include {cells}",
         "vdd vdd 0 {vdd}",
@@ -465,7 +466,7 @@ def noise_run(folder, header, cells):
         "setplot noise1",
         "wrdata noise_density.txt inoise_spectrum",
         "op",
-        "let vth = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]",
+        "let vth = @m.xrlat0.msky130_fd_pr__nfet_01v8[vth]",
         "echo \"latch_vth = $&vth\"",
         "set vthv = \"$&vth\"",
         "tran 2p 0.6n",
@@ -489,28 +490,51 @@ def noise_run(folder, header, cells):
 
 
 def slicer_pair_lines(cells):
-    """The slicer's tail and input pair, copied from its cell, for the noise replica."""
-    text = Path(cells).read_text().splitlines()
-    inside, found = False, {}
-    for line in text:
-        low = line.strip().lower()
-        if low.startswith(".subckt") and low.split()[1] == "slicer":
-            inside = True
+    """The slicer's tail, input pair and latch NMOS, copied from its cell, for the noise replica.
+
+    Found by their connections, not their names, so that a layout's extraction (devices
+    renumbered, fingers as parallel devices) gives the same replica as the schematic: the tail
+    has its gate on ck between tail and vss, the pair their gates on inp and inn with one side on
+    tail and the other on xp and xn."""
+    lines, inside, found = Path(cells).read_text().splitlines(), False, []
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        low = [w.lower() for w in words]
+        if low[:1] == [".subckt"] and len(low) > 1:
+            inside = low[1] == "slicer"
             continue
-        if inside and low.startswith(".ends"):
+        if inside and low[:1] == [".ends"]:
             break
-        if inside and low.split() and low.split()[0] in ("xm0", "xm1", "xm2"):
-            found[low.split()[0]] = line.split()
-    if len(found) != 3:
-        raise BlockRunError("the slicer cell has no devices XM0, XM1, XM2 (tail and input pair)"
-                            " for the noise replica")
-    tail, m1, m2 = found["xm0"], found["xm1"], found["xm2"]
-    if [tail[1], tail[2], m1[1], m1[2], m1[3], m2[1], m2[2], m2[3]] != \
-            ["tail", "ck", "xp", "inp", "tail", "xn", "inn", "tail"]:
-        raise BlockRunError("the slicer's XM0..XM2 are not the tail and input pair this run expects")
-    return [" ".join(["xr0", "rtail", "ckn", "0", "0"] + tail[5:]),
-            " ".join(["xr1", "dp", "gp", "rtail", "0"] + m1[5:]),
-            " ".join(["xr2", "dn", "gn", "rtail", "0"] + m2[5:])]
+        if inside and len(low) > 5 and low[0][0] in "xm" and "nfet" in low[5]:
+            found.append(words)
+    replica = {"tail": [], "inp": [], "inn": [], "lat": []}
+    for words in found:
+        d, g, s = (w.lower() for w in words[1:4])
+        ends = {d, s}
+        if g == "ck" and ends == {"tail", "vss"}:
+            replica["tail"].append(["rtail", "ckn", "0", "0"] + words[5:])
+        elif g == "inp" and ends == {"tail", "xp"}:
+            replica["inp"].append(["dp", "gp", "rtail", "0"] + words[5:])
+        elif g == "inn" and ends == {"tail", "xn"}:
+            replica["inn"].append(["dn", "gn", "rtail", "0"] + words[5:])
+        elif g == "op" and ends == {"om", "xp"}:
+            # the cross-coupled NMOS as it sits while precharged: every node at vdd
+            replica["lat"].append(["vdd", "vdd", "vdd", "0"] + words[5:])
+    if not all(replica.values()):
+        raise BlockRunError("the slicer cell lacks a tail (gate ck, tail to vss), an input pair "
+                            "(gates inp and inn, tail to xp and xn) or a cross-coupled NMOS "
+                            "(gate op, om to xp) for the noise replica")
+    if len(replica["inp"]) != len(replica["inn"]):
+        raise BlockRunError("the slicer's input devices are not in pairs: "
+                            f"{len(replica['inp'])} on inp, {len(replica['inn'])} on inn")
+    return [" ".join([f"xr{name}{k}"] + words) for name in ("tail", "inp", "inn", "lat")
+            for k, words in enumerate(replica[name])]
 
 
 # ---------------------------------------------------------------------------------------------

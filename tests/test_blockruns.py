@@ -239,5 +239,63 @@ def test_leaf_cells_missing_block_fails():
         raise AssertionError("a netlist without the slicer was accepted")
 
 
+# the noise replica's devices
+
+def test_pair_lines_schematic():
+    lines = blockruns.slicer_pair_lines(ROOT / "spice" / "slicer.sp")
+    assert len(lines) == 4, lines
+    assert lines[0].startswith("xrtail0 rtail ckn 0 0 sky130_fd_pr__nfet_01v8 w=4"), lines[0]
+    assert lines[1].startswith("xrinp0 dp gp rtail 0 sky130_fd_pr__nfet_01v8_lvt w=4"), lines[1]
+    assert lines[2].startswith("xrinn0 dn gn rtail 0 sky130_fd_pr__nfet_01v8_lvt w=4"), lines[2]
+    assert lines[3].startswith("xrlat0 vdd vdd vdd 0 sky130_fd_pr__nfet_01v8 w=1 "), lines[3]
+
+
+EXTRACTED = """* extracted
+.subckt slicer inp inn ck q qb ts t4 t3 t2 t1 t0 vdd vss
+X0 tail ck vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2 l=0.15
+X1 vss ck tail vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2 l=0.15
+X2 tail inp xp vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6
++ w=1 l=0.15
+X3 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+X4 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+X5 tail inn xn vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+X6 om op xp vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+C0 xp vss 1.5f
+.ends
+"""
+
+
+def test_pair_lines_extracted_fingers_either_side():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "cells.sp"
+        path.write_text(EXTRACTED)
+        lines = blockruns.slicer_pair_lines(path)
+    assert [line.split()[0] for line in lines] == \
+        ["xrtail0", "xrtail1", "xrinp0", "xrinp1", "xrinn0", "xrinn1", "xrlat0"], lines
+    # drain on the integrating node whichever side the extraction wrote first
+    assert all(line.split()[1:5] == ["dp", "gp", "rtail", "0"] for line in lines[2:4]), lines
+    assert all(line.split()[1:5] == ["dn", "gn", "rtail", "0"] for line in lines[4:6]), lines
+    assert lines[2].endswith("w=1 l=0.15"), lines[2]
+
+
+def test_pair_lines_missing_or_unpaired_fails():
+    for cut in ("X5 ", "X4 ", "X0 ", "X6 "):
+        text = EXTRACTED
+        if cut != "X0 ":
+            text = "\n".join(l for l in text.splitlines() if not l.startswith(cut))
+        else:
+            text = "\n".join(l for l in text.splitlines() if not l.startswith(("X0 ", "X1 ")))
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.sp"
+            path.write_text(text)
+            try:
+                lines = blockruns.slicer_pair_lines(path)
+            except blockruns.BlockRunError:
+                continue
+        if cut == "X5 ":
+            raise AssertionError(f"unpaired input devices were accepted: {lines}")
+        raise AssertionError(f"a slicer without {cut.strip()} was accepted")
+
+
 if __name__ == "__main__":
     checks.run_tests(globals())
