@@ -328,9 +328,11 @@ def front_run(folder, header, cells):
 def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
     """One ngspice for a run of codes: bisection each, the bracket taken from the code before.
 
-    One decision a step: a one-period transient, q read 0.64 ns after ck crosses vdd/2 (q
-    settles 410 ps after ck at +/-10 mV at typical). The SR latch's state before the decision does not
-    reach the StrongARM (each of om, op drives one inverter)."""
+    One decision a step: a one-period transient, q read 0.9 ns after ck crosses vdd/2, just
+    before ck falls, as slicerrun reads it and about when a deserialiser flop takes q (a near
+    threshold decision of the drawn slicer takes 0.8 ns; read earlier, it biased the offset by
+    7 mV). The SR latch's state before the decision does not reach the StrongARM (each of om,
+    op drives one inverter)."""
     lo_b, hi_b = bracket
     lines = [
         "* Cirlock block run: slicer offset at a run of trim codes, one process",
@@ -369,7 +371,7 @@ def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
             "  let vnv = 0.9 - mid / 2",
             "  alter vp dc = $&vpv",
             "  alter vn dc = $&vnv",
-            "  tran 5p 0.8n",
+            f"  tran 5p {0.1e-9 + CLOCK_EDGE / 2 + 0.9e-9:.4g}",
             "  let last = length(v(q)) - 1",
             "  let dq = v(q)[last] - v(qb)[last]",
             "  if dq > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",

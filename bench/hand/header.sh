@@ -38,6 +38,8 @@ cat <<HDR
 .include $k/continuous/models_diodes.spice
 .include $k/continuous/models_resistors.spice
 .include $k/continuous/models_capacitors.spice
+* the kit's standard cells (the slicer's trim decode)
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $k/corners/$p.spice
 .include $k/corners/$p/specialized_cells.spice
 .include $k/rescap/$rc.spice
