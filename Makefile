@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)/build/hand
 
-.PHONY: setup unit lane channel test pending clean
+.PHONY: setup unit lane channel offset test pending clean
 
 # Python packages the benches and plots import, in a venv under build/; hand-run headers.
 $(PY):
@@ -26,6 +26,18 @@ lane: setup
 channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)
 	$(PY) bench/plot_channel.py build/signoff/cirlock.sim.channel/spec/channel/$(TT) -o doc/channel_loss.png
+
+# The slicer's offset over 200 mismatch samples at typical, then its histogram and page
+# (doc/offset_histogram.png, doc/offset.md, written by bench/plot_offset.py). The page is written
+# whatever the run's verdict; a failed sample stays in it as a listed miss, and the target fails.
+OFFSET_SAMPLES := 200
+OFFSET_CORES ?= $(shell nproc)
+offset: setup
+	signoff sim -j $(OFFSET_CORES) $(CONFIG) offset --corner $(TT) --samples $(OFFSET_SAMPLES); \
+	sim=$$?; \
+	$(PY) bench/plot_offset.py build/signoff/cirlock.sim.offset --corner $(TT) \
+	    --samples $(OFFSET_SAMPLES) --png doc/offset_histogram.png --md doc/offset.md; \
+	page=$$?; [ $$sim -eq 0 ] && [ $$page -eq 0 ]
 
 # The project's own tests: the measurement code, the DCO benches' and the model's measurements,
 # the logic's reset test, its cosimulation wrapper and its bench's reader.
