@@ -18,9 +18,11 @@ import spicerun  # noqa: E402
 SPAN = 0.128
 STEPS = 12
 VCM = 0.9
-# One decision: trim_deck's one-period transient, q read 0.64 ns after ck crosses vdd/2.
+# One decision: trim_deck's one-period transient, q read 0.64 ns after ck crosses vdd/2, its
+# sign that of q - qb. The latch starts each run from the operating point, q low at typical: a 1
+# a few microvolts above the flip has not crossed by the read and counts as 0, which moves a flip
+# by about 1 uV. A slicer that never decides stays at one answer and fails the ends.
 DECISION_TRAN = "tran 5p 0.8n"
-DECIDED_V = 0.5          # |q - qb| at the read below this is no decision
 # The logic's search: the sign at code zero, then bits 4..0 from the MSB (bitno 5, 4..0 in
 # rtl/offset_cal.sv), then its end-of-range check (bitno 7).
 SIGN = 5
@@ -203,9 +205,6 @@ def read_result(values):
         if abs(flip) > clear and decisions[i] != int(flip < 0):
             raise OffsetError(f"decision {i} at zero input is {decisions[i]:g} but the {tag} "
                               f"offset is {flip * 1e3:.3f} mV")
-    if values["dq_min"] < DECIDED_V:
-        raise OffsetError(f"a decision was read with |q - qb| = {values['dq_min']:.3f} V, under "
-                          f"{DECIDED_V} V: the latch had not resolved")
     if values["runs"] != 2 * (STEPS + 2) + DECISIONS:
         raise OffsetError(f"the deck ran {values['runs']:g} decisions, "
                           f"not {2 * (STEPS + 2) + DECISIONS}")

@@ -165,9 +165,8 @@ def page(samples, s, limit, source, netlist, run, corner, png):
         "noise-free decision at zero input |",
         "| residual | the same bisection at the code found |",
         "",
-        "A sample fails, and is listed below as a miss, when its flip lies outside ±128 mV, a "
-        "decision is read before the latch resolves, its search disagrees with the logic's rule "
-        "replayed in Python, or ngspice fails. The residual is within one trim step of zero "
+        "A sample fails, and is listed below as a miss, when its flip lies outside ±128 mV, its "
+        "search disagrees with the logic's rule replayed in Python, or ngspice fails. The residual is within one trim step of zero "
         "unless the search ran out of range.",
         "",
         "## Results",

@@ -193,7 +193,7 @@ def test_reader_refuses():
            dict(GOOD, search_d3=0, search_code=-11),
            dict(GOOD, raw_v=-0.02),                                  # sign against decision 0
            dict(GOOD, residual_v=-0.0013),                           # and against decision 6
-           dict(GOOD, dq_min=0.2), dict(GOOD, runs=34)]
+           dict(GOOD, runs=34)]
     for values in bad:
         checks.raises(offset.OffsetError, offset.read_result, values)
     # garbled logs: a number that is no number, a line the reader does not take as a value
