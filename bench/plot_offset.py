@@ -120,7 +120,8 @@ def plot(samples, limit, path, title):
     span = max(abs(x) for x in raw) * 1.1
     axes[0].hist(raw, bins=30, range=(-span, span), color="tab:blue")
     axes[0].set_title("before trim")
-    axes[1].hist(res, bins=30, range=(-limit * 1.2, limit * 1.2), color="tab:green")
+    edge = limit * 1.2
+    axes[1].hist(res, bins=round(2 * edge / 0.25), range=(-edge, edge), color="tab:green")
     axes[1].set_title("after the trim search")
     for ax in axes:
         ax.axvline(-limit, color="tab:red", ls="--", lw=1)
@@ -138,6 +139,8 @@ def page(samples, s, limit, source, netlist, run, corner, png):
     def where(x):
         return f"sample {x['sample']}, seed {x['seed']}"
     wr, ws = s["worst_raw"], s["worst_res"]
+    known = sorted(x["seed"] for x in samples if x["seed"] is not None)
+    seeds = f"{known[0]} to {known[-1]}" if known else "unknown"
     lines = [
         "# Slicer offset and trim",
         "",
@@ -172,7 +175,14 @@ def page(samples, s, limit, source, netlist, run, corner, png):
         "## Results",
         "",
         f"From the {source} slicer (netlist `{netlist}`), corner {corner}, {s['samples']} "
-        f"mismatch samples (seeds as signoff draws them), run: {run}.",
+        f"mismatch samples (seeds {seeds}), run: {run}."
+        + (" signoff simulated the schematic because the configuration gives the slicer no "
+           "layout yet; the locked row offset_trimmed asks for the extracted slicer."
+           if source == "schematic" else ""),
+        "",
+        f"The locked row offset_trimmed holds the worst residual to {limit:g} mV over 30 "
+        "samples; offset_untrimmed prints the raw offset. The residual histogram's bins are "
+        "0.25 mV wide.",
         "",
         f"![raw and residual offset]({png})",
         "",
