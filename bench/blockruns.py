@@ -35,6 +35,8 @@ CAL_AT = 31.5e-9          # cal rises here
 FRONT_STOP = 47e-9        # cal window: six clock periods after cal settles
 TRIM_MAX = 31
 CLOCK_EDGE = 125e-12      # 0-100 % ramp of the bench clocks: the clock buffers give 100 ps 10-90
+# one decision of the offset runs: q read 0.9 ns after ck crosses vdd/2, just before ck falls
+DECISION_TRAN = f"tran 5p {0.1e-9 + CLOCK_EDGE / 2 + 0.9e-9:.4g}"
 KT = 1.380649e-23
 
 
@@ -371,7 +373,7 @@ def trim_deck(header, cells, codes, first_span, bracket, steps, first_steps):
             "  let vnv = 0.9 - mid / 2",
             "  alter vp dc = $&vpv",
             "  alter vn dc = $&vnv",
-            f"  tran 5p {0.1e-9 + CLOCK_EDGE / 2 + 0.9e-9:.4g}",
+            f"  {DECISION_TRAN}",
             "  let last = length(v(q)) - 1",
             "  let dq = v(q)[last] - v(qb)[last]",
             "  if dq > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",

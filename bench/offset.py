@@ -18,11 +18,11 @@ import spicerun  # noqa: E402
 SPAN = 0.128
 STEPS = 12
 VCM = 0.9
-# One decision: trim_deck's one-period transient, q read 0.64 ns after ck crosses vdd/2, its
+# One decision: trim_deck's one-period transient, q read 0.9 ns after ck crosses vdd/2, its
 # sign that of q - qb. The latch starts each run from the operating point, q low at typical: a 1
 # a few microvolts above the flip has not crossed by the read and counts as 0, which moves a flip
 # by about 1 uV. A slicer that never decides stays at one answer and fails the ends.
-DECISION_TRAN = "tran 5p 0.8n"
+DECISION_TRAN = blockruns.DECISION_TRAN
 # The logic's search: the sign at code zero, then bits 4..0 from the MSB (bitno 5, 4..0 in
 # rtl/offset_cal.sv), then its end-of-range check (bitno 7).
 SIGN = 5
