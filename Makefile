@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)/build/hand
 
-.PHONY: setup unit lane channel test pending clean
+.PHONY: setup unit lane channel test pending clean layout
 
 # Python packages the benches and plots import, in a venv under build/; hand-run headers.
 $(PY):
@@ -38,6 +38,14 @@ unit: setup
 # The tests, the model's build, the whole sign-off run, then the list of what is not met.
 test: setup unit model
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# The slicer's layout from its klayout.db script (KLayout's Python, $PYTHON_EXE): the GDS that
+# signoff/slicer.toml and the extracted slicer come from, and the picture doc/slicer_layout.png.
+PYTHON_EXE ?= python3
+layout: build/layout/slicer.gds
+
+build/layout/slicer.gds: layout/slicer.py
+	$(PYTHON_EXE) layout/slicer.py
 
 pending:
 	@echo "---- signoff/pending: what is not met, and why"

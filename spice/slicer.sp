@@ -18,7 +18,7 @@
 *   bits 3,4: differential: at code zero one unit is on at each side; a set bit moves it to
 *             the chosen side (two units there, none on the other), so the large bits add no
 *             common capacitance and stay linear.
-* Every control node is driven by a plain inverter, so its impedance (the varactor's ac ground)
+* Every control node is the output of a kit inv_1, so its impedance (the varactor's ac ground)
 * is the same for every code; with NAND-driven controls ts alone moved the offset by 1.1 mV.
 * Devices carry their own drain/source areas (0.29 um contacted diffusion).
 
@@ -65,107 +65,44 @@ XM20 q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XM21 q sn s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM22 s2 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- trim decode (static; minimum devices except the control-node drivers)
-* tsb = not ts, tkb = not tk
-XM23 tsb ts vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM24 tsb ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM25 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM26 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM27 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM28 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM29 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM30 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM31 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM32 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM34 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* per bit k: apk = nor(tkb, tsb) = tk.ts, cpk = not apk (low: xp side on);
-*            ank = nor(tkb, ts) = tk.tsb, cnk = not ank (low: xn side on).
-* NOR pull-ups 0.84 in series; control drivers 0.84/0.84 hold cp/cn against the ~1 fF of
-* varactor overlap that xp/xn swing through every decision.
-XM35 ep0 t0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM36 ap0 tsb ep0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM37 ap0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM38 ap0 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM39 cp0 ap0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM40 cp0 ap0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM41 en0 t0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM42 an0 ts en0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM43 an0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM44 an0 ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM45 cn0 an0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM46 cn0 an0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM47 ep1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM48 ap1 tsb ep1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM49 ap1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM50 ap1 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM51 cp1 ap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM52 cp1 ap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM53 en1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM54 an1 ts en1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM55 an1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM56 an1 ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM57 cn1 an1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM58 cn1 an1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM59 ep2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM60 ap2 tsb ep2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM61 ap2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM62 ap2 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM63 cp2 ap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM64 cp2 ap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM65 en2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM66 an2 ts en2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM67 an2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM68 an2 ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM69 cn2 an2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM70 cn2 an2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM71 ep3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM72 ap3 tsb ep3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM73 ap3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM74 ap3 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM75 cp3 ap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM76 cp3 ap3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM77 en3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM78 an3 ts en3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM79 an3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM80 an3 ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM81 cn3 an3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM82 cn3 an3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM83 ep4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM84 ap4 tsb ep4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM85 ap4 t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM86 ap4 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM87 cp4 ap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM88 cp4 ap4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM89 en4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM90 an4 ts en4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM91 an4 t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM92 an4 ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM93 cn4 an4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM94 cn4 an4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bits 0, 1, 3, 4 also need dpk = not cpk (= tk.ts) and dnk = not cnk (= tk.tsb)
-XM103 dp0 cp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM104 dp0 cp0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM105 dn0 cn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM106 dn0 cn0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM107 dp1 cp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM108 dp1 cp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM109 dn1 cn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM110 dn1 cn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM95 dp3 cp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM96 dp3 cp3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM97 dn3 cn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM98 dn3 cn3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM99 dp4 cp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM100 dp4 cp4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM101 dn4 cn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM102 dn4 cn4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- trim decode: the kit's sky130_fd_sc_hd cells, one row beside the core
+* apk = tk.ts and ank = tk.tsb (and2_1); every control node (cpk, cnk, dpk, dnk) is the
+* output of an inv_1, so the varactors' ac ground has the same impedance at every code.
+Xdts ts vss vss vdd vdd tsb sky130_fd_sc_hd__inv_1
+Xap0 t0 ts vss vss vdd vdd ap0 sky130_fd_sc_hd__and2_1
+Xan0 t0 tsb vss vss vdd vdd an0 sky130_fd_sc_hd__and2_1
+Xcp0 ap0 vss vss vdd vdd cp0 sky130_fd_sc_hd__inv_1
+Xcn0 an0 vss vss vdd vdd cn0 sky130_fd_sc_hd__inv_1
+Xdp0 cp0 vss vss vdd vdd dp0 sky130_fd_sc_hd__inv_1
+Xdn0 cn0 vss vss vdd vdd dn0 sky130_fd_sc_hd__inv_1
+Xap1 t1 ts vss vss vdd vdd ap1 sky130_fd_sc_hd__and2_1
+Xan1 t1 tsb vss vss vdd vdd an1 sky130_fd_sc_hd__and2_1
+Xcp1 ap1 vss vss vdd vdd cp1 sky130_fd_sc_hd__inv_1
+Xcn1 an1 vss vss vdd vdd cn1 sky130_fd_sc_hd__inv_1
+Xdp1 cp1 vss vss vdd vdd dp1 sky130_fd_sc_hd__inv_1
+Xdn1 cn1 vss vss vdd vdd dn1 sky130_fd_sc_hd__inv_1
+Xap2 t2 ts vss vss vdd vdd ap2 sky130_fd_sc_hd__and2_1
+Xan2 t2 tsb vss vss vdd vdd an2 sky130_fd_sc_hd__and2_1
+Xcp2 ap2 vss vss vdd vdd cp2 sky130_fd_sc_hd__inv_1
+Xcn2 an2 vss vss vdd vdd cn2 sky130_fd_sc_hd__inv_1
+Xap3 t3 ts vss vss vdd vdd ap3 sky130_fd_sc_hd__and2_1
+Xan3 t3 tsb vss vss vdd vdd an3 sky130_fd_sc_hd__and2_1
+Xcp3 ap3 vss vss vdd vdd cp3 sky130_fd_sc_hd__inv_1
+Xcn3 an3 vss vss vdd vdd cn3 sky130_fd_sc_hd__inv_1
+Xdp3 cp3 vss vss vdd vdd dp3 sky130_fd_sc_hd__inv_1
+Xdn3 cn3 vss vss vdd vdd dn3 sky130_fd_sc_hd__inv_1
+Xap4 t4 ts vss vss vdd vdd ap4 sky130_fd_sc_hd__and2_1
+Xan4 t4 tsb vss vss vdd vdd an4 sky130_fd_sc_hd__and2_1
+Xcp4 ap4 vss vss vdd vdd cp4 sky130_fd_sc_hd__inv_1
+Xcn4 an4 vss vss vdd vdd cn4 sky130_fd_sc_hd__inv_1
+Xdp4 cp4 vss vss vdd vdd dp4 sky130_fd_sc_hd__inv_1
+Xdn4 cn4 vss vss vdd vdd dn4 sky130_fd_sc_hd__inv_1
 
 * ---- trim varactors (gate on xp/xn, source and drain on the control node, channel on when
-* the control node is low). Sizes set at tt_027C_1v80 by bisection on the input
-* (bench/slicerrun.py offset, all 63 codes): monotonic, steps 1.2-3.0 mV, LSB 1.84 mV at
-* codes +/-1, +/-52.5 mV at +/-31 (bench/blocks/slicer_trim.sp).
-* bit 0 (1 LSB, 1.84 mV): 0.42 on each side at code zero, 0.665 instead on the chosen side
+* the control node is low). Schematic with the kit-cell decode at tt_027C_1v80, offset at all
+* 63 codes by bisection (bench/blockruns.py trim_table, 78 uV resolution): monotonic, steps
+* 1.18-2.74 mV, LSB 1.73 mV at codes +/-1, +/-50.40 mV at +/-31.
+* bit 0 (1 LSB, 1.73 mV): 0.42 on each side at code zero, 0.665 instead on the chosen side
 * (a pair split across the two sides lost 85 % of its step when bits 1-4 were set)
 XMV0A cp0 xp cp0 vss sky130_fd_pr__nfet_01v8 w=0.665 l=0.15 ad=0.1929 as=0.1929 pd=1.91 ps=1.91
 XMV0B dp0 xp dp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -185,7 +122,7 @@ XMV3B dn3 xp dn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 p
 XMV3C cn3 xn cn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV3D dp3 xn dp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4 (16 LSB, ~28 mV): unit 0.84/0.29, above 2x bit 3 so that code 31 passes 50 mV while
-* bits 0-2 lose ~15 % of their steps under it (steps 3.0 mV at 15/16, 2.5 mV at 23/24)
+* bits 0-2 lose ~15 % of their steps under it (steps 2.74 mV at 15/16, 2.27 mV at 23/24)
 XMV4A cp4 xp cp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMV4B dn4 xp dn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMV4C cn4 xn cn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
