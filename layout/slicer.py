@@ -159,7 +159,7 @@ class Channel:
     def __init__(self, y, nets, upper=False):
         self.y, self.nets, self.upper = y, list(nets), upper
         self.pitch, self.gap = (0.7, 0.42) if upper else (0.5, 0.40)
-        self.up, self.down, self.ends, self.order = [], [], {}, None
+        self.up, self.down, self.ends, self.order, self.vias = [], [], {}, None, []
 
     def track(self, net):
         if self.order is None:
@@ -207,6 +207,9 @@ class Channel:
                 continue
             last[net] = x
             via2(x, yt) if self.upper else via1(x, yt)
+            for xv, nv in self.vias:                     # a spine's via close by: no notch
+                if nv == net and abs(xv - x) < 0.7:
+                    box("met2", x, yt - 0.16, xv, yt + 0.16)
         for net, (lo, hi) in self.ends.items():
             yt, grow = self.track(net), max(0.2, 0.45 - (hi - lo) / 2)   # metal-3 area 0.24
             box(tr, lo - grow, yt - tw, hi + grow, yt + tw)
@@ -217,6 +220,7 @@ def spine(net, x, channels):
     ys = [c.track(net) for c in channels]
     for c in channels:
         c.reach(net, x)
+        c.vias.append((x, net))
         via2(x, c.track(net))
     box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
 
@@ -311,14 +315,14 @@ up0, dn0, _, _ = place(ROW0, r0y)
 c1 = Channel(r0y + 2.0 + 0.5, ["vss", "tail", "inp", "inn"])
 r1y = c1.top + 1.2
 up1, dn1, _, _ = place(ROW1, r1y)
-c2 = Channel(r1y + 1.0 + 0.5, ["tail", "xp", "xn", "om", "op", "sp", "sn", "q", "qb"])
+c2 = Channel(r1y + 1.0 + 0.5, ["tail", "q", "sp", "xp", "xn", "sn", "qb", "om", "op"])
 r2y = c2.top + 1.6
 up2, dn2, _, _ = place(HALF2 + mirrored(HALF2), r2y, gap=0.6)
-c3 = Channel(r2y + 1.0 + 0.5, ["vss", "xp", "xn", "qb", "q", "om", "op", "sp", "sn", "ck"])
+c3 = Channel(r2y + 1.0 + 0.5, ["q", "sp", "xn", "xp", "sn", "qb", "om", "op", "vss", "ck"])
 r3y = c3.top + 1.6
 up3, dn3, lo3, hi3 = place(HALF3 + [("space", 1.5)] + mirrored(HALF3), r3y, gap=0.6)
 box("nwell", lo3 - 0.3, r3y - 0.3, hi3 + 0.3, r3y + 2.0 + 0.3)   # pdiff enclosure 0.18
-c4 = Channel(r3y + 2.0 + 0.5, ["vdd", "qb", "q", "sp", "sn", "om", "op", "xp", "xn"])
+c4 = Channel(r3y + 2.0 + 0.5, ["vdd", "q", "sp", "om", "op", "sn", "qb", "-", "xn", "xp", "-"])
 r4y = c4.top + 1.0
 up4, dn4, _, _ = place(ROW4, r4y, gap=0.35)
 
@@ -394,29 +398,42 @@ for k in (4, 3, 2, 1, 0):
               contact(pin(f"an{k}", "A"), f"t{k}"), contact(pin(f"an{k}", "B"), "tsb")]
 
 # ================================================================== spines, supplies, ports
+# every spine, strap and track pair mirrored about x = 0, so that xp and xn (om and op, ...)
+# see the same wiring; spines 2 um apart to keep their coupling small
 spine("tail", 0.0, [c1, c2])
-for net, x in (("om", -1.2), ("xp", -2.0), ("sp", -2.8), ("qb", -3.6)):
+for net, x in (("om", -1.5), ("xp", -3.5), ("sp", -5.5), ("qb", -7.5)):
     spine(net, x, [c2, c3, c4])
     spine(mirror(net), -x, [c2, c3, c4])
-XCK = -12.0
-spine("ck", XCK, [c0, c3])
-spine("vss", XCK + 0.8, [c1, c3])                 # ground line between ck and the input pair
-xl, xr = -ROW_W / 2 - 1.0, ROW_W / 2 + 1.0
-for ch in (c1, c3, c5):
-    ch.reach("vss", xl)
-c4.reach("vdd", xr)
+for side in (-1, 1):
+    spine("ck", 12.0 * side, [c0, c3])
+    spine("vss", 11.2 * side, [c1, c3])        # ground line between ck and the input pair
+XS, XD = ROW_W / 2 + 1.0, ROW_W / 2 + 1.8     # vss (metal 2) and vdd (metal 3) straps at both ends
+for ch in (c0, c1, c2, c3, c4):
+    for net in list(ch.ends) + [n for _, _, n in ch.up + ch.down]:
+        if mirror(net) != net:
+            for x in [p[0] for p in ch.up + ch.down if p[2] == net] + list(ch.ends.get(net, ())):
+                ch.reach(mirror(net), -x)
+for side in (-1, 1):
+    for ch in (c1, c3, c5):
+        ch.reach("vss", XS * side)
+    c4.reach("vdd", (XS - 0.6) * side)
 for ch in (c0, c1, c2, c3, c4, c5, c6):
     ch.draw()
-via1(xl, c1.track("vss"))
-via1(xl, c3.track("vss"))
-via1(xr, c4.track("vdd"))
-via2(xl, c5.track("vss"))
-box("met2", xl - 0.2, c1.track("vss") - 0.2, xl + 0.2, r5y + 0.2)
-box("met2", xr - 0.2, c4.track("vdd") - 0.2, xr + 0.2, r5y + 2.72 + 0.2)
-box("met1", xl - 0.2, r5y - 0.24, -ROW_W / 2 + 0.2, r5y + 0.24)
-box("met1", ROW_W / 2 - 0.2, r5y + 2.48, xr + 0.2, r5y + 2.96)
-via1(xl, r5y)
-via1(xr, r5y + 2.72)
+for side in (-1, 1):
+    xs, xd = XS * side, XD * side
+    via1(xs, c1.track("vss"))
+    via1(xs, c3.track("vss"))
+    via2(xs, c5.track("vss"))
+    xv = (XS - 0.6) * side                     # vdd lifted to metal 3 over the vss strap
+    via2(xv, c4.track("vdd"))
+    box("met3", xv, c4.track("vdd") - 0.2, xd, c4.track("vdd") + 0.2)
+    box("met2", xs - 0.2, c1.track("vss") - 0.2, xs + 0.2, r5y + 0.2)
+    box("met3", xd - 0.2, c4.track("vdd") - 0.2, xd + 0.2, r5y + 2.72 + 0.2)
+    box("met1", xs, r5y - 0.24, side * (ROW_W / 2 - 0.2), r5y + 0.24)
+    box("met1", xd, r5y + 2.48, side * (ROW_W / 2 - 0.2), r5y + 2.96)
+    via1(xs, r5y)
+    via1(xd, r5y + 2.72)
+    via2(xd, r5y + 2.72)
 
 label("met2", 0.0, c0.track("ck"), "ck")
 for net in ("inp", "inn"):
@@ -428,8 +445,8 @@ for net in ("q", "qb"):
 for net in ("ts", "t4", "t3", "t2", "t1", "t0"):
     lo, hi = c6.ends[net]
     label("met3", lo, c6.track(net), net)
-label("met2", xl, c1.track("vss"), "vss")
-label("met2", xr, c4.track("vdd"), "vdd")
+label("met2", -XS, c1.track("vss"), "vss")
+label("met3", XD, c4.track("vdd"), "vdd")
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 opt = db.SaveLayoutOptions()
