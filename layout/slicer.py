@@ -194,7 +194,7 @@ class Channel:
         self.ends[net] = (min(lo, x), max(hi, x))
 
     def draw(self):
-        stub, half, tr, tw = ("met2", 0.14, "met3", 0.17) if self.upper else ("met1", 0.13, "met2", 0.1)
+        stub, half, tr, tw = ("met2", 0.14, "met3", 0.17) if self.upper else ("met1", 0.13, "met2", 0.07)
         last = {}
         for x, y, net in sorted(self.up + self.down):
             yt = self.track(net)
@@ -222,7 +222,7 @@ def spine(net, x, channels):
         c.reach(net, x)
         c.vias.append((x, net))
         via2(x, c.track(net))
-    box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+    box("met3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
 
 
 def mirror(net):
@@ -322,7 +322,7 @@ c3 = Channel(r2y + 1.0 + 0.5, ["q", "sp", "xn", "xp", "sn", "qb", "om", "op", "v
 r3y = c3.top + 1.6
 up3, dn3, lo3, hi3 = place(HALF3 + [("space", 1.5)] + mirrored(HALF3), r3y, gap=0.6)
 box("nwell", lo3 - 0.3, r3y - 0.3, hi3 + 0.3, r3y + 2.0 + 0.3)   # pdiff enclosure 0.18
-c4 = Channel(r3y + 2.0 + 0.5, ["vdd", "q", "sp", "om", "op", "sn", "qb", "-", "xn", "xp", "-"])
+c4 = Channel(r3y + 2.0 + 0.5, ["vdd", "q", "sp", "om", "op", "sn", "qb", "-", "xn", "-", "xp", "-"])
 r4y = c4.top + 1.0
 up4, dn4, _, _ = place(ROW4, r4y, gap=0.35)
 
@@ -398,8 +398,8 @@ for k in (4, 3, 2, 1, 0):
               contact(pin(f"an{k}", "A"), f"t{k}"), contact(pin(f"an{k}", "B"), "tsb")]
 
 # ================================================================== spines, supplies, ports
-# every spine, strap and track pair mirrored about x = 0, so that xp and xn (om and op, ...)
-# see the same wiring; spines 2 um apart to keep their coupling small
+# every spine and strap mirrored about x = 0, and the tracks of xp, xn, om, op, inp and inn
+# drawn to mirrored lengths, so that the two sides see the same wiring; spines 2 um apart
 spine("tail", 0.0, [c1, c2])
 for net, x in (("om", -1.5), ("xp", -3.5), ("sp", -5.5), ("qb", -7.5)):
     spine(net, x, [c2, c3, c4])
@@ -410,7 +410,7 @@ for side in (-1, 1):
 XS, XD = ROW_W / 2 + 1.0, ROW_W / 2 + 1.8     # vss (metal 2) and vdd (metal 3) straps at both ends
 for ch in (c0, c1, c2, c3, c4):
     for net in list(ch.ends) + [n for _, _, n in ch.up + ch.down]:
-        if mirror(net) != net:
+        if net in ("xp", "xn", "om", "op", "inp", "inn"):
             for x in [p[0] for p in ch.up + ch.down if p[2] == net] + list(ch.ends.get(net, ())):
                 ch.reach(mirror(net), -x)
 for side in (-1, 1):
