@@ -47,9 +47,13 @@ unit: setup
 	$(PY) tests/run_tests.py
 	for t in $(UNIT_SCRIPTS); do echo "-- $$t"; $(PY) $$t || exit 1; done
 
-# The tests, the model's build, the whole sign-off run, then the list of what is not met.
-test: setup unit model
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# The tests, the model's build and the slicer's layout, the slicer's own sign-off run (DRC, LVS,
+# its decision row, its fault), the whole lane's, then the list of what is not met.
+SLICER_CONFIG := signoff/slicer.toml
+test: setup unit model layout
+	signoff run $(SLICER_CONFIG); s1=$$?; \
+	signoff run $(CONFIG); s2=$$?; \
+	$(MAKE) --no-print-directory pending; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
 
 # The slicer's layout from its klayout.db script (KLayout's Python, $PYTHON_EXE): the GDS that
 # signoff/slicer.toml and the extracted slicer come from, and the picture doc/slicer_layout.png.

@@ -34,6 +34,40 @@ Each names the block or bench, what was seen, why, and what changed.
 - **Bench: `let a = b > c` wrote a file; `compose v values 0 1 -1` read `1 -1` as one expression.**
   Cause: ngspice's control language. Fix: `gt`, and vectors filled element by element.
 
+## Slicer layout and offset bench (layout/slicer.py, bench/offset.py, bench/blockruns.py)
+
+- **The first extracted slicer had a 13 mV systematic offset at code 0,** so a +/-1 mV input never
+  flipped it. Cause: ck, vss and the supply straps ran on one side only, and xp ran beside tail
+  and vss where xn did not. Fix: spines and straps mirrored about the centre line, tracks paired
+  by mirror nets in order and length; the extracted offset fell to -0.15 mV.
+- **The first drawn slicer decided in 818 ps at tt and 1022 ps at ss_105C_1v71 for +/-1 mV**
+  (schematic 453 and 587 ps; row `slicer_decision` asks 800), **and its trim reached only
+  +/-22 mV.** Cause: one metal-2 channel track a net, joined by metal-3 spines, ran every core
+  node across the block: 12 fF of wire on each of xp and xn and 8 fF on om and op (203 fF in
+  all). Regeneration took 434 ps against 185 ps, and the wire on xp and xn diluted the
+  varactors. Fix: the core redrawn compactly, with local wiring (see below).
+- **The trim table read 6.8 mV at code 0 on the extracted slicer where the offset run read
+  -0.82 mV.** Cause: the trim table's one-period runs read q 0.64 ns after ck, before a near
+  threshold decision of the drawn slicer had finished, so the latch's old state counted. Fix:
+  every offset run reads q 0.9 ns after ck, just before ck falls, about when a deserialiser
+  flop takes it (`blockruns.DECISION_TRAN`, shared by bench `offset`).
+- **Hand runs of the slicer failed with 'unknown subckt sky130_fd_sc_hd__inv_1'** once the trim
+  decode was rebuilt from the kit's cells. Cause: only signoff's netlist carries the kit cells'
+  subcircuits. Fix: the hand-run headers include the kit's sky130_fd_sc_hd spice.
+- **The noise run needed the slicer's devices named XM0-XM2 and XM3,** which an extraction
+  renumbers (X0...X147) and splits into fingers. Fix: it finds the tail, the input pair and the
+  latch NMOS by their connections, and sums their fingers.
+- **Bench offset: control vectors vanished at `destroy all`** ("RHS "d" invalid"). Cause: a vector
+  first made with `let` after a `tran` belongs to that transient's plot. Fix: every control vector
+  is made before the first transient, in the constant plot.
+- **Bench offset: a check that failed any read of |q - qb| below 0.5 V would have failed about 6 %
+  of samples wrongly.** Cause: a 1 within about 1 uV of the flip has not crossed by the read.
+  Fix: the decision is the sign of q - qb, as in the trim table; a slicer that never decides
+  fails the bisection's range-end check.
+- **A sample rerun with plain `ngspice -b` drew different mismatch** (+15.72 mV with signoff's
+  start-up file, -5.16 mV without). Cause: `ngbehavior=hsa` changes how the kit's mismatch
+  parameters are drawn. Fix: hand reruns use build/hand/.spiceinit, which has the same lines.
+
 ## Termination, divider and deserialiser at the crossed corners (doc/crossed_corners.md)
 
 - **The series isolation switch reached 143.5 ohm at 0.9 V and 1.52 kohm at 1.0 V at
