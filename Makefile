@@ -47,12 +47,15 @@ unit: setup
 	$(PY) tests/run_tests.py
 	for t in $(UNIT_SCRIPTS); do echo "-- $$t"; $(PY) $$t || exit 1; done
 
-# The tests, the model's build and the slicer's layout, the slicer's own sign-off run (DRC, LVS,
-# its decision row, its fault), the whole lane's, then the list of what is not met.
+# The tests, the model's build and the slicer's layout, then the whole lane's sign-off run with
+# the slicer's own beside it (DRC, LVS, its decision row, its fault; its output follows the
+# lane's), then the list of what is not met.
 SLICER_CONFIG := signoff/slicer.toml
 test: setup unit model layout
-	signoff run $(SLICER_CONFIG); s1=$$?; \
+	signoff run $(SLICER_CONFIG) > build/slicer_signoff.log 2>&1 & slicer=$$!; \
 	signoff run $(CONFIG); s2=$$?; \
+	wait $$slicer; s1=$$?; \
+	echo "---- signoff run $(SLICER_CONFIG)"; cat build/slicer_signoff.log; \
 	$(MAKE) --no-print-directory pending; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
 
 # The slicer's layout from its klayout.db script (KLayout's Python, $PYTHON_EXE): the GDS that
