@@ -203,8 +203,8 @@ wire("met1", xs[4], Y_INN, xs[8], Y_INN)
 for i in (0, 1, 3, 5, 7, 9, 10):                         # tail strap over the sources
     mcon(xs[i], Y_I + 0.16)
 box("met1", xs[0] - 0.13, Y_I + 0.015, xs[10] + 0.13, Y_I + 0.305)
-for i in (2, 4, 6, 8):                                   # drains up to both lines' height
-    wire("li1", xs[i], Y_I + 0.5, xs[i], Y_XN)
+for i in (2, 4, 6, 8):                                   # drains up to their lines
+    wire("li1", xs[i], Y_I + 0.5, xs[i], Y_XN if i in (4, 6) else Y_XP)
     mcon(xs[i], Y_XN if i == 4 else Y_XP)
 for s, x in ((-1, xs[2]), (1, xs[8])):                   # inputs down to the bottom edge
     y = Y_INP if s < 0 else Y_INN
@@ -262,7 +262,7 @@ for s in (-1, 1):
     via2(gt(p9, 0), Y2)
     box("met3", gt(p9, 0) - 0.15, Y2, gt(p9, 0) + 0.15, Y_CK)
     # sources down to the vss rail (left at Y_XN, right at Y_XP) or up to the vdd rail
-    yr = Y_XN
+    yr = Y_XN + 0.25
     xt = tap(s * 4.275 - 0.205, Y_N, 1.0)
     for x in (sd(n12, 1), sd(n15, 0), sd(n15, 2), xt):
         wire("li1", x, yr, x, Y_N + 0.5)
@@ -317,10 +317,12 @@ wire("met1", 1.24, Y2, 2.0, Y2)
 
 # xp and xn lines from the pair's drains to the varactor columns, both at level Y_XP but where
 # they cross over the pair
-wire("met1", -X_COL, Y_XP, 0.44, Y_XP, 0.145)
-wire("met1", -0.44, Y_XN, 0.96, Y_XN, 0.145)          # xn over xp where they cross
-wire("met1", 0.96, Y_XN, 0.96, Y_XP, 0.145)
-wire("met1", 0.96, Y_XP, X_COL, Y_XP, 0.145)
+wire("met1", -X_COL, Y_XP, 0.44, Y_XP)
+wire("met1", -0.44, Y_XN, 0.96, Y_XN)                  # xn over xp where they cross
+wire("met1", 0.96, Y_XN, 0.96, Y_XP)
+wire("met1", 0.96, Y_XP, X_COL, Y_XP)
+for s in (-1, 1):                                      # no notch between close contacts
+    box("met1", s * 0.96, Y_XP - 0.145, s * 1.32, Y_XP + 0.145)
 head(-X_COL, Y_XP)
 head(X_COL, Y_XP)
 
@@ -338,7 +340,7 @@ VARACTORS = [  # (bit and unit, control net, node, w, l)
     ("1D", "dn1", "xn", 0.42, 0.15), ("1B", "dp1", "xp", 0.42, 0.15),
     ("3D", "dp3", "xn", 0.42, 0.27), ("3B", "dn3", "xp", 0.42, 0.27),
     ("4D", "dp4", "xn", 0.84, 0.29), ("4B", "dn4", "xp", 0.84, 0.29)]
-ZONES = [(Y_XP - 0.51, Y_XN + 0.51), (Y_P + 0.21 - 0.51, Y_P + 0.21 + 0.51),
+ZONES = [(Y_XP - 0.51, Y_XP + 0.51), (Y_P + 0.21 - 0.51, Y_P + 0.21 + 0.51),
          (Y_VDD - 0.45, Y_VDD + 0.45)]   # kept free of diffusion: the gate contacts, the vdd rail
 
 
@@ -355,10 +357,9 @@ def dummy(xc, y, below):
 
 def column(s, node):
     """The varactors of `node` at x = s * X_COL, bottom up; returns the control lanes' feet."""
-    xc, y, feet = s * X_COL, 0.9, []
+    xc, y, feet, gates = s * X_COL, 0.9, [], []
     dummy(xc, y, True)
     y += 0.42 + 0.55
-    first = y
     for k, (_, ctl, _, w, l) in enumerate(v for v in VARACTORS if v[2] == node):
         for lo, hi in ZONES:
             if y < hi and y + w > lo:
@@ -372,9 +373,12 @@ def column(s, node):
         lane = s * (X_COL + 1.0 + 0.5 * k)
         wire("met1", outer, yl, lane, yl)
         feet.append((lane, yl, ctl))
+        gates.append((y, y + w, l))
         last = y + w
-        y += w + 0.5
-    box("poly", xc - 0.075, first - 0.13, xc + 0.075, last + 0.13)
+        y += w + 0.3
+    for (_, top_a, la), (bottom_b, _, lb) in zip(gates, gates[1:]):   # gate line, as wide
+        lc = min(la, lb) / 2                                          # as the narrower gate
+        box("poly", xc - lc, top_a, xc + lc, bottom_b)
     dummy(xc, last + 0.55, False)
     box("nsdm", xc - 0.6, 0.775, xc + 0.6, last + 1.095)
     return feet, last + 0.55 + 0.42 + 0.8
