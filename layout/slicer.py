@@ -85,10 +85,11 @@ def head(x, y, met=True):
 REGION = 0.29        # contacted source/drain length (licon 0.17 and 0.06 of diffusion a side)
 
 
-def island(x0, y, w, nets, gates, kind="n", l=0.15):
+def island(x0, y, w, nets, gates, kind="n", l=0.15, low=()):
     """One diffusion from x0 rightwards, w tall: source/drain regions `nets` (None: not
-    contacted) with a gate between each two, contacts on li1 over the diffusion, gate poly 0.13
-    past it. Returns the region centres and the gate centres."""
+    contacted; in `low`: contacted below the top row only) with a gate between each two,
+    contacts on li1 over the diffusion, gate poly 0.13 past it. Returns the region centres and
+    the gate centres."""
     ls = list(l) if isinstance(l, (list, tuple)) else [l] * len(gates)
     xs, xg, cx = [], [], x0
     for i in range(len(nets)):
@@ -106,9 +107,10 @@ def island(x0, y, w, nets, gates, kind="n", l=0.15):
     for xr, net in zip(xs, nets):
         if net is None:
             continue
-        for k in range(n):
+        m = n - 1 if net in low and n > 1 else n
+        for k in range(m):
             square("licon", xr, y0 + k * 0.34 + 0.085, 0.085)
-        box("li1", xr - 0.085, y0 - 0.08, xr + 0.085, y0 + (n - 1) * 0.34 + 0.25)
+        box("li1", xr - 0.085, y0 - 0.08, xr + 0.085, y0 + (m - 1) * 0.34 + 0.25)
     for xc, lc in zip(xg, ls):
         box("poly", xc - lc / 2, y - 0.13, xc + lc / 2, y + w + 0.13)
     return xs, xg
@@ -135,16 +137,16 @@ def mirror(net):
     return MIRROR.get(net, net)
 
 
-def halves(xin, y, w, nets, gates, kind="n"):
+def halves(xin, y, w, nets, gates, kind="n", low=()):
     """A device drawn on both sides: `nets` and `gates` listed from the centre outwards for the
     left side, starting xin from x = 0; the right side is its mirror image with nets mirrored.
     Returns {side: (region centres, gate centres)} in the same inner-to-outer order."""
     width = REGION * len(nets) + 0.15 * len(gates)
     out = {}
-    xs, xg = island(-xin - width, y, w, nets[::-1], gates[::-1], kind)
+    xs, xg = island(-xin - width, y, w, nets[::-1], gates[::-1], kind, low=low)
     out[-1] = (xs[::-1], xg[::-1])
     out[1] = island(xin, y, w, [None if n is None else mirror(n) for n in nets],
-                    [mirror(g) for g in gates], kind)
+                    [mirror(g) for g in gates], kind, low=low)
     return out
 
 
@@ -218,7 +220,8 @@ via1(0.0, Y_VSS)
 # buffer, XM15/XM16 latch, substrate tap; PMOS row: XM5, XM7 | XM8, XM6 in one diffusion,
 # XM11 buffer, XM17/XM18 latch, XM9 precharge of xp. Gates shared by the NMOS and PMOS rows
 # run through the gap between them.
-n3 = halves(0.375, Y_N, 1.0, ["om", "xp"], ["op"])
+n3 = halves(0.375, Y_N, 1.0, ["om", "xp"], ["op"], low=("xp", "xn"))   # sources kept low,
+# away from the crossing lines, as the PMOS sources above are kept high
 n12 = halves(1.495, Y_N, 0.42, ["sp", "vss"], ["om"])
 n15 = halves(2.495, Y_N, 1.0, ["vss", "qb", "vss"], ["sp", "q"])
 box("nsdm", -3.79, Y_N - 0.125, 3.79, Y_N + 1.125)
@@ -228,11 +231,11 @@ box("diff", -1.105, Y_P, 1.105, Y_P + 0.84)
 box("diff", -1.105, Y_P, -0.37, Y_P + 1.0)
 box("diff", 0.37, Y_P, 1.105, Y_P + 1.0)
 box("psdm", -4.79, Y_P - 0.125, 4.79, Y_P + 1.125)
-for x, n in ((-0.96, 3), (-0.5, 3), (0.0, 2), (0.5, 3), (0.96, 3)):
-    y0 = Y_P + (0.165 if n == 2 else 0.075)
-    for k in range(n):
-        square("licon", x, y0 + 0.085 + k * 0.34, 0.085)
-    box("li1", x - 0.085, y0 - 0.08, x + 0.085, y0 + (n - 1) * 0.34 + 0.25)
+for x, ys in ((-0.96, (0.5, 0.84)), (-0.5, (0.16, 0.5, 0.84)), (0.0, (0.25, 0.59)),
+              (0.5, (0.16, 0.5, 0.84)), (0.96, (0.5, 0.84))):
+    for y in ys:
+        square("licon", x, Y_P + y, 0.085)
+    box("li1", x - 0.085, Y_P + ys[0] - 0.165, x + 0.085, Y_P + ys[-1] + 0.165)
 for x in (-0.74, 0.74):
     box("poly", x - 0.075, Y_P - 0.13, x + 0.075, Y_P + 1.13)
 for x in (-0.22, 0.22):
@@ -254,14 +257,14 @@ for s in (-1, 1):
     sd = lambda d, i: d[s][0][i]                         # noqa: E731
     gt = lambda d, i: d[s][1][i]                         # noqa: E731
     # gates shared by both rows
-    for d, e, i in ((n3, None, 0), (n12, p11, 0), (n15, p17, 0), (n15, p17, 1)):
+    for d, i in ((n3, 0), (n12, 0), (n15, 0), (n15, 1)):
         box("poly", gt(d, i) - 0.075, Y_N + 0.5, gt(d, i) + 0.075, Y_P + 0.5)
     box("poly", gt(p9, 0) - 0.075, Y2, gt(p9, 0) + 0.075, Y_P)
     head(gt(p9, 0), Y2)
     via1(gt(p9, 0), Y2)
     via2(gt(p9, 0), Y2)
     box("met3", gt(p9, 0) - 0.15, Y2, gt(p9, 0) + 0.15, Y_CK)
-    # sources down to the vss rail (left at Y_XN, right at Y_XP) or up to the vdd rail
+    # sources down to the vss rail (metal 1, to the shield line on metal 2) or up to vdd
     yr = Y_XN + 0.25
     xt = tap(s * 4.275 - 0.205, Y_N, 1.0)
     for x in (sd(n12, 1), sd(n15, 0), sd(n15, 2), xt):
@@ -330,16 +333,16 @@ head(X_COL, Y_XP)
 # source and drain joined across the gate on li1; each control leaves outwards on metal 1 to a
 # metal-2 lane of its own. The two columns hold the same units in the same order (the xn
 # column is the mirror image of the xp column); a shorted dummy at each end.
-VARACTORS = [  # (bit and unit, control net, node, w, l)
-    ("4A", "cp4", "xp", 0.84, 0.29), ("4C", "cn4", "xn", 0.84, 0.29),
-    ("3A", "cp3", "xp", 0.42, 0.27), ("3C", "cn3", "xn", 0.42, 0.27),
-    ("2A", "cp2", "xp", 0.42, 0.29), ("2C", "cn2", "xn", 0.42, 0.29),
-    ("1A", "cp1", "xp", 0.91, 0.15), ("1C", "cn1", "xn", 0.91, 0.15),
-    ("0A", "cp0", "xp", 0.665, 0.15), ("0C", "cn0", "xn", 0.665, 0.15),
-    ("0D", "dn0", "xn", 0.42, 0.15), ("0B", "dp0", "xp", 0.42, 0.15),
-    ("1D", "dn1", "xn", 0.42, 0.15), ("1B", "dp1", "xp", 0.42, 0.15),
-    ("3D", "dp3", "xn", 0.42, 0.27), ("3B", "dn3", "xp", 0.42, 0.27),
-    ("4D", "dp4", "xn", 0.84, 0.29), ("4B", "dn4", "xp", 0.84, 0.29)]
+VARACTORS = [  # (bit and unit, control net, node, w, l), bottom up, packed between the contacts
+    ("4A", "cp4", "xp", 1.175, 0.29), ("4C", "cn4", "xn", 1.175, 0.29),
+    ("1A", "cp1", "xp", 1.275, 0.15), ("1C", "cn1", "xn", 1.275, 0.15),
+    ("3A", "cp3", "xp", 0.59, 0.27), ("3C", "cn3", "xn", 0.59, 0.27),
+    ("4D", "dp4", "xn", 1.175, 0.29), ("4B", "dn4", "xp", 1.175, 0.29),
+    ("0A", "cp0", "xp", 0.93, 0.15), ("0C", "cn0", "xn", 0.93, 0.15),
+    ("2A", "cp2", "xp", 0.59, 0.29), ("2C", "cn2", "xn", 0.59, 0.29),
+    ("0D", "dn0", "xn", 0.59, 0.15), ("0B", "dp0", "xp", 0.59, 0.15),
+    ("1D", "dn1", "xn", 0.59, 0.15), ("1B", "dp1", "xp", 0.59, 0.15),
+    ("3D", "dp3", "xn", 0.59, 0.27), ("3B", "dn3", "xp", 0.59, 0.27)]
 ZONES = [(Y_XP - 0.51, Y_XP + 0.51), (Y_P + 0.21 - 0.51, Y_P + 0.21 + 0.51),
          (Y_VDD - 0.45, Y_VDD + 0.45)]   # kept free of diffusion: the gate contacts, the vdd rail
 
@@ -370,7 +373,7 @@ def column(s, node):
         wire("li1", xs[0], yl, xs[1], yl)
         outer = xs[0] if s < 0 else xs[1]
         mcon(outer, yl)
-        lane = s * (X_COL + 1.0 + 0.5 * k)
+        lane = s * (X_COL + 1.0 + 0.6 * k)
         wire("met1", outer, yl, lane, yl)
         feet.append((lane, yl, ctl))
         gates.append((y, y + w, l))

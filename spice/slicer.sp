@@ -99,33 +99,37 @@ Xdp4 cp4 vss vss vdd vdd dp4 sky130_fd_sc_hd__inv_1
 Xdn4 cn4 vss vss vdd vdd dn4 sky130_fd_sc_hd__inv_1
 
 * ---- trim varactors (gate on xp/xn, source and drain on the control node, channel on when
-* the control node is low). Schematic with the kit-cell decode at tt_027C_1v80, offset at all
-* 63 codes by bisection (bench/blockruns.py trim_table, 78 uV resolution): monotonic, steps
-* 1.18-2.74 mV, LSB 1.73 mV at codes +/-1, +/-50.40 mV at +/-31.
-* bit 0 (1 LSB, 1.73 mV): 0.42 on each side at code zero, 0.665 instead on the chosen side
+* the control node is low), 1.4 times the widths first chosen: the drawn slicer's own wiring on
+* xp and xn (about 3 fF each) had taken the range from +/-50 to +/-40 mV. Offset at all 63
+* codes by bisection (bench/blockruns.py trim_table, 78 uV resolution) at tt_027C_1v80:
+*   schematic: monotonic, steps 1.41-2.98 mV, LSB 1.96 mV at codes +/-1, +/-57.7 mV at +/-31;
+*   extracted (layout/slicer.py): monotonic, steps 1.02-2.12 mV, LSB 1.57 mV, +/-46.4 mV.
+* Wider units gain little on the extracted slicer (1.8 times: +/-47 mV) and slow the
+* decisions near the threshold (2.6 times: the offset at code zero moved by 1-2.4 mV).
+* bit 0 (1 LSB, 1.96 mV): 0.59 on each side at code zero, 0.93 instead on the chosen side
 * (a pair split across the two sides lost 85 % of its step when bits 1-4 were set)
-XMV0A cp0 xp cp0 vss sky130_fd_pr__nfet_01v8 w=0.665 l=0.15 ad=0.1929 as=0.1929 pd=1.91 ps=1.91
-XMV0B dp0 xp dp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV0C cn0 xn cn0 vss sky130_fd_pr__nfet_01v8 w=0.665 l=0.15 ad=0.1929 as=0.1929 pd=1.91 ps=1.91
-XMV0D dn0 xn dn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1 (2 LSB): 0.42 swapped for 0.91
-XMV1A cp1 xp cp1 vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-XMV1B dp1 xp dp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV1C cn1 xn cn1 vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-XMV1D dn1 xn dn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 2 (4 LSB): one minimum-width varactor, length sets the weight
-XMV2A cp2 xp cp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV2C cn2 xn cn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 3 (8 LSB, ~13.5 mV): unit 0.42/0.27 on each side at code zero, moved to the chosen side
-XMV3A cp3 xp cp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV3B dn3 xp dn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV3C cn3 xn cn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMV3D dp3 xn dp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 4 (16 LSB, ~28 mV): unit 0.84/0.29, above 2x bit 3 so that code 31 passes 50 mV while
-* bits 0-2 lose ~15 % of their steps under it (steps 2.74 mV at 15/16, 2.27 mV at 23/24)
-XMV4A cp4 xp cp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMV4B dn4 xp dn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMV4C cn4 xn cn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMV4D dp4 xn dp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.29 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMV0A cp0 xp cp0 vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+XMV0B dp0 xp dp0 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV0C cn0 xn cn0 vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+XMV0D dn0 xn dn0 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* bit 1 (2 LSB): 0.59 swapped for 1.275
+XMV1A cp1 xp cp1 vss sky130_fd_pr__nfet_01v8 w=1.275 l=0.15 ad=0.36975 as=0.36975 pd=3.13 ps=3.13
+XMV1B dp1 xp dp1 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV1C cn1 xn cn1 vss sky130_fd_pr__nfet_01v8 w=1.275 l=0.15 ad=0.36975 as=0.36975 pd=3.13 ps=3.13
+XMV1D dn1 xn dn1 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* bit 2 (4 LSB): one 0.59 varactor, length sets the weight
+XMV2A cp2 xp cp2 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.29 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV2C cn2 xn cn2 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.29 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* bit 3 (8 LSB, ~15 mV): unit 0.59/0.27 on each side at code zero, moved to the chosen side
+XMV3A cp3 xp cp3 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.27 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV3B dn3 xp dn3 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.27 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV3C cn3 xn cn3 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.27 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+XMV3D dp3 xn dp3 vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.27 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* bit 4 (16 LSB, ~31 mV): unit 1.175/0.29, above 2x bit 3 so that code 31 passes 50 mV while
+* bits 0-2 lose ~15 % of their steps under it (steps 2.82 mV at 15/16, 2.98 mV at 23/24)
+XMV4A cp4 xp cp4 vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.29 ad=0.34075 as=0.34075 pd=2.93 ps=2.93
+XMV4B dn4 xp dn4 vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.29 ad=0.34075 as=0.34075 pd=2.93 ps=2.93
+XMV4C cn4 xn cn4 vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.29 ad=0.34075 as=0.34075 pd=2.93 ps=2.93
+XMV4D dp4 xn dp4 vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.29 ad=0.34075 as=0.34075 pd=2.93 ps=2.93
 
 .ends slicer
