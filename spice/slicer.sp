@@ -103,7 +103,7 @@ Xdn4 cn4 vss vss vdd vdd dn4 sky130_fd_sc_hd__inv_1
 * xp and xn (about 3 fF each) had taken the range from +/-50 to +/-40 mV. Offset at all 63
 * codes by bisection (bench/blockruns.py trim_table, 78 uV resolution) at tt_027C_1v80:
 *   schematic: monotonic, steps 1.41-2.98 mV, LSB 1.96 mV at codes +/-1, +/-57.7 mV at +/-31;
-*   extracted (layout/slicer.py): monotonic, steps 1.02-2.12 mV, LSB 1.57 mV, +/-46.4 mV.
+*   extracted (layout/slicer.py): monotonic, steps 1.10-2.12 mV, LSB 1.57 mV, +/-46.7 mV.
 * Wider units gain little on the extracted slicer (1.8 times: +/-47 mV) and slow the
 * decisions near the threshold (2.6 times: the offset at code zero moved by 1-2.4 mV).
 * bit 0 (1 LSB, 1.96 mV): 0.59 on each side at code zero, 0.93 instead on the chosen side
