@@ -29,8 +29,9 @@ BENCHES = {
 }
 
 
-def deck_at(bench, corner):
-    """A copy of the bench's deck under build/crossed/CORNER with the corner's header."""
+def deck_at(bench, corner, slicer=None):
+    """A copy of the bench's deck under build/crossed/CORNER with the corner's header, and the
+    slicer's netlist in place of spice/slicer.sp where one is given (an extraction)."""
     source, _ = BENCHES[bench]
     text = (ROOT / source).read_text()
     if text.count(HEADER) != 1:
@@ -39,16 +40,21 @@ def deck_at(bench, corner):
     if not header.exists():
         raise SystemExit(f"crossed: {header} is missing (run bench/hand/setup.sh)")
     # includes absolute, so the copy runs in its own folder
-    text = text.replace(HEADER, str(header)).replace(".include spice/", f".include {ROOT}/spice/")
-    folder = ROOT / "build" / "crossed" / corner
+    text = text.replace(HEADER, str(header))
+    if slicer is not None:
+        if text.count(".include spice/slicer.sp") != 1:
+            raise SystemExit(f"crossed: {source} does not include spice/slicer.sp exactly once")
+        text = text.replace(".include spice/slicer.sp", f".include {Path(slicer).resolve()}")
+    text = text.replace(".include spice/", f".include {ROOT}/spice/")
+    folder = ROOT / "build" / "crossed" / ("extracted" if slicer else "schematic") / corner
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text(text)
     return deck
 
 
-def run_one(bench, corner):
-    deck = deck_at(bench, corner)
+def run_one(bench, corner, slicer=None):
+    deck = deck_at(bench, corner, slicer)
     print(f"# start {bench} at {corner}", flush=True)
     try:
         result = spicerun.run(deck, need=BENCHES[bench][1])
@@ -64,11 +70,15 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--slicer", help="the slicer's netlist in place of spice/slicer.sp "
+                        "(build/extracted/slicer.spice from signoff extract)")
     args = parser.parse_args()
+    if args.slicer and not Path(args.slicer).exists():
+        raise SystemExit(f"crossed: {args.slicer} is missing")
     jobs = [(bench, corner) for bench in (args.bench or list(BENCHES))
             for corner in (args.corner or CORNERS)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(*job), jobs))
+        results = list(pool.map(lambda job: run_one(*job, args.slicer), jobs))
     failed = 0
     for bench, corner, result in results:
         if result is None:
