@@ -156,7 +156,8 @@ def page(samples, s, limit, source, netlist, run, corner, png):
         "Bench `offset` (`bench/offset.py`, a command bench of `signoff/cirlock.toml`, cell "
         "`slicer`) runs once a mismatch sample, at one corner, in one ngspice process that keeps "
         "the sample's mismatch throughout. Every step is one noise-free decision: a one-period "
-        "transient with the differential input held, q read 0.64 ns after the clock's edge.",
+        "transient with the differential input held, q read 0.9 ns after the clock crosses "
+        "half the supply, just before it falls.",
         "",
         "| step | what it does |",
         "|---|---|",
