@@ -6,7 +6,7 @@ Each of the four slicers carries a sign and 5-bit capacitive trim (`ts`, `t4`..`
 
 ## Method
 
-Bench `offset` (`bench/offset.py`, a command bench of `signoff/cirlock.toml`, cell `slicer`) runs once a mismatch sample, at one corner, in one ngspice process that keeps the sample's mismatch throughout. Every step is one noise-free decision: a one-period transient with the differential input held, q read 0.64 ns after the clock's edge.
+Bench `offset` (`bench/offset.py`, a command bench of `signoff/cirlock.toml`, cell `slicer`) runs once a mismatch sample, at one corner, in one ngspice process that keeps the sample's mismatch throughout. Every step is one noise-free decision: a one-period transient with the differential input held, q read 0.9 ns after the clock crosses half the supply, just before it falls.
 
 | step | what it does |
 |---|---|
@@ -18,7 +18,7 @@ A sample fails, and is listed below as a miss, when its flip lies outside ±128 
 
 ## Results
 
-From the schematic slicer (netlist `slicer.schematic.spice`), corner tt_027C_1v80, 200 mismatch samples (seeds 1 to 200), run: `signoff sim signoff/cirlock.toml offset --corner tt_027C_1v80 --samples 200` on commit e533964. signoff simulated the schematic because the configuration gives the slicer no layout yet; the locked row offset_trimmed asks for the extracted slicer.
+From the extracted layout slicer (netlist `slicer.spice`), corner tt_027C_1v80, 200 mismatch samples (seeds 1 to 200), run: `signoff sim signoff/cirlock.toml offset --corner tt_027C_1v80 --samples 200` on commit 0a80768.
 
 The locked row offset_trimmed holds the worst residual to 12 mV over 30 samples; offset_untrimmed prints the raw offset. The residual histogram's bins are 0.25 mV wide.
 
@@ -27,15 +27,15 @@ The locked row offset_trimmed holds the worst residual to 12 mV over 30 samples;
 | figure | value |
 |---|---|
 | samples measured | 200 of 200 |
-| raw offset, mean | 0.01 mV |
-| raw offset, sigma | 9.44 mV |
-| worst raw offset | 28.22 mV (sample 158, seed 158) |
-| residual magnitude, mean | 0.84 mV |
-| residual magnitude, sigma | 0.48 mV |
-| worst residual | 1.91 mV (sample 185, seed 185, code +5) |
+| raw offset, mean | -0.63 mV |
+| raw offset, sigma | 9.98 mV |
+| worst raw offset | 28.47 mV (sample 114, seed 114) |
+| residual magnitude, mean | 0.73 mV |
+| residual magnitude, sigma | 0.47 mV |
+| worst residual | 1.78 mV (sample 117, seed 117, code +0) |
 | samples over 12 mV or failed | 0 |
 | samples ending with cal_fail | 0 |
-| CPU a sample, mean and worst | 9.7 s, 11.5 s |
+| CPU a sample, mean and worst | 15.0 s, 18.1 s |
 
 ### Misses
 
