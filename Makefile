@@ -19,7 +19,7 @@ build/hand/.spiceinit: bench/hand/header.sh bench/hand/setup.sh bench/hand/spice
 setup: $(PY) build/hand/.spiceinit
 
 # The lane at typical through signoff's bench runner; prints its figures and draws its eye.
-lane: setup
+lane: setup layout
 	signoff sim $(CONFIG) lane --corner $(TT)
 	$(PY) bench/plot_eye.py build/signoff/cirlock.sim.lane/spec/lane/$(TT) doc/eye_tt.png
 
@@ -32,7 +32,7 @@ channel: setup
 # whatever the run's verdict; a failed sample stays in it as a listed miss, and the target fails.
 OFFSET_SAMPLES := 200
 OFFSET_CORES ?= $(shell nproc)
-offset: setup
+offset: setup layout
 	signoff sim -j $(OFFSET_CORES) $(CONFIG) offset --corner $(TT) --samples $(OFFSET_SAMPLES); \
 	sim=$$?; \
 	$(PY) bench/plot_offset.py build/signoff/cirlock.sim.offset --corner $(TT) \
