@@ -21,7 +21,7 @@ setup: $(PY) build/hand/.spiceinit
 # The lane at typical through signoff's bench runner; prints its figures and draws its eye.
 lane: setup layout
 	signoff sim $(CONFIG) lane --corner $(TT)
-	$(PY) bench/plot_eye.py build/signoff/cirlock.sim.lane/spec/lane/$(TT) doc/eye_tt.png
+	$(PY) bench/plot_eye.py build/signoff/cirlock.sim.lane/spec/lane/$(TT) doc/eye_tt.png "make lane (signoff sim) on commit $$(git describe --always --dirty)"
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner $(TT)

@@ -18,7 +18,17 @@ import numpy as np  # noqa: E402
 UI = 1e-9
 
 
+def source(folder):
+    """'extracted slicer' where signoff's netlist of the run says the slicer was extracted."""
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"plot_eye: {cells} is missing, so the run's netlist is unknown")
+    extracted = "* slicer, extracted" in cells.read_text()
+    return "extracted slicer, other blocks schematic" if extracted else "schematic"
+
+
 def main():
+    # FOLDER PNG [RUN]: a lane run's folder, the picture, and a name for the run
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     data = np.load(folder / "eye.npz")
     t, vd, own, labels = data["t"], data["vd"], data["own"], data["labels"]
@@ -34,9 +44,9 @@ def main():
     ax.set_xlabel("time from the data sampling instant (UI)")
     ax.set_ylabel("v(inp) - v(inn) (mV)")
     corner = folder.name
+    run = sys.argv[3] if len(sys.argv) > 3 else folder.parent.parent.parent.parent.name
     ax.set_title(f"Lane eye at the sampler input, {len(own)} checked bits\n"
-                 f"run: bench lane at {corner}, schematic ({folder.name} of {folder.parent.parent.parent.parent.name})",
-                 fontsize=7)
+                 f"run: bench lane at {corner}, {run}\n{source(folder)}", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out}")

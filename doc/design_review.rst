@@ -118,7 +118,9 @@ clarity.
      - Parallel band decks, short settles, tables only where the lane needs them; CI ≤ 45
        minutes, never past 60.
      - ``.ci/run``'s printed run time; a CPU table for each bench.
-     - Built: ``.ci/run`` prints the run time and each bench's ``cpu_s`` at each corner.
+     - Built: ``.ci/run`` prints the run time and each bench's ``cpu_s`` at each corner; bench
+       ``offset`` is noise-free with one decision a step (19 CPU s a sample at most). The model
+       and lane benches run over the plan's table (``signoff/pending``: ``bench-cpu``).
    * - S1
      - The lane passes even if the phase detector pairs the wrong samples: with a symmetric
        eye, a wrong pairing still locks somewhere.
@@ -259,5 +261,6 @@ clarity.
      - The wire loads between blocks stay in ``spice/lane.sp`` until the lane's routing is
        drawn; only the slicer's internal nets come from extraction.
      - The extracted lane rows (``lane_errors``, ``eye_height``, ``eye_width``).
-     - Loads built in ``spice/lane.sp``. Extraction waits for the drawn slicer
-       (``signoff/pending``: ``layout-slicer``).
+     - Built: the loads stay in ``spice/lane.sp``, and the slicer's extraction (its ``layout``
+       key in ``signoff/cirlock.toml``) gives only its own nets; the extracted lane rows are met
+       at every corner.

@@ -8,7 +8,8 @@ around a digitally controlled ring oscillator (DCO) with 3-bit bands, a 6-bit se
 fine array and eight proportional cells. The loop's logic is synthesisable SystemVerilog; it
 calibrates the slicers' offsets, acquires the frequency against a 15.625 MHz reference, locks the
 phase and keeps the lane trained across DCO bands. A C++ bit-level model runs the same logic,
-Verilated, for training and long runs.
+Verilated, for training and long runs. The slicer with its trim DAC is drawn (`layout/slicer.py`,
+DRC and LVS clean), and the lane simulates its extraction.
 
 ```
  bench TX ──25 mm coupled RLGC──┐ padp/padn (200 fF each)        aggressor PRBS on the next trace
@@ -52,50 +53,82 @@ within 2x of the median, drift across band boundaries, supply sensitivity of the
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and the plan's
-wire loads) or from the model, as its column says; no block is drawn yet, so none is extracted.
+The slicer is drawn (`layout/slicer.py`, `doc/slicer.md`), and every bench of the lane simulates
+its extraction (capacitance only). The other blocks are hand-written SPICE with junction areas and
+the plan's wire loads. The source column says which:
+
+- **model:** the bit-level model;
+- **schematic:** every block from its SPICE;
+- **extracted slicer:** the slicer's extraction with the other blocks' SPICE.
+
+signoff's table calls the last "on the schematic", because the other blocks have no layout.
+
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit 39a3c2f (2026-12-20: SIGNOFF OPEN, 21 of 25 rows met and the 4 others listed in
-`signoff/pending`, the three faults caught, 38 min 53 s). The lane is every block in transistors
-with the logic in the loop through d_cosim, started from the state that the logic reached on the
-model, and checked by the bench over 128 bits of PRBS7 against the transmitted sequence.
+clone of commit 82f3db8 (2026-12-20, 43 min 10 s). That run printed:
+
+- for `signoff/cirlock.toml`: SIGNOFF OPEN, 22 of 25 rows met, and the 3 flow rows listed in
+  `signoff/pending`; all 3 faults were caught;
+- for `signoff/slicer.toml`: SIGNOFF PASS (DRC, LVS, extraction, row `slicer_decision` and the
+  layout fault).
+
+The schematic figures in brackets come from the clean-clone run of commit 39a3c2f, before the
+slicer was drawn. The lane is every block in transistors, with the logic in the loop through
+d_cosim. It starts from the state that the logic reached on the model. The bench checks it over
+128 bits of PRBS7 against the transmitted sequence.
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | run | locked row |
 |---|---|---|---|---|---|---|
-| lane errors over the checked bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
-| eye height at the sampler input | 213.9 mV | 248.5 mV | 185.1 mV | schematic | bench `lane` | `eye_height` (min 100) |
-| eye width at 0 V | 0.960 UI | 0.970 UI | 0.980 UI | schematic | bench `lane` | `eye_width` (min 0.6) |
-| smallest \|v\| at the lane's data instants; model against lane | 106.7 mV; 0.75 % | 124.0 mV; 1.57 % | 92.3 mV; 0.62 % | schematic and model | bench `lane` | `model_margin` (max 20 %) |
-| sampling phase, lane against model (rms over the checked bits) | 13.2 ps | 9.5 ps | 10.7 ps | schematic and model | bench `lane` | `model_phase` (stretch) |
-| energy per bit, lane's 1.8 V supplies (logic apart) | 1.647 pJ | 1.492 pJ | 1.829 pJ | schematic | bench `lane` | `energy_per_bit` (max 20) |
-| sign runs (lanes started 100 ps early and late): wrong vote signs | 0 (mean votes +4.0 early, −1.0 late) | | | schematic | bench `lane` at tt | held by `.ci/run` |
+| lane errors over the checked bits | 0 of 128 (0) | 0 of 128 (0) | 0 of 128 (0) | extracted slicer (schematic) | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
+| eye height at the sampler input | 213.8 mV (213.9) | 249.6 mV (248.5) | 185.1 mV (185.1) | extracted slicer (schematic) | bench `lane` | `eye_height` (min 100) |
+| eye width at 0 V | 0.98 UI (0.96) | 0.98 UI (0.97) | 0.98 UI (0.98) | extracted slicer (schematic) | bench `lane` | `eye_width` (min 0.6) |
+| smallest \|v\| at the lane's data instants; model against lane | 107.4 mV, 0.51 % (106.7 mV, 0.75 %) | 125.5 mV, 0.74 % (124.0 mV, 1.57 %) | 92.4 mV, 0.50 % (92.3 mV, 0.62 %) | extracted slicer and model (schematic) | bench `lane` | `model_margin` (max 20 %) |
+| sampling phase, lane against model (rms over the checked bits) | 10.3 ps (13.2) | 21.3 ps (9.5) | 10.8 ps (10.7) | extracted slicer and model (schematic) | bench `lane` | `model_phase` (stretch) |
+| energy per bit, the lane's 1.8 V supplies (logic apart) | 1.784 pJ (1.647) | 1.613 pJ (1.492) | 1.977 pJ (1.829) | extracted slicer (schematic) | bench `lane` | `energy_per_bit` (max 20, at tt) |
+| sign runs (lanes started 100 ps early and late): wrong vote signs | 0: mean votes +4.0 early, −4.7 late (0: +4.0, −1.0) | | | extracted slicer (schematic) | bench `lane` at tt | held by `.ci/run` |
+| slicer ck to q, ±1 mV, slower sign | 581.6 ps (466.8) | 745.0 ps (601.6) | 450.0 ps (361.2) | extracted slicer (schematic, commit 82f3db8) | bench `decision` of `signoff/slicer.toml` | `slicer_decision` (max 800) |
+| slicer trim: range at ±31, LSB | ±46.7 mV, 1.57 mV | ±42.7 mV, 1.41 mV | ±51.7 mV, 1.80 mV | extracted slicer | block runs of bench `model` | (plan ±50 mV: `signoff/pending`) |
+| slicer noise (one decision, rms); aperture | 0.40 mV; 84 ps | 0.48 mV; 123 ps | 0.35 mV; 57 ps | extracted slicer | block runs of bench `model` | |
+| residual offset after the trim search, 30 samples (raw offset) | 1.53 mV (−23.1 to +15.9 mV) | | | extracted slicer | bench `offset` | `offset_trimmed` (max 12), `offset_untrimmed` (stretch) |
+| residual offset after the trim search, 200 samples (raw sigma) | 1.78 mV (9.98 mV) | | | extracted slicer | `make offset` on commit 0a80768, `doc/offset.md` | |
 | errors over 10^7 bits at +300 / −300 ppm after training (estimate, 2 ps rms jitter) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
-| reset to trained (calibration, acquisition, lock) | 101.5 µs | 73.3 µs | 59.6 µs | model | bench `model` | `reset_to_trained` (max 200) |
-| worst slicer offset left by calibration, far end sending | 0.33 mV | 1.34 mV | 0.34 mV | model | bench `model` | `cal_in_traffic` (max 12) |
-| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 67 | 29 | model | bench `model` | `drift_errors` (stretch) |
+| reset to trained (calibration, acquisition, lock) | 100.5 µs | 73.3 µs | 59.6 µs | model | bench `model` | `reset_to_trained` (max 200) |
+| worst slicer offset left by calibration, far end sending | 1.17 mV | 2.53 mV | 1.48 mV | model | bench `model` | `cal_in_traffic` (max 12) |
+| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 67 | 32 | model | bench `model` | `drift_errors` (stretch) |
 | sinusoidal jitter tolerated at 1 MHz | 0.77 UIpp | 0.89 UIpp | 0.77 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
-| 100 ps phase step, slips; watchdog trips at 0 ppm | 0; 0 | 0; 0 | 0; 0 | model | bench `model` | |
 | DCO: band and fine code of 500 MHz, margin inside the band | 3 / 53.0, 1.65 % | 7 / 46.0, 2.63 % | 0 / 15.2, 2.50 % | schematic | bench `dco` | `dco_band` (min 0.5 %) |
 | DCO: largest fine step, max/median, falling steps | 0.168 %, 1.04, 0 | 0.165 %, 1.08, 0 | 0.183 %, 1.06, 0 | schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
 | DCO: eight proportional cells | 0.60 fine step | 0.57 | 0.44 | schematic | bench `dco` | `dco_prop` (0.1 to 1) |
 | DCO: law against full transients; failed starts | 0.028 steps; 0 | 0.095; 0 | 0.037; 0 | schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
-| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −180 ps | 619; +59 ps | 609; −146 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
+| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −182 ps | 619; +59 ps | 609; −146 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
 | channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
 | logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
+| slicer layout: area, wiring capacitance | 2143.5 µm², 178.2 fF | | | extracted slicer | `signoff/slicer.toml` | |
 
-The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise (0.51,
-0.60 and 0.46 mV rms from the block runs' noise run), over the bits printed: a short run proves
-no low error rate. The slicers' offsets in the model carry a stated spread of ±45 mV and ±15 mV
-across the four slicers. The crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors) were run by hand on each block's own bench; `doc/crossed_corners.md` has
-them, and what they miss stands in `signoff/pending`.
+The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise from the
+block runs' noise run, over the bits printed. A short run proves no low error rate. The model
+states the slicers' offsets as a spread of ±45 mV and ±15 mV across the four slicers. The crossed
+corners (slow and cold, fast and hot at low supply, passives against transistors) were run by hand
+on each block's own bench, outside CI. `doc/crossed_corners.md` has them, and `doc/slicer.md` has
+the extracted slicer's trim at ss_n40C_1v71. What they miss stands in `signoff/pending`.
 
-CPU time of each bench in that run (seconds, each bench's own process and children; the plan's
-budget in brackets): lane 1617 (tt, with the two sign runs) [1740], 1232 (ss), 1541 (ff) [1500];
-model 629, 620, 577 [600]; dco 159, 163, 176 [240]; dco_time 689, 598, 751 [720]; logic 99
-[180]. The three faults took 680 s of wall time after the rows' 1616 s.
+CPU time of each bench in that run, in seconds (each bench's own process and children; the plan's
+budget in brackets):
 
-![eye at tt](doc/eye_tt.png)
+| bench | tt | ss | ff | plan |
+|---|---|---|---|---|
+| lane | 1798 (with the two sign runs) | 1474 | 1718 | 1740 at tt, 1500 otherwise |
+| model | 734 | 739 | 719 | 600 |
+| dco | 142 | 141 | 153 | 240 |
+| dco_time | 681 | 585 | 705 | 720 |
+| logic | 116 | | | 180 |
+| offset | 514 over 30 samples, 19.1 at most a sample | | | |
+
+The lane's rows took 1785 s of wall time and the three faults 766 s after them. The slicer's own
+configuration ran beside them. The lane's CPU rose by 11-20 % with the extracted slicers, and the
+model's by 17 %: its trim table now reads each decision 0.9 ns after the clock. Both stand over
+the plan in `signoff/pending` (`bench-cpu`).
+
+![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
 ![DCO law at tt](doc/dco_law.png)
 
@@ -103,29 +136,41 @@ model 629, 620, 577 [600]; dco 159, 163, 176 [240]; dco_time 689, 598, 751 [720]
 
 ![channel loss](doc/channel_loss.png)
 
-The eye is drawn by `bench/plot_eye.py` from a lane run folder, the DCO law by
-`bench/plot_dco.py` from a run of bench `dco` at tt (schematic), the training trace by
-`bench/plot_training.py` from the model's bring-up at +300 ppm on the block runs' parameters at tt
-(model), the channel by `bench/plot_channel.py` from a run of bench `channel` at tt. Each plot's
-title names its run.
+![slicer layout](doc/slicer_layout.png)
+
+The eyes are drawn by `bench/plot_eye.py` from the lane's run folders of the CI run of 82f3db8
+(extracted slicer). The DCO law is drawn by `bench/plot_dco.py` from a run of bench `dco` at tt
+(schematic). The training trace is drawn by `bench/plot_training.py` from the model's bring-up at
++300 ppm, on the block runs' parameters at tt (model, schematic slicer). The channel is drawn by
+`bench/plot_channel.py` from a run of bench `channel` at tt. The slicer layout is drawn by
+`layout/slicer.py`, and the offset histogram (`doc/offset_histogram.png`, in `doc/offset.md`) by
+`bench/plot_offset.py`. Each plot's title names its run. The training trace was not redrawn on
+the extracted slicer.
 
 Rows of the specification that are not met, or not built yet, are listed with their reasons in
 `signoff/pending`. CI prints that list after every run.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff` (`signoff help`). `make test` runs
-the project's tests (`make unit`), builds the model, and runs `signoff run signoff/cirlock.toml`,
-which simulates every bench at every corner of the locked limits, plants the three faults in
-copies of the project and compares the lock. Only a last line of **SIGNOFF PASS** is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` also holds the
-typical lane's sign runs at no wrong vote, prints each bench's CPU time and the run's time.
+The project needs the machine's sign-off command, `signoff` (`signoff help`). Only a last line of
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list. `make test` first runs the project's tests (`make unit`), builds the model and the slicer's
+layout, then runs two configurations side by side:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/cirlock.toml` | models | every row of the specification, at every corner of the locked limits, with the slicer extracted; plants the lane's three faults in copies of the project; compares the lock |
+| `signoff/slicer.toml` | analog | the drawn slicer alone: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction, row `slicer_decision` at the three corners, and the layout fault |
+
+`.ci/run` also holds the typical lane's sign runs at no wrong vote, and prints each bench's CPU
+time, both verdicts and the run's time.
 
 | fault (`tests/faults/`) | slip | caught by |
 |---|---|---|
 | `odd_row_not_inverted.patch` | one odd row of the DCO's fine array counts from the left | row `dco_monotonic` (bench `dco`) |
 | `prop_switch_polarity.patch` | the proportional cells' switches driven by p, not its inverse | row `lock_plus_300ppm` (bench `model`, through the measured proportional step) |
 | `vote_edge_early.patch` | the vote pairs a transition with the edge sample one UI early | row `lock_plus_300ppm` (bench `model`) |
+| `varactor_other_node.patch` | a bit-0 trim varactor of the drawn slicer placed in the `xn` column, on the other integrating node | LVS of `signoff/slicer.toml` |
 
 ## Layout of the repository
 

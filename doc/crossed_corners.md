@@ -80,6 +80,29 @@ bisection at codes ±1 and ±31 (trims otherwise at code zero). The plan asks a 
   run together at that corner (the deserialiser deck takes its slicer outputs 150 ps after the
   clock).
 
+### The drawn slicer
+
+The same decks on the slicer's extraction (`bench/crossed.py --slicer build/extracted/slicer.spice`,
+from `signoff extract signoff/slicer.toml slicer` on commit 82f3db8; its trim varactors are 1.4
+times wider than in the table above). These are hand runs outside CI. The slicer deck's ck has 40 ps
+edges, so its clock-to-q is shorter than row `slicer_decision`'s, whose clock has the clock
+buffer's 125 ps ramp.
+
+| corner | decisions | clock-to-q rise / fall (ps) | trim LSB (mV) | trim range (mV) |
+|---|---|---|---|---|
+| tt_027C_1v80 | all 6 right | 589 / 383 | 1.55 | +44.3 / −44.9 |
+| ss_n40C_1v71 | all 6 right | 794 / 511 | 0.91 | **+26.8 / −24.6** |
+| ss_027C_1v80 | all 6 right | 729 / 493 | 1.20 | **+35.0 / −33.6** |
+| ff_105C_1v71 | all 6 right | 519 / 332 | 1.98 | +57.2 / −57.4 |
+| ff_027C_1v80 | all 6 right | 486 / 305 | 1.95 | +55.3 / −55.6 |
+
+- The drawn slicer decides every case right at every crossed corner run.
+- Its trim range shrinks more at slow, cold corners than the schematic's did: ±25 mV at
+  ss_n40C_1v71 (`signoff/pending`: `slicer-trim-ss-cold`).
+- Clock-to-q at ss_n40C_1v71 reaches 794 ps at 1 mV. That leaves about 200 ps of the UI to the
+  deserialiser flop that retimes the slicer. The slicer and the deserialiser were not run
+  together at that corner.
+
 ## Divider and deserialiser (`spice/clkdiv2.sp`, `spice/deser4.sp`, deck `bench/blocks/deser_tb.sp`)
 
 Errors count both deserialisers over 33 frames of 4 bits (PRBS7 data, and a shifted PRBS7 on
