@@ -84,9 +84,9 @@ bisection at codes ±1 and ±31 (trims otherwise at code zero). The plan asks a 
 
 The same decks on the slicer's extraction (`bench/crossed.py --slicer build/extracted/slicer.spice`,
 from `signoff extract signoff/slicer.toml slicer` on commit 82f3db8; its trim varactors are 1.4
-times wider than in the table above). These are hand runs outside CI. The slicer deck's ck has 40 ps
-edges, so its clock-to-q is shorter than row `slicer_decision`'s, whose clock has the clock
-buffer's 125 ps ramp.
+times wider than in the table above). These are hand runs outside CI. The slicer deck drives ck
+with 40 ps edges and loads q with its own capacitors, so its clock-to-q is not the figure of row
+`slicer_decision` (125 ps clock ramp, a deserialiser flop's input and 10 fF).
 
 | corner | decisions | clock-to-q rise / fall (ps) | trim LSB (mV) | trim range (mV) |
 |---|---|---|---|---|
