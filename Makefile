@@ -66,6 +66,14 @@ layout: build/layout/slicer.gds
 build/layout/slicer.gds: layout/slicer.py
 	$(PYTHON_EXE) layout/slicer.py
 
+# The datasheet from the last sign-off runs (make test makes them when they are missing).
+.PHONY: datasheet
+datasheet: setup build/signoff/cirlock/spec/values.csv
+	$(PY) bench/datasheet.py
+
+build/signoff/cirlock/spec/values.csv:
+	$(MAKE) test
+
 pending:
 	@echo "---- signoff/pending: what is not met, and why"
 	@cat signoff/pending

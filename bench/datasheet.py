@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Cirlock datasheet from a sign-off run"""
+import argparse
+import csv
+import hashlib
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt_027C_1v80", "ss_105C_1v71", "ff_n40C_1v89"]
+
+# what each bench simulates
+SOURCE = {
+    "lane": "transistor lane{slicer}, logic in d_cosim",
+    "offset": "{slicer_alone}, mismatch samples",
+    "dco": "schematic",
+    "dco_time": "schematic",
+    "model": "model, on block runs{slicer}",
+    "channel": "bench model of the channel",
+    "logic": "RTL (Icarus) and model",
+    "flow": "routed logic (OpenROAD, sky130hd)",
+    "decision": "{slicer_alone}",
+}
+
+# the reference paper's figures (A 2.8Gb/s All-Digital CDR with a 10b Monotonic DCO, ISSCC 12.1)
+REFERENCE = [
+    ("DCO fine step", "0.2 % (10b)", "dco_fine_step", "%"),
+    ("energy per bit", "5.28 pJ/bit (13.2 mW at 2.5 Gb/s, 1.2 V, 0.13 um)", "energy_per_bit", "pJ/bit"),
+    ("recovered clock jitter", "7.2 ps rms, 47.2 ps pp at 2.5 Gb/s", "model_phase", "ps rms"),
+]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"datasheet: {text}", flush=True)
+
+
+def read_values(path):
+    """values.csv of a sign-off run: {row: [(where, value, unit, netlist)]}."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run the sign-off first (make test)")
+    rows = {}
+    with path.open(newline="") as f:
+        reader = csv.reader(f)
+        head = next(reader, None)
+        if head != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected header {head}")
+        for n, rec in enumerate(reader, start=2):
+            if len(rec) != 5:
+                raise DatasheetError(f"{path}:{n}: {len(rec)} fields, not 5")
+            try:
+                value = float(rec[2])
+            except ValueError as error:
+                raise DatasheetError(f"{path}:{n}: value {rec[2]!r} is not a number") from error
+            rows.setdefault(rec[0], []).append((rec[1], value, rec[3], rec[4]))
+    if not rows:
+        raise DatasheetError(f"{path} holds no figure")
+    return rows
+
+
+def read_status(path, specs):
+    """The status column of table.md, in the order of the specification's rows."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run the sign-off first (make test)")
+    lines = [l for l in path.read_text().splitlines() if l.startswith("| ")][1:]
+    if len(lines) != len(specs):
+        raise DatasheetError(f"{path}: {len(lines)} rows against {len(specs)} in the limits")
+    status = {}
+    for line, spec in zip(lines, specs):
+        cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+        if cells[0] != spec.get("about", "").replace("|", "\\|"):
+            raise DatasheetError(f"{path}: row '{cells[0][:40]}' is not {spec['name']}")
+        status[spec["name"]] = cells[-1]
+    return status
+
+
+def worst(spec, records):
+    """The row's figure at one corner: the worst over its records (samples) by its limit."""
+    values = [r[1] for r in records]
+    if "max" in spec and "min" not in spec:
+        return max(values)
+    if "min" in spec and "max" not in spec:
+        return min(values)
+    if "min" in spec and "max" in spec:
+        mid = (spec["min"] + spec["max"]) / 2
+        return max(values, key=lambda v: abs(v - mid))
+    return max(values, key=abs)
+
+
+def corner_figures(spec, records):
+    """{corner: text} for a row: one figure a corner, samples as the worst with their count."""
+    by_corner = {}
+    for where, value, unit, netlist in records:
+        corner = where.split()[0]
+        by_corner.setdefault(corner, []).append((where, value, unit, netlist))
+    out = {}
+    for corner, recs in by_corner.items():
+        text = f"{worst(spec, recs):.4g}"
+        if len(recs) > 1:
+            low, high = min(r[1] for r in recs), max(r[1] for r in recs)
+            text += f" (worst of {len(recs)} samples; {low:.4g} to {high:.4g})"
+        out[corner] = text
+    return out
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "min" in spec:
+        return f"≥ {spec['min']:g}"
+    if "max" in spec:
+        return f"≤ {spec['max']:g}"
+    return "printed"
+
+
+def slicer_extracted(config):
+    """True where the lane's configuration gives the slicer a layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return any(c.get("name") == "slicer" and c.get("layout") for c in data.get("cell", []))
+
+
+def source_of(bench, extracted):
+    return SOURCE.get(bench, bench).format(
+        slicer=", slicer extracted" if extracted else ", all schematic",
+        slicer_alone="extracted slicer" if extracted else "schematic slicer")
+
+
+def stale_inputs(report):
+    """Inputs of the run whose files now differ (or are gone): the run is not of this tree."""
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        path = ROOT / name
+        if not path.exists() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown commit"
+
+
+def spec_table(specs, values, status, extracted):
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | source | bench | status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        figures = corner_figures(spec, values.get(spec["name"], []))
+        cells = [figures.get(c, "") for c in CORNERS]
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        lines.append(f"| `{name}` | {limit_text(spec)} | {spec.get('unit', '')} | "
+                     + " | ".join(cells)
+                     + f" | {source_of(bench, extracted)} | `{bench}` | {status[spec['name']]} |")
+    return lines
+
+
+def reference_table(specs, values):
+    lines = ["| figure | reference paper | Cirlock, worst corner |", "|---|---|---|"]
+    by_name = {s["name"]: s for s in specs}
+    for label, theirs, row, unit in REFERENCE:
+        recs = values.get(row)
+        ours = f"{worst(by_name[row], recs):.4g} {unit}" if recs else "not measured"
+        lines.append(f"| {label} | {theirs} | {ours} (row `{row}`) |")
+    return lines
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--run", default="build/signoff/cirlock", help="the lane's sign-off run folder")
+    ap.add_argument("--slicer-run", default="build/signoff/slicer", help="the slicer's sign-off run folder")
+    ap.add_argument("--out", default="doc/datasheet.md")
+    ap.add_argument("--name", help="how the page names the run (default: the commit)")
+    args = ap.parse_args()
+    run, slicer_run = ROOT / args.run, ROOT / args.slicer_run
+    limits = tomllib.loads((ROOT / "signoff/cirlock.limits.toml").read_text())
+    slicer_limits = tomllib.loads((ROOT / "signoff/slicer.limits.toml").read_text())
+    specs, slicer_specs = limits["spec"], slicer_limits["spec"]
+    reports = {}
+    for name, folder in (("cirlock", run), ("slicer", slicer_run)):
+        path = folder / "report.json"
+        if not path.exists():
+            raise DatasheetError(f"{path} is missing: run the sign-off first (make test)")
+        reports[name] = json.loads(path.read_text())
+        stale = stale_inputs(reports[name])
+        if stale:
+            raise DatasheetError(f"the {name} run is not of this tree: {', '.join(stale[:5])} changed")
+    say(f"reading {run / 'spec'} and {slicer_run / 'spec'}")
+    values = read_values(run / "spec/values.csv")
+    status = read_status(run / "spec/table.md", specs)
+    slicer_values = read_values(slicer_run / "spec/values.csv")
+    slicer_status = read_status(slicer_run / "spec/table.md", slicer_specs)
+    extracted = slicer_extracted(ROOT / "signoff/cirlock.toml")
+    name = args.name or f"the sign-off run on commit {commit()}"
+    verdicts = ", ".join(f"{k}: SIGNOFF {r['verdict']}" for k, r in reports.items())
+    figures = reports["slicer"].get("figures", {})
+
+    text = [
+        "# Cirlock datasheet",
+        "",
+        "<!-- Generated by bench/datasheet.py (make datasheet) from the sign-off runs named "
+        "below; do not edit. -->",
+        "",
+        "Cirlock is a 1.0 Gb/s NRZ receiver slice for chiplet links on SKY130 at 1.8 V ±5 %, "
+        "−40 to 105 °C. It consists of a 100 Ω termination with isolation switches, four "
+        "half-rate StrongARM slicers with sign and 5-bit capacitive offset trim, two 1:4 "
+        "deserialisers, and an all-digital bang-bang CDR around a ring DCO (3-bit bands, a "
+        "6-bit segmented-thermometer fine array, eight proportional cells). It delivers a "
+        "16-bit word at 62.5 MHz. The logic trains the lane by itself: offset calibration, "
+        "frequency acquisition against a 15.625 MHz reference, then phase lock.",
+        "",
+        f"Every figure on this page comes from {name} ({verdicts}). The source column says "
+        "what each bench simulates:",
+        "",
+        "- **model:** the bit-level model (C++ around the Verilated logic), on parameters "
+        "measured by block runs of the transistors;",
+        "- **schematic:** hand-written SPICE;",
+        "- **extracted slicer:** the slicer's layout, extracted (capacitance only).",
+        "",
+        f"The slicer is {'extracted' if extracted else 'schematic'} in every bench of the lane. "
+        "Each row holds at every corner unless its bench names one. The status column is "
+        "signoff's; it says \"on the schematic\" wherever any block of the bench has no layout.",
+        "",
+        "## Specification",
+        "",
+        *spec_table(specs, values, status, extracted),
+        "",
+        "## Slicer on its own (`signoff/slicer.toml`)",
+        "",
+        *spec_table(slicer_specs, slicer_values, slicer_status, extracted),
+        "",
+        f"Layout: {figures.get('slicer.area_um2', float('nan')):.1f} µm²; "
+        f"wiring {figures.get('slicer.wiring_fF', float('nan')):.1f} fF (extraction). "
+        "DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and the planted layout "
+        "fault are judged by that run.",
+        "",
+        "## Stated deviations",
+        "",
+        "The segmented thermometer, odd-row inversion, one-cell switching and the exponential "
+        "law from graded series resistance are the reference paper's technique and stay. Two "
+        "departures from its structure are kept:",
+        "",
+        "| item | the specification's structure | Cirlock | why |",
+        "|---|---|---|---|",
+        "| DCO row-to-row elements | PMOS resistors between rows (reference paper) | "
+        "res_generic_po poly resistors | PMOS row resistors move the fine step about ±30 % with "
+        "the PMOS/poly ratio, which breaks 0.2 % at ss or leaves gaps at ff (design review R1, D9) |",
+        "| DCO ring feed | the ring supplied through the switch array | the array sets a "
+        "reference current; two mirrors copy it into seven switched legs and a base leg (the "
+        "3-bit bands) that feed the ring | the same reason: a band is a current ratio and a "
+        "fine step the same percentage in every band (design review R1) |",
+        "",
+        "## Plots",
+        "",
+        "| plot | what | source |",
+        "|---|---|---|",
+        "| ![](channel_loss.png) | channel loss | bench `channel` (bench model) |",
+        "| ![](eye_tt.png) | eye at tt_027C_1v80 | bench `lane` (extracted slicer) |",
+        "| ![](eye_ss.png) | eye at ss_105C_1v71 | bench `lane` (extracted slicer) |",
+        "| ![](eye_ff.png) | eye at ff_n40C_1v89 | bench `lane` (extracted slicer) |",
+        "| ![](margin_scan.png) | margin scan | the model (`make budget`) |",
+        "| ![](training_trace.png) | training trace | the model |",
+        "| ![](dco_law.png) | DCO law | bench `dco` (schematic) |",
+        "| ![](slicer_layout.png) | slicer layout | `layout/slicer.py` |",
+        "| ![](offset_histogram.png) | offset before and after trim | `make offset` (extracted slicer) |",
+        "",
+        "Each plot's title names its run; plots are redrawn by their own commands, not by this "
+        "page.",
+        "",
+        "## Against the reference paper",
+        "",
+        "\"A 2.8Gb/s All-Digital CDR with a 10b Monotonic DCO\" (ISSCC, session 12.1) is the "
+        "architecture Cirlock follows. Its figures are measured silicon in 0.13 µm CMOS at "
+        "1.2 V and 2.5 Gb/s; Cirlock's are simulated at 1.0 Gb/s, with the logic's energy "
+        "apart. The recovered-clock jitter is compared with the lane's sampling phase against "
+        "the model's, the nearest figure the runs print.",
+        "",
+        *reference_table(specs, values),
+        "",
+        "## Not met, or not built",
+        "",
+        "The rows that `signoff/pending` lists as open, with their reasons:",
+        "",
+    ]
+    pending = [l for l in (ROOT / "signoff/pending").read_text().splitlines()
+               if l.strip() and not l.startswith("#")]
+    text += [f"- `{l.split()[0]}`: {' '.join(l.split()[1:])}" for l in pending]
+    out = ROOT / args.out
+    out.write_text("\n".join(text) + "\n")
+    say(f"wrote {out} ({len(specs)} rows, {len(slicer_specs)} slicer rows)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except DatasheetError as error:
+        print(f"datasheet: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
