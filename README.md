@@ -29,6 +29,17 @@ DRC and LVS clean), and the lane simulates its extraction.
               → dco_ring (2-stage pseudo-differential, 4 phases, dco_rst hold) → clkbuf → ck0..ck270
 ```
 
+## Getting started
+
+On a machine with the SKY130 kit (`$PDK_ROOT`), ngspice, Icarus Verilog, Verilator, Magic,
+netgen, KLayout's Python module and `signoff`, these two commands set up what they need (a
+Python venv under `build/`, the hand-run headers, the model and the slicer's layout) and run:
+
+| command | what you get | time |
+|---|---|---|
+| `make lane` | the transistor lane at tt_027C_1v80, with its figures and `doc/eye_tt.png` | about 30 CPU minutes |
+| `make test` | the project's tests and both sign-off runs at every corner, then the pending list; what `.ci/run` runs | about 45 minutes on 8 cores |
+
 ## What the specification asks
 
 The far-end transmitter is a bench model: 400 mVppd into 100 Ω from 50 Ω a side, 80 ps edges,
