@@ -457,10 +457,14 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
 
 def main_lane(folder, header, cells, corner, vdd, ppm):
     params_path, params, figures, start = prepare(folder, header, cells, corner, vdd, ppm)
-    lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm)
-    # the sign runs go with the typical lane, from the same handed-over state
-    if corner == SIGN_CORNER:
-        sign_runs(folder, header, cells, figures, start, vdd, ppm)
+    if corner != SIGN_CORNER:
+        lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm)
+        return
+    # the sign runs go with the typical lane, from the same handed-over state, beside it
+    with ThreadPoolExecutor(max_workers=1) as side:
+        signs = side.submit(sign_runs, folder, header, cells, dict(figures), dict(start), vdd, ppm)
+        lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm)
+        signs.result()
 
 
 def lane_from(folder, header, cells, params_path, params, figures, start, vdd, ppm=0.0):
