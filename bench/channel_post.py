@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Post-processing of the channel bench (bench/channel.sp; Cirlock architecture, "Benches").
+"""Channel bench post-processing
 
-Reads channel_ac.txt and channel_tran.txt from the run folder ($SIGNOFF_DIR, else the first
-argument, else the current folder) and prints:
+Reads bench/channel.sp's channel_ac.txt and channel_tran.txt (Cirlock architecture, "Benches")
+from the run folder ($SIGNOFF_DIR, else the first argument, else the current folder) and prints:
   pulse_error_pct  largest difference between the ladder's transient pulse response and the
                    inverse FFT of its own ac transfer times the spectrum of the same input pulse,
                    in % of the pulse peak, over the pulse's span (row channel_pulse)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crossed corners of the lane's blocks."""
+"""Crossed corners of the lane's blocks"""
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench dco: the DCO's composed law."""
+"""Bench dco: the DCO's composed law"""
 import argparse
 import json
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Spread of the DCO ring's frequency under mismatch."""
+"""Spread of the DCO ring's frequency under mismatch"""
 import argparse
 import json
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench dco_time: full DCO transients against the composed law."""
+"""Bench dco_time: full DCO transients against the composed law"""
 import argparse
 import json
 import math

@@ -1,4 +1,4 @@
-"""Code-to-frequency law of the Cirlock DCO."""
+"""Code-to-frequency law of the Cirlock DCO"""
 import math
 import os
 import re

@@ -1,4 +1,4 @@
-"""Block runs of the Cirlock DCO (spice/dco.sp) for the benches.
+"""Cirlock DCO block runs (spice/dco.sp)
 
 Cirlock architecture, Blocks and ports and DCO law. One run is one ngspice transient of the
 DCO at DC codes: dco_rst held high through the operating point and released, a settle of a few

@@ -1,6 +1,7 @@
-* link: the bench side of the Cirlock link: far-end transmitter, 25 mm coupled channel and the
-* receive pads (Cirlock specification, transmitter and channel paragraph; Cirlock architecture,
-* "Lane"). Bench model only: ideal sources live here, never in spice/.
+* link: bench transmitter, channel and pads
+* The bench side of the Cirlock link: far-end transmitter, 25 mm coupled channel and the receive
+* pads (Cirlock specification, transmitter and channel paragraph; Cirlock architecture, "Lane").
+* Bench model only: ideal sources live here, never in spice/.
 *
 * A deck builds the victim path as
 *   Vtx d 0 PWL( ... )                        open-circuit differential level, from bench/prbs.py

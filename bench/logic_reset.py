@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Icarus reset test of the receive logic (Cirlock architecture, Benches: logic)."""
+"""Icarus reset test of the receive logic
+
+Cirlock architecture, Benches: logic.
+"""
 import argparse
 import re
 import shutil

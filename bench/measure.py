@@ -1,4 +1,4 @@
-"""Measurements shared by the benches: crossings, period, eye, bit check, bisection."""
+"""Shared bench measurements"""
 import numpy as np
 
 UI = 1e-9

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench offset: slicer offset and trim search."""
+"""Bench offset: slicer offset and trim search"""
 import argparse
 import os
 import sys

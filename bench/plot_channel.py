@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Draws doc/channel_loss.png from one run of the channel bench (bench/channel.sp).
+"""Channel loss plot
+
+Draws doc/channel_loss.png from one run of the channel bench (bench/channel.sp):
 
     python3 bench/plot_channel.py RUN_FOLDER [-o doc/channel_loss.png]
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plot of the DCO law: frequency and fine step against code, every band."""
+"""DCO law plot
+
+Frequency and fine step against code, every band.
+"""
 import argparse
 import json
 import sys

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Draws the lane's eye at the sampler input from a lane run folder (eye.npz, bench/lane.py).
+"""Lane eye plot
+
+The lane's eye at the sampler input, from a lane run folder (eye.npz, bench/lane.py):
 
     build/venv/bin/python bench/plot_eye.py RUN_FOLDER OUT.png
 

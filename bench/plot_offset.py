@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Offset histogram and page from a mismatch run of bench offset.
+"""Offset histogram and page
+
+From a mismatch run of bench offset:
 
     build/venv/bin/python bench/plot_offset.py RUN_FOLDER --samples N [--corner tt_027C_1v80]
         [--png doc/offset_histogram.png] [--md doc/offset.md] [--run "how the run was made"]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PRBS7 patterns and PWL sources for the Cirlock benches (numpy only).
+"""PRBS7 patterns and PWL sources
 
 Decks take their patterns from here as seeded, repeatable PWL sources: trnoise cannot be seeded
 (Cirlock tools notes, ngspice).

@@ -1,7 +1,8 @@
-"""Reads ngspice's binary raw files (transient, real data) into numpy arrays.
+"""ngspice binary raw files
 
-ngspice writes a text header (Title, Date, Plotname, Flags, No. Variables, No. Points,
-Variables, then 'Binary:') followed by the points as little-endian doubles, one row a point.
+Transient, real data, read into numpy arrays. ngspice writes a text header (Title, Date,
+Plotname, Flags, No. Variables, No. Points, Variables, then 'Binary:') followed by the points as
+little-endian doubles, one row a point.
 """
 import numpy as np
 

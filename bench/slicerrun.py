@@ -1,4 +1,6 @@
-"""Slicer block runs for the Cirlock lane bench (bench/lane.py) and the offset bench.
+"""Slicer block runs
+
+Used by the lane bench (bench/lane.py) and the offset bench.
 
 Cirlock architecture, Blocks and ports: `slicer inp inn ck q qb ts t4 t3 t2 t1 t0 vdd vss`,
 StrongARM deciding at ck's rising edge, SR latch holding q for one DCO period, trim = sign ts

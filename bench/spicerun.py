@@ -1,4 +1,4 @@
-"""One ngspice runner for every bench.
+"""One ngspice runner for every bench
 
 run(deck, folder) writes nothing but the log beside the deck, runs ngspice in batch on one
 thread, and returns a Result with the log, the `name = number` values printed and the child's

@@ -1,4 +1,5 @@
-* clkbuf: restores the DCO ring phases (0..vring, about 1.0 V) to rail clocks on vddo.
+* clkbuf: DCO clock buffer
+* Restores the ring phases (0..vring, about 1.0 V) to rail clocks on vddo.
 * Cirlock architecture, Blocks and ports (clkbuf): quadrature and duty errors <= 10 ps each,
 * <= 1.0 mW at typical; each output drives 30 fF of wire and two slicer clock inputs (15 fF each).
 *

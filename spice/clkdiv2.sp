@@ -1,5 +1,6 @@
-* clkdiv2: divide-by-two of the 500 MHz DCO clock for both deserialisers and rx_logic's
-* register stage (Cirlock architecture, Blocks and ports).
+* clkdiv2: DCO clock divide-by-two
+* Clocks both deserialisers and rx_logic's register stage from the 500 MHz DCO clock (Cirlock
+* architecture, Blocks and ports).
 *
 *   ck0, ck180 : complementary 500 MHz phases from clkbuf (0/1.8 V)
 *   clk250     : toggles on each rising edge of ck0 (plus the divider's delay)

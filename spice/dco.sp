@@ -1,4 +1,5 @@
-* dco: the Cirlock DCO, dco_array -> dco_ring -> clkbuf, with the plan's wire loads.
+* dco: the Cirlock DCO
+* dco_array -> dco_ring -> clkbuf, with the plan's wire loads.
 * Cirlock architecture, Blocks and ports and Wire loads. A parent, never a cell: decks include
 * the leaf files (spice/dco_array.sp, spice/dco_ring.sp, spice/clkbuf.sp, or signoff's
 * $SIGNOFF_NETLIST) and then this file.

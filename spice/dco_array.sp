@@ -1,5 +1,5 @@
-* dco_array: supply path of the Cirlock DCO ring, vddo -> vring, set by the 3b band, the 6b
-* segmented-thermometer fine code and 8 proportional cells.
+* dco_array: DCO ring supply
+* vddo -> vring; set by the 3b band, the 6b segmented-thermometer fine code, 8 proportional cells.
 * Cirlock architecture, Blocks and ports (dco_array) and DCO law; design review R1 and R2.
 *
 * Topology. A reference branch carries I_ref = (vddo - Vgs(MN1)) / R_ref (44 uA at code 32),

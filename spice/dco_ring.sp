@@ -1,4 +1,5 @@
-* dco_ring: two-stage pseudo-differential inverter ring of the Cirlock DCO, four phases at 500 MHz.
+* dco_ring: DCO inverter ring
+* Two stages, pseudo-differential, four phases at 500 MHz.
 * Cirlock architecture, Blocks and ports (dco_ring); design review R8 (start-up hold).
 *
 * Supply is vring, fed by dco_array as a current; the ring's frequency follows that current.

@@ -1,5 +1,6 @@
-* deser4: 1:4 deserialiser of two half-rate slicers (Cirlock architecture, Blocks and ports;
-* design review R5). Two instances in the lane, one clk250 from clkdiv2 (fed by ck0/ck180):
+* deser4: 1:4 deserialiser of two half-rate slicers
+* Cirlock architecture, Blocks and ports; design review R5. Two instances in the lane, one
+* clk250 from clkdiv2 (fed by ck0/ck180):
 *   data: a = D0 slicer q (cka = ck0),  b = D180 slicer q (ckb = ck180)
 *   edge: a = E90 slicer q (cka = ck90), b = E270 slicer q (ckb = ck270)
 * ckb is cka + 180 degrees of the 500 MHz clock (1 UI = 1 ns later). A slicer's q changes

@@ -1,4 +1,5 @@
-* lane: the Cirlock receiver slice from the pads to the deserialiser outputs (parent, never a cell).
+* lane: the Cirlock receiver slice
+* Pads to deserialiser outputs; a parent, never a cell.
 * Cirlock architecture, "Lane" and "Blocks and ports". Decks include the leaf cells (signoff's
 * $SIGNOFF_NETLIST, or spice/NAME.sp by hand), then spice/dco.sp, then this file.
 *

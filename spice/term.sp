@@ -1,5 +1,6 @@
-* term: receive termination, common-mode reference and calibration isolation of the Cirlock lane
-* (Cirlock architecture, Lane and Blocks and ports; design review R7).
+* term: lane termination
+* Receive termination, common-mode reference and calibration isolation (Cirlock architecture,
+* Lane and Blocks and ports; design review R7).
 *
 *   padp/padn : receive pads (200 fF of pad and ESD each, outside this block)
 *   inp/inn   : slicer side (40 fF of wire and four slicer inputs a side, outside this block)

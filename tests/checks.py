@@ -1,4 +1,4 @@
-"""Assertions shared by the tests."""
+"""Assertions shared by the tests"""
 import sys
 import traceback
 

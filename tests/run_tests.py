@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Measurement code tests."""
+"""Measurement code tests"""
 import importlib
 import sys
 import traceback

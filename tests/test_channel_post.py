@@ -1,4 +1,7 @@
-"""bench/channel_post.py's analyse on the synthetic channel case (tests/cases/channel)."""
+"""Channel post-processing tests
+
+bench/channel_post.py's analyse on the synthetic channel case (tests/cases/channel).
+"""
 import sys
 import tempfile
 from pathlib import Path

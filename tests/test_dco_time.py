@@ -1,4 +1,4 @@
-"""Tests of bench dco_time's measurement code (bench/dco_time.py)."""
+"""Tests of bench dco_time's measurement code (bench/dco_time.py)"""
 import math
 import os
 import sys

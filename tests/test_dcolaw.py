@@ -1,4 +1,4 @@
-"""Tests of the DCO law's measurement code (bench/dcolaw.py)."""
+"""Tests of the DCO law's measurement code (bench/dcolaw.py)"""
 import math
 import os
 import sys

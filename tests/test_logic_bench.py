@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the logic bench's reader, bench/logic.py."""
+"""Tests of the logic bench's reader, bench/logic.py"""
 import sys
 from pathlib import Path
 

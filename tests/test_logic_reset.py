@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the Icarus reset test, bench/logic_reset.py."""
+"""Tests of the Icarus reset test, bench/logic_reset.py"""
 import shutil
 import subprocess
 import sys

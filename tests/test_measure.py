@@ -1,4 +1,7 @@
-"""bench/measure.py against signals with known answers."""
+"""Measurement tests
+
+bench/measure.py against signals with known answers.
+"""
 import numpy as np
 
 import measure

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Tests of the offset bench (bench/offset.py) and its page (bench/plot_offset.py)."""
+"""Tests of the offset bench and its page
+
+bench/offset.py and bench/plot_offset.py.
+"""
 import shutil
 import subprocess
 import sys

@@ -1,4 +1,7 @@
-"""bench/rawfile.py on small binary raw files written here."""
+"""Raw file reader tests
+
+bench/rawfile.py on small binary raw files written here.
+"""
 import tempfile
 from pathlib import Path
 

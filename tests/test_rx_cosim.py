@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Tests of the cosimulation wrapper rtl/cosim/rx_cosim.sv: state file and vector order."""
+"""Tests of the cosimulation wrapper
+
+rtl/cosim/rx_cosim.sv: state file and vector order.
+"""
 import re
 import shutil
 import subprocess

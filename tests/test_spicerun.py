@@ -1,4 +1,7 @@
-"""bench/spicerun.py on tiny decks (ngspice must be installed: a missing ngspice fails here)."""
+"""ngspice runner tests
+
+bench/spicerun.py on tiny decks. ngspice must be installed: a missing ngspice fails here.
+"""
 import os
 import shutil
 import tempfile

@@ -1,15 +1,16 @@
-* Cirlock cosim_smoke: the d_cosim path of rx_logic (Icarus Verilog through ivlng)
+* cosim_smoke: rx_logic through d_cosim
 *
-* Shows the logic running inside ngspice as the transistor lane uses it (Cirlock architecture,
-* Benches: lane; design review R3): analog levels -> adc_bridge -> d_cosim (rtl/cosim/rx_cosim.sv)
-* -> dac_bridge -> resistor loads. Printed: the codes the state-load port gives at t = 0, before
-* the first clk250 edge; the codes and votes while the clock samples late (UP), early (DN) and
-* with no transitions (hold); the transient CPU time, for the CPU time per simulated microsecond.
+* The logic runs inside ngspice, Icarus Verilog through ivlng, as the transistor lane uses it
+* (Cirlock architecture, Benches: lane; design review R3): analog levels -> adc_bridge ->
+* d_cosim (rtl/cosim/rx_cosim.sv) -> dac_bridge -> resistor loads. Printed: the codes the
+* state-load port gives at t = 0, before the first clk250 edge; the codes and votes while the
+* clock samples late (UP), early (DN) and with no transitions (hold); the transient CPU time, for
+* the CPU time per simulated microsecond.
 *
 * Build and run from a run folder (build outputs stay under build/):
 *   root=$PWD; mkdir -p build/work/rtl; cd build/work/rtl     (from the repository root)
 *   iverilog -g2012 -Wall -Wno-timescale -o rx_cosim.vvp -s rx_cosim \
-*       $root/rtl/cosim/rx_cosim.sv $(sed "s#^#$root/#" $root/rtl/files.txt)
+*       $(sed "s#^#$root/#" $root/rtl/files.txt) $root/rtl/cosim/rx_cosim.sv
 *   SPICE_USERINIT_DIR=$root/build/hand ngspice -b $root/bench/blocks/cosim_smoke.sp
 * The deck writes logic_state.txt into the run folder; rx_cosim reads it at time 0.
 * CPU: ngspice's "Transient analysis time" runs with the elapsed time here (the Icarus coroutine

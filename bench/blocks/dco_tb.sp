@@ -1,5 +1,6 @@
-* dco_tb: hand deck of the Cirlock DCO at the start code (band 3, fine code 32, no proportional
-* cell), typical corner. Cirlock architecture, Blocks and ports, DCO law and Budgets.
+* dco_tb: Cirlock DCO at the start code
+* Band 3, fine code 32, no proportional cell, typical corner (Cirlock architecture, Blocks and
+* ports, DCO law and Budgets).
 * Run from the repository root:
 *   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/dco_tb.sp
 * dco_rst is held through the operating point and released at 0.5 ns (start from rest, R8); the

@@ -1,4 +1,5 @@
-* deser_tb: hand bench of spice/clkdiv2.sp and two spice/deser4.sp (Cirlock lane)
+* deser_tb: divider and deserialisers
+* Hand bench of spice/clkdiv2.sp and two spice/deser4.sp.
 * Ideal quadrature 500 MHz clocks (0/1.8 V, 40 ps edges): ck0 rises at 1 + 2j ns, ck90 at
 * 1.5 + 2j, ck180 at 2 + 2j, ck270 at 2.5 + 2j. Data instants t_k = 1 + k ns (k >= 0): D0 samples
 * even k (ck0), D180 odd k (ck180). Edge instants t_k + 0.5: E90 even k (ck90), E270 odd k (ck270).

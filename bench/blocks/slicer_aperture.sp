@@ -1,4 +1,4 @@
-* Cirlock slicer: aperture delay (block bench, hand run).
+* Cirlock slicer: aperture delay
 * Run from the repository root:
 *   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_aperture.sp
 * The instant, relative to ck's rising crossing of vdd/2, at which a differential input step

@@ -1,4 +1,4 @@
-* Cirlock slicer: decisions, clock-to-q and power at 500 MHz (block bench, hand run).
+* Cirlock slicer: decisions, clock-to-q, power
 * Run from the repository root:
 *   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_tb.sp
 * Ideal bench sources: 500 MHz 0/vdd clock with 40 ps linear edges, inputs at 0.9 V common

@@ -1,4 +1,5 @@
-* Cirlock slicer: input offset at trim codes 0, +1, -1, +31, -31 (block bench, hand run).
+* Cirlock slicer: offset against trim code
+* Trim codes 0, +1, -1, +31, -31.
 * Run from the repository root:
 *   SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/slicer_trim.sp
 * Signed code c: ts = 1 for c > 0, |c| on t4..t0. For each code, bisection on the

@@ -1,4 +1,5 @@
-* term_tb: hand bench of spice/term.sp (Cirlock lane termination, design review R7)
+* term_tb: lane termination
+* Hand bench of spice/term.sp (design review R7).
 * Prints: R at each pad, vcm, supply power, R_on over the swing, the RC with the slicer load
 * (from the -3 dB frequency pad to slicer side, the switches' own capacitance included, and
 * R_on x 72 fF alone), the vcm decap, the data leak (peak |inp-inn|) and the residual (mean

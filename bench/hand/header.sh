@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Writes the model header for one corner of signoff/cirlock.limits.toml, for decks run by
-# hand while designing (signoff writes its own header for its runs: $SIGNOFF_HEADER).
+# Model header for hand runs
+# One corner of signoff/cirlock.limits.toml, for decks run by hand while designing (signoff
+# writes its own header for its runs: $SIGNOFF_HEADER).
 # Usage: bench/hand/header.sh CORNER > FILE   (CORNER: tt_027C_1v80, ss_105C_1v71, ff_n40C_1v89)
 # Crossed corners, for hand runs only (doc/crossed_corners.md, Cirlock design review D1; signoff
 # runs the three above): ss_n40C_1v71 slow and cold, ff_105C_1v71 and ff_105C_1v89 fast and hot,

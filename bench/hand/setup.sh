@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Sets up build/hand/ for decks run by hand: a header per corner and ngspice's start-up file
-# (one thread, as in signoff's runs). Then: SPICE_USERINIT_DIR=build/hand ngspice -b deck.sp
+# Hand-run set-up
+# Writes build/hand/: a header per corner and ngspice's start-up file (one thread, as in
+# signoff's runs). Then: SPICE_USERINIT_DIR=build/hand ngspice -b deck.sp
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 mkdir -p build/hand

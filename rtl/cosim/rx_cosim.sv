@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // rx_cosim: rx_logic for the lane's d_cosim
+`timescale 1ps/1ps
 module rx_cosim (
     // Vectors (also in doc/logic.md; ivlng maps each node list most significant bit first):
     //   din[11:0]  = {refclk, ld, rst_n, clk250, e4[3:0], d4[3:0]}

@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // cosim_tb: rx_cosim driven through its vectors
+`timescale 1ps/1ps
 module cosim_tb;
     logic        refclk = 0, ld = 1, rst_n = 1, clk250 = 0;
     logic [3:0]  e4 = 4'h0, d4 = 4'h0;

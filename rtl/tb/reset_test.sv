@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // reset_test: outputs of rx_logic after rst_n
+`timescale 1ps/1ps
 module reset_test;
     localparam int SW = rx_pkg::STATE_W;
 

@@ -1,5 +1,5 @@
-`timescale 1ps/1fs
 // tb_rx_logic: Icarus bench of the receive logic
+`timescale 1ps/1fs
 module tb_rx_logic;
     int n_pass = 0;
     int n_fail = 0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Synthetic channel case for the channel post-processing tests."""
+"""Synthetic channel case for the channel post-processing tests"""
 from pathlib import Path
 
 import numpy as np
