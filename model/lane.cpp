@@ -108,13 +108,20 @@ void Lane::dco_cycle() {
     double drift = t_ck0 > drift_start_ ? drift_per_s_ * (t_ck0 - drift_start_) : 0.0;
     double vddo = t_ck0 > vddo_at_ ? vddo_mv_ : 0.0;
     period_ = dco_.period(f_codes_ * s_.dco_scale, drift, vddo);
+    const int prop_in_period = cells_set(prop_);
 
     // sampling instants and decisions: D0, E90, D180, E270
     uint8_t *decided = history_[cycle_ & 7];
     for (int i = 0; i < 4; ++i) {
-        double t_s = t_ck0 + 0.25 * i * period_ + par_.clock_path_s + par_.phase_err_s[i] +
-                     s_.rj_s * random_.normal();
+        double t_clean = t_ck0 + 0.25 * i * period_ + par_.clock_path_s + par_.phase_err_s[i];
+        double rj = s_.rj_s * random_.normal();
+        double t_s = t_clean + rj;
         decided[i] = static_cast<uint8_t>(decide(i, t_s));
+        if (record_ && (i == 0 || i == 2)) {
+            record_->data_t_s.push_back(t_clean);
+            record_->data_rj_s.push_back(static_cast<float>(rj));
+            record_->data_left_v.push_back(static_cast<float>(offset_[i] + par_.trim_v[trim_[i] + 31]));
+        }
         if (i == 0) {
             // D0's phase against the centre of the bit it decides
             int64_t j = static_cast<int64_t>(std::floor((t_s - centre_) / tx_.bit_s() + 0.5));
@@ -162,6 +169,10 @@ void Lane::dco_cycle() {
     // next edge, with the kick of a band hand-off
     t_edge_ = t_ck0 + period_;
     if (band_ != band_before) t_edge_ += dco_.kick(band_before, band_);
+    if (record_) {
+        record_->period_s.push_back(t_edge_ - t_ck0);
+        record_->prop_cells.push_back(static_cast<uint8_t>(prop_in_period));
+    }
 }
 
 void Lane::eval() { top_->eval(); }

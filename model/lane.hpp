@@ -35,6 +35,15 @@ struct Scenario {
 // Sequencer states, as the logic encodes them
 enum SeqState { kOffsetCal = 0, kFreqAcq = 1, kPhaseLock = 2, kTrained = 3, kStates = 4 };
 
+// What the margin case keeps of each DCO cycle and data decision after training
+struct CycleRecord {
+    std::vector<double> period_s;      // ring period, with a band hand-off's kick
+    std::vector<uint8_t> prop_cells;   // proportional cells on during it
+    std::vector<double> data_t_s;      // D0 then D180 instants, before random jitter
+    std::vector<float> data_rj_s;      // the random jitter each one had
+    std::vector<float> data_left_v;    // slicer offset left after its trim
+};
+
 struct TracePoint {
     double t;
     int state;
@@ -69,6 +78,7 @@ public:
     const Bert &bert() const { return bert_; }
     uint64_t slips() const { return slips_; }
     void trace(bool on, int every_words) { tracing_ = on; trace_every_ = every_words; }
+    void record(CycleRecord *into) { record_ = into; }
     const std::vector<TracePoint> &trace_points() const { return trace_; }
 
     // observations
@@ -174,6 +184,7 @@ private:
     bool tracing_ = false;
     int trace_every_ = 1;
     std::vector<TracePoint> trace_;
+    CycleRecord *record_ = nullptr;
     double state_time_[kStates] = {0, 0, 0, 0};
     double last_word_t_ = 0.0;
     int last_state_ = -1;

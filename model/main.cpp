@@ -23,10 +23,12 @@ namespace {
 const char *kUsage =
     "usage: cirlock_model PARAMS CASE [--option value ...]\n"
     "cases: lock, drift, phase-step, vddo-step, jtol-point, watchdog, stop-dco, train, trace,\n"
-    "       superpose, decode, count-stream\n"
+    "       superpose, decode, count-stream, margin\n"
     "options: --ppm --bits --label --seed --rj-ps --sj-uipp --sj-hz --drift --step-ps --mv\n"
     "         --settle-us --limit-us --state-file --csv --pairs --out --extra-offset-mv I:MV\n"
-    "         --stuck I:V --dco-scale K --spread-mv MV --r R --c C --stream FILE\n";
+    "         --stuck I:V --dco-scale K --spread-mv MV --r R --c C --stream FILE\n"
+    "         --ber-level --window-words --scan-ps --scan-step-ps --scan-mv --scan-step-mv\n"
+    "         --scan-samples\n";
 
 struct Options {
     std::map<std::string, std::string> values;
@@ -441,6 +443,228 @@ int case_decode(const Params &, const Options &o) {
     return 0;
 }
 
+// ---------------------------------------------------------------- sampling phase and margins
+
+double q_tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+struct Spread {
+    double mean = 0.0, rms = 0.0, peak = 0.0;   // peak: largest |x - mean|
+};
+
+Spread spread_of(const std::vector<double> &x, size_t from, size_t to) {
+    Spread s;
+    double n = static_cast<double>(to - from);
+    for (size_t k = from; k < to; ++k) s.mean += x[k] / n;
+    for (size_t k = from; k < to; ++k) {
+        double d = x[k] - s.mean;
+        s.rms += d * d / n;
+        s.peak = std::max(s.peak, std::fabs(d));
+    }
+    s.rms = std::sqrt(s.rms);
+    return s;
+}
+
+// x minus its centred moving mean over 2 half + 1 points, and that mean, for k in [half, n - half)
+void split_by_mean(const std::vector<double> &x, size_t half, std::vector<double> &fast,
+                   std::vector<double> &slow) {
+    std::vector<double> sum(x.size() + 1, 0.0);
+    for (size_t k = 0; k < x.size(); ++k) sum[k + 1] = sum[k] + x[k];
+    fast.assign(x.size(), 0.0);
+    slow.assign(x.size(), 0.0);
+    for (size_t k = half; k + half < x.size(); ++k) {
+        slow[k] = (sum[k + half + 1] - sum[k - half]) / static_cast<double>(2 * half + 1);
+        fast[k] = x[k] - slow[k];
+    }
+}
+
+// Edge of the region around index `from` where ber <= level, stepping by `dir`; interpolated
+// in log(ber) between grid points. Returns the grid's end if it never rises above level.
+double edge_at(const std::vector<double> &grid, const std::vector<double> &ber, size_t from, int dir,
+               double level) {
+    size_t k = from;
+    while (true) {
+        size_t next = k + dir;
+        if ((dir < 0 && k == 0) || next >= grid.size()) return grid[k];
+        if (ber[next] > level) {
+            double a = std::log(std::max(ber[k], 1e-300)), b = std::log(ber[next]);
+            double f = (std::log(level) - a) / (b - a);
+            return grid[k] + f * (grid[next] - grid[k]);
+        }
+        k = next;
+    }
+}
+
+// After training at --ppm, --bits counted: the data sampling instant against the eye centre
+// (the victim pulse's centre), split into the proportional path's dither, the fine code's
+// (delta-sigma) wander and the slow rest; then the estimated error rate of the data decisions
+// against an extra phase and an extra slicer offset, from the recorded instants, the corner's
+// slicer noise and the random jitter. Both scans shift the data slicers alone: the edge
+// slicers, and so the loop, stay as they were.
+int case_margin(const Params &p, const Options &o) {
+    Scenario s = scenario_of(o);
+    assumptions(p, s);
+    double bits = o.number("bits", 2e6);
+    double level = o.number("ber-level", 1e-7);
+    double window_words = o.number("window-words", 64);
+    double scan_ps = o.number("scan-ps", 500), step_ps = o.number("scan-step-ps", 5);
+    double scan_mv = o.number("scan-mv", 300), step_mv = o.number("scan-step-mv", 1);
+    double scan_samples = o.number("scan-samples", 1e5);
+    std::string csv = o.text("csv", "");
+    if (bits < 1e5 || window_words < 1 || step_ps <= 0 || step_mv <= 0 || scan_samples < 1 || level <= 0)
+        throw std::runtime_error("margin: --bits >= 1e5, positive steps, --window-words >= 1");
+
+    bool trained;
+    std::unique_ptr<Lane> lane(settled(p, s, o, trained));
+    if (!trained) {
+        note("never trained: no sampling phase, no margins");
+        for (const char *name : {"phase_mean_ps", "phase_rms_ps", "phase_pk_ps", "dither_bb_pk_ps",
+                                 "wander_ds_pk_ps", "slow_pk_ps", "h_margin_ui", "v_half_eye_mv"})
+            figure(name, 1e9);
+        return 1;
+    }
+    CycleRecord rec;
+    lane->record(&rec);
+    count_bits(*lane, bits, "margin");
+    lane->record(nullptr);
+    size_t cycles = rec.period_s.size();
+    if (rec.data_t_s.size() != 2 * cycles || cycles < 1000)
+        throw std::runtime_error("margin: the ring stopped while recording");
+
+    // D0's phase each cycle, against the centre of the bit it decides
+    Transmitter tx(p.ui_s, s.ppm);
+    Link link(p, tx, s.victim_state, s.aggressor_state);
+    const double centre = link.pulse_centre_s(), bit = tx.bit_s();
+    auto nearest = [&](double t) {
+        int64_t j = static_cast<int64_t>(std::floor((t - centre) / bit + 0.5));
+        while (t - tx.launch(j) - centre > 0.5 * bit) ++j;
+        while (t - tx.launch(j) - centre < -0.5 * bit) --j;
+        return j;
+    };
+    std::vector<double> phase(cycles), phase_rj(cycles), prop(cycles), fine(cycles);
+    double prop_sum = 0.0, fine_sum = 0.0;
+    for (size_t k = 0; k < cycles; ++k) {
+        double t = rec.data_t_s[2 * k];
+        phase[k] = t - tx.launch(nearest(t)) - centre;
+        phase_rj[k] = phase[k] + rec.data_rj_s[2 * k];
+        // period = 1 / (f(band, n) (1 + prop_rel m)): the proportional cells' share of it is
+        // -period prop_rel m; the rest, against two transmitted bits, is the fine code's
+        prop[k] = prop_sum;
+        fine[k] = fine_sum;
+        double share = -rec.period_s[k] * p.dco_prop_rel * rec.prop_cells[k];
+        prop_sum += share;
+        fine_sum += rec.period_s[k] - share - 2.0 * bit;
+    }
+    size_t half = static_cast<size_t>(window_words * 8 / 2);
+    if (2 * half + 1 >= cycles) throw std::runtime_error("margin: --bits too few for --window-words");
+    std::vector<double> prop_fast, prop_slow, fine_fast, fine_slow, slow(cycles), rest(cycles);
+    split_by_mean(prop, half, prop_fast, prop_slow);
+    split_by_mean(fine, half, fine_fast, fine_slow);
+    size_t from = half, to = cycles - half;
+    Spread total = spread_of(phase, from, to), with_rj = spread_of(phase_rj, from, to);
+    for (size_t k = from; k < to; ++k) slow[k] = prop_slow[k] + fine_slow[k];
+    Spread slow_s = spread_of(slow, from, to);
+    Spread bb = spread_of(prop_fast, from, to), ds = spread_of(fine_fast, from, to);
+    double split_error = 0.0;
+    for (size_t k = from; k < to; ++k) {
+        double parts = prop_fast[k] + fine_fast[k] + slow[k] - bb.mean - ds.mean - slow_s.mean;
+        split_error = std::max(split_error, std::fabs(phase[k] - total.mean - parts));
+    }
+    note(format("D0 phase against the pulse centre over %.0f cycles (moving mean of %.0f words out of each path)",
+                static_cast<double>(to - from), window_words));
+    figure("phase_cycles", static_cast<double>(to - from));
+    figure("phase_mean_ps", total.mean * 1e12);
+    figure("phase_rms_ps", total.rms * 1e12);
+    figure("phase_pk_ps", total.peak * 1e12);
+    figure("phase_rj_rms_ps", with_rj.rms * 1e12);
+    figure("phase_rj_pk_ps", with_rj.peak * 1e12);
+    figure("dither_bb_rms_ps", bb.rms * 1e12);
+    figure("dither_bb_pk_ps", bb.peak * 1e12);
+    figure("wander_ds_rms_ps", ds.rms * 1e12);
+    figure("wander_ds_pk_ps", ds.peak * 1e12);
+    figure("slow_rms_ps", slow_s.rms * 1e12);
+    figure("slow_pk_ps", slow_s.peak * 1e12);
+    figure("split_error_ps", split_error * 1e12);
+
+    // estimated error rate: each data decision a Gaussian tail in noise and in the random
+    // jitter through the slope of v, over evenly spaced decisions of the run
+    size_t n_data = rec.data_t_s.size();
+    size_t stride = std::max<size_t>(1, static_cast<size_t>(std::ceil(n_data / scan_samples)));
+    std::vector<double> t_k, left_k, sign_k;
+    for (size_t k = 2 * from; k < 2 * to; k += stride) {
+        t_k.push_back(rec.data_t_s[k]);
+        left_k.push_back(rec.data_left_v[k]);
+        sign_k.push_back(link.victim_sign(nearest(rec.data_t_s[k])));
+    }
+    const double dt = 1e-12, n2 = p.slicer_noise_v * p.slicer_noise_v, rj2 = s.rj_s * s.rj_s;
+    auto rate = [&](double shift_s, double extra_v) {
+        double sum = 0.0;
+        for (size_t k = 0; k < t_k.size(); ++k) {
+            double t = t_k[k] + shift_s;
+            double v = link.v(t), slope = (link.v(t + dt) - link.v(t - dt)) / (2 * dt);
+            double sigma = std::sqrt(n2 + slope * slope * rj2);
+            sum += q_tail(sign_k[k] * (v - left_k[k] - extra_v) / sigma);
+        }
+        return sum / static_cast<double>(t_k.size());
+    };
+    std::vector<double> grid_t, ber_t, grid_v, ber_v;
+    int nt = static_cast<int>(std::floor(scan_ps / step_ps)), nv = static_cast<int>(std::floor(scan_mv / step_mv));
+    for (int k = -nt; k <= nt; ++k) {
+        grid_t.push_back(k * step_ps);
+        ber_t.push_back(rate(k * step_ps * 1e-12, 0.0));
+    }
+    // the vertical scan: v and its slope at each decision once, then the offsets
+    std::vector<double> m_k(t_k.size()), sigma_k(t_k.size());
+    for (size_t k = 0; k < t_k.size(); ++k) {
+        double v = link.v(t_k[k]), slope = (link.v(t_k[k] + dt) - link.v(t_k[k] - dt)) / (2 * dt);
+        m_k[k] = v - left_k[k];
+        sigma_k[k] = std::sqrt(n2 + slope * slope * rj2);
+    }
+    for (int k = -nv; k <= nv; ++k) {
+        double extra = k * step_mv * 1e-3, sum = 0.0;
+        for (size_t i = 0; i < t_k.size(); ++i) sum += q_tail(sign_k[i] * (m_k[i] - extra) / sigma_k[i]);
+        grid_v.push_back(k * step_mv);
+        ber_v.push_back(sum / static_cast<double>(t_k.size()));
+    }
+    double at_centre = ber_t[nt];
+    double left = 0, right = 0, low = 0, high = 0;
+    if (at_centre <= level) {
+        left = edge_at(grid_t, ber_t, nt, -1, level);
+        right = edge_at(grid_t, ber_t, nt, +1, level);
+        low = edge_at(grid_v, ber_v, nv, -1, level);
+        high = edge_at(grid_v, ber_v, nv, +1, level);
+    } else {
+        note("the estimated rate at the sampling point is above the level: no margin");
+    }
+    note(format("estimated rates over %.0f data decisions, %.3g mV rms slicer noise, %.3g ps rms random jitter",
+                static_cast<double>(t_k.size()), p.slicer_noise_v * 1e3, s.rj_s * 1e12));
+    figure("scan_decisions", static_cast<double>(t_k.size()));
+    figure("ber_level", level);
+    figure("ber_at_centre", at_centre);
+    figure("h_left_ps", left);
+    figure("h_right_ps", right);
+    figure("h_margin_ui", (right - left) * 1e-12 / p.ui_s);
+    figure("v_low_mv", low);
+    figure("v_high_mv", high);
+    figure("v_half_eye_mv", std::min(high, -low));
+    if (!csv.empty()) {
+        std::ofstream out(csv);
+        if (!out) throw std::runtime_error("cannot write " + csv);
+        out << "# Cirlock model margin scan, written by the model's margin case (" << p.corner << ", "
+            << s.ppm << " ppm)\n";
+        out << "axis,offset,ber_estimate\n";
+        char line[96];
+        for (size_t k = 0; k < grid_t.size(); ++k) {
+            std::snprintf(line, sizeof line, "phase_ps,%.3f,%.6e\n", grid_t[k], ber_t[k]);
+            out << line;
+        }
+        for (size_t k = 0; k < grid_v.size(); ++k) {
+            std::snprintf(line, sizeof line, "offset_mv,%.3f,%.6e\n", grid_v[k], ber_v[k]);
+            out << line;
+        }
+    }
+    return 0;
+}
+
 int run_case(const std::string &which, const Params &p, const Options &o);
 
 }  // namespace
@@ -490,6 +714,7 @@ int run_case(const std::string &which, const Params &p, const Options &o) {
     if (which == "superpose") return case_superpose(p, o);
     if (which == "decode") return case_decode(p, o);
     if (which == "count-stream") return case_count_stream(p, o);
+    if (which == "margin") return case_margin(p, o);
     throw std::runtime_error("unknown case '" + which + "'");
 }
 
