@@ -73,6 +73,15 @@ pending:
 clean:
 	rm -rf build
 
+# The link budget at the three corners: bench model by hand at each corner and the 30-sample
+# offset run at typical where their outputs are missing, then the model's margin case; writes
+# doc/budget.md and doc/margin_scan.png (bench/budget.py, bench/plot_margin.py). The page is
+# written whatever the verdict; a failing entry fails the target.
+BUDGET_JOBS := 3
+.PHONY: budget
+budget: setup model layout
+	$(PY) bench/budget.py --jobs $(BUDGET_JOBS)
+
 # ---- DCO ---------------------------------------------------------------------------------------
 # The DCO's two benches by hand at one corner (make dco CORNER=ss_105C_1v71; default typical):
 # the measurement code's tests, the composed law (bench/dco.py), the transients against it
