@@ -261,7 +261,8 @@ def read_offset():
                           f"(first: sample {failed[0]['sample']}: {failed[0]['why']})")
     source, netlist = plot_offset.netlist_source(OFFSET_RUN)
     residual, k = worst([s["figures"]["residual_mv"] for s in samples])
-    return {"residual_mv": abs(residual), "sample": samples[k]["sample"], "source": source,
+    kind = "extracted slicer" if source.startswith("extracted") else "schematic"
+    return {"residual_mv": abs(residual), "sample": samples[k]["sample"], "source": source, "kind": kind,
             "netlist": netlist, "raw_sigma_mv": float(np.std([s["figures"]["raw_mv"] for s in samples], ddof=1))}
 
 
@@ -299,39 +300,40 @@ def corner_budget(corner, params, blocks, margins, offset, eye_mv, width_ui):
     for name in ("dither_bb_pk_ps", "wander_ds_pk_ps", "slow_pk_ps"):
         value, k = worst([margins[label][name] for label in PPMS])
         pick[name] = (value, list(PPMS)[k])
-    mean_ps, mean_at = worst([margins[label]["phase_mean_ps"] for label in PPMS])
+    mean_ps, _ = worst([margins[label]["phase_mean_ps"] for label in PPMS])
     width_ps = pulse_eye_width(params["victim"], dt, ui) * 1e12
     v_left = vertical_left(main_mv, isi_mv, xtalk_mv, offset["residual_mv"], noise_mv)
     t_left = timing_left(width_ps, qd, pick["dither_bb_pk_ps"][0], pick["wander_ds_pk_ps"][0],
                          pick["slow_pk_ps"][0], RJ_PS, ui * 1e12, mean_ps=abs(mean_ps))
-    h_scan, h_at = worst([margins[label]["h_margin_ui"] for label in PPMS], key=lambda x: -x)
-    v_scan, v_at = worst([margins[label]["v_half_eye_mv"] for label in PPMS], key=lambda x: -x)
+    h_scan, _ = worst([margins[label]["h_margin_ui"] for label in PPMS], key=lambda x: -x)
+    v_scan, _ = worst([margins[label]["v_half_eye_mv"] for label in PPMS], key=lambda x: -x)
     loss_isi = launch - main_mv + isi_mv
     rows = [
         ("launch", "launch, half swing", launch, "mV", None),
         ("main", "main cursor at the sampler (launch less loss)", main_mv, "mV", None),
-        ("loss_isi", f"loss and ISI (loss {launch - main_mv:.1f}, ISI {isi_mv:.2f})", -loss_isi, "mV",
+        ("isi", "ISI, sum of the other cursors", -isi_mv, "mV", None),
+        ("loss_isi", "loss and ISI (launch less main cursor, plus ISI)", -loss_isi, "mV",
          -ALLOCATION["loss_isi"]),
         ("crosstalk", "crosstalk, aggressor's peak", -xtalk_mv, "mV", -ALLOCATION["crosstalk"]),
         ("offset", "residual offset after trim, worst of 30", -offset["residual_mv"], "mV",
          -ALLOCATION["offset"]),
-        ("noise", f"sampler noise, {SIGMAS} sigma ({noise_mv:.3f} mV rms)", -SIGMAS * noise_mv, "mV",
-         -ALLOCATION["noise"]),
+        ("noise_rms", "sampler noise, rms", noise_mv, "mV", None),
+        ("noise", f"sampler noise, {SIGMAS} sigma", -SIGMAS * noise_mv, "mV", -ALLOCATION["noise"]),
         ("v_left", "half eye left", v_left, "mV", eye_mv / 2),
         ("width", "pulse eye width at 0 V (ISI alone)", width_ps / (ui * 1e12), "UI", None),
         ("quad_duty", "quadrature and duty error", qd, "ps", ALLOCATION["quad_duty"]),
-        ("mean", f"data instant's mean offset from the pulse centre (worse at {PPMS[list(PPMS)[mean_at]]:+d} ppm)",
+        ("mean", "data instant's mean offset from the pulse centre",
          abs(mean_ps), "ps", None),
-        ("dither", f"bang-bang dither (worse at {PPMS[pick['dither_bb_pk_ps'][1]]:+d} ppm)",
+        ("dither", "bang-bang dither",
          pick["dither_bb_pk_ps"][0], "ps", ALLOCATION["dither"]),
-        ("wander", f"delta-sigma wander (worse at {PPMS[pick['wander_ds_pk_ps'][1]]:+d} ppm)",
+        ("wander", "delta-sigma wander",
          pick["wander_ds_pk_ps"][0], "ps", ALLOCATION["wander"]),
         ("slow", "slow rest of the loop's phase (not split)", pick["slow_pk_ps"][0], "ps", None),
-        ("rj", f"random jitter, {SIGMAS} sigma ({RJ_PS:g} ps rms)", SIGMAS * RJ_PS, "ps", ALLOCATION["rj"]),
+        ("rj", f"random jitter, {SIGMAS} sigma of {RJ_PS:g} ps rms", SIGMAS * RJ_PS, "ps", ALLOCATION["rj"]),
         ("t_left", "eye width left", t_left, "UI", width_ui),
-        ("scan_v", f"model scan: half eye at 1e-7 (worse at {PPMS[list(PPMS)[v_at]]:+d} ppm)", v_scan, "mV",
+        ("scan_v", "model scan: half eye at 1e-7", v_scan, "mV",
          eye_mv / 2),
-        ("scan_h", f"model scan: eye width at 1e-7 (worse at {PPMS[list(PPMS)[h_at]]:+d} ppm)", h_scan, "UI",
+        ("scan_h", "model scan: eye width at 1e-7", h_scan, "UI",
          width_ui),
     ]
     out = []
@@ -354,28 +356,31 @@ def corner_budget(corner, params, blocks, margins, offset, eye_mv, width_ui):
 SOURCES = {
     "launch": ("bench source", "the block runs' transmitters (prbs.pwl, driver 100 ohm into 100 ohm)"),
     "main": ("schematic", "block runs' pulse run (front run), bench `model` by hand"),
-    "loss_isi": ("schematic", "block runs' pulse run; ISI is the sum of the other cursors at the pulse centre"),
+    "isi": ("schematic", "block runs' pulse run: |cursors| one UI apart from the pulse centre, the main one apart"),
+    "loss_isi": ("schematic", "block runs' pulse run"),
+    "noise_rms": ("schematic", "block runs' noise run"),
     "crosstalk": ("schematic", "block runs' pulse run, the aggressor's isolated bit"),
     "offset": ("extracted slicer", "bench `offset`, 30 samples, at tt_027C_1v80 only"),
     "noise": ("schematic", "block runs' noise run"),
-    "v_left": ("sum", "main cursor less the entries above it"),
+    "v_left": ("sum", "main cursor less ISI, crosstalk, offset and noise at 7 sigma"),
     "width": ("schematic", "block runs' pulse run, peak distortion at 0 V"),
     "quad_duty": ("schematic", "block runs' clock run: largest phase error plus largest duty error"),
-    "mean": ("model", "margin case, D0's instant less the pulse centre, mean over the run"),
-    "dither": ("model", "margin case, proportional path's phase less its 64-word moving mean, peak"),
-    "wander": ("model", "margin case, fine code's phase less its 64-word moving mean, peak"),
-    "slow": ("model", "margin case, the two moving means together, peak"),
+    "mean": ("model", "margin case, D0's instant less the pulse centre, mean over the run; worse of +/-300 ppm"),
+    "dither": ("model", "margin case, proportional path's phase less its 64-word moving mean, peak; worse of +/-300 ppm"),
+    "wander": ("model", "margin case, fine code's phase less its 64-word moving mean, peak; worse of +/-300 ppm"),
+    "slow": ("model", "margin case, the two moving means together, peak; worse of +/-300 ppm"),
     "rj": ("specification", "2 ps rms on every sampling instant"),
     "t_left": ("sum", "pulse eye width less twice each timing entry"),
-    "scan_v": ("model", "margin case, estimated error rate against an extra slicer offset"),
-    "scan_h": ("model", "margin case, estimated error rate against an extra data phase"),
+    "scan_v": ("model", "margin case, estimated error rate against an extra slicer offset; worse of +/-300 ppm"),
+    "scan_h": ("model", "margin case, estimated error rate against an extra data phase; worse of +/-300 ppm"),
 }
 
 
 def fmt(value, unit):
     if unit == "UI":
         return f"{value:.3f} UI"
-    return f"{value:+.1f} {unit}" if unit == "mV" and value < 0 else f"{value:.1f} {unit}"
+    digits = 2 if abs(value) < 10 else 1
+    return f"{value:+.{digits}f} {unit}" if unit == "mV" and value < 0 else f"{value:.{digits}f} {unit}"
 
 
 def bound_text(key, bound, unit):
@@ -384,6 +389,11 @@ def bound_text(key, bound, unit):
     if key in ("v_left", "scan_v", "t_left", "scan_h"):
         return f"min {bound:g} {unit}"
     return f"{bound:+g} {unit}" if bound < 0 else f"max {bound:g} {unit}"
+
+
+def scan_centre(figures):
+    """Midpoint of the bathtub's edges at the level (ps): the eye's centre as the scan sees it."""
+    return (figures["h_left_ps"] + figures["h_right_ps"]) / 2
 
 
 def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
@@ -412,7 +422,7 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
             cells.append(fmt(value, unit) + (" FAIL" if fails else ""))
         source = SOURCES[key][0]
         if key == "offset":
-            source = f"{offset['source']}, tt figure at every corner"
+            source = f"{offset['kind']}, the tt figure at every corner"
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {bound_text(key, bound, unit)} | {source} |")
     fails = [(c, row[1]) for c in corners for row in tables[c] if row[5]]
     lines += [
@@ -426,7 +436,8 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
         "|---|---|---|",
     ]
     for key, label, *_ in first:
-        lines.append(f"| {label.split(' (')[0]} | {SOURCES[key][0]} | {SOURCES[key][1]} |")
+        kind = offset["kind"] if key == "offset" else SOURCES[key][0]
+        lines.append(f"| {label} | {kind} | {SOURCES[key][1]} |")
     lines += [
         "",
         "The block runs are bench `model`'s, run by hand (`bench/model.py --corner C`) on the",
@@ -457,11 +468,13 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
                        ("wander_ds_rms_ps", "delta-sigma wander rms, ps"),
                        ("wander_ds_pk_ps", "delta-sigma wander peak, ps"),
                        ("slow_pk_ps", "slow rest peak, ps"),
+                       ("scan_centre_ps", "centre of the bathtub at 1e-7, ps"),
                        ("h_left_ps", "phase at 1e-7, early side, ps"),
                        ("h_right_ps", "phase at 1e-7, late side, ps"),
                        ("v_low_mv", "extra offset at 1e-7, low side, mV"),
                        ("v_high_mv", "extra offset at 1e-7, high side, mV")):
-        cells = [f"{runs[c][lab][name]:.1f}" for c in corners for lab in PPMS]
+        cells = [f"{scan_centre(runs[c][lab]) if name == 'scan_centre_ps' else runs[c][lab][name]:.1f}"
+                 for c in corners for lab in PPMS]
         lines.append(f"| {what} | " + " | ".join(cells) + " |")
     lines += [
         "",
@@ -491,11 +504,6 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
                      f"{cpu[c]['margin']:.0f} s (two runs) |")
     lines.append(f"| offset, tt_027C_1v80 | `{' '.join(OFFSET_COMMAND)}` | {cpu['offset']:.0f} s (30 samples) |")
     return "\n".join(lines) + "\n"
-
-
-def describe_commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown commit"
 
 
 def main():
@@ -532,11 +540,11 @@ def main():
 
     import plot_margin  # noqa: E402
     csvs = {PPMS[label]: WORK / SCAN_CORNER / f"margin_{label}.csv" for label in PPMS}
-    title = (f"model margin case at {SCAN_CORNER}, block runs by hand (schematic), "
-             f"commit {describe_commit()}")
+    title = (f"model margin case at {SCAN_CORNER}, {MARGIN_BITS:.0e} bits after training, estimates at "
+             f"{RJ_PS:g} ps rms jitter; block runs by hand (schematic); commit {plot_offset.describe_commit()}")
     plot_margin.plot(csvs, args.png, title)
     rel_png = args.png.name if args.png.parent == args.md.parent else str(args.png)
-    args.md.write_text(page(tables, offset, describe_commit(), runs, cpu, rel_png, eye_mv, width_ui))
+    args.md.write_text(page(tables, offset, plot_offset.describe_commit(), runs, cpu, rel_png, eye_mv, width_ui))
     say(f"wrote {args.md} and {args.png}")
     fails = [(c, row[1]) for c in CORNERS for row in tables[c] if row[5]]
     for c, label in fails:
