@@ -29,8 +29,9 @@ SOURCE = {
 REFERENCE = [
     ("DCO fine step", "0.2 % (10b)", "dco_fine_step", "%"),
     ("energy per bit", "5.28 pJ/bit (13.2 mW at 2.5 Gb/s, 1.2 V, 0.13 um)", "energy_per_bit", "pJ/bit"),
-    ("recovered clock jitter", "7.2 ps rms, 47.2 ps pp at 2.5 Gb/s", "model_phase", "ps rms"),
 ]
+JITTER_PAPER = "7.2 ps rms, 47.2 ps pp at 2.5 Gb/s (recovered clock)"
+JITTER_ROW = "| rms about the mean, ps |"
 
 
 class DatasheetError(RuntimeError):
@@ -163,13 +164,32 @@ def spec_table(specs, values, status, extracted):
     return lines
 
 
-def reference_table(specs, values):
+def budget_jitter(path):
+    """The model's sampling-phase rms about its mean, worst over the budget's runs (ps)."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    for line in path.read_text().splitlines():
+        if line.startswith(JITTER_ROW):
+            cells = [c.strip() for c in line[len(JITTER_ROW):].strip().strip("|").split("|")]
+            try:
+                return max(float(c) for c in cells if c)
+            except ValueError as error:
+                raise DatasheetError(f"{path}: unreadable jitter row {line!r}") from error
+    raise DatasheetError(f"{path} has no row '{JITTER_ROW}'")
+
+
+def reference_table(specs, values, jitter_ps):
     lines = ["| figure | reference paper | Cirlock, worst corner |", "|---|---|---|"]
     by_name = {s["name"]: s for s in specs}
     for label, theirs, row, unit in REFERENCE:
         recs = values.get(row)
         ours = f"{worst(by_name[row], recs):.4g} {unit}" if recs else "not measured"
         lines.append(f"| {label} | {theirs} | {ours} (row `{row}`) |")
+    ours = (f"{jitter_ps:.3g} ps rms at 1.0 Gb/s, the data sampling instant about its mean, "
+            "its rms about the mean (model, `doc/budget.md`)" if jitter_ps is not None
+            else "not measured: `make budget` has not been run")
+    lines.append(f"| jitter | {JITTER_PAPER} | {ours} |")
     return lines
 
 
@@ -280,10 +300,10 @@ def main():
         "\"A 2.8Gb/s All-Digital CDR with a 10b Monotonic DCO\" (ISSCC, session 12.1) is the "
         "architecture Cirlock follows. Its figures are measured silicon in 0.13 µm CMOS at "
         "1.2 V and 2.5 Gb/s; Cirlock's are simulated at 1.0 Gb/s, with the logic's energy "
-        "apart. The recovered-clock jitter is compared with the lane's sampling phase against "
-        "the model's, the nearest figure the runs print.",
+        "apart. The paper measures its recovered clock's jitter; the nearest figure here is the "
+        "spread of the model's data sampling instant, from the budget's margin case.",
         "",
-        *reference_table(specs, values),
+        *reference_table(specs, values, budget_jitter(ROOT / "doc/budget.md")),
         "",
         "## Not met, or not built",
         "",

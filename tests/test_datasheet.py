@@ -101,5 +101,20 @@ def test_limit_text():
     assert datasheet.limit_text({}) == "printed"
 
 
+def test_budget_jitter_worst_and_garbled():
+    row = datasheet.JITTER_ROW
+    with tempfile.TemporaryDirectory() as d:
+        for cells in ("10.8 | 6.8 | 11.2", "11.2 | 6.8 | 10.8"):
+            path = write(d, "budget.md", f"# page\n{row} {cells} |\n")
+            assert datasheet.budget_jitter(path) == 11.2
+        assert datasheet.budget_jitter(Path(d) / "none.md") is None
+        for text in (f"{row} 10.8 | six |\n", "# page with no jitter row\n"):
+            try:
+                datasheet.budget_jitter(write(d, "bad.md", text))
+            except datasheet.DatasheetError:
+                continue
+            raise AssertionError(f"{text!r} was accepted")
+
+
 if __name__ == "__main__":
     checks.run_tests(globals())

@@ -203,6 +203,8 @@ time, both verdicts and the run's time.
 | `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `doc/eye_tt.png` |
 | `make test` | the project's tests, the model's build and the slicer's layout, then `signoff run signoff/cirlock.toml` with `signoff run signoff/slicer.toml` beside it, then the pending list (what `.ci/run` calls) |
 | `make layout` | the slicer's layout, `build/layout/slicer.gds` (never committed), and `doc/slicer_layout.png`, from `layout/slicer.py` in KLayout's Python (`$PYTHON_EXE`) |
+| `make budget` | the link budget at the three corners (`doc/budget.md`) and the model's bathtub (`doc/margin_scan.png`); runs bench `model` by hand and the offset run where their outputs are missing |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off runs (`make test` first, if there are none) |
 | `make offset` | bench `offset` over 200 mismatch samples at tt (`signoff sim`), then `doc/offset.md` and `doc/offset_histogram.png` |
 | `make dco [CORNER=...]` | benches `dco` and `dco_time` by hand at one corner; draws `doc/dco_law.png` |
 | `make model` | builds the model, `build/model/cirlock_model` |
@@ -213,8 +215,7 @@ time, both verdicts and the run's time.
 
 `make lane` and `make test` set up what they need on a fresh machine: a Python venv under
 `build/` with numpy and matplotlib, the hand-run headers in `build/hand/`, and the slicer's layout,
-whose extraction the lane simulates. The plan's `make budget` and `make datasheet` are not built
-yet; they are listed in `signoff/pending`. Hand runs of a single bench: `bench/hand/setup.sh`, then
+whose extraction the lane simulates. Hand runs of a single bench: `bench/hand/setup.sh`, then
 `SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/DECK.sp`, or
 `build/venv/bin/python bench/lane.py --corner tt_027C_1v80`.
 

@@ -47,6 +47,7 @@ the D0 sampling instant (two successive D0 decisions that are not two bits apart
 | `stop-dco` | the ring latches after TRAINED | `stop_watchdog_trips`, `stop_retrained_us` |
 | `train` | reset to TRAINED and a settle; writes the logic's state (`--state-file`) | `state_hex`, `phase_tx_ps`, `tx_bit`, `band`, `fine`, `prop_cells`, `trim0`-`trim3` |
 | `trace` | bring-up with a CSV of time, state, band, fine code and D0 phase (`--csv`) | `trace_points` |
+| `margin` | after TRAINED at `--ppm`, `--bits` recorded (default 2x10^6): D0's sampling phase split into the proportional path's dither, the fine code's wander (each less its `--window-words` moving mean) and the slow rest; the estimated error rate of the data slicers against an extra phase (`--scan-ps`, `--scan-step-ps`) and an extra offset (`--scan-mv`, `--scan-step-mv`), with `--scan-samples`, at `--ber-level`; the scan to `--csv` | `phase_mean_ps`, `phase_rms_ps`, `dither_bb_rms_ps`, `dither_bb_pk_ps`, `wander_ds_rms_ps`, `wander_ds_pk_ps`, `slow_rms_ps`, `slow_pk_ps`, the scan's edges |
 | `superpose` | v(t) at the instants of `--pairs` (lines `instant_s bit_index`, counted from the launch of bit 0, bits before 0 held at bit 0's level) | `min_margin_mv` |
 
 Every case prints `name = number` lines and progress lines starting with `#`, and ends with
