@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)/build/hand
 
-.PHONY: setup unit lane channel offset test pending clean layout
+.PHONY: setup unit lane channel offset test pending clean layout flow
 
 # Python packages the benches and plots import, in a venv under build/; hand-run headers.
 $(PY):
@@ -65,6 +65,10 @@ layout: build/layout/slicer.gds
 
 build/layout/slicer.gds: layout/slicer.py
 	$(PYTHON_EXE) layout/slicer.py
+
+# The logic through the kit's stock ORFS flow alone (bench flow: slack at both corners, DRC, power)
+flow: setup
+	$(PY) bench/flow.py
 
 pending:
 	@echo "---- signoff/pending: what is not met, and why"

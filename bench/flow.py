@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Cirlock bench flow"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import spicerun  # noqa: E402
+
+WORK = ROOT / "build" / "flow"
+SDC = ROOT / "flow" / "constraint.sdc"
+LIBDIR = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+# the flow's corners (flow/config.mk) and the typical Liberty for power
+CORNERS = {"slow": LIBDIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
+           "fast": LIBDIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+TYPICAL = LIBDIR / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+BIT_RATE = 1.0e9
+# Activity window of the logic bench's bring-up in a behavioural lane (rtl/tb/tb_rx_system.svh):
+# from 5 us after `trained` rises, with the far end sending PRBS7, for WINDOW_NS
+SETTLE_NS = 5000
+WINDOW_NS = 8000
+SCOPE = "tb_rx_logic.sys"
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
+CORNER = re.compile(r"^corner: (\S+)\s*$", re.M)
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0*%?\s*$", re.M)
+ANNOTATED = re.compile(r"^vcd\s+(\d+)\s*$", re.M)
+ROUTE_MARKER = re.compile(r"^\s*violation type:", re.M | re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"flow: {text}", flush=True)
+
+
+# ---------------------------------------------------------------- report readers
+def read_slack(text):
+    """(corner, setup, hold) in ns from one corner's timing report (flow/timing.tcl)."""
+    corners = CORNER.findall(text)
+    if len(corners) != 1:
+        raise BenchError(f"timing report names {len(corners)} corners, expected one")
+    found = {}
+    for kind, value in SLACK.findall(text):
+        if kind in found:
+            raise BenchError(f"timing report has two 'worst slack {kind}' lines")
+        try:
+            found[kind] = float(value)
+        except ValueError:
+            raise BenchError(f"unparsed slack 'worst slack {kind} {value}'") from None
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise BenchError(f"timing report has no 'worst slack {kind}' line")
+    return corners[0], found["max"], found["min"]
+
+
+def worst_slack(per_corner, corners=tuple(CORNERS)):
+    """Worst setup and hold over the corners: {corner: (setup, hold)} -> (setup, hold)."""
+    missing = [c for c in corners if c not in per_corner]
+    if missing:
+        raise BenchError(f"no timing report for corner(s) {', '.join(missing)}")
+    return (min(per_corner[c][0] for c in corners), min(per_corner[c][1] for c in corners))
+
+
+def count_route_markers(text):
+    """The detailed router's DRC markers in its report (5_route_drc.rpt)."""
+    return len(ROUTE_MARKER.findall(text))
+
+
+def count_klayout_markers(text):
+    """Markers in a KLayout report database (6_drc.lyrdb)."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"unreadable KLayout report: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise BenchError("KLayout report has no report-database items")
+    return len(items.findall("item"))
+
+
+def read_power(text):
+    """(total power in W, pins annotated from the VCD) from flow/power.tcl's output."""
+    totals = POWER_TOTAL.findall(text)
+    if len(totals) != 1:
+        raise BenchError(f"power report has {len(totals)} 'Total' rows, expected one")
+    try:
+        total = float(totals[0][3])
+    except ValueError:
+        raise BenchError(f"unparsed power total {totals[0][3]!r}") from None
+    annotated = ANNOTATED.findall(text)
+    if not annotated or int(annotated[0]) == 0:
+        raise BenchError("power report read no activity from the VCD")
+    return total, int(annotated[0])
+
+
+def pj_per_bit(power_w, bit_rate=BIT_RATE):
+    """Energy a bit in pJ: P / bit rate."""
+    if not power_w > 0:
+        raise BenchError(f"power {power_w} W is not positive")
+    return power_w / bit_rate * 1e12
+
+
+# ---------------------------------------------------------------- activity
+def flatten_vcd(source, target, scope=SCOPE):
+    """Copy a VCD with every variable under `scope` named by its path below it, joined by '.'
+    as the flat netlist names its registers (u_reg.wd [15:0]), in one top scope named as
+    `scope`'s last part; variables elsewhere go to a top scope named other."""
+    want = scope.split(".")
+    head, inside, outside, path = [], [], [], []
+    with open(source) as src, open(target, "w") as out:
+        for line in src:
+            words = line.split()
+            if words[:1] == ["$scope"]:
+                path.append(words[2])
+            elif words[:1] == ["$upscope"]:
+                if not path:
+                    raise BenchError(f"VCD {source}: $upscope outside a scope")
+                path.pop()
+            elif words[:1] == ["$var"]:
+                if path[:len(want)] == want:
+                    words[4] = ".".join(path[len(want):] + [words[4]])
+                    inside.append(" ".join(words) + "\n")
+                else:
+                    outside.append(line)
+            elif words[:1] == ["$enddefinitions"]:
+                break
+            elif not path:
+                head.append(line)
+        else:
+            raise BenchError(f"VCD {source} has no $enddefinitions")
+        if path or not inside:
+            raise BenchError(f"VCD {source}: scope {scope} not found or left open")
+        out.writelines(head)
+        out.write(f"$scope module {want[-1]} $end\n")
+        out.writelines(inside)
+        out.write("$upscope $end\n$scope module other $end\n")
+        out.writelines(outside)
+        out.write("$upscope $end\n$enddefinitions $end\n")
+        # the window only: from the $dumpon that opens it, times counted from there, to the
+        # $dumpoff that ends it
+        t0 = last = None
+        for line in src:
+            word = line.strip()
+            if word.startswith("#"):
+                last = int(word[1:])
+                if t0 is not None:
+                    out.write(f"#{last - t0}\n")
+            elif word == "$dumpon" and t0 is None:
+                if last is None:
+                    raise BenchError(f"VCD {source}: $dumpon before any time")
+                t0 = last
+                out.write("#0\n")
+            elif t0 is None:
+                continue
+            elif word == "$dumpoff":
+                break
+            elif word not in ("$dumpon", "$dumpvars", "$dumpall", "$end", ""):
+                out.write(line)
+        if t0 is None:
+            raise BenchError(f"VCD {source} has no $dumpon window")
+
+
+DUMP = """// trained window of the bring-up run, dumped for the flow's power
+`timescale 1ps/1ps
+module flow_dump;
+    initial begin
+        $dumpfile("rx_logic.vcd");
+        $dumpvars(0, {scope});
+        $dumpoff;
+        wait ({scope_tb}.y_trained === 1'b1);
+        #({settle} * 1000);
+        $display("flow_dump: window from %0t ps", $time);
+        $dumpon;
+        #({window} * 1000);
+        $dumpoff;
+        $display("flow_dump: window ends at %0t ps", $time);
+        $finish;
+    end
+endmodule
+"""
+
+
+def activity(folder):
+    """Icarus run of the logic bench's bring-up (tb_rx_logic +system_only) with the trained window
+    dumped; returns the flattened VCD."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    files = [str(ROOT / f) for f in (ROOT / "rtl" / "files.txt").read_text().split()]
+    dump = folder / "flow_dump.sv"
+    dump.write_text(DUMP.format(scope=SCOPE, scope_tb=SCOPE.split(".")[0], settle=SETTLE_NS,
+                                window=WINDOW_NS))
+    vvp = folder / "tb_rx_logic.vvp"
+    say("compiling tb_rx_logic with the dump window")
+    done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "rtl" / "tb"),
+                           "-o", str(vvp), "-s", "tb_rx_logic", "-s", "flow_dump", *files,
+                           str(ROOT / "rtl" / "tb" / "tb_rx_logic.sv"), str(dump)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError("iverilog failed:\n" + done.stdout + done.stderr)
+    say(f"running the bring-up to trained, then {WINDOW_NS / 1000:g} us of PRBS7 dumped")
+    done = subprocess.run(["vvp", "-n", str(vvp), "+system_only"], capture_output=True, text=True,
+                          cwd=folder)
+    if done.returncode != 0 or "flow_dump: window ends" not in done.stdout:
+        raise BenchError("the activity run did not reach the end of its window:\n"
+                         + done.stdout[-2000:] + done.stderr[-2000:])
+    flat = folder / "rx_logic_flat.vcd"
+    flatten_vcd(folder / "rx_logic.vcd", flat)
+    return flat
+
+
+# ---------------------------------------------------------------- runs
+def openroad(script, env, log):
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], env={**os.environ, **env},
+                          capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"openroad {script.name} failed (see {log}):\n" + done.stdout[-2000:])
+    return done.stdout
+
+
+def need(path):
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cores", type=int, default=os.cpu_count())
+    parser.add_argument("--work", type=Path, default=WORK)
+    args = parser.parse_args()
+    start = time.time()
+    for tool in ("openroad", "yosys", "klayout", "make"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    if "FLOW_HOME" not in os.environ:
+        raise BenchError("FLOW_HOME is not set")
+    for lib in [*CORNERS.values(), TYPICAL]:
+        need(lib)
+
+    work = args.work.resolve()
+    done = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work), str(args.cores)])
+    if done.returncode != 0:
+        raise BenchError("the flow failed")
+    results = work / "results" / "sky130hd" / "rx_logic" / "base"
+    reports = work / "reports" / "sky130hd" / "rx_logic" / "base"
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        need(results / name)
+
+    per_corner = {}
+    for corner, lib in CORNERS.items():
+        say(f"timing at {corner} ({lib.name}), routed with its SPEF")
+        text = openroad(ROOT / "flow" / "timing.tcl",
+                        {"RX_RESULTS": str(results), "RX_SDC": str(SDC), "RX_CORNER": corner,
+                         "RX_LIB": str(lib)}, work / f"timing_{corner}.rpt")
+        name, setup, hold = read_slack(text)
+        if name != corner:
+            raise BenchError(f"timing report for {corner} names {name}")
+        per_corner[corner] = (setup, hold)
+        say(f"{corner}: setup {setup:.3f} ns, hold {hold:.3f} ns")
+    setup, hold = worst_slack(per_corner)
+
+    route = count_route_markers(need(reports / "5_route_drc.rpt").read_text())
+    klayout = count_klayout_markers(need(reports / "6_drc.lyrdb").read_text())
+    say(f"DRC markers: router {route}, KLayout {klayout}")
+
+    say(f"power at typical ({TYPICAL.name}) from the bring-up run's trained window")
+    vcd = activity(work)
+    text = openroad(ROOT / "flow" / "power.tcl",
+                    {"RX_RESULTS": str(results), "RX_SDC": str(SDC), "RX_LIB": str(TYPICAL),
+                     "RX_VCD": str(vcd), "RX_SCOPE": SCOPE.split(".")[-1]}, work / "power.rpt")
+    power, annotated = read_power(text)
+    say(f"power {power * 1e3:.3f} mW, {annotated} pins annotated from the VCD")
+
+    for corner, (s, h) in per_corner.items():
+        print(f"setup_slack_{corner}_ns = {s:.4f}")
+        print(f"hold_slack_{corner}_ns = {h:.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"drc_violations = {route + klayout}")
+    print(f"logic_mw = {power * 1e3:.4f}")
+    print(f"logic_pj = {pj_per_bit(power):.4f}")
+    say(f"bench flow done in {time.time() - start:.0f} s wall")
+    spicerun.print_cpu()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"flow.py: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,30 @@
+# rx_logic on sky130hd through the kit's stock ORFS flow
+# Run from the repository's root: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(addprefix $(ROOT)/,$(shell cat $(ROOT)/rtl/files.txt))
+export SDC_FILE      = $(ROOT)/flow/constraint.sdc
+
+# Both corners repaired and timed
+LIBDIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# Without abc in the coarse pass; the stock pass gives slow ripple adders on sky130hd
+export SYNTH_ARGS = -noabc
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+
+# The tree is built before the SDC's port budgets are repaired again (flow/post_cts.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL  = $(ROOT)/flow/post_cts.tcl
+export RX_SDC        = $(ROOT)/flow/constraint.sdc
+export SYNTH_CANONICALIZE_TCL = $(ROOT)/flow/canonicalize.tcl

@@ -1,0 +1,80 @@
+# rx_logic timing constraints
+# Times in ns, loads in pF (sky130hd Liberty units).
+
+# ---- clocks
+# clk250 at its fastest: one band and a few fine codes above lock during acquisition
+create_clock -name clk250 -period 3.5 [get_ports clk250]
+
+# word_clk: clk250 / 4 from reg_stage's wclk register (the net that the word_clk port also
+# carries); with clocks propagated its latency runs through clk250's tree and the register
+create_generated_clock -name word_clk -source [get_ports clk250] -divide_by 4 \
+    [get_pins {u_reg.wclk$_DFFSR_PPP_/Q}]
+
+# refclk, 15.625 MHz from the bench, asynchronous to the DCO; it reaches the clk250 domain only
+# through freq_detect's synchroniser and the watchdog's toggle through its own
+create_clock -name refclk -period 64.0 [get_ports refclk]
+set_clock_groups -asynchronous -group {clk250 word_clk} -group {refclk}
+
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# ---- 5 % on-chip variation, cells and wires
+set_timing_derate -early 0.95 -cell_delay -net_delay
+set_timing_derate -late 1.05 -cell_delay -net_delay
+
+# ---- drivers and loads
+set data_in [get_ports {d4[*] e4[*] reg_we reg_addr[*] reg_wdata[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_in
+set_load 0.02 [all_outputs]
+
+# ---- deserialiser groups (design review R5)
+# deser4 launches q on clk250's falling edge. The window is the hand deck's
+# (bench/blocks/deser_tb.sp, Crossed corners of the blocks, Divider and deserialiser; seven
+# schematic runs of bench/crossed.py, 2026-12-20) taken over all seven corners in a 4 ns period:
+# q changes at the earliest 2.03 ns after the rise (ss_n40C_1v71) and at the latest 1.58 ns before
+# the next rise (ss_105C_1v71), that is 0.03 to 0.42 ns after the 2.0 ns falling edge. The window
+# is measured at the divider's output, which is this clk250 port, so clk250's tree inside the
+# logic delays the capture and is timed against it.
+set deser_in [get_ports {d4[*] e4[*]}]
+set_input_delay -clock clk250 -clock_fall -max 0.42 $deser_in
+set_input_delay -clock clk250 -clock_fall -min 0.03 $deser_in
+
+# ---- register port: written from the word_clk domain outside, 30 % of the word period
+set reg_in [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock word_clk -max 4.2 $reg_in
+set_input_delay -clock word_clk -min 0.0 $reg_in
+set_output_delay -clock word_clk -max 4.2 [get_ports {reg_rdata[*] trained}]
+set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata[*] trained}]
+
+# ---- DCO codes: the DCO does not sample them; they change once a word and must settle at the
+# array within one clk250 period (a quarter word) of word_clk, which keeps the loop latency that
+# the model counts (p within 2, r and c within 3 word clocks)
+set dco_out [get_ports {band[*] r[*] c[*] p[*]}]
+set_output_delay -clock word_clk -max [expr {14.0 - 3.5}] $dco_out
+set_output_delay -clock word_clk -min 0.0 $dco_out
+
+# ---- slicer trims and the calibration short: from clk250 registers; offset_cal skips 15
+# groups after a code change, so one clk250 period less 0.5 ns of wire across the lane is ample
+set slicer_out [get_ports {trim0[*] trim1[*] trim2[*] trim3[*] cal cal_b}]
+set_output_delay -clock clk250 -max 0.5 $slicer_out
+set_output_delay -clock clk250 -min 0.0 $slicer_out
+
+# ---- word: loaded on a clk250 edge, read by the receiver on word_clk's next rising edge
+set_output_delay -clock word_clk -max 1.0 [get_ports {word[*]}]
+set_output_delay -clock word_clk -min 0.0 [get_ports {word[*]}]
+
+# ---- DCO hold: from the watchdog's refclk register (and rst_n), a level to the DCO
+set_output_delay -clock refclk -max 2.0 [get_ports dco_rst]
+set_output_delay -clock refclk -min 0.0 [get_ports dco_rst]
+
+# ---- asynchronous controls
+# rst_n holds the DCO (dco_rst) while low, so clk250 and word_clk start only after it rises;
+# its release is not timed against them. The watchdog's refclk registers release from it
+# without a synchroniser (no recovery bound is met or claimed there).
+set_false_path -from [get_ports rst_n]
+# ld and ld_state: the asynchronous load of the whole state, used only by the lane's
+# co-simulation with the clocks stopped; tied low in the product, timed against no clock
+set_false_path -from [get_ports {ld ld_state[*]}]
+# state, vote, fine, seq_state: observation ports for the benches and the model's hand-over,
+# read by no circuit
+set_false_path -to [get_ports {state[*] vote[*] fine[*] seq_state[*]}]

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Tests of the flow bench's readers (bench/flow.py)."""
+import sys
+import tempfile
+from pathlib import Path
+
+import checks
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---- slack
+
+def test_slack_known_answer():
+    corner, setup, hold = flow.read_slack(case("timing_slow.rpt"))
+    assert corner == "slow", corner
+    checks.close(setup, -0.123, 1e-9, "setup slack of the slow report")
+    checks.close(hold, 0.25, 1e-9, "hold slack of the slow report")
+    corner, setup, hold = flow.read_slack(case("timing_fast.rpt"))
+    assert corner == "fast", corner
+    checks.close(setup, 1.4, 1e-9, "setup slack of the fast report")
+    checks.close(hold, -0.04, 1e-9, "hold slack of the fast report")
+
+
+def test_worst_of_corners_both_orders():
+    slow = flow.read_slack(case("timing_slow.rpt"))[1:]
+    fast = flow.read_slack(case("timing_fast.rpt"))[1:]
+    for per_corner in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        setup, hold = flow.worst_slack(per_corner)
+        checks.close(setup, -0.123, 1e-9, "worst setup: the slow corner's")
+        checks.close(hold, -0.04, 1e-9, "worst hold: the fast corner's")
+    setup, hold = flow.worst_slack({"slow": (0.5, -0.2), "fast": (-0.3, 0.1)})
+    assert (setup, hold) == (-0.3, -0.2), (setup, hold)
+
+
+def test_slack_refuses_bad_reports():
+    text = case("timing_slow.rpt")
+    checks.raises(flow.BenchError, flow.read_slack, text.replace("worst slack min 0.2500\n", ""))
+    checks.raises(flow.BenchError, flow.read_slack, text.replace("-0.1230", "-0.12x"))
+    checks.raises(flow.BenchError, flow.read_slack, text.replace("corner: slow\n", ""))
+    checks.raises(flow.BenchError, flow.read_slack, text + "worst slack max 2.0\n")
+    checks.raises(flow.BenchError, flow.read_slack, "")
+    checks.raises(flow.BenchError, flow.worst_slack, {"slow": (0.1, 0.1)})
+
+
+# ---- DRC
+
+def test_drc_markers():
+    assert flow.count_route_markers(case("route_drc.rpt")) == 2
+    assert flow.count_route_markers("") == 0
+    assert flow.count_klayout_markers(case("drc.lyrdb")) == 3
+    checks.raises(flow.BenchError, flow.count_klayout_markers, case("drc.lyrdb")[:200])
+    checks.raises(flow.BenchError, flow.count_klayout_markers, "<report-database/>")
+
+
+# ---- power and energy
+
+def test_power_known_answer():
+    power, annotated = flow.read_power(case("power.rpt"))
+    checks.close(power, 1.778374e-2, 1e-9, "total power (W)")
+    assert annotated == 466, annotated
+    # 17.78 mW at 1.0 Gb/s is 17.78 pJ a bit
+    checks.close(flow.pj_per_bit(power), 17.78374, 1e-6, "pJ/bit")
+    checks.close(flow.pj_per_bit(2.5e-3), 2.5, 1e-9, "2.5 mW at 1 Gb/s")
+
+
+def test_power_refuses_bad_reports():
+    text = case("power.rpt")
+    checks.raises(flow.BenchError, flow.read_power, text.replace("vcd           466", "vcd 0"))
+    checks.raises(flow.BenchError, flow.read_power,
+                  "\n".join(l for l in text.splitlines() if not l.startswith("vcd")))
+    checks.raises(flow.BenchError, flow.read_power,
+                  "\n".join(l for l in text.splitlines() if not l.startswith("Total")))
+    checks.raises(flow.BenchError, flow.pj_per_bit, 0.0)
+
+
+# ---- activity window
+
+def test_vcd_window():
+    with tempfile.TemporaryDirectory() as tmp:
+        out = Path(tmp) / "flat.vcd"
+        flow.flatten_vcd(CASES / "activity.vcd", out)
+        text = out.read_text()
+    assert "$var reg 16 # u_reg.wd [15:0] $end" in text, text
+    assert "$scope module sys $end" in text and "tb_rx_logic" not in text, text
+    body = text.split("$enddefinitions $end\n")[1].split()
+    assert body == ["#0", '1"', "b11", "#", "#2000", '0"', "#4000"], body
+
+
+def test_vcd_refuses_no_window():
+    with tempfile.TemporaryDirectory() as tmp:
+        bad = Path(tmp) / "bad.vcd"
+        bad.write_text(case("activity.vcd").replace("$dumpon\n", ""))
+        checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
+        bad.write_text(case("activity.vcd").replace("module sys", "module dut"))
+        checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
