@@ -87,7 +87,7 @@ def test_power_refuses_bad_reports():
 def test_vcd_window():
     with tempfile.TemporaryDirectory() as tmp:
         out = Path(tmp) / "flat.vcd"
-        flow.flatten_vcd(CASES / "activity.vcd", out)
+        flow.flatten_vcd(CASES / "activity_vcd.txt", out)
         text = out.read_text()
     assert "$var reg 16 # u_reg.wd [15:0] $end" in text, text
     assert "$scope module sys $end" in text and "tb_rx_logic" not in text, text
@@ -98,7 +98,7 @@ def test_vcd_window():
 def test_vcd_refuses_no_window():
     with tempfile.TemporaryDirectory() as tmp:
         bad = Path(tmp) / "bad.vcd"
-        bad.write_text(case("activity.vcd").replace("$dumpon\n", ""))
+        bad.write_text(case("activity_vcd.txt").replace("$dumpon\n", ""))
         checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
-        bad.write_text(case("activity.vcd").replace("module sys", "module dut"))
+        bad.write_text(case("activity_vcd.txt").replace("module sys", "module dut"))
         checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
