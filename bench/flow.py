@@ -112,12 +112,36 @@ def pj_per_bit(power_w, bit_rate=BIT_RATE):
 
 
 # ---------------------------------------------------------------- activity
-def flatten_vcd(source, target, scope=SCOPE):
-    """Copy a VCD with every variable under `scope` named by its path below it, joined by '.'
-    as the flat netlist names its registers (u_reg.wd [15:0]), in one top scope named as
-    `scope`'s last part; variables elsewhere go to a top scope named other."""
+FLOP = re.compile(r"^\s*sky130_fd_sc_hd__\w+\s+\\((\S+?)(?:\[(\d+)\])?\$_[A-Z]+_\w*)\s*\(", re.M)
+
+
+def read_flops(netlist_text):
+    """Registers of the flat netlist by the RTL's name: {register: {bit or None: Q pin path}},
+    from Yosys's instance names (u_reg.wd[3]$_DFF_PN0_), brackets escaped as OpenSTA names them."""
+    flops = {}
+    for instance, register, bit in FLOP.findall(netlist_text):
+        escaped = instance.replace("[", "\\[").replace("]", "\\]")
+        flops.setdefault(register, {})[int(bit) if bit else None] = f"{escaped}/Q"
+    if not flops:
+        raise BenchError("no registers found in the netlist")
+    return flops
+
+
+def flatten_vcd(source, target, scope=SCOPE, flops=None):
+    """Copy a VCD's window with every variable under `scope` named by its path below it, joined
+    by '.' as the flat netlist names its registers (u_reg.wd [15:0]), in one top scope named as
+    `scope`'s last part; variables elsewhere go to a top scope named other. With `flops`
+    (read_flops), each register bit also gets a one-bit variable named by its flop's Q pin.
+    Returns the number of register bits so mapped."""
     want = scope.split(".")
     head, inside, outside, path = [], [], [], []
+    bits = {}          # VCD id: (width, [(value index, new id, pin)])
+    serial = [0]
+
+    def new_id():
+        serial[0] += 1
+        return f"~q{serial[0]}"
+
     with open(source) as src, open(target, "w") as out:
         for line in src:
             words = line.split()
@@ -131,6 +155,8 @@ def flatten_vcd(source, target, scope=SCOPE):
                 if path[:len(want)] == want:
                     words[4] = ".".join(path[len(want):] + [words[4]])
                     inside.append(" ".join(words) + "\n")
+                    if flops and words[4] in flops and words[1] in ("reg", "logic", "wire"):
+                        bits.setdefault(words[3], map_bits(words, flops[words[4]], new_id))
                 else:
                     outside.append(line)
             elif words[:1] == ["$enddefinitions"]:
@@ -144,12 +170,15 @@ def flatten_vcd(source, target, scope=SCOPE):
         out.writelines(head)
         out.write(f"$scope module {want[-1]} $end\n")
         out.writelines(inside)
+        for _, mapped in bits.values():
+            out.writelines(f"$var wire 1 {code} {pin} $end\n" for _, code, pin in mapped)
         out.write("$upscope $end\n$scope module other $end\n")
         out.writelines(outside)
         out.write("$upscope $end\n$enddefinitions $end\n")
         # the window only: from the $dumpon that opens it, times counted from there, to the
         # $dumpoff that ends it
         t0 = last = None
+        last_bit = {}
         for line in src:
             word = line.strip()
             if word.startswith("#"):
@@ -167,8 +196,48 @@ def flatten_vcd(source, target, scope=SCOPE):
                 break
             elif word not in ("$dumpon", "$dumpvars", "$dumpall", "$end", ""):
                 out.write(line)
+                if bits:
+                    out.writelines(bit_changes(word, bits, last_bit))
         if t0 is None:
             raise BenchError(f"VCD {source} has no $dumpon window")
+    return sum(len(mapped) for _, mapped in bits.values())
+
+
+def map_bits(words, register, new_id):
+    """(width, [(index in the value string, new id, pin)]) for a $var line's register bits."""
+    width = int(words[2])
+    ranged = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", words[5]) if len(words) > 6 else None
+    msb = int(ranged.group(1)) if ranged else None
+    lsb = int(ranged.group(2)) if ranged and ranged.group(2) else msb
+    mapped = []
+    for bit, pin in register.items():
+        if bit is None and width == 1:
+            mapped.append((0, new_id(), pin))
+        elif bit is not None and ranged and min(msb, lsb) <= bit <= max(msb, lsb):
+            index = (msb - bit) if msb >= lsb else (bit - msb)
+            mapped.append((index, new_id(), pin))
+    return width, mapped
+
+
+def bit_changes(word, bits, last):
+    """One-bit value changes for the mapped register bits of one VCD value change."""
+    if word[0] in "bB":
+        value, _, code = word[1:].partition(" ")
+    elif word[0] in "01xXzZ":
+        value, code = word[0], word[1:]
+    else:
+        return []
+    if code not in bits:
+        return []
+    width, mapped = bits[code]
+    value = value.lower()
+    value = value.rjust(width, value[0] if value[0] in "xz" else "0")[-width:]
+    lines = []
+    for index, new, _ in mapped:
+        if last.get(new) != value[index]:
+            last[new] = value[index]
+            lines.append(f"{value[index]}{new}\n")
+    return lines
 
 
 DUMP = """// trained window of the bring-up run, dumped for the flow's power
@@ -191,9 +260,9 @@ endmodule
 """
 
 
-def activity(folder):
+def activity(folder, flops):
     """Icarus run of the logic bench's bring-up (tb_rx_logic +system_only) with the trained window
-    dumped; returns the flattened VCD."""
+    dumped; returns the flattened VCD and the number of register bits mapped to flops."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
@@ -216,8 +285,8 @@ def activity(folder):
         raise BenchError("the activity run did not reach the end of its window:\n"
                          + done.stdout[-2000:] + done.stderr[-2000:])
     flat = folder / "rx_logic_flat.vcd"
-    flatten_vcd(folder / "rx_logic.vcd", flat)
-    return flat
+    mapped = flatten_vcd(folder / "rx_logic.vcd", flat, flops=flops)
+    return flat, mapped
 
 
 # ---------------------------------------------------------------- runs
@@ -277,7 +346,10 @@ def main():
     say(f"DRC markers: router {route}, KLayout {klayout}")
 
     say(f"power at typical ({TYPICAL.name}) from the bring-up run's trained window")
-    vcd = activity(work)
+    flops = read_flops(need(results / "6_final.v").read_text())
+    vcd, mapped = activity(work, flops)
+    say(f"{mapped} of {sum(len(b) for b in flops.values())} register bits mapped from the RTL's "
+        f"VCD to their flops")
     text = openroad(ROOT / "flow" / "power.tcl",
                     {"RX_RESULTS": str(results), "RX_SDC": str(SDC), "RX_LIB": str(TYPICAL),
                      "RX_VCD": str(vcd), "RX_SCOPE": SCOPE.split(".")[-1]}, work / "power.rpt")

@@ -92,7 +92,7 @@ def test_vcd_window():
     assert "$var reg 16 # u_reg.wd [15:0] $end" in text, text
     assert "$scope module sys $end" in text and "tb_rx_logic" not in text, text
     body = text.split("$enddefinitions $end\n")[1].split()
-    assert body == ["#0", '1"', "b11", "#", "#2000", '0"', "#4000"], body
+    assert body == ["#0", '1"', "b11", "#", "#2000", '0"', "b10", "#", "#4000"], body
 
 
 def test_vcd_refuses_no_window():
@@ -102,3 +102,23 @@ def test_vcd_refuses_no_window():
         checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
         bad.write_text(case("activity_vcd.txt").replace("module sys", "module dut"))
         checks.raises(flow.BenchError, flow.flatten_vcd, bad, Path(tmp) / "out.vcd")
+
+
+def test_flops_and_their_bits():
+    flops = flow.read_flops(case("netlist.v"))
+    assert flops == {"u_reg.wd": {0: "u_reg.wd\\[0\\]$_DFF_PN0_/Q", 1: "u_reg.wd\\[1\\]$_DFFSR_PPP_/Q"},
+                     "u_reg.wclk": {None: "u_reg.wclk$_DFFSR_PPP_/Q"}}, flops
+    checks.raises(flow.BenchError, flow.read_flops, "module x; endmodule\n")
+    with tempfile.TemporaryDirectory() as tmp:
+        out = Path(tmp) / "flat.vcd"
+        assert flow.flatten_vcd(CASES / "activity_vcd.txt", out, flops=flops) == 2
+        text = out.read_text()
+    ids = {line.split()[4]: line.split()[3] for line in text.splitlines() if line.startswith("$var")}
+    bit0, bit1 = ids["u_reg.wd\\[0\\]$_DFF_PN0_/Q"], ids["u_reg.wd\\[1\\]$_DFFSR_PPP_/Q"]
+    body = text.split("$enddefinitions $end\n")[1].split()
+    # b11 sets wd[0] and wd[1], each once, in the window's first step
+    assert body.count("1" + bit0) == 1 and body.count("1" + bit1) == 1, body
+    assert body.index("1" + bit0) < body.index("#2000"), body
+    # b10 clears wd[0] alone: a swapped bit order would clear wd[1]
+    assert body.count("0" + bit0) == 1 and body.count("0" + bit1) == 0, body
+    assert body.index("0" + bit0) > body.index("#2000"), body
