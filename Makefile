@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)/build/hand
 
-.PHONY: setup unit lane channel offset test pending clean layout
+.PHONY: setup unit lane channel offset test pending clean layout flow
 
 # Python packages the benches and plots import, in a venv under build/; hand-run headers.
 $(PY):
@@ -73,6 +73,10 @@ datasheet: setup build/signoff/cirlock/spec/values.csv
 
 build/signoff/cirlock/spec/values.csv:
 	$(MAKE) test
+
+# The logic through the kit's stock ORFS flow alone (bench flow: slack at both corners, DRC, power)
+flow: setup
+	$(PY) bench/flow.py
 
 pending:
 	@echo "---- signoff/pending: what is not met, and why"
