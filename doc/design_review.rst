@@ -71,7 +71,9 @@ clarity.
      - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; the window from hand deck
        ``bench/blocks/deser_tb.sp`` (``deser_q_change_*``), crossed corners in
        ``doc/crossed_corners.md``.
-     - Fix and window deck built. Bench ``flow`` not built (``signoff/pending``: ``review-R5``).
+     - Fix and window deck built; the window is in ``flow/constraint.sdc`` as input delays.
+       Bench ``flow`` runs by hand (``make flow``) and misses both slack rows on other paths;
+       it is not in the configuration yet (``signoff/pending``: ``review-R5``, ``bench-flow``).
    * - R6
      - The frequency detector keeps a band whose fine range ends short of the target; drift
        after training pins the integrator; 63 + 4095/4096 makes the ΔΣ emit 64, which wraps

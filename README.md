@@ -188,6 +188,7 @@ time, both verdicts and the run's time.
 | folder | what |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE on the SKY130 kit: `term`, `slicer`, `clkdiv2`, `deser4`, `dco_array`, `dco_ring`, `clkbuf` (the leaf cells), and the parents `dco.sp` and `lane.sp` |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc` (with the deserialiser's window as input delays) and its scripts |
 | `rtl/` | the logic (`rx_logic` and its modules, `doc/logic.md`), `rtl/cosim/rx_cosim.sv` (its d_cosim wrapper), `rtl/tb/` (Icarus benches and the reset test) |
 | `model/` | the C++ bit-level model around the Verilated logic (`doc/model.md`) |
 | `layout/` | `slicer.py`, the slicer's layout as a klayout.db script (`doc/slicer.md`) |
@@ -203,6 +204,7 @@ time, both verdicts and the run's time.
 | `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): prints its figures, draws `doc/eye_tt.png` |
 | `make test` | the project's tests, the model's build and the slicer's layout, then `signoff run signoff/cirlock.toml` with `signoff run signoff/slicer.toml` beside it, then the pending list (what `.ci/run` calls) |
 | `make layout` | the slicer's layout, `build/layout/slicer.gds` (never committed), and `doc/slicer_layout.png`, from `layout/slicer.py` in KLayout's Python (`$PYTHON_EXE`) |
+| `make flow` | the logic through the kit's stock OpenROAD flow (bench `flow`, `flow/`): setup and hold slack at the slow and fast corners, DRC markers, power at a workload; about 45 minutes, run by hand |
 | `make budget` | the link budget at the three corners (`doc/budget.md`) and the model's bathtub (`doc/margin_scan.png`); runs bench `model` by hand and the offset run where their outputs are missing |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off runs (`make test` first, if there are none) |
 | `make offset` | bench `offset` over 200 mismatch samples at tt (`signoff sim`), then `doc/offset.md` and `doc/offset_histogram.png` |

@@ -247,3 +247,25 @@ Each names the block or bench, what was seen, why, and what changed.
   done test**, so TRAINED does not prove that the phase detector works. Not a fix but a rule: only
   the error rows (the model's lock rows, the lane's errors) do.
 
+## Logic's flow and the budget (flow/, bench/flow.py, bench/budget.py)
+
+- **The routed logic misses setup by 15 ns at the slow corner** (hand run of bench/flow.py at
+  1c33389). Cause: the sequencer's band-step arithmetic (u_fd.count to u_seq.steps) is about
+  21 ns of adders and muxes, more than a whole 14 ns word, and offset_cal decides a trim bit in
+  one clk250 cycle (11.3 ns of logic in 3.5 ns). Fix open: pipeline both in the RTL; the
+  calibration's 15-group skip after each code change leaves room for it.
+- **Every clk250-to-word_clk crossing misses hold by up to 2.4 ns.** Cause: word_clk comes from
+  a divider flop (a dfbbp, for the asynchronous load) and its own tree, 4.56 ns after the clock
+  port against 0.96 ns for clk250's flops; the flow cannot add that much hold delay without
+  breaking setup. Fix open: the word-rate logic on clk250 with a one-in-four enable.
+- **One flow run takes 44 minutes** (2628 s wall, 5941 CPU s on 3 cores), most of it routing and
+  timing repair on a design this far from closure. Fix open: the RTL fixes above; until then the
+  bench is run by hand (`make flow`), not in the sign-off configuration.
+- **OpenSTA refused `output signed [5:0] vote` in the netlist** (STA-0171). Fix:
+  flow/canonicalize.tcl clears the sign flag on the top-level ports; the logic is unchanged.
+- **The budget's loss and ISI entry is -104.5 mV at ff_n40C_1v89** against the plan's -90 mV
+  (`make budget`). Cause, not isolated by a run: the main cursor follows the corner's resistor
+  model (95.6 mV at ff with res_low, 129.4 mV at ss with res_high), likely through the poly
+  termination. Fix open: reallocate in the plan's budget, or trim the termination; the half eye
+  left is 89.5 mV against 50.
+
