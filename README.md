@@ -113,6 +113,8 @@ d_cosim. It starts from the state that the logic reached on the model. The bench
 | DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −182 ps | 619; +59 ps | 609; −146 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
 | channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
 | logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
+| link budget: half eye left; eye width left (`doc/budget.md`) | 104.2 mV; 0.887 UI | 122.2 mV; 0.881 UI | 89.5 mV; 0.896 UI | model and schematic | `make budget` on eba0ed5 | against 50 mV and 0.6 UI; loss and ISI at ff over its allocation (`signoff/pending`) |
+| logic flow: worst setup / hold slack, slow and fast Liberty; DRC markers; power | −14.99 / −2.44 ns (slow), −2.38 / −1.01 ns (fast); 0; 21.76 pJ/bit | | | routed logic | `make flow` by hand on 1c33389 | `flow_setup_slack`, `flow_hold_slack` missed, `flow_drc` met by hand; the bench is not in the configuration (`signoff/pending`) |
 | slicer layout: area, wiring capacitance | 2143.5 µm², 178.2 fF | | | extracted slicer | `signoff/slicer.toml` | |
 
 The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise from the
