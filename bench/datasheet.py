@@ -186,8 +186,8 @@ def reference_table(specs, values, jitter_ps):
         recs = values.get(row)
         ours = f"{worst(by_name[row], recs):.4g} {unit}" if recs else "not measured"
         lines.append(f"| {label} | {theirs} | {ours} (row `{row}`) |")
-    ours = (f"{jitter_ps:.3g} ps rms at 1.0 Gb/s, the data sampling instant about its mean, "
-            "its rms about the mean (model, `doc/budget.md`)" if jitter_ps is not None
+    ours = (f"{jitter_ps:.3g} ps rms at 1.0 Gb/s: the spread of the data sampling instant "
+            "about its mean, worst over the budget's runs (model, `doc/budget.md`)" if jitter_ps is not None
             else "not measured: `make budget` has not been run")
     lines.append(f"| jitter | {JITTER_PAPER} | {ours} |")
     return lines

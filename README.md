@@ -75,7 +75,9 @@ the plan's wire loads. The source column says which:
 signoff's table calls the last "on the schematic", because the other blocks have no layout.
 
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit 82f3db8 (2026-12-20, 43 min 10 s). That run printed:
+clone of commit 82f3db8 (2026-12-20, 43 min 10 s). The clean-clone run of commit cb8b2ba, which adds
+the budget, the datasheet and the flow's files, printed the same figure for every row, and the same
+verdicts, in 45 min 47 s. The run of 82f3db8 printed:
 
 - for `signoff/cirlock.toml`: SIGNOFF OPEN, 22 of 25 rows met, and the 3 flow rows listed in
   `signoff/pending`; all 3 faults were caught;
@@ -124,22 +126,24 @@ corners (slow and cold, fast and hot at low supply, passives against transistors
 on each block's own bench, outside CI. `doc/crossed_corners.md` has them, and `doc/slicer.md` has
 the extracted slicer's trim at ss_n40C_1v71. What they miss stands in `signoff/pending`.
 
-CPU time of each bench in that run, in seconds (each bench's own process and children; the plan's
-budget in brackets):
+CPU time of each bench, in seconds (each bench's own process and children), in the runs of 82f3db8
+and cb8b2ba:
 
 | bench | tt | ss | ff | plan |
 |---|---|---|---|---|
-| lane | 1798 (with the two sign runs) | 1474 | 1718 | 1740 at tt, 1500 otherwise |
-| model | 734 | 739 | 719 | 600 |
-| dco | 142 | 141 | 153 | 240 |
-| dco_time | 681 | 585 | 705 | 720 |
-| logic | 116 | | | 180 |
-| offset | 514 over 30 samples, 19.1 at most a sample | | | |
+| lane | 1798, 2031 (with the two sign runs) | 1474, 1576 | 1718, 1854 | 1740 at tt, 1500 otherwise |
+| model | 734, 800 | 739, 788 | 719, 786 | 600 |
+| dco | 142, 155 | 141, 157 | 153, 168 | 240 |
+| dco_time | 681, 711 | 585, 612 | 705, 725 | 720 |
+| logic | 116, 121 | | | 180 |
+| offset | 514 and 553 over 30 samples, 19.1 and 20.5 at most a sample | | | |
 
-The lane's rows took 1785 s of wall time and the three faults 766 s after them. The slicer's own
-configuration ran beside them. The lane's CPU rose by 11-20 % with the extracted slicers, and the
-model's by 17 %: its trim table now reads each decision 0.9 ns after the clock. Both stand over
-the plan in `signoff/pending` (`bench-cpu`).
+The lane's rows took 1785 s and 1936 s of wall time, and the three faults 766 s after them. The
+slicer's own configuration ran beside them. The second run simulated the same decks. Its CPU
+times are 4-13 % higher, and its wall time is 2.6 minutes longer, over the aim of 45 minutes.
+The lane's CPU rose by 11-20 % with the extracted slicers, and the model's by 17 %: its trim table
+now reads each decision 0.9 ns after the clock. Both stand over the plan in `signoff/pending`
+(`bench-cpu`).
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
