@@ -38,7 +38,7 @@ and keeps it trained across DCO bands.
 
 | port | dir | bits | meaning |
 |---|---|---|---|
-| clk250 | in | 1 | DCO / 4 (the deserialisers' clock) |
+| clk250 | in | 1 | DCO / 2 (clkdiv2: 250 MHz, the deserialisers' clock) |
 | rst_n | in | 1 | asynchronous reset, active low |
 | refclk | in | 1 | 15.625 MHz reference, asynchronous (two-flop synchroniser) |
 | d4, e4 | in | 4, 4 | data and edge groups; d4[0] the earliest bit, e4[k] half a UI after d4[k] |
