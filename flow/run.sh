@@ -6,6 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:?usage: flow/run.sh WORK [CORES]}")
 export TMPDIR=/tmp NUM_CORES=${2:-$(nproc)}
 
+# WORK is emptied, so it must lie under build/
+case "$work" in "$root"/build/?*) ;; *) echo "flow: $work is not under $root/build"; exit 2 ;; esac
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
