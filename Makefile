@@ -85,10 +85,11 @@ pending:
 clean:
 	rm -rf build
 
-# The link budget at the three corners: bench model by hand at each corner and the 30-sample
-# offset run at typical where their outputs are missing, then the model's margin case; writes
-# doc/budget.md and doc/margin_scan.png (bench/budget.py, bench/plot_margin.py). The page is
-# written whatever the verdict; a failing entry fails the target.
+# The link budget at the three corners: bench model and the offset row's 30 samples from make
+# test's sign-off run (or, where it lacks them, from `signoff sim` of both into
+# build/signoff/cirlock.budget), then the model's margin case; writes doc/budget.md and
+# doc/margin_scan.png (bench/budget.py, bench/plot_margin.py). The page is written whatever the
+# verdict; a failing entry fails the target.
 BUDGET_JOBS := 3
 .PHONY: budget
 budget: setup model layout

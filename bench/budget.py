@@ -2,8 +2,10 @@
 """Cirlock link budget"""
 import argparse
 import inspect
+import filecmp
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -25,10 +27,12 @@ TT = "tt_027C_1v80"
 WORK = ROOT / "build" / "work" / "model"
 MODEL = ROOT / "build" / "model" / "cirlock_model"
 LIMITS = ROOT / "signoff" / "cirlock.limits.toml"
-OFFSET_RUN = ROOT / "build" / "signoff" / "cirlock.sim.offset"
+# The runs: make test's sign-off run when it holds both benches, else this page's own
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "cirlock"
+BUDGET_RUN = ROOT / "build" / "signoff" / "cirlock.budget"
+SIM_COMMAND = ["signoff", "sim", "--out", "build/signoff/cirlock.budget", "signoff/cirlock.toml",
+               "model", "offset"]
 OFFSET_SAMPLES = 30
-OFFSET_COMMAND = ["signoff", "sim", "signoff/cirlock.toml", "offset", "--corner", TT,
-                  "--samples", str(OFFSET_SAMPLES)]
 PPMS = {"p300": 300, "m300": -300}
 MARGIN_BITS = 2e6
 RJ_PS = 2.0               # the specification's random jitter, rms
@@ -206,16 +210,42 @@ def run_logged(args, log, env=None):
     return time.time() - start
 
 
-def model_bench(corner):
-    """bench/model.py at the corner when its parameter file or log is missing."""
-    folder = WORK / corner
-    if (folder / "params.txt").exists() and (folder / "model.log").exists():
-        say(f"{corner}: block runs and model from {folder} (already there)")
-        return
+def complete(run):
+    """Whether the run holds bench model at the three corners and the offset row's samples."""
+    model = all((run / "spec" / "model" / c / name).exists() for c in CORNERS
+                for name in ("params.txt", "command.log"))
+    offset = all((run / "spec" / "offset" / f"{TT}_sample_{k}" / "command.log").exists()
+                 for k in range(1, OFFSET_SAMPLES + 1))
+    return model and offset
+
+
+def sign_off_run(cores):
+    """make test's sign-off run, or this page's own through signoff sim (both benches, every
+    corner of their rows: the model at three, the offset's 30 samples at typical)."""
+    for run in (SIGNOFF_RUN, BUDGET_RUN):
+        if complete(run):
+            say(f"bench model and the offset samples from {run}")
+            return run
+    say(f"{' '.join(SIM_COMMAND)} on {cores} cores")
+    log = ROOT / "build" / "work" / "budget" / "signoff_sim.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        run_logged(SIM_COMMAND[:2] + ["-j", str(cores)] + SIM_COMMAND[2:], log)
+    except BudgetError as error:
+        # a failed row still leaves its figures: the page lists a failed sample as a miss
+        say(f"signoff sim: {error}")
+    if not complete(BUDGET_RUN):
+        raise BudgetError(f"{BUDGET_RUN.relative_to(ROOT)} lacks a model corner or an offset sample")
+    return BUDGET_RUN
+
+
+def model_bench(run, corner):
+    """The corner's parameter file and bench model's log from the run, into the budget's folder."""
+    source, folder = run / "spec" / "model" / corner, WORK / corner
     folder.mkdir(parents=True, exist_ok=True)
-    say(f"{corner}: bench/model.py --corner {corner} (block runs and model)")
-    wall = run_logged([sys.executable, str(HERE / "model.py"), "--corner", corner], folder / "model.log")
-    say(f"{corner}: bench model done in {wall:.0f} s wall")
+    for name, to in (("params.txt", "params.txt"), ("command.log", "model.log")):
+        if not (folder / to).exists() or not filecmp.cmp(source / name, folder / to, shallow=False):
+            shutil.copy2(source / name, folder / to)
 
 
 def margin_case(corner, label):
@@ -233,36 +263,18 @@ def margin_case(corner, label):
                 "--rj-ps", str(RJ_PS), "--csv", str(csv)], log)
 
 
-def offset_run(cores):
-    """The 30-sample offset run at typical, when a sample of it is missing."""
-    have = all((OFFSET_RUN / "spec" / "offset" / f"{TT}_sample_{k}" / "command.log").exists()
-               for k in range(1, OFFSET_SAMPLES + 1))
-    if have:
-        say(f"offset: {OFFSET_SAMPLES} samples from {OFFSET_RUN} (already there)")
-        return
-    say(f"offset: {' '.join(OFFSET_COMMAND)} on {cores} cores")
-    log = ROOT / "build" / "work" / "budget" / "offset.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    args = OFFSET_COMMAND[:2] + ["-j", str(cores)] + OFFSET_COMMAND[2:]
-    try:
-        run_logged(args, log)
-    except BudgetError as error:
-        # the page lists a failed sample as it lists any other; the run's verdict is in its log
-        say(f"offset: {error}")
-
-
-def read_offset():
+def read_offset(run):
     """Worst residual of the 30 samples (mV), its sample, and the slicer netlist's kind; a
     sample without figures fails the entry."""
-    samples = plot_offset.read_run(OFFSET_RUN, TT, OFFSET_SAMPLES)
+    samples = plot_offset.read_run(run, TT, OFFSET_SAMPLES)
     failed = [s for s in samples if not s["figures"]]
     if failed:
         raise BudgetError(f"offset: {len(failed)} of {OFFSET_SAMPLES} samples gave no figures "
                           f"(first: sample {failed[0]['sample']}: {failed[0]['why']})")
-    source, netlist = plot_offset.netlist_source(OFFSET_RUN)
+    source, netlist = plot_offset.netlist_source(run)
     residual, k = worst([s["figures"]["residual_mv"] for s in samples])
     kind = "extracted slicer" if source.startswith("extracted") else "schematic"
-    return {"residual_mv": abs(residual), "sample": samples[k]["sample"], "source": source, "kind": kind,
+    return {"run": Path(run), "residual_mv": abs(residual), "sample": samples[k]["sample"], "source": source, "kind": kind,
             "netlist": netlist, "raw_sigma_mv": float(np.std([s["figures"]["raw_mv"] for s in samples], ddof=1))}
 
 
@@ -355,7 +367,7 @@ def corner_budget(corner, params, blocks, margins, offset, eye_mv, width_ui):
 
 SOURCES = {
     "launch": ("bench source", "the block runs' transmitters (prbs.pwl, driver 100 ohm into 100 ohm)"),
-    "main": ("schematic", "block runs' pulse run (front run), bench `model` by hand"),
+    "main": ("schematic", "block runs' pulse run (front run) in bench `model`"),
     "isi": ("schematic", "block runs' pulse run: |cursors| one UI apart from the pulse centre, the main one apart"),
     "loss_isi": ("schematic", "block runs' pulse run"),
     "noise_rms": ("schematic", "block runs' noise run"),
@@ -396,6 +408,16 @@ def scan_centre(figures):
     return (figures["h_left_ps"] + figures["h_right_ps"]) / 2
 
 
+def blocks_kind(offset):
+    """The block runs' source: the blocks' schematics, with the slicer the run's."""
+    return "schematic, slicer extracted" if offset["kind"] == "extracted slicer" else "schematic"
+
+
+def run_name(offset):
+    path = Path(offset["run"])
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
     corners = list(tables)
     lines = [
@@ -420,7 +442,7 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
         for c in corners:
             _, _, value, _, _, fails = tables[c][i]
             cells.append(fmt(value, unit) + (" FAIL" if fails else ""))
-        source = SOURCES[key][0]
+        source = blocks_kind(offset) if SOURCES[key][0] == "schematic" else SOURCES[key][0]
         if key == "offset":
             source = f"{offset['kind']}, the tt figure at every corner"
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {bound_text(key, bound, unit)} | {source} |")
@@ -436,13 +458,14 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
         "|---|---|---|",
     ]
     for key, label, *_ in first:
-        kind = offset["kind"] if key == "offset" else SOURCES[key][0]
+        kind = offset["kind"] if key == "offset" else \
+            blocks_kind(offset) if SOURCES[key][0] == "schematic" else SOURCES[key][0]
         lines.append(f"| {label} | {kind} | {SOURCES[key][1]} |")
     lines += [
         "",
-        "The block runs are bench `model`'s, run by hand (`bench/model.py --corner C`) on the",
-        "blocks' SPICE, the slicer's schematic among them; the offset is bench `offset` through",
-        f"`signoff sim` on the slicer's {offset['source']} ({offset['netlist']}), at tt_027C_1v80",
+        f"The block runs are bench `model`'s in the sign-off run `{run_name(offset)}`, on the",
+        f"blocks' SPICE with the slicer's {offset['source']} ({offset['netlist']}); the offset is",
+        "the same run's bench `offset`, the row's 30 mismatch samples at tt_027C_1v80",
         f"alone: its worst residual, {offset['residual_mv']:.2f} mV (sample {offset['sample']}; raw",
         f"sigma {offset['raw_sigma_mv']:.2f} mV), stands for the other corners, where no offset run",
         "was made. The model's entries come from its `margin` case on each corner's parameter file:",
@@ -498,11 +521,11 @@ def page(tables, offset, commit, runs, cpu, scan_png, eye_mv, width_ui):
         "|---|---|---|",
     ]
     for c in corners:
-        lines.append(f"| block runs and model, {c} | `bench/model.py --corner {c}` | "
+        lines.append(f"| block runs and model, {c} | bench `model` in `{run_name(offset)}` | "
                      f"{cpu[c]['blocks']:.0f} s and {cpu[c]['model']:.0f} s |")
         lines.append(f"| margin case, {c} | `cirlock_model params.txt margin --ppm +/-300 --bits 2e6` | "
                      f"{cpu[c]['margin']:.0f} s (two runs) |")
-    lines.append(f"| offset, tt_027C_1v80 | `{' '.join(OFFSET_COMMAND)}` | {cpu['offset']:.0f} s (30 samples) |")
+    lines.append(f"| offset, tt_027C_1v80 | bench `offset` in `{run_name(offset)}` | {cpu['offset']:.0f} s (30 samples) |")
     return "\n".join(lines) + "\n"
 
 
@@ -516,15 +539,15 @@ def main():
     if not MODEL.exists():
         raise BudgetError(f"no model at {MODEL}: make model")
 
+    run = sign_off_run(max(1, args.jobs))
+    for c in CORNERS:
+        model_bench(run, c)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for future in [pool.submit(model_bench, c) for c in CORNERS]:
-            future.result()
         jobs = [pool.submit(margin_case, c, label) for c in CORNERS for label in PPMS]
         for future in jobs:
             future.result()
-    offset_run(max(1, args.jobs))
 
-    offset = read_offset()
+    offset = read_offset(run)
     eye_mv, width_ui = spec_limit("eye_height"), spec_limit("eye_width")
     tables, runs, cpu = {}, {}, {}
     for c in CORNERS:
@@ -536,12 +559,12 @@ def main():
         for key, label, value, unit, bound, fails in tables[c]:
             print(f"budget_{key}_{c.split('_')[0]} = {value:.6g}" + ("   # FAIL" if fails else ""),
                   flush=True)
-    cpu["offset"] = sum(s["figures"]["cpu_s"] for s in plot_offset.read_run(OFFSET_RUN, TT, OFFSET_SAMPLES))
+    cpu["offset"] = sum(s["figures"]["cpu_s"] for s in plot_offset.read_run(run, TT, OFFSET_SAMPLES))
 
     import plot_margin  # noqa: E402
     csvs = {PPMS[label]: WORK / SCAN_CORNER / f"margin_{label}.csv" for label in PPMS}
     title = (f"model margin case at {SCAN_CORNER}, {MARGIN_BITS:.0e} bits after training, estimates at "
-             f"{RJ_PS:g} ps rms jitter; block runs by hand (schematic); commit {plot_offset.describe_commit()}")
+             f"{RJ_PS:g} ps rms jitter; block runs of {run_name(offset)} ({blocks_kind(offset)}); commit {plot_offset.describe_commit()}")
     plot_margin.plot(csvs, args.png, title)
     rel_png = args.png.name if args.png.parent == args.md.parent else str(args.png)
     args.md.write_text(page(tables, offset, plot_offset.describe_commit(), runs, cpu, rel_png, eye_mv, width_ui))

@@ -157,13 +157,31 @@ def test_read_corner_missing_and_garbled():
 
 
 def test_read_offset_missing():
-    saved = budget.OFFSET_RUN
     folder = Path(tempfile.mkdtemp())
     try:
-        budget.OFFSET_RUN = folder
-        checks.raises(budget.BudgetError, budget.read_offset)
+        checks.raises(budget.BudgetError, budget.read_offset, folder)
     finally:
-        budget.OFFSET_RUN = saved
+        shutil.rmtree(folder)
+
+
+def test_complete_run_needs_every_corner_and_sample():
+    folder = Path(tempfile.mkdtemp())
+    try:
+        for c in budget.CORNERS:
+            (folder / "spec" / "model" / c).mkdir(parents=True)
+            for name in ("params.txt", "command.log"):
+                (folder / "spec" / "model" / c / name).write_text("x\n")
+        for k in range(1, budget.OFFSET_SAMPLES + 1):
+            sample = folder / "spec" / "offset" / f"{budget.TT}_sample_{k}"
+            sample.mkdir(parents=True)
+            (sample / "command.log").write_text("x\n")
+        assert budget.complete(folder)
+        (folder / "spec" / "offset" / f"{budget.TT}_sample_30" / "command.log").unlink()
+        assert not budget.complete(folder), "a run without sample 30 was complete"
+        (folder / "spec" / "offset" / f"{budget.TT}_sample_30" / "command.log").write_text("x\n")
+        (folder / "spec" / "model" / "ff_n40C_1v89" / "params.txt").unlink()
+        assert not budget.complete(folder), "a run without ff's parameters was complete"
+    finally:
         shutil.rmtree(folder)
 
 
