@@ -93,7 +93,7 @@ Each names the block or bench, what was seen, why, and what changed.
   the first netlists had no junction capacitance. Fix: areas on every device of clkdiv2 and
   deser4 (design review D4); the window still holds +/-1.66 ns.
 
-## Logic and its co-simulation (rtl/, bench/blocks/cosim_smoke.sp, bench/lane.py)
+## Logic and its co-simulation (rtl/, rtl/cosim/rx_cosim.sv, bench/lane.py)
 
 - **A single 51-bit d_cosim output made ngspice spin without progress (10 CPU minutes in the smoke
   deck, 15 in the first behavioural lane run); a 33-bit port lost its low bits.** Cause: ivlng
@@ -114,6 +114,12 @@ Each names the block or bench, what was seen, why, and what changed.
   integrator adder.
 - **A held band register became an SR latch that sky130hd cannot map.** Fix: `band_up`/`band_dn`
   inputs (tied low until the sequencer drives them).
+- **The hand smoke deck of the co-simulation (bench/blocks/cosim_smoke.sp, outside CI) fell behind
+  the wrapper**: it fed d_cosim 11 input bits without refclk and read 51 outputs, after
+  rtl/cosim/rx_cosim.sv had grown to din[11:0] and 78 outputs in three ports. Cause: no run
+  exercised it. Fix: the deck was removed; tests/test_rx_cosim.py runs the wrapper through ngspice's
+  d_cosim in every CI run (state load and vector order), and the lane's sign runs check the
+  votes' sign in the transistor lane.
 
 ## Lane (bench/lane.py, bench/behav/)
 
