@@ -47,11 +47,91 @@ at ss and leak ≤ 1 mV, and budgets τ at 10 ps.
 | ff_027C_1v80 | 114.7 | 16.3 / 22.7 / 39.8 | 3.9 | 0.062 | 0.900 |
 
 - At ss_n40C_1v71 the series switch misses the plan's 100 Ω (143.5 Ω at 0.9 V, 1.5 kΩ at the top
-  of a 100 mV swing) and τ is 23.5 ps. No small change mends it: a low-Vt pfet (l = 0.35 µm) gave
-  130 Ω and 554 Ω, a 150 µm nfet 96 Ω and 1.1 kΩ with τ 19.2 ps. It stands on the pending list
-  (`term-switch-ss-cold`). Whether the lane's eye closes there is not run.
+  of a 100 mV swing) and τ is 23.5 ps; at ss_105C_1v71 τ is 14.4 ps against the plan's 10 ps.
+  Five attempts on copies of the cell follow (`term-switch-ss-cold`, `term-switch-rc-ss` on the
+  pending list). The third, a switched p-well, meets both at every corner run.
 - The termination is poly alone and follows the resistor corner and the temperature: 82 to 125 Ω
   across these corners. No limit holds it; the lane's eye rows at ss and ff carry its effect.
+  Its effect on the budget's loss entry is isolated below.
+
+### Attempts on the series switch
+
+Each attempt is a copy of `spice/term.sp` with one change, run through `bench/blocks/term_tb.sp`
+with the corner's header from `bench/hand/header.sh` (hand runs on commit 4680d51, schematic,
+outside CI; the copies are not in the repository). Figures are at ss_n40C_1v71 and then at
+ss_105C_1v71, with the columns of the table above.
+
+| attempt | change from `spice/term.sp` | R_on 0.8 / 0.9 / 1.0 V (Ω) | τ (ps) | leak (mV) |
+|---|---|---|---|---|
+| product | none | 35.1 / **143.5** / **1518**; 42.8 / 85.6 / 228 | **23.5**; **14.4** | 0.170; 0.166 |
+| 1, low-Vt pfet | the pfets pfet_01v8_lvt w = 20, l = 0.35 | 34.8 / **130.3** / **554**; 41.7 / 81.4 / 208 | **22.9**; **14.9** | 0.171; 0.168 |
+| 2, wider nfet | the nfets 150 µm (15 fingers) | 23.4 / 96.3 / **1118**; 28.6 / 58.1 / 166 | **19.4**; **12.2** | 0.304; 0.300 |
+| 3, switched p-well | each nfet in its own p-well over deep n-well at vdd; an nfet_01v8_lvt 2/0.15 (gate cal_b) ties the well to its pad while cal = 0, one of 60/0.15 (gate cal) to vss while cal = 1 | 21.0 / 41.2 / 169; 30.9 / 47.4 / 90.2 | 7.0; 8.4 | 0.454; 0.630 |
+| 4, switched p-well and low-Vt pfet | attempt 3 with the pfets of attempt 1 | 20.9 / 40.0 / 140; 30.4 / 46.1 / 86.9 | 7.4; 8.9 | 0.457; 0.633 |
+| 5, boosted gate | the nfets' gate at vdd + 0.9 V while cal = 0, from an ideal source | 6.6 / 6.9 / 7.3; 10.8 / 11.3 / 12.1 | 1.2; 2.1 | 0.170; 0.166 |
+
+Attempt 3 at the other corners (R_on 0.8 / 0.9 / 1.0 V, τ, leak): tt_027C_1v80 16.3 / 21.7 /
+34.3 Ω, 3.8 ps, 0.26 mV; ff_n40C_1v89 9.2 / 11.2 / 14.8 Ω, 1.9 ps, 0.09 mV; ff_105C_1v71 22.0 /
+29.9 / 47.5 Ω, 5.2 ps, 0.22 mV; ss_027C_1v80 18.9 / 26.4 / 46.0 Ω, 4.6 ps, 0.38 mV; ff_027C_1v80
+14.1 / 18.0 / 26.0 Ω, 3.1 ps, 0.16 mV.
+
+- Attempts 1 and 2 fail for one reason: at −40 °C the nfet's threshold under 0.9 V of
+  source-body bias leaves almost no overdrive from 1.71 V of gate. A pfet at mid-rail adds little
+  even at low Vt, and more nfet width brings its own capacitance.
+- Attempt 3 takes the source-body bias away: with the well at its pad, R_on at 0.9 V falls to
+  41 Ω at ss_n40C_1v71, and the drain junction's capacitance goes to the pad, not to ground.
+  It is the only
+  attempt that meets R_on ≤ 100 Ω at 0.9 V, τ ≤ 10 ps and leak ≤ 1 mV at every corner of the
+  table above. The well must go to vss during calibration: tied to the pad for good, the
+  junctions couple the pads to inp and inn with the switch off, and the leak was 91.8 mV. The
+  well's switch to vss sets the leak: 2 µm gave 6.5 and 7.7 mV, 20 µm 1.03 and 1.48 mV, 60 µm
+  0.45 and 0.63 mV (ss_n40C_1v71 and ss_105C_1v71).
+- The well's junction to the deep n-well is a linear 58 fF in these runs, the kit diode's
+  (sky130_fd_pr__model__parasitic__diode_pw2dn, 130 µm² and 46 µm, both guessed for a well around
+  ten 10 µm fingers, no layout) capacitance at 0.8 V reverse bias, ss_n40C_1v71, from an ac run.
+  It loads the pad, which τ (pad driven by an ideal source) does not see; the pulse runs below do.
+- Attempt 5 needs a charge pump that is not designed, and its 2.6 to 2.8 V gate is more than a
+  1.8 V device takes once the pads sit low (a far end off or in reset). It shows how much of the
+  miss is gate drive; it is not a candidate as run.
+- The lane's pulse sees little of any of this. The block runs' pulse run (`front_run` of
+  `bench/blockruns.py`: transmitter, channel, the term, 40 fF and the four schematic slicers)
+  with the product and with attempt 3 gives main cursors of 129.4 and 129.1 mV, sums of the
+  other cursors 0.19 and 0.27 mV at ss_105C_1v71, and 119.3 and 118.2 mV, 0.38 and 0.15 mV at
+  ss_n40C_1v71. Taking τ from 23.5 to 7.0 ps moved the main cursor by −1.1 mV (the well's
+  capacitance at the pad): at 1 Gb/s the channel, not τ, sets the pulse.
+
+### The termination's resistance and the budget's loss entry
+
+The budget (`doc/budget.md`) reads a loss and ISI of −104.5 mV at ff_n40C_1v89 against the
+plan's −90 mV (Cirlock architecture, Budgets). The same pulse run at ff_n40C_1v89 on commit
+4680d51 (schematic):
+
+| run at ff_n40C_1v89 | R at the pads (Ω) | main cursor (mV) | other cursors (mV) | loss and ISI (mV) |
+|---|---|---|---|---|
+| product | 82.0 | 95.6 | 0.08 | **−104.5** |
+| termination poly 1.22 times longer (l = 4.988 µm) | 100.0 | 110.7 | 0.12 | −89.4 |
+
+The termination's resistance makes the whole miss: at tt's 100 Ω the main cursor is tt's
+(110.8 mV) to 0.1 mV. The channel's DC resistance (80 Ω a line, 160 Ω for the pair) and the
+transmitter's 100 Ω form a divider with it, so the main cursor is close to
+400 mV · R / (100 Ω + 160 Ω + R) at every corner: 95.9 mV for 82 Ω, 111.1 mV for 100 Ω, 129.6 mV
+for 124.6 Ω.
+
+The same longer poly, kept at every corner, is the one attempt made at a mend (a resistor
+choice): 121.9 Ω at tt_027C_1v80 and 152 Ω at ss_105C_1v71. The pulse run gives a loss and ISI of
+−72.9 mV at tt_027C_1v80 (other cursors 0.19 mV), −53.2 mV at ss_105C_1v71 (0.39 mV) and
+−89.4 mV at ff_n40C_1v89, so it meets the allocation at the three corners, by 0.6 mV at ff. It
+no longer terminates the line in 100 Ω: the reflection coefficient is 0.10 at tt and 0.21 at
+ss_105C_1v71. Here the reflection dies in the transmitter's matched 100 Ω after a 10 dB round
+trip; a transmitter that is not matched would send it back as ISI.
+
+For review, the allocation is the better place to change. The −90 mV is the channel's 5.24 dB
+at exactly 100 Ω (200 mV · (1 − 10^(−5.24/20)) = 90.6 mV), so it holds nothing for the poly's
+spread of −18 to +25 % across the corners (82 to 125 Ω). At ff_n40C_1v89 the half eye left is
+89.5 mV against 50 mV, so the spread fits the eye. A trim code would need an absolute reference,
+which the slice has none of (no precise resistor, and calibration measures offsets only), or a
+production step; a higher poly gives up the match. The budget would carry the termination's
+spread in its loss entry (−105 mV at ff_n40C_1v89) or as a line of its own (−15 mV).
 
 ## Slicer (`spice/slicer.sp`, decks `bench/blocks/slicer_tb.sp` and `slicer_trim.sp`)
 
@@ -102,6 +182,62 @@ with 40 ps edges and loads q with its own capacitors, so its clock-to-q is not t
 - Clock-to-q at ss_n40C_1v71 reaches 794 ps at 1 mV. That leaves about 200 ps of the UI to the
   deserialiser flop that retimes the slicer. The slicer and the deserialiser were not run
   together at that corner.
+
+### Why the trim range falls at slow, cold corners
+
+Hand runs of `bench/blocks/slicer_trim.sp` on commit 4680d51, schematic (`spice/slicer.sp`,
+varactors 1.4 times the first widths), each with one corner setting moved from tt_027C_1v80
+(headers from `bench/hand/header.sh` with the temperature or supply changed; ss_027C_1v80 here
+has high passives, which the slicer does not use). The offset per fF is the offset at code zero
+with an ideal 5 fF capacitor added on xp alone; I/gm is the input pair's (nfet_01v8_lvt 4/0.15)
+at the start of integration, an operating point at 0.9 V gate, 50 mV source and 1.2 V drain.
+
+| corner | trim range (mV) | against tt | offset per fF on xp (mV) | pair's I/gm (mV) | pair's Vt (V) |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | +58.8 / −58.7 | 1.00 | 8.00 | 167 | 0.548 |
+| tt, −40 °C, 1.80 V | +52.8 / −53.0 | 0.90 | 7.21 | 139 | 0.623 |
+| tt, 27 °C, 1.71 V | +55.5 / −55.4 | 0.94 | not run | not run | not run |
+| ss, 27 °C, 1.80 V | +48.3 / −47.9 | 0.82 | 6.45 | 126 | 0.612 |
+| ss, −40 °C, 1.80 V | +42.3 / −41.9 | 0.72 | not run | not run | not run |
+| ss_n40C_1v71 | +38.1 / −38.6 | 0.65 | 5.28 | 101 | 0.683 |
+
+- The varactors give the same capacitance step at every corner: the bit-4 unit (nfet_01v8
+  1.175/0.29) is 3.07 fF on and 1.07 fF off at tt_027C_1v80 and 3.06 and 1.06 fF at ss_n40C_1v71,
+  with its gate at vdd (ac runs).
+- What falls is the input that a capacitance step is worth. A fixed 5 fF on xp moves the offset
+  by 0.66 of its tt value at ss_n40C_1v71, the range by 0.65, and the two agree at each corner
+  run. The pair discharges xp and xn until the cross-coupled nfets turn on; a capacitance
+  imbalance ΔC/C is balanced by a current imbalance of the same fraction, which takes an input
+  of (ΔC/C)·(I/gm). Slow and cold raise the low-Vt threshold from 0.55 to 0.68 V, so at the
+  fixed 0.9 V common mode the pair runs closer to threshold and I/gm falls from 167 to 101 mV;
+  the lower supply takes another 9 %.
+- So the range of a capacitive trim follows the pair's overdrive. More varactor raises it at
+  every corner alike (its LSB and its load too), and on the drawn slicer wider units level off
+  (`slicer-trim-extracted`). A trim that is a voltage at the input, or a common mode with more
+  overdrive, would not fall this way; neither was run. Whether ±25 mV is enough at
+  ss_n40C_1v71 depends on the raw offset there, which no mismatch run has measured.
+
+The three recorded varactor attempts (`slicer-trim-extracted`) were judged at tt only. The
+schematic deck cannot tell the first two apart: they differ in the varactor column's wiring,
+which the schematic does not carry, and both use the 1.0 times varactors. So each commit's
+`layout/slicer.py` was drawn again and extracted (`signoff extract signoff/slicer.toml slicer`,
+in a copy of that commit), and the same deck run on it:
+
+| attempt | commit | tt_027C_1v80 (mV) | ss_n40C_1v71 (mV) | LSB at ss_n40C_1v71 (mV) |
+|---|---|---|---|---|
+| 1, compact redraw, varactors 1.0 times | e3cae24 | +37.7 / −37.9 | **+23.7 / −22.8** | 0.44 |
+| 2, shorter varactor column | f69906d | +39.5 / −39.6 | **+24.5 / −25.1** | 0.94 |
+| 3, varactors 1.4 times wider | ddb8ecf | +44.0 / −44.6 | **+26.5 / −24.3** | 0.91 |
+| the drawn slicer now | e52c243 (the same at 4680d51) | +44.3 / −44.9 | **+26.8 / −24.6** | 0.91 |
+| schematic, varactors 1.0 times | e3cae24, f69906d | +52.3 / −52.3 | **+35.4 / −35.3** | 1.27 |
+| schematic, varactors 1.4 times | 4680d51 | +58.8 / −58.7 | **+38.1 / −38.6** | 1.63 |
+
+- Every attempt keeps about 0.6 of its tt range at ss_n40C_1v71 (0.57 to 0.63 extracted, 0.65
+  to 0.68 schematic); the best is the drawn slicer now, +26.8 / −24.6 mV. The drawn slicers lose
+  a little more than the schematic, and the 1.4 times ones turn asymmetric (offset at code zero
+  −0.8 mV); not isolated by a run.
+- Attempt 1's codes ±1 move the offset by 0.44 mV at ss_n40C_1v71 (1.33 mV at tt); not isolated
+  by a run.
 
 ## Divider and deserialiser (`spice/clkdiv2.sp`, `spice/deser4.sp`, deck `bench/blocks/deser_tb.sp`)
 

@@ -75,13 +75,32 @@ Each names the block or bench, what was seen, why, and what changed.
   14.4). Cause: at -40 C the slow nfet_01v8_lvt keeps too high a threshold under 0.9 V of
   source-body bias for its 0.81 V of gate drive, and the pfet_01v8 is barely on at mid-rail.
   Tried: a pfet_01v8_lvt (l = 0.35) in place of the pfet, 130 and 554 ohm; the nfet at 150 um,
-  96 ohm and 1.1 kohm with tau 19.2 ps (more width brings its own capacitance). Open: a larger
-  change (a lower common mode for the switch, or a boosted gate) is needed; on the pending list.
+  96 ohm and 1.1 kohm with tau 19.2 ps (more width brings its own capacitance). Third attempt,
+  on a copy of the cell: each nfet in a p-well over deep n-well, the well switched to its pad
+  while cal = 0 and to vss while cal = 1: 41 ohm, 169 ohm and tau 7.0 ps at ss_n40C_1v71, 47 ohm
+  and 8.4 ps at ss_105C_1v71, leak 0.63 mV at most (doc/crossed_corners.md). Not in the product;
+  on the pending list until it is taken in.
+- **A series nfet with its well tied to its pad leaked 91.8 mV to the slicer side with cal = 1**
+  (hand deck bench/blocks/term_tb.sp, ss_n40C_1v71, a copy of the cell). Cause: the drain and
+  source junctions couple the pad to inp and inn whether the channel is on or not. Fix: the well
+  switched to vss during calibration; a 2 um switch left 7.7 mV, 20 um 1.48 mV, 60 um 0.63 mV.
+- **The kit's p-well to deep n-well diode stopped the term deck's transient at its first step**
+  ('timestep too small'; its op and ac ran). Cause: not isolated by a run. Fix in the attempt:
+  the junction's capacitance at 0.8 V reverse bias (58 fF, from an ac run on the kit diode) as a
+  linear capacitor.
+- **The budget's loss and ISI entry read -104.5 mV at ff_n40C_1v89 against -90 mV.** Cause,
+  isolated by the block runs' pulse run: the termination poly at 82 ohm there; with the poly
+  lengthened to 100 ohm at that corner the entry is -89.4 mV. Open: the plan's allocation holds
+  nothing for the poly's spread (doc/crossed_corners.md); on the pending list.
 - **The trim reached only +/-35.4 mV at ss_n40C_1v71** (+/-43.6 mV at ss_027C_1v80 with low
   passives, +/-52.5 mV at tt, +/-67.6 mV at ff_105C_1v71); the LSB scales with it (1.27 mV
-  against 1.84 mV at tt). Cause, not isolated by a run: the offset that a varactor step makes
-  follows the input pair's integration, which is slowest at slow, cold corners. Open: on the
-  pending list; the offset bench's mismatch run decides how much range is needed.
+  against 1.84 mV at tt). Cause, isolated by runs of bench/blocks/slicer_trim.sp: the varactors'
+  step is the same (2.00 fF for the bit-4 unit at tt and at ss_n40C_1v71), but a fixed 5 fF on xp
+  moves the offset 0.66 as far at ss_n40C_1v71, as the range falls by 0.65: the offset that a
+  capacitance imbalance makes is (dC/C)(I/gm), and the input pair's I/gm falls from 167 to
+  101 mV as its threshold rises from 0.55 to 0.68 V. The drawn slicer keeps +26.8/-24.6 mV there,
+  and its three earlier layouts 23 to 26 mV. Open: on the pending list; the offset bench's
+  mismatch run decides how much range is needed.
 - **The deserialiser's hand deck printed 17 'measure ... out of interval' errors a run**, so the
   bench runner (bench/spicerun.py) refused it at every corner. Cause: its loops ended on a measure
   that found no further edge. Fix: every edge is searched for in a window where it must lie
