@@ -131,39 +131,112 @@ divider delay runs from ck0's rising edge to clk250's.
 
 You run the DCO's law at every crossed corner with `make dco-crossed` (bench `dco`, the DC array
 currents composed with the ring's f(I); Cirlock architecture, DCO). The design is the centred DCO
-(design review D1: mirror diode MP1 and RFIX 6 % larger, the law 3.2 % slower than the first cut).
-Every figure below is schematic, from one run of `bench/dco.py` at the corner; the CPU column is
-that run's ngspice CPU time.
+(design review D1) with three mends recorded below: fine cells of poly behind their switches,
+mirror diodes MN1 and MN2 four times wider with the ladder rescaled, and filtered band-leg gates.
+Every figure below is schematic. The three signed-off corners come from `signoff sim
+signoff/cirlock.toml dco --corner CORNER`, the crossed ones from one run of `bench/dco.py
+--workers 2` at the corner with the hand header of `bench/hand/header.sh`; the CPU column is that
+run's ngspice CPU time.
 
 | corner | band of 500 MHz | code | margin (%) | max fine step (%) | max / median | least overlap (fine steps) | least fine range (%) | proportional step (fine steps) | range (MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 3 | 53.0 | 1.65 | 0.168 | 1.04 | 14.9 | 10.5 | 0.60 | 364.9-691.5 | 109 |
-| ss_105C_1v71 | 7 | 46.0 | 2.63 | 0.165 | 1.08 | 12.7 | 10.0 | 0.57 | 272.6-513.2 | 116 |
-| ff_n40C_1v89 | 0 | 15.2 | 2.50 | 0.183 | 1.06 | 17.1 | 11.2 | 0.44 | 487.5-933.9 | 116 |
-| ss_n40C_1v71 | 5 | 46.8 | 3.19 | **0.214** | 1.08 | 16.6 | 12.8 | 0.51 | 290.6-616.7 | 150 |
-| ff_105C_1v71 | 4 | 48.6 | 2.15 | 0.160 | 1.12 | **9.9** | 9.2 | 0.57 | 346.8-634.3 | 142 |
-| ff_105C_1v89 | 3 | 30.8 | 4.43 | 0.158 | 1.07 | 12.8 | 9.7 | 0.56 | 383.5-700.4 | 136 |
-| ss_105C_1v71_rclow | 6 | 20.0 | 2.41 | 0.158 | 1.16 | **7.7** | 8.6 | 0.39 | 312.5-570.1 | 155 |
-| ff_n40C_1v89_rchigh | 1 | 51.2 | 2.15 | **0.249** | 1.31 | 20.4 | 12.4 | 0.75 | 419.2-824.8 | 164 |
+| tt_027C_1v80 | 3 | 53.7 | 1.53 | 0.165 | 1.03 | 14.2 | 10.4 | 0.64 | 365.0-690.7 | 152 |
+| ss_105C_1v71 | 7 | 43.4 | 3.01 | 0.159 | 1.04 | 12.3 | 9.9 | 0.59 | 273.8-515.1 | 143 |
+| ff_n40C_1v89 | 0 | 19.6 | 3.06 | 0.173 | 1.03 | 15.6 | 10.8 | 0.49 | 484.7-925.3 | 145 |
+| ss_n40C_1v71 | 5 | 55.2 | 1.47 | 0.199 | 1.03 | 14.4 | 12.3 | 0.59 | 287.3-606.6 | 156 |
+| ff_105C_1v71 | 4 | 36.6 | 4.10 | 0.155 | 1.03 | 12.5 | 9.6 | 0.54 | 351.7-645.8 | 134 |
+| ff_105C_1v89 | 3 | 24.3 | 3.55 | 0.155 | 1.03 | 13.3 | 9.8 | 0.56 | 387.0-707.4 | 132 |
+| ss_105C_1v71_rclow | 6 | 6.8 | 0.97 | 0.153 | 1.04 | **11.9** | **9.2** | 0.35 | 317.1-582.0 | 138 |
+| ff_n40C_1v89_rchigh | 2 | 18.9 | 3.12 | 0.179 | 1.03 | 15.7 | 11.1 | 0.62 | 413.6-804.1 | 168 |
 
 The margin is 500 MHz's distance to the nearer end of the best band's fine range, in % of
 500 MHz (locked row `dco_band`: at least 0.5 % at the three signed-off corners). The range of
-every crossed corner lies inside the range between the signed-off ss and ff corners (272.6 to
-933.9 MHz), and 500 MHz lies at least 2.15 % inside a band at every corner, crossed ones
-included. The ring's mismatch takes little of that: 20 seeded mismatch samples of dco_ring and
-clkbuf at the 500 MHz current at typical (`bench/dco_ring_mismatch.py`, seeds 1 to 20) spread the
-frequency by 0.49 % (one sigma), 0.96 % at worst.
+every crossed corner lies inside the range between the signed-off ss and ff corners (273.8 to
+925.3 MHz), and 500 MHz lies 3.0 % (of 500 MHz) below the top of the slowest corner's range and
+3.1 % above the bottom of the fastest's. At ss_105C_1v71 with low passives 500 MHz falls between
+two bands (0.97 %, within the 11.9-step overlap); everywhere else the margin is 1.47 % or more.
+The ring's mismatch: 20 seeded mismatch samples of dco_ring and clkbuf at the 500 MHz current at
+typical (`bench/dco_ring_mismatch.py`, seeds 1 to 20) spread the frequency by 0.49 % (one sigma),
+0.96 % at worst; that run was made before the mends and not repeated (the mends leave the ring
+and clkbuf as they were).
 
-Bold figures miss a limit that the specification sets at the signed-off corners (0.2 % fine
-step) or a rule of the plan (design review R1: at least 12 fine steps of overlap, a fine range of
-at least 9.5 %). They are recorded here with their cause; none is mended yet.
+Bold figures miss a rule of the plan (design review R1: at least 12 fine steps of overlap, a fine
+range of at least 9.5 %). The limit that the specification sets at the signed-off corners, a fine
+step of at most 0.2 %, is now met at every crossed corner.
 
-| corner | what is missed | cause | mend |
-|---|---|---|---|
-| ss_n40C_1v71 | fine step 0.214 % (0.2 %) | the ring's f(I) is steeper when slow and cold (vring closer to the low-Vt threshold): every percentage step grows with it, the band steps to 9.3-9.5 % and the fine range to 12.8-13.5 % | open: a ring whose f(I) exponent moves less with temperature. A fine step 7 % smaller would meet 0.2 % here but cut the overlap at ff_105C_1v71 to about 6 steps, below the hand-off's codes 4 and 59 |
-| ff_n40C_1v89_rchigh | fine step 0.249 %, largest step 1.31x the median (fine range 12.4-12.9 %) | the fine cells are static PMOS and the row-to-row elements poly: strong PMOS against high-resistance poly moves the ladder's fixed point and enlarges the step; the band steps stay at 8.2-8.5 % | open: cells whose resistance is poly as well (a poly resistor behind each cell's switch), so that the ladder is a ratio of like resistors |
-| ss_105C_1v71_rclow | overlap 7.7 fine steps (12), fine range 8.6-9.0 % (9.5 %) | the same ratio the other way: weak PMOS against low-resistance poly shrinks the fine range while the band steps stay at 7.6-7.8 % | the same as above |
-| ff_105C_1v71 | overlap 9.9 fine steps (12) | the ring's f(I) is flatter when fast and hot, so the fine range falls to 9.2-9.5 % against band steps of 7.5-7.9 % | the same as for ss_n40C_1v71 |
+### Before the mends
 
-The fault that the crossed corners could hide, a band that does not hold 500 MHz, does not
-occur: the centring leaves 2.15 % or more at every corner listed.
+The first centred DCO, the same runs (bench `dco`, hand header; its three signed-off corners were
+run again on that design and gave the same figures to the printed digits):
+
+| corner | max fine step (%) | max / median | least overlap (fine steps) | least fine range (%) | margin (%) |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 0.168 | 1.04 | 14.9 | 10.5 | 1.65 |
+| ss_105C_1v71 | 0.165 | 1.08 | 12.7 | 10.0 | 2.63 |
+| ff_n40C_1v89 | 0.183 | 1.06 | 17.1 | 11.2 | 2.50 |
+| ss_n40C_1v71 | **0.214** | 1.08 | 16.6 | 12.8 | 3.19 |
+| ff_105C_1v71 | 0.160 | 1.12 | **9.9** | **9.2** | 2.15 |
+| ff_105C_1v89 | 0.158 | 1.07 | 12.8 | 9.7 | 4.43 |
+| ss_105C_1v71_rclow | 0.158 | 1.16 | **7.7** | **8.6** | 2.41 |
+| ff_n40C_1v89_rchigh | **0.249** | 1.31 | 20.4 | 12.4 | 2.15 |
+
+### Attempts on the fine step and the overlap
+
+Each attempt is a change to a copy of `dco_array.sp` under `build/`, run with `bench/dco.py
+--workers 2` and the hand header at the corner (schematic). The ring and clkbuf are unchanged.
+
+| attempt | change | corner | max fine step (%) | least overlap (fine steps) | least fine range (%) |
+|---|---|---|---|---|---|
+| A | each fine cell a 0.84 um switch and a poly resistor (0.35 um wide, 244-417 um) of the static PMOS cell's resistance at typical | ff_n40C_1v89_rchigh | 0.185 | 17.2 | 11.6 |
+| | | ss_n40C_1v71 | 0.205 | 15.5 | 12.6 |
+| | | ff_105C_1v71 | 0.152 | 11.4 | 9.49 |
+| | | ss_105C_1v71_rclow | 0.150 | 11.0 | 9.1 |
+| | | tt_027C_1v80 | 0.167 | 14.5 | 10.5 |
+| B | A, with MN1 and MN2 16 um wide instead of 4 (a smaller 1/gm in series with R_ref), the ladder's poly (RB, RS, RPQ and the cells) 1.086 times longer and RM 184.4 um, for the same I_ref and fine range at typical | ss_n40C_1v71 | 0.199 | 14.4 | 12.3 |
+| | | ff_n40C_1v89_rchigh | 0.179 | 15.6 | 11.1 |
+| | | ff_105C_1v71 | 0.155 | 12.5 | 9.6 |
+| | | ss_105C_1v71_rclow | 0.153 | 11.9 | 9.2 |
+| | | tt_027C_1v80 | 0.165 | 14.2 | 10.4 |
+| C | B, with MN1 and MN2 64 um wide and 1.68 um cell switches (the transistors' share of the reference smaller still), ladder 1.17 times longer, RM 204.4 um | ss_105C_1v71_rclow | 0.153 | 11.9 | 9.2 |
+| | | ff_105C_1v71 | 0.155 | 12.4 | 9.6 |
+| | | ss_n40C_1v71 | 0.197 | 14.0 | 12.2 |
+| | | tt_027C_1v80 | 0.164 | 13.8 | 10.3 |
+
+B is the design now in `spice/dco_array.sp` (the table at the top, with the cells' poly set from their size as
+233.8 × lsw + 69.7 um, which differs from B's per-cell lengths by at most 0.2 % of a cell). It
+meets the 0.2 % fine step at both corners that missed it and the overlap at ff_105C_1v71. What
+is left is ss_105C_1v71 with low passives: 11.9 fine steps of overlap and a fine range of 9.2 %.
+
+Why the last miss stays. In current, at a held vring of 1.0 V, the fine range of band 3 is 18.98 %
+of the ring current at typical, 18.28 % at ss_105C_1v71 with low passives and 18.95 % at
+ss_n40C_1v71 (DC operating points of B's array). Both are slow-transistor corners; only
+temperature tells them apart. The ring's f(I) exponent is 0.65 to 0.77 at ss_n40C_1v71 against
+0.57 to 0.63 at typical, so the cold corner's fine step in frequency sits at 0.199 % and cannot
+grow, while the hot one needs about 3 % more fine range for 9.5 %. A fine step that grows with
+temperature relative to the reference would do it; no like pair of resistors gives that (the
+kit's res_high_po, tried for RM in DC operating points, moves with the corners differently from
+res_generic_po: against typical, the fine range came out 7.6 % larger at the hot corner but also
+5.3 % larger at the cold one). The mend left is a ring whose f(I) exponent moves less with
+temperature.
+
+### Attempts on the band hand-off kick
+
+Bench `dco_time`'s hand-off run alone (its deck, its settle and its kick measure from
+`bench/dco_time.py`) on a copy of the cells, with the law from bench `dco` on the same copy, at
+both directions: up is band b code 59 to band b+1, down is band b+1 code 4 to band b; b is the
+band of 500 MHz (bench `dco_time` runs up at tt and ff and down at ss). Schematic. Kicks in ps,
+negative when the edges come early.
+
+| attempt | change | tt up | tt down | ff up | ff down | ss up | ss down |
+|---|---|---|---|---|---|---|---|
+| none (B's array: legs switched at once) | | -135.5 | +45.7 | | | | +60.7 |
+| K1 | each band leg's switch gate through 18 kohm of poly (110 um) into about 0.1 pF of MIM | +5.1 | -71.5 | -8.5 | | | -149.6 |
+| K2 | K1, with a small PMOS pull-up (0.55 um, from the decoder's inverse) so that a leg turns off fast | +7.2 | +5.1 | -7.1 | -18.5 | +88.9 | -8.5 |
+| K3 | K2 with 15.6 kohm (95 um) | -8.0 | +6.4 | -18.2 | -26.5 | +75.2 | -5.3 |
+
+K3 is the design now in `spice/dco_array.sp`. A leg's turn-on comes through the RC, with the mirror's 1.8 ns; a turn-off
+through the same RC came late (K1: -150 ps at ss, down), so it goes through the pull-up, about
+0.5 ns. Bench `dco_time`'s own figures on it (`signoff sim ... dco_time`): -8.2 ps at tt, -5.2
+ps at ss_105C_1v71 and -18.2 ps at ff_n40C_1v89, against -180, +59 and -146 ps before; the
+other rows of bench `dco_time` stay met (law agreement 0.023, 0.096 and 0.041 fine steps, no
+failed start, no glitch).

@@ -191,8 +191,35 @@ Each names the block or bench, what was seen, why, and what changed.
   step (0.02 fine steps from the 5 ps result), two periods a window, the law near lock only.
 - **A band hand-off kicks the phase by -180 ps at tt, -146 ps at ff and +59 ps at ss** (bench
   `dco_time`), against about 90 ps in the plan. Cause: the legs switch within vring's 0.6 ns while
-  47 fine steps come through the mirror (time constant about 1.8 ns). Fix: open; the model carries
-  the measured kick (`dco_kick_s` of the block runs).
+  47 fine steps come through the mirror (time constant about 1.8 ns). Fix: each leg's switch gate
+  through an RC with a fast pull-up (the three attempts below); now -8.2, -5.2 and -18.2 ps; the
+  model still carries the measured kick (`dco_kick_s` of the block runs).
+- **Kick attempt K1: an RC of about 1.8 ns on every leg gate took the kick to +5 ps at tt (up)
+  but -150 ps at ss (down).** Cause: a leg turning off through the RC came late; the off direction
+  needs far less delay than the on direction. Fix: K2.
+- **Kick attempt K2: K1 with a small PMOS pull-up for the off direction: within +/-19 ps except
+  +89 ps at ss (up).** Cause: the poly RC is 30 % slower at ss_105C_1v71 (high passives), the
+  mirror less so. Fix: K3, the resistor 95 um instead of 110: -26 to +6 ps at tt and ff, -5 ps
+  down and +75 ps up at ss (doc/crossed_corners.md).
+- **Fine step 0.249 % at ff_n40C_1v89 with high passives, overlap 7.7 steps at ss_105C_1v71 with
+  low passives** (crossed corners). Cause: static PMOS fine cells against a poly ladder; the
+  ladder's fixed point moved with the PMOS/poly ratio. Fix (attempt A): each cell a switch and a
+  poly resistor: 0.185 % and 11.0 steps; ss_n40C_1v71 still 0.205 %.
+- **Attempt A left the fine range 6.6 % smaller (in current) at ss_105C_1v71 with low passives
+  than at typical.** Cause: MN1's 1/gm, in series with R_ref, grows when hot and counts more
+  against low poly. Fix (attempt B): MN1 and MN2 16 um instead of 4, ladder and RM rescaled for
+  the same law at typical: 0.199 % at ss_n40C_1v71, 12.5 steps at ff_105C_1v71, 11.9 steps and a
+  9.2 % fine range at ss_105C_1v71 with low passives.
+- **Attempt C (MN1 and MN2 64 um, 1.68 um cell switches) gained nothing: 11.9 steps and 9.2 % at
+  ss_105C_1v71 with low passives.** Cause: what is left is temperature, not transistors: the cold
+  slow corner's ring has an f(I) exponent up to 0.77 against 0.63 at typical, so its fine step is
+  at the 0.2 % limit while the hot one needs 3 % more range. Not mended (row
+  dco-crossed-overlap); the mend left is the ring.
+- **RM in res_high_po, for a reference whose fine step grows with temperature, moved the fine range
+  by +7.6 % at the hot slow corner and +5.3 % at the cold one (DC operating points).** Cause: the
+  kit moves res_high_po with the corners differently from res_generic_po (-12.8 % against -1.2 %
+  at ss_105C_1v71 with low passives, +8.2 % against +14.6 % at ss_n40C_1v71). Dropped: the ladder
+  stays a ratio of like resistors.
 
 ## Block runs and the lane from the model's state (bench/blockruns.py, bench/lane.py)
 
