@@ -198,8 +198,8 @@ Each names the block or bench, what was seen, why, and what changed.
   but -150 ps at ss (down).** Cause: a leg turning off through the RC came late; the off direction
   needs far less delay than the on direction. Fix: K2.
 - **Kick attempt K2: K1 with a small PMOS pull-up for the off direction: within +/-19 ps except
-  +89 ps at ss (up).** Cause: the poly RC is 30 % slower at ss_105C_1v71 (high passives), the
-  mirror less so. Fix: K3, the resistor 95 um instead of 110: -26 to +6 ps at tt and ff, -5 ps
+  +89 ps at ss (up).** Cause, likely: the poly RC is about 34 % slower at ss_105C_1v71 (high
+  passives), the mirror less so. Fix: K3, the resistor 95 um instead of 110: -26 to +6 ps at tt and ff, -5 ps
   down and +75 ps up at ss (doc/crossed_corners.md).
 - **Fine step 0.249 % at ff_n40C_1v89 with high passives, overlap 7.7 steps at ss_105C_1v71 with
   low passives** (crossed corners). Cause: static PMOS fine cells against a poly ladder; the
