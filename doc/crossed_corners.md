@@ -23,10 +23,11 @@ figure the deck must print. A run that prints an ngspice error, or misses a figu
 | ss_105C_1v71_rclow | ss | 105 °C | 1.71 V | low, low (DCO only) |
 | ff_n40C_1v89_rchigh | ff | −40 °C | 1.89 V | high, high (DCO only) |
 
-All figures below are schematic (hand-written SPICE of the blocks, junction areas on every
-device), from one run of `bench/crossed.py` over the seven corners of 2026-12-20, 28 runs,
-none failed. Every deck feeds its block from ideal bench sources (the deserialiser deck also its
-clocks and slicer outputs, 150 ps after each clock); no lane ran at the crossed corners.
+Unless a subsection names its own runs, the figures below are schematic (hand-written SPICE of
+the blocks, junction areas on every device), from one run of `bench/crossed.py` over the seven
+corners of 2026-12-20, 28 runs, none failed. Every deck feeds its block from ideal bench sources
+(the deserialiser deck also its clocks and slicer outputs, 150 ps after each clock). The whole
+lane ran at four crossed corners: see the last section.
 
 ## Termination (`spice/term.sp`, deck `bench/blocks/term_tb.sp`)
 
@@ -376,3 +377,31 @@ through the same RC came late (K1: -150 ps at ss, down), so it goes through the 
 ps at ss_105C_1v71 and -18.2 ps at ff_n40C_1v89, against -180, +59 and -146 ps before; the
 other rows of bench `dco_time` stay met (law agreement 0.023, 0.096 and 0.041 fine steps, no
 failed start, no glitch).
+
+## The lane at the crossed corners
+
+You run the transistor lane at a crossed corner by hand, as signoff's bench runs it at the three
+signed-off ones:
+
+    bash bench/hand/header.sh CORNER > build/hand/CORNER.spice
+    SIGNOFF_NETLIST=CELLS SIGNOFF_VDD=VDD build/venv/bin/python bench/lane.py --corner CORNER
+
+where CELLS is the cells' netlist of a sign-off run (`build/signoff/cirlock/spec/lane/*/cells.spice`,
+the slicer extracted). Each run makes the block runs at the corner, trains the model on them,
+starts the DCO at the model's codes and runs 155.7 ns of the lane with the logic in d_cosim. The
+four runs below are on commit bc50c88 with the cells' netlist of the CI run of 11ffb73 (extracted
+slicer, the other blocks schematic); they came before the DCO's mends above and before the
+logic's move to one clock, and were not repeated after them.
+
+| corner | errors | eye height | eye width | model against lane | energy per bit | DCO band / code | lane CPU |
+|---|---|---|---|---|---|---|---|
+| ss_n40C_1v71 | 0 of 128 | 226.7 mV | 0.96 UI | 2.66 % | 1.515 pJ | 5 / 46 | 755 s |
+| ff_105C_1v71 | 0 of 128 | 203.1 mV | 0.97 UI | 0.73 % | 1.737 pJ | 4 / 48 | 809 s |
+| ss_027C_1v80 | 0 of 128 | 195.2 mV | 0.99 UI | 0.51 % | 1.768 pJ | 4 / 15 | 800 s |
+| ff_027C_1v80 | 0 of 128 | 235.9 mV | 0.97 UI | 0.59 % | 1.787 pJ | 3 / 53 | 1014 s |
+
+Every crossed lane meets the rows that sign-off holds at its own corners (no error, eye of at least
+100 mV and 0.6 UI, model within 20 %). At ss_n40C_1v71 it does so with the series switch's
+1.5 kohm at the top of the swing and the trim's smaller range (the block runs' trim table there
+gives +/-32.1 mV): the model trained every slicer within it.
+
