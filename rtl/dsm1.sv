@@ -1,6 +1,7 @@
 // dsm1: first-order delta-sigma to the fine code
 module dsm1 (
-    input  logic               clk,
+    input  logic               clk,         // clk250
+    input  logic               en,          // word enable: reg_stage wen
     input  logic               rst_n,
     input  logic               ld,
     input  logic [11:0]        ld_acc,
@@ -33,7 +34,7 @@ module dsm1 (
         end else if (ld) begin
             acc <= ld_acc;
             n   <= n_l;
-        end else begin
+        end else if (en) begin
             acc <= acc_d;
             n   <= n_d;
         end

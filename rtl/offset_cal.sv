@@ -24,7 +24,7 @@ module offset_cal (
     localparam logic [5:0] SKIP   = 6'd15;    // groups after a code change
     localparam logic [5:0] GROUPS = 6'd31;    // 32 groups: 64 decisions a slicer
 
-    typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, DECIDE, FINISHED} oc_t;
+    typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, JUDGE, DECIDE, FINISHED} oc_t;
 
     oc_t         st;
     logic [8:0]  gcnt;
@@ -32,33 +32,37 @@ module offset_cal (
     logic [27:0] ones;              // ones counted, 7 bits a slicer
     logic [7:0]  dec;               // this group's two decisions of each slicer
     logic [27:0] ones_add;
+    logic [3:0]  high;              // each slicer said 1 more often than 0
+    logic [3:0]  high_q, fail_q;    // both taken at JUDGE, a clk250 period before DECIDE
     logic [23:0] trim_dec;          // trims after this decision
     logic [3:0]  fail_dec;
 
     // Decisions of D0, E90, D180, E270 (deser4: D0 and E90 give bits 1 and 3)
     assign dec = {cap_e[2], cap_e[0], cap_d[2], cap_d[0], cap_e[3], cap_e[1], cap_d[3], cap_d[1]};
 
+    // Counts and their verdicts (JUDGE)
     always_comb begin
-        trim_dec = trim;
-        fail_dec = cal_fail;
         for (int i = 0; i < 4; i++) begin
             logic [6:0] o;
-            logic       high;
-            logic       ts;
-            o    = ones[7*i +: 7];
-            high = (o > 7'd32);
-            ts   = trim[6*i+5];
+            o = ones[7*i +: 7];
             ones_add[7*i +: 7] = o + {6'd0, dec[2*i]} + {6'd0, dec[2*i+1]};
+            high[i] = (o > 7'd32);
+            // Still one-sided at the end of the range
+            fail_dec[i] = (trim[6*i +: 5] == 5'd31) && (trim[6*i+5] ? (o == 7'd64) : (o == 7'd0));
+        end
+    end
+
+    // Trims from the registered verdicts (DECIDE)
+    always_comb begin
+        trim_dec = trim;
+        for (int i = 0; i < 4; i++) begin
             if (bitno == 3'd5) begin
                 // Sign: a slicer that says 1 too often needs a positive code
-                trim_dec[6*i+5] = high;
+                trim_dec[6*i+5] = high_q[i];
                 trim_dec[6*i+4] = 1'b1;
-            end else if (bitno == 3'd7) begin
-                // Still one-sided at the end of the range
-                fail_dec[i] = (trim[6*i +: 5] == 5'd31) && (ts ? (o == 7'd64) : (o == 7'd0));
-            end else begin
+            end else if (bitno != 3'd7) begin
                 // Keep the bit while the decisions still lean the same way
-                trim_dec[6*i + int'(bitno)] = (ts == high);
+                trim_dec[6*i + int'(bitno)] = (trim[6*i+5] == high_q[i]);
                 if (bitno != 3'd0) trim_dec[6*i + int'(bitno) - 1] = 1'b1;
             end
         end
@@ -68,10 +72,10 @@ module offset_cal (
 
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0;
+            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0; high_q <= '0; fail_q <= '0;
             trim <= '0; cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
         end else if (ld) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0;
+            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0; high_q <= '0; fail_q <= '0;
             trim <= ld_trim; cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
         end else if (!start && st != IDLE) begin
             // Abort or finish: the trims found so far stay
@@ -100,15 +104,22 @@ module offset_cal (
                 COUNTING: begin
                     if (cap_v) begin
                         ones <= ones_add;
-                        if (gcnt[5:0] == GROUPS) st <= DECIDE;
+                        if (gcnt[5:0] == GROUPS) st <= JUDGE;
                         gcnt <= gcnt + 9'd1;
                     end
+                end
+                // Verdicts registered, so that the trims change a clk250 period later: one
+                // period a step, beside the 16 groups that each step waits after its change
+                JUDGE: begin
+                    high_q <= high;
+                    fail_q <= fail_dec;
+                    st     <= DECIDE;
                 end
                 DECIDE: begin
                     gcnt     <= '0;
                     trim     <= trim_dec;
-                    cal_fail <= fail_dec;
                     if (bitno == 3'd7) begin
+                        cal_fail <= fail_q;
                         st <= FINISHED; cal <= 1'b0; cal_b <= 1'b1; cal_done <= 4'hF;
                     end else begin
                         st <= WAITING;

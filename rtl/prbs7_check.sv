@@ -1,6 +1,7 @@
 // prbs7_check: PRBS7 checker on the received word
 module prbs7_check (
-    input  logic        clk,        // word_clk
+    input  logic        clk,         // clk250
+    input  logic        en,          // word enable: reg_stage wen
     input  logic        rst_n,
     input  logic        ld,
     input  logic        clr,        // clears the count and the seen flag
@@ -41,7 +42,7 @@ module prbs7_check (
             hist <= '0; lock <= 1'b0; seen <= 1'b0; errors <= '0; clean_q <= 1'b0;
         end else if (ld) begin
             hist <= '0; lock <= 1'b0; seen <= 1'b0; errors <= '0; clean_q <= 1'b0;
-        end else begin
+        end else if (en) begin
             hist <= h_next;
             if (lock) begin
                 if ({1'b0, errors} + {12'd0, nerr} > 17'hFFFF) errors <= 16'hFFFF;

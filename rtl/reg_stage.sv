@@ -8,6 +8,7 @@ module reg_stage (
     input  logic [3:0]  e4,
     output logic [1:0]  phase,
     output logic        word_clk,
+    output logic        wen,       // word enable: high in the clk250 cycle after word_clk rises
     output logic [3:0]  cap_d,     // capture register: group `phase` of its word
     output logic [3:0]  cap_e,
     output logic        cap_v,
@@ -21,18 +22,21 @@ module reg_stage (
         if (!rst_n) begin
             ph    <= 2'd0;
             wclk  <= 1'b0;
+            wen   <= 1'b0;
             cap_d <= '0;  cap_e <= '0;  cap_v <= 1'b0;
             s0    <= '0;  s1    <= '0;  s2    <= '0;
             wd    <= '0;
         end else if (ld) begin
             ph    <= ld_phase;
             wclk  <= ~(ld_phase[1] ^ ld_phase[0]);     // high in phases 3 and 0
+            wen   <= (ld_phase == 2'd3);
             cap_d <= '0;  cap_e <= '0;  cap_v <= 1'b0;
             s0    <= '0;  s1    <= '0;  s2    <= '0;
             wd    <= '0;
         end else begin
             ph    <= ph + 2'd1;
             wclk  <= ph[1];
+            wen   <= (ph == 2'd2);
             cap_d <= d4;
             cap_e <= e4;
             cap_v <= 1'b1;

@@ -1,14 +1,16 @@
 // regs: register file
 module regs
 (
-    input  logic        clk,          // word_clk
+    input  logic        clk,         // clk250
+    input  logic        en,          // word enable: reg_stage wen
     input  logic        rst_n,
     input  logic        ld,
     input  logic [3:0]  ld_c_int,
     input  logic [3:0]  ld_c_prop,
-    input  logic        we,
-    input  logic [3:0]  addr,
+    input  logic        we,           // write port, taken from the pins at word_clk's edge
+    input  logic [3:0]  waddr,
     input  logic [7:0]  wdata,
+    input  logic [3:0]  raddr,        // read address, the pins
     // status
     input  logic [2:0]  seq,
     input  logic        trained,
@@ -51,14 +53,14 @@ module regs
             c_int <= ld_c_int; c_prop <= ld_c_prop; hold <= 1'b0; manual <= 1'b0;
             recal <= 1'b0; prbs_clr <= 1'b0; band_man <= '0; fine_man <= '0;
             trim_we <= 1'b0; trim_sel <= '0; trim_data <= '0; wd_s1 <= 1'b0; wd_s2 <= 1'b0;
-        end else begin
+        end else if (en) begin
             wd_s1    <= wd_sticky;
             wd_s2    <= wd_s1;
             recal    <= 1'b0;
             prbs_clr <= 1'b0;
             trim_we  <= 1'b0;
             if (we) begin
-                case (addr)
+                case (waddr)
                     A_CTRL: begin c_int <= wdata[3:0]; c_prop <= wdata[7:4]; end
                     A_MODE: begin
                         hold <= wdata[0]; manual <= wdata[1];
@@ -67,9 +69,9 @@ module regs
                     A_BAND: band_man <= wdata[2:0];
                     A_FINE: fine_man <= wdata[5:0];
                     default:
-                        if (addr >= A_TRIM0 && addr <= A_TRIM3) begin
+                        if (waddr >= A_TRIM0 && waddr <= A_TRIM3) begin
                             trim_we   <= 1'b1;
-                            trim_sel  <= 2'(addr - A_TRIM0);
+                            trim_sel  <= 2'(waddr - A_TRIM0);
                             trim_data <= wdata[5:0];
                         end
                 endcase
@@ -84,7 +86,7 @@ module regs
     assign {e_hi, e_lo}     = prbs_errors;
 
     always_comb begin
-        case (addr)
+        case (raddr)
             A_CTRL:   rdata = {c_prop, c_int};
             A_MODE:   rdata = {6'd0, manual, hold};
             A_STATUS: rdata = {restarts, wd_s2, trained, seq};

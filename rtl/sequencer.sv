@@ -1,7 +1,8 @@
 // sequencer: bring-up and band hand-offs
 module sequencer
 (
-    input  logic               clk,          // word_clk
+    input  logic               clk,         // clk250
+    input  logic               en,          // word enable: reg_stage wen
     input  logic               rst_n,        // rst_n and the watchdog
     input  logic               ld,
     input  logic [2:0]         ld_seq,
@@ -48,8 +49,8 @@ module sequencer
 
     // Acquisition steps
     typedef enum logic [2:0] {FA_BAND, FA_NEIGH, FA_FINE, FA_H59, FA_NUP, FA_H4, FA_NDN, FA_END} fa_t;
-    // One count: codes loaded, detector started, count taken
-    typedef enum logic [1:0] {M_SET, M_RUN, M_TAKE} m_t;
+    // One count: codes loaded, detector started, count scaled (two word clocks), count taken
+    typedef enum logic [2:0] {M_SET, M_RUN, M_MUL, M_CALC, M_TAKE} m_t;
 
     logic [2:0]  st;
     fa_t         fa;
@@ -58,7 +59,9 @@ module sequencer
     logic [5:0]  mcode;
     logic [2:0]  lock_band;         // band chosen
     logic [5:0]  lock_code;
-    logic [13:0] c_prev, c_lock;    // N = 32 counts of the band below and the lock band
+    logic signed [28:0] k_prev, k_lock;   // N = 32 counts of the band below and the lock band,
+                                          // as (512 - count) x K32
+    logic [5:0]  n_prev;            // code of the band below's count
     logic        have_prev;
     logic [13:0] c_59, c_4;
     logic [9:0]  step_est;          // 6.4
@@ -79,31 +82,39 @@ module sequencer
     logic [2:0]  s_bound;
     logic [9:0]  s_x;               // integrator at the hand-off, 6.4
     logic        man_q;
+    // Inputs from the clk250 logic, taken at the word enable
+    logic        fd_done_q, cal_end_q, cal_ok_q, rt_q;
+    logic        in_v;              // the inputs have been taken since the reset or load
+    logic [13:0] cnt_q;
+    // The count's arithmetic, one stage a word clock
+    logic signed [28:0] corr_q;     // count difference in integrator LSBs
+    logic [5:0]  n_q;               // fine code of an N = 32 count at code 32
+    logic [9:0]  stf_q;             // band step of two N = 32 counts
+    logic [9:0]  meas_q;            // band step of a hand-off count
+    logic        meas_ok;
+    logic [17:0] x0_q;              // integrator value of the fine count
 
     assign seq       = st;
     assign trained   = (st == rx_pkg::S_TRAINED);
     assign sload     = lreq;
     assign sload_val = lval;
     assign loop_run  = (st == rx_pkg::S_PHASE_LOCK || st == rx_pkg::S_TRAINED) && !manual;
-    assign tick      = ref_tog ^ tog_q;
+    assign tick      = rt_q ^ tog_q;
 
-    // Arithmetic: a count difference scaled to integrator LSBs
+    // Arithmetic: a count difference scaled to integrator LSBs (each product by a constant)
     logic signed [14:0] diff;
-    logic signed [13:0] kmul;
     logic signed [28:0] corr;
 
     always_comb begin
-        diff = '0;
-        kmul = 14'(rx_pkg::K256);
         case (fa)
-            FA_BAND:  begin diff = 15'(rx_pkg::COUNT_32) - $signed({1'b0, fd_count}); kmul = 14'(rx_pkg::K32); end
-            FA_NEIGH: begin diff = 15'(rx_pkg::COUNT_32) - $signed({1'b0, fd_count}); kmul = 14'(rx_pkg::K32); end
-            FA_FINE:  diff = 15'(rx_pkg::COUNT_256) - $signed({1'b0, fd_count});
-            FA_NUP:   diff = $signed({1'b0, c_59}) - $signed({1'b0, fd_count});
-            FA_NDN:   diff = $signed({1'b0, c_4}) - $signed({1'b0, fd_count});
+            FA_BAND, FA_NEIGH: diff = 15'(rx_pkg::COUNT_32) - $signed({1'b0, cnt_q});
+            FA_FINE:  diff = 15'(rx_pkg::COUNT_256) - $signed({1'b0, cnt_q});
+            FA_NUP:   diff = $signed({1'b0, c_59}) - $signed({1'b0, cnt_q});
+            FA_NDN:   diff = $signed({1'b0, c_4}) - $signed({1'b0, cnt_q});
             default:  diff = '0;
         endcase
-        corr = 29'(diff) * 29'(kmul);
+        if (fa == FA_BAND || fa == FA_NEIGH) corr = 29'(diff) * 29'(rx_pkg::K32);
+        else                                 corr = 29'(diff) * 29'(rx_pkg::K256);
     end
 
     // Clamp helpers
@@ -123,11 +134,10 @@ module sequencer
         step_ok = (s >= $signed({19'd0, STEP_MIN})) && (s <= $signed({19'd0, STEP_MAX}));
     endfunction
 
-    // Fine code for an N = 32 count at code 32
-    function automatic logic [5:0] code32(input logic [13:0] cnt);
+    // Fine code for an N = 32 count at code 32, from (512 - count) x K32
+    function automatic logic [5:0] code32(input logic signed [28:0] k);
         logic signed [28:0] d;
-        d = 29'(15'(rx_pkg::COUNT_32) - $signed({1'b0, cnt})) * 29'(rx_pkg::K32);
-        d = 29'sd32 + ((d + 29'sd2048) >>> 12);
+        d = 29'sd32 + ((k + 29'sd2048) >>> 12);
         if (d < 0)              code32 = 6'd0;
         else if (d > 29'sd63)   code32 = 6'd63;
         else                    code32 = d[5:0];
@@ -137,11 +147,10 @@ module sequencer
         dist32 = (n >= 6'd32) ? n - 6'd32 : 6'd32 - n;
     endfunction
 
-    // Band step for a count pair at N = 32, 6.4
-    function automatic logic [9:0] step_from(input logic [13:0] lo, input logic [13:0] hi);
+    // Band step for a count pair at N = 32, 6.4, from (hi - lo) x K32
+    function automatic logic [9:0] step_from(input logic signed [28:0] k);
         logic signed [28:0] s;
-        s = 29'($signed({1'b0, hi}) - $signed({1'b0, lo})) * 29'(rx_pkg::K32);
-        s = (s + 29'sd128) >>> 8;
+        s = (k + 29'sd128) >>> 8;
         if (step_ok(s)) step_from = s[9:0];
         else            step_from = rx_pkg::STEP_NOMINAL;
     endfunction
@@ -158,20 +167,17 @@ module sequencer
     logic signed [28:0] eq;              // equivalent code measured, LSBs
     logic signed [28:0] meas;            // band step measured, 6.4
     always_comb begin
-        eq    = $signed({11'd0, mcode, 12'd0}) + corr;
+        eq    = $signed({11'd0, mcode, 12'd0}) + corr_q;
         meas  = '0;
         if (fa == FA_NUP) meas = ($signed({11'd0, rx_pkg::CODE_HIGH, 12'd0}) - eq + 29'sd128) >>> 8;
         if (fa == FA_NDN) meas = (eq - $signed({11'd0, rx_pkg::CODE_LOW, 12'd0}) + 29'sd128) >>> 8;
     end
 
-    logic [5:0] n_code;
-    assign n_code = code32(fd_count);
-
     always_ff @(posedge clk or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
             st <= rx_pkg::S_OFFSET_CAL; fa <= FA_BAND; ms <= M_SET;
             band <= '0; mband <= '0; mcode <= 6'd32; lock_band <= '0; lock_code <= 6'd32;
-            c_prev <= '0; c_lock <= '0; have_prev <= 1'b0; c_59 <= '0; c_4 <= '0;
+            k_prev <= '0; k_lock <= '0; n_prev <= '0; have_prev <= 1'b0; c_59 <= '0; c_4 <= '0;
             step_est <= rx_pkg::STEP_NOMINAL; x0 <= '0;
             lreq <= 1'b0; lval <= '0; lband <= '0;
             tog_q <= 1'b0; tcnt <= '0; recal_pend <= 1'b0;
@@ -179,10 +185,12 @@ module sequencer
             ho_pend <= 1'b0; settling <= 1'b0; scnt <= '0; s_up <= 1'b0; s_bound <= '0; s_x <= '0;
             restarts <= '0; last_step <= rx_pkg::STEP_NOMINAL; known <= '0; steps <= '0;
             cal_start <= 1'b0; fd_start <= 1'b0; fd_n256 <= 1'b0; man_q <= 1'b0;
+            fd_done_q <= 1'b0; cal_end_q <= 1'b0; cal_ok_q <= 1'b0; rt_q <= 1'b0; cnt_q <= '0; in_v <= 1'b0;
+            corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
         end else if (ld) begin
             st <= ld_seq; fa <= FA_BAND; ms <= M_SET;
             band <= ld_band; mband <= '0; mcode <= 6'd32; lock_band <= ld_band; lock_code <= 6'd32;
-            c_prev <= '0; c_lock <= '0; have_prev <= 1'b0; c_59 <= '0; c_4 <= '0;
+            k_prev <= '0; k_lock <= '0; n_prev <= '0; have_prev <= 1'b0; c_59 <= '0; c_4 <= '0;
             step_est <= ld_last; x0 <= '0;
             lreq <= 1'b0; lval <= '0; lband <= ld_band;
             tog_q <= 1'b0; tcnt <= '0; recal_pend <= 1'b0;
@@ -190,8 +198,18 @@ module sequencer
             ho_pend <= 1'b0; settling <= 1'b0; scnt <= '0; s_up <= 1'b0; s_bound <= '0; s_x <= '0;
             restarts <= '0; last_step <= ld_last; known <= ld_known; steps <= ld_step;
             cal_start <= 1'b0; fd_start <= 1'b0; fd_n256 <= 1'b0; man_q <= 1'b0;
-        end else begin
-            tog_q <= ref_tog;
+            fd_done_q <= 1'b0; cal_end_q <= 1'b0; cal_ok_q <= 1'b0; rt_q <= 1'b0; cnt_q <= '0; in_v <= 1'b0;
+            corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
+        end else if (en) begin
+            // The clk250 logic's outputs are taken at the word enable, so that everything below
+            // is timed from word enable to word enable; each reaches the sequencer a word later
+            fd_done_q <= fd_done;
+            cnt_q     <= fd_count;
+            cal_end_q <= cal_end;
+            cal_ok_q  <= cal_ok;
+            rt_q      <= ref_tog;
+            in_v      <= 1'b1;
+            tog_q <= rt_q;
             man_q <= manual;
             lreq  <= 1'b0;
             if (lreq) band <= lband;
@@ -216,12 +234,14 @@ module sequencer
                 case (st)
                     // ------------------------------------------------ OFFSET_CAL
                     rx_pkg::S_OFFSET_CAL: begin
-                        if (cal_ok && !recal_pend && !cal_start) begin
+                        if (!in_v) begin
+                            // cal_ok_q not yet taken
+                        end else if (cal_ok_q && !recal_pend && !cal_start) begin
                             st <= rx_pkg::S_FREQ_ACQ; tcnt <= '0; fa <= FA_BAND; ms <= M_SET; mband <= '0;
                             have_prev <= 1'b0;
                         end else if (!cal_start) begin
                             cal_start <= 1'b1; recal_pend <= 1'b0;
-                        end else if (cal_end) begin
+                        end else if (cal_end_q) begin
                             cal_start <= 1'b0; recal_pend <= 1'b0;
                             st <= rx_pkg::S_FREQ_ACQ; tcnt <= '0; fa <= FA_BAND; ms <= M_SET; mband <= '0;
                             have_prev <= 1'b0;
@@ -262,35 +282,49 @@ module sequencer
                             end
                             M_RUN: begin
                                 // Load the codes, then count
-                                if (!fd_start && !fd_done) begin
+                                if (!fd_start && !fd_done_q) begin
                                     lreq <= 1'b1; lval <= {mcode, 12'd0}; lband <= mband;
                                     fd_start <= 1'b1;
-                                end else if (fd_start && fd_done) begin
+                                end else if (fd_start && fd_done_q) begin
                                     fd_start <= 1'b0;
-                                    ms <= M_TAKE;
+                                    ms <= M_MUL;
                                 end
+                            end
+                            // The count's arithmetic in two word clocks: the count's result is
+                            // taken two word clocks later, beside counts of 2 to 16 us
+                            M_MUL: begin
+                                corr_q <= corr;
+                                ms <= M_CALC;
+                            end
+                            M_CALC: begin
+                                n_q     <= code32(corr_q);
+                                stf_q   <= step_from((fa == FA_BAND) ? corr_q - k_prev : k_lock - corr_q);
+                                meas_q  <= meas[9:0];
+                                meas_ok <= step_ok(meas);
+                                x0_q    <= integ_clamp($signed({11'd0, lock_code, 12'd0}) + corr_q);
+                                ms <= M_TAKE;
                             end
                             M_TAKE: begin
                                 ms <= M_SET;
                                 case (fa)
                                     FA_BAND: begin
                                         if (diff > 15'(rx_pkg::HALF_BAND_32) && mband != 3'd7) begin
-                                            c_prev <= fd_count; have_prev <= 1'b1;
+                                            k_prev <= corr_q; n_prev <= n_q; have_prev <= 1'b1;
                                             mband <= mband + 3'd1;
                                         end else begin
-                                            lock_band <= mband; c_lock <= fd_count;
-                                            lock_code <= n_code;
+                                            lock_band <= mband; k_lock <= corr_q;
+                                            lock_code <= n_q;
                                             if (have_prev)
-                                                step_est <= step_from(fd_count, c_prev);
-                                            if (n_code < rx_pkg::END_MARGIN && mband != 3'd0) begin
+                                                step_est <= stf_q;
+                                            if (n_q < rx_pkg::END_MARGIN && mband != 3'd0) begin
                                                 // Band below was counted on the way up
-                                                if (dist32(code32(c_prev)) < dist32(n_code)) begin
+                                                if (dist32(n_prev) < dist32(n_q)) begin
                                                     lock_band <= mband - 3'd1;
-                                                    c_lock <= c_prev;
-                                                    lock_code <= code32(c_prev);
+                                                    k_lock <= k_prev;
+                                                    lock_code <= n_prev;
                                                 end
                                                 fa <= FA_FINE;
-                                            end else if (n_code > 6'd63 - rx_pkg::END_MARGIN && mband != 3'd7) begin
+                                            end else if (n_q > 6'd63 - rx_pkg::END_MARGIN && mband != 3'd7) begin
                                                 fa <= FA_NEIGH;
                                             end else begin
                                                 fa <= FA_FINE;
@@ -298,42 +332,42 @@ module sequencer
                                         end
                                     end
                                     FA_NEIGH: begin
-                                        step_est <= step_from(c_lock, fd_count);
+                                        step_est <= stf_q;
                                         // Keep the band whose code is nearer 32
-                                        if (dist32(n_code) < dist32(lock_code)) begin
-                                            lock_band <= mband; lock_code <= n_code; c_lock <= fd_count;
+                                        if (dist32(n_q) < dist32(lock_code)) begin
+                                            lock_band <= mband; lock_code <= n_q; k_lock <= corr_q;
                                         end
                                         fa <= FA_FINE;
                                     end
                                     FA_FINE: begin
-                                        x0 <= integ_clamp($signed({11'd0, lock_code, 12'd0}) + corr);
+                                        x0 <= x0_q;
                                         if (lock_band != 3'd7)      fa <= FA_H59;
                                         else if (lock_band != 3'd0) fa <= FA_H4;
                                         else                        fa <= FA_END;
                                     end
                                     FA_H59: begin
-                                        c_59 <= fd_count;
+                                        c_59 <= cnt_q;
                                         fa <= FA_NUP;
                                     end
                                     FA_NUP: begin
-                                        if (step_ok(meas)) begin
-                                            steps[10*int'(lock_band) +: 10] <= meas[9:0];
+                                        if (meas_ok) begin
+                                            steps[10*int'(lock_band) +: 10] <= meas_q;
                                             known[lock_band] <= 1'b1;
-                                            last_step <= meas[9:0];
+                                            last_step <= meas_q;
                                         end
                                         if (lock_band != 3'd0) fa <= FA_H4;
                                         else                   fa <= FA_END;
                                     end
                                     FA_H4: begin
-                                        c_4 <= fd_count;
+                                        c_4 <= cnt_q;
                                         fa <= FA_NDN;
                                     end
                                     FA_NDN: begin
-                                        if (step_ok(meas)) begin
-                                            steps[10*int'(lock_m1) +: 10] <= meas[9:0];
+                                        if (meas_ok) begin
+                                            steps[10*int'(lock_m1) +: 10] <= meas_q;
                                             known[lock_m1] <= 1'b1;
                                             if (lock_band == 3'd7 || !known[lock_band])
-                                                last_step <= meas[9:0];
+                                                last_step <= meas_q;
                                         end
                                         fa <= FA_END;
                                     end

@@ -68,7 +68,7 @@ module tb_rx_logic;
     logic [17:0]        i_sval = '0;
     logic signed [5:0]  i_vote;
     logic [3:0]         i_c_int;
-    integrator u_integrator (.clk(i_clk), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
+    integrator u_integrator (.clk(i_clk), .en(1'b1), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
                              .vote(i_vote), .c_int(i_c_int), .hold(i_hold), .sload(i_sload),
                              .sload_val(i_sval), .acc(i_acc), .base(i_base), .step(i_step),
                              .clamp_lo(i_lo), .clamp_hi(i_hi));
@@ -116,7 +116,7 @@ module tb_rx_logic;
     logic [11:0] s_ld_acc, s_acc;
     logic [17:0] s_ld_x, s_x;
     logic [5:0]  s_n, s_n_d, s_n_l;
-    dsm1 u_dsm1 (.clk(s_clk), .rst_n(s_rst_n), .ld(s_ld), .ld_acc(s_ld_acc), .ld_x(s_ld_x),
+    dsm1 u_dsm1 (.clk(s_clk), .en(1'b1), .rst_n(s_rst_n), .ld(s_ld), .ld_acc(s_ld_acc), .ld_x(s_ld_x),
                  .x(s_x), .step(18'sd0), .clamp_lo(1'b0), .clamp_hi(1'b0), .acc(s_acc),
                  .n(s_n), .n_d(s_n_d), .n_l(s_n_l));
 
@@ -169,7 +169,7 @@ module tb_rx_logic;
     logic signed [5:0] q_vote;
     logic [3:0]        q_c_prop;
     logic              q_run = 1, q_hold = 0;
-    prop_path u_prop (.clk(q_clk), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
+    prop_path u_prop (.clk(q_clk), .en(1'b1), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
                       .c_prop(q_c_prop), .run(q_run), .hold(q_hold), .p(q_p));
 
     task automatic test_prop;
@@ -363,22 +363,42 @@ module tb_rx_logic;
         return v;
     endfunction
 
-    // Run `edges` clk250 edges after a release (reset or load), checking every word clock
-    // against the reference.
+    // Run `edges` clk250 edges after a release (reset or load), checking the vote and the word
+    // at every word clock and the loop at every word enable against the reference.
     task automatic run_loop(input int edges, input string tag, output int n_words);
-        logic wc_prev;
+        logic wc_prev, en_now;
+        logic signed [5:0] v_now;
         int   bad = 0;
         n_words = 0;
         wc_prev = word_clk;
         for (int j = 0; j < edges; j++) begin
             drive_group(j);
+            en_now = dut.wen;
+            v_now = vote;
             @(posedge clk250);
             #1;
             if (word_clk && !wc_prev) begin
-                // vote counts loaded 2 edges ago; the word's last group was captured at edge
-                // j - 4, its first stream bit is 4 * (j - 7)
-                int vr, carry, sh;
+                // vote counts complete one edge after the word's last group, captured at edge
+                // j - 4; its first stream bit is 4 * (j - 7)
+                int vr;
                 vr = vote_ref(4 * (j - 7));
+                if (int'(vote) != vr ||
+                    (j >= 10 && word != {d_bits[4*(j-3)-1], d_bits[4*(j-3)-2], d_bits[4*(j-3)-3],
+                                         d_bits[4*(j-3)-4], d_bits[4*(j-3)-5], d_bits[4*(j-3)-6],
+                                         d_bits[4*(j-3)-7], d_bits[4*(j-3)-8], d_bits[4*(j-3)-9],
+                                         d_bits[4*(j-3)-10], d_bits[4*(j-3)-11], d_bits[4*(j-3)-12],
+                                         d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
+                                         d_bits[4*(j-3)-16]})) begin
+                    if (bad < 5)
+                        $display("  differs: loop %s edge %0d: vote %0d/%0d word %h", tag, j, vote, vr, word);
+                    bad++;
+                end
+            end
+            if (en_now) begin
+                // the word enable, one edge after word_clk rises: the loop takes the vote of
+                // the word whose first stream bit is 4 * (j - 8)
+                int vr, carry, sh;
+                vr = vote_ref(4 * (j - 8));
                 sh = (c_int > 12) ? 0 : 12 - int'(c_int);
                 I_ref = clamp_int(I_ref + vq_ref * (1 << sh));
                 carry = (A_ref + I_ref % 4096) >= 4096;
@@ -388,17 +408,11 @@ module tb_rx_logic;
                 if (vr > 0) p_ref = on_cells(int'(c_prop));
                 else if (vr < 0) p_ref = 8'h00;
                 n_words++;
-                if (int'(vote) != vr || p != p_ref || int'(state[39:22]) != I_ref ||
-                    int'(state[21:10]) != A_ref || int'(fine) != n_ref || {r, c} != rc_ref(n_ref) ||
-                    (j >= 10 && word != {d_bits[4*(j-3)-1], d_bits[4*(j-3)-2], d_bits[4*(j-3)-3],
-                                         d_bits[4*(j-3)-4], d_bits[4*(j-3)-5], d_bits[4*(j-3)-6],
-                                         d_bits[4*(j-3)-7], d_bits[4*(j-3)-8], d_bits[4*(j-3)-9],
-                                         d_bits[4*(j-3)-10], d_bits[4*(j-3)-11], d_bits[4*(j-3)-12],
-                                         d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
-                                         d_bits[4*(j-3)-16]})) begin
+                if (int'(v_now) != vr || p != p_ref || int'(state[39:22]) != I_ref ||
+                    int'(state[21:10]) != A_ref || int'(fine) != n_ref || {r, c} != rc_ref(n_ref)) begin
                     if (bad < 5)
                         $display("  differs: loop %s edge %0d: vote %0d/%0d p %h/%h I %0d/%0d A %0d/%0d n %0d/%0d",
-                                 tag, j, vote, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
+                                 tag, j, v_now, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
                                  fine, n_ref);
                     bad++;
                 end
@@ -555,8 +569,8 @@ module tb_rx_logic;
         end
         $display("latency: from the word's first group: p %0d, r/c %0d clk250 edges (%0.2f, %0.2f word clocks)",
                  e_p - e_last + 3, e_rc - e_last + 3, (e_p - e_last + 3) / 4.0, (e_rc - e_last + 3) / 4.0);
-        check(e_p - e_last == 4, $sformatf("latency to p: %0d clk250 edges, expected 4", e_p - e_last));
-        check(e_rc - e_last == 8, $sformatf("latency to r/c: %0d clk250 edges, expected 8", e_rc - e_last));
+        check(e_p - e_last == 5, $sformatf("latency to p: %0d clk250 edges, expected 5", e_p - e_last));
+        check(e_rc - e_last == 9, $sformatf("latency to r/c: %0d clk250 edges, expected 9", e_rc - e_last));
         clk_run = 0;
     endtask
 
@@ -683,7 +697,7 @@ module tb_rx_logic;
     logic        b_clk = 0, b_rst_n = 1, b_clr = 0, b_lock, b_seen;
     logic [15:0] b_word = 0, b_errors;
     logic [6:0]  b_lfsr = 7'h35;
-    prbs7_check u_pc (.clk(b_clk), .rst_n(b_rst_n), .ld(1'b0), .clr(b_clr), .word(b_word),
+    prbs7_check u_pc (.clk(b_clk), .en(1'b1), .rst_n(b_rst_n), .ld(1'b0), .clr(b_clr), .word(b_word),
                       .lock(b_lock), .seen(b_seen), .errors(b_errors));
 
     function automatic logic [15:0] prbs_word();

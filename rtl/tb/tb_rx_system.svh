@@ -142,6 +142,7 @@
         y_we = 1; y_addr = a; y_wdata = v;
         @(posedge y_word_clk);
         #1 y_we = 0;
+        @(posedge y_clk250) #1;         // the register file acts at the next clk250 edge
     endtask
 
     task automatic y_read(input logic [3:0] a, output logic [7:0] v);
