@@ -8,6 +8,8 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES = $(addprefix $(ROOT)/,$(shell cat $(ROOT)/rtl/files.txt))
 export SDC_FILE      = $(ROOT)/flow/constraint.sdc
+# The word-rate logic's clock gate is the kit's integrated cell in the flow (rtl/clk_gate.sv)
+export VERILOG_DEFINES = -D RX_FLOW
 
 # Both corners repaired and timed
 LIBDIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -1,7 +1,6 @@
 // dsm1: first-order delta-sigma to the fine code
 module dsm1 (
-    input  logic               clk,         // clk250
-    input  logic               en,          // word enable: reg_stage wen
+    input  logic               clk,         // clk250 through the word gate
     input  logic               rst_n,
     input  logic               ld,
     input  logic [11:0]        ld_acc,
@@ -34,7 +33,7 @@ module dsm1 (
         end else if (ld) begin
             acc <= ld_acc;
             n   <= n_l;
-        end else if (en) begin
+        end else begin
             acc <= acc_d;
             n   <= n_d;
         end

@@ -10,57 +10,80 @@ module freq_detect (
     output logic [13:0] count,     // clk250 periods over the N refclk periods
     output logic        ref_tog    // toggles at each refclk rising edge
 );
-    typedef enum logic [2:0] {IDLE, ARM, SKIP, COUNT, DONE} fd_t;
+    typedef enum logic [2:0] {IDLE, ARM, SKIP, COUNT, TAKE, DONE} fd_t;
 
     logic       sync1, sync2, sync3;
-    logic       edge_seen;
+    logic       edge_q;                // refclk edge, a clk250 period after the synchroniser
     fd_t        st;
     logic [7:0] periods;
-    logic [13:0] cnt;
+    logic       at_last;               // periods has reached N - 1
+    logic [6:0] cnt_lo, cnt_hi;        // clk250 periods, low and high half
+    logic       lo_top, full;          // cnt_lo at 127; the count at its top, 16383
     logic [7:0] last;
 
-    assign edge_seen = sync2 & ~sync3;
-    assign last      = n256 ? 8'd255 : 8'd31;
-    assign done      = (st == DONE);
+    assign last = n256 ? 8'd255 : 8'd31;
+    assign done = (st == DONE);
 
     // Synchronise refclk
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; ref_tog <= 1'b0;
+            sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; edge_q <= 1'b0; ref_tog <= 1'b0;
         end else if (ld) begin
-            sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; ref_tog <= 1'b0;
+            sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; edge_q <= 1'b0; ref_tog <= 1'b0;
         end else begin
-            sync1 <= refclk;
-            sync2 <= sync1;
-            sync3 <= sync2;
-            if (edge_seen) ref_tog <= ~ref_tog;
+            sync1  <= refclk;
+            sync2  <= sync1;
+            sync3  <= sync2;
+            edge_q <= sync2 & ~sync3;
+            if (edge_q) ref_tog <= ~ref_tog;
         end
     end
 
-    // Count from the second edge after start, so the DCO settles for a whole period first
+    // Count from the second edge after start, so the DCO settles for a whole period first. The
+    // count runs in two 7-bit halves, the high half stepping a period after the low one wraps,
+    // and the result is taken a period after the last edge (TAKE), so that no clk250 period
+    // holds more than a 7-bit carry.
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            st <= IDLE; periods <= '0; cnt <= '0; count <= '0;
+            st <= IDLE; periods <= '0; at_last <= 1'b0; count <= '0;
+            cnt_lo <= '0; cnt_hi <= '0; lo_top <= 1'b0; full <= 1'b0;
         end else if (ld) begin
-            st <= IDLE; periods <= '0; cnt <= '0; count <= '0;
+            st <= IDLE; periods <= '0; at_last <= 1'b0; count <= '0;
+            cnt_lo <= '0; cnt_hi <= '0; lo_top <= 1'b0; full <= 1'b0;
         end else begin
+            at_last <= (periods == last);
             case (st)
                 IDLE:  if (start) st <= ARM;
-                ARM:   if (!start) st <= IDLE; else if (edge_seen) st <= SKIP;
+                ARM:   if (!start) st <= IDLE; else if (edge_q) st <= SKIP;
                 SKIP:  if (!start) st <= IDLE;
-                       else if (edge_seen) begin
+                       else if (edge_q) begin
                            st      <= COUNT;
                            periods <= '0;
-                           cnt     <= '0;
+                           at_last <= 1'b0;
+                           cnt_lo  <= '0;
+                           cnt_hi  <= '0;
+                           lo_top  <= 1'b0;
+                           full    <= 1'b0;
                        end
                 COUNT: begin
                     if (!start) st <= IDLE;
-                    else if (edge_seen && periods == last) begin
+                    else begin
+                        if (edge_q && at_last) st <= TAKE;
+                        else if (edge_q) periods <= periods + 8'd1;
+                        // The last edge's period is counted too
+                        if (!full) begin
+                            cnt_lo <= cnt_lo + 7'd1;
+                            lo_top <= (cnt_lo == 7'd126);
+                            if (lo_top) cnt_hi <= cnt_hi + 7'd1;
+                            full   <= (cnt_hi == 7'd127) && (cnt_lo == 7'd126);
+                        end
+                    end
+                end
+                TAKE: begin
+                    if (!start) st <= IDLE;
+                    else begin
                         st    <= DONE;
-                        count <= (cnt == 14'h3FFF) ? cnt : cnt + 14'd1;
-                    end else begin
-                        if (edge_seen) periods <= periods + 8'd1;
-                        if (cnt != 14'h3FFF) cnt <= cnt + 14'd1;
+                        count <= {cnt_hi, cnt_lo};
                     end
                 end
                 DONE:    if (!start) st <= IDLE;

@@ -1,8 +1,7 @@
 // integrator: integral path of the loop
 module integrator
 (
-    input  logic               clk,         // clk250
-    input  logic               en,          // word enable: reg_stage wen
+    input  logic               clk,         // clk250 through the word gate
     input  logic               rst_n,
     input  logic               ld,
     input  logic [17:0]        ld_acc,
@@ -39,7 +38,7 @@ module integrator
         end else if (ld) begin
             acc    <= ld_acc;
             step_q <= '0;
-        end else if (en) begin
+        end else begin
             acc    <= acc_d;
             step_q <= (sload || hold) ? 18'sd0 : (18'(vote) <<< sh);
         end

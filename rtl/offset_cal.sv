@@ -9,7 +9,6 @@ module offset_cal (
     input  logic        start,        // level; held until done
     input  logic [3:0]  cap_d,        // capture register of reg_stage
     input  logic [3:0]  cap_e,
-    input  logic        cap_v,
     input  logic        trim_we,      // register write of one trim
     input  logic [1:0]  trim_sel,
     input  logic [5:0]  trim_data,
@@ -60,23 +59,67 @@ module offset_cal (
                 // Sign: a slicer that says 1 too often needs a positive code
                 trim_dec[6*i+5] = high_q[i];
                 trim_dec[6*i+4] = 1'b1;
-            end else if (bitno != 3'd7) begin
-                // Keep the bit while the decisions still lean the same way
-                trim_dec[6*i + int'(bitno)] = (trim[6*i+5] == high_q[i]);
-                if (bitno != 3'd0) trim_dec[6*i + int'(bitno) - 1] = 1'b1;
+            end else begin
+                // Keep the bit while the decisions still lean the same way, try the next one
+                for (int b = 0; b < 5; b++) begin
+                    if (bitno == 3'(b))     trim_dec[6*i + b] = (trim[6*i+5] == high_q[i]);
+                    if (bitno == 3'(b + 1)) trim_dec[6*i + b] = 1'b1;
+                end
             end
         end
     end
 
+    // Decision counts, apart from the search so that their enable is the state alone: cleared
+    // while waiting, one group added each COUNTING period (the capture register holds a group
+    // from the first edge after a reset or load, long before any count)
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)                ones <= '0;
+        else if (ld)               ones <= '0;
+        else if (st == WAITING)    ones <= '0;
+        else if (st == COUNTING)   ones <= ones_add;
+    end
+
     assign done = (st == FINISHED);
+
+    // The group counter's ends, registered: each is high in the period the counter reaches it
+    logic end_settle, end_skip, end_groups;
 
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0; high_q <= '0; fail_q <= '0;
-            trim <= '0; cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
         end else if (ld) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0; high_q <= '0; fail_q <= '0;
-            trim <= ld_trim; cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
+        end else begin
+            end_settle <= (st == SETTLING) && (gcnt == SETTLE - 9'd1) && start;
+            end_skip   <= (st == WAITING) && (gcnt[5:0] == SKIP - 6'd1) && start;
+            end_groups <= (st == COUNTING) && (gcnt[5:0] == GROUPS - 6'd1) && start;
+        end
+    end
+
+    // Trims: a search starts from code 0 and sets them at DECIDE; a register write sets one
+    // while no search runs
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)                          trim <= '0;
+        else if (ld)                         trim <= ld_trim;
+        else if (st == DECIDE && start)      trim <= trim_dec;
+        else if (st == IDLE && start)        trim <= '0;
+        else if (st == IDLE && trim_we) begin
+            case (trim_sel)
+                2'd0:    trim[5:0]   <= trim_data;
+                2'd1:    trim[11:6]  <= trim_data;
+                2'd2:    trim[17:12] <= trim_data;
+                default: trim[23:18] <= trim_data;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n) begin
+            st <= IDLE; gcnt <= '0; bitno <= '0; high_q <= '0; fail_q <= '0;
+            cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
+        end else if (ld) begin
+            st <= IDLE; gcnt <= '0; bitno <= '0; high_q <= '0; fail_q <= '0;
+            cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
         end else if (!start && st != IDLE) begin
             // Abort or finish: the trims found so far stay
             st <= IDLE; cal <= 1'b0; cal_b <= 1'b1;
@@ -85,28 +128,23 @@ module offset_cal (
                 IDLE: begin
                     if (start) begin
                         st <= SETTLING; gcnt <= '0; bitno <= 3'd5;
-                        trim <= '0; cal <= 1'b1; cal_b <= 1'b0;
+                        cal <= 1'b1; cal_b <= 1'b0;
                         cal_done <= '0; cal_fail <= '0;
-                    end else if (trim_we) begin
-                        trim[6*int'(trim_sel) +: 6] <= trim_data;
                     end
                 end
                 SETTLING: begin
-                    if (gcnt == SETTLE) begin
+                    if (end_settle) begin
                         st <= WAITING; gcnt <= '0;
                     end else gcnt <= gcnt + 9'd1;
                 end
                 WAITING: begin
-                    if (gcnt[5:0] == SKIP) begin
-                        st <= COUNTING; gcnt <= '0; ones <= '0;
+                    if (end_skip) begin
+                        st <= COUNTING; gcnt <= '0;
                     end else gcnt <= gcnt + 9'd1;
                 end
                 COUNTING: begin
-                    if (cap_v) begin
-                        ones <= ones_add;
-                        if (gcnt[5:0] == GROUPS) st <= JUDGE;
-                        gcnt <= gcnt + 9'd1;
-                    end
+                    if (end_groups) st <= JUDGE;
+                    gcnt <= gcnt + 9'd1;
                 end
                 // Verdicts registered, so that the trims change a clk250 period later: one
                 // period a step, beside the 16 groups that each step waits after its change
@@ -116,8 +154,7 @@ module offset_cal (
                     st     <= DECIDE;
                 end
                 DECIDE: begin
-                    gcnt     <= '0;
-                    trim     <= trim_dec;
+                    gcnt <= '0;
                     if (bitno == 3'd7) begin
                         cal_fail <= fail_q;
                         st <= FINISHED; cal <= 1'b0; cal_b <= 1'b1; cal_done <= 4'hF;

@@ -1,7 +1,6 @@
 // prop_path: proportional path of the loop
 module prop_path (
-    input  logic              clk,         // clk250
-    input  logic              en,          // word enable: reg_stage wen
+    input  logic              clk,         // clk250 through the word gate
     input  logic              rst_n,
     input  logic              ld,
     input  logic [7:0]        ld_p,
@@ -24,8 +23,6 @@ module prop_path (
             p <= '0;
         else if (ld)
             p <= ld_p;
-        else if (!en)
-            p <= p;
         else if (!run)
             p <= '0;
         else if (hold)

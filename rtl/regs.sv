@@ -1,8 +1,7 @@
 // regs: register file
 module regs
 (
-    input  logic        clk,         // clk250
-    input  logic        en,          // word enable: reg_stage wen
+    input  logic        clk,         // clk250 through the word gate
     input  logic        rst_n,
     input  logic        ld,
     input  logic [3:0]  ld_c_int,
@@ -43,17 +42,26 @@ module regs
                            A_ERR_LO = 4'd10, A_ERR_HI = 4'd11, A_PRBS = 4'd12;
 
     logic wd_s1, wd_s2;
+    // offset_cal's registers read through copies taken at the word enable, so that every read
+    // comes from word-rate registers (a read may lag the search by a word)
+    logic [23:0] trim_q;
+    logic [3:0]  done_q, fail_q;
 
     always_ff @(posedge clk or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
             c_int <= rx_pkg::C_INT_RST; c_prop <= rx_pkg::C_PROP_RST; hold <= 1'b0; manual <= 1'b0;
             recal <= 1'b0; prbs_clr <= 1'b0; band_man <= '0; fine_man <= '0;
             trim_we <= 1'b0; trim_sel <= '0; trim_data <= '0; wd_s1 <= 1'b0; wd_s2 <= 1'b0;
+            trim_q <= '0; done_q <= '0; fail_q <= '0;
         end else if (ld) begin
             c_int <= ld_c_int; c_prop <= ld_c_prop; hold <= 1'b0; manual <= 1'b0;
             recal <= 1'b0; prbs_clr <= 1'b0; band_man <= '0; fine_man <= '0;
             trim_we <= 1'b0; trim_sel <= '0; trim_data <= '0; wd_s1 <= 1'b0; wd_s2 <= 1'b0;
-        end else if (en) begin
+            trim_q <= '0; done_q <= '0; fail_q <= '0;
+        end else begin
+            trim_q   <= trim;
+            done_q   <= cal_done;
+            fail_q   <= cal_fail;
             wd_s1    <= wd_sticky;
             wd_s2    <= wd_s1;
             recal    <= 1'b0;
@@ -82,7 +90,7 @@ module regs
     // Read
     logic [5:0] t0, t1, t2, t3;
     logic [7:0] e_lo, e_hi;
-    assign {t3, t2, t1, t0} = trim;
+    assign {t3, t2, t1, t0} = trim_q;
     assign {e_hi, e_lo}     = prbs_errors;
 
     always_comb begin
@@ -90,7 +98,7 @@ module regs
             A_CTRL:   rdata = {c_prop, c_int};
             A_MODE:   rdata = {6'd0, manual, hold};
             A_STATUS: rdata = {restarts, wd_s2, trained, seq};
-            A_CAL:    rdata = {cal_fail, cal_done};
+            A_CAL:    rdata = {fail_q, done_q};
             A_BAND:   rdata = {5'd0, band};
             A_FINE:   rdata = {2'd0, fine};
             4'd6:     rdata = {2'd0, t0};

@@ -41,12 +41,14 @@ module rx_logic
         .clk250(clk250), .refclk(refclk), .rst_n(rst_n), .ld(ld), .wd_rst(wd_rst),
         .sticky(wd_sticky));
 
-    // 250 MHz capture and phase vote. Everything runs on clk250; the word-rate logic takes a
-    // new value only at the word enable wen, the clk250 edge after word_clk's rising edge, and so
-    // sees the values that a flop on word_clk saw. word_clk is an output only.
+    // 250 MHz capture and phase vote. Everything runs on clk250; the word-rate logic runs on
+    // clk250 through a clock gate opened by the word enable wen, so it takes one edge a word, the
+    // clk250 edge after word_clk's rising edge, and sees the values that a flop on word_clk saw.
+    // word_clk is an output only.
     logic [1:0]        phase;
     logic [3:0]        cap_d, cap_e;
     logic              cap_v, wen;
+    logic signed [5:0] vote_w;
 
     reg_stage u_reg (
         .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .ld_phase(ld_state[rx_pkg::PHASE_L +: rx_pkg::PHASE_N]),
@@ -55,7 +57,15 @@ module rx_logic
 
     bbpd_vote u_vote (
         .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .phase(phase), .cap_d(cap_d),
-        .cap_e(cap_e), .cap_v(cap_v), .vote(vote));
+        .cap_e(cap_e), .cap_v(cap_v), .vote(vote_w));
+
+    // The vote's count buffer loads three clk250 edges before the word enable that reads it
+    assign vote = vote_w;
+
+    // Word-rate clock: clk250's edge at each word enable
+    logic wclk250;
+
+    clk_gate u_wcg (.clk(clk250), .en(wen), .gclk(wclk250));
 
     // Register port, taken at the clk250 edge that raises word_clk (the edge that clocked the
     // register file when it ran on word_clk); the file acts on it at the next word enable
@@ -86,7 +96,7 @@ module rx_logic
     logic        prbs_lock, prbs_seen;
 
     regs u_regs (
-        .clk(clk250), .en(wen), .rst_n(rst_n), .ld(ld), .ld_c_int(ld_state[rx_pkg::CINT_L +: rx_pkg::CINT_N]),
+        .clk(wclk250), .rst_n(rst_n), .ld(ld), .ld_c_int(ld_state[rx_pkg::CINT_L +: rx_pkg::CINT_N]),
         .ld_c_prop(ld_state[rx_pkg::CPROP_L +: rx_pkg::CPROP_N]), .we(rp_we), .waddr(rp_addr),
         .wdata(rp_wdata), .raddr(reg_addr), .seq(seq_state), .trained(trained), .wd_sticky(wd_sticky),
         .restarts(restarts), .cal_done(cal_done), .cal_fail(cal_fail), .band(band),
@@ -101,7 +111,7 @@ module rx_logic
     offset_cal u_cal (
         .clk250(clk250), .rst_n(rst_n), .ld(ld), .ld_trim(ld_state[rx_pkg::TRIM_L +: rx_pkg::TRIM_N]),
         .ld_done(ld_state[rx_pkg::DONE_L +: rx_pkg::DONE_N]), .ld_fail(ld_state[rx_pkg::FAIL_L +: rx_pkg::FAIL_N]),
-        .start(cal_start), .cap_d(cap_d), .cap_e(cap_e), .cap_v(cap_v), .trim_we(trim_we),
+        .start(cal_start), .cap_d(cap_d), .cap_e(cap_e), .trim_we(trim_we),
         .trim_sel(trim_sel), .trim_data(trim_data), .trim(trim), .cal(cal), .cal_b(cal_b),
         .done(cal_end), .cal_done(cal_done), .cal_fail(cal_fail));
 
@@ -126,20 +136,20 @@ module rx_logic
     logic [69:0] steps;
 
     sequencer u_seq (
-        .clk(clk250), .en(wen), .rst_n(rst_loop_n), .ld(ld), .ld_seq(ld_state[rx_pkg::SEQ_L +: rx_pkg::SEQ_N]),
+        .clk(wclk250), .rst_n(rst_loop_n), .ld(ld), .ld_seq(ld_state[rx_pkg::SEQ_L +: rx_pkg::SEQ_N]),
         .ld_band(ld_state[rx_pkg::BAND_L +: rx_pkg::BAND_N]), .ld_last(ld_state[rx_pkg::LAST_L +: rx_pkg::LAST_N]),
         .ld_known(ld_state[rx_pkg::KNOWN_L +: rx_pkg::KNOWN_N]), .ld_step(ld_state[rx_pkg::STEP_L +: rx_pkg::STEP_N]),
         .cal_ok(&cal_done), .cal_end(cal_end), .recal(recal), .cal_start(cal_start),
         .ref_tog(ref_tog), .fd_done(fd_done), .fd_count(fd_count), .fd_start(fd_start),
-        .fd_n256(fd_n256), .vote(vote), .integ(integ), .manual(manual),
+        .fd_n256(fd_n256), .vote(vote_w), .integ(integ), .manual(manual),
         .band_man(band_man), .fine_man(fine_man), .sload(sload), .sload_val(sload_val),
         .loop_run(loop_run), .band(band), .seq(seq_state), .trained(trained),
         .restarts(restarts), .last_step(last_step), .known(known), .steps(steps));
 
     // Proportional path
     prop_path u_prop (
-        .clk(clk250), .en(wen), .rst_n(rst_loop_n), .ld(ld), .ld_p(ld_state[rx_pkg::P_L +: rx_pkg::P_N]),
-        .vote(vote), .c_prop(c_prop), .run(loop_run), .hold(hold), .p(p));
+        .clk(wclk250), .rst_n(rst_loop_n), .ld(ld), .ld_p(ld_state[rx_pkg::P_L +: rx_pkg::P_N]),
+        .vote(vote_w), .c_prop(c_prop), .run(loop_run), .hold(hold), .p(p));
 
     // Integral path
     logic [17:0]        base;
@@ -149,13 +159,13 @@ module rx_logic
     logic [5:0]         n_d, n_l;
 
     integrator u_int (
-        .clk(clk250), .en(wen), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]),
-        .vote(vote), .c_int(c_int), .hold(hold || !loop_run), .sload(sload),
+        .clk(wclk250), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]),
+        .vote(vote_w), .c_int(c_int), .hold(hold || !loop_run), .sload(sload),
         .sload_val(sload_val), .acc(integ), .base(base), .step(step), .clamp_lo(clamp_lo),
         .clamp_hi(clamp_hi));
 
     dsm1 u_dsm (
-        .clk(clk250), .en(wen), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::ACC_L +: rx_pkg::ACC_N]),
+        .clk(wclk250), .rst_n(rst_loop_n), .ld(ld), .ld_acc(ld_state[rx_pkg::ACC_L +: rx_pkg::ACC_N]),
         .ld_x(ld_state[rx_pkg::INTEG_L +: rx_pkg::INTEG_N]), .x(base), .step(step), .clamp_lo(clamp_lo),
         .clamp_hi(clamp_hi), .acc(acc), .n(fine), .n_d(n_d), .n_l(n_l));
 
@@ -165,19 +175,19 @@ module rx_logic
     rowcol u_rc_d (.n(n_d), .r(r_d), .c(c_d));
     rowcol u_rc_l (.n(n_l), .r(r_l), .c(c_l));
 
-    always_ff @(posedge clk250 or negedge rst_loop_n or posedge ld) begin
+    always_ff @(posedge wclk250 or negedge rst_loop_n or posedge ld) begin
         if (!rst_loop_n) begin
             r <= '0;  c <= '0;
         end else if (ld) begin
             r <= r_l; c <= c_l;
-        end else if (wen) begin
+        end else begin
             r <= r_d; c <= c_d;
         end
     end
 
     // PRBS checker
     prbs7_check u_prbs (
-        .clk(clk250), .en(wen), .rst_n(rst_loop_n), .ld(ld), .clr(prbs_clr), .word(word),
+        .clk(wclk250), .rst_n(rst_loop_n), .ld(ld), .clr(prbs_clr), .word(word),
         .lock(prbs_lock), .seen(prbs_seen), .errors(prbs_errors));
 
     assign state = {steps, known, last_step, c_prop, c_int, cal_fail, cal_done, seq_state,

@@ -1,8 +1,7 @@
 // sequencer: bring-up and band hand-offs
 module sequencer
 (
-    input  logic               clk,         // clk250
-    input  logic               en,          // word enable: reg_stage wen
+    input  logic               clk,         // clk250 through the word gate
     input  logic               rst_n,        // rst_n and the watchdog
     input  logic               ld,
     input  logic [2:0]         ld_seq,
@@ -49,8 +48,8 @@ module sequencer
 
     // Acquisition steps
     typedef enum logic [2:0] {FA_BAND, FA_NEIGH, FA_FINE, FA_H59, FA_NUP, FA_H4, FA_NDN, FA_END} fa_t;
-    // One count: codes loaded, detector started, count scaled (two word clocks), count taken
-    typedef enum logic [2:0] {M_SET, M_RUN, M_MUL, M_CALC, M_TAKE} m_t;
+    // One count: codes loaded, detector started, count scaled (three word clocks), count taken
+    typedef enum logic [2:0] {M_SET, M_RUN, M_DIFF, M_MUL, M_CALC, M_TAKE} m_t;
 
     logic [2:0]  st;
     fa_t         fa;
@@ -85,8 +84,10 @@ module sequencer
     // Inputs from the clk250 logic, taken at the word enable
     logic        fd_done_q, cal_end_q, cal_ok_q, rt_q;
     logic        in_v;              // the inputs have been taken since the reset or load
+    logic signed [5:0] vq;          // the vote, a word later, for PHASE_LOCK's count
     logic [13:0] cnt_q;
     // The count's arithmetic, one stage a word clock
+    logic signed [14:0] diff_q;     // count difference
     logic signed [28:0] corr_q;     // count difference in integrator LSBs
     logic [5:0]  n_q;               // fine code of an N = 32 count at code 32
     logic [9:0]  stf_q;             // band step of two N = 32 counts
@@ -103,7 +104,7 @@ module sequencer
 
     // Arithmetic: a count difference scaled to integrator LSBs (each product by a constant)
     logic signed [14:0] diff;
-    logic signed [28:0] corr;
+    logic signed [28:0] corr32, corr256;
 
     always_comb begin
         case (fa)
@@ -113,9 +114,9 @@ module sequencer
             FA_NDN:   diff = $signed({1'b0, c_4}) - $signed({1'b0, cnt_q});
             default:  diff = '0;
         endcase
-        if (fa == FA_BAND || fa == FA_NEIGH) corr = 29'(diff) * 29'(rx_pkg::K32);
-        else                                 corr = 29'(diff) * 29'(rx_pkg::K256);
     end
+    assign corr32  = 29'(diff_q) * 29'(rx_pkg::K32);
+    assign corr256 = 29'(diff_q) * 29'(rx_pkg::K256);
 
     // Clamp helpers
     function automatic logic [5:0] code_clamp(input logic signed [19:0] lsb);
@@ -186,7 +187,8 @@ module sequencer
             restarts <= '0; last_step <= rx_pkg::STEP_NOMINAL; known <= '0; steps <= '0;
             cal_start <= 1'b0; fd_start <= 1'b0; fd_n256 <= 1'b0; man_q <= 1'b0;
             fd_done_q <= 1'b0; cal_end_q <= 1'b0; cal_ok_q <= 1'b0; rt_q <= 1'b0; cnt_q <= '0; in_v <= 1'b0;
-            corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
+            vq <= '0;
+            diff_q <= '0; corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
         end else if (ld) begin
             st <= ld_seq; fa <= FA_BAND; ms <= M_SET;
             band <= ld_band; mband <= '0; mcode <= 6'd32; lock_band <= ld_band; lock_code <= 6'd32;
@@ -199,8 +201,9 @@ module sequencer
             restarts <= '0; last_step <= ld_last; known <= ld_known; steps <= ld_step;
             cal_start <= 1'b0; fd_start <= 1'b0; fd_n256 <= 1'b0; man_q <= 1'b0;
             fd_done_q <= 1'b0; cal_end_q <= 1'b0; cal_ok_q <= 1'b0; rt_q <= 1'b0; cnt_q <= '0; in_v <= 1'b0;
-            corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
-        end else if (en) begin
+            vq <= '0;
+            diff_q <= '0; corr_q <= '0; n_q <= '0; stf_q <= '0; meas_q <= '0; meas_ok <= 1'b0; x0_q <= '0;
+        end else begin
             // The clk250 logic's outputs are taken at the word enable, so that everything below
             // is timed from word enable to word enable; each reaches the sequencer a word later
             fd_done_q <= fd_done;
@@ -209,6 +212,7 @@ module sequencer
             cal_ok_q  <= cal_ok;
             rt_q      <= ref_tog;
             in_v      <= 1'b1;
+            vq        <= vote;
             tog_q <= rt_q;
             man_q <= manual;
             lreq  <= 1'b0;
@@ -287,13 +291,17 @@ module sequencer
                                     fd_start <= 1'b1;
                                 end else if (fd_start && fd_done_q) begin
                                     fd_start <= 1'b0;
-                                    ms <= M_MUL;
+                                    ms <= M_DIFF;
                                 end
                             end
-                            // The count's arithmetic in two word clocks: the count's result is
-                            // taken two word clocks later, beside counts of 2 to 16 us
+                            // The count's arithmetic in three word clocks: its result is taken
+                            // three word clocks later, beside counts of 2 to 16 us
+                            M_DIFF: begin
+                                diff_q <= diff;
+                                ms <= M_MUL;
+                            end
                             M_MUL: begin
-                                corr_q <= corr;
+                                corr_q <= (fa == FA_BAND || fa == FA_NEIGH) ? corr32 : corr256;
                                 ms <= M_CALC;
                             end
                             M_CALC: begin
@@ -308,7 +316,7 @@ module sequencer
                                 ms <= M_SET;
                                 case (fa)
                                     FA_BAND: begin
-                                        if (diff > 15'(rx_pkg::HALF_BAND_32) && mband != 3'd7) begin
+                                        if (diff_q > 15'(rx_pkg::HALF_BAND_32) && mband != 3'd7) begin
                                             k_prev <= corr_q; n_prev <= n_q; have_prev <= 1'b1;
                                             mband <= mband + 3'd1;
                                         end else begin
@@ -384,9 +392,10 @@ module sequencer
                         // the proportional path's 3 ps), so done asks for 8, not 16.
                         logic [6:0] f;
                         f = flips;
-                        if (vote != 0) begin
-                            if (lsign_v && (vote > 0) != lsign) f = f + 7'd1;
-                            lsign   <= (vote > 0);
+                        // The vote taken a word later: the count's window moves by a word
+                        if (vq != 0) begin
+                            if (lsign_v && (vq > 0) != lsign) f = f + 7'd1;
+                            lsign   <= (vq > 0);
                             lsign_v <= 1'b1;
                         end
                         wcnt <= wcnt + 6'd1;

@@ -68,7 +68,7 @@ module tb_rx_logic;
     logic [17:0]        i_sval = '0;
     logic signed [5:0]  i_vote;
     logic [3:0]         i_c_int;
-    integrator u_integrator (.clk(i_clk), .en(1'b1), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
+    integrator u_integrator (.clk(i_clk), .rst_n(i_rst_n), .ld(i_ld), .ld_acc(i_ld_acc),
                              .vote(i_vote), .c_int(i_c_int), .hold(i_hold), .sload(i_sload),
                              .sload_val(i_sval), .acc(i_acc), .base(i_base), .step(i_step),
                              .clamp_lo(i_lo), .clamp_hi(i_hi));
@@ -116,7 +116,7 @@ module tb_rx_logic;
     logic [11:0] s_ld_acc, s_acc;
     logic [17:0] s_ld_x, s_x;
     logic [5:0]  s_n, s_n_d, s_n_l;
-    dsm1 u_dsm1 (.clk(s_clk), .en(1'b1), .rst_n(s_rst_n), .ld(s_ld), .ld_acc(s_ld_acc), .ld_x(s_ld_x),
+    dsm1 u_dsm1 (.clk(s_clk), .rst_n(s_rst_n), .ld(s_ld), .ld_acc(s_ld_acc), .ld_x(s_ld_x),
                  .x(s_x), .step(18'sd0), .clamp_lo(1'b0), .clamp_hi(1'b0), .acc(s_acc),
                  .n(s_n), .n_d(s_n_d), .n_l(s_n_l));
 
@@ -169,7 +169,7 @@ module tb_rx_logic;
     logic signed [5:0] q_vote;
     logic [3:0]        q_c_prop;
     logic              q_run = 1, q_hold = 0;
-    prop_path u_prop (.clk(q_clk), .en(1'b1), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
+    prop_path u_prop (.clk(q_clk), .rst_n(q_rst_n), .ld(q_ld), .ld_p(q_ld_p), .vote(q_vote),
                       .c_prop(q_c_prop), .run(q_run), .hold(q_hold), .p(q_p));
 
     task automatic test_prop;
@@ -617,7 +617,7 @@ module tb_rx_logic;
     real         o_os [4];                    // offsets of D0, E90, D180, E270 (V)
     int          o_seed = 11;
     offset_cal u_oc (.clk250(o_clk), .rst_n(o_rst_n), .ld(1'b0), .ld_trim(24'd0), .ld_done(4'd0),
-                     .ld_fail(4'd0), .start(o_start), .cap_d(o_d), .cap_e(o_e), .cap_v(1'b1),
+                     .ld_fail(4'd0), .start(o_start), .cap_d(o_d), .cap_e(o_e),
                      .trim_we(1'b0), .trim_sel(2'd0), .trim_data(6'd0), .trim(o_trim),
                      .cal(o_cal), .cal_b(o_cal_b), .done(o_done), .cal_done(o_cdone),
                      .cal_fail(o_cfail));
@@ -697,7 +697,7 @@ module tb_rx_logic;
     logic        b_clk = 0, b_rst_n = 1, b_clr = 0, b_lock, b_seen;
     logic [15:0] b_word = 0, b_errors;
     logic [6:0]  b_lfsr = 7'h35;
-    prbs7_check u_pc (.clk(b_clk), .en(1'b1), .rst_n(b_rst_n), .ld(1'b0), .clr(b_clr), .word(b_word),
+    prbs7_check u_pc (.clk(b_clk), .rst_n(b_rst_n), .ld(1'b0), .clr(b_clr), .word(b_word),
                       .lock(b_lock), .seen(b_seen), .errors(b_errors));
 
     function automatic logic [15:0] prbs_word();
@@ -747,6 +747,7 @@ module tb_rx_logic;
         b_word = prbs_word(); b_tick();
         release u_pc.errors;
         b_word = prbs_word() ^ 16'h0003; b_tick();
+        b_word = prbs_word(); b_tick();     // a word's errors are added at the next word
         check(b_errors == 16'hFFFF, $sformatf("prbs7_check: count saturates at FFFF (%h)", b_errors));
     endtask
 
