@@ -18,8 +18,8 @@ export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
-# Setup repair works on the worst 5 % of the failing endpoints: past that it only spends time
-export TNS_END_PERCENT = 5
+# Setup repair works on every failing endpoint: after the tree few fail, by tenths of a ns
+export TNS_END_PERCENT = 100
 
 # Without abc in the coarse pass; the stock pass gives slow ripple adders on sky130hd
 export SYNTH_ARGS = -noabc

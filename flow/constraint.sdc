@@ -115,6 +115,8 @@ set_false_path -from [get_ports rst_n]
 # ld and ld_state: the asynchronous load of the whole state, used only by the lane's
 # co-simulation with the clocks stopped; tied low in the product, timed against no clock
 set_false_path -from [get_ports {ld ld_state[*]}]
+# reg_stage's wen_ld is set only by that load (in phase 3) and holds 0 otherwise
+set_false_path -from [get_cells {u_reg.wen_ld*}]
 # state, vote, fine, seq_state: observation ports for the benches and the model's hand-over,
 # read by no circuit
 set_false_path -to [get_ports {state[*] vote[*] fine[*] seq_state[*]}]

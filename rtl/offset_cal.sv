@@ -26,8 +26,12 @@ module offset_cal (
     typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, JUDGE, DECIDE, FINISHED} oc_t;
 
     oc_t         st;
-    logic [8:0]  gcnt;
-    logic [2:0]  bitno;             // 5: sign, 4..0: magnitude bit, 7: final check
+    logic [4:0]  g_lo;              // group counter, low and high part: the high part steps a
+    logic [3:0]  g_hi;              // period after the low one wraps
+    logic        g_top;             // g_lo at 31
+    logic [6:0]  step;              // one-hot: [6] sign, [5:1] magnitude bits 4..0, [0] final check
+    logic        deciding;          // the DECIDE period
+    logic        starting;          // the first SETTLING period
     logic [27:0] ones;              // ones counted, 7 bits a slicer
     logic [7:0]  dec;               // this group's two decisions of each slicer
     logic [27:0] ones_add;
@@ -55,15 +59,15 @@ module offset_cal (
     always_comb begin
         trim_dec = trim;
         for (int i = 0; i < 4; i++) begin
-            if (bitno == 3'd5) begin
+            if (step[6]) begin
                 // Sign: a slicer that says 1 too often needs a positive code
                 trim_dec[6*i+5] = high_q[i];
                 trim_dec[6*i+4] = 1'b1;
             end else begin
                 // Keep the bit while the decisions still lean the same way, try the next one
                 for (int b = 0; b < 5; b++) begin
-                    if (bitno == 3'(b))     trim_dec[6*i + b] = (trim[6*i+5] == high_q[i]);
-                    if (bitno == 3'(b + 1)) trim_dec[6*i + b] = 1'b1;
+                    if (step[b + 1])              trim_dec[6*i + b] = (trim[6*i+5] == high_q[i]);
+                    if (b < 4 && step[b + 2])     trim_dec[6*i + b] = 1'b1;
                 end
             end
         end
@@ -90,20 +94,20 @@ module offset_cal (
         end else if (ld) begin
             end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
         end else begin
-            end_settle <= (st == SETTLING) && (gcnt == SETTLE - 9'd1) && start;
-            end_skip   <= (st == WAITING) && (gcnt[5:0] == SKIP - 6'd1) && start;
-            end_groups <= (st == COUNTING) && (gcnt[5:0] == GROUPS - 6'd1) && start;
+            end_settle <= (st == SETTLING) && ({g_hi, g_lo} == SETTLE - 9'd1) && start;
+            end_skip   <= (st == WAITING) && ({g_hi, g_lo} == 9'(SKIP) - 9'd1) && start;
+            end_groups <= (st == COUNTING) && ({g_hi, g_lo} == 9'(GROUPS) - 9'd1) && start;
         end
     end
 
-    // Trims: a search starts from code 0 and sets them at DECIDE; a register write sets one
-    // while no search runs
+    // Trims: a search starts from code 0 (in the period after it starts) and sets them at
+    // DECIDE; a register write sets one while no search runs (cal low)
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n)                          trim <= '0;
         else if (ld)                         trim <= ld_trim;
-        else if (st == DECIDE && start)      trim <= trim_dec;
-        else if (st == IDLE && start)        trim <= '0;
-        else if (st == IDLE && trim_we) begin
+        else if (deciding && start)          trim <= trim_dec;
+        else if (starting)                   trim <= '0;
+        else if (!cal && trim_we) begin
             case (trim_sel)
                 2'd0:    trim[5:0]   <= trim_data;
                 2'd1:    trim[11:6]  <= trim_data;
@@ -115,52 +119,61 @@ module offset_cal (
 
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; high_q <= '0; fail_q <= '0;
+            st <= IDLE; g_lo <= '0; g_hi <= '0; g_top <= 1'b0; step <= '0; deciding <= 1'b0;
+            starting <= 1'b0; high_q <= '0; fail_q <= '0;
             cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
         end else if (ld) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; high_q <= '0; fail_q <= '0;
+            st <= IDLE; g_lo <= '0; g_hi <= '0; g_top <= 1'b0; step <= '0; deciding <= 1'b0;
+            starting <= 1'b0; high_q <= '0; fail_q <= '0;
             cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
         end else if (!start && st != IDLE) begin
             // Abort or finish: the trims found so far stay
-            st <= IDLE; cal <= 1'b0; cal_b <= 1'b1;
+            st <= IDLE; cal <= 1'b0; cal_b <= 1'b1; deciding <= 1'b0; starting <= 1'b0;
         end else begin
+            deciding <= 1'b0;
+            starting <= 1'b0;
+            // The group counter runs in every state but IDLE; a state change clears it
+            g_lo  <= g_lo + 5'd1;
+            g_top <= (g_lo == 5'd30);
+            if (g_top) g_hi <= g_hi + 4'd1;
             case (st)
                 IDLE: begin
+                    g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
                     if (start) begin
-                        st <= SETTLING; gcnt <= '0; bitno <= 3'd5;
+                        st <= SETTLING; step <= 7'b100_0000; starting <= 1'b1;
                         cal <= 1'b1; cal_b <= 1'b0;
                         cal_done <= '0; cal_fail <= '0;
                     end
                 end
                 SETTLING: begin
                     if (end_settle) begin
-                        st <= WAITING; gcnt <= '0;
-                    end else gcnt <= gcnt + 9'd1;
+                        st <= WAITING; g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
+                    end
                 end
                 WAITING: begin
                     if (end_skip) begin
-                        st <= COUNTING; gcnt <= '0;
-                    end else gcnt <= gcnt + 9'd1;
+                        st <= COUNTING; g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
+                    end
                 end
                 COUNTING: begin
                     if (end_groups) st <= JUDGE;
-                    gcnt <= gcnt + 9'd1;
                 end
                 // Verdicts registered, so that the trims change a clk250 period later: one
                 // period a step, beside the 16 groups that each step waits after its change
                 JUDGE: begin
-                    high_q <= high;
-                    fail_q <= fail_dec;
-                    st     <= DECIDE;
+                    high_q   <= high;
+                    fail_q   <= fail_dec;
+                    deciding <= 1'b1;
+                    st       <= DECIDE;
                 end
                 DECIDE: begin
-                    gcnt <= '0;
-                    if (bitno == 3'd7) begin
+                    g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
+                    if (step[0]) begin
                         cal_fail <= fail_q;
                         st <= FINISHED; cal <= 1'b0; cal_b <= 1'b1; cal_done <= 4'hF;
                     end else begin
                         st <= WAITING;
-                        bitno <= (bitno == 3'd0) ? 3'd7 : bitno - 3'd1;
+                        step <= step >> 1;
                     end
                 end
                 FINISHED: ;

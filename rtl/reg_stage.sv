@@ -9,6 +9,7 @@ module reg_stage (
     output logic [1:0]  phase,
     output logic        word_clk,
     output logic        wen,       // word enable: high in the clk250 cycle after word_clk rises
+    output logic        wen_ld,    // word enable after a load in phase 3, until the next edge
     output logic [3:0]  cap_d,     // capture register: group `phase` of its word
     output logic [3:0]  cap_e,
     output logic        cap_v,
@@ -22,21 +23,18 @@ module reg_stage (
         if (!rst_n) begin
             ph    <= 2'd0;
             wclk  <= 1'b0;
-            wen   <= 1'b0;
             cap_d <= '0;  cap_e <= '0;  cap_v <= 1'b0;
             s0    <= '0;  s1    <= '0;  s2    <= '0;
             wd    <= '0;
         end else if (ld) begin
             ph    <= ld_phase;
             wclk  <= ~(ld_phase[1] ^ ld_phase[0]);     // high in phases 3 and 0
-            wen   <= (ld_phase == 2'd3);
             cap_d <= '0;  cap_e <= '0;  cap_v <= 1'b0;
             s0    <= '0;  s1    <= '0;  s2    <= '0;
             wd    <= '0;
         end else begin
             ph    <= ph + 2'd1;
             wclk  <= ph[1];
-            wen   <= (ph == 2'd2);
             cap_d <= d4;
             cap_e <= e4;
             cap_v <= 1'b1;
@@ -47,6 +45,25 @@ module reg_stage (
                 default: wd <= {cap_d, s2, s1, s0};
             endcase
         end
+    end
+
+    // The word enable on a flop with a reset only, so that it drives the clock gate quickly; a
+    // load in phase 3 gives the first edge's enable through wen_ld, which is 0 otherwise
+`ifdef RX_FLOW
+    // In the flow, the kit's strongest reset flop: its one load lies across the block
+    sky130_fd_sc_hd__dfrtp_4 u_wen (.CLK(clk250), .D(ph == 2'd2), .RESET_B(rst_n & ~ld), .Q(wen));
+`else
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)   wen <= 1'b0;
+        else if (ld)  wen <= 1'b0;
+        else          wen <= (ph == 2'd2);
+    end
+`endif
+
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)   wen_ld <= 1'b0;
+        else if (ld)  wen_ld <= (ld_phase == 2'd3);
+        else          wen_ld <= 1'b0;
     end
 
     assign phase    = ph;

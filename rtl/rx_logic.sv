@@ -47,12 +47,12 @@ module rx_logic
     // word_clk is an output only.
     logic [1:0]        phase;
     logic [3:0]        cap_d, cap_e;
-    logic              cap_v, wen;
+    logic              cap_v, wen, wen_ld;
     logic signed [5:0] vote_w;
 
     reg_stage u_reg (
         .clk250(clk250), .rst_n(rst_loop_n), .ld(ld), .ld_phase(ld_state[rx_pkg::PHASE_L +: rx_pkg::PHASE_N]),
-        .d4(d4), .e4(e4), .phase(phase), .word_clk(word_clk), .wen(wen), .cap_d(cap_d),
+        .d4(d4), .e4(e4), .phase(phase), .word_clk(word_clk), .wen(wen), .wen_ld(wen_ld), .cap_d(cap_d),
         .cap_e(cap_e), .cap_v(cap_v), .wd(word));
 
     bbpd_vote u_vote (
@@ -65,7 +65,7 @@ module rx_logic
     // Word-rate clock: clk250's edge at each word enable
     logic wclk250;
 
-    clk_gate u_wcg (.clk(clk250), .en(wen), .gclk(wclk250));
+    clk_gate u_wcg (.clk(clk250), .en(wen), .en_ld(wen_ld), .gclk(wclk250));
 
     // Register port, taken at the clk250 edge that raises word_clk (the edge that clocked the
     // register file when it ran on word_clk); the file acts on it at the next word enable

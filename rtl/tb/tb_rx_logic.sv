@@ -373,7 +373,7 @@ module tb_rx_logic;
         wc_prev = word_clk;
         for (int j = 0; j < edges; j++) begin
             drive_group(j);
-            en_now = dut.wen;
+            en_now = dut.wen | dut.wen_ld;
             v_now = vote;
             @(posedge clk250);
             #1;

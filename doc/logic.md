@@ -7,32 +7,46 @@ sequencer brings the lane up from reset (offset calibration, frequency acquisiti
 and keeps it trained across DCO bands.
 
 ```
- d4,e4 ─ reg_stage (clk250) ─┬─ word, word_clk (clk250 / 4) ─ prbs7_check
+ d4,e4 ─ reg_stage (clk250) ─┬─ word, word_clk (clk250 / 4), wen ─ prbs7_check
                              ├─ bbpd_vote ─ vote ─┬─ integrator (C_INT) ─ dsm1 ─ rowcol ─ r, c
                              │                    └─ prop_path (C_PROP) ─ p
                              └─ offset_cal ─ trim0..3, cal, cal_b
- refclk ─ freq_detect (clk250) ─ sequencer (word_clk) ─ band, integrator loads, hold
+ refclk ─ freq_detect (clk250) ─ sequencer (word gate) ─ band, integrator loads, hold
  refclk ─ watchdog (refclk domain) ─ dco_rst, loop reset
- reg_we/addr/wdata ─ regs (word_clk) ─ reg_rdata, C_INT, C_PROP, MODE
+ reg_we/addr/wdata ─ port registers (clk250) ─ regs (word gate) ─ reg_rdata, C_INT, C_PROP, MODE
 ```
+
+Everything runs on clk250. The word-rate logic (the blocks marked "word gate" below, and the r, c
+registers in `rx_logic`) runs on clk250 through the clock gate `clk_gate`, which reg_stage's word
+enable `wen` opens for one edge a word: the clk250 edge after the one that raises word_clk. That
+edge sees the clk250 state that a flop on word_clk saw, so the word-rate logic computes what it
+computed when it ran on word_clk, and its registers change one clk250 period later. word_clk is
+an output only, the receiver's word clock; nothing inside clocks on it.
 
 | file | clock | job |
 |---|---|---|
 | `rx_pkg.sv` | - | constants, sequencer states, state layout, start state |
-| `reg_stage.sv` | clk250 | capture register, word assembly, word_clk |
-| `bbpd_vote.sv` | clk250 | Alexander vote of each word, -16..+16 |
-| `integrator.sv` | word_clk | integral path, 6.12 fine codes, clamped to [0, 63.0] |
-| `dsm1.sv` | word_clk | first-order delta-sigma of the fraction, fine code 0..63 |
 | `rowcol.sv` | - | fine code to the array's row and column codes |
-| `prop_path.sv` | word_clk | proportional cells |
+| `bbpd_vote.sv` | clk250 | Alexander vote of each word, -16..+16 |
+| `clk_gate.sv` | - | clock gate of the word-rate logic (the kit's integrated gate in the flow) |
+| `reg_stage.sv` | clk250 | capture register, word assembly, word_clk, word enable wen |
+| `integrator.sv` | word gate | integral path, 6.12 fine codes, clamped to [0, 63.0] |
+| `dsm1.sv` | word gate | first-order delta-sigma of the fraction, fine code 0..63 |
+| `prop_path.sv` | word gate | proportional cells |
 | `freq_detect.sv` | clk250 | clk250 counted over 32 or 256 refclk periods |
 | `offset_cal.sv` | clk250 | slicer offset search, trims, cal |
-| `sequencer.sv` | word_clk | bring-up states, band hand-offs, time-outs |
+| `sequencer.sv` | word gate | bring-up states, band hand-offs, time-outs |
 | `watchdog.sv` | refclk | restarts a stopped DCO |
-| `prbs7_check.sv` | word_clk | PRBS7 lock and error count |
-| `regs.sv` | word_clk | register file |
-| `rx_logic.sv` | - | top level |
+| `prbs7_check.sv` | word gate | PRBS7 lock and error count |
+| `regs.sv` | word gate | register file |
+| `rx_logic.sv` | - | top level; the register port's clk250 registers |
 | `cosim/rx_cosim.sv` | - | d_cosim wrapper for the transistor lane |
+
+`clk_gate` is a latch and an AND gate in simulation (Icarus, Verilator) and the kit's
+`sky130_fd_sc_hd__sdlclkp_1` in the flow, which defines `RX_FLOW`. Its second enable takes
+`wen_ld`, which a state load in phase 3 sets for the first edge after the load, so that `wen`
+itself is a flop with a reset only and reaches the gate quickly. A gated flop takes its data at
+the same simulation step as the clk250 flops, before they change.
 
 ## Ports of `rx_logic`
 
@@ -42,7 +56,7 @@ and keeps it trained across DCO bands.
 | rst_n | in | 1 | asynchronous reset, active low |
 | refclk | in | 1 | 15.625 MHz reference, asynchronous (two-flop synchroniser) |
 | d4, e4 | in | 4, 4 | data and edge groups; d4[0] the earliest bit, e4[k] half a UI after d4[k] |
-| reg_we, reg_addr, reg_wdata | in | 1, 4, 8 | register write, sampled at word_clk's rising edge |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 8 | register write, sampled at word_clk's rising edge (the clk250 edge that raises it) |
 | ld, ld_state | in | 1, STATE_W | asynchronous load of the whole state (bench only) |
 | band, r, c, p | out | 3, 8, 8, 8 | DCO codes, from flops |
 | trim0..trim3 | out | 6 each | slicer trims {ts, t4..t0} of D0, E90, D180, E270 |
@@ -108,7 +122,8 @@ The load reaches rx_logic 1 ps after the file is read, while din's ld is high.
 d4[k] is in time order, d4[0] the earliest bit of its 4 ns group; e4[k] is the edge sample half
 a UI after d4[k], between d4[k] and d4[k+1]; e4[3] lies between d4[3] and the next group's d4[0].
 A word is four groups in time order: word[4g+k] is group g's d4[k], word[0] the earliest bit.
-`word` changes 4 ns after word_clk's rising edge and is read on its next rising edge.
+`word` changes one clk250 period (4 ns at lock) after word_clk's rising edge and is read on its
+next rising edge.
 
 Which slicer gives which bit (`spice/deser4.sp`: q0..q3 are B3, A2, B2, A1):
 
@@ -137,10 +152,11 @@ MODE's hold bit freezes both the integrator and p.
 
 Latency, counted by the Icarus bench: the clk250 edge that captures a word's last group is E0;
 E1 registers its vote flags and loads the word buffer; E2 loads the word's vote counts; word_clk
-rises at E4 (p changes, the integrator registers the step); at E8 the integrator, the delta-sigma,
-r and c move. From the word's first group that is 1.75 and 2.75 word clocks; with up to one
-clk250 period in the deserialiser, a slicer decision reaches p within 2 and r, c within 3 word
-clocks.
+rises at E4; E5 is the word enable (p changes, the integrator registers the step); at E9 the
+integrator, the delta-sigma, r and c move. From the word's first group that is 2.0 and 3.0 word
+clocks (1.75 and 2.75 while the word-rate logic ran on word_clk: the enable costs one clk250
+period). With up to one clk250 period in the deserialiser, a slicer decision reaches p within
+2.25 and r, c within 3.25 word clocks.
 
 | gain | reset | why |
 |---|---|---|
@@ -192,6 +208,11 @@ FREQ_ACQ counts, each after the codes are loaded and one whole refclk period of 
 | hand-off up | lock band at 59, band above at 59 - step | 256 each | step b (band b to b+1) from the count difference |
 | hand-off down | lock band at 4, band below at 4 + step | 256 each | step b-1 |
 
+The sequencer takes freq_detect's and offset_cal's outputs (done, count, ref_tog, cal_done) at
+the word enable, a word clock after they change, and scales a count in three word clocks
+(difference, product, results) before it takes it; beside counts of 2 to 16 us the delay is
+nothing. PHASE_LOCK counts the vote's sign changes a word after the loop takes the vote.
+
 The first step estimate comes from the two N = 32 counts of adjacent bands (or the nominal
 79000 / 1620 = 48.8 codes). FINE_PPM = 1620 (the DCO's first-cut median fine step) is a
 localparam in rx_pkg. Steps outside 24..54 codes are not learned. Worst case: 9 counts at
@@ -213,15 +234,19 @@ step (code 0) sets the sign: ts = 1 (a positive code, which raises the input at 
 decision flips) for a slicer that says 1 too often. Then t4..t0 are tried from the top, each kept
 while the decisions still lean the same way. A last count at the final code sets cal_fail for a
 slicer whose magnitude is 31 and whose 64 decisions are all still on the side that asked for
-more. The four slicers are searched together: 7 counts, 592 groups, 2.4 us at 250 MHz (3.3 us
-from band 0 in the bench). The sequencer goes on with the trims found, failed or not.
+more. Each step's verdicts are registered a clk250 period before the trims take them (JUDGE,
+then DECIDE), so that no clk250 period holds a count's comparison and the trim update together.
+The four slicers are searched together: 7 counts, 592 groups and 14 clk250 periods of verdicts
+and decisions, 2.4 us at 250 MHz (3.4 us from band 0 in the bench). The sequencer goes on with the trims found, failed or not.
 
 ## Frequency detector and watchdog
 
-freq_detect synchronises refclk into clk250 (two flops and an edge flop), waits for one refclk
-edge, skips one whole period, then counts clk250 periods over the next N periods (16 a period at
-lock; N = 32 gives 1953 ppm a count, N = 256 gives 244 ppm). It also toggles ref_tog at each
-refclk edge, the sequencer's time base.
+freq_detect synchronises refclk into clk250 (two flops, an edge flop and a registered edge),
+waits for one refclk edge, skips one whole period, then counts clk250 periods over the next N
+periods (16 a period at lock; N = 32 gives 1953 ppm a count, N = 256 gives 244 ppm). The count
+runs in two 7-bit halves, the high half stepping a period after the low one wraps, and is taken
+a clk250 period after the last edge, so no clk250 period holds more than a 7-bit carry. It also
+toggles ref_tog at each refclk edge, the sequencer's time base.
 
 The watchdog divides clk250 by 64 (a toggle every 32 periods; clk250 / 16 would alias with
 refclk at lock) and passes it through two flops into the refclk domain. 8 refclk periods without
@@ -229,7 +254,10 @@ a toggle assert dco_rst and the loop reset for 4 refclk periods and set the stic
 
 ## Registers
 
-Written at word_clk's rising edge while reg_we is high; reg_rdata is the register at reg_addr.
+Sampled at word_clk's rising edge (by clk250 registers, at the clk250 edge that raises word_clk)
+while reg_we is high, and written at the word enable one clk250 period later; reg_rdata is the
+register at reg_addr. CAL and TRIM0-3 read copies of offset_cal's registers taken at each word
+enable, so a read may lag the search by a word.
 
 | addr | name | bits | reset |
 |---|---|---|---|
@@ -251,7 +279,8 @@ bit restarts FREQ_ACQ.
 x^7 + x^6 + 1 on `word`, word[0] first. Unlocked, it predicts each bit from the bits received
 7 and 6 before (self-synchronising) and locks after two error-free words that are not all zeros.
 Locked, the predictor runs on its own, so one bit error counts once; more than 4 errors in a word
-drop the lock. The count saturates at 65535.
+drop the lock. A word's errors are added to the count at the next word clock; the count saturates
+at 65535.
 
 ## Tests
 
