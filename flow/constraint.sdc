@@ -67,13 +67,14 @@ set port_regs [get_cells {rp_*}]
 set_multicycle_path -setup -end 4 -from $reg_in -to $port_regs
 set_multicycle_path -hold -end 3 -from $reg_in -to $port_regs
 # Read back on word_clk's next rising edge: the word-rate registers change at the word enable,
-# three clk250 periods before it, and next a clk250 period after it; the read address's own
-# path, port to port, has the word
+# three clk250 periods before it; hold is checked at the launching edge, which is stricter than
+# the edge a clk250 period earlier that the receiver has. The read address's own path, port to
+# port, has the word.
 set reg_out [get_ports {reg_rdata[*] trained}]
 set_output_delay -clock word_clk -max 4.2 $reg_out
 set_output_delay -clock word_clk -min 0.0 $reg_out
 set_multicycle_path -setup -start 3 -from $word_regs -to $reg_out
-set_multicycle_path -hold -start 3 -from $word_regs -to $reg_out
+set_multicycle_path -hold -start 2 -from $word_regs -to $reg_out
 
 # ---- DCO codes: the DCO does not sample them; they change at the word enable, one clk250
 # period after word_clk rises, and must settle at the array within one more clk250 period, 7 ns
@@ -83,7 +84,7 @@ set dco_out [get_ports {band[*] r[*] c[*] p[*]}]
 set_output_delay -clock word_clk -max [expr {14.0 - 2 * 3.5}] $dco_out
 set_output_delay -clock word_clk -min 0.0 $dco_out
 set_multicycle_path -setup -start 3 -from $word_regs -to $dco_out
-set_multicycle_path -hold -start 3 -from $word_regs -to $dco_out
+set_multicycle_path -hold -start 2 -from $word_regs -to $dco_out
 
 # ---- slicer trims and the calibration short: from offset_cal's clk250 registers, less 0.5 ns
 # of wire across the lane. The search changes a trim only at DECIDE and then waits 16 groups
@@ -96,8 +97,8 @@ set_multicycle_path -setup -end 2 -from [get_cells {u_cal.*}] -to $slicer_out
 set_multicycle_path -hold -end 1 -from [get_cells {u_cal.*}] -to $slicer_out
 
 # ---- word: loaded at the word enable, a clk250 period after word_clk rises, and read by the
-# receiver on word_clk's next rising edge, three periods later; it next changes a period after
-# that edge
+# receiver on word_clk's next rising edge, three periods later; hold is checked against the
+# word_clk edge a clk250 period before the load
 set_output_delay -clock word_clk -max 1.0 [get_ports {word[*]}]
 set_output_delay -clock word_clk -min 0.0 [get_ports {word[*]}]
 set_multicycle_path -setup -start 3 -from [get_cells {u_reg.wd*}] -to [get_ports {word[*]}]

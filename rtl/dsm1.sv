@@ -1,6 +1,6 @@
 // dsm1: first-order delta-sigma to the fine code
 module dsm1 (
-    input  logic               clk,         // clk250 through the word gate
+    input  logic               clk,       // clk250 through the word gate
     input  logic               rst_n,
     input  logic               ld,
     input  logic [11:0]        ld_acc,

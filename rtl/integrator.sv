@@ -1,7 +1,7 @@
 // integrator: integral path of the loop
 module integrator
 (
-    input  logic               clk,         // clk250 through the word gate
+    input  logic               clk,       // clk250 through the word gate
     input  logic               rst_n,
     input  logic               ld,
     input  logic [17:0]        ld_acc,

@@ -1,6 +1,6 @@
 // prbs7_check: PRBS7 checker on the received word
 module prbs7_check (
-    input  logic        clk,         // clk250 through the word gate
+    input  logic        clk,        // clk250 through the word gate
     input  logic        rst_n,
     input  logic        ld,
     input  logic        clr,        // clears the count and the seen flag

@@ -1,6 +1,6 @@
 // prop_path: proportional path of the loop
 module prop_path (
-    input  logic              clk,         // clk250 through the word gate
+    input  logic              clk,    // clk250 through the word gate
     input  logic              rst_n,
     input  logic              ld,
     input  logic [7:0]        ld_p,

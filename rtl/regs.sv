@@ -1,7 +1,7 @@
 // regs: register file
 module regs
 (
-    input  logic        clk,         // clk250 through the word gate
+    input  logic        clk,          // clk250 through the word gate
     input  logic        rst_n,
     input  logic        ld,
     input  logic [3:0]  ld_c_int,

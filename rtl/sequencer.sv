@@ -1,7 +1,7 @@
 // sequencer: bring-up and band hand-offs
 module sequencer
 (
-    input  logic               clk,         // clk250 through the word gate
+    input  logic               clk,          // clk250 through the word gate
     input  logic               rst_n,        // rst_n and the watchdog
     input  logic               ld,
     input  logic [2:0]         ld_seq,

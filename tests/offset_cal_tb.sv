@@ -9,14 +9,13 @@ module offset_cal_tb;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic [3:0]  cap_d, cap_e;
-    logic        cap_v = 1'b0;
     logic [23:0] trim;
     logic        cal, cal_b, done;
     logic [3:0]  cal_done, cal_fail;
 
     offset_cal dut (
         .clk250, .rst_n, .ld(1'b0), .ld_trim(24'd0), .ld_done(4'd0), .ld_fail(4'd0),
-        .start, .cap_d, .cap_e, .cap_v, .trim_we(1'b0), .trim_sel(2'd0), .trim_data(6'd0),
+        .start, .cap_d, .cap_e, .trim_we(1'b0), .trim_sel(2'd0), .trim_data(6'd0),
         .trim, .cal, .cal_b, .done, .cal_done, .cal_fail);
 
     always #2 clk250 = ~clk250;
@@ -63,10 +62,8 @@ module offset_cal_tb;
             end
             rst_n = 1'b0;
             start = 1'b0;
-            cap_v = 1'b0;
             repeat (2) @(negedge clk250);
             rst_n = 1'b1;
-            cap_v = 1'b1;
             start = 1'b1;
             cycles = 0;
             while (!done && cycles < 5000) begin

@@ -293,17 +293,15 @@ at 65535.
 | `verilator --lint-only -Wall $(cat rtl/files.txt) --top-module rx_logic` | lint |
 | `yosys -p "read_verilog -sv $(cat rtl/files.txt); hierarchy -top rx_logic; proc; check -assert"` | Yosys reads it |
 
-Results of hand runs of the RTL simulations (Icarus 13.0, behavioural lane, no corner), made
-while PHASE_LOCK's done test still asked for 16 sign changes; with 8, bench `logic` in the CI run
-of 39a3c2f gives 0 failures of 1416 cases (1407 Icarus checks and 9 cases around the model) and
-`reset_unknown_bits = 0`:
+Results of hand runs of the RTL simulations (Icarus 13.0, behavioural lane, no corner) at
+03b1deb, with the word-rate logic behind the clock gate:
 
 | figure | value |
 |---|---|
-| tb_rx_logic | 1407 passed, 0 failed (about 100 CPU s) |
+| tb_rx_logic | 1407 passed, 0 failed (about 90 CPU s) |
 | reset_unknown_bits | 0 |
-| latency, decision to p / to r, c | 1.75 / 2.75 word clocks from the word's first group |
-| reset to TRAINED | 98.0 us: OFFSET_CAL 3.3, FREQ_ACQ 91.6, PHASE_LOCK 3.1 |
+| latency, decision to p / to r, c | 2.0 / 3.0 word clocks from the word's first group |
+| reset to TRAINED | 96.8 us: OFFSET_CAL 3.4, FREQ_ACQ 92.4, PHASE_LOCK 1.0 |
 | offset search, +20 / -33 / +5.3 / -0.9 mV | codes +10, -17, +2, 0: residuals 1.6, 1.7, 1.6, 0.9 mV |
 | slicers at +80, -80, -70 mV | cal_fail set, codes at +/-31, done in 2.4 us |
 | PRBS errors, 20 us trained | 0 |
