@@ -9,7 +9,6 @@ module offset_cal (
     input  logic        start,        // level; held until done
     input  logic [3:0]  cap_d,        // capture register of reg_stage
     input  logic [3:0]  cap_e,
-    input  logic        cap_v,
     input  logic        trim_we,      // register write of one trim
     input  logic [1:0]  trim_sel,
     input  logic [5:0]  trim_data,
@@ -24,95 +23,157 @@ module offset_cal (
     localparam logic [5:0] SKIP   = 6'd15;    // groups after a code change
     localparam logic [5:0] GROUPS = 6'd31;    // 32 groups: 64 decisions a slicer
 
-    typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, DECIDE, FINISHED} oc_t;
+    typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, JUDGE, DECIDE, FINISHED} oc_t;
 
     oc_t         st;
-    logic [8:0]  gcnt;
-    logic [2:0]  bitno;             // 5: sign, 4..0: magnitude bit, 7: final check
+    logic [4:0]  g_lo;              // group counter, low and high part: the high part steps a
+    logic [3:0]  g_hi;              // period after the low one wraps
+    logic        g_top;             // g_lo at 31
+    logic [6:0]  step;              // one-hot: [6] sign, [5:1] magnitude bits 4..0, [0] final check
+    logic        deciding;          // the DECIDE period
+    logic        starting;          // the first SETTLING period
     logic [27:0] ones;              // ones counted, 7 bits a slicer
     logic [7:0]  dec;               // this group's two decisions of each slicer
     logic [27:0] ones_add;
+    logic [3:0]  high;              // each slicer said 1 more often than 0
+    logic [3:0]  high_q, fail_q;    // both taken at JUDGE, a clk250 period before DECIDE
     logic [23:0] trim_dec;          // trims after this decision
     logic [3:0]  fail_dec;
 
     // Decisions of D0, E90, D180, E270 (deser4: D0 and E90 give bits 1 and 3)
     assign dec = {cap_e[2], cap_e[0], cap_d[2], cap_d[0], cap_e[3], cap_e[1], cap_d[3], cap_d[1]};
 
+    // Counts and their verdicts (JUDGE)
     always_comb begin
-        trim_dec = trim;
-        fail_dec = cal_fail;
         for (int i = 0; i < 4; i++) begin
             logic [6:0] o;
-            logic       high;
-            logic       ts;
-            o    = ones[7*i +: 7];
-            high = (o > 7'd32);
-            ts   = trim[6*i+5];
+            o = ones[7*i +: 7];
             ones_add[7*i +: 7] = o + {6'd0, dec[2*i]} + {6'd0, dec[2*i+1]};
-            if (bitno == 3'd5) begin
+            high[i] = (o > 7'd32);
+            // Still one-sided at the end of the range
+            fail_dec[i] = (trim[6*i +: 5] == 5'd31) && (trim[6*i+5] ? (o == 7'd64) : (o == 7'd0));
+        end
+    end
+
+    // Trims from the registered verdicts (DECIDE)
+    always_comb begin
+        trim_dec = trim;
+        for (int i = 0; i < 4; i++) begin
+            if (step[6]) begin
                 // Sign: a slicer that says 1 too often needs a positive code
-                trim_dec[6*i+5] = high;
+                trim_dec[6*i+5] = high_q[i];
                 trim_dec[6*i+4] = 1'b1;
-            end else if (bitno == 3'd7) begin
-                // Still one-sided at the end of the range
-                fail_dec[i] = (trim[6*i +: 5] == 5'd31) && (ts ? (o == 7'd64) : (o == 7'd0));
             end else begin
-                // Keep the bit while the decisions still lean the same way
-                trim_dec[6*i + int'(bitno)] = (ts == high);
-                if (bitno != 3'd0) trim_dec[6*i + int'(bitno) - 1] = 1'b1;
+                // Keep the bit while the decisions still lean the same way, try the next one
+                for (int b = 0; b < 5; b++) begin
+                    if (step[b + 1])              trim_dec[6*i + b] = (trim[6*i+5] == high_q[i]);
+                    if (b < 4 && step[b + 2])     trim_dec[6*i + b] = 1'b1;
+                end
             end
         end
     end
 
+    // Decision counts, apart from the search so that their enable is the state alone: cleared
+    // while waiting, one group added each COUNTING period (the capture register holds a group
+    // from the first edge after a reset or load, long before any count)
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)                ones <= '0;
+        else if (ld)               ones <= '0;
+        else if (st == WAITING)    ones <= '0;
+        else if (st == COUNTING)   ones <= ones_add;
+    end
+
     assign done = (st == FINISHED);
+
+    // The group counter's ends, registered: each is high in the period the counter reaches it
+    logic end_settle, end_skip, end_groups;
 
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0;
-            trim <= '0; cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
         end else if (ld) begin
-            st <= IDLE; gcnt <= '0; bitno <= '0; ones <= '0;
-            trim <= ld_trim; cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
+        end else begin
+            end_settle <= (st == SETTLING) && ({g_hi, g_lo} == SETTLE - 9'd1) && start;
+            end_skip   <= (st == WAITING) && ({g_hi, g_lo} == 9'(SKIP) - 9'd1) && start;
+            end_groups <= (st == COUNTING) && ({g_hi, g_lo} == 9'(GROUPS) - 9'd1) && start;
+        end
+    end
+
+    // Trims: a search starts from code 0 (in the period after it starts) and sets them at
+    // DECIDE; a register write sets one while no search runs (cal low)
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)                          trim <= '0;
+        else if (ld)                         trim <= ld_trim;
+        else if (deciding && start)          trim <= trim_dec;
+        else if (starting)                   trim <= '0;
+        else if (!cal && trim_we) begin
+            case (trim_sel)
+                2'd0:    trim[5:0]   <= trim_data;
+                2'd1:    trim[11:6]  <= trim_data;
+                2'd2:    trim[17:12] <= trim_data;
+                default: trim[23:18] <= trim_data;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n) begin
+            st <= IDLE; g_lo <= '0; g_hi <= '0; g_top <= 1'b0; step <= '0; deciding <= 1'b0;
+            starting <= 1'b0; high_q <= '0; fail_q <= '0;
+            cal <= 1'b0; cal_b <= 1'b1; cal_done <= '0; cal_fail <= '0;
+        end else if (ld) begin
+            st <= IDLE; g_lo <= '0; g_hi <= '0; g_top <= 1'b0; step <= '0; deciding <= 1'b0;
+            starting <= 1'b0; high_q <= '0; fail_q <= '0;
+            cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
         end else if (!start && st != IDLE) begin
             // Abort or finish: the trims found so far stay
-            st <= IDLE; cal <= 1'b0; cal_b <= 1'b1;
+            st <= IDLE; cal <= 1'b0; cal_b <= 1'b1; deciding <= 1'b0; starting <= 1'b0;
         end else begin
+            deciding <= 1'b0;
+            starting <= 1'b0;
+            // The group counter runs in every state but IDLE; a state change clears it
+            g_lo  <= g_lo + 5'd1;
+            g_top <= (g_lo == 5'd30);
+            if (g_top) g_hi <= g_hi + 4'd1;
             case (st)
                 IDLE: begin
+                    g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
                     if (start) begin
-                        st <= SETTLING; gcnt <= '0; bitno <= 3'd5;
-                        trim <= '0; cal <= 1'b1; cal_b <= 1'b0;
+                        st <= SETTLING; step <= 7'b100_0000; starting <= 1'b1;
+                        cal <= 1'b1; cal_b <= 1'b0;
                         cal_done <= '0; cal_fail <= '0;
-                    end else if (trim_we) begin
-                        trim[6*int'(trim_sel) +: 6] <= trim_data;
                     end
                 end
                 SETTLING: begin
-                    if (gcnt == SETTLE) begin
-                        st <= WAITING; gcnt <= '0;
-                    end else gcnt <= gcnt + 9'd1;
-                end
-                WAITING: begin
-                    if (gcnt[5:0] == SKIP) begin
-                        st <= COUNTING; gcnt <= '0; ones <= '0;
-                    end else gcnt <= gcnt + 9'd1;
-                end
-                COUNTING: begin
-                    if (cap_v) begin
-                        ones <= ones_add;
-                        if (gcnt[5:0] == GROUPS) st <= DECIDE;
-                        gcnt <= gcnt + 9'd1;
+                    if (end_settle) begin
+                        st <= WAITING; g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
                     end
                 end
+                WAITING: begin
+                    if (end_skip) begin
+                        st <= COUNTING; g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
+                    end
+                end
+                COUNTING: begin
+                    if (end_groups) st <= JUDGE;
+                end
+                // Verdicts registered, so that the trims change a clk250 period later: one
+                // period a step, beside the 16 groups that each step waits after its change
+                JUDGE: begin
+                    high_q   <= high;
+                    fail_q   <= fail_dec;
+                    deciding <= 1'b1;
+                    st       <= DECIDE;
+                end
                 DECIDE: begin
-                    gcnt     <= '0;
-                    trim     <= trim_dec;
-                    cal_fail <= fail_dec;
-                    if (bitno == 3'd7) begin
+                    g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
+                    if (step[0]) begin
+                        cal_fail <= fail_q;
                         st <= FINISHED; cal <= 1'b0; cal_b <= 1'b1; cal_done <= 4'hF;
                     end else begin
                         st <= WAITING;
-                        bitno <= (bitno == 3'd0) ? 3'd7 : bitno - 3'd1;
+                        step <= step >> 1;
                     end
                 end
                 FINISHED: ;

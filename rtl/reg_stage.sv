@@ -8,6 +8,8 @@ module reg_stage (
     input  logic [3:0]  e4,
     output logic [1:0]  phase,
     output logic        word_clk,
+    output logic        wen,       // word enable: high in the clk250 cycle after word_clk rises
+    output logic        wen_ld,    // word enable after a load in phase 3, until the next edge
     output logic [3:0]  cap_d,     // capture register: group `phase` of its word
     output logic [3:0]  cap_e,
     output logic        cap_v,
@@ -43,6 +45,25 @@ module reg_stage (
                 default: wd <= {cap_d, s2, s1, s0};
             endcase
         end
+    end
+
+    // The word enable on a flop with a reset only, so that it drives the clock gate quickly; a
+    // load in phase 3 gives the first edge's enable through wen_ld, which is 0 otherwise
+`ifdef RX_FLOW
+    // In the flow, the kit's strongest reset flop: its one load lies across the block
+    sky130_fd_sc_hd__dfrtp_4 u_wen (.CLK(clk250), .D(ph == 2'd2), .RESET_B(rst_n & ~ld), .Q(wen));
+`else
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)   wen <= 1'b0;
+        else if (ld)  wen <= 1'b0;
+        else          wen <= (ph == 2'd2);
+    end
+`endif
+
+    always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
+        if (!rst_n)   wen_ld <= 1'b0;
+        else if (ld)  wen_ld <= (ld_phase == 2'd3);
+        else          wen_ld <= 1'b0;
     end
 
     assign phase    = ph;

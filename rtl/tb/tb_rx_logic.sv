@@ -363,22 +363,42 @@ module tb_rx_logic;
         return v;
     endfunction
 
-    // Run `edges` clk250 edges after a release (reset or load), checking every word clock
-    // against the reference.
+    // Run `edges` clk250 edges after a release (reset or load), checking the vote and the word
+    // at every word clock and the loop at every word enable against the reference.
     task automatic run_loop(input int edges, input string tag, output int n_words);
-        logic wc_prev;
+        logic wc_prev, en_now;
+        logic signed [5:0] v_now;
         int   bad = 0;
         n_words = 0;
         wc_prev = word_clk;
         for (int j = 0; j < edges; j++) begin
             drive_group(j);
+            en_now = dut.wen | dut.wen_ld;
+            v_now = vote;
             @(posedge clk250);
             #1;
             if (word_clk && !wc_prev) begin
-                // vote counts loaded 2 edges ago; the word's last group was captured at edge
-                // j - 4, its first stream bit is 4 * (j - 7)
-                int vr, carry, sh;
+                // vote counts complete one edge after the word's last group, captured at edge
+                // j - 4; its first stream bit is 4 * (j - 7)
+                int vr;
                 vr = vote_ref(4 * (j - 7));
+                if (int'(vote) != vr ||
+                    (j >= 10 && word != {d_bits[4*(j-3)-1], d_bits[4*(j-3)-2], d_bits[4*(j-3)-3],
+                                         d_bits[4*(j-3)-4], d_bits[4*(j-3)-5], d_bits[4*(j-3)-6],
+                                         d_bits[4*(j-3)-7], d_bits[4*(j-3)-8], d_bits[4*(j-3)-9],
+                                         d_bits[4*(j-3)-10], d_bits[4*(j-3)-11], d_bits[4*(j-3)-12],
+                                         d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
+                                         d_bits[4*(j-3)-16]})) begin
+                    if (bad < 5)
+                        $display("  differs: loop %s edge %0d: vote %0d/%0d word %h", tag, j, vote, vr, word);
+                    bad++;
+                end
+            end
+            if (en_now) begin
+                // the word enable, one edge after word_clk rises: the loop takes the vote of
+                // the word whose first stream bit is 4 * (j - 8)
+                int vr, carry, sh;
+                vr = vote_ref(4 * (j - 8));
                 sh = (c_int > 12) ? 0 : 12 - int'(c_int);
                 I_ref = clamp_int(I_ref + vq_ref * (1 << sh));
                 carry = (A_ref + I_ref % 4096) >= 4096;
@@ -388,17 +408,11 @@ module tb_rx_logic;
                 if (vr > 0) p_ref = on_cells(int'(c_prop));
                 else if (vr < 0) p_ref = 8'h00;
                 n_words++;
-                if (int'(vote) != vr || p != p_ref || int'(state[39:22]) != I_ref ||
-                    int'(state[21:10]) != A_ref || int'(fine) != n_ref || {r, c} != rc_ref(n_ref) ||
-                    (j >= 10 && word != {d_bits[4*(j-3)-1], d_bits[4*(j-3)-2], d_bits[4*(j-3)-3],
-                                         d_bits[4*(j-3)-4], d_bits[4*(j-3)-5], d_bits[4*(j-3)-6],
-                                         d_bits[4*(j-3)-7], d_bits[4*(j-3)-8], d_bits[4*(j-3)-9],
-                                         d_bits[4*(j-3)-10], d_bits[4*(j-3)-11], d_bits[4*(j-3)-12],
-                                         d_bits[4*(j-3)-13], d_bits[4*(j-3)-14], d_bits[4*(j-3)-15],
-                                         d_bits[4*(j-3)-16]})) begin
+                if (int'(v_now) != vr || p != p_ref || int'(state[39:22]) != I_ref ||
+                    int'(state[21:10]) != A_ref || int'(fine) != n_ref || {r, c} != rc_ref(n_ref)) begin
                     if (bad < 5)
                         $display("  differs: loop %s edge %0d: vote %0d/%0d p %h/%h I %0d/%0d A %0d/%0d n %0d/%0d",
-                                 tag, j, vote, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
+                                 tag, j, v_now, vr, p, p_ref, state[39:22], I_ref, state[21:10], A_ref,
                                  fine, n_ref);
                     bad++;
                 end
@@ -555,8 +569,8 @@ module tb_rx_logic;
         end
         $display("latency: from the word's first group: p %0d, r/c %0d clk250 edges (%0.2f, %0.2f word clocks)",
                  e_p - e_last + 3, e_rc - e_last + 3, (e_p - e_last + 3) / 4.0, (e_rc - e_last + 3) / 4.0);
-        check(e_p - e_last == 4, $sformatf("latency to p: %0d clk250 edges, expected 4", e_p - e_last));
-        check(e_rc - e_last == 8, $sformatf("latency to r/c: %0d clk250 edges, expected 8", e_rc - e_last));
+        check(e_p - e_last == 5, $sformatf("latency to p: %0d clk250 edges, expected 5", e_p - e_last));
+        check(e_rc - e_last == 9, $sformatf("latency to r/c: %0d clk250 edges, expected 9", e_rc - e_last));
         clk_run = 0;
     endtask
 
@@ -603,7 +617,7 @@ module tb_rx_logic;
     real         o_os [4];                    // offsets of D0, E90, D180, E270 (V)
     int          o_seed = 11;
     offset_cal u_oc (.clk250(o_clk), .rst_n(o_rst_n), .ld(1'b0), .ld_trim(24'd0), .ld_done(4'd0),
-                     .ld_fail(4'd0), .start(o_start), .cap_d(o_d), .cap_e(o_e), .cap_v(1'b1),
+                     .ld_fail(4'd0), .start(o_start), .cap_d(o_d), .cap_e(o_e),
                      .trim_we(1'b0), .trim_sel(2'd0), .trim_data(6'd0), .trim(o_trim),
                      .cal(o_cal), .cal_b(o_cal_b), .done(o_done), .cal_done(o_cdone),
                      .cal_fail(o_cfail));
@@ -733,6 +747,7 @@ module tb_rx_logic;
         b_word = prbs_word(); b_tick();
         release u_pc.errors;
         b_word = prbs_word() ^ 16'h0003; b_tick();
+        b_word = prbs_word(); b_tick();     // a word's errors are added at the next word
         check(b_errors == 16'hFFFF, $sformatf("prbs7_check: count saturates at FFFF (%h)", b_errors));
     endtask
 
