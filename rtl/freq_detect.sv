@@ -20,6 +20,7 @@ module freq_detect (
     logic [6:0] cnt_lo, cnt_hi;        // clk250 periods, low and high half
     logic       lo_top, full;          // cnt_lo at 127; the count at its top, 16383
     logic [7:0] last;
+    logic       start_q;               // start, registered: it comes from the gated word logic
 
     assign last = n256 ? 8'd255 : 8'd31;
     assign done = (st == DONE);
@@ -28,9 +29,12 @@ module freq_detect (
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
             sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; edge_q <= 1'b0; ref_tog <= 1'b0;
+            start_q <= 1'b0;
         end else if (ld) begin
             sync1 <= 1'b0; sync2 <= 1'b0; sync3 <= 1'b0; edge_q <= 1'b0; ref_tog <= 1'b0;
+            start_q <= 1'b0;
         end else begin
+            start_q <= start;
             sync1  <= refclk;
             sync2  <= sync1;
             sync3  <= sync2;
@@ -53,9 +57,9 @@ module freq_detect (
         end else begin
             at_last <= (periods == last);
             case (st)
-                IDLE:  if (start) st <= ARM;
-                ARM:   if (!start) st <= IDLE; else if (edge_q) st <= SKIP;
-                SKIP:  if (!start) st <= IDLE;
+                IDLE:  if (start_q) st <= ARM;
+                ARM:   if (!start_q) st <= IDLE; else if (edge_q) st <= SKIP;
+                SKIP:  if (!start_q) st <= IDLE;
                        else if (edge_q) begin
                            st      <= COUNT;
                            periods <= '0;
@@ -66,7 +70,7 @@ module freq_detect (
                            full    <= 1'b0;
                        end
                 COUNT: begin
-                    if (!start) st <= IDLE;
+                    if (!start_q) st <= IDLE;
                     else begin
                         if (edge_q && at_last) st <= TAKE;
                         else if (edge_q) periods <= periods + 8'd1;
@@ -80,13 +84,13 @@ module freq_detect (
                     end
                 end
                 TAKE: begin
-                    if (!start) st <= IDLE;
+                    if (!start_q) st <= IDLE;
                     else begin
                         st    <= DONE;
                         count <= {cnt_hi, cnt_lo};
                     end
                 end
-                DONE:    if (!start) st <= IDLE;
+                DONE:    if (!start_q) st <= IDLE;
                 default: st <= IDLE;
             endcase
         end

@@ -32,6 +32,7 @@ module offset_cal (
     logic [6:0]  step;              // one-hot: [6] sign, [5:1] magnitude bits 4..0, [0] final check
     logic        deciding;          // the DECIDE period
     logic        starting;          // the first SETTLING period
+    logic        start_q;           // start, registered: it comes from the gated word logic
     logic [27:0] ones;              // ones counted, 7 bits a slicer
     logic [7:0]  dec;               // this group's two decisions of each slicer
     logic [27:0] ones_add;
@@ -90,13 +91,14 @@ module offset_cal (
 
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n) begin
-            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0; start_q <= 1'b0;
         end else if (ld) begin
-            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0;
+            end_settle <= 1'b0; end_skip <= 1'b0; end_groups <= 1'b0; start_q <= 1'b0;
         end else begin
-            end_settle <= (st == SETTLING) && ({g_hi, g_lo} == SETTLE - 9'd1) && start;
-            end_skip   <= (st == WAITING) && ({g_hi, g_lo} == 9'(SKIP) - 9'd1) && start;
-            end_groups <= (st == COUNTING) && ({g_hi, g_lo} == 9'(GROUPS) - 9'd1) && start;
+            start_q    <= start;
+            end_settle <= (st == SETTLING) && ({g_hi, g_lo} == SETTLE - 9'd1) && start_q;
+            end_skip   <= (st == WAITING) && ({g_hi, g_lo} == 9'(SKIP) - 9'd1) && start_q;
+            end_groups <= (st == COUNTING) && ({g_hi, g_lo} == 9'(GROUPS) - 9'd1) && start_q;
         end
     end
 
@@ -105,7 +107,7 @@ module offset_cal (
     always_ff @(posedge clk250 or negedge rst_n or posedge ld) begin
         if (!rst_n)                          trim <= '0;
         else if (ld)                         trim <= ld_trim;
-        else if (deciding && start)          trim <= trim_dec;
+        else if (deciding && start_q)        trim <= trim_dec;
         else if (starting)                   trim <= '0;
         else if (!cal && trim_we) begin
             case (trim_sel)
@@ -126,7 +128,7 @@ module offset_cal (
             st <= IDLE; g_lo <= '0; g_hi <= '0; g_top <= 1'b0; step <= '0; deciding <= 1'b0;
             starting <= 1'b0; high_q <= '0; fail_q <= '0;
             cal <= 1'b0; cal_b <= 1'b1; cal_done <= ld_done; cal_fail <= ld_fail;
-        end else if (!start && st != IDLE) begin
+        end else if (!start_q && st != IDLE) begin
             // Abort or finish: the trims found so far stay
             st <= IDLE; cal <= 1'b0; cal_b <= 1'b1; deciding <= 1'b0; starting <= 1'b0;
         end else begin
@@ -139,7 +141,7 @@ module offset_cal (
             case (st)
                 IDLE: begin
                     g_lo <= '0; g_hi <= '0; g_top <= 1'b0;
-                    if (start) begin
+                    if (start_q) begin
                         st <= SETTLING; step <= 7'b100_0000; starting <= 1'b1;
                         cal <= 1'b1; cal_b <= 1'b0;
                         cal_done <= '0; cal_fail <= '0;
