@@ -31,7 +31,10 @@ clarity.
        bands of about 8 %; the same fine percentage in every band; overlap ≥ 12 fine steps.
      - Bench ``dco`` rows ``dco_band``, ``dco_fine_step``, ``dco_step_uniformity`` at every
        corner; it prints band span and least overlap.
-     - Built: bench ``dco`` in CI at every corner (the centred DCO, D1).
+     - Built: bench ``dco`` in CI at every corner (the centred DCO, D1; poly fine cells and
+       16 µm mirror diodes). At the crossed corners (``doc/crossed_corners.md``, hand runs) the
+       overlap is 11.9 fine steps and the fine range 9.2 % at ss_105C_1v71_rclow, under the 12
+       and 9.5 % (``signoff/pending``: ``dco-crossed-overlap``).
    * - R2
      - f ∝ V² gives about 1100 ppm per mV of supply; a 3 mV step walks the phase 0.04 UI a
        word beyond the proportional path.
@@ -40,8 +43,8 @@ clarity.
        first block beyond the specification.
      - Bench ``dco_time`` vddo step (stretch row ``dco_supply``); bench ``model`` vddo-step
        case.
-     - Built: ``dco_time`` prints ``supply_ppm_per_mv`` (618 ppm/mV at tt); the model's vddo-step
-       case gives no error at every corner.
+     - Built: ``dco_time`` prints ``supply_ppm_per_mv`` (566 ppm/mV at tt, commit 1af6864); the
+       model's vddo-step case gives no error at every corner.
    * - R3
      - The transistor lane starts its DCO and divider nodes from ``.op`` and leaves the
        clock-path delay out of the saved phase; the 127 checked bits fall inside re-lock.
@@ -245,8 +248,10 @@ clarity.
      - FREQ_ACQ counts the lock band at codes 4 and 59 and each neighbour at the code its
        hand-off loads; the band legs settle with the mirror; the model carries the kick.
      - Stretch row ``drift_errors`` (two boundaries); bench ``dco_time`` hand-off run.
-     - Built: FREQ_ACQ's hand-off counts; ``dco_time`` prints ``handoff_kick_ps``, about twice the
-       plan's 90 ps (``signoff/pending``: ``dco-handoff-kick``), which the model carries.
+     - Built: FREQ_ACQ's hand-off counts; each band leg's gate settles through an RC of poly and
+       MIM with a fast pull-up, and ``dco_time`` prints ``handoff_kick_ps``: −8.2, −5.2 and
+       −18.2 ps at tt, ss and ff (``signoff sim`` of bench ``dco_time`` on commit 1af6864,
+       schematic), which the model carries.
    * - D12
      - A patch to ``spice/slicer.sp`` leaves the extracted slicer unchanged, so the model-row
        circuit fault reaches no row but LVS.

@@ -687,6 +687,9 @@ module tb_rx_logic;
         repeat (400) @(posedge o_clk);
         check(o_cal && !o_done, "offset_cal: searching with cal high");
         @(negedge o_clk) o_start = 0;
+        // start is registered: cal falls on the second edge after it
+        @(posedge o_clk); #1;
+        check(o_cal, "offset_cal: cal held for the edge that registers start");
         @(posedge o_clk); #1;
         check(!o_cal && o_cal_b, "offset_cal: an abort lowers cal");
         o_rst_n = 0;

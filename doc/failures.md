@@ -301,23 +301,46 @@ Each names the block or bench, what was seen, why, and what changed.
 
 ## Logic's flow and the budget (flow/, bench/flow.py, bench/budget.py)
 
-- **The routed logic misses setup by 15 ns at the slow corner** (hand run of bench/flow.py at
-  1c33389). Cause: the sequencer's band-step arithmetic (u_fd.count to u_seq.steps) is about
-  21 ns of adders and muxes, more than a whole 14 ns word, and offset_cal decides a trim bit in
-  one clk250 cycle (11.3 ns of logic in 3.5 ns). Fix open: pipeline both in the RTL; the
-  calibration's 15-group skip after each code change leaves room for it.
-- **Every clk250-to-word_clk crossing misses hold by up to 2.4 ns.** Cause: word_clk comes from
-  a divider flop (a dfbbp, for the asynchronous load) and its own tree, 4.56 ns after the clock
-  port against 0.96 ns for clk250's flops; the flow cannot add that much hold delay without
-  breaking setup. Fix open: the word-rate logic on clk250 with a one-in-four enable.
-- **One flow run takes 44 minutes** (2628 s wall, 5941 CPU s on 3 cores), most of it routing and
-  timing repair on a design this far from closure. Fix open: the RTL fixes above; until then the
-  bench is run by hand (`make flow`), not in the sign-off configuration.
+- **The routed logic missed setup by 15 ns at the slow corner** (hand run of bench/flow.py at
+  1c33389). Cause: the sequencer's band-step arithmetic (u_fd.count to u_seq.steps) was about
+  21 ns of adders and muxes, more than a whole 14 ns word, and offset_cal decided a trim bit in
+  one clk250 cycle (11.3 ns of logic in 3.5 ns). Fix: the sequencer takes freq_detect's and
+  offset_cal's outputs into its own registers once a word and scales each count over three word
+  clocks; offset_cal registers its verdicts a period before the trims change; freq_detect counts
+  in two 7-bit halves; prbs7_check adds its errors a word later.
+- **Every clk250-to-word_clk crossing missed hold by up to 2.4 ns.** Cause: word_clk came from a
+  divider flop (a dfbbp, for the asynchronous load) and its own tree, 4.56 ns after the clock
+  port against 0.96 ns for clk250's flops. Fix: nothing inside the logic clocks on word_clk; the
+  word-rate logic runs on clk250 behind one clock gate (rtl/clk_gate.sv), opened on the edge after
+  the one that raises word_clk, so its registers see what word_clk's saw.
+- **A plain one-in-four enable missed setup by 1.5 ns at slow.** Cause: synthesis folded the
+  enable into every register's own enable logic, up to 10 gates deep. Fix: the clock gate above
+  (the kit's sky130_fd_sc_hd__sdlclkp_1 in the flow).
+- **The clock gate's enable from a flop with an asynchronous load missed by 0.34 ns.** Cause: the
+  gate sits at the tree's root, 1.8 ns ahead of the leaves, and the load flop is slow. Fix: a
+  reset-only flop; a state load reaches the gate through its second enable (SCE).
+- **The vote summed within one clk250 period needed 7.4 ns at slow.** Fix: the count buffer's
+  pipeline stays; its registers load three edges before the word enable and are timed as a
+  3-period multicycle.
+- **OpenSTA's `-hold -start 3` on the word_clk outputs compared against an edge 35 ns early.**
+  Fix: the outputs' hold is checked at the launching edge, which is stricter than the receiver's.
+- **Setup missed by 0.031 ns at slow on u_seq.fd_start to u_fd.periods[7]** (bench flow at
+  03b1deb). Cause: the gated tree reaches the sequencer 0.35 ns after freq_detect's flops, and
+  start fanned out into freq_detect's whole state machine. Fix: freq_detect and offset_cal register
+  start (one clk250 period more in a handshake that waits a word anyway).
+- **One flow run took 44 minutes** (2628 s wall, 5941 CPU s on 3 cores) on the design far from
+  closure, and 27 minutes after the fixes above, 18.7 of them detailed routing (about 5000 first
+  markers, 2.5 minutes an iteration). The bench runs in the sign-off configuration on 4 cores
+  beside the lane's benches.
+- **`make drc` of the flow rebuilt the whole flow when a file under rtl/ or flow/ was edited
+  during a run.** Cause: ORFS's targets follow the sources' times. Fix: nothing is edited while a
+  flow runs; CI edits nothing.
 - **OpenSTA refused `output signed [5:0] vote` in the netlist** (STA-0171). Fix:
   flow/canonicalize.tcl clears the sign flag on the top-level ports; the logic is unchanged.
 - **The budget's loss and ISI entry is -104.5 mV at ff_n40C_1v89** against the plan's -90 mV
-  (`make budget`). Cause, not isolated by a run: the main cursor follows the corner's resistor
-  model (95.6 mV at ff with res_low, 129.4 mV at ss with res_high), likely through the poly
-  termination. Fix open: reallocate in the plan's budget, or trim the termination; the half eye
-  left is 89.5 mV against 50.
+  (`make budget`). Cause, isolated by the pulse run (doc/crossed_corners.md, Termination): the
+  poly termination is 82 ohm at that corner, and the main cursor is 400 mV R / (260 ohm + R).
+  Not mended: a longer poly meets the allocation at every corner but no longer matches the line
+  (122 ohm at tt); the allocation leaves nothing for the poly's spread. The half eye left is
+  89.5 mV against 50.
 
