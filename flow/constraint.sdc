@@ -76,15 +76,13 @@ set_output_delay -clock word_clk -min 0.0 $reg_out
 set_multicycle_path -setup -start 3 -from $word_regs -to $reg_out
 set_multicycle_path -hold -start 2 -from $word_regs -to $reg_out
 
-# ---- DCO codes: the DCO does not sample them; they change at the word enable, one clk250
-# period after word_clk rises, and must settle at the array within one more clk250 period, 7 ns
-# before word_clk's next rising edge, which keeps the loop latency that the model counts (p
-# within 2, r and c within 3 word clocks)
+# ---- DCO codes: they change at the word enable, one clk250 period after word_clk rises, and
+# must settle at the array within one more clk250 period, 7 ns before word_clk's next rising
+# edge, which keeps the loop latency that the model counts. The DCO's array takes them as
+# levels and samples them on no edge, so they carry a settling bound and no hold relation.
 set dco_out [get_ports {band[*] r[*] c[*] p[*]}]
 set_output_delay -clock word_clk -max [expr {14.0 - 2 * 3.5}] $dco_out
-set_output_delay -clock word_clk -min 0.0 $dco_out
 set_multicycle_path -setup -start 3 -from $word_regs -to $dco_out
-set_multicycle_path -hold -start 2 -from $word_regs -to $dco_out
 
 # ---- slicer trims and the calibration short: from offset_cal's clk250 registers, less 0.5 ns
 # of wire across the lane. The search changes a trim only at DECIDE and then waits 16 groups
