@@ -328,9 +328,17 @@ Each names the block or bench, what was seen, why, and what changed.
   03b1deb). Cause: the gated tree reaches the sequencer 0.35 ns after freq_detect's flops, and
   start fanned out into freq_detect's whole state machine. Fix: freq_detect and offset_cal register
   start (one clk250 period more in a handshake that waits a word anyway).
+- **Then the vote's count buffer missed setup by 0.017 ns at slow** (u_vote.f_dn[1] to
+  u_vote.w_dn[10], bench flow at 64de1bb), and the DCO codes' output ports missed hold by
+  0.045 ns at fast against a hold relation that the SDC gave them at word_clk's launching edge.
+  Cause: a 0.86 ns clock-to-q of a dfrtp_1, two half adders, a full adder and a mux in one
+  3.5 ns period; the array samples the codes on no edge. Fix: the codes carry only their settling
+  bound, which met hold (+0.113 ns); setup repaired to a 0.15 ns margin left the buffer's path at
+  -0.021 ns (773d4e4). Fix open: register the group count before the buffer's mux, or put the
+  flags on faster flops.
 - **One flow run took 44 minutes** (2628 s wall, 5941 CPU s on 3 cores) on the design far from
-  closure, and 27 minutes after the fixes above, 18.7 of them detailed routing (about 5000 first
-  markers, 2.5 minutes an iteration). The bench runs in the sign-off configuration on 4 cores
+  closure, and 26 to 30 minutes after the fixes above on four cores, 12 to 19 of them detailed
+  routing (about 5000 first markers). The bench runs in the sign-off configuration on four cores
   beside the lane's benches.
 - **`make drc` of the flow rebuilt the whole flow when a file under rtl/ or flow/ was edited
   during a run.** Cause: ORFS's targets follow the sources' times. Fix: nothing is edited while a

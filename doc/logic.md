@@ -298,7 +298,7 @@ Results of hand runs of the RTL simulations (Icarus 13.0, behavioural lane, no c
 
 | figure | value |
 |---|---|
-| tb_rx_logic | 1407 passed, 0 failed (about 90 CPU s) |
+| tb_rx_logic | 1408 passed, 0 failed (about 90 CPU s; bench `logic` by hand on d9ddc4a) |
 | reset_unknown_bits | 0 |
 | latency, decision to p / to r, c | 2.0 / 3.0 word clocks from the word's first group |
 | reset to TRAINED | 96.8 us: OFFSET_CAL 3.4, FREQ_ACQ 92.4, PHASE_LOCK 1.0 |
@@ -327,3 +327,40 @@ Yosys's slang front end refuses flops with both an asynchronous reset and an asy
 (`read_slang`: "multiple asynchronous loads unsupported"), so the logic is read with
 `read_verilog -sv`, which has no `import`: the modules name the package's constants as
 `rx_pkg::NAME`.
+
+## The routed logic (bench `flow`)
+
+`make flow` (`bench/flow.py`) runs the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform
+sky130hd) from `rtl/` with `flow/config.mk` and `flow/constraint.sdc` on four cores, in
+`build/flow/`. It then times the routed layout with its SPEF at the slow and the fast
+Liberty corner, one corner at a time (`flow/timing.tcl`), counts the router's and KLayout's DRC
+markers on the final GDS, and takes the power at tt_025C_1v80 with the activity of a trained
+window of the logic bench's bring-up (`flow/power.tcl`), over 1.0 Gb/s. The flow's `make lvs`
+fails as installed, so no LVS of the logic is claimed.
+
+| constraint | value | why |
+|---|---|---|
+| clk250 | 3.5 ns | one band and a few fine codes above lock during acquisition |
+| word_clk | clk250 / 4, generated on reg_stage's divider flop | the receiver's word clock, for the ports it reads |
+| refclk | 64 ns, asynchronous to both | reaches clk250 only through freq_detect's synchroniser |
+| d4, e4 | input delay 0.03 to 0.42 ns after clk250's falling edge | the deserialiser's window at seven corners (design review R5) |
+| word-rate registers | multicycle 4 (hold 3) among themselves | they share the word gate |
+| vote count buffer | multicycle 3 (hold 2) into the word registers | it loads three edges before the gate opens |
+| DCO codes | settle 7 ns before word_clk's next edge, no hold relation | the array takes them as levels |
+| trims, cal | two clk250 periods, 0.5 ns of wire | the search waits 16 groups after each change |
+| derate, uncertainty | 5 % early and late; 0.10 ns setup, 0.05 ns hold | |
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack | −0.021 ns: u_vote.f_dn[1] to u_vote.w_dn[10] | +1.350 ns |
+| hold slack | +0.113 ns | +0.119 ns |
+| DRC markers, router and KLayout | 0 and 0 | |
+| power at tt_025C_1v80, clk250 at 4 ns | 10.02 mW, 10.02 pJ/bit | |
+| cells (without fill and taps), area | 8743 (891 flops, one clock gate, 1076 repair buffers), 83,689 µm² at 43 % | |
+| run | 1534 s wall, 4122 CPU s on four cores (detailed routing 861 s) | |
+
+These figures come from a hand run of `bench/flow.py` on commit 773d4e4 (routed logic). The setup
+miss is on a clk250 path into the vote's count buffer: a 0.86 ns clock-to-q of a dfrtp_1 at the
+slow corner, two half adders, a full adder and a mux. It stands in `signoff/pending` with its
+attempts. The power propagates the combinational nets' activity from the registers' (OpenSTA), so
+it is likely high.
