@@ -74,9 +74,11 @@ clarity.
      - Bench ``flow`` rows ``flow_setup_slack``, ``flow_hold_slack``; the window from hand deck
        ``bench/blocks/deser_tb.sp`` (``deser_q_change_*``), crossed corners in
        ``doc/crossed_corners.md``.
-     - Fix and window deck built; the window is in ``flow/constraint.sdc`` as input delays.
-       Bench ``flow`` runs by hand (``make flow``) and misses both slack rows on other paths;
-       it is not in the configuration yet (``signoff/pending``: ``review-R5``, ``bench-flow``).
+     - Built: the window is in ``flow/constraint.sdc`` as input delays, and bench ``flow`` runs
+       in the sign-off configuration: the d4/e4 capture meets setup and hold at both corners
+       (worst fast setup ``d4[0]``, +1.350 ns; CI run of 36be40e). ``flow_hold_slack`` and
+       ``flow_drc`` are met; ``flow_setup_slack`` misses by 0.021 ns on the vote's count buffer
+       (``signoff/pending``).
    * - R6
      - The frequency detector keeps a band whose fine range ends short of the target; drift
        after training pins the integrator; 63 + 4095/4096 makes the ΔΣ emit 64, which wraps

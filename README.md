@@ -75,12 +75,12 @@ the plan's wire loads. The source column says which:
 signoff's table calls the last "on the schematic", because the other blocks have no layout.
 
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit 82f3db8 (2026-12-20, 43 min 10 s). The clean-clone run of commit cb8b2ba, which adds
-the budget, the datasheet and the flow's files, printed the same figure for every row, and the same
-verdicts, in 45 min 47 s. The run of 82f3db8 printed:
+clone of commit 36be40e (2026-12-20, 49 min 10 s, over the aim of 45 minutes: see the CPU table
+below). It printed:
 
-- for `signoff/cirlock.toml`: SIGNOFF OPEN, 22 of 25 rows met, and the 3 flow rows listed in
-  `signoff/pending`; all 3 faults were caught;
+- for `signoff/cirlock.toml`: SIGNOFF OPEN, 24 of 25 rows met; the one row open is
+  `flow_setup_slack` (−0.021 ns at the slow corner), listed in `signoff/pending`; all 3 faults
+  were caught;
 - for `signoff/slicer.toml`: SIGNOFF PASS (DRC, LVS, extraction, row `slicer_decision` and the
   layout fault).
 
@@ -92,58 +92,68 @@ d_cosim. It starts from the state that the logic reached on the model. The bench
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | run | locked row |
 |---|---|---|---|---|---|---|
 | lane errors over the checked bits | 0 of 128 (0) | 0 of 128 (0) | 0 of 128 (0) | extracted slicer (schematic) | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
-| eye height at the sampler input | 213.8 mV (213.9) | 249.6 mV (248.5) | 185.1 mV (185.1) | extracted slicer (schematic) | bench `lane` | `eye_height` (min 100) |
-| eye width at 0 V | 0.98 UI (0.96) | 0.98 UI (0.97) | 0.98 UI (0.98) | extracted slicer (schematic) | bench `lane` | `eye_width` (min 0.6) |
-| smallest \|v\| at the lane's data instants; model against lane | 107.4 mV, 0.51 % (106.7 mV, 0.75 %) | 125.5 mV, 0.74 % (124.0 mV, 1.57 %) | 92.4 mV, 0.50 % (92.3 mV, 0.62 %) | extracted slicer and model (schematic) | bench `lane` | `model_margin` (max 20 %) |
-| sampling phase, lane against model (rms over the checked bits) | 10.3 ps (13.2) | 21.3 ps (9.5) | 10.8 ps (10.7) | extracted slicer and model (schematic) | bench `lane` | `model_phase` (stretch) |
-| energy per bit, the lane's 1.8 V supplies (logic apart) | 1.784 pJ (1.647) | 1.613 pJ (1.492) | 1.977 pJ (1.829) | extracted slicer (schematic) | bench `lane` | `energy_per_bit` (max 20, at tt) |
-| sign runs (lanes started 100 ps early and late): wrong vote signs | 0: mean votes +4.0 early, −4.7 late (0: +4.0, −1.0) | | | extracted slicer (schematic) | bench `lane` at tt | held by `.ci/run` |
+| eye height at the sampler input | 212.8 mV (213.9) | 249.9 mV (248.5) | 184.9 mV (185.1) | extracted slicer (schematic) | bench `lane` | `eye_height` (min 100) |
+| eye width at 0 V | 0.89 UI (0.96) | 0.97 UI (0.97) | 0.90 UI (0.98) | extracted slicer (schematic) | bench `lane` | `eye_width` (min 0.6) |
+| smallest \|v\| at the lane's data instants; model against lane | 108.1 mV, 0.38 % (106.7 mV, 0.75 %) | 125.1 mV, 0.75 % (124.0 mV, 1.57 %) | 92.2 mV, 0.45 % (92.3 mV, 0.62 %) | extracted slicer and model (schematic) | bench `lane` | `model_margin` (max 20 %) |
+| sampling phase, lane against model (rms over the checked bits) | 72.2 ps (13.2) | 11.8 ps (9.5) | 34.5 ps (10.7) | extracted slicer and model (schematic) | bench `lane` | `model_phase` (stretch) |
+| energy per bit, the lane's 1.8 V supplies (logic apart) | 1.779 pJ (1.647) | 1.611 pJ (1.492) | 1.975 pJ (1.829) | extracted slicer (schematic) | bench `lane` | `energy_per_bit` (max 20, at tt) |
+| sign runs (lanes started 100 ps early and late): wrong vote signs | 0: mean votes +0.5 early, −6.3 late (0: +4.0, −1.0) | | | extracted slicer (schematic) | bench `lane` at tt | held by `.ci/run` |
 | slicer ck to q, ±1 mV, slower sign | 581.6 ps (466.8) | 745.0 ps (601.6) | 450.0 ps (361.2) | extracted slicer (schematic, commit 82f3db8) | bench `decision` of `signoff/slicer.toml` | `slicer_decision` (max 800) |
 | slicer trim: range at ±31, LSB | ±46.7 mV, 1.57 mV | ±42.7 mV, 1.41 mV | ±51.7 mV, 1.80 mV | extracted slicer | block runs of bench `model` | (plan ±50 mV: `signoff/pending`) |
 | slicer noise (one decision, rms); aperture | 0.40 mV; 84 ps | 0.48 mV; 123 ps | 0.35 mV; 57 ps | extracted slicer | block runs of bench `model` | |
 | residual offset after the trim search, 30 samples (raw offset) | 1.53 mV (−23.1 to +15.9 mV) | | | extracted slicer | bench `offset` | `offset_trimmed` (max 12), `offset_untrimmed` (stretch) |
 | residual offset after the trim search, 200 samples (raw sigma) | 1.78 mV (9.98 mV) | | | extracted slicer | `make offset` on commit 0a80768, `doc/offset.md` | |
 | errors over 10^7 bits at +300 / −300 ppm after training (estimate, 2 ps rms jitter) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
-| reset to trained (calibration, acquisition, lock) | 100.5 µs | 73.3 µs | 59.6 µs | model | bench `model` | `reset_to_trained` (max 200) |
+| reset to trained (calibration, acquisition, lock) | 100.5 µs | 74.4 µs | 60.0 µs | model | bench `model` | `reset_to_trained` (max 200) |
 | worst slicer offset left by calibration, far end sending | 1.17 mV | 2.53 mV | 1.48 mV | model | bench `model` | `cal_in_traffic` (max 12) |
-| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 67 | 32 | model | bench `model` | `drift_errors` (stretch) |
-| sinusoidal jitter tolerated at 1 MHz | 0.77 UIpp | 0.89 UIpp | 0.77 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
-| DCO: band and fine code of 500 MHz, margin inside the band | 3 / 53.0, 1.65 % | 7 / 46.0, 2.63 % | 0 / 15.2, 2.50 % | schematic | bench `dco` | `dco_band` (min 0.5 %) |
-| DCO: largest fine step, max/median, falling steps | 0.168 %, 1.04, 0 | 0.165 %, 1.08, 0 | 0.183 %, 1.06, 0 | schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
-| DCO: eight proportional cells | 0.60 fine step | 0.57 | 0.44 | schematic | bench `dco` | `dco_prop` (0.1 to 1) |
-| DCO: law against full transients; failed starts | 0.028 steps; 0 | 0.095; 0 | 0.037; 0 | schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
-| DCO: supply sensitivity; band hand-off kick | 618 ppm/mV; −182 ps | 619; +59 ps | 609; −146 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
+| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 53 | 25 | model | bench `model` | `drift_errors` (stretch) |
+| sinusoidal jitter tolerated at 1 MHz | 0.80 UIpp | 0.83 UIpp | 0.86 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
+| DCO: margin of 500 MHz inside its band | 1.53 % | 3.01 % | 3.06 % | schematic | bench `dco` | `dco_band` (min 0.5 %) |
+| DCO: largest fine step, max/median, falling steps | 0.165 %, 1.03, 0 | 0.159 %, 1.04, 0 | 0.173 %, 1.03, 0 | schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
+| DCO: eight proportional cells | 0.64 fine step | 0.59 | 0.49 | schematic | bench `dco` | `dco_prop` (0.1 to 1) |
+| DCO: law against full transients; failed starts | 0.023 steps; 0 | 0.096; 0 | 0.041; 0 | schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
+| DCO: supply sensitivity; band hand-off kick | 566 ppm/mV; −8.2 ps | 565; −5.2 ps | 571; −18.2 ps | schematic | bench `dco_time` | `dco_supply` (stretch) |
 | channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
 | logic bench: failed cases; unknown output bits after reset | 0 of 1416; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
-| link budget: half eye left; eye width left (`doc/budget.md`) | 104.2 mV; 0.887 UI | 122.2 mV; 0.881 UI | 89.5 mV; 0.896 UI | model and schematic | `make budget` on eba0ed5 | against 50 mV and 0.6 UI; loss and ISI at ff over its allocation (`signoff/pending`) |
-| logic flow: worst setup / hold slack, slow and fast Liberty; DRC markers; power | −14.99 / −2.44 ns (slow), −2.38 / −1.01 ns (fast); 0; 21.76 pJ/bit | | | routed logic | `make flow` by hand on 1c33389 | `flow_setup_slack`, `flow_hold_slack` missed, `flow_drc` met by hand; the bench is not in the configuration (`signoff/pending`) |
+| link budget: half eye left; eye width left (`doc/budget.md`) | 104.7 mV; 0.883 UI | 122.8 mV; 0.872 UI | 90.0 mV; 0.895 UI | model and extracted slicer | `make budget` on the CI run of 36be40e | against 50 mV and 0.6 UI; loss and ISI at ff over its allocation (`signoff/pending`) |
+| logic flow: setup / hold slack at the slow and fast Liberty; DRC markers; power | −0.021 / +0.113 ns (slow), +1.350 / +0.119 ns (fast); 0; 10.02 pJ/bit | | | routed logic | bench `flow` (25 min wall, 3820 CPU s on four cores) | `flow_setup_slack` missed (`signoff/pending`), `flow_hold_slack`, `flow_drc` met, `logic_energy` (stretch) |
 | slicer layout: area, wiring capacitance | 2143.5 µm², 178.2 fF | | | extracted slicer | `signoff/slicer.toml` | |
 
 The model's rates are estimates at 2 ps rms random jitter and the corner's slicer noise from the
 block runs' noise run, over the bits printed. A short run proves no low error rate. The model
 states the slicers' offsets as a spread of ±45 mV and ±15 mV across the four slicers. The crossed
 corners (slow and cold, fast and hot at low supply, passives against transistors) were run by hand
-on each block's own bench, outside CI. `doc/crossed_corners.md` has them, and `doc/slicer.md` has
-the extracted slicer's trim at ss_n40C_1v71. What they miss stands in `signoff/pending`.
+on each block's own bench, outside CI, and the whole lane ran by hand at four of them with no
+error (commit bc50c88, before the DCO's mends and the logic's one clock). `doc/crossed_corners.md`
+has them, and `doc/slicer.md` has the extracted slicer's trim at ss_n40C_1v71. What they miss
+stands in `signoff/pending`.
 
-CPU time of each bench, in seconds (each bench's own process and children), in the runs of 82f3db8
-and cb8b2ba:
+At tt the lane's sampling phase now departs from the model's by 72.2 ps rms over the checked bits
+(10.3 ps in the run of 82f3db8, before the DCO's mends and the logic's one clock); the stretch row
+`model_phase` has no limit, the lane made no error and the model's margin agrees within 0.38 %,
+and the cause is not isolated.
+
+CPU time of each bench, in seconds (each bench's own process and children), in the CI run of
+36be40e, with the run of cb8b2ba in brackets:
 
 | bench | tt | ss | ff | plan |
 |---|---|---|---|---|
-| lane | 1798, 2031 (with the two sign runs) | 1474, 1576 | 1718, 1854 | 1740 at tt, 1500 otherwise |
-| model | 734, 800 | 739, 788 | 719, 786 | 600 |
-| dco | 142, 155 | 141, 157 | 153, 168 | 240 |
-| dco_time | 681, 711 | 585, 612 | 705, 725 | 720 |
-| logic | 116, 121 | | | 180 |
-| offset | 514 and 553 over 30 samples, 19.1 and 20.5 at most a sample | | | |
+| lane | 1982 (2031), with the two sign runs | 1504 (1576) | 1812 (1854) | 1740 at tt, 1500 otherwise |
+| model | 40 (800) | 41 (788) | 43 (786) | 600 |
+| dco | 160 (155) | 160 (157) | 171 (168) | 240 |
+| dco_time | 693 (711) | 615 (612) | 695 (725) | 720 |
+| logic | 124 (121) | | | 180 |
+| flow | 3820 on four cores, 25 min wall | | | |
+| offset | 594 over 30 samples (553), 23.0 at most a sample | | | |
 
-The lane's rows took 1785 s and 1936 s of wall time, and the three faults 766 s after them. The
-slicer's own configuration ran beside them. The second run simulated the same decks. Its CPU
-times are 4-13 % higher, and its wall time is 2.6 minutes longer, over the aim of 45 minutes.
-The lane's CPU rose by 11-20 % with the extracted slicers, and the model's by 17 %: its trim table
-now reads each decision 0.9 ns after the clock. Both stand over the plan in `signoff/pending`
-(`bench-cpu`).
+The model and lane benches at one corner now share their block runs (`bench/blockruns.py` keeps
+them under `build/blockruns`, keyed by every input), so bench `model` takes the lane's; the
+benches that nothing waits on run at a lower priority. The lanes took 26 minutes, but signoff
+starts bench flow last (after the offset samples, dco, dco_time, model and logic), 11 minutes in,
+and it ran 25 minutes: the rows took 2167 s of wall time. The three faults took 739 s after
+them: their copies run at another seed, so their block runs are made again. The whole run took
+49 min 10 s, over the 45 minutes (`signoff/pending`: `bench-cpu`). A nice-19 release run of the
+same tree ran beside the last 26 minutes of it.
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
@@ -155,9 +165,9 @@ now reads each decision 0.9 ns after the clock. Both stand over the plan in `sig
 
 ![slicer layout](doc/slicer_layout.png)
 
-The eyes are drawn by `bench/plot_eye.py` from the lane's run folders of the CI run of 82f3db8
-(extracted slicer). The DCO law is drawn by `bench/plot_dco.py` from a run of bench `dco` at tt
-(schematic). The training trace is drawn by `bench/plot_training.py` from the model's bring-up at
+The eyes are drawn by `bench/plot_eye.py` from the lane's run folders of the CI run of 36be40e
+(extracted slicer). The DCO law is drawn by `bench/plot_dco.py` from bench `dco` at tt in the same
+run (schematic). The training trace is drawn by `bench/plot_training.py` from the model's bring-up at
 +300 ppm, on the block runs' parameters at tt (model, schematic slicer). The channel is drawn by
 `bench/plot_channel.py` from a run of bench `channel` at tt. The slicer layout is drawn by
 `layout/slicer.py`, and the offset histogram (`doc/offset_histogram.png`, in `doc/offset.md`) by
@@ -176,15 +186,15 @@ layout, then runs two configurations side by side:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/cirlock.toml` | models | every row of the specification, at every corner of the locked limits, with the slicer extracted; plants the lane's three faults in copies of the project; compares the lock |
+| `signoff/cirlock.toml` | models | every row of the specification, at every corner of the locked limits, with the slicer extracted, and the logic routed through the kit's stock OpenROAD flow (bench `flow`); plants the lane's three faults in copies of the project; compares the lock |
 | `signoff/slicer.toml` | analog | the drawn slicer alone: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction, row `slicer_decision` at the three corners, and the layout fault |
 
 `.ci/run` also holds the typical lane's sign runs at no wrong vote, and prints each bench's CPU
 time, both verdicts and the run's time.
 
 `signoff run signoff/slicer.toml --release` (the release bars; nothing may be open) printed SIGNOFF
-PASS in a hand run on commit 41d3629. The lane's configuration was not tried with
-`--release`: its three flow rows are open, so it cannot pass there yet. `doc/datasheet.md`
+PASS in a hand run on commit 41d3629. `signoff run signoff/cirlock.toml --release` was started by
+hand on commit bbb33e9 (docs only after 36be40e); RELEASE_RESULT `doc/datasheet.md`
 (`make datasheet`) lists every row with its figure at each corner, its source and its run.
 
 | fault (`tests/faults/`) | slip | caught by |
