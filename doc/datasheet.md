@@ -4,7 +4,7 @@
 
 Cirlock is a 1.0 Gb/s NRZ receiver slice for chiplet links on SKY130 at 1.8 V ±5 %, −40 to 105 °C. It consists of a 100 Ω termination with isolation switches, four half-rate StrongARM slicers with sign and 5-bit capacitive offset trim, two 1:4 deserialisers, and an all-digital bang-bang CDR around a ring DCO (3-bit bands, a 6-bit segmented-thermometer fine array, eight proportional cells). It delivers a 16-bit word at 62.5 MHz. The logic trains the lane by itself: offset calibration, frequency acquisition against a 15.625 MHz reference, then phase lock.
 
-Every figure on this page comes from the sign-off run on commit 36be40e-dirty (cirlock: SIGNOFF OPEN, slicer: SIGNOFF PASS). The source column says what each bench simulates:
+Every figure on this page comes from the sign-off run on commit 36be40e (cirlock: SIGNOFF OPEN, slicer: SIGNOFF PASS). The source column says what each bench simulates:
 
 - **model:** the bit-level model (C++ around the Verilated logic), on parameters measured by block runs of the transistors;
 - **schematic:** hand-written SPICE;
@@ -92,7 +92,7 @@ Each plot's title names its run; plots are redrawn by their own commands, not by
 |---|---|---|
 | DCO fine step | 0.2 % (10b) | 0.1733 % (row `dco_fine_step`) |
 | energy per bit | 5.28 pJ/bit (13.2 mW at 2.5 Gb/s, 1.2 V, 0.13 um) | 1.779 pJ/bit (row `energy_per_bit`) |
-| jitter | 7.2 ps rms, 47.2 ps pp at 2.5 Gb/s (recovered clock) | 10.3 ps rms at 1.0 Gb/s: the spread of the data sampling instant about its mean, worst over the budget's runs (model, `doc/budget.md`) |
+| jitter | 7.2 ps rms, 47.2 ps pp at 2.5 Gb/s (recovered clock) | 11.2 ps rms at 1.0 Gb/s: the spread of the data sampling instant about its mean, worst over the budget's runs (model, `doc/budget.md`) |
 
 ## Not met, or not built
 
