@@ -38,7 +38,7 @@ Python venv under `build/`, the hand-run headers, the model and the slicer's lay
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, with its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and both sign-off runs at every corner, then the pending list; what `.ci/run` runs | about 45 minutes on 8 cores |
+| `make test` | the project's tests and both sign-off runs at every corner, then the pending list; what `.ci/run` runs | about 50 minutes on 8 cores (49 min 10 s in the CI run of 36be40e) |
 
 ## What the specification asks
 
