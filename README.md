@@ -196,8 +196,8 @@ time, both verdicts and the run's time.
 PASS in a hand run on commit 41d3629. `signoff run signoff/cirlock.toml --release` was started by
 hand on commit bbb33e9 (docs only after 36be40e), at nice 19 beside the end of the CI run. Its
 spec check printed FAIL, 24 of 25 rows passed: with `--release` the one open row,
-`flow_setup_slack` (−0.0207 ns), is a failure, not an open item. Its faults were still
-running when this page was written. `doc/datasheet.md`
+`flow_setup_slack` (−0.0207 ns), is a failure, not an open item. All 3 faults were caught, and
+the run ended SIGNOFF FAIL: the lane is not released. `doc/datasheet.md`
 (`make datasheet`) lists every row with its figure at each corner, its source and its run.
 
 | fault (`tests/faults/`) | slip | caught by |
