@@ -42,7 +42,7 @@ def late_edges(raw_path):
     vdd = float(np.max(raw["v(ck90)"]))
     found = [measure.late_decisions(t, raw[f"v({q})"], raw[f"v({ck})"], raw[f"v({retime})"], vdd,
                                     t_from=10e-9)
-             for q, ck, retime in (("ae", "ck90", "xe.ckbi"), ("be", "ck270", "xe.ckai"))]
+             for q, ck, retime in (("ae", "ck90", "xe.ckbr"), ("be", "ck270", "xe.ckar"))]
     return {"late_edge_decisions": sum(r["late"] for r in found),
             "edge_decisions_moved": sum(r["moved"] for r in found),
             "edge_slack_ps": min(r["least_slack_s"] for r in found) * 1e12}

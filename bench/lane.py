@@ -67,7 +67,7 @@ WORD_SAVES = [f"word{i}" for i in range(16)] + [f"vote{k}" for k in range(6)] + 
              [f"r{i}" for i in range(8)] + [f"c{i}" for i in range(8)] + [f"p{i}" for i in range(8)]
 # the edge slicers' q, their clocks and the clocks of the deser4 flops that retime them (a on
 # ckbi, b on ckai): late edge decisions (design review E8)
-EDGE_PATHS = (("qe90", "ck90", "xdse.ckbi"), ("qe270", "ck270", "xdse.ckai"))
+EDGE_PATHS = (("qe90", "ck90", "xdse.ckbr"), ("qe270", "ck270", "xdse.ckar"))
 EDGE_SAVES = [f"xlane.{node}" for path in EDGE_PATHS for node in path]
 # ivlng maps the one output list across the wrapper's three output ports in their order
 LANE_DRIVEN = set(CODES) | set(TRIMS) | {"dco_rst", "cal", "cal_b"}

@@ -54,9 +54,19 @@ XLBP ckbi cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XLBN ckbi cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLAP ckai ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLAN ckai ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* retiming: mid-window capture, 1 UI after each input's own clock
-XA1 a  ckbi ckai a1 vdd vss deser4_ff
-XB1 b  ckai ckbi b1 vdd vss deser4_ff
+* retiming clocks: ckbi and ckai two inverters later, so that A1 and B1 close 166 / 226 / 123 ps
+* (tt / ss / ff) after the framing flops; an edge slicer deciding near zero settles late
+XRB1P ckbx ckbi vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRB1N ckbx ckbi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB2P ckbr ckbx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRB2N ckbr ckbx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA1P ckax ckai vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRA1N ckax ckai vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA2P ckar ckax vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA2N ckar ckax vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* retiming: 1 UI and the delay above after each input's own clock
+XA1 a  ckbr ckar a1 vdd vss deser4_ff
+XB1 b  ckar ckbr b1 vdd vss deser4_ff
 * framing in the ckb domain
 XA2 a1 ckbi ckai a2 vdd vss deser4_ff
 XB2 b1 ckbi ckai b2 vdd vss deser4_ff

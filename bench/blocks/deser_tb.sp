@@ -122,7 +122,7 @@ set num_threads=1
 tran 2p 140n 0 10p
 * the edge slicers' q, their clocks and the retiming flops' clocks, for bench/crossed.py
 set filetype=binary
-write deser_edge.raw v(ck90) v(ck270) v(ae) v(be) v(xe.ckbi) v(xe.ckai)
+write deser_edge.raw v(ck90) v(ck270) v(ae) v(be) v(xe.ckbr) v(xe.ckar)
 let vh = v(vddd)[0]/2
 * supply power of each block, 10..138 ns
 let idiv = -i(vdddiv)
