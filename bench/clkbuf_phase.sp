@@ -7,7 +7,8 @@
 * lane's load on a phase as one capacitor, 48.87 fF (doc/clocks.md, bench/clock_loads.py at tt).
 * After three periods the fourth is measured: each phase's rising crossing of vdd/2 against
 * ck0's plus its quarter period, and each phase's high time less T/2; phase_error_ps is the
-* largest magnitude of the seven.
+* largest magnitude of the seven. Every crossing starts at 1 s, so that one not found leaves a
+* figure of about 1e12 ps, never a plausible one.
 
 .param tr=660p tf=545p pw={1n - (tr + tf) / 2} ron=5k
 Vdd vddo 0 {vdd}
@@ -31,6 +32,14 @@ C270 ck270 0 48.87f
 set num_threads=1
 tran 2p 9.8n
 let vh = v(vddo)[0] / 2
+let r0 = 1
+let r90 = 1
+let r180 = 1
+let r270 = 1
+let f0 = 1
+let f90 = 1
+let f180 = 1
+let f270 = 1
 meas tran r0 when v(ck0)=$&vh rise=1 td=6.2n
 let t0 = r0
 meas tran r90 when v(ck90)=$&vh rise=1 td=$&t0

@@ -5,11 +5,16 @@
 #
 # Two pairs side by side, the o90/o270 pair the mirror image of the o0/o180 pair about x = 0;
 # inside a pair the B side is the mirror image of the A side about the pair's axis. A side
-# runs outwards from the axis: level shifter, keeper, first, second and output inverter, so the
-# outputs lie at the cell's ends (ck0, ck90) and beside its centre (ck180, ck270).
+# runs outwards from the axis: level shifter, first inverter, keeper, second and output
+# inverter, so the outputs lie at the cell's ends (ck0, ck90) and beside its centre (ck180,
+# ck270).
 # Bottom to top: vss rail | NMOS row, tops aligned | channel | PMOS row, bottoms aligned |
 # vddo rail. Gates run vertically; the channel holds five metal-1 tracks, reached on li1.
 # Inputs leave on metal 2 at the bottom edge, outputs on metal 2 at the top edge.
+# Currents at ff_n40C_1v89 (bench clkbuf_phase.sp, extracted): vddo 0.42 mA average, 0.59 mA
+# rms, 1.48 mA peak for the cell; each output 0.29 mA rms, 1.0 mA peak. The rails are 1.2 um of
+# metal 1 (3.4 mA average and 7.3 mA rms at the kit's 2.8 and 6.1 mA/um), each output a 0.3 um
+# metal-1 strap over li1 and a 0.4 um metal-2 lead (1.8 and 2.4 mA rms), through two vias.
 import os
 import klayout.db as db
 
@@ -92,10 +97,11 @@ ISLAND = 2 * REGION + L               # one device: source | gate | drain
 X_IN = 0.4                            # axis to the first column's diffusion
 PITCH = 1.08                          # column pitch
 GAP = 1.0                             # between the two pairs' inner outputs
-Y_NT, Y_PB = 3.0, 6.5                 # top of the NMOS row, bottom of the PMOS row
-Y_IN = Y_NT + 0.45                    # input gate contacts
-T1, T2, T3, T4, T5 = (Y_NT + 1.0 + 0.5 * k for k in range(5))   # channel tracks
-M23, M45 = (T2 + T3) / 2, (T4 + T5) / 2                         # gate contacts between tracks
+TRIM_H = 2.3                          # poly plate on xa, xb over the second inverter's PMOS
+Y_NT = 3.0                            # top of the NMOS row
+T1, T2, T3, T4, T5 = (Y_NT + 0.45 + 0.44 * k for k in range(5))   # channel tracks
+Y_PB = T5 + 0.45                      # bottom of the PMOS row
+Y_IN = Y_NT - 2.0 - 0.45              # input gate contacts, under the level shifter's NMOS
 Y_VSS = (-1.4, -0.2)                  # vss rail (metal 1), over the substrate tap
 Y_PTAP = (-1.0, -0.6)
 Y_PTOP = Y_PB + 6.0                   # top of the tallest PMOS
@@ -106,14 +112,18 @@ SIDE = X_IN + 4 * PITCH + ISLAND      # axis to the outer edge of a side
 X_PAIR = SIDE + GAP / 2               # pair axes at -X_PAIR and +X_PAIR
 X_END = 2 * SIDE + GAP / 2 + 0.6      # cell's half width
 
-# One side's columns, axis outwards: (NMOS w, nmos kind, PMOS w, gate roles (n, p), drain role)
+# One side's columns, axis outwards: (NMOS w, nmos kind, PMOS w, gate roles (n, p), drain role).
+# The first inverter sits next to the level shifter, so that a and b, whose wiring lengthens
+# the duty cycle most (about 6 ps/fF at tt), stay short; xa and xb, which shorten it by as
+# much, run past the keeper.
 COLUMNS = [(2.0, "nlvt", 0.5, ("in", "b"), "a"),     # level shifter XNA, XPA
-           (0.42, "n", 0.84, ("yb", "yb"), "ya"),    # keeper XNK, XPK
            (1.8, "n", 0.55, ("a", "a"), "xa"),       # first inverter
+           (0.42, "n", 0.84, ("yb", "yb"), "ya"),    # keeper XNK, XPK
            (1.0, "n", 2.0, ("xa", "xa"), "ya"),      # second inverter
            (3.0, "n", 6.0, ("ya", "ya"), "ck")]      # output inverter
-# where each gate role is contacted: at a track, or between two tracks with li1 to its own
-GATE_Y = {0: {"in": Y_IN, "b": M23}, 1: M45, 2: M23, 3: T1, 4: M45}
+# Tracks, bottom up: ya | a | xa, xb | b | yb. Each side's nets lie as far below the middle
+# track as the other side's above it, and every gate is contacted at the middle track's height
+# with li1 to its own track, so the two sides' wiring is the same.
 
 # pairs: (axis x, direction of its A side, nets of side A, nets of side B)
 PAIRS = [(-X_PAIR, -1, "o0", "o180", "ck0", "ck180", "0"),
@@ -145,29 +155,25 @@ def side(axis, s, nets, track):
         d0, _ = contacts(xd, Y_NT - wn, Y_NT)
         _, d1 = contacts(xd, Y_PB, Y_PB + wp)
         box("li1", xd - 0.085, d0, xd + 0.085, d1)
-        # gates
+        # gates, contacted on the source side at T3's height
         if gn == gp:
             box("poly", xg - L / 2, Y_NT - wn - 0.13, xg + L / 2, Y_PB + wp + 0.13)
-            yh = GATE_Y[k]
-            head(xs, yh)
-            box("poly", min(xs, xg) - 0.1, yh - 0.165, max(xs, xg) + 0.1, yh + 0.165)
-            wire("li1", xs, yh, xs, track[nets[gn]])
-            mcon(xs, track[nets[gn]])
-            pin(nets[gn], track[nets[gn]], xs)
         else:                                                    # level shifter: split gate
-            yi, yb = GATE_Y[k]["in"], GATE_Y[k]["b"]
-            box("poly", xg - L / 2, Y_NT - wn - 0.13, xg + L / 2, yi)
-            box("poly", xg - L / 2, yb, xg + L / 2, Y_PB + wp + 0.13)
-            for yh in (yi, yb):
-                head(xs, yh)
-                box("poly", min(xs, xg) - 0.1, yh - 0.165, max(xs, xg) + 0.1, yh + 0.165)
-            mcon(xs, yi)
-            via1(xs, yi)
-            box("met2", xs - 0.14, Y_BOT, xs + 0.14, yi)       # input down to the bottom edge
-            label("met2", xs, Y_BOT + 0.2, nets["in"])
-            wire("li1", xs, yb, xs, track[nets[gp]])
-            mcon(xs, track[nets[gp]])
-            pin(nets[gp], track[nets[gp]], xs)
+            box("poly", xg - L / 2, Y_IN, xg + L / 2, Y_NT + 0.13)
+            box("poly", xg - L / 2, T3, xg + L / 2, Y_PB + wp + 0.13)
+            head(xd, Y_IN)                                       # input from below
+            box("poly", min(xd, xg) - 0.1, Y_IN - 0.165, max(xd, xg) + 0.1, Y_IN + 0.165)
+            mcon(xd, Y_IN)
+            via1(xd, Y_IN)
+            box("met2", xd - 0.14, Y_BOT, xd + 0.14, Y_IN)
+            label("met2", xd, Y_BOT + 0.2, nets["in"])
+        if gn == "xa":                       # duty trim: xa's wiring as heavy as a's
+            box("poly", X(u0 - 0.1), Y_PB + wp + 0.13, X(u0 + ISLAND + 0.1), Y_PB + wp + 0.13 + TRIM_H)
+        head(xs, T3)
+        box("poly", min(xs, xg) - 0.1, T3 - 0.165, max(xs, xg) + 0.1, T3 + 0.165)
+        wire("li1", xs, T3, xs, track[nets[gp]])
+        mcon(xs, track[nets[gp]])
+        pin(nets[gp], track[nets[gp]], xs)
         # drain onto its track, or for the output a strap and the port
         if dr == "ck":
             strap(xd, d0, d1, half=0.15)
@@ -184,7 +190,7 @@ def side(axis, s, nets, track):
 
 for axis, d, ia, ib, ca, cb, tag in PAIRS:
     a, b, xa, xb, ya, yb = (n + tag for n in ("a", "b", "xa", "xb", "ya", "yb"))
-    track = {a: T2, b: T3, ya: T4, yb: T5, xa: T1, xb: T1}
+    track = {ya: T1, a: T2, xa: T3, xb: T3, b: T4, yb: T5}
     side(axis, d, {"in": ia, "a": a, "b": b, "xa": xa, "ya": ya, "yb": yb, "ck": ca}, track)
     side(axis, -d, {"in": ib, "a": b, "b": a, "xa": xb, "ya": yb, "yb": ya, "ck": cb}, track)
 print("clkbuf layout: devices placed")
