@@ -1,10 +1,12 @@
 * Cirlock clock buffer phase error
 * Four 500 MHz phases at ring swing (0 to 1.0 V), each a trapezoid through 5 kohm, the ring
 * stage's drive at half swing (V/I of its low-Vt devices at vring/2: 4.1 kohm NMOS, 6.0 kohm
-* PMOS, tt). The ramps (650 ps rising, 520 ps falling, 0 to 100 %) give the buffer's inputs the
-* ring's own 10-90 % edges, 550 ps rising and 430 ps falling, as measured on spice/dco_ring.sp
-* at vring 0.99 V with this buffer and the lane's loads (tt_027C_1v80). Each output carries the
-* lane's load on a phase as one capacitor, 48.87 fF (doc/clocks.md, bench/clock_loads.py at tt).
+* PMOS, tt). The ramps (660 ps rising, 545 ps falling, 0 to 100 %) give the buffer's inputs the
+* ring's own 10-90 % edges, 550 ps rising and 432 ps falling, as bench/blocks/ring_edges.sp
+* measures them on spice/dco_ring.sp at vring 0.99 V with this buffer and the lane's loads
+* (tt_027C_1v80); the deck prints the edges it gives (in_rise_ps, in_fall_ps). Each output
+* carries the lane's load on a phase as one capacitor, 48.87 fF (doc/clocks.md,
+* bench/clock_loads.py at tt).
 * After three periods the fourth is measured: each phase's rising crossing of vdd/2 against
 * ck0's plus its quarter period, and each phase's high time less T/2; phase_error_ps is the
 * largest magnitude of the seven. Every crossing starts at 1 s, so that one not found leaves a

@@ -133,6 +133,8 @@ or b: that sets the duty cycle (1.8/0.55 µm gives −4 ps at typical; 1.5/0.6 g
 late edge onto the early one of the other path. The two pairs' devices are the same, so the
 quadrature is the ring's.
 
-The ring and its buffers are not drawn yet (`signoff/pending`: `dco-ring-drawn`). The DCO's
+The buffers are drawn: `doc/clkbuf.md` gives the drawing, its ports and its row at the three
+corners (phase error at most 5.03 ps, extracted). The ring is not drawn yet (`signoff/pending`:
+`dco-ring-drawn`). The DCO's
 design failures are in `doc/failures.md` (DCO), and its crossed corners in
 `doc/crossed_corners.md` (DCO).

@@ -553,3 +553,16 @@ Each names the block or bench, what was seen, why, and what changed.
   (122 ohm at tt); the allocation leaves nothing for the poly's spread. The half eye left is
   89.5 mV against 50.
 
+
+## DCO clock buffer layout (layout/clkbuf.py, bench/clkbuf_phase.sp)
+
+- **The first drawing's phase error was 12.0 ps at ff_n40C_1v89 (limit 10; 8.7 ps at tt), all of
+  it duty** (`signoff run signoff/clkbuf.toml` on 01c438d, extracted; schematic 2.1 ps). Cause:
+  a and b carried 2.6 fF of wire, which lengthens each clock's high time by 4 to 8 ps/fF, against
+  1.6 fF on xa and xb, which shortens it by as much; ya and yb's 4.2 fF added about 1 ps/fF. The
+  B sides also ran 2.3 ps longer than the A sides: b's track lay next to ya's, a's next to xa's.
+  Fix: the first inverter moved next to the level shifter (a and b 2.2 fF), the tracks ordered
+  ya | a | xa, xb | b | yb with every gate contacted at the middle one (the sides now agree within
+  0.06 ps), and a poly plate on xa and xb (2.5 fF) whose height centres the duty between ss and
+  ff: 0 µm gave 2.2 / 8.8 ps at ss / ff, 1.5 µm 2.8 / 6.0 ps, 3.0 µm 6.9 / 3.8 ps, 2.3 µm
+  5.0 / 4.9 ps (20e3b12).
