@@ -73,10 +73,13 @@ test: setup unit model layout
 # The slicer's layout from its klayout.db script (KLayout's Python, $PYTHON_EXE): the GDS that
 # signoff/slicer.toml and the extracted slicer come from, and the picture doc/slicer_layout.png.
 PYTHON_EXE ?= python3
-layout: build/layout/slicer.gds
+layout: build/layout/slicer.gds build/layout/dco_ring.gds
 
 build/layout/slicer.gds: layout/slicer.py
 	$(PYTHON_EXE) layout/slicer.py
+
+build/layout/dco_ring.gds: layout/dco_ring.py
+	$(PYTHON_EXE) layout/dco_ring.py
 
 # The datasheet from the last sign-off runs (make test makes them when they are missing).
 .PHONY: datasheet
