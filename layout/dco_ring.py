@@ -4,14 +4,16 @@
 #
 # Four equal slices side by side, one for each phase k (o0, o90, o180, o270, left to right).
 # Slice k drives phase k: its main inverter's gate is phase k+1, its keeper's gate phase k+2
-# (mod 4), and its hold device (XR0, XR270) or dummy (XD90, XD180) hangs on phase k. So every
-# phase has one output line and two gate lines, and the slices differ only in where these lines
-# take their vias. Bottom to top:
-#   vss rail | dco_rst line | hold and dummy row | NMOS row | gate contacts | phase bundle:
-#   vss, o0, vss, o90, vss, o180, vss, o270, vss on metal 2 | PMOS row (nwell) | vring rail
-# Every vertical line of the bundle (metal 1) crosses all four phase lines, so each pair of
-# phases crosses six times; a vss line between phases and a vss fence between slices give every
-# phase the same neighbours.
+# (mod 4), and its hold device (XR0, XR270) or dummy (XD90, XD180) hangs on phase k. Bottom to
+# top:
+#   vss rail | dco_rst line | hold and dummy row | NMOS row | gate contacts | phase bundle (four
+#   lines on metal 2) | PMOS row (nwell) | vring rail
+# The bundle is transposed after every slice (four times): the lowest line rises to the top on
+# metal 1 and the other three step down one place. In slice k the lines lie k, k+1, k+2, k+3
+# from the bottom, so every slice sees its own phases in the same places, and every phase spends
+# the same length in each place and beside each neighbour; the fourth transposition brings the
+# bundle back to its first order at the right edge. Each slice's output line and two gate lines
+# (metal 1) cross the whole bundle.
 import os
 import klayout.db as db
 
@@ -100,26 +102,31 @@ def tap_strip(x1, x2, yc, kind):
 
 
 # ================================================================== floor plan
-PITCH = 3.03                       # slice pitch
+PITCH = 4.6                        # slice pitch: a slice 2.43, a transposition 2.17
 Y_VSS = 0.0                        # vss rail (1 um, metal 1 and 2), substrate tap under it
 Y_RST = 1.15                       # dco_rst line (metal 2), hold and dummy gate contacts
 Y_R = 1.65                         # hold and dummy row (w = 2)
 Y_N = 4.25                         # NMOS row: main w = 2.4, keeper w = 1.8
 Y_GH = 7.2                         # gate contacts of the NMOS and PMOS rows
-Y_B = 7.8                          # lowest line of the phase bundle
-BUNDLE = ["vss", "o0", "vss", "o90", "vss", "o180", "vss", "o270", "vss"]
-B_PITCH = 0.5
-Y_BT = Y_B + B_PITCH * (len(BUNDLE) - 1)  # highest line of the bundle
-Y_P = 12.5                         # PMOS row: main w = 4.8, keeper w = 3.6
-Y_VR = 18.0                        # vring rail (1 um, metal 1 and 2), nwell tap under it
-X_A, X_B = -0.9, 3 * PITCH + 2.43 + 0.9   # cell edges: rails, bundle, nwell
+Y_B = 7.9                          # lowest phase line of the bundle
+T_PITCH = 0.6                      # phase lines 0.2 wide
+Y_BT = Y_B + 3 * T_PITCH + 0.2     # top of the bundle's vertical lines
+Y_P = 10.5                         # PMOS row: main w = 4.8, keeper w = 3.6
+Y_VR = 16.0                        # vring rail (1 um, metal 1 and 2), nwell tap under it
+X_A = -0.9                         # cell edges
+X_B = 3 * PITCH + 2.6 + 1.8 + 1.0
+# the phase lines end short of the edges, so that their first place (left and right together)
+# is as long as each of the others
+XT_A, XT_B = -0.1, 3 * PITCH + 2.6 + 1.8 + 0.1
 PHASES = ["o0", "o90", "o180", "o270"]
 # hold (dco_rst) or dummy (vss) gate in each slice
 HOLD = {"o0": "dco_rst", "o90": "vss", "o180": "vss", "o270": "dco_rst"}
 
 
-def track(net):
-    return Y_B + B_PITCH * BUNDLE.index(net)
+def line_y(net, s):
+    """The height of a phase line in slice s: the bundle turns one place a slice, so that in
+    every slice its own phase is lowest, then the next two, then the one it does not use."""
+    return Y_B + T_PITCH * ((PHASES.index(net) - s) % 4)
 
 
 def slice_(k):
@@ -133,20 +140,21 @@ def slice_(k):
     device(x, Y_P, 4.8, 0.5)
     device(x + 1.35, Y_P, 3.6, 0.5)
     xo = (dm + dk) / 2
-    # gates through the gap, contacted below the bundle
-    box("poly", gm - 0.25, Y_N + 2.4, gm + 0.25, Y_P)
-    box("poly", gk - 0.25, Y_N + 1.8, gk + 0.25, Y_P)
+    # gates through the gap at minimum width, contacted below the bundle
+    box("poly", gm - 0.075, Y_N + 2.4, gm + 0.075, Y_P)
+    box("poly", gk - 0.075, Y_N + 1.8, gk + 0.075, Y_P)
     for xg, net in ((gm, g_main), (gk, g_keep)):
         head(xg, Y_GH)
-        box("met1", xg - 0.13, Y_GH, xg + 0.13, Y_BT + 0.2)
-        via1(xg, track(net))
+        box("met1", xg - 0.07, Y_GH, xg + 0.07, Y_BT)
+        via1(xg, line_y(net, k))
     # drains: joined on li1 in each row, output line on metal 1 between the rows
     box("li1", dm - 0.085, Y_N, dk + 0.085, Y_N + 1.7)
     box("li1", dm - 0.085, Y_P + 0.1, dk + 0.085, Y_P + 3.5)
     for y in (Y_N + 1.3, Y_P + 0.3, Y_P + 0.7):
         mcon(xo, y)
-    box("met1", xo - 0.13, Y_N + 1.155, xo + 0.13, Y_P + 0.845)
-    via1(xo, track(out))
+    box("met1", xo - 0.07, Y_N + 1.155, xo + 0.07, Y_P + 0.845)
+    box("met1", xo - 0.13, Y_P + 0.155, xo + 0.13, Y_P + 0.845)
+    via1(xo, line_y(out, k))
     # sources: li1 down to the vss tap, up to the vring tap
     for xs in (sm, sk):
         box("li1", xs - 0.085, Y_VSS, xs + 0.085, Y_N + 0.3)
@@ -163,12 +171,46 @@ def slice_(k):
             via1(hg, Y_RST)
         else:
             box("met1", hg - 0.13, Y_VSS, hg + 0.13, Y_RST + 0.145)
-    return x
+
+
+def transpose(s):
+    """After slice s: the lowest line (phase s) rises on metal 1 to the top place, the other
+    three step down one place each on metal 2. Returns, for each phase, the metal-2 segments
+    (x from, x to) that end and start here."""
+    xb = s * PITCH + 2.6
+    y = [Y_B + T_PITCH * p for p in range(4)]
+    ends = {}
+    for p in range(4):
+        net = PHASES[(s + p) % 4]
+        if p == 0:
+            via1(xb, y[0])
+            box("met1", xb - 0.07, y[0], xb + 0.07, y[3] + 0.07)
+            box("met1", xb - 0.07, y[3] - 0.07, xb + 1.8, y[3] + 0.07)
+            via1(xb + 1.8, y[3])
+            ends[net] = (xb + 0.13, xb + 1.8 - 0.13)
+        else:
+            xj = xb + 0.45 * p
+            box("met2", xj - 0.1, y[p - 1] - 0.1, xj + 0.1, y[p] + 0.1)
+            ends[net] = (xj + 0.1, xj - 0.1)
+    return ends
 
 
 for k in range(4):
     slice_(k)
 print("dco_ring layout: four slices placed")
+
+# ---- phase bundle: each line from the left edge through four transpositions, back in its
+# first place at the right edge
+x_from = {net: XT_A for net in PHASES}
+for s in range(4):
+    for net, (x_end_seg, x_next) in transpose(s).items():
+        y0 = line_y(net, s)
+        box("met2", x_from[net], y0 - 0.1, x_end_seg, y0 + 0.1)
+        x_from[net] = x_next
+for net in PHASES:
+    y0 = line_y(net, 4)
+    box("met2", x_from[net], y0 - 0.1, XT_B, y0 + 0.1)
+print("dco_ring layout: bundle drawn")
 
 # ---- implants, low Vt, nwell
 x_end = 3 * PITCH + 2.43
@@ -178,18 +220,7 @@ box("psdm", -0.125, Y_P - 0.125, x_end + 0.125, Y_P + 4.925)
 box("lvtn", -0.18, Y_P - 0.18, x_end + 0.18, Y_P + 4.98)
 box("nwell", X_A, Y_P - 0.4, X_B, Y_VR + 0.5)
 
-# ---- phase bundle, fences, rails
-for net in BUNDLE:
-    y = track(net)
-    half = 0.15 if net != "vss" else 0.1
-    box("met2", X_A, y - half, X_B, y + half)
-for i in range(5):                                  # vss fences: between slices and at the ends
-    xf = i * PITCH - 0.3
-    y_lo = Y_VSS if i in (0, 4) else Y_B - 0.2
-    box("met1", xf - 0.13, y_lo, xf + 0.13, Y_BT + 0.2)
-    for net in BUNDLE:
-        if net == "vss":
-            via1(xf, track(net))
+# ---- rails
 for yr, kind in ((Y_VSS, "p"), (Y_VR, "n")):
     tap_strip(X_A + 0.3, X_B - 0.3, yr, kind)
     box("met1", X_A, yr - 0.5, X_B, yr + 0.5)
@@ -205,7 +236,7 @@ label("met1", X_A + 0.3, Y_VSS, "vss")
 label("met1", X_A + 0.3, Y_VR, "vring")
 label("met2", X_A + 0.2, Y_RST, "dco_rst")
 for net in PHASES:
-    label("met2", X_A + 0.2, track(net), net)
+    label("met2", XT_A + 0.1, line_y(net, 0), net)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
@@ -219,5 +250,5 @@ view.load_layout(GDS)
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 700, 900)
+view.save_image(PNG, 900, 760)
 print(f"dco_ring layout: picture {PNG}")
