@@ -1,6 +1,6 @@
 * Cirlock DCO ring phase error
 * The ring alone, fed from an ideal current source (output resistance above 100 kohm) at the
-* current that gives 500 MHz on the schematic at each corner (doc/dco_ring.md, Hand run), each
+* current that gives 500 MHz on the schematic at each corner (doc/dco_ring.md, The row), each
 * phase loaded by the gate of one clock buffer input device. dco_rst is high through the
 * operating point and falls at 0.3 ns; after 5 ns of settle, two periods of o0 are measured.
 * Each o0 rising crossing of vring/2 starts a period T; o90 and o180 must cross T/4 and T/2 later.

@@ -110,6 +110,11 @@ latched state to escape, and the release starts the ring on its first edge (desi
 The reset devices are nfet_01v8 with the full 1.8 V on the gate. o90 and o180 carry matching
 dummies, so that all four nodes see the same load (quadrature).
 
+The ring is drawn (`layout/dco_ring.py`) and signed off alone by `signoff/dco_ring.toml`: its
+drawing, ports, phase error and layout fault are in `doc/dco_ring.md`. At the schematic's 500 MHz
+current the extracted ring runs 17-19 % slower; the lane's configuration does not simulate the
+extraction yet.
+
 ## clkbuf: the clock buffers
 
 | port | direction | what |

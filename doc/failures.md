@@ -338,6 +338,34 @@ Each names the block or bench, what was seen, why, and what changed.
   at ss_105C_1v71 with low passives, +8.2 % against +14.6 % at ss_n40C_1v71). Dropped: the ladder
   stays a ratio of like resistors.
 
+## DCO ring layout (layout/dco_ring.py, bench/dco_ring_phase.sp)
+
+- **The ring's phase error was 1.5-2.5 ps on the first drawing** (straight bundle of phase lines
+  with `vss` lines between them, commit 2e0a77f; 0.04-0.09 ps on the schematic). Cause: coupling
+  between two phase lines falls with their distance in the bundle, `vss` lines between them or
+  not, and a straight bundle of four lines put o270 and o0, a quadrature pair, farthest apart
+  (1.05 fF against 1.71-1.78 fF for the other three pairs); the lowest line also took about 1 fF
+  more to `vss`. Moving the order round only moved the misfit. Fix: the bundle transposed after
+  every slice, four times, so that each phase spends the same length in each place and beside
+  each neighbour; the lines stop short of the edges so that their first place is as long as the
+  others: 0.07-0.13 ps (doc/dco_ring.md).
+- **The drawn ring has 8.5 fF of wiring on each phase, where spice/dco.sp planned 5 fF, and runs
+  17-19 % slower than the schematic at the same current** (403-417 MHz at the 500 MHz currents).
+  Cause: every phase line crosses the ring's width and the gate and output lines cross the
+  bundle; 4.7 fF of the 8.5 is to the other phases. The first drawing had 9.2-10.0 fF. Fix, in
+  part: 0.14 um metal-1 lines, no `vss` lines inside the bundle (the transposition keeps it
+  symmetric without them), the bundle 0.7 um over the gate contacts, poly at minimum width
+  through the gap. Left: the DCO's law and band centring on the extracted ring, once the lane
+  simulates it.
+- **DRC on the first drawing: li1 closer than 0.17 um and mcons closer than 0.19 um.** Cause: the
+  hold device's drain column met the drain contacts' li1 below the strap that joins them, and two
+  mcons on the PMOS drains sat 0.34 um apart. Fix: the strap down to the row's bottom edge, the
+  mcons 0.4 um apart. Narrowing the output line to 0.14 um then left a metal-1 notch between the
+  two mcon pads: a full-width pad over both.
+- **The hand sweep's measure found no third o0 edge at ss_105C_1v71 and 100 uA.** Cause: a 6 ns
+  settle and a 12.5 ns stop leave room for only two periods of 2.5 ns. Fix: 5 ns of settle (the
+  frequency at 11 ns equals that at 5 ns to 0.01 MHz, tt, schematic) and a 13 ns stop.
+
 ## Block runs and the lane from the model's state (bench/lib/blockruns.py, bench/lane.py)
 
 - **The lane's operating point fell into dynamic gmin stepping, about 3.5 minutes a deck**
