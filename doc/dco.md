@@ -112,8 +112,8 @@ dummies, so that all four nodes see the same load (quadrature).
 
 The ring is drawn (`layout/dco_ring.py`) and signed off alone by `signoff/dco_ring.toml`: its
 drawing, ports, phase error and layout fault are in `doc/dco_ring.md`. At the schematic's 500 MHz
-current the extracted ring runs 17-19 % slower; the lane's configuration does not simulate the
-extraction yet.
+current the extracted ring runs 17-19 % slower (`signoff run signoff/dco_ring.toml` on commit
+326f486, extracted layout); the lane's configuration does not simulate the extraction yet.
 
 ## clkbuf: the clock buffers
 

@@ -42,7 +42,8 @@ between the phases, gave o270-o0 1.05 fF against 1.71-1.78 fF for the other thre
 lowest line about 1 fF more to `vss` than the others (its extraction in the run of commit
 2e0a77f below; `doc/failures.md`, DCO ring layout).
 
-Size: 20.10 × 17.00 µm, 341.7 µm² (`dco_ring.area_um2`, signoff's LVS check).
+Size: 20.10 × 17.00 µm, 341.7 µm² (`dco_ring.area_um2`, signoff's LVS check in the run of commit
+326f486 below).
 
 ## Ports
 
