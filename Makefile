@@ -55,25 +55,28 @@ unit: setup
 	$(PY) tests/run_tests.py
 	for t in $(UNIT_SCRIPTS); do echo "-- $$t"; $(PY) $$t || exit 1; done
 
-# The tests, the model's build and the slicer's layout, then the whole lane's sign-off run with
-# the slicer's own beside it (DRC, LVS, its decision row, its fault; its output follows the
-# lane's), then the list of what is not met. The lane's run takes sixteen slots: signoff starts
+# The tests, the model's build and the drawn blocks' layouts, then the whole lane's sign-off run
+# with the drawn blocks' own beside it (DRC, LVS, each block's row and fault; their output follows
+# the lane's), then the list of what is not met. The lane's run takes sixteen slots: signoff starts
 # its bench runs in the order of the locked rows, and with eight the three lanes, the 30 offset
 # samples and the DCO benches would hold bench flow, the longest after the lanes, back for
 # 11 minutes. The benches that nothing waits on run at a lower priority (nice 5).
-SLICER_CONFIG := signoff/slicer.toml
+DRAWN := slicer dco_ring clkbuf
 SIGNOFF_SLOTS := 16
 test: setup unit model layout
-	signoff run $(SLICER_CONFIG) > build/slicer_signoff.log 2>&1 & slicer=$$!; \
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml > build/$${cell}_signoff.log 2>&1; \
+	    echo $$? > build/$${cell}_signoff.status; done & blocks=$$!; \
 	signoff run -j $(SIGNOFF_SLOTS) $(CONFIG); s2=$$?; \
-	wait $$slicer; s1=$$?; \
-	echo "---- signoff run $(SLICER_CONFIG)"; cat build/slicer_signoff.log; \
+	wait $$blocks; s1=0; \
+	for cell in $(DRAWN); do echo "---- signoff run signoff/$$cell.toml"; cat build/$${cell}_signoff.log; \
+	    [ "$$(cat build/$${cell}_signoff.status)" = 0 ] || s1=1; done; \
 	$(MAKE) --no-print-directory pending; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
 
-# The slicer's layout from its klayout.db script (KLayout's Python, $PYTHON_EXE): the GDS that
-# signoff/slicer.toml and the extracted slicer come from, and the picture doc/slicer_layout.png.
+# The drawn blocks' layouts from their klayout.db scripts (KLayout's Python, $PYTHON_EXE): the GDS
+# that each block's configuration and every extracted bench come from, and the pictures
+# doc/NAME_layout.png.
 PYTHON_EXE ?= python3
-layout: build/layout/slicer.gds build/layout/dco_ring.gds build/layout/clkbuf.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/slicer.gds: layout/slicer.py
 	$(PYTHON_EXE) layout/slicer.py
@@ -155,11 +158,12 @@ CROSSED_OUT := build/crossed_lane
 lane-crossed: setup model $(CROSSED_OUT)/cells.spice
 	$(PY) bench/crossed_lane.py run --jobs $(JOBS) --cells $(CROSSED_OUT)/cells.spice $(CORNERS)
 
-$(CROSSED_OUT)/cells.spice: build/layout/slicer.gds $(wildcard spice/*.sp) signoff/cirlock.toml \
+$(CROSSED_OUT)/cells.spice: $(DRAWN:%=build/layout/%.gds) $(wildcard spice/*.sp) signoff/cirlock.toml \
 		bench/crossed_lane.py | setup
-	signoff extract $(CONFIG) slicer --to $(CROSSED_OUT)/extracted --out $(CROSSED_OUT)/extract
-	$(PY) bench/crossed_lane.py cells --extracted slicer=$(CROSSED_OUT)/extracted/slicer.spice \
-	    --out $@
+	for cell in $(DRAWN); do \
+	    signoff extract $(CONFIG) $$cell --to $(CROSSED_OUT)/extracted --out $(CROSSED_OUT)/extract/$$cell \
+	    || exit 1; done
+	$(PY) bench/crossed_lane.py cells $(foreach c,$(DRAWN),--extracted $(c)=$(CROSSED_OUT)/extracted/$(c).spice) --out $@
 
 # ---------------------------------------------------------------- bit-level model
 # The C++ model around the Verilated rx_logic, one binary in build/model/. Rebuilt whenever a

@@ -5,10 +5,6 @@ xarr vddo vring b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
 + p7 p6 p5 p4 p3 p2 p1 p0 vss dco_array
 xring vring dco_rst o0 o90 o180 o270 vss dco_ring
 xbuf o0 o90 o180 o270 ck0 ck90 ck180 ck270 vddo vss clkbuf
-* wire loads until the DCO is drawn: ring nodes 5 fF each, vring 50 fF (its decap is in dco_array)
-cw0   o0    vss 5f
-cw90  o90   vss 5f
-cw180 o180  vss 5f
-cw270 o270  vss 5f
+* wire between the array and the ring: vring 50 fF (its decap is in dco_array)
 cwr   vring vss 50f
 .ends dco

@@ -116,5 +116,19 @@ def test_budget_jitter_worst_and_garbled():
             raise AssertionError(f"{text!r} was accepted")
 
 
+def test_source_names_the_drawn_blocks():
+    every = ["slicer", "dco_ring", "clkbuf"]
+    assert datasheet.source_of("lane", every) == \
+        "transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim"
+    assert datasheet.source_of("dco", every) == "DCO: ring and clock buffer extracted, array schematic"
+    assert datasheet.source_of("dco", ["slicer"]) == "DCO: schematic"
+    assert datasheet.source_of("lane", []) == "transistor lane, all schematic, logic in d_cosim"
+    assert datasheet.source_of("offset", ["dco_ring"]) == "schematic slicer, mismatch samples"
+    with tempfile.TemporaryDirectory() as d:
+        config = write(d, "c.toml", '[[cell]]\nname = "clkbuf"\nlayout = "x.gds"\n'
+                       '[[cell]]\nname = "slicer"\nlayout = "y.gds"\n[[cell]]\nname = "dco_ring"\n')
+        assert datasheet.drawn_cells(config) == ["slicer", "clkbuf"]
+
+
 if __name__ == "__main__":
     checks.run_tests(globals())

@@ -350,8 +350,8 @@ def edge_raw(q90_at, q270_at, vdd=1.8):
     def q(at):
         return vdd * np.clip((t - at) / 40e-12, 0, 1)
 
-    return {"time": t, "v(xlane.ck90)": clock(1.5e-9), "v(xlane.xdse.ckbi)": clock(2.54e-9),
-            "v(xlane.ck270)": clock(2.5e-9), "v(xlane.xdse.ckai)": clock(3.54e-9),
+    return {"time": t, "v(xlane.ck90)": clock(1.5e-9), "v(xlane.xdse.ckbr)": clock(2.54e-9),
+            "v(xlane.ck270)": clock(2.5e-9), "v(xlane.xdse.ckar)": clock(3.54e-9),
             "v(xlane.qe90)": q(q90_at), "v(xlane.qe270)": q(q270_at)}
 
 
@@ -369,7 +369,7 @@ def test_late_edges_both_slicers():
 
 def test_late_edges_missing_vector_fails():
     raw = edge_raw(3.8e-9, 3.6e-9)
-    del raw["v(xlane.xdse.ckai)"]
+    del raw["v(xlane.xdse.ckar)"]
     try:
         lane.late_edges(raw, 1.8, 1e-9)
     except lane.LaneError:

@@ -145,20 +145,26 @@ def test_summary_command_writes_table_and_fails_on_a_miss():
 
 def test_cells_netlist_order():
     with tempfile.TemporaryDirectory() as tmp:
-        ext = Path(tmp) / "slicer.spice"
-        ext.write_text("* slicer, extracted by signoff\n.subckt slicer inp inn\n.ends\n")
-        text = crossed_lane.cells_netlist({"slicer": str(ext)})
+        drawn = {}
+        for cell in ("slicer", "dco_ring", "clkbuf"):
+            drawn[cell] = Path(tmp) / f"{cell}.spice"
+            drawn[cell].write_text(f"* {cell}, extracted by signoff\n.subckt {cell} a b\n.ends\n")
+        text = crossed_lane.cells_netlist({c: str(f) for c, f in drawn.items()})
         assert text.startswith("* The cells of bench lane\n* slicer, extracted by signoff\n")
-        # the drawn slicer once, from its extraction; every other leaf from its schematic
+        # each drawn cell once, from its extraction, first; every other leaf from its schematic
         subckts = [line.split()[1].lower() for line in text.splitlines()
                    if line.lower().startswith(".subckt")]
-        leaves = ["slicer", "term", "clkdiv2", "deser4", "dco_array", "dco_ring", "clkbuf"]
+        leaves = ["slicer", "dco_ring", "clkbuf", "term", "clkdiv2", "deser4", "dco_array"]
         assert [s for s in subckts if s in leaves] == leaves, subckts
         assert (ROOT / "spice" / "term.sp").read_text() in text
-        # a file that is not signoff's extraction, or no extraction for a drawn cell, fails
+        assert (ROOT / "spice" / "clkbuf.sp").read_text() not in text
+        # a file that is not signoff's extraction, or a drawn cell left without one, fails
         other = Path(tmp) / "mine.spice"
         other.write_text(".subckt slicer inp inn\n.ends\n")
-        checks.raises(crossed_lane.CrossedError, crossed_lane.cells_netlist, {"slicer": str(other)})
+        checks.raises(crossed_lane.CrossedError, crossed_lane.cells_netlist,
+                      {"slicer": str(other), "dco_ring": str(drawn["dco_ring"]),
+                       "clkbuf": str(drawn["clkbuf"])})
+        checks.raises(crossed_lane.CrossedError, crossed_lane.cells_netlist, {"slicer": str(drawn["slicer"])})
         checks.raises(crossed_lane.CrossedError, crossed_lane.cells_netlist, {})
 
 

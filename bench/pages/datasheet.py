@@ -14,16 +14,22 @@ CORNERS = ["tt_027C_1v80", "ss_105C_1v71", "ff_n40C_1v89"]
 
 # what each bench simulates
 SOURCE = {
-    "lane": "transistor lane{slicer}, logic in d_cosim",
+    "lane": "transistor lane{lane}, logic in d_cosim",
     "offset": "{slicer_alone}, mismatch samples",
-    "dco": "schematic",
-    "dco_time": "schematic",
-    "model": "model, on block runs{slicer}",
+    "dco": "DCO{dco}",
+    "dco_time": "DCO{dco}",
+    "model": "model, on block runs{lane}",
     "channel": "bench model of the channel",
     "logic": "RTL (Icarus) and model",
     "flow": "routed logic (OpenROAD, sky130hd)",
     "decision": "{slicer_alone}",
+    "ring": "extracted ring",
+    "clkbuf": "extracted clock buffer",
 }
+# the drawn blocks, each with its own configuration: (cell, title, its bench's name)
+BLOCKS = [("slicer", "Slicer", "decision"), ("dco_ring", "DCO ring", "ring"),
+          ("clkbuf", "DCO clock buffer", "clkbuf")]
+LABEL = {"slicer": "slicer", "dco_ring": "ring", "clkbuf": "clock buffer"}
 
 # the reference paper's figures (A 2.8Gb/s All-Digital CDR with a 10b Monotonic DCO, ISSCC 12.1)
 REFERENCE = [
@@ -122,16 +128,25 @@ def limit_text(spec):
     return "printed"
 
 
-def slicer_extracted(config):
-    """True where the lane's configuration gives the slicer a layout."""
+def drawn_cells(config):
+    """The cells that the lane's configuration gives a layout, in BLOCKS' order."""
     data = tomllib.loads(Path(config).read_text())
-    return any(c.get("name") == "slicer" and c.get("layout") for c in data.get("cell", []))
+    drawn = {c.get("name") for c in data.get("cell", []) if c.get("layout")}
+    return [cell for cell, _, _ in BLOCKS if cell in drawn]
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def source_of(bench, extracted):
+    """What a bench simulates, given the drawn cells (extracted) of the lane's configuration."""
+    lane = [LABEL[c] for c in extracted]
+    dco = [LABEL[c] for c in extracted if c in ("dco_ring", "clkbuf")]
     return SOURCE.get(bench, bench).format(
-        slicer=", slicer extracted" if extracted else ", all schematic",
-        slicer_alone="extracted slicer" if extracted else "schematic slicer")
+        lane=f", {listed(lane)} extracted" if lane else ", all schematic",
+        dco=f": {listed(dco)} extracted, array schematic" if dco else ": schematic",
+        slicer_alone="extracted slicer" if "slicer" in extracted else "schematic slicer")
 
 
 def stale_inputs(report):
@@ -196,16 +211,19 @@ def reference_table(specs, values, jitter_ps):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--run", default="build/signoff/cirlock", help="the lane's sign-off run folder")
-    ap.add_argument("--slicer-run", default="build/signoff/slicer", help="the slicer's sign-off run folder")
+    ap.add_argument("--blocks-run", default="build/signoff",
+                    help="the folder of the drawn blocks' sign-off runs (one folder a block)")
     ap.add_argument("--out", default="doc/datasheet.md")
     ap.add_argument("--name", help="how the page names the run (default: the commit)")
     args = ap.parse_args()
-    run, slicer_run = ROOT / args.run, ROOT / args.slicer_run
+    run = ROOT / args.run
     limits = tomllib.loads((ROOT / "signoff/cirlock.limits.toml").read_text())
-    slicer_limits = tomllib.loads((ROOT / "signoff/slicer.limits.toml").read_text())
-    specs, slicer_specs = limits["spec"], slicer_limits["spec"]
+    specs = limits["spec"]
+    block_specs = {cell: tomllib.loads((ROOT / f"signoff/{cell}.limits.toml").read_text())["spec"]
+                   for cell, _, _ in BLOCKS}
     reports = {}
-    for name, folder in (("cirlock", run), ("slicer", slicer_run)):
+    for name, folder in (("cirlock", run), *((cell, ROOT / args.blocks_run / cell)
+                                              for cell, _, _ in BLOCKS)):
         path = folder / "report.json"
         if not path.exists():
             raise DatasheetError(f"{path} is missing: run the sign-off first (make test)")
@@ -213,15 +231,32 @@ def main():
         stale = stale_inputs(reports[name])
         if stale:
             raise DatasheetError(f"the {name} run is not of this tree: {', '.join(stale[:5])} changed")
-    say(f"reading {run / 'spec'} and {slicer_run / 'spec'}")
+    say(f"reading {run / 'spec'} and the drawn blocks' runs in {ROOT / args.blocks_run}")
     values = read_values(run / "spec/values.csv")
     status = read_status(run / "spec/table.md", specs)
-    slicer_values = read_values(slicer_run / "spec/values.csv")
-    slicer_status = read_status(slicer_run / "spec/table.md", slicer_specs)
-    extracted = slicer_extracted(ROOT / "signoff/cirlock.toml")
+    blocks = {}
+    for cell, _, _ in BLOCKS:
+        folder = ROOT / args.blocks_run / cell
+        blocks[cell] = (read_values(folder / "spec/values.csv"),
+                        read_status(folder / "spec/table.md", block_specs[cell]))
+    extracted = drawn_cells(ROOT / "signoff/cirlock.toml")
     name = args.name or f"the sign-off run on commit {commit()}"
     verdicts = ", ".join(f"{k}: SIGNOFF {r['verdict']}" for k, r in reports.items())
-    figures = reports["slicer"].get("figures", {})
+    block_text = []
+    for cell, title, _ in BLOCKS:
+        figures = reports[cell].get("figures", {})
+        block_text += [
+            f"## {title} on its own (`signoff/{cell}.toml`)",
+            "",
+            *spec_table(block_specs[cell], *blocks[cell], extracted),
+            "",
+            f"Layout (`layout/{cell}.py`): {figures.get(f'{cell}.area_um2', float('nan')):.1f} µm²; "
+            f"wiring {figures.get(f'{cell}.wiring_fF', float('nan')):.1f} fF (extraction). "
+            "DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and the planted layout "
+            "fault are judged by that run.",
+            "",
+        ]
+    drawn_text = listed([LABEL[c] for c in extracted]) if extracted else "no block"
 
     text = [
         "# Cirlock datasheet",
@@ -243,9 +278,10 @@ def main():
         "- **model:** the bit-level model (C++ around the Verilated logic), on parameters "
         "measured by block runs of the transistors;",
         "- **schematic:** hand-written SPICE;",
-        "- **extracted slicer:** the slicer's layout, extracted (capacitance only).",
+        "- **extracted:** a block's layout, extracted (capacitance only).",
         "",
-        f"The slicer is {'extracted' if extracted else 'schematic'} in every bench of the lane. "
+        f"Drawn and extracted in every bench of the lane: {drawn_text}; the other blocks are "
+        "schematics. "
         "Each row holds at every corner unless its bench names one. The status column is "
         "signoff's; it says \"on the schematic\" wherever any block of the bench has no layout.",
         "",
@@ -253,15 +289,7 @@ def main():
         "",
         *spec_table(specs, values, status, extracted),
         "",
-        "## Slicer on its own (`signoff/slicer.toml`)",
-        "",
-        *spec_table(slicer_specs, slicer_values, slicer_status, extracted),
-        "",
-        f"Layout: {figures.get('slicer.area_um2', float('nan')):.1f} µm²; "
-        f"wiring {figures.get('slicer.wiring_fF', float('nan')):.1f} fF (extraction). "
-        "DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and the planted layout "
-        "fault are judged by that run.",
-        "",
+        *block_text,
         "## Stated deviations",
         "",
         "The segmented thermometer, odd-row inversion, one-cell switching and the exponential "
@@ -283,13 +311,15 @@ def main():
         "| plot | what | source |",
         "|---|---|---|",
         "| ![](channel_loss.png) | channel loss | bench `channel` (bench model) |",
-        "| ![](eye_tt.png) | eye at tt_027C_1v80 | bench `lane` (extracted slicer) |",
-        "| ![](eye_ss.png) | eye at ss_105C_1v71 | bench `lane` (extracted slicer) |",
-        "| ![](eye_ff.png) | eye at ff_n40C_1v89 | bench `lane` (extracted slicer) |",
+        f"| ![](eye_tt.png) | eye at tt_027C_1v80 | bench `lane` ({drawn_text} extracted) |",
+        f"| ![](eye_ss.png) | eye at ss_105C_1v71 | bench `lane` ({drawn_text} extracted) |",
+        f"| ![](eye_ff.png) | eye at ff_n40C_1v89 | bench `lane` ({drawn_text} extracted) |",
         "| ![](margin_scan.png) | margin scan | the model (`make budget`) |",
         "| ![](training_trace.png) | training trace | the model |",
-        "| ![](dco_law.png) | DCO law | bench `dco` (schematic) |",
+        f"| ![](dco_law.png) | DCO law | bench `dco` ({source_of('dco', extracted)[5:]}) |",
         "| ![](slicer_layout.png) | slicer layout | `layout/slicer.py` |",
+        "| ![](dco_ring_layout.png) | DCO ring layout | `layout/dco_ring.py` |",
+        "| ![](clkbuf_layout.png) | DCO clock buffer layout | `layout/clkbuf.py` |",
         "| ![](offset_histogram.png) | offset before and after trim | `make offset` (extracted slicer) |",
         "",
         "Each plot's title names its run; plots are redrawn by their own commands, not by this "
@@ -315,7 +345,8 @@ def main():
     text += [f"- `{l.split()[0]}`: {' '.join(l.split()[1:])}" for l in pending]
     out = ROOT / args.out
     out.write_text("\n".join(text) + "\n")
-    say(f"wrote {out} ({len(specs)} rows, {len(slicer_specs)} slicer rows)")
+    say(f"wrote {out} ({len(specs)} rows, "
+        f"{sum(len(v) for v in block_specs.values())} rows of the drawn blocks)")
     return 0
 
 
