@@ -33,8 +33,8 @@ XM14 sn op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * ---- NOR SR latch: qb = nor(sp, q), q = nor(sn, qb); sp = sn = 0 while precharged (hold).
 * Each side drives 15 fF. The pull-down side moves first (qb 70 ps after sp at +10 mV); the
 * series PMOS 2/0.15 bring the other side up ~170 ps later, so q rises 410 ps and falls
-* 245 ps after ck at +/-10 mV (tt); deser4 retimes q one UI after ck, which a +/-1 mV decision
-* meets by 52 ps at ss_n40C_1v71 (extracted, doc/clocks.md).
+* 245 ps after ck at +/-10 mV (tt); deser4 retimes q about 1.2 ns after ck (doc/deser.md), and
+* a +/-1 mV decision can take 0.9 ns at the slow corners (doc/clocks.md).
 XM15 qb sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM16 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 qb sp s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

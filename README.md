@@ -8,8 +8,9 @@ around a digitally controlled ring oscillator (DCO) with 3-bit bands, a 6-bit se
 fine array and eight proportional cells. The loop's logic is synthesisable SystemVerilog; it
 calibrates the slicers' offsets, acquires the frequency against a 15.625 MHz reference, locks the
 phase and keeps the lane trained across DCO bands. A C++ bit-level model runs the same logic,
-Verilated, for training and long runs. The slicer with its trim DAC is drawn (`layout/slicer.py`,
-DRC and LVS clean), and the lane simulates its extraction.
+Verilated, for training and long runs. The slicer with its trim DAC, the DCO's ring and its clock
+buffer are drawn (`layout/slicer.py`, `layout/dco_ring.py`, `layout/clkbuf.py`, DRC and LVS
+clean), and every bench of the lane simulates their extractions.
 
 ```
  bench TX ──25 mm coupled RLGC──┐ padp/padn (200 fF each)        aggressor PRBS on the next trace
@@ -33,12 +34,12 @@ DRC and LVS clean), and the lane simulates its extraction.
 
 On a machine with the SKY130 kit (`$PDK_ROOT`), ngspice, Icarus Verilog, Verilator, Magic,
 netgen, KLayout's Python module and `signoff`, these two commands set up what they need (a
-Python venv under `build/`, the hand-run headers, the model and the slicer's layout) and run:
+Python venv under `build/`, the hand-run headers, the model and the drawn blocks' layouts) and run:
 
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, its progress as it runs, its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and both sign-off runs at every corner, then the pending list; what `.ci/run` runs | 37 to 43 minutes on 8 cores alone (37 min 0 s in the clean-clone CI of a12daab) |
+| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 37 to 43 minutes on 8 cores alone (37 min 0 s in the clean-clone CI of a12daab) |
 
 ## What the specification asks
 
@@ -48,11 +49,11 @@ aggressor on the next trace. The limits are locked in `signoff/cirlock.limits.to
 
 | requirement | limit | judged on |
 |---|---|---|
-| errors over 127 bits of PRBS7 at 1.0 Gb/s, every corner | 0 | transistor lane, logic in the loop (slicer extracted once drawn) |
+| errors over 127 bits of PRBS7 at 1.0 Gb/s, every corner | 0 | transistor lane, logic in the loop (each block extracted once drawn) |
 | errors at the receiver's word port (word[15:0] on word_clk) over at least 127 bits, every corner | 0 | transistor lane, logic in the loop |
 | differential eye at the sampler input, every corner | ≥ 100 mV and ≥ 0.6 UI | transistor lane |
 | residual slicer offset after trim, 30-sample mismatch run | ≤ 12 mV | extracted slicer |
-| DCO: monotonic, fine step, 500 MHz inside a band | no falling step, ≤ 0.2 %, ≥ 0.5 % inside | schematic |
+| DCO: monotonic, fine step, 500 MHz inside a band | no falling step, ≤ 0.2 %, ≥ 0.5 % inside | ring and buffer extracted, array schematic |
 | lock at ±300 ppm over 10^7 bits, 2 ps rms random jitter | 0 errors | model (an estimate) |
 | reset to trained (calibration, acquisition, lock) | ≤ 200 µs | model |
 | energy per bit at typical, DCO and clock buffers included, logic apart | ≤ 20 pJ | transistor lane |
@@ -66,13 +67,16 @@ within 2x of the median, drift across band boundaries, supply sensitivity of the
 
 ## Results
 
-The slicer is drawn (`layout/slicer.py`, `doc/slicer.md`), and every bench of the lane simulates
-its extraction (capacitance only). The other blocks are hand-written SPICE with junction areas and
-the plan's wire loads. The source column says which:
+The slicer, the DCO's ring and its clock buffer are drawn (`layout/slicer.py`, `doc/slicer.md`;
+`layout/dco_ring.py`, `doc/dco_ring.md`; `layout/clkbuf.py`, `doc/clkbuf.md`), and every bench
+of the lane simulates their extractions (capacitance only). The other blocks (termination,
+divider, deserialisers, the DCO's array) are hand-written SPICE with junction areas and the plan's
+wire loads. The source column says which:
 
 - **model:** the bit-level model;
 - **schematic:** every block from its SPICE;
-- **extracted slicer:** the slicer's extraction with the other blocks' SPICE.
+- **extracted:** the named blocks' extractions with the other blocks' SPICE ("drawn blocks
+  extracted": the slicer, the ring and the buffer).
 
 signoff's table calls the last "on the schematic", because the other blocks have no layout.
 
@@ -196,7 +200,7 @@ simulates what it prints; no file carries a result from one bench to another. Th
 
 ![channel loss](doc/channel_loss.png)
 
-![slicer layout](doc/slicer_layout.png)
+![slicer layout](doc/slicer_layout.png) ![DCO ring layout](doc/dco_ring_layout.png) ![clock buffer layout](doc/clkbuf_layout.png)
 
 The eyes are drawn by `bench/pages/plot_eye.py` from the lane's run folders of the clean-clone CI
 of a12daab (extracted slicer). The DCO law is drawn by `bench/pages/plot_dco.py` from bench `dco` at tt
@@ -209,7 +213,7 @@ on the clean-clone CI of e618794, and the jitter tolerance curve (`doc/jtol.png`
 4's current trim and the clock loads; they were not drawn again. The ring's noise plot (`doc/ring_noise_tt.png`, in
 `doc/model.md`) is drawn by `bench/pages/plot_ringnoise.py` from 32 noisy runs at tt by hand
 (schematic). The channel is drawn by `bench/pages/plot_channel.py` from a run of bench `channel` at tt. The
-slicer layout is drawn by `layout/slicer.py`, and the offset histogram
+layouts are drawn by `layout/slicer.py`, `layout/dco_ring.py` and `layout/clkbuf.py`, and the offset histogram
 (`doc/offset_histogram.png`, in `doc/offset.md`) by `bench/pages/plot_offset.py`. Each plot's title
 names its run.
 
@@ -220,16 +224,19 @@ Rows of the specification that are not met, or not built yet, are listed with th
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`). Only a last line of
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. `make test` first runs the project's tests (`make unit`), builds the model and the slicer's
-layout, then runs two configurations side by side:
+list. `make test` first runs the project's tests (`make unit`), builds the model and the drawn
+blocks' layouts, then runs the lane's configuration with the three drawn blocks' beside it, one
+after another:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/cirlock.toml` | models | every row of the specification, at every corner of the locked limits, with the slicer extracted, and the logic routed through the kit's stock OpenROAD flow (bench `flow`); plants the lane's three faults in copies of the project; compares the lock where the lock's folder is beside the project |
+| `signoff/cirlock.toml` | models | every row of the specification, at every corner of the locked limits, with the slicer, the ring and the buffer extracted, and the logic routed through the kit's stock OpenROAD flow (bench `flow`); plants the lane's three faults in copies of the project; compares the lock where the lock's folder is beside the project |
 | `signoff/slicer.toml` | analog | the drawn slicer alone: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen), extraction, row `slicer_decision` at the three corners, and the layout fault |
+| `signoff/dco_ring.toml` | analog | the drawn ring alone: DRC, LVS, extraction, row `ring_phase_error` at the three corners (`bench/dco_ring_phase.sp`), and the layout fault |
+| `signoff/clkbuf.toml` | analog | the drawn clock buffer alone: DRC, LVS, extraction, row `clkbuf_phase_error` at the three corners (`bench/clkbuf_phase.sp`), and the layout fault |
 
 `.ci/run` also holds the typical lane's sign runs at no wrong vote, and prints each bench's CPU
-time, both verdicts and the run's time.
+time, the four verdicts and the run's time.
 
 The release runs (`--release`: the release bars; nothing may be open) ran by hand on a clean
 clone of commit e495333 (the logic fault's short command after 7c5c956; the lane's files are the
@@ -249,6 +256,8 @@ and its run.
 | `prop_switch_polarity.patch` | the proportional cells' switches driven by p, not its inverse | row `lock_plus_300ppm` (bench `model`, through the measured proportional step) |
 | `vote_edge_early.patch` | the vote pairs a transition with the edge sample one UI early | the Icarus bench's vote cases, `FAIL: vote PRBS7 word` (bench `logic --units-only`, its own command, no corners) |
 | `varactor_other_node.patch` | a bit-0 trim varactor of the drawn slicer placed in the `xn` column, on the other integrating node | LVS of `signoff/slicer.toml` |
+| `ring_dummy_missing.patch` | the drawn ring without its o90 dummy (it moves the ring's own phase by only 2.3-2.5 ps, under the row's 5 ps, but ck90 by 8-9 ps: design review E15) | LVS of `signoff/dco_ring.toml` |
+| `clkbuf_pair_cross_wired.patch` | the drawn buffer's o0 and o90 input leads exchanged, so the pair that makes ck0/ck180 takes o90 | LVS of `signoff/clkbuf.toml` |
 
 ## Layout of the repository
 
@@ -258,19 +267,19 @@ and its run.
 | `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc` (with the deserialiser's window as input delays) and its scripts |
 | `rtl/` | the logic (`rx_logic` and its modules, `doc/logic.md`), `rtl/cosim/rx_cosim.sv` (its d_cosim wrapper), `rtl/tb/` (Icarus benches and the reset test) |
 | `model/` | the C++ bit-level model around the Verilated logic (`doc/model.md`) |
-| `layout/` | `slicer.py`, the slicer's layout as a klayout.db script (`doc/slicer.md`) |
+| `layout/` | `slicer.py`, `dco_ring.py` and `clkbuf.py`: the drawn blocks' layouts as klayout.db scripts, one block each (`doc/slicer.md`, `doc/dco_ring.md`, `doc/clkbuf.md`) |
 | `bench/` | the benches `channel` (`channel.sp`, `channel_post.py`), `dco`, `dco_time`, `offset`, `model`, `lane`, `logic` and `flow`, the slicer's `decision.sp`, hand decks `blocks/` and headers `hand/`, and the hand runners `crossed.py`, `crossed_lane.py`, `clock_loads.py` and `dco_ring_mismatch.py`; `lib/` holds what the benches share (block runs, ngspice runner, raw reader, measurements, transmitter and channel), `pages/` the plot and page generators; `bench/README.md` lists them |
 | `tests/` | the project's own tests, `cases/` (inputs the project writes) and `faults/` (the planted bugs) |
-| `signoff/` | `cirlock.toml` (the lane: cells, benches, faults), `slicer.toml` (the drawn slicer on its own), `cirlock.limits.toml` and `slicer.limits.toml` (the locked limits, equal copies), `pending` (what is not met, and why) |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures with cause and fix), `datasheet.md` (generated by `make datasheet`), `budget.md` (generated by `make budget`), `lane.md` (the lane's ports and wire loads), `term.md`, `slicer.md` (the slicer and its layout), `dco.md`, `deser.md` (the blocks), `clocks.md` (the clock loads and late edge decisions), `offset.md` (the offset run, generated by `make offset`), `crossed_corners.md`, `logic.md`, `model.md`, plots |
+| `signoff/` | `cirlock.toml` (the lane: cells, benches, faults), `slicer.toml`, `dco_ring.toml` and `clkbuf.toml` (each drawn block on its own), the four `*.limits.toml` (the locked limits, equal copies), `pending` (what is not met, and why) |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures with cause and fix), `datasheet.md` (generated by `make datasheet`), `budget.md` (generated by `make budget`), `lane.md` (the lane's ports and wire loads), `term.md`, `slicer.md` (the slicer and its layout), `dco.md`, `dco_ring.md`, `clkbuf.md` (the DCO and its drawn ring and buffer), `deser.md` (the blocks), `clocks.md` (the clock loads and late edge decisions), `offset.md` (the offset run, generated by `make offset`), `crossed_corners.md`, `logic.md`, `model.md`, plots |
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make lane` | the transistor lane at tt_027C_1v80 through `signoff sim` (bench `lane`): shows the bench's progress as it runs, then its figures, and draws `doc/eye_tt.png` |
-| `make test` | the project's tests, the model's build and the slicer's layout, then `signoff run signoff/cirlock.toml` with `signoff run signoff/slicer.toml` beside it, then the pending list (what `.ci/run` calls) |
-| `make layout` | the slicer's layout, `build/layout/slicer.gds` (never committed), and `doc/slicer_layout.png`, from `layout/slicer.py` in KLayout's Python (`$PYTHON_EXE`) |
+| `make test` | the project's tests, the model's build and the drawn blocks' layouts, then `signoff run signoff/cirlock.toml` with the runs of `signoff/slicer.toml`, `signoff/dco_ring.toml` and `signoff/clkbuf.toml` beside it, then the pending list (what `.ci/run` calls) |
+| `make layout` | the drawn blocks' layouts, `build/layout/NAME.gds` (never committed), and `doc/NAME_layout.png`, from `layout/NAME.py` in KLayout's Python (`$PYTHON_EXE`), for the slicer, the ring and the buffer |
 | `make flow` | the logic through the kit's stock OpenROAD flow (bench `flow`, `flow/`): setup and hold slack at the slow and fast corners, slew, capacitance and fanout violators, DRC markers, power at a workload; about 25 minutes on four cores, run by hand |
 | `make budget` | the link budget at the three corners (`doc/budget.md`) and the model's bathtub (`doc/margin_scan.png`); runs bench `model` by hand and the offset run where their outputs are missing |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off runs (`make test` first, if there are none) |
@@ -285,11 +294,11 @@ and its run.
 | `make jtol [JTOL_PARAMS=DIR]` | bench `model`'s jitter tolerance search at 0.1 to 20 MHz at the three corners, then `doc/jtol.png` |
 
 `make lane` and `make test` set up what they need on a fresh machine: a Python venv under
-`build/` with numpy and matplotlib, the hand-run headers in `build/hand/`, and the slicer's layout,
-whose extraction the lane simulates. Hand runs of a single bench: `bench/hand/setup.sh`, then
+`build/` with numpy and matplotlib, the hand-run headers in `build/hand/`, and the drawn blocks'
+layouts, whose extractions the lane simulates. Hand runs of a single bench: `bench/hand/setup.sh`, then
 `SPICE_USERINIT_DIR=build/hand ngspice -b bench/blocks/DECK.sp`, or
 `build/venv/bin/python bench/lane.py --corner tt_027C_1v80`.
 
 Tools used: ngspice 45 with d_cosim (Icarus Verilog through ivlng), Icarus Verilog, Verilator,
-Yosys (read check), g++, Python 3 with numpy and matplotlib, KLayout's Python module (the slicer's
-layout), Magic and netgen (through `signoff`: DRC, LVS and extraction), and `signoff`.
+Yosys (read check), g++, Python 3 with numpy and matplotlib, KLayout's Python module (the drawn
+blocks' layouts), Magic and netgen (through `signoff`: DRC, LVS and extraction), and `signoff`.

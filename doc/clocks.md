@@ -80,8 +80,11 @@ longer. The ring's frequency does not move with the load (500.257 MHz in all thr
 
 An edge slicer samples at the data's crossings, so it often decides on an input near zero, and a
 decision near zero is slow. `spice/deser4.sp` retimes each slicer's q one UI after the slicer's
-own clock: the edge deserialiser's flop A1 takes E90's q on ckbi (ck90 inverted), B1 takes E270's
-on ckai. A decision whose q settles after that flop closes is replaced by the one before it.
+own clock and two inverters later: the edge deserialiser's flop A1 takes E90's q on ckbr (ck90
+inverted, then delayed 166 / 226 / 123 ps at tt / ss / ff), B1 takes E270's on ckar. A decision
+whose q settles after that flop closes is replaced by the one before it. Until commit 150bbb5
+A1 and B1 closed on ckbi and ckai themselves, one UI and one inverter after the slicer's clock;
+the tables below say which retiming each run had.
 
 A decision runs from one rising edge of its slicer's clock to the next. It settles when q last
 comes within 10 % of the supply of the rail it ends at; a q that stays there has nothing to
@@ -103,11 +106,12 @@ late decisions of E90 and E270 from the logic's release to the run's end and pri
 | tt_027C_1v80 | 0 | 168 | 83 | 273.5 | `.ci/run` on a clean clone of a12daab, with bit 4's current trim | 2154 |
 | ss_105C_1v71 | 1 | 168 | 85 | −8.0 | the same run | 1319 |
 | ff_n40C_1v89 | 0 | 168 | 87 | 475.3 | the same run | 1749 |
+LANE_ROWS
 
 With bit 4's current trim the slicer decides 1 mV about 3 ps later at ss_105C_1v71, and one
-edge decision there settles 8 ps after its retiming flop closes; the flop keeps the earlier
-decision and the lane still makes no error. The later retiming that the count calls for is not
-built (`signoff/pending`: `late-edge-decisions`).
+edge decision there settled 8 ps after its retiming flop closed; the flop kept the earlier
+decision and the lane still made no error. The retiming now closes 123 to 226 ps later (all runs
+from 150bbb5 on).
 
 The runs simulate the slicer's extraction and the other blocks' schematics; their other figures
 met every row of the lane at their corner (0 errors, 0 word errors, eye 250.1 mV and 0.98 UI at
@@ -136,7 +140,7 @@ lane. `bench/crossed.py` reads the deck's raw file and prints the count:
 | ss_027C_1v80 | extracted | 0 | 87 | 133.2 | 708 | 22 | 416 |
 
 The deck is that of e877ffe; the runs were made on cd3dd3e with e877ffe's 10 ps step ceiling
-in the tree. The q column, the latest crossing of vdd/2 over the run's 1 mV decisions, and the
+in the tree, before bit 4's current trim and with A1 and B1 on ckbi and ckai. The q column, the latest crossing of vdd/2 over the run's 1 mV decisions, and the
 wrong decisions below were read by hand from each run's `deser_edge.raw`. No decision is late at
 any corner run. The least slack, 52.4 ps at ss_n40C_1v71, is that of q's last 10 %: q crosses
 vdd/2 765 ps after its clock there, 286 ps before the flop closes. The retiming stays one UI
@@ -148,5 +152,30 @@ right. These are wrong decisions, not late ones: the extraction's offset at code
 reaches about +1 mV at the slow corners in this deck. In the lane the logic's calibration trims
 each slicer's offset (`doc/failures.md`).
 
-Not run: the deck at ff_n40C_1v89 and the fast crossed corners, the schematic deck at the other
-corners, and the lane at ff_n40C_1v89 (a sign-off run counts it at every corner).
+The same deck again, with bit 4's current trim in the slicer (extracted from `layout/slicer.py`
+of 6777b56), before the retiming delay (commit ea9fda2) and after it (commit 150bbb5):
+
+| corner | retiming | late | moved | least slack (ps) | errors (data and edge) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss_105C_1v71 | one UI (ea9fda2) | 35 | 128 | −124.2 | 37 | 424 |
+| ss_n40C_1v71 | one UI (ea9fda2) | 35 | 128 | −24.9 | 37 | 432 |
+| tt_027C_1v80 | delayed (150bbb5) | 0 | 65 | 427.4 | 0 | 494 |
+| ss_105C_1v71 | delayed (150bbb5) | 0 | 128 | 41.7 | 73 | 476 |
+| ss_n40C_1v71 | delayed (150bbb5) | 0 | 128 | 123.4 | 73 | 496 |
+| ff_n40C_1v89 | delayed (150bbb5) | 0 | 65 | 543.6 | 0 | 494 |
+
+Runs: `build/venv/bin/python bench/crossed.py --bench deser --corner C --slicer
+build/crossed_lane/extracted/slicer.spice`. With the delay no decision is late at any corner
+run; the least slack rose by 166 ps at ss_105C_1v71 and 148 ps at ss_n40C_1v71.
+
+At the slow corners every edge decision moved q (128 of 128), although the PRBS7 signs change at
+65 of them: the extracted slicer at trim code zero there decides against its previous decision.
+A hand run of `bench/decision.sp` with a constant input, eight decisions, on the same extraction
+gives 1 0 1 0 ... for +1 mV at ss_105C_1v71 and up to +2 mV at ss_n40C_1v71 (+0.5 mV only at
+tt_027C_1v80, none at +0.5 mV at ff_n40C_1v89); the schematic slicer decides +0.5 to +4 mV right
+at ss_105C_1v71. The deck's errors at the slow corners come from those decisions; before the delay 35 of them
+also settled after the retiming flop closed. The cause is not isolated
+(`signoff/pending`: `slicer-memory`); row `slicer_decision` alternates its input's sign, which
+such a memory helps, so no row sees it.
+
+Not run: the deck at the fast crossed corners and the schematic deck since the current trim.

@@ -74,9 +74,24 @@ one cell switches a step, across row boundaries too.
 with the ladder. A local bypass of a series element makes a step that does not depend on the fine
 code.
 
-**Centring** (design review D1). MP1 and RFIX are 6 % larger than the first cut, so every ring
-current is 0.943 of it and the whole law 3.2 % slower: 500 MHz then lies 3.1 % inside band 0 at
-ff_n40C_1v89 and 3.0 % inside band 7 at ss_105C_1v71.
+**Centring** (design review D1). The law was first centred on the schematic ring with 5 fF on
+each ring node: MP1 and RFIX 6 % larger than the first cut (10.6 µm, 418.9 µm), so that 500 MHz
+lay 3.1 % inside band 0 at ff_n40C_1v89 and 3.0 % inside band 7 at ss_105C_1v71. The drawn ring
+(`doc/dco_ring.md`) carries 8.5 fF of wiring on each phase, 4.7 fF of it to the other phases, and
+runs 13 to 18 % slower at the same current; at ss_105C_1v71 500 MHz then lay 13.4 % above the
+whole law. MP1 and its switch are now 7.57 µm and RFIX 299.2 µm, 1/1.4 of before, so every ring
+current is 1.4 times what it was:
+
+| corner | band, margin on the schematic ring (5 fF a node) | band, margin on the drawn ring, old mirror | band, margin on the drawn ring, MP1 7.57 µm |
+|---|---|---|---|
+| tt_027C_1v80 | 3, 1.53 % | 6, 3.83 % | 3, 1.56 % |
+| ss_105C_1v71 | 7, 3.01 % | none: f_max 432.8 MHz, −13.44 % | 7, 2.12 % |
+| ff_n40C_1v89 | 0, 3.06 % | 2, 3.28 % | 0, 2.91 % |
+
+Runs: bench `dco` (`signoff sim -j 3 signoff/cirlock.toml dco`), ring and buffer extracted, on
+the tree of 1427c0e with the mirror of each column; the first column is the clean-clone CI of
+a12daab. A scale of 1.34 left ss_105C_1v71 at 0.08 % (`doc/failures.md`): at the top of band 7
+the legs' current rises less than the mirror's ratio.
 
 At typical, bench `dco` gave a median fine step of 0.157 % in band 0, 0.161 % in band 3 and
 0.160 % in band 7, a largest step of 1.03 times the median, and all eight proportional cells

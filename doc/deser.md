@@ -57,28 +57,47 @@ b1efd9b, before the junction areas, which took `ck0` to `clk250` from 244 to 273
 | `vdd`, `vss` | supply | |
 
 `ckb` is `cka` plus 180 degrees of the 500 MHz clock, 1 UI = 1 ns later. A slicer's `q` changes
-250-410 ps after its clock's rising edge at ±10 mV (tt), up to 765 ps at ±1 mV (extracted,
-ss_n40C_1v71), and holds for one 2 ns period.
+250-410 ps after its clock's rising edge at ±10 mV (tt), up to about 0.9 ns at ±1 mV at the slow
+corners (extracted), and holds until its next decision, 2 ns later.
 
-**Retiming.** Each input is taken 1 UI after its own clock's edge, 1.0 to 1.2 ns; a 1 mV
-decision settles at least 52 ps before it (`doc/clocks.md`):
+**Retiming.** Each input is taken 1 UI after its own clock's edge and two inverters later: the
+retiming clocks `ckbr` and `ckar` follow `ckbi` and `ckai` by 166 ps at tt, 226 ps at ss_105C_1v71
+and 123 ps at ff_n40C_1v89 (rise and fall within 15 ps of each other; the first inverter is
+n 0.42/0.5, p 1.68/0.5). The delay grows with the slicer's own decision time at the slow corners,
+where an edge slicer deciding near zero settles late (design review E8, `doc/clocks.md`):
 
 | flop | takes | on |
 |---|---|---|
-| A1 | `a` | `ckb` rising, 1 UI after `a`'s own clock |
-| B1 | `b` | `cka` rising, 1 UI after `b`'s own clock |
-| A2, B2, B3 | A1, B1, B2 | `ckb` rising: the four bits of a frame sit in one clock domain |
+| A1 | `a` | `ckbr` rising: `ckb` rising, 1 UI after `a`'s own clock, plus the delay |
+| B1 | `b` | `ckar` rising: `cka` rising, 1 UI after `b`'s own clock, plus the delay |
+| A2, B2, B3 | A1, B1, B2 | `ckbi` rising (`ckb`): the four bits of a frame sit in one clock domain |
+
+A2 takes A1 on the same `ckb` edge that A1's own, later clock follows, so A1 changes after A2 has
+closed: the delay adds hold margin there. The output register's setup on the edge instance's A1
+is the one path that the delay shortens: 0.53 ns before `clk250`'s falling edge at every corner
+run (`bench/blocks/deser_tb.sp`, below).
 
 After each `ckb` rising edge at time T, with `a` sampled at T−1, T−3, … and `b` at T−2, T−4, …
 (in ns): B3 = b(T−4), A2 = a(T−3), B2 = b(T−2), A1 = a(T−1). The output flops take B3, A2, B2 and
 A1 into `q0`..`q3` on `clk250`'s falling edge: four consecutive sampling instants, `q0` the
 earliest. `clk250` falls about 0.25 ns after a `ck0` rising edge (the divider's delay at tt).
 
-**Timing at tt** (schematic, `bench/blocks/deser_tb.sp`, as recorded on commit b1efd9b): the
-retiming flops last change 1.16 ns (data instance) and 0.66 ns (edge instance) before that
-falling edge, and next change 0.79 ns and 1.29 ns after it. `q` then holds for 4 ns: it changes
-2.2 ns after `clk250`'s rising edge and is stable from 1.7 ns before it, so the logic captures it
-on the rising edge with about ±1.7 ns.
+**Timing** (`bench/blocks/deser_tb.sp` through `bench/crossed.py --bench deser --slicer
+build/crossed_lane/extracted/slicer.spice` on commit 150bbb5: divider and deserialisers in
+schematic, the two edge slicers extracted, ideal clocks): the flops that the output register
+takes (A1, A2, B2, B3) last change this long before `clk250`'s falling edge (setup) and next
+change this long after it (hold); `q` changes this long after `clk250`'s rising edge and is
+stable from this long before it.
+
+| corner | setup, data / edge (ns) | hold, data / edge (ns) | `q` changes after / stable before the rising edge (ns) | ck0 to clk250 (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.028 / 0.527 | 0.787 / 1.287 | 2.283 / 1.655 | 273.2 | 494 |
+| ss_105C_1v71 | 1.029 / 0.529 | 0.706 / 1.215 | 2.338 / 1.578 | 369.5 | 476 |
+| ss_n40C_1v71 | 1.058 / 0.557 | 0.696 / 1.204 | 2.034 / 1.879 | 363.6 | 496 |
+| ff_n40C_1v89 | 1.028 / 0.530 | 0.839 / 1.339 | 2.179 / 1.779 | 210.2 | 494 |
+
+Before the retiming delay (commit b1efd9b, schematic, tt) the edge instance's setup was 0.66 ns.
+The logic captures `q` on the rising edge with at least 1.58 ns either side.
 
 **The two instances' frames.** Both launch on the same `clk250` falling edge. Let Tc be the
 `ck0` rising edge that makes `clk250` fall: the data instance's `ckb` (`ck180`) rises at Tc−1 and
@@ -89,8 +108,8 @@ holds for either phase of `clkdiv2`.
 
 **Clocks and loads.** The local clocks `ckbi` = NOT `cka` (it rises with `ckb`) and
 `ckai` = NOT `ckb` (it rises with `cka`) are one inverter each, so each DCO phase sees one
-inverter input (3.8 fF at tt), and this block's supply charges the five retiming flops' clock
-load (about 20 fF a net). `clk250` and `clk250_b` each see the four output flops: 6.0 fF a
+inverter input (3.8 fF at tt), and this block's supply charges the framing flops' clock load and
+the retiming clocks' inverters; `ckbr` and `ckar` each clock A1 and B1. `clk250` and `clk250_b` each see the four output flops: 6.0 fF a
 deserialiser at tt.
 
 **Flops.** Static transmission-gate master-slave, with clocked-inverter keepers, on the rising

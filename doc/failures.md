@@ -143,6 +143,17 @@ Each names the block or bench, what was seen, why, and what changed.
   bench/blocks/deser_tb.sp before and after). Cause: the kit defaults ad, as, pd and ps to zero, so
   the first netlists had no junction capacitance. Fix: areas on every device of clkdiv2 and
   deser4 (design review D4); the window still holds +/-1.66 ns.
+- **One edge decision of 168 settled 8 ps after deser4's retiming flop closed in the lane at
+  ss_105C_1v71** (clean-clone CI of a12daab; 35 of the deserialiser deck's 1 mV decisions at
+  both slow corners, least slack -124 ps, after bit 4's current trim). Cause: the flop closed one
+  UI and one inverter after the slicer's clock, and the slicer's slowest decisions near zero
+  take nearly as long at the slow corners. Fix: A1 and B1 clocked two inverters later (n
+  0.42/0.5, p 1.68/0.5, then a minimum inverter: 166 / 226 / 123 ps at tt / ss / ff); the deck
+  then counts none late, least slack 41.7 ps at ss_105C_1v71 (doc/clocks.md).
+- **In that deck every slow-corner edge decision moved q, 128 of 128, where the signs change 65
+  times.** Cause: the extracted slicer at trim code zero decides against its previous decision,
+  up to +1 mV at ss_105C_1v71 and +2 mV at ss_n40C_1v71 (a hand run with a constant input); the
+  schematic does not. Not mended: cause not isolated (signoff/pending: slicer-memory).
 - **The deserialiser deck with two edge slicers in it ran 15 CPU minutes at tt without ending**
   (stopped by hand). Cause: `tran 2p 140n` caps the step at 2 ps, and the two slicers with their
   trim decode cells are about half the deck's devices: a 10 ns cut of it took 90 CPU s, against
@@ -268,6 +279,15 @@ Each names the block or bench, what was seen, why, and what changed.
 - **The first centring attempt (MP1 10.55 um) left ss at 2.88 % and ff at 2.21 %.** Cause: the
   scale was estimated without the extra current through RFIX and the legs when vring falls. Fix:
   6 % instead of 5.5 %.
+- **On the drawn ring no band held 500 MHz at ss_105C_1v71 (f_max 432.8 MHz, dco_band
+  -13.44 %), and 500 MHz moved to band 6 at tt and band 2 at ff** (bench `dco`, ring and buffer
+  extracted, 1427c0e's tree with the old mirror). Cause: the drawn ring's 8.5 fF a phase, 4.7 fF
+  of it to the other phases, against the 5 fF that the law was centred with. Fix: the law
+  re-centred by D1's method: MP1 and SW0 7.57 um, RFIX 299.2 um, so every ring current is 1.4
+  times what it was: 1.56 / 2.12 / 2.91 % inside bands 3 / 7 / 0 at tt / ss / ff.
+- **A scale of 1.34 (MP1 7.91 um, RFIX 312.6 um) left ss_105C_1v71 at 0.08 %** (f_max 500.4 MHz;
+  tt 3.28 %, ff 4.96 %). Cause: at the top of band 7 at ss the legs' current rose less than the
+  mirror's ratio (f_max up 15.6 % where the ring's I^0.64 gave 20.8 %). Fix: 1.4.
 
 - **The ring did not oscillate with keepers at a third of the main inverters' strength**: below
   that the ring decays to its mid-rail equilibrium. Fix: keepers at 0.75x (0.5x and 0.83x also
@@ -355,8 +375,7 @@ Each names the block or bench, what was seen, why, and what changed.
   bundle; 4.7 fF of the 8.5 is to the other phases. The first drawing had 9.2-10.0 fF. Fix, in
   part: 0.14 um metal-1 lines, no `vss` lines inside the bundle (the transposition keeps it
   symmetric without them), the bundle 0.7 um over the gate contacts, poly at minimum width
-  through the gap. Left: the DCO's law and band centring on the extracted ring, once the lane
-  simulates it.
+  through the gap. The DCO's law was then re-centred on the extracted ring (DCO, above).
 - **DRC on the first drawing: li1 closer than 0.17 um and mcons closer than 0.19 um.** Cause: the
   hold device's drain column met the drain contacts' li1 below the strap that joins them, and two
   mcons on the PMOS drains sat 0.34 um apart. Fix: the strap down to the row's bottom edge, the
