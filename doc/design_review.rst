@@ -361,12 +361,14 @@ clarity.
        slicers at 1 mV, counted by ``bench/crossed.py``; ``tests/test_measure.py``
        (``test_late_decisions_known_answer``, ``test_late_decisions_edge_on_either_side``,
        ``test_late_decisions_missing_input_fails``).
-     - Built, not met: with the slicer of bit 4's current trim, the lane in the clean-clone CI of
-       a12daab counts 0 / 1 / 0 late decisions at tt / ss_105C_1v71 / ff (least slack 273.5 /
-       -8.0 / 475.3 ps; no error at the word port); before that trim, none in the lane at tt and
-       ss (``signoff sim`` of bench ``lane`` on cd3dd3e) nor in the deserialiser deck at tt,
-       ss_105C_1v71, ss_n40C_1v71 and ss_027C_1v80 (least slack 52.4 ps at ss_n40C_1v71). The
-       retiming later is not built (``signoff/pending``: ``late-edge-decisions``;
+     - Built: with the slicer of bit 4's current trim, the lane in the clean-clone CI of a12daab
+       counted 0 / 1 / 0 late decisions at tt / ss_105C_1v71 / ff (least slack -8.0 ps at ss), and
+       the deserialiser deck 35 at both slow corners (least slack -124.2 ps). A1 and B1 of
+       ``deser4`` now retime two inverters later (166 / 226 / 123 ps at tt / ss / ff; commit
+       150bbb5): the deck counts 0 at tt, ss_105C_1v71, ss_n40C_1v71 and ff (least slack 41.7 ps
+       at ss_105C_1v71), the lane at ss_105C_1v71 0 (least slack 151.9 ps, ``signoff sim`` on
+       150bbb5), and LATE_CI. The deck also showed the extracted slicer deciding against its
+       previous decision at the slow corners (``signoff/pending``: ``slicer-memory``;
        ``doc/clocks.md``).
    * - E9
      - ``dco_time`` printed the band hand-off kick in one direction only.
@@ -429,7 +431,13 @@ clarity.
      - The ring drawn and its dummy checked by LVS; the lane configuration prints the extracted
        ring and buffer's quadrature at the clocks.
      - LVS of the ring's configuration; the clock run.
-     - Planned (``signoff/pending``: ``dco-ring-drawn``).
+     - Built: ``layout/dco_ring.py`` and ``layout/clkbuf.py``, each signed off on its own
+       (``signoff/dco_ring.toml``: ``ring_phase_error`` 0.11 / 0.07 / 0.13 ps; ``signoff/clkbuf.toml``:
+       ``clkbuf_phase_error`` 0.48 / 5.03 / 4.88 ps at tt / ss / ff, extracted); the missing o90
+       dummy (``ring_dummy_missing``) and a cross-wired buffer pair (``clkbuf_pair_cross_wired``)
+       fail LVS; the lane's configuration simulates both extractions in every bench, and the
+       clock run prints the quadrature and duty errors at the clocks at every corner: CLOCK_CI
+       (README).
    * - E16
      - The committed training trace predated PHASE_LOCK's done test: two restarts and TRAINED at
        about 485 µs, against the row's 100.5 µs and 0 restarts, with no run in its title.

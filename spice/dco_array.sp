@@ -162,10 +162,10 @@ XPR7  nprop vss   mp7  vddo sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0
 XMN1 na na vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MN2: 1:1 copy into the PMOS diode
 XMN2 pg na vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* MP1: PMOS diode (low Vt), 7.57 um to centre the law on the drawn ring (1.4 times the legs'
-* current of 10.6 um), behind an always-on switch at the legs' current density (5.7 uA/um)
-XSW0 sd  vss vddo vddo sky130_fd_pr__pfet_01v8 w=7.57 l=0.15 ad=2.1953 as=2.1953 pd=15.72 ps=15.72
-XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=7.57 l=1 ad=2.1953 as=2.1953 pd=15.72 ps=15.72
+* MP1: PMOS diode (low Vt), 8.69 um to centre the law on the drawn ring (1.22 times the legs'
+* current of 10.6 um), behind an always-on switch at the legs' current density (5.0 uA/um)
+XSW0 sd  vss vddo vddo sky130_fd_pr__pfet_01v8 w=8.69 l=0.15 ad=2.5201 as=2.5201 pd=17.96 ps=17.96
+XMP1 pg  pg  sd   vddo sky130_fd_pr__pfet_01v8_lvt w=8.69 l=1 ad=2.5201 as=2.5201 pd=17.96 ps=17.96
 
 *---- band legs: L = 1 um low-Vt PMOS under pg; the base leg (always on) and seven increments,
 * each sized from the measured f(b, 32) for an 8 % band step (16.96 um ... 47.0 um in total)
@@ -232,8 +232,8 @@ XGP7 en7 edn7 vddo vddo sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd
 *---- decap on vring: 0.2 pF MIM and 50 fF of wire against the ring's 2.2 kohm give tau about
 * 0.6 ns, fast beside the mirror's poles, with 8-10 mV of ripple (0.7 pF: 3 mV, but tau 1.7 ns)
 XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* RFIX: 49 kohm poly, 15-20 uA into vring that follows neither code: evens the fine step over the bands
-XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=299.2
+* RFIX: 57 kohm poly, 13-17 uA into vring that follows neither code: evens the fine step over the bands
+XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=343.4
 .ends dco_array
 
 * unit fine cell: g = NOT((rp AND cs) OR ri); a small switch at vddo in series with poly, so that

@@ -248,8 +248,8 @@ def ring_deck(header, cells, currents, tag, step=RING_STEP, settle=RING_SETTLE,
               window=RING_WINDOW):
     """Transients of dco_ring and clkbuf fed by a bench current source into vring, one a current;
     each writes ring_TAG_K.raw. Loads as in the DCO: the array's vring decap (0.2 pF MIM) and
-    the plan's wire loads (vring 50 fF, ring nodes 5 fF), each rail clock as the lane loads it
-    (dcorun.CLOCK_LOAD_F). window: one
+    the wire between the array and the ring (vring 50 fF; the ring's own wiring is in its
+    extraction), each rail clock as the lane loads it (dcorun.CLOCK_LOAD_F). window: one
     for every current, or a list, one a current."""
     windows = list(window) if np.ndim(window) else [window] * len(currents)
     L = ["* dcolaw: dco_ring and clkbuf fed by a current",
@@ -262,7 +262,6 @@ def ring_deck(header, cells, currents, tag, step=RING_STEP, settle=RING_SETTLE,
                                                         RING_RELEASE * 1e9 + 0.05),
          "xring vring rst o0 o90 o180 o270 0 dco_ring",
          "xbuf o0 o90 o180 o270 ck0 ck90 ck180 ck270 vddo 0 clkbuf"]
-    L += ["Cw%s o%s 0 5f" % (p, p) for p in ("0", "90", "180", "270")]
     L += clock_loads("Cl")
     L += [".options reltol=1e-4 abstol=1e-12 vntol=1e-7", ".control", "set filetype=binary"]
     for k, i in enumerate(currents):

@@ -121,6 +121,6 @@ CPU: the bench's deck takes 2.6 / 3.7 / 4.0 CPU s at tt / ss / ff; the whole
 `signoff run signoff/clkbuf.toml` 26.3 CPU s (11.9 s of wall time), and with `--release`
 24.8 CPU s, both SIGNOFF PASS.
 
-Not run here: mismatch (the row is nominal), wire resistance (`parasitics = "c"`), antennas,
-and the lane or the DCO's benches on this extraction (the buffer gets its `layout` key in
-`signoff/cirlock.toml` when it joins the lane).
+Not run here: mismatch (the row is nominal), wire resistance (`parasitics = "c"`) and antennas.
+The buffer has its `layout` key in `signoff/cirlock.toml`, so every bench of the lane simulates
+this extraction; the clock run's phase and duty errors at the clocks are in the README.

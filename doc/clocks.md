@@ -106,6 +106,7 @@ late decisions of E90 and E270 from the logic's release to the run's end and pri
 | tt_027C_1v80 | 0 | 168 | 83 | 273.5 | `.ci/run` on a clean clone of a12daab, with bit 4's current trim | 2154 |
 | ss_105C_1v71 | 1 | 168 | 85 | −8.0 | the same run | 1319 |
 | ff_n40C_1v89 | 0 | 168 | 87 | 475.3 | the same run | 1749 |
+| ss_105C_1v71 | 0 | 168 | 91 | 151.9 | `signoff sim -j 3 signoff/cirlock.toml lane --corner ss_105C_1v71` on 150bbb5 (retiming delayed; ring and buffer schematic) | 1326 |
 LANE_ROWS
 
 With bit 4's current trim the slicer decides 1 mV about 3 ps later at ss_105C_1v71, and one

@@ -9,8 +9,9 @@ all on the quiet supply `vddo`:
   that current;
 - `clkbuf` (`spice/clkbuf.sp`) restores the ring's phases to rail clocks `ck0`..`ck270`.
 
-`spice/dco.sp` joins them with the wire loads that stand in for their layout until they are
-drawn: 5 fF on each ring node and 50 fF on `vring`. It is a parent, never a cell: your deck
+`spice/dco.sp` joins them with the wire between the array and the ring, 50 fF on `vring`; the
+ring's and the buffer's own wiring comes with their extractions (they are drawn: `doc/dco_ring.md`,
+`doc/clkbuf.md`), and the array is still a schematic. It is a parent, never a cell: your deck
 includes the three leaf files (or signoff's `$SIGNOFF_NETLIST`) and then `spice/dco.sp`.
 `make dco` runs benches `dco` (the composed law) and `dco_time` (full transients against it) by
 hand; the README has their figures at the three corners.
@@ -78,20 +79,23 @@ code.
 each ring node: MP1 and RFIX 6 % larger than the first cut (10.6 µm, 418.9 µm), so that 500 MHz
 lay 3.1 % inside band 0 at ff_n40C_1v89 and 3.0 % inside band 7 at ss_105C_1v71. The drawn ring
 (`doc/dco_ring.md`) carries 8.5 fF of wiring on each phase, 4.7 fF of it to the other phases, and
-runs 13 to 18 % slower at the same current; at ss_105C_1v71 500 MHz then lay 13.4 % above the
-whole law. MP1 and its switch are now 7.57 µm and RFIX 299.2 µm, 1/1.4 of before, so every ring
-current is 1.4 times what it was:
+runs 17 to 19 % slower than the schematic ring without the 5 fF at the same current. MP1 and its
+switch are now 8.69 µm and RFIX 343.4 µm, 1/1.22 of before, so every ring current is 1.22 times
+what it was:
 
-| corner | band, margin on the schematic ring (5 fF a node) | band, margin on the drawn ring, old mirror | band, margin on the drawn ring, MP1 7.57 µm |
+| corner | schematic ring with 5 fF a node, MP1 10.6 µm | drawn ring, MP1 7.57 µm | drawn ring, MP1 8.69 µm |
 |---|---|---|---|
-| tt_027C_1v80 | 3, 1.53 % | 6, 3.83 % | 3, 1.56 % |
-| ss_105C_1v71 | 7, 3.01 % | none: f_max 432.8 MHz, −13.44 % | 7, 2.12 % |
-| ff_n40C_1v89 | 0, 3.06 % | 2, 3.28 % | 0, 2.91 % |
+| tt_027C_1v80 | band 3, 1.53 % | band 2, 2.29 % | band 3, 2.25 % |
+| ss_105C_1v71 | band 7, 3.01 % | band 6, 2.75 % | band 7, 3.37 % |
+| ff_n40C_1v89 | band 0, 3.06 % | none: f_min 530.0 MHz, −5.99 % | band 0, 2.33 % |
 
 Runs: bench `dco` (`signoff sim -j 3 signoff/cirlock.toml dco`), ring and buffer extracted, on
-the tree of 1427c0e with the mirror of each column; the first column is the clean-clone CI of
-a12daab. A scale of 1.34 left ss_105C_1v71 at 0.08 % (`doc/failures.md`): at the top of band 7
-the legs' current rises less than the mirror's ratio.
+the tree of ee46b49 with `bench/lib/dcolaw.py`'s ring deck corrected (`doc/failures.md`) and the mirror of
+each column; the first column is the clean-clone CI of a12daab. Over the three corners the drawn
+ring leaves 500 MHz less room than the schematic one did: f_max at ss_105C_1v71 over f_min at
+ff_n40C_1v89 is 1.058 with MP1 8.69 µm, so the margins cannot both exceed about 2.9 %. Two
+earlier scales (MP1 7.91 and 7.57 µm) were set against a law whose ring deck still carried the
+ring nodes' 5 fF on top of the extraction (`doc/failures.md`).
 
 At typical, bench `dco` gave a median fine step of 0.157 % in band 0, 0.161 % in band 3 and
 0.160 % in band 7, a largest step of 1.03 times the median, and all eight proportional cells

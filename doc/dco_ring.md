@@ -112,8 +112,8 @@ slower. Magic finds 44.7 fF of wiring in all (`dco_ring.wiring_fF`; per net from
 `signoff extract signoff/dco_ring.toml dco_ring` on commit 326f486): 8.5 fF on each phase, of
 which 2.5 fF to `vss`, 1.2 fF to `vring` and 4.7 fF to the other three phases (1.73-1.75 fF to
 each quadrature neighbour, 1.21-1.26 fF to the opposite phase), where `spice/dco.sp` planned
-5 fF to ground. Once the lane simulates the extracted ring, the DCO's law runs that much slower
-at every code, and its band centring (design review D1) is to be checked on it.
+5 fF to ground. Every bench of the lane simulates the extracted ring, and the DCO's law was
+re-centred on it with 1.22 times the ring current (`doc/dco.md`, Centring).
 
 **CPU.** One bench run is about 5.5 CPU s (`signoff sim signoff/dco_ring.toml ring --corner
 CORNER`, extracted); the whole `signoff run ... -j 2` took 25 CPU s (15.7 s of wall time), and

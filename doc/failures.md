@@ -279,16 +279,17 @@ Each names the block or bench, what was seen, why, and what changed.
 - **The first centring attempt (MP1 10.55 um) left ss at 2.88 % and ff at 2.21 %.** Cause: the
   scale was estimated without the extra current through RFIX and the legs when vring falls. Fix:
   6 % instead of 5.5 %.
-- **On the drawn ring no band held 500 MHz at ss_105C_1v71 (f_max 432.8 MHz, dco_band
-  -13.44 %), and 500 MHz moved to band 6 at tt and band 2 at ff** (bench `dco`, ring and buffer
-  extracted, 1427c0e's tree with the old mirror). Cause: the drawn ring's 8.5 fF a phase, 4.7 fF
-  of it to the other phases, against the 5 fF that the law was centred with. Fix: the law
-  re-centred by D1's method: MP1 and SW0 7.57 um, RFIX 299.2 um, so every ring current is 1.4
-  times what it was: 1.56 / 2.12 / 2.91 % inside bands 3 / 7 / 0 at tt / ss / ff.
-- **A scale of 1.34 (MP1 7.91 um, RFIX 312.6 um) left ss_105C_1v71 at 0.08 %** (f_max 500.4 MHz;
-  tt 3.28 %, ff 4.96 %). Cause: at the top of band 7 at ss the legs' current rose less than the
-  mirror's ratio (f_max up 15.6 % where the ring's I^0.64 gave 20.8 %). Fix: 1.4.
-
+- **With the drawn ring, bench `dco` first put 500 MHz 13.4 % above band 7 at ss_105C_1v71
+  (f_max 432.8 MHz), and a law re-centred on that with 1.4 times the ring current (MP1 and SW0
+  7.57 um, RFIX 299.2 um; 1.34 first left ss at 0.08 %) missed `dco_law_agreement` by 53 to 60
+  fine steps** (the clean-clone CI of 1427c0e: the full transients 8.6 % faster than the law, the
+  lane's start run at 543.2 MHz for 500, and the typical lane stopped when 35 of its 73 D0 bits
+  were none of the model's). Cause: `bench/lib/dcolaw.py`'s ring deck, which gives the law its
+  f(I), still put 5 fF on each ring node, a copy of the wire loads that `spice/dco.sp` dropped
+  once the ring was drawn: the law counted the ring's wiring twice. Fix: the deck without them;
+  the law re-centred again, at 1.22 times the ring current (MP1 and SW0 8.69 um, RFIX 343.4 um):
+  2.25 / 3.37 / 2.33 % inside bands 3 / 7 / 0 at tt / ss / ff (doc/dco.md). At 1.4 times, on the
+  corrected law, no band held 500 MHz at ff_n40C_1v89 (f_min 530.0 MHz).
 - **The ring did not oscillate with keepers at a third of the main inverters' strength**: below
   that the ring decays to its mid-rail equilibrium. Fix: keepers at 0.75x (0.5x and 0.83x also
   ran; 2x latched at 1.8 V).
