@@ -26,6 +26,7 @@ BENCHES = {
                 "dec_p1mv_after_m250mv", "clk_to_q_rise_1mv", "clk_to_q_fall_1mv"]),
     "slicer_trim": ("bench/blocks/slicer_trim.sp",
                     ["trim_lsb_mv", "trim_range_pos_mv", "trim_range_neg_mv"]),
+    "slicer_memory": ("bench/blocks/slicer_memory.sp", ["against_1mv", "against_0p5mv"]),
     "deser": ("bench/blocks/deser_tb.sp",
               ["deser_errors", "deser_frames", "deser_q_change_after_rise_ns",
                "deser_q_change_before_rise_ns", "deser_frame_setup_data_ns",

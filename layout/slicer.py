@@ -240,9 +240,11 @@ for x in (-0.74, 0.74):
     box("poly", x - 0.075, Y_P - 0.13, x + 0.075, Y_P + 1.13)
 for x in (-0.22, 0.22):
     box("poly", x - 0.075, Y_CKB, x + 0.075, Y_P + 0.97)
-p11 = halves(1.495, Y_P, 0.84, ["sp", "vdd"], ["om"], "p")
+p11 = halves(1.495, Y_P, 1.68, ["sp", "vdd"], ["om"], "p")   # XM11: sp rises fast
 p17 = halves(2.495, Y_P, 2.0, ["qb", None, "vdd"], ["sp", "q"], "p")
-p9 = halves(3.935, Y_P, 0.42, ["vdd", "xp"], ["ck"], "p")
+for s in (-1, 1):                                       # one implant over XM11 and XM17
+    box("psdm", s * 1.37, Y_P, s * 2.62, Y_P + 1.805)
+p9 = halves(3.935, Y_P, 0.63, ["vdd", "xp"], ["ck"], "p")     # XM9: no memory on xp
 xnt = tap(-0.205, Y_P + 1.35, 0.5, "n")                 # nwell tap over the precharge devices
 box("nwell", -4.845, Y_P - 0.18, 4.845, Y_P + 2.18)
 box("poly", -0.295, Y_CKB - 0.165, 0.295, Y_CKB + 0.165)  # precharge gates XM7, XM8 to ck
