@@ -174,8 +174,10 @@ A hand run of `bench/decision.sp` with a constant input, eight decisions, on the
 gives 1 0 1 0 ... for +1 mV at ss_105C_1v71 and up to +2 mV at ss_n40C_1v71 (+0.5 mV only at
 tt_027C_1v80, none at +0.5 mV at ff_n40C_1v89); the schematic slicer decides +0.5 to +4 mV right
 at ss_105C_1v71. The deck's errors at the slow corners come from those decisions; before the delay 35 of them
-also settled after the retiming flop closed. The cause is not isolated
-(`signoff/pending`: `slicer-memory`); row `slicer_decision` alternates its input's sign, which
-such a memory helps, so no row sees it.
+also settled after the retiming flop closed. Row `slicer_decision` alternates its input's sign,
+which such a memory helps, so no row saw it.
+
+The cause was the xp/xn precharge, which was too weak. Commit 8102752 mends it: see doc/slicer.md,
+Memory. This deck was not run again after that change.
 
 Not run: the deck at the fast crossed corners and the schematic deck since the current trim.

@@ -69,6 +69,16 @@ Each names the block or bench, what was seen, why, and what changed.
   of samples wrongly.** Cause: a 1 within about 1 uV of the flip has not crossed by the read.
   Fix: the decision is the sign of q - qb, as in the trim table; a slicer that never decides
   fails the bisection's range-end check.
+- **The drawn slicer at trim code zero decided against its previous decision at the slow
+  corners.** A constant +1 mV gave 1 0 1 0 at ss_105C_1v71, and the same happened up to +2 mV at
+  ss_n40C_1v71. Cause: the xp/xn precharge pfets of 0.42 um could not charge the trim varactors
+  back to vdd in 1 ns of ck low, and 45 mV of the last decision stayed on `xp − xn` at
+  ss_n40C_1v71. The extraction's coupling capacitance was not the cause, and equalising om/op did
+  not help. Fix: XM9 and XM10 are now 0.63 um, which leaves 6 mV, and no decision goes against
+  the sign at ±0.5 mV at any of the four corners run (`bench/blocks/slicer_memory.sp`). The sp/sn
+  buffer pfets are now 1.68 um, which brings ck to q at ss_105C_1v71 to 773.1 ps. Sizes of
+  0.84 um left 1 mV on xp/xn, but the trim table at ss_n40C_1v71 then failed its composition
+  check (doc/slicer.md, Memory).
 - **A sample rerun with plain `ngspice -b` drew different mismatch** (+15.72 mV with signoff's
   start-up file, -5.16 mV without). Cause: `ngbehavior=hsa` changes how the kit's mismatch
   parameters are drawn. Fix: hand reruns use build/hand/.spiceinit, which has the same lines.
@@ -153,7 +163,7 @@ Each names the block or bench, what was seen, why, and what changed.
 - **In that deck every slow-corner edge decision moved q, 128 of 128, where the signs change 65
   times.** Cause: the extracted slicer at trim code zero decides against its previous decision,
   up to +1 mV at ss_105C_1v71 and +2 mV at ss_n40C_1v71 (a hand run with a constant input); the
-  schematic does not. Not mended: cause not isolated (signoff/pending: slicer-memory).
+  schematic does not. Mended later: see the slicer's memory entry under Slicer layout.
 - **The deserialiser deck with two edge slicers in it ran 15 CPU minutes at tt without ending**
   (stopped by hand). Cause: `tran 2p 140n` caps the step at 2 ps, and the two slicers with their
   trim decode cells are about half the deck's devices: a 10 ns cut of it took 90 CPU s, against

@@ -105,6 +105,9 @@ wire loads between blocks (pad to slicers, clock phases, slicer to deserialiser)
 
 ## Results
 
+The figures in this section are for the design before the precharge change described in
+Memory (below). That section gives ck to q and the trim range after the change.
+
 Schematic figures come from `signoff sim signoff/slicer.toml decision --schematic`, run on commit
 82f3db8, and from `bench/lib/blockruns.py`'s trim table, both before bit 4's current trim. Extracted
 figures are hand runs on this design (the tree of commit 6777b56): `signoff run
@@ -142,15 +145,76 @@ decides all six cases right at both corners, with ck to q 793 ps (rise) and 515 
 ss_n40C_1v71 and 593 / 388 ps at tt for 1 mV (794 / 511 and 589 / 383 ps before); it was not run
 at the other crossed corners.
 
+## Memory
+
+The drawn slicer first had precharge pfets of 0.42 µm on `xp` and `xn` (XM9, XM10). Against the
+trim varactors they could not bring `xp` and `xn` back to vdd in the 1 ns of ck low at the slow
+corners, so the previous decision stayed on them. Just before ck rose at ss_n40C_1v71, `xp − xn`
+was ±45 mV with the sign of the last decision, while `om` and `op` agreed to 0.4 mV. These
+figures come from a hand probe on the extraction, with a ±5 mV input that changes sign every
+period. At trim
+code zero the slicer then decided against its previous decision: a constant +1 mV gave 1 0 1 0.
+An equalising pfet between `om` and `op` did not remove this. An equalising pfet between `xp`
+and `xn`, or wider precharge pfets, did. You now have:
+
+- XM9 and XM10 at 0.63 µm. This leaves 6 mV on `xp − xn` at ss_n40C_1v71 and 2.8 mV at
+  ss_105C_1v71.
+- The `sp`/`sn` buffer pfets XM11 and XM13 at 1.68 µm, which win back the decision time.
+
+You run the deck `bench/blocks/slicer_memory.sp` by hand. It applies a constant +V, then −V, for
+eight decisions each, at 1 mV and at 0.5 mV, and counts the decisions against the input's sign.
+By default it runs the schematic at tt. For another corner, or for an extraction, use
+`build/venv/bin/python bench/crossed.py --bench slicer_memory --corner CORNER --slicer NETLIST`.
+For NETLIST, give the output of `signoff extract signoff/cirlock.toml slicer --to DIR`.
+
+Every figure in the two tables below is from the extracted slicer. ck to q comes from signoff's
+own run, and every other figure comes from a hand run. "Before" is the tree of commit ee46b49, and
+"after" is the tree of commit 8102752. The first table counts the decisions that went against the
+input's sign, out of 16 at each amplitude. The memory deck took 16 to 26
+CPU s a corner, and each trim table took 57 to 92 CPU s.
+
+| corner | ±1 mV, before | ±0.5 mV, before | ±1 mV, after | ±0.5 mV, after |
+|---|---|---|---|---|
+| tt_027C_1v80 | 0 of 16 | 4 of 16 | 0 of 16 | 0 of 16 |
+| ss_105C_1v71 | 8 of 16 | 8 of 16 | 0 of 16 | 0 of 16 |
+| ss_n40C_1v71 | 8 of 16 | 8 of 16 | 0 of 16 | 0 of 16 |
+| ff_n40C_1v89 | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 |
+
+The schematic of 8102752 decides 0 of 16 against the sign at both amplitudes at ss_105C_1v71 and
+ss_n40C_1v71.
+
+| figure | before (ee46b49) | after (8102752) | run |
+|---|---|---|---|
+| ck to q, ±1 mV, tt / ss_105C_1v71 / ff_n40C_1v89 (row max 800 ps) | 585.7 / 748.1 / 455.4 ps | 585.6 / 773.1 / 444.1 ps | `signoff run signoff/slicer.toml` |
+| trim range at ±31, tt_027C_1v80; LSB | +54.13 / −54.09 mV; 2.133 mV | +53.21 / −53.18 mV; 2.055 mV | trim table |
+| trim range at ±31, ss_105C_1v71; LSB | +46.74 / −46.77 mV; 1.898 mV | +46.01 / −45.91 mV; 1.867 mV | trim table |
+| trim range at ±31, ss_n40C_1v71; LSB | +49.01 / −49.05 mV; 1.445 mV | +48.26 / −48.10 mV; 1.336 mV | trim table |
+| largest step, ss_n40C_1v71 | 7.60 mV (codes 15 to 16) | 7.98 mV (codes −16 to −15) | trim table |
+| composition error at ss_n40C_1v71 (limit half an LSB) | +0.41 mV | −0.64 mV (limit 0.67 mV) | trim table |
+
+In the table, "trim table" stands for `build/venv/bin/python bench/lib/blockruns.py --corner
+CORNER --trim-table NETLIST`.
+
+- **Decision time.** ck to q at ss_105C_1v71 rose by 25 ps. The figure before was helped by the
+  memory, because row `slicer_decision` alternates its input's sign.
+- **Trim range.** The change costs 0.8 to 0.9 mV of range at each of the three corners, about
+  1.7 %. The cost comes from the wider precharge drains on `xp` and `xn`.
+- **Rejected sizes.** With XM9 and XM10 at 0.84 µm, only 1 mV stayed on `xp − xn`. However, the
+  trim table at ss_n40C_1v71 then missed its composition check at code +31 by 0.8 to 1.0 mV.
+  With an `xp`/`xn` equaliser of 0.42 µm alone, ck to q was 798 ps at ss_105C_1v71 (hand runs).
+
+The deserialiser deck and the lane were not run again after this change.
+
 ## Open
 
 These items stand in `signoff/pending`:
 
 - **`slicer-trim-extracted`:** the trim range is ±46.8 mV at ss_105C_1v71 against the plan's
-  ±50 mV (met at tt, ff_n40C_1v89 and every crossed corner but ss_n40C_1v71). It holds ±4.5
+  ±50 mV (+46.0 / −45.9 mV since the precharge change of Memory) (met at tt, ff_n40C_1v89 and every crossed corner but ss_n40C_1v71). It holds ±4.5
   sigma of the raw offset there (42.1 mV). The LSB is 2.13 mV at tt and up to 2.68 mV at the fast
   corners, against the plan's 2 mV: bits 0-3 were widened to keep their weight beside bit 4's
   current.
-- **`slicer-trim-ss-cold`:** the trim range is ±49.0 mV at ss_n40C_1v71 against the plan's ±50 mV;
+- **`slicer-trim-ss-cold`:** the trim range is ±49.0 mV at ss_n40C_1v71 against the plan's ±50 mV
+  (+48.3 / −48.1 mV, with a step of 8.0 mV, since the precharge change of Memory);
   it holds ±4.5 sigma of the raw offset there (41.4 mV at most), and code 16 lies 7.6 mV beyond
   code 15, a gap in which an offset can keep up to 7.6 mV after the search.
