@@ -244,7 +244,7 @@ p11 = halves(1.495, Y_P, 1.68, ["sp", "vdd"], ["om"], "p")   # XM11: sp rises fa
 p17 = halves(2.495, Y_P, 2.0, ["qb", None, "vdd"], ["sp", "q"], "p")
 for s in (-1, 1):                                       # one implant over XM11 and XM17
     box("psdm", s * 1.37, Y_P, s * 2.62, Y_P + 1.805)
-p9 = halves(3.935, Y_P, 0.63, ["vdd", "xp"], ["ck"], "p")     # XM9: no memory on xp
+p9 = halves(3.935, Y_P, 0.84, ["vdd", "xp"], ["ck"], "p")     # XM9: no memory on xp
 xnt = tap(-0.205, Y_P + 1.35, 0.5, "n")                 # nwell tap over the precharge devices
 box("nwell", -4.845, Y_P - 0.18, 4.845, Y_P + 2.18)
 box("poly", -0.295, Y_CKB - 0.165, 0.295, Y_CKB + 0.165)  # precharge gates XM7, XM8 to ck

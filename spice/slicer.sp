@@ -22,10 +22,10 @@ XM7 om ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XM8 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * xp/xn carry the trim varactors: at 0.42 the drawn slicer left 23-45 mV of the previous
 * decision on them after 1 ns of ck low at the slow corners (a constant 1 mV decided 1 0 1 0);
-* 0.63 leaves 6 mV at ss_n40C_1v71; 0.84 left 1 mV, but there the trim table's code +31 then
-* missed its composition from the bits by 0.8-1.0 mV, over half an LSB
-XM9 xp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XM10 xn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* 0.84 leaves 1 mV at ss_n40C_1v71; 0.63 left 6 mV, and at trim code 31 it still decided
+* 1 0 1 0 over a 1.5 mV band of input there
+XM9 xp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 xn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- buffers: om/op see one inverter each whatever the latch holds (a NAND latch on om/op
 * directly gave a hysteresis above 1 mV); sp rises when inp wins. The pfets are 4 times the
