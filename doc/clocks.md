@@ -177,7 +177,7 @@ at ss_105C_1v71. The deck's errors at the slow corners come from those decisions
 also settled after the retiming flop closed. Row `slicer_decision` alternates its input's sign,
 which such a memory helps, so no row saw it.
 
-The cause was the xp/xn precharge, which was too weak. Commit 8102752 mends it: see doc/slicer.md,
-Memory. This deck was not run again after that change.
+The cause was the xp/xn precharge, which was too weak. Commits 8102752 and 0d60a80 mend it: see
+doc/slicer.md, Memory. This deck was not run again after that change.
 
 Not run: the deck at the fast crossed corners and the schematic deck since the current trim.

@@ -70,15 +70,16 @@ Each names the block or bench, what was seen, why, and what changed.
   Fix: the decision is the sign of q - qb, as in the trim table; a slicer that never decides
   fails the bisection's range-end check.
 - **The drawn slicer at trim code zero decided against its previous decision at the slow
-  corners.** A constant +1 mV gave 1 0 1 0 at ss_105C_1v71, and the same happened up to +2 mV at
-  ss_n40C_1v71. Cause: the xp/xn precharge pfets of 0.42 um could not charge the trim varactors
-  back to vdd in 1 ns of ck low, and 45 mV of the last decision stayed on `xp − xn` at
-  ss_n40C_1v71. The extraction's coupling capacitance was not the cause, and equalising om/op did
-  not help. Fix: XM9 and XM10 are now 0.63 um, which leaves 6 mV, and no decision goes against
-  the sign at ±0.5 mV at any of the four corners run (`bench/blocks/slicer_memory.sp`). The sp/sn
-  buffer pfets are now 1.68 um, which brings ck to q at ss_105C_1v71 to 773.1 ps. Sizes of
-  0.84 um left 1 mV on xp/xn, but the trim table at ss_n40C_1v71 then failed its composition
-  check (doc/slicer.md, Memory).
+  corners.** A constant +1 mV gave 1 0 1 0 at ss_105C_1v71, and so did inputs up to +2 mV at
+  ss_n40C_1v71.
+  Cause: the xp/xn precharge pfets, at 0.42 um, could not charge the trim varactors back to vdd
+  in 1 ns of ck low. Up to 45 mV of the last decision stayed on `xp − xn`. The extraction's
+  coupling capacitance was not the cause, and an om/op equaliser did not help.
+  Fix: XM9 and XM10 are now 0.84 um, which leaves under 1 mV. The deck
+  `bench/blocks/slicer_memory.sp` now finds no decision against the sign at ±0.5 mV at any of
+  the four corners run. The sp/sn buffer pfets are now 1.68 um, which holds ck to q at
+  ss_105C_1v71 to 780.7 ps. The trim range fell by 0.9 to 1.1 mV (doc/slicer.md, Memory).
+  Precharge pfets of 0.63 um still decided 1 0 1 0 at trim code 31, over a 1.5 mV band of input.
 - **A sample rerun with plain `ngspice -b` drew different mismatch** (+15.72 mV with signoff's
   start-up file, -5.16 mV without). Cause: `ngbehavior=hsa` changes how the kit's mismatch
   parameters are drawn. Fix: hand reruns use build/hand/.spiceinit, which has the same lines.

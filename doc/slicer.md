@@ -149,59 +149,112 @@ at the other crossed corners.
 
 The drawn slicer first had precharge pfets of 0.42 µm on `xp` and `xn` (XM9, XM10). Against the
 trim varactors they could not bring `xp` and `xn` back to vdd in the 1 ns of ck low at the slow
-corners, so the previous decision stayed on them. Just before ck rose at ss_n40C_1v71, `xp − xn`
-was ±45 mV with the sign of the last decision, while `om` and `op` agreed to 0.4 mV. These
-figures come from a hand probe on the extraction, with a ±5 mV input that changes sign every
-period. At trim
-code zero the slicer then decided against its previous decision: a constant +1 mV gave 1 0 1 0.
+corners, so the previous decision stayed on them. Just before ck rose, `xp − xn` carried the sign
+of the last decision: ±45 mV at ss_n40C_1v71 and ±25 mV at ss_105C_1v71. At the same moment
+`om` and `op` agreed to 0.4 mV. At trim code zero the slicer then decided against its previous
+decision: a constant +1 mV gave 1 0 1 0.
+
 An equalising pfet between `om` and `op` did not remove this. An equalising pfet between `xp`
 and `xn`, or wider precharge pfets, did. You now have:
 
-- XM9 and XM10 at 0.63 µm. This leaves 6 mV on `xp − xn` at ss_n40C_1v71 and 2.8 mV at
+- XM9 and XM10 at 0.84 µm. They leave 0.9 mV on `xp − xn` at ss_n40C_1v71 and 0.7 mV at
   ss_105C_1v71.
-- The `sp`/`sn` buffer pfets XM11 and XM13 at 1.68 µm, which win back the decision time.
+- The `sp`/`sn` buffer pfets XM11 and XM13 at 1.68 µm. They win back most of the decision time
+  that the full precharge costs.
 
-You run the deck `bench/blocks/slicer_memory.sp` by hand. It applies a constant +V, then −V, for
-eight decisions each, at 1 mV and at 0.5 mV, and counts the decisions against the input's sign.
-By default it runs the schematic at tt. For another corner, or for an extraction, use
-`build/venv/bin/python bench/crossed.py --bench slicer_memory --corner CORNER --slicer NETLIST`.
+The `xp − xn` figures come from a hand probe on the extraction, with a ±5 mV input that changes
+sign every period.
+
+### Running the memory deck
+
+You run `bench/blocks/slicer_memory.sp` by hand. It applies a constant +V, then −V, for eight
+decisions each, at 1 mV and at 0.5 mV, and counts the decisions that go against the input's sign.
+By default it runs the schematic at tt. For another corner, or for an extraction, run:
+
+    build/venv/bin/python bench/crossed.py --bench slicer_memory --corner CORNER --slicer NETLIST
+
 For NETLIST, give the output of `signoff extract signoff/cirlock.toml slicer --to DIR`.
 
-Every figure in the two tables below is from the extracted slicer. ck to q comes from signoff's
-own run, and every other figure comes from a hand run. "Before" is the tree of commit ee46b49, and
-"after" is the tree of commit 8102752. The first table counts the decisions that went against the
-input's sign, out of 16 at each amplitude. The memory deck took 16 to 26
-CPU s a corner, and each trim table took 57 to 92 CPU s.
+### Results
+
+Every figure below is from the extracted slicer. ck to q comes from signoff's own run; every
+other figure comes from a hand run.
+
+- **Before** is the tree of commit ee46b49.
+- **After** is the tree of commit 0d60a80.
+
+The memory deck took 13 to 26 CPU s a corner. Each trim table took 57 to 92 CPU s.
+
+Decisions against the input's sign, out of 16 at each amplitude:
 
 | corner | ±1 mV, before | ±0.5 mV, before | ±1 mV, after | ±0.5 mV, after |
 |---|---|---|---|---|
-| tt_027C_1v80 | 0 of 16 | 4 of 16 | 0 of 16 | 0 of 16 |
-| ss_105C_1v71 | 8 of 16 | 8 of 16 | 0 of 16 | 0 of 16 |
-| ss_n40C_1v71 | 8 of 16 | 8 of 16 | 0 of 16 | 0 of 16 |
-| ff_n40C_1v89 | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 |
+| tt_027C_1v80 | 0 | 4 | 0 | 0 |
+| ss_105C_1v71 | 8 | 8 | 0 | 0 |
+| ss_n40C_1v71 | 8 | 8 | 0 | 0 |
+| ff_n40C_1v89 | 0 | 0 | 0 | 0 |
 
-The schematic of 8102752 decides 0 of 16 against the sign at both amplitudes at ss_105C_1v71 and
-ss_n40C_1v71.
+After the change, the schematic also decides 0 of 16 against the sign, at both amplitudes, at
+ss_105C_1v71 and ss_n40C_1v71.
 
-| figure | before (ee46b49) | after (8102752) | run |
+Decision time and trim:
+
+| figure | before (ee46b49) | after (0d60a80) | run |
 |---|---|---|---|
-| ck to q, ±1 mV, tt / ss_105C_1v71 / ff_n40C_1v89 (row max 800 ps) | 585.7 / 748.1 / 455.4 ps | 585.6 / 773.1 / 444.1 ps | `signoff run signoff/slicer.toml` |
-| trim range at ±31, tt_027C_1v80; LSB | +54.13 / −54.09 mV; 2.133 mV | +53.21 / −53.18 mV; 2.055 mV | trim table |
-| trim range at ±31, ss_105C_1v71; LSB | +46.74 / −46.77 mV; 1.898 mV | +46.01 / −45.91 mV; 1.867 mV | trim table |
-| trim range at ±31, ss_n40C_1v71; LSB | +49.01 / −49.05 mV; 1.445 mV | +48.26 / −48.10 mV; 1.336 mV | trim table |
-| largest step, ss_n40C_1v71 | 7.60 mV (codes 15 to 16) | 7.98 mV (codes −16 to −15) | trim table |
-| composition error at ss_n40C_1v71 (limit half an LSB) | +0.41 mV | −0.64 mV (limit 0.67 mV) | trim table |
+| ck to q at ±1 mV, tt / ss_105C_1v71 / ff_n40C_1v89 (row max 800 ps) | 585.7 / 748.1 / 455.4 ps | 587.9 / 780.7 / 445.0 ps | `signoff run signoff/slicer.toml` |
+| trim range at ±31, tt_027C_1v80 | +54.13 / −54.09 mV | +53.05 / −52.96 mV | trim table |
+| LSB, tt_027C_1v80 | 2.133 mV | 2.055 mV | trim table |
+| trim range at ±31, ss_105C_1v71 | +46.74 / −46.77 mV | +45.77 / −45.74 mV | trim table |
+| LSB, ss_105C_1v71 | 1.898 mV | 1.836 mV | trim table |
+| trim range at ±31, ss_n40C_1v71 | +49.01 / −49.05 mV | +48.14 / −48.17 mV (codes ±31 as measured) | trim table |
+| LSB, ss_n40C_1v71 | 1.445 mV | 1.336 mV | trim table |
+| composition at code +31, ss_n40C_1v71 (limit: half an LSB) | +0.41 mV | −1.01 mV: the table stops there | trim table |
 
-In the table, "trim table" stands for `build/venv/bin/python bench/lib/blockruns.py --corner
-CORNER --trim-table NETLIST`.
+Here "trim table" means `build/venv/bin/python bench/lib/blockruns.py --corner CORNER
+--trim-table NETLIST`.
 
-- **Decision time.** ck to q at ss_105C_1v71 rose by 25 ps. The figure before was helped by the
+- **Decision time.** ck to q at ss_105C_1v71 rose by 33 ps. The old figure was helped by the
   memory, because row `slicer_decision` alternates its input's sign.
-- **Trim range.** The change costs 0.8 to 0.9 mV of range at each of the three corners, about
-  1.7 %. The cost comes from the wider precharge drains on `xp` and `xn`.
-- **Rejected sizes.** With XM9 and XM10 at 0.84 µm, only 1 mV stayed on `xp − xn`. However, the
-  trim table at ss_n40C_1v71 then missed its composition check at code +31 by 0.8 to 1.0 mV.
-  With an `xp`/`xn` equaliser of 0.42 µm alone, ck to q was 798 ps at ss_105C_1v71 (hand runs).
+- **Trim range.** The change costs 0.9 to 1.1 mV of range at each of the three corners, about
+  2 %. The cost comes from the wider precharge drains on `xp` and `xn`.
+- **Trim table at ss_n40C_1v71.** The table now stops at its composition check, because code +31
+  measures 1.01 mV below its composition from the bits and pairs. The range row above gives the
+  codes ±31 as measured, relative to code 0.
+
+### Trim code +31
+
+At trim code +31 you step a constant input upwards through the offset. In each case below the
+differential input is given in absolute terms.
+
+With XM9 and XM10 at 0.42 µm, the slicer decided 1 0 1 0 over a wide band of input:
+
+- at ss_n40C_1v71, from 49.9 mV to at least 57.4 mV (the trim table puts the offset at 49.4 mV);
+- at ss_105C_1v71, at 51.0 and 53.0 mV, but not at 49.0 or 55.0 mV (the trim table puts the
+  offset at 47.0 mV).
+
+At 0.84 µm the band is less than 0.5 mV wide:
+
+- at ss_n40C_1v71, between 53.0 and 53.5 mV;
+- at ss_105C_1v71, between 52.2 and 52.7 mV.
+
+At 0.63 µm the band was about 1.5 mV wide at ss_n40C_1v71, and for that reason 0.63 µm was not
+kept.
+
+These runs also show something else. At 0.84 µm the trim table puts the offset at code +31 at
+48.4 mV at ss_n40C_1v71 and 45.9 mV at ss_105C_1v71. Under a running clock, the slicer flips 4.6
+to 5.1 mV and 6.2 to 6.7 mV higher than those figures. The trim table decides once, from rest,
+so it does not see this shift. The shift was not measured at code −31, at any other code, or
+at tt.
+
+These figures come from hand copies of the memory deck, with the trim code set and the input
+offset. The copies are not in the tree.
+
+### Sizes that were tried and not kept
+
+- An `xp`/`xn` equaliser of 0.42 µm alone gave 798 ps of ck to q at ss_105C_1v71.
+- XM9 and XM10 at 0.84 µm, with the old buffers, gave 804 ps.
+
+Both figures are hand runs on copies of the extraction.
 
 The deserialiser deck and the lane were not run again after this change.
 
@@ -210,11 +263,12 @@ The deserialiser deck and the lane were not run again after this change.
 These items stand in `signoff/pending`:
 
 - **`slicer-trim-extracted`:** the trim range is ±46.8 mV at ss_105C_1v71 against the plan's
-  ±50 mV (+46.0 / −45.9 mV since the precharge change of Memory) (met at tt, ff_n40C_1v89 and every crossed corner but ss_n40C_1v71). It holds ±4.5
+  ±50 mV (+45.8 / −45.7 mV since the precharge change of Memory) (met at tt, ff_n40C_1v89 and every crossed corner but ss_n40C_1v71). It holds ±4.5
   sigma of the raw offset there (42.1 mV). The LSB is 2.13 mV at tt and up to 2.68 mV at the fast
   corners, against the plan's 2 mV: bits 0-3 were widened to keep their weight beside bit 4's
   current.
 - **`slicer-trim-ss-cold`:** the trim range is ±49.0 mV at ss_n40C_1v71 against the plan's ±50 mV
-  (+48.3 / −48.1 mV, with a step of 8.0 mV, since the precharge change of Memory);
+  (+48.1 / −48.2 mV at codes ±31 since the precharge change of Memory, where the trim table now
+  stops at its composition check);
   it holds ±4.5 sigma of the raw offset there (41.4 mV at most), and code 16 lies 7.6 mV beyond
   code 15, a gap in which an offset can keep up to 7.6 mV after the search.
