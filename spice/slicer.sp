@@ -20,17 +20,14 @@ XM6 op om vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * precharge, small to keep om/op light
 XM7 om ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM8 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* xp/xn carry the trim varactors: at 0.42 the drawn slicer left 23-45 mV of the previous
-* decision on them after 1 ns of ck low at the slow corners (a constant 1 mV decided 1 0 1 0);
-* 0.84 leaves 1 mV at ss_n40C_1v71; 0.63 left 6 mV, and at trim code 31 it still decided
-* 1 0 1 0 over a 1.5 mV band of input there
+* xp/xn carry the trim varactors: 0.84 clears the previous decision from them in 1 ns of ck
+* low at the slow corners (0.42 left 23-45 mV, a memory; doc/slicer.md, Memory)
 XM9 xp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM10 xn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- buffers: om/op see one inverter each whatever the latch holds (a NAND latch on om/op
-* directly gave a hysteresis above 1 mV); sp rises when inp wins. The pfets are 4 times the
-* nfets since only sp/sn rising is timed: 1.68 instead of 0.84 takes about 28 ps off ck to q at
-* ss_105C_1v71, which the wider xp/xn precharge had added
+* directly gave a hysteresis above 1 mV); sp rises when inp wins. Pfets 4x the nfets: only
+* sp/sn rising is timed, and 1.68 wins back the 28 ps that the wider xp/xn precharge costs at ss
 XM11 sp om vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM12 sp om vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM13 sn op vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
