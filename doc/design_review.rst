@@ -349,9 +349,12 @@ clarity.
        Trim). Raw sigma 8.75 and 8.66 mV at ss_105C_1v71 and ss_n40C_1v71 (bench ``offset``,
        30 samples, by hand); trim range ±54.1 / ±46.8 / ±63.4 mV at tt / ss / ff and ±49.0 to
        ±58.4 mV at the four crossed corners (block runs' trim table, extracted, by hand;
-       ``doc/offset.md``); ``cal_fail_bits`` 0 at ss_105C_1v71 (bench ``model`` by hand), tt and
-       ff not run. The plan's ±50 mV is still missed at both slow corners
-       (``signoff/pending``: ``slicer-trim-extracted``, ``slicer-trim-ss-cold``).
+       ``doc/offset.md``); with the wider xp/xn precharge against the slicer's memory (E8)
+       ±53.0 / ±45.8 / ±62.1 mV at tt / ss / ff (the clean-clone CI of d141368) and +48.1/−48.2 mV
+       at ss_n40C_1v71 (by hand), over 4.5 times the raw sigma measured before the change;
+       ``cal_fail_bits`` 0 at every corner in
+       that CI. The plan's ±50 mV is still missed at both slow corners (``signoff/pending``:
+       ``slicer-trim-extracted``, ``slicer-trim-ss-cold``).
    * - E8
      - An edge slicer's extracted clock-to-q at 1 mV is 794 ps at ss_n40C_1v71, while ``deser4``
        retimes one UI after the clock; nothing counts the late decisions.
@@ -367,8 +370,10 @@ clarity.
        ``deser4`` now retime two inverters later (166 / 226 / 123 ps at tt / ss / ff; commit
        150bbb5): the deck counts 0 at tt, ss_105C_1v71, ss_n40C_1v71 and ff (least slack 41.7 ps
        at ss_105C_1v71), the lane at ss_105C_1v71 0 (least slack 151.9 ps, ``signoff sim`` on
-       150bbb5), and LATE_CI. The deck also showed the extracted slicer deciding against its
-       previous decision at the slow corners (``signoff/pending``: ``slicer-memory``;
+       150bbb5), and the clean-clone CI of d141368 0 at every corner (least slack 383.4 / 281.6 / 519.2 ps at
+       tt / ss / ff, drawn ring and buffer and the wider xp/xn precharge in). The deck also showed the extracted slicer deciding against its
+       previous decision at the slow corners: its xp/xn precharge is now 0.84 µm and no decision
+       goes against the sign at 0.5 mV at four corners (``doc/slicer.md``, Memory;
        ``doc/clocks.md``).
    * - E9
      - ``dco_time`` printed the band hand-off kick in one direction only.
@@ -436,8 +441,9 @@ clarity.
        ``clkbuf_phase_error`` 0.48 / 5.03 / 4.88 ps at tt / ss / ff, extracted); the missing o90
        dummy (``ring_dummy_missing``) and a cross-wired buffer pair (``clkbuf_pair_cross_wired``)
        fail LVS; the lane's configuration simulates both extractions in every bench, and the
-       clock run prints the quadrature and duty errors at the clocks at every corner: CLOCK_CI
-       (README).
+       clock run prints the quadrature and duty errors at the clocks at every corner: ck90 / ck180 /
+       ck270 within 0.21 ps of their places and duty errors of -2.8 to +3.1 ps at tt and ff, -7.9 ps
+       at ss (the clean-clone CI of d141368; README).
    * - E16
      - The committed training trace predated PHASE_LOCK's done test: two restarts and TRAINED at
        about 485 µs, against the row's 100.5 µs and 0 restarts, with no run in its title.

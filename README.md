@@ -39,7 +39,7 @@ Python venv under `build/`, the hand-run headers, the model and the drawn blocks
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, its progress as it runs, its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 37 to 43 minutes on 8 cores alone (37 min 0 s in the clean-clone CI of a12daab) |
+| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 37 to 43 minutes on 8 cores alone (37 min 58 s in the clean-clone CI of d141368) |
 
 ## What the specification asks
 
@@ -81,13 +81,13 @@ wire loads. The source column says which:
 signoff's table calls the last "on the schematic", because the other blocks have no layout.
 
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit a12daab (2026-12-21, 37 min 0 s, alone on the machine: see the CPU table below).
-It printed:
+clone of commit d141368 (2026-12-21, 37 min 58 s; a hand run of bench `lane` shared the machine
+for its first 7 minutes: see the CPU table below). It printed:
 
 - for `signoff/cirlock.toml`: SIGNOFF PASS, 29 of 29 rows met at every corner, all 3 faults
   caught;
-- for `signoff/slicer.toml`: SIGNOFF PASS (DRC, LVS, extraction, row `slicer_decision` and the
-  layout fault).
+- for `signoff/slicer.toml`, `signoff/dco_ring.toml` and `signoff/clkbuf.toml`: SIGNOFF PASS
+  each (DRC, LVS, extraction, the block's row at the three corners and its layout fault).
 
 The lane is every block in transistors, with the logic in the loop through d_cosim behind
 one-threshold bridges, so that each clock rise is one Verilog edge and word_clk runs at four
@@ -99,44 +99,50 @@ off), and the bench compares the two D0 sampling phases bit by bit.
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | run | locked row |
 |---|---|---|---|---|---|---|
-| word errors at the word port (word[15:0] on word_clk) | 0 of 128 | 0 of 128 | 0 of 128 | extracted slicer | bench `lane` | `lane_word_errors` (max 0), `lane_word_bits` (min 127) |
-| errors at the deserialiser (d0-d3) | 0 of 128 | 0 of 128 | 0 of 128 | extracted slicer | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
-| word_clk period in the lane | 16.004 ns | 16.003 ns | 16.001 ns | extracted slicer | bench `lane` | |
-| eye height at the sampler input | 214.2 mV | 250.9 mV | 185.1 mV | extracted slicer | bench `lane` | `eye_height` (min 100) |
-| eye width at 0 V; eye centre against the data instant | 0.97 UI; +0.005 UI | 0.98 UI; 0.000 UI | 0.97 UI; +0.015 UI | extracted slicer | bench `lane` | `eye_width` (min 0.6) |
-| smallest \|v\| at the lane's data instants; model against lane | 107.0 mV, 0.46 % | 125.2 mV, 0.86 % | 92.2 mV, 0.38 % | extracted slicer and model | bench `lane` | `model_margin` (max 20 %) |
-| D0 sampling phase, lane against model (rms over the checked bits) | 9.32 ps | 6.71 ps | 7.60 ps | extracted slicer and model | bench `lane` | `model_phase` (max 25 ps) |
-| energy per bit, the lane's 1.8 V supplies (logic apart; with the clock phases' dummy loads) | 1.885 pJ | 1.704 pJ | 2.084 pJ | extracted slicer | bench `lane` | `energy_per_bit` (max 20, at tt) |
-| sign runs (lanes started 100 ps early and late, 45 ns each): mean whole-word vote | +9.0 early, −9.0 late; 0 wrong | | | extracted slicer | bench `lane` at tt | held by `.ci/run` (wrong sign or weaker than 2) |
-| edge decisions settling after deser4's retiming flop closes (of 168); least slack | 0; 273.5 ps | 1; −8.0 ps | 0; 475.3 ps | extracted slicer | bench `lane` | printed (`late_edge_decisions`; design review E8, `signoff/pending`: `late-edge-decisions`) |
-| slicer ck to q, ±1 mV, slower sign | 585.7 ps | 748.1 ps | 455.4 ps | extracted slicer | bench `decision` of `signoff/slicer.toml` | `slicer_decision` (max 800) |
-| slicer trim: range at ±31, LSB (bit 4 switches a current as well as varactors) | ±54.1 mV, 2.13 mV | ±46.8 mV, 1.90 mV | ±63.4 mV, 2.41 mV | extracted slicer | block runs of bench `model` | (plan ±50 mV: `signoff/pending`) |
-| slicer noise (one decision, rms); aperture | 0.39 mV; 88 ps | 0.46 mV; 130 ps | 0.33 mV; 59 ps | extracted slicer | block runs of bench `model` | |
-| residual offset after the trim search, 30 samples (raw offset) | 1.91 mV (−24.6 to +15.1 mV) | | | extracted slicer | bench `offset` | `offset_trimmed` (max 12), `offset_untrimmed` (stretch) |
-| residual offset after the trim search, 200 samples (raw sigma); 30 samples at the slow corners by hand | 1.78 mV (9.98 mV), before bit 4's current trim | 1.84 mV (8.75 mV) | | extracted slicer | `make offset` on commit 0a80768; bench `offset` by hand at ss on 6777b56 (`doc/offset.md`) | |
+| word errors at the word port (word[15:0] on word_clk) | 0 of 128 | 0 of 128 | 0 of 128 | drawn blocks extracted | bench `lane` | `lane_word_errors` (max 0), `lane_word_bits` (min 127) |
+| errors at the deserialiser (d0-d3) | 0 of 128 | 0 of 128 | 0 of 128 | drawn blocks extracted | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
+| word_clk period in the lane | 16.003 ns | 16.001 ns | 15.998 ns | drawn blocks extracted | bench `lane` | |
+| eye height at the sampler input | 215.0 mV | 251.2 mV | 185.6 mV | drawn blocks extracted | bench `lane` | `eye_height` (min 100) |
+| eye width at 0 V; eye centre against the data instant | 0.98 UI; +0.010 UI | 0.97 UI; +0.005 UI | 0.98 UI; 0.000 UI | drawn blocks extracted | bench `lane` | `eye_width` (min 0.6) |
+| smallest \|v\| at the lane's data instants; model against lane | 107.6 mV, 0.23 % | 126.0 mV, 0.49 % | 92.9 mV, 0.32 % | drawn blocks extracted and model | bench `lane` | `model_margin` (max 20 %) |
+| D0 sampling phase, lane against model (rms over the checked bits) | 8.37 ps | 6.51 ps | 4.33 ps | drawn blocks extracted and model | bench `lane` | `model_phase` (max 25 ps) |
+| energy per bit, the lane's 1.8 V supplies (logic apart; with the clock phases' dummy loads) | 2.123 pJ | 1.934 pJ | 2.336 pJ | drawn blocks extracted | bench `lane` | `energy_per_bit` (max 20, at tt) |
+| sign runs (lanes started 100 ps early and late, 45 ns each): mean whole-word vote | +7.0 early, −9.0 late; 0 wrong | | | drawn blocks extracted | bench `lane` at tt | held by `.ci/run` (wrong sign or weaker than 2) |
+| edge decisions settling after deser4's retiming flop closes (of 168); least slack | 0; 383.4 ps | 0; 281.6 ps | 0; 519.2 ps | drawn blocks extracted | bench `lane` | printed (`late_edge_decisions`; design review E8) |
+| slicer ck to q, ±1 mV, slower sign | 587.9 ps | 780.7 ps | 445.0 ps | extracted slicer | bench `decision` of `signoff/slicer.toml` | `slicer_decision` (max 800) |
+| slicer trim: range at ±31, LSB (bit 4 switches a current as well as varactors) | ±53.0 mV, 2.05 mV | ±45.8 mV, 1.84 mV | ±62.1 mV, 2.37 mV | extracted slicer | block runs of bench `model` | (plan ±50 mV: `signoff/pending`) |
+| slicer noise (one decision, rms); aperture | 0.38 mV; 93 ps | 0.46 mV; 135 ps | 0.33 mV; 63 ps | extracted slicer | block runs of bench `model` | |
+| residual offset after the trim search, 30 samples (raw offset) | 1.97 mV (−24.5 to +15.0 mV) | | | extracted slicer | bench `offset` | `offset_trimmed` (max 12), `offset_untrimmed` (stretch) |
+| residual offset after the trim search, 200 samples (raw sigma); 30 samples at the slow corners by hand | 1.78 mV (9.98 mV), before bit 4's current trim | 1.84 mV (8.75 mV), before the wider xp/xn precharge | | extracted slicer | `make offset` on commit 0a80768; bench `offset` by hand at ss on 6777b56 (`doc/offset.md`) | |
 | errors over 10^7 bits at +300 / −300 ppm after training (estimate: 2 ps rms jitter and the ring's random walk) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
-| errors over 10^7 bits at +1000 / −1000 ppm after training (estimate, as above); time to trained | 0 / 0; 104.6 / 112.8 µs | 0 / 0; 88.6 / 85.6 µs | 0 / 0; 72.2 / 70.2 µs | model | bench `model` | printed (`errors_p1000ppm`, `errors_m1000ppm`) |
-| reset to trained (calibration, acquisition, lock) | 101.5 µs | 77.4 µs | 58.9 µs | model | bench `model` | `reset_to_trained` (max 200) |
-| worst slicer offset left by calibration, far end sending; slicers flagged untrimmable | 0.92 mV; none | 1.91 mV; none | 1.75 mV; none | model | bench `model` | `cal_in_traffic` (max 12); the flag `cal_fail_bits` (design review E7) |
-| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 48 | 100 | model | bench `model` | `drift_errors` (stretch) |
-| sinusoidal jitter tolerated at 1 MHz, with the ring's walk (the curve: `doc/jtol.png`) | 0.48 UIpp | 0.45 UIpp | 0.45 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
-| sinusoidal jitter tolerated at 0.1 / 0.3 / 3 / 10 / 20 MHz | 1.95 / 0.33 / 0.52 / 0.52 / 0.52 UIpp | 1.42 / 0.27 / 0.42 / 0.45 / 0.45 UIpp | 1.80 / 0.30 / 0.52 / 0.48 / 0.52 UIpp | model | `make jtol` on the parameter files of the clean-clone CI of e618794 (before bit 4's current trim and the clock loads) | |
-| DCO: margin of 500 MHz inside its band | 1.53 % | 3.01 % | 3.06 % | schematic | bench `dco` | `dco_band` (min 0.5 %) |
-| DCO: largest fine step, max/median, falling steps | 0.165 %, 1.03, 0 | 0.159 %, 1.04, 0 | 0.173 %, 1.03, 0 | schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
-| DCO: eight proportional cells | 0.64 fine step | 0.59 | 0.49 | schematic | bench `dco` | `dco_prop` (0.1 to 1) |
-| DCO: law against full transients; failed starts | 0.050 steps; 0 | 0.095; 0 | 0.047; 0 | schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
-| DCO: supply sensitivity | 566 ppm/mV | 560 | 571 | schematic | bench `dco_time` | `dco_supply` (stretch) |
-| DCO: band hand-off kick, up / down (the worse printed) | −7.98 / −6.40 ps | +75.71 / −5.27 ps | −18.24 / −26.41 ps | schematic | bench `dco_time` | |
-| DCO: random walk over a 16 ns word (c); period jitter; the array's share | 6.90 ps (2.97e-15 s); 2.22 ps; 84 % | 8.39 ps (4.40e-15 s); 2.61 ps; 91 % | 6.14 ps (2.35e-15 s); 1.99 ps; 74 % | schematic | block runs of bench `model` (`bench/lib/ringnoise.py`) | (plan ≤ 3 ps a word: `signoff/pending`, `ring-jitter-budget`) |
-| DCO: figure of merit, ring and buffers; the ring's devices alone | −146.0; −159.7 dB | −144.4; −159.8 dB | −146.8; −159.4 dB | schematic | block runs of bench `model` | |
+| errors over 10^7 bits at +1000 / −1000 ppm after training (estimate, as above); time to trained | 0 / 0; 104.3 / 110.5 µs | 0 / 0; 82.5 / 85.6 µs | 0 / 0; 65.1 / 70.2 µs | model | bench `model` | printed (`errors_p1000ppm`, `errors_m1000ppm`) |
+| reset to trained (calibration, acquisition, lock) | 100.2 µs | 76.4 µs | 63.0 µs | model | bench `model` | `reset_to_trained` (max 200) |
+| worst slicer offset left by calibration, far end sending; slicers flagged untrimmable | 1.76 mV; none | 1.38 mV; none | 1.59 mV; none | model | bench `model` | `cal_in_traffic` (max 12); the flag `cal_fail_bits` (design review E7) |
+| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 0 | 19 | model | bench `model` | `drift_errors` (stretch) |
+| sinusoidal jitter tolerated at 1 MHz, with the ring's walk (the curve: `doc/jtol.png`) | 0.48 UIpp | 0.45 UIpp | 0.48 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
+| sinusoidal jitter tolerated at 0.1 / 0.3 / 3 / 10 / 20 MHz | 1.95 / 0.33 / 0.52 / 0.52 / 0.52 UIpp | 1.42 / 0.27 / 0.42 / 0.45 / 0.45 UIpp | 1.80 / 0.30 / 0.52 / 0.48 / 0.52 UIpp | model | `make jtol` on the parameter files of the clean-clone CI of e618794 (before bit 4's current trim, the clock loads and the drawn ring and buffer) | |
+| DCO: margin of 500 MHz inside its band (band 3 / 7 / 0) | 2.25 % | 3.37 % | 2.33 % | ring and buffer extracted, array schematic | bench `dco` | `dco_band` (min 0.5 %) |
+| DCO: largest fine step, max/median, falling steps | 0.165 %, 1.03, 0 | 0.158 %, 1.04, 0 | 0.173 %, 1.03, 0 | ring and buffer extracted, array schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
+| DCO: eight proportional cells | 0.62 fine step | 0.58 | 0.47 | ring and buffer extracted, array schematic | bench `dco` | `dco_prop` (0.1 to 1) |
+| DCO: law against full transients; failed starts | 0.045 steps; 0 | 0.236; 0 | 0.040; 0 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
+| DCO: supply sensitivity | 569 ppm/mV | 572 | 576 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_supply` (stretch) |
+| DCO: band hand-off kick, up / down (the worse printed) | +1.53 / −2.86 ps | +83.70 / −5.06 ps | −12.90 / −23.36 ps | ring and buffer extracted, array schematic | bench `dco_time` | |
+| DCO: random walk over a 16 ns word (c); period jitter; the array's share | 6.83 ps (2.92e-15 s); 2.17 ps; 87 % | 8.03 ps (4.03e-15 s); 2.52 ps; 93 % | 5.94 ps (2.20e-15 s); 1.92 ps; 79 % | ring and buffer extracted, array schematic | block runs of bench `model` (`bench/lib/ringnoise.py`) | (plan ≤ 3 ps a word: `signoff/pending`, `ring-jitter-budget`) |
+| DCO: figure of merit, ring and buffers; the ring's devices alone | −145.4; −159.9 dB | −144.1; −160.1 dB | −146.4; −159.7 dB | ring and buffer extracted, array schematic | block runs of bench `model` | |
 | channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
 | logic bench: failed cases; unknown output bits after reset | 0 of 1417; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
-| link budget: half eye left; eye width left, worst case; eye width at 1e-7, model scan (`doc/budget.md`) | 104.7 mV; 0.612 UI; 0.785 UI | 122.8 mV; 0.521 UI; 0.693 UI | 90.0 mV; 0.632 UI; 0.774 UI | model and extracted slicer | `make budget` on the clean-clone CI of e618794 (before bit 4's current trim and the clock loads) | against 50 mV and 0.6 UI; loss and ISI at ff, the ring's walk, the width at ss (`signoff/pending`) |
+| link budget: half eye left; eye width left, worst case; eye width at 1e-7, model scan (`doc/budget.md`) | 104.7 mV; 0.612 UI; 0.785 UI | 122.8 mV; 0.521 UI; 0.693 UI | 90.0 mV; 0.632 UI; 0.774 UI | model and extracted slicer | `make budget` on the clean-clone CI of e618794 (before bit 4's current trim, the clock loads and the drawn ring and buffer) | against 50 mV and 0.6 UI; loss and ISI at ff, the ring's walk, the width at ss (`signoff/pending`) |
 | logic flow: setup / hold slack at the slow and fast Liberty | +0.157 / +0.280 ns (slow), +1.660 / +0.127 ns (fast) | | | routed logic | bench `flow` | `flow_setup_slack`, `flow_hold_slack` (min 0) |
 | logic flow: slew, capacitance and fanout violators at both corners; DRC markers | 0; 0 | | | routed logic | bench `flow` | `flow_electrical`, `flow_drc` (max 0) |
 | logic flow: energy at typical | 13.93 pJ/bit | | | routed logic | bench `flow` | `logic_energy` (stretch; `signoff/pending`: `logic-energy`) |
-| the lane's total energy per bit at typical: analog lane (bench `lane`) and routed logic (bench `flow`) | 15.81 pJ (1.885 + 13.93) | | | extracted slicer and routed logic | benches `lane` and `flow` | (the plan's design aim of 4 pJ/bit for the lane: `signoff/pending`, `logic-energy`) |
-| slicer layout: area, wiring capacitance | 2259.4 µm², 185.5 fF | | | extracted slicer | `signoff/slicer.toml` | |
+| the lane's total energy per bit at typical: analog lane (bench `lane`) and routed logic (bench `flow`) | 16.05 pJ (2.123 + 13.93) | | | drawn blocks extracted and routed logic | benches `lane` and `flow` | (the plan's design aim of 4 pJ/bit for the lane: `signoff/pending`, `logic-energy`) |
+| slicer layout: area, wiring capacitance | 2259.4 µm², 185.8 fF | | | extracted slicer | `signoff/slicer.toml` | |
+| DCO ring alone: phase error of o90 and o180 against o0 at its 500 MHz current | 0.11 ps | 0.07 ps | 0.13 ps | extracted ring | bench `ring` of `signoff/dco_ring.toml` | `ring_phase_error` (max 5) |
+| DCO ring layout: area, wiring capacitance | 341.7 µm², 44.7 fF | | | extracted ring | `signoff/dco_ring.toml` | |
+| clock buffer alone: worst quadrature or duty error of ck0..ck270 | 0.48 ps | 5.03 ps | 4.88 ps | extracted buffer | bench `clkbuf` of `signoff/clkbuf.toml` | `clkbuf_phase_error` (max 10) |
+| clock buffer layout: area, wiring capacitance | 375.8 µm², 66.7 fF | | | extracted buffer | `signoff/clkbuf.toml` | |
+| the clocks in the DCO (clock run of the lane's block runs, 500 MHz): phase error of ck90 / ck180 / ck270 against ck0 | −0.11 / +0.15 / −0.17 ps | −0.09 / +0.17 / −0.11 ps | −0.11 / +0.16 / −0.21 ps | ring and buffer extracted, array schematic | bench `lane` | printed (design review E15) |
+| the clocks in the DCO: duty error of ck0 / ck90 / ck180 / ck270; o0 to ck0 plus the slicer's aperture; 10-90 % edge | −2.61 / −2.81 / −2.77 / −2.58 ps; 610 ps; 130 ps | −7.74 / −7.92 / −7.90 / −7.75 ps; 710 ps; 155 ps | +3.07 / +2.80 / +2.86 / +3.11 ps; 529 ps; 109 ps | ring and buffer extracted, array schematic | bench `lane` | printed |
 
 The model's rates are estimates at 2 ps rms random jitter on each sampling instant, the ring's
 random walk measured at the corner (each DCO period a seeded Gaussian of variance c·T), and the
@@ -148,47 +154,54 @@ at 0.3 MHz, where the loop's own response is weakest (0.45 UIpp there without th
 statistical scan leaves 0.693 UI at 1e-7 there. A short run proves no low error rate. The model
 states the slicers' offsets as a spread of ±45 mV and ±15 mV across the four slicers. Bit 4 of
 the trim switches a current as well as its varactors, so the range holds ±4.5 sigma of the raw
-offset at both slow corners (±46.8 mV at ss_105C_1v71, ±49.0 mV at ss_n40C_1v71 against a raw
-sigma of 8.75 and 8.66 mV, bench `offset` by hand, `doc/offset.md`) and the calibration flags no
-slicer at any corner. The drift case's errors rose from 0 / 9 / 32 to 0 / 48 / 100 with it; the
-cause is not isolated (a stretch row without a limit). The
+offset at both slow corners (±45.8 mV at ss_105C_1v71 and ±48.1 mV at ss_n40C_1v71, the latter a
+hand run of the trim table, against a raw sigma of 8.75 and 8.66 mV, bench `offset` by hand
+before the wider xp/xn precharge, `doc/offset.md`, `doc/slicer.md`) and the calibration flags no
+slicer at any corner. The xp/xn precharge is 0.84 µm, so the slicer no longer keeps its previous
+decision at the slow corners (`doc/slicer.md`, Memory). The drift case's errors, 0 / 48 / 100 in
+the CI of a12daab, are 0 / 0 / 19 in this run; the cause of either is not isolated (a stretch
+row without a limit). The
 crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
 run by hand on each block's own bench, outside CI. The whole lane, word port and all, ran at the
 seven crossed corners with no error and no word error (`make lane-crossed` on commit f79ed58, by
-hand, slicer extracted, other blocks schematic; before bit 4's current trim and the clock loads): eyes of at least 195.3 mV and 0.96 UI, the model's
+hand, slicer extracted, other blocks schematic; before bit 4's current trim, the clock loads, the
+retiming delay, the wider xp/xn precharge and the drawn ring and buffer): eyes of at least 195.3 mV and 0.96 UI, the model's
 margin within 3.04 % and its phase within 20.4 ps rms of the lane's (25 allowed), the closest at
 ff_027C_1v80. `doc/crossed_corners.md` has them, and `doc/slicer.md` has the extracted slicer's trim at
 ss_n40C_1v71. What they miss stands in `signoff/pending`.
 
 The bench prints each word's vote, fine code, proportional cells and D0 phase for the lane and for
-the model side by side. At tt the lane's votes stay negative for eight of the nine whole words
-(−9 to −3, then +10), while the model's turn positive three words earlier, its D0 phase 7 to 12 ps
-later than the lane's until the last two words; they agree in sign in five of the nine.
+the model side by side. At tt the lane's votes stay negative for all nine whole words (−10 to
+−4), while the model's are positive in five of them, its D0 phase up to 14 ps later than the
+lane's; they agree in sign in four of the nine.
 
 CPU time of each bench, in seconds (each bench's own process and children), in the clean-clone CI
-of a12daab, with the clean-clone CI of fa03774 (before the priorities below, bit 4's current trim
-and the clock loads; 42 min 54 s alone) in brackets:
+of d141368, with the clean-clone CI of a12daab (before the drawn ring and buffer, the retiming
+delay and the wider xp/xn precharge; 37 min 0 s alone) in brackets:
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| lane | 2154 (2134), with the two sign runs (block runs 271, DCO start run 93, sign runs about 330 each) | 1319 (1365; block runs 261, start 82) | 1749 (1755; block runs 299, start 119) | block runs at most 300 a set |
-| model | 676 (551) | 643 (547) | 724 (604) | block runs at most 300 a set, besides the ring noise run |
-| dco | 199 (194) | 203 (195) | 224 (214) | |
-| dco_time | 774 (696) | 662 (611) | 816 (736) | |
-| logic | 220 (194) | | | |
-| flow | 2665 (2778) on four cores | | | 1800 |
-| offset | 893 over 30 samples (973), 35.7 at most a sample | | | |
+| lane | 2170 (2154), with the two sign runs (block runs 294, DCO start run 89, sign runs about 355 each) | 1315 (1319; block runs 302, start 81) | 1999 (1749; block runs 319, start 112) | block runs at most 300 a set |
+| model | 560 (676) | 560 (643) | 602 (724) | block runs at most 300 a set, besides the ring noise run |
+| dco | 199 (199) | 199 (203) | 214 (224) | |
+| dco_time | 634 (774) | 568 (662) | 663 (816) | |
+| logic | 195 (220) | | | |
+| flow | 2544 (2665) on four cores | | | 1800 |
+| offset | 896 over 30 samples (893), 32.9 at most a sample | | | |
 
-The run is bound by CPU: 16,141 CPU s of user time, 33.6 minutes of eight cores at full use. The
+The drawn blocks' own configurations ran beside the lane's: `signoff/slicer.toml` 164 s of rows
+and 12 s of fault, `signoff/dco_ring.toml` 16 s and 8 s, `signoff/clkbuf.toml` 15 s and 13 s.
+The run is bound by CPU: 15,673 CPU s of user time, 32.7 minutes of eight cores at full use. The
 lanes and the flow run at nice −10 (root, as in CI) and the other benches at nice 19, so the
 lanes' transistor runs start 4 to 5 minutes in and the flow 5 minutes in (12 and 8 minutes in the
 run of fa03774, where crowding also cost each process about a third more CPU); the offset samples
 run at normal priority, since signoff starts the flow when the thirtieth ends. The rows took
-1836 s and the three faults 311 s after them (the faults rerun bench `model` and bench `dco` at
+1885 s and the three faults 312 s after them (the faults rerun bench `model` and bench `dco` at
 every corner and the Icarus bench's block cases). Each bench makes its own block runs and
 simulates what it prints; no file carries a result from one bench to another. The whole run took
-37 min 0 s, under design review E4's 40 minutes and over the specification's aim of 30
-(`signoff/pending`: `bench-cpu`).
+37 min 58 s, under design review E4's 40 minutes and over the specification's aim of 30
+(`signoff/pending`: `bench-cpu`); a hand run of bench `lane` at tt shared the machine for its
+first 7 minutes.
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
@@ -203,16 +216,18 @@ simulates what it prints; no file carries a result from one bench to another. Th
 ![slicer layout](doc/slicer_layout.png) ![DCO ring layout](doc/dco_ring_layout.png) ![clock buffer layout](doc/clkbuf_layout.png)
 
 The eyes are drawn by `bench/pages/plot_eye.py` from the lane's run folders of the clean-clone CI
-of a12daab (extracted slicer). The DCO law is drawn by `bench/pages/plot_dco.py` from bench `dco` at tt
-in the same run (schematic). The training trace is drawn by `bench/pages/plot_training.py` from the
-trace that bench `model` at tt wrote in the same run: the model's bring-up from reset at +300 ppm,
-on the block runs' parameters (slicer extracted); it reaches TRAINED at 101.5 µs with no restart.
-The link budget's margin scan (`doc/margin_scan.png`, in `doc/budget.md`) is drawn by `make budget`
-on the clean-clone CI of e618794, and the jitter tolerance curve (`doc/jtol.png`) by
-`bench/pages/plot_jtol.py` from `make jtol` on that run's parameter files (model), both before bit
-4's current trim and the clock loads; they were not drawn again. The ring's noise plot (`doc/ring_noise_tt.png`, in
+of d141368 (drawn blocks extracted). The DCO law is drawn by `bench/pages/plot_dco.py` from bench
+`dco` at tt in the same run (ring and buffer extracted, array schematic). The training trace is
+drawn by `bench/pages/plot_training.py` from the trace that bench `model` at tt wrote in the same
+run: the model's bring-up from reset at +300 ppm, on the block runs' parameters (drawn blocks
+extracted); it reaches TRAINED at 96.2 µs with no restart (the row `reset_to_trained`, 100.2 µs,
+comes from another of the model's cases). The link budget's margin scan (`doc/margin_scan.png`, in
+`doc/budget.md`) is drawn by `make budget` on the clean-clone CI of e618794, and the jitter
+tolerance curve (`doc/jtol.png`) by `bench/pages/plot_jtol.py` from `make jtol` on that run's
+parameter files (model), both before bit 4's current trim, the clock loads and the drawn ring and
+buffer; they were not drawn again. The ring's noise plot (`doc/ring_noise_tt.png`, in
 `doc/model.md`) is drawn by `bench/pages/plot_ringnoise.py` from 32 noisy runs at tt by hand
-(schematic). The channel is drawn by `bench/pages/plot_channel.py` from a run of bench `channel` at tt. The
+(schematic ring, before it was drawn). The channel is drawn by `bench/pages/plot_channel.py` from a run of bench `channel` at tt. The
 layouts are drawn by `layout/slicer.py`, `layout/dco_ring.py` and `layout/clkbuf.py`, and the offset histogram
 (`doc/offset_histogram.png`, in `doc/offset.md`) by `bench/pages/plot_offset.py`. Each plot's title
 names its run.
@@ -246,6 +261,15 @@ same), with the lock's folder beside it, the slicer's run beside the lane's as i
 |---|---|---|---|
 | `signoff run -j 16 signoff/cirlock.toml --release` | SIGNOFF PASS cirlock: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals | lock 2 of 2, spec 29 of 29 in 3009 s, faults 3 of 3 in 330 s | 56 min 27 s for both, with the crossed-corner lanes and the ring's noise runs beside them |
 | `signoff run signoff/slicer.toml --release` | SIGNOFF PASS slicer: 6 passed; not applicable: lef, rebuilt, goals | lock, pex, LVS, DRC, spec (`slicer_decision`), faults | |
+
+The lane's release run was not made again on the drawn ring and buffer. The drawn blocks' own
+release runs ran by hand on the tree of commit d141368, with the lock's folder beside it:
+
+| run | last line | checks |
+|---|---|---|
+| `signoff run signoff/slicer.toml --release` | SIGNOFF PASS slicer: 6 passed; not applicable: lef, rebuilt, goals | lock, pex, LVS, DRC, spec (`slicer_decision`), faults |
+| `signoff run signoff/dco_ring.toml --release` | SIGNOFF PASS dco_ring: 6 passed; not applicable: lef, rebuilt, goals | lock, pex, LVS, DRC, spec (`ring_phase_error`), faults |
+| `signoff run signoff/clkbuf.toml --release` | SIGNOFF PASS clkbuf: 6 passed; not applicable: lef, rebuilt, goals | lock, pex, LVS, DRC, spec (`clkbuf_phase_error`), faults |
 
 `doc/datasheet.md` (`make datasheet`) lists every row with its figure at each corner, its source
 and its run.

@@ -13,7 +13,7 @@ Every phase carries the same load in the lane:
 
 | load | ck0 | ck90 | ck180 | ck270 |
 |---|---|---|---|---|
-| wire (until the DCO is drawn) | 30 fF | 30 fF | 30 fF | 30 fF |
+| wire from the clock buffer to the slicers and deserialisers | 30 fF | 30 fF | 30 fF | 30 fF |
 | slicer clock | D0 | E90 | D180 | E270 |
 | deser4 clock inverter | data, cka | edge, cka | data, ckb | edge, ckb |
 | divider clock inverter | `xdiv` | `xdivd` (dummy) | `xdiv` | `xdivd` (dummy) |
@@ -107,7 +107,9 @@ late decisions of E90 and E270 from the logic's release to the run's end and pri
 | ss_105C_1v71 | 1 | 168 | 85 | −8.0 | the same run | 1319 |
 | ff_n40C_1v89 | 0 | 168 | 87 | 475.3 | the same run | 1749 |
 | ss_105C_1v71 | 0 | 168 | 91 | 151.9 | `signoff sim -j 3 signoff/cirlock.toml lane --corner ss_105C_1v71` on 150bbb5 (retiming delayed; ring and buffer schematic) | 1326 |
-LANE_ROWS
+| tt_027C_1v80 | 0 | 168 | 83 | 383.4 | `.ci/run` on a clean clone of d141368 (retiming delayed, wider xp/xn precharge, ring and buffer extracted) | 2170 |
+| ss_105C_1v71 | 0 | 168 | 80 | 281.6 | the same run | 1315 |
+| ff_n40C_1v89 | 0 | 168 | 83 | 519.2 | the same run | 1999 |
 
 With bit 4's current trim the slicer decides 1 mV about 3 ps later at ss_105C_1v71, and one
 edge decision there settled 8 ps after its retiming flop closed; the flop kept the earlier
@@ -154,7 +156,8 @@ reaches about +1 mV at the slow corners in this deck. In the lane the logic's ca
 each slicer's offset (`doc/failures.md`).
 
 The same deck again, with bit 4's current trim in the slicer (extracted from `layout/slicer.py`
-of 6777b56), before the retiming delay (commit ea9fda2) and after it (commit 150bbb5):
+of 6777b56), before the retiming delay (commit ea9fda2) and after it (commit 150bbb5), and then
+with the wider xp/xn precharge as well (commit d141368):
 
 | corner | retiming | late | moved | least slack (ps) | errors (data and edge) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -164,6 +167,8 @@ of 6777b56), before the retiming delay (commit ea9fda2) and after it (commit 150
 | ss_105C_1v71 | delayed (150bbb5) | 0 | 128 | 41.7 | 73 | 476 |
 | ss_n40C_1v71 | delayed (150bbb5) | 0 | 128 | 123.4 | 73 | 496 |
 | ff_n40C_1v89 | delayed (150bbb5) | 0 | 65 | 543.6 | 0 | 494 |
+| ss_105C_1v71 | delayed, xp/xn precharge 0.84 µm (d141368) | 0 | 65 | 260.9 | 0 | 405 |
+| ss_n40C_1v71 | delayed, xp/xn precharge 0.84 µm (d141368) | 0 | 65 | 171.0 | 0 | 425 |
 
 Runs: `build/venv/bin/python bench/crossed.py --bench deser --corner C --slicer
 build/crossed_lane/extracted/slicer.spice`. With the delay no decision is late at any corner
@@ -179,6 +184,8 @@ also settled after the retiming flop closed. Row `slicer_decision` alternates it
 which such a memory helps, so no row saw it.
 
 The cause was the xp/xn precharge, which was too weak. Commits 8102752 and 0d60a80 mend it: see
-doc/slicer.md, Memory. This deck was not run again after that change.
+doc/slicer.md, Memory. With it (the last two rows of the table, the slicer extracted from
+`layout/slicer.py` of d141368) the deck's edge decisions move q exactly where the signs change,
+65 times, with no error and none late at either slow corner.
 
 Not run: the deck at the fast crossed corners and the schematic deck since the current trim.

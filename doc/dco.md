@@ -157,8 +157,7 @@ or b: that sets the duty cycle (1.8/0.55 µm gives −4 ps at typical; 1.5/0.6 g
 late edge onto the early one of the other path. The two pairs' devices are the same, so the
 quadrature is the ring's.
 
-The buffers are drawn: `doc/clkbuf.md` gives the drawing, its ports and its row at the three
-corners (phase error at most 5.03 ps, extracted). The ring is not drawn yet (`signoff/pending`:
-`dco-ring-drawn`). The DCO's
-design failures are in `doc/failures.md` (DCO), and its crossed corners in
+The ring and the buffers are drawn: `doc/dco_ring.md` and `doc/clkbuf.md` give the drawings,
+their ports and their rows at the three corners (phase error at most 0.13 ps and 5.03 ps,
+extracted), and every bench of the lane simulates both extractions. The DCO's design failures are in `doc/failures.md` (DCO), and its crossed corners in
 `doc/crossed_corners.md` (DCO).

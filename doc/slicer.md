@@ -256,7 +256,9 @@ offset. The copies are not in the tree.
 
 Both figures are hand runs on copies of the extraction.
 
-The deserialiser deck and the lane were not run again after this change.
+After this change the deserialiser deck at ss_105C_1v71 and ss_n40C_1v71 moves its edge decisions
+exactly where the signs change, with no error (`doc/clocks.md`), and the clean-clone CI of d141368
+met every row of the lane at every corner with it (README).
 
 ## Open
 
