@@ -1,7 +1,7 @@
 # Benches
 
-The benches are the files in this folder. `signoff/cirlock.toml` and `signoff/slicer.toml` name
-them, and you run one at one corner with `signoff sim signoff/cirlock.toml BENCH --corner
+The benches are the files in this folder. `signoff/cirlock.toml` and the drawn blocks'
+configurations (`signoff/slicer.toml`, `signoff/dco_ring.toml`, `signoff/clkbuf.toml`) name them, and you run one at one corner with `signoff sim signoff/cirlock.toml BENCH --corner
 tt_027C_1v80`. Each prints its figures as `name = number`, with progress lines before them.
 Times are each bench's own CPU seconds at one corner in the clean-clone CI run of e618794
 (README, CPU table), where that run recorded them.
@@ -17,12 +17,14 @@ Times are each bench's own CPU seconds at one corner in the clean-clone CI run o
 | `logic` | `logic.py` | the logic's loops closed around the model, its Icarus bench and its reset test: failed cases, unknown bits after reset | 176 s |
 | `flow` | `flow.py` | the logic through the kit's stock ORFS flow: setup and hold slack at the slow and fast corners, electrical violators, DRC markers, energy | 2672 s on four cores |
 | `decision` | `decision.sp` | the drawn slicer's ck to q for ±1 mV (`signoff/slicer.toml`) | not recorded in that run |
+| `ring` | `dco_ring_phase.sp` | the drawn ring's phase error at its 500 MHz current (`signoff/dco_ring.toml`) | about 5.5 s (`doc/dco_ring.md`) |
+| `clkbuf` | `clkbuf_phase.sp` | the drawn clock buffer's worst quadrature or duty error (`signoff/clkbuf.toml`) | 2.6 to 4.0 s (`doc/clkbuf.md`) |
 
 These run by hand, outside CI:
 
 | file | what it does |
 |---|---|
-| `crossed.py` | the blocks' hand decks at the crossed corners (`doc/crossed_corners.md`), and the late edge decisions of the deserialiser deck's raw file (`doc/clocks.md`) |
+| `crossed.py` | the blocks' hand decks at the crossed corners (`doc/crossed_corners.md`), the late edge decisions of the deserialiser deck's raw file (`doc/clocks.md`), and the slicer's memory deck (`doc/slicer.md`) |
 | `clock_loads.py` | each rail clock's load in the lane and the four phases, or the DCO alone with one capacitor a phase (`doc/clocks.md`) |
 | `crossed_lane.py` | the lane at the crossed corners (`make lane-crossed`), then `pages/lane_table.py`'s table |
 | `dco_ring_mismatch.py` | the ring's frequency spread under mismatch at the 500 MHz current |
