@@ -82,7 +82,9 @@ signoff's table calls the last "on the schematic", because the other blocks have
 
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
 clone of commit d141368 (2026-12-21, 37 min 58 s; a hand run of bench `lane` shared the machine
-for its first 7 minutes: see the CPU table below). It printed:
+for its first 7 minutes: see the CPU table below). The clean-clone CI of da0baf3, whose design
+files are the same, printed the same figures to the last digit (38 min 40 s alone on the machine;
+rows 1908 s, faults 336 s). The run of d141368 printed:
 
 - for `signoff/cirlock.toml`: SIGNOFF PASS, 29 of 29 rows met at every corner, all 3 faults
   caught;
@@ -253,8 +255,8 @@ after another:
 `.ci/run` also holds the typical lane's sign runs at no wrong vote, and prints each bench's CPU
 time, the four verdicts and the run's time.
 
-The release runs (`--release`: the release bars; nothing may be open) ran by hand on a clean
-clone of commit e495333 (the logic fault's short command after 7c5c956; the lane's files are the
+Before the ring and buffer were drawn, the release runs (`--release`: the release bars; nothing
+may be open) ran by hand on a clean clone of commit e495333 (the logic fault's short command after 7c5c956; the lane's files are the
 same), with the lock's folder beside it, the slicer's run beside the lane's as in `make test`:
 
 | run | last line | checks | time |
@@ -262,8 +264,15 @@ same), with the lock's folder beside it, the slicer's run beside the lane's as i
 | `signoff run -j 16 signoff/cirlock.toml --release` | SIGNOFF PASS cirlock: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals | lock 2 of 2, spec 29 of 29 in 3009 s, faults 3 of 3 in 330 s | 56 min 27 s for both, with the crossed-corner lanes and the ring's noise runs beside them |
 | `signoff run signoff/slicer.toml --release` | SIGNOFF PASS slicer: 6 passed; not applicable: lef, rebuilt, goals | lock, pex, LVS, DRC, spec (`slicer_decision`), faults | |
 
-The lane's release run was not made again on the drawn ring and buffer. The drawn blocks' own
-release runs ran by hand on the tree of commit d141368, with the lock's folder beside it:
+On the drawn ring and buffer, the lane's release run ran by hand on a clean clone of commit
+8881f1c (the design files of d141368), with the lock's folder beside it and the machine to itself:
+
+| run | last line | checks | time |
+|---|---|---|---|
+| `signoff run -j 16 signoff/cirlock.toml --release` | SIGNOFF PASS cirlock: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals | lock 2 of 2, spec 29 of 29 in 1841 s, faults 3 of 3 in 285 s | 35 min 27 s |
+
+The drawn blocks' own release runs ran by hand on the tree of commit d141368, with the lock's
+folder beside it:
 
 | run | last line | checks |
 |---|---|---|
