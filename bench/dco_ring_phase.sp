@@ -7,9 +7,9 @@
 * phase_error_ps is the worst of |e90| and |e180| over both periods.
 
 * lock current by corner (vdd tells the corners apart)
-.param i_tt = 105.4u
-.param i_ss = 129.0u
-.param i_ff = 88.1u
+.param i_tt = 190.8u
+.param i_ss = 233.2u
+.param i_ff = 160.3u
 .param iring = {vdd < 1.75 ? i_ss : (vdd > 1.85 ? i_ff : i_tt)}
 
 Vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)

@@ -13,7 +13,8 @@
 # from the bottom, so every slice sees its own phases in the same places, and every phase spends
 # the same length in each place and beside each neighbour; the fourth transposition brings the
 # bundle back to its first order at the right edge. Each slice's output line and two gate lines
-# (metal 1) cross the whole bundle.
+# (metal 1) cross the whole bundle. Each device is one finger of the schematic's width: the rows
+# grow in height with the devices, and the slices and the bundle keep their widths.
 import os
 import klayout.db as db
 
@@ -105,14 +106,17 @@ def tap_strip(x1, x2, yc, kind):
 PITCH = 4.6                        # slice pitch: a slice 2.43, a transposition 2.17
 Y_VSS = 0.0                        # vss rail (1 um, metal 1 and 2), substrate tap under it
 Y_RST = 1.15                       # dco_rst line (metal 2), hold and dummy gate contacts
-Y_R = 1.65                         # hold and dummy row (w = 2)
-Y_N = 4.25                         # NMOS row: main w = 2.4, keeper w = 1.8
-Y_GH = 7.2                         # gate contacts of the NMOS and PMOS rows
-Y_B = 7.9                          # lowest phase line of the bundle
+W_R = 4.0                          # hold and dummy
+W_NM, W_NK = 4.8, 3.6              # NMOS main and keeper
+W_PM, W_PK = 9.6, 7.2              # PMOS main and keeper
+Y_R = 1.65                         # hold and dummy row
+Y_N = Y_R + W_R + 0.6              # NMOS row
+Y_GH = Y_N + W_NM + 0.55           # gate contacts of the NMOS and PMOS rows
+Y_B = Y_GH + 0.7                   # lowest phase line of the bundle
 T_PITCH = 0.6                      # phase lines 0.2 wide
 Y_BT = Y_B + 3 * T_PITCH + 0.2     # top of the bundle's vertical lines
-Y_P = 10.5                         # PMOS row: main w = 4.8, keeper w = 3.6
-Y_VR = 16.0                        # vring rail (1 um, metal 1 and 2), nwell tap under it
+Y_P = Y_BT + 0.6                   # PMOS row
+Y_VR = Y_P + W_PM + 0.7            # vring rail (1 um, metal 1 and 2), nwell tap under it
 X_A = -0.9                         # cell edges
 X_B = 3 * PITCH + 2.6 + 1.8 + 1.0
 # the phase lines end short of the edges, so that their first place (left and right together)
@@ -134,25 +138,25 @@ def slice_(k):
     x = k * PITCH
     out, g_main, g_keep = PHASES[k], PHASES[(k + 1) % 4], PHASES[(k + 2) % 4]
     # NMOS row: main (vss | gate | out), keeper (out | gate | vss), drains 0.27 apart
-    sm, gm, dm = device(x, Y_N, 2.4, 0.5)
-    dk, gk, sk = device(x + 1.35, Y_N, 1.8, 0.5)
+    sm, gm, dm = device(x, Y_N, W_NM, 0.5)
+    dk, gk, sk = device(x + 1.35, Y_N, W_NK, 0.5)
     # PMOS row, on the same gate lines
-    device(x, Y_P, 4.8, 0.5)
-    device(x + 1.35, Y_P, 3.6, 0.5)
+    device(x, Y_P, W_PM, 0.5)
+    device(x + 1.35, Y_P, W_PK, 0.5)
     xo = (dm + dk) / 2
     # gates through the gap at minimum width, contacted below the bundle
-    box("poly", gm - 0.075, Y_N + 2.4, gm + 0.075, Y_P)
-    box("poly", gk - 0.075, Y_N + 1.8, gk + 0.075, Y_P)
+    box("poly", gm - 0.075, Y_N + W_NM, gm + 0.075, Y_P)
+    box("poly", gk - 0.075, Y_N + W_NK, gk + 0.075, Y_P)
     for xg, net in ((gm, g_main), (gk, g_keep)):
         head(xg, Y_GH)
         box("met1", xg - 0.07, Y_GH, xg + 0.07, Y_BT)
         via1(xg, line_y(net, k))
-    # drains: joined on li1 in each row, output line on metal 1 between the rows
-    box("li1", dm - 0.085, Y_N, dk + 0.085, Y_N + 1.7)
-    box("li1", dm - 0.085, Y_P + 0.1, dk + 0.085, Y_P + 3.5)
-    for y in (Y_N + 1.3, Y_P + 0.3, Y_P + 0.7):
+    # drains: joined on li1 in each row, output line on metal 1 from the top of the NMOS strap
+    box("li1", dm - 0.085, Y_N, dk + 0.085, Y_N + W_NK - 0.1)
+    box("li1", dm - 0.085, Y_P + 0.1, dk + 0.085, Y_P + W_PK - 0.1)
+    for y in (Y_N + W_NK - 0.3, Y_P + 0.3, Y_P + 0.7):
         mcon(xo, y)
-    box("met1", xo - 0.07, Y_N + 1.155, xo + 0.07, Y_P + 0.845)
+    box("met1", xo - 0.07, Y_N + W_NK - 0.445, xo + 0.07, Y_P + 0.845)
     box("met1", xo - 0.13, Y_P + 0.155, xo + 0.13, Y_P + 0.845)
     via1(xo, line_y(out, k))
     # sources: li1 down to the vss tap, up to the vring tap
@@ -161,7 +165,7 @@ def slice_(k):
         box("li1", xs - 0.085, Y_P + 1.0, xs + 0.085, Y_VR)
     # hold or dummy device (vss | gate | out), drain under the output line
     if out in HOLD:
-        hs, hg, hd = device(xo - 1.5 * REGION - 0.15, Y_R, 2.0, 0.15)
+        hs, hg, hd = device(xo - 1.5 * REGION - 0.15, Y_R, W_R, 0.15)
         box("li1", hd - 0.085, Y_R + 1.0, hd + 0.085, Y_N + 0.5)
         box("li1", sm - 0.085, Y_R + 0.8, hs + 0.085, Y_R + 1.2)
         box("poly", hg - 0.075, Y_RST, hg + 0.075, Y_R)
@@ -214,10 +218,10 @@ print("dco_ring layout: bundle drawn")
 
 # ---- implants, low Vt, nwell
 x_end = 3 * PITCH + 2.43
-box("nsdm", -0.125, Y_R - 0.125, x_end + 0.125, Y_N + 2.525)
-box("lvtn", -0.18, Y_N - 0.18, x_end + 0.18, Y_N + 2.58)
-box("psdm", -0.125, Y_P - 0.125, x_end + 0.125, Y_P + 4.925)
-box("lvtn", -0.18, Y_P - 0.18, x_end + 0.18, Y_P + 4.98)
+box("nsdm", -0.125, Y_R - 0.125, x_end + 0.125, Y_N + W_NM + 0.125)
+box("lvtn", -0.18, Y_N - 0.18, x_end + 0.18, Y_N + W_NM + 0.18)
+box("psdm", -0.125, Y_P - 0.125, x_end + 0.125, Y_P + W_PM + 0.125)
+box("lvtn", -0.18, Y_P - 0.18, x_end + 0.18, Y_P + W_PM + 0.18)
 box("nwell", X_A, Y_P - 0.4, X_B, Y_VR + 0.5)
 
 # ---- rails
@@ -250,5 +254,5 @@ view.load_layout(GDS)
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 900, 760)
+view.save_image(PNG, 700, 880)
 print(f"dco_ring layout: picture {PNG}")

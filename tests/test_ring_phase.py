@@ -88,7 +88,7 @@ def test_worst_in_both_orders():
 
 
 def test_current_by_corner():
-    for vdd, ua in ((1.8, 105.4), (1.71, 129.0), (1.89, 88.1)):
+    for vdd, ua in ((1.8, 190.8), (1.71, 233.2), (1.89, 160.3)):
         close(run(vdd, 2.0e-9, 0.0, 0.0)["iring_ua"], ua, 1e-6, f"ring current at {vdd} V")
 
 
