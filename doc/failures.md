@@ -396,6 +396,14 @@ Each names the block or bench, what was seen, why, and what changed.
 - **The hand sweep's measure found no third o0 edge at ss_105C_1v71 and 100 uA.** Cause: a 6 ns
   settle and a 12.5 ns stop leave room for only two periods of 2.5 ns. Fix: 5 ns of settle (the
   frequency at 11 ns equals that at 5 ns to 0.01 MHz, tt, schematic) and a 13 ns stop.
+- **The row gave no value at tt_027C_1v80 on the ring at twice its widths** (the measure t0c
+  found nothing; first run of the redrawn layout, before commit c0d2dd0). Cause: the bench still
+  fed the first ring's 500 MHz currents (105.4 / 129.0 / 88.1 µA), about half of what the doubled
+  ring needs, and too few o0 periods fell in the measured span. Fix: the currents measured again
+  on the schematic, 190.8 / 233.2 / 160.3 µA (doc/dco_ring.md).
+- **A missing dummy moves the row by 5.1-5.9 ps, not by the 2.3-2.5 ps written before** (the ring
+  at its first widths, schematic, the bench of commit 4cd5379 by hand without XD90; 5.4-6.4 ps on
+  the ring at twice its widths). LVS still catches the fault first.
 
 ## Block runs and the lane from the model's state (bench/lib/blockruns.py, bench/lane.py)
 
