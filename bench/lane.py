@@ -131,12 +131,12 @@ def run_model(params, case, folder, *options):
 
 
 def without_ring_walk(params, folder):
-    """folder/model_params.txt: the parameter file with the ring's random walk off, for the
-    train and follow runs. Every other record is copied as it is."""
+    """folder/model_params.txt: the parameter file with the ring's random walk and the array's
+    flicker off, for the train and follow runs. Every other record is copied as it is."""
     lines = [line for line in Path(params).read_text().splitlines()
-             if (line.split() or [""])[0] != "dco_rw_c_s"]
+             if (line.split() or [""])[0] not in ("dco_rw_c_s", "dco_flicker_rel")]
     lines += ["# the transistor lane runs without device noise, and its continuation already has",
-              "# random jitter and noise off", "dco_rw_c_s 0"]
+              "# random jitter and noise off", "dco_rw_c_s 0", "dco_flicker_rel 0 1 0"]
     path = Path(folder) / "model_params.txt"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -17,13 +17,15 @@ constexpr double kReset = 200e-9;       // rst_n held low from 0
 constexpr double kDivider = 0.25e-9;    // ck0 rising to clk250's edge (clkdiv2 at typical)
 constexpr double kStart = 2e-9;         // ring's first edge after dco_rst falls
 constexpr uint64_t kRingSeed = 0x52494E47;   // the walk's seed, apart from the scenario's
+constexpr uint64_t kFlickerSeed = 0x464C4B52;   // the flicker's
 
 }  // namespace
 
 Lane::Lane(const Params &params, const Scenario &scenario)
     : par_(params), s_(scenario), tx_(params.ui_s, scenario.ppm),
       link_(params, tx_, scenario.victim_state, scenario.aggressor_state), dco_(params),
-      random_(scenario.seed), ring_random_(scenario.seed ^ kRingSeed), context_(new VerilatedContext),
+      random_(scenario.seed), ring_random_(scenario.seed ^ kRingSeed),
+      flicker_random_(scenario.seed ^ kFlickerSeed), context_(new VerilatedContext),
       top_(new Vrx_logic(context_.get())) {
     // offsets: the block run's, the stated spread (+/-spread, +/-spread/3) in a seeded order,
     // and a case's extra
@@ -139,7 +141,8 @@ void Lane::dco_cycle() {
     double drift = t_ck0 > drift_start_ ? drift_per_s_ * (t_ck0 - drift_start_) : 0.0;
     double vddo = t_ck0 > vddo_at_ ? vddo_mv_ : 0.0;
     period_ = dco_.period(f_codes_ * s_.dco_scale, drift, vddo);
-    const double walk = walk_off_ ? 0.0 : dco_.walk(period_, ring_random_);
+    const double flicker = walk_off_ ? 0.0 : dco_.flicker(period_, flicker_random_);
+    const double walk = walk_off_ ? 0.0 : dco_.walk(period_, ring_random_) + flicker;
     period_ += walk;
     const int prop_in_period = cells_set(prop_);
 
@@ -210,6 +213,7 @@ void Lane::dco_cycle() {
     if (record_) {
         record_->period_s.push_back(t_edge_ - t_ck0);
         record_->walk_s.push_back(walk);
+        record_->flicker_s.push_back(flicker);
         record_->prop_cells.push_back(static_cast<uint8_t>(prop_in_period));
     }
 }
@@ -283,7 +287,7 @@ void Lane::on_word() {
         for (int k = 0; k < 16; ++k) bert_.push((word >> k) & 1u);
     }
     if (tracing_ && words_ % static_cast<uint64_t>(trace_every_) == 0)
-        trace_.push_back({t_, state, band_, fine(), d0_phase_});
+        trace_.push_back({t_, state, band_, fine(), d0_phase_, bert_.errors, vote, prop_cells()});
 }
 
 // The residual input offset that calibration leaves, when cal first falls.

@@ -38,7 +38,8 @@ enum SeqState { kOffsetCal = 0, kFreqAcq = 1, kPhaseLock = 2, kTrained = 3, kSta
 // What the margin case keeps of each DCO cycle and data decision after training
 struct CycleRecord {
     std::vector<double> period_s;      // ring period, with a band hand-off's kick and the walk
-    std::vector<double> walk_s;        // the ring's random walk in it
+    std::vector<double> walk_s;        // the ring's random walk in it, the array's flicker included
+    std::vector<double> flicker_s;     // the array's flicker in it
     std::vector<uint8_t> prop_cells;   // proportional cells on during it
     std::vector<double> data_t_s;      // D0 then D180 instants, before random jitter
     std::vector<float> data_rj_s;      // the random jitter each one had
@@ -76,6 +77,9 @@ struct TracePoint {
     int band;
     int fine;
     double phase_s;
+    uint64_t errors;    // counted so far
+    int vote;
+    int prop_cells;
 };
 
 // DCO periods simulated by every lane of this process, for the rate printed
@@ -173,6 +177,7 @@ private:
     Dco dco_;
     Random random_;
     Random ring_random_;              // the ring's walk, apart so that c leaves the rest unchanged
+    Random flicker_random_;           // the array's flicker, apart as well
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrx_logic> top_;
 

@@ -24,7 +24,7 @@ namespace {
 const char *kUsage =
     "usage: cirlock_model PARAMS CASE [--option value ...]\n"
     "cases: lock, drift, phase-step, vddo-step, jtol-point, watchdog, stop-dco, train, follow, trace,\n"
-    "       superpose, decode, count-stream, margin\n"
+    "       superpose, decode, count-stream, margin, dco-noise\n"
     "options: --ppm --bits --label --seed --rj-ps --sj-uipp --sj-hz --drift --step-ps --mv\n"
     "         --settle-us --limit-us --state-file --csv --pairs --out --extra-offset-mv I:MV\n"
     "         --stuck I:V --dco-scale K --spread-mv MV --r R --c C --stream FILE\n"
@@ -98,7 +98,9 @@ void assumptions(const Params &p, const Scenario &s) {
     note(format("estimates: %.3g ps rms random jitter on each sampling instant, %.3g mV rms slicer noise,",
                 s.rj_s * 1e12, p.slicer_noise_v * 1e3) +
          format(" slicer offsets spread +/-%.3g mV, transmitter at %+.4g ppm,", s.spread_v * 1e3, s.ppm) +
-         format(" ring random walk c = %.3g s (%.3g ps rms a 16-bit word)", p.dco_rw_c_s, ring_word * 1e12));
+         format(" ring random walk c = %.3g s (%.3g ps rms a 16-bit word),", p.dco_rw_c_s, ring_word * 1e12) +
+         format(" the array's flicker %.3g /Hz at 1 MHz, slope %.3g, %.3g kHz to %.3g MHz", p.dco_flicker_rel[0],
+                p.dco_flicker_rel[1], Flicker::kLow * 1e-3, p.dco_flicker_rel[2] * 1e-6));
     figure("ring_jitter_ps_word", ring_word * 1e12);
 }
 
@@ -185,6 +187,52 @@ double drift_for_two_hand_offs(const Params &p, int band, int fine) {
     return up ? -total / (1.0 + total) : total;
 }
 
+// The drift case's trace (--csv): every word from 64 before each band hand-off to 512 after it,
+// and 64 words each side of every word that counted an error; a note for each hand-off with
+// its codes, the D0 phase's swing after it and the errors near it.
+void write_hand_offs(const std::vector<TracePoint> &trace, size_t from, const std::string &path, const Params &p) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "# Cirlock model drift trace, written by the model's drift case (" << p.corner
+        << "): words near each band hand-off and each error\n";
+    out << "word,time_us,band,fine,prop_cells,vote,phase_ps,errors\n";
+    std::vector<bool> keep(trace.size(), false);
+    auto mark = [&](size_t k, long before, long after) {
+        for (long j = static_cast<long>(k) - before; j <= static_cast<long>(k) + after; ++j)
+            if (j >= static_cast<long>(from) && j < static_cast<long>(trace.size())) keep[j] = true;
+    };
+    for (size_t k = from + 1; k < trace.size(); ++k) {
+        if (trace[k].band != trace[k - 1].band) {
+            mark(k, 64, 512);
+            double low = 1e9, high = -1e9, before_mean = 0.0;
+            int n_before = 0;
+            for (size_t j = k > from + 64 ? k - 64 : from; j < k; ++j, ++n_before) before_mean += trace[j].phase_s;
+            before_mean /= std::max(n_before, 1);
+            for (size_t j = k; j < std::min(trace.size(), k + 512); ++j) {
+                low = std::min(low, trace[j].phase_s);
+                high = std::max(high, trace[j].phase_s);
+            }
+            uint64_t e0 = trace[k > from + 64 ? k - 64 : from].errors;
+            uint64_t e1 = trace[std::min(trace.size() - 1, k + 512)].errors;
+            note(format("hand-off at %.2f us: band %.0f fine %.0f", trace[k].t * 1e6, trace[k - 1].band,
+                        trace[k - 1].fine) +
+                 format(" -> band %.0f fine %.0f,", trace[k].band, trace[k].fine) +
+                 format(" D0 phase %.1f ps before, %.1f to %.1f ps in the 512 words after,", before_mean * 1e12,
+                        low * 1e12, high * 1e12) +
+                 format(" %.0f errors from 64 words before to 512 after", static_cast<double>(e1 - e0)));
+        }
+        if (trace[k].errors != trace[k - 1].errors) mark(k, 64, 64);
+    }
+    char line[160];
+    for (size_t k = from; k < trace.size(); ++k) {
+        if (!keep[k]) continue;
+        const TracePoint &w = trace[k];
+        std::snprintf(line, sizeof line, "%zu,%.4f,%d,%d,%d,%d,%.2f,%llu\n", k - from, w.t * 1e6, w.band, w.fine,
+                      w.prop_cells, w.vote, w.phase_s * 1e12, static_cast<unsigned long long>(w.errors));
+        out << line;
+    }
+}
+
 int case_drift(const Params &p, const Options &o) {
     Scenario s = scenario_of(o);
     assumptions(p, s);
@@ -197,7 +245,11 @@ int case_drift(const Params &p, const Options &o) {
     note(format("drift from 0 to %+.3g %% of f over %.3g bits, from band %.0f fine %.0f", total * 100, bits,
                 lane.band(), lane.fine()));
     lane.set_drift(lane.time(), total / (bits * p.ui_s));
+    std::string csv = o.text("csv", "");
+    if (!csv.empty()) lane.trace(true, 1);
+    size_t from = lane.trace_points().size();
     count_bits(lane, bits, "drift");
+    if (!csv.empty()) write_hand_offs(lane.trace_points(), from, csv, p);
     figure("errors_drift", trained ? static_cast<double>(lane.bert().errors) : bits);
     figure("slips_drift", static_cast<double>(lane.slips()));
     figure("drift_bits", static_cast<double>(lane.bert().bits));
@@ -608,8 +660,8 @@ int case_margin(const Params &p, const Options &o) {
         while (t - tx.launch(j) - centre < -0.5 * bit) --j;
         return j;
     };
-    std::vector<double> phase(cycles), phase_rj(cycles), prop(cycles), fine(cycles), ring(cycles);
-    double prop_sum = 0.0, fine_sum = 0.0, ring_sum = 0.0;
+    std::vector<double> phase(cycles), phase_rj(cycles), prop(cycles), fine(cycles), ring(cycles), flick(cycles);
+    double prop_sum = 0.0, fine_sum = 0.0, ring_sum = 0.0, flick_sum = 0.0;
     for (size_t k = 0; k < cycles; ++k) {
         double t = rec.data_t_s[2 * k];
         phase[k] = t - tx.launch(nearest(t)) - centre;
@@ -620,6 +672,8 @@ int case_margin(const Params &p, const Options &o) {
         prop[k] = prop_sum;
         fine[k] = fine_sum;
         ring[k] = ring_sum;
+        flick[k] = flick_sum;
+        flick_sum += rec.flicker_s[k];
         double coded = rec.period_s[k] - rec.walk_s[k];
         double share = -coded * p.dco_prop_rel * rec.prop_cells[k];
         prop_sum += share;
@@ -632,12 +686,14 @@ int case_margin(const Params &p, const Options &o) {
     split_by_mean(prop, half, prop_fast, prop_slow);
     split_by_mean(fine, half, fine_fast, fine_slow);
     split_by_mean(ring, half, ring_fast, ring_slow);
+    std::vector<double> flick_fast, flick_slow;
+    split_by_mean(flick, half, flick_fast, flick_slow);
     size_t from = half, to = cycles - half;
     Spread total = spread_of(phase, from, to), with_rj = spread_of(phase_rj, from, to);
     for (size_t k = from; k < to; ++k) slow[k] = prop_slow[k] + fine_slow[k] + ring_slow[k];
     Spread slow_s = spread_of(slow, from, to);
     Spread bb = spread_of(prop_fast, from, to), ds = spread_of(fine_fast, from, to);
-    Spread rw = spread_of(ring_fast, from, to);
+    Spread rw = spread_of(ring_fast, from, to), fl = spread_of(flick_fast, from, to);
     double split_error = 0.0;
     for (size_t k = from; k < to; ++k) {
         double parts = prop_fast[k] + fine_fast[k] + ring_fast[k] + slow[k] - bb.mean - ds.mean - rw.mean -
@@ -658,6 +714,7 @@ int case_margin(const Params &p, const Options &o) {
     figure("wander_ds_pk_ps", ds.peak * 1e12);
     figure("ring_walk_rms_ps", rw.rms * 1e12);
     figure("ring_walk_pk_ps", rw.peak * 1e12);
+    figure("array_flicker_rms_ps", fl.rms * 1e12);
 
     // the walk as simulated: rms a period, and over each word's eight periods
     double period_sq = 0.0, word_sq = 0.0;
@@ -670,6 +727,13 @@ int case_margin(const Params &p, const Options &o) {
     }
     figure("ring_walk_period_rms_ps", std::sqrt(period_sq / static_cast<double>(cycles)) * 1e12);
     figure("ring_walk_word_rms_ps", std::sqrt(word_sq / static_cast<double>(words)) * 1e12);
+    double flick_word_sq = 0.0;
+    for (size_t w = 0; w < words; ++w) {
+        double sum = 0.0;
+        for (size_t k = 8 * w; k < 8 * w + 8; ++k) sum += rec.flicker_s[k];
+        flick_word_sq += sum * sum;
+    }
+    figure("array_flicker_word_rms_ps", std::sqrt(flick_word_sq / static_cast<double>(words)) * 1e12);
     figure("slow_rms_ps", slow_s.rms * 1e12);
     figure("slow_pk_ps", slow_s.peak * 1e12);
     figure("split_error_ps", split_error * 1e12);
@@ -754,6 +818,56 @@ int case_margin(const Params &p, const Options &o) {
     return 0;
 }
 
+// The DCO's noise generators alone at the nominal period (two bits): the array's flicker as
+// relative frequency, --bits / 2 periods from --seed. Prints the timing variance of the flicker
+// over windows of 8 periods (a word), 80 and 800, and with --out writes each word's mean of y,
+// one a line, for a spectrum.
+int case_dco_noise(const Params &p, const Options &o) {
+    const double period = 2.0 * p.ui_s;
+    const double periods = std::floor(o.number("bits", 2e6) / 2.0);
+    if (periods < 8000) throw std::runtime_error("dco-noise: --bits 16000 or more");
+    Dco dco(p);
+    Random random(static_cast<uint64_t>(o.number("seed", 1)) ^ 0x464C4B52);
+    std::string out_path = o.text("out", "");
+    std::ofstream out;
+    if (!out_path.empty()) {
+        out.open(out_path);
+        if (!out) throw std::runtime_error("cannot write " + out_path);
+        out << "# Cirlock model: the array's flicker as relative frequency, each word's mean of y (" << p.corner
+            << ", period " << period << " s, 8 periods a word)\n";
+    }
+    const int windows[3] = {8, 80, 800};
+    double sums[3] = {0, 0, 0}, sq[3] = {0, 0, 0}, count[3] = {0, 0, 0};
+    double word_y = 0.0;
+    char line[48];
+    for (long k = 0; k < static_cast<long>(periods); ++k) {
+        double x = dco.flicker(period, random);
+        word_y += -x / period / 8.0;
+        for (int w = 0; w < 3; ++w) {
+            sums[w] += x;
+            if ((k + 1) % windows[w] == 0) {
+                sq[w] += sums[w] * sums[w];
+                count[w] += 1;
+                sums[w] = 0.0;
+            }
+        }
+        if ((k + 1) % 8 == 0) {
+            if (out) {
+                std::snprintf(line, sizeof line, "%.6e\n", word_y);
+                out << line;
+            }
+            word_y = 0.0;
+        }
+    }
+    simulated_bits_total += 2.0 * periods;
+    figure("flicker_periods", periods);
+    figure("flicker_var_8_s2", sq[0] / count[0]);
+    figure("flicker_var_80_s2", sq[1] / count[1]);
+    figure("flicker_var_800_s2", sq[2] / count[2]);
+    figure("flicker_word_ps", std::sqrt(sq[0] / count[0]) * 1e12);
+    return 0;
+}
+
 int run_case(const std::string &which, const Params &p, const Options &o);
 
 }  // namespace
@@ -805,6 +919,7 @@ int run_case(const std::string &which, const Params &p, const Options &o) {
     if (which == "decode") return case_decode(p, o);
     if (which == "count-stream") return case_count_stream(p, o);
     if (which == "margin") return case_margin(p, o);
+    if (which == "dco-noise") return case_dco_noise(p, o);
     throw std::runtime_error("unknown case '" + which + "'");
 }
 

@@ -52,6 +52,7 @@ Params read_params(const std::string &path) {
         {"dco_kick_down_s", {nullptr, &p.dco_kick_down_s, 1, 1}},
         {"dco_kv_per_mv", {nullptr, &p.dco_kv_per_mv, 1, 1}},
         {"dco_rw_c_s", {nullptr, &p.dco_rw_c_s, 1, 1}},
+        {"dco_flicker_rel", {&p.dco_flicker_rel, nullptr, 3, 3}},
         {"clock_path_s", {nullptr, &p.clock_path_s, 1, 1}},
         {"phase_err_s", {&p.phase_err_s, nullptr, 4, 4}},
         {"slicer_noise_v", {nullptr, &p.slicer_noise_v, 1, 1}},
@@ -125,6 +126,8 @@ Params read_params(const std::string &path) {
     const std::map<std::string, std::string> hints = {
         {"dco_kick_down_s", " (the band hand-off's kick down; dco_kick_s is the kick up only)"},
         {"dco_rw_c_s", " (the ring's random-walk constant in s; 0 turns it off and must be given)"},
+        {"dco_flicker_rel", " (the array's flicker below the ring-noise run's span: density at 1 MHz in 1/Hz, slope,"
+                            " top of its band in Hz; a density of 0 turns it off and must be given)"},
     };
     for (const auto &entry : records)
         if (!seen[entry.first]) {
@@ -147,5 +150,13 @@ Params read_params(const std::string &path) {
     // A constant above 1e-12 s (126 ps rms a word) is a unit slip, not a ring.
     if (p.dco_rw_c_s > 1e-12)
         reject(path, 0, "dco_rw_c_s is above 1e-12 s: not a ring's random-walk constant in seconds");
+    // The flicker: a density above 1e-9 /Hz at 1 MHz (30 ns rms a word) is a unit slip.
+    const double f1 = p.dco_flicker_rel[0], alpha = p.dco_flicker_rel[1], top = p.dco_flicker_rel[2];
+    if (f1 < 0 || f1 > 1e-9)
+        reject(path, 0, "dco_flicker_rel: the density at 1 MHz must be 0 to 1e-9 /Hz (relative frequency)");
+    if (f1 > 0 && !(alpha >= 0.5 && alpha <= 2.0))
+        reject(path, 0, "dco_flicker_rel: the slope must be 0.5 to 2");
+    if (f1 > 0 && !(top >= 1e4 && top <= 1e9))
+        reject(path, 0, "dco_flicker_rel: the top of the band must be 1e4 to 1e9 Hz");
     return p;
 }

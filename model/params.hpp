@@ -19,6 +19,8 @@ struct Params {
     double dco_kick_down_s = 0;            // a band step down
     double dco_kv_per_mv = 0;
     double dco_rw_c_s = 0;                 // ring's random walk: timing error variance c tau after tau
+    std::vector<double> dco_flicker_rel;   // 3: the array's flicker as relative frequency noise:
+                                           // density at 1 MHz (1/Hz), slope, top of its band (Hz)
     double clock_path_s = 0;
     std::vector<double> phase_err_s;       // 4: D0, E90, D180, E270
     double slicer_noise_v = 0;

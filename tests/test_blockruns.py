@@ -604,7 +604,9 @@ def fake_ring(folder, header, cells, law):
             "fom_db": -145.0, "l_df_dbc": -88.0, "power_w": 9e-4, "c_se_s": 5e-16,
             "c_isf_s": 2.8e-15, "c_cyclo_s": 2.6e-15, "c_isf_array_s": 2.3e-15,
             "flicker_ring_s2": 0.0, "flicker_array_s2": 1.3e-23, "periods": 400, "cpu_s": 190.0,
-            "core_fom_db": -160.0, "core_power_w": 2.3e-4}
+            "core_fom_db": -160.0, "core_power_w": 2.3e-4, "f_array": 5e-22, "a_array": 0.9,
+            "h_vring_mean": -4e3, "floor_hz": 7.35e6, "s_array_word": 5e-22, "s_array": 4e-22,
+            "walk_s": (3e-15 * 16e-9 + 1.3e-23) ** 0.5}
 
 
 def test_measure_ring_noise_only_when_asked():
@@ -632,12 +634,15 @@ def test_measure_ring_noise_only_when_asked():
                     Path(folder) / "model", "h.spice", "c.sp", "tt_027C_1v80",
                     functools.partial(blockruns.measure_all, ring_noise=True)))
         assert asked == [1e-4], asked
-        assert "dco_rw_c_s" not in lane
+        assert "dco_rw_c_s" not in lane and "dco_flicker_rel" not in lane
         checks.close(model["dco_rw_c_s"][0], 3e-15, 1e-27, "dco_rw_c_s in the record")
+        assert np.allclose(model["dco_flicker_rel"], [5e-22 * 16e6, 0.9, 7.35e6]), model["dco_flicker_rel"]
         figures = {line.split(" = ")[0]: float(line.split(" = ")[1])
                    for line in printed.getvalue().splitlines() if " = " in line}
         checks.close(figures["ring_jitter_ps_word"], (3e-15 * 16e-9) ** 0.5 * 1e12, 1e-4,
                      "ring_jitter_ps_word printed")
+        checks.close(figures["dco_walk_ps_word"], (3e-15 * 16e-9 + 1.3e-23) ** 0.5 * 1e12, 1e-4,
+                     "dco_walk_ps_word printed")
         checks.close(figures["ring_fom_db"], -145.0, 1e-9, "ring_fom_db printed")
         assert figures["blockruns_ring_noise_cpu_s"] == 190.0, figures
         checks.close(figures["blockruns_cpu_s"], 2 * (100 + 30 + 60 + 10 + 20 + 17 + 19 + 15) + 190

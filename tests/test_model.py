@@ -254,6 +254,99 @@ class RingWalk(unittest.TestCase):
                 self.assertIn(why, result.stderr, record)
 
 
+def flicker_params(folder, record):
+    """The first cut with its flicker record replaced (None: left out)."""
+    lines = [line for line in FIRSTCUT.read_text().splitlines() if not line.startswith("dco_flicker_rel")]
+    path = Path(folder) / "flicker.txt"
+    path.write_text("\n".join(lines + ([record] if record else [])) + "\n")
+    return path
+
+
+def flicker_var(f1, alpha, tau, f_lo, f_hi, points=20000):
+    """Timing variance over tau of relative frequency noise f1 (1 MHz / f)^alpha from f_lo to f_hi."""
+    import numpy as np
+    f = np.exp(np.linspace(np.log(f_lo), np.log(f_hi), points))
+    g = f1 * (1e6 / f) ** alpha * (np.sin(np.pi * f * tau) / (np.pi * f)) ** 2
+    return float(np.trapezoid(g * f, np.log(f)))
+
+
+class ArrayFlicker(unittest.TestCase):
+    """The array's flicker: relative frequency noise of density F (1 MHz / f)^alpha from 1 kHz to
+    the record's top."""
+
+    def noise(self, record, bits=4e6, seed=1):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "y.txt"
+            result = run(flicker_params(folder, record), "dco-noise", "--bits", bits, "--seed", seed, "--out", out)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            import numpy as np
+            return figures(result.stdout), np.loadtxt(out)
+
+    def test_spectrum_known_answer(self):
+        """Word means of y, 2^20 words (16.8 ms) in 64 records: the averaged periodogram reads
+        F (1 MHz / f)^alpha within 15 % at 10 kHz, 100 kHz and 1 MHz; the timing variance over
+        800 periods (1.6 us) is 1.0 to 1.4 times the hard band's (the terms' soft edges)."""
+        import numpy as np
+        f1, alpha, top = 4e-14, 0.9, 7.35e6
+        got, y = self.noise(f"dco_flicker_rel {f1} {alpha} {top}", bits=2 * 8 * 2 ** 20)
+        word = 16e-9
+        seg = 2 ** 14
+        w = np.hanning(seg)
+        spectra = [np.abs(np.fft.rfft(y[k:k + seg] * w)) ** 2 * 2 * word / np.sum(w * w)
+                   for k in range(0, len(y) - seg + 1, seg)]
+        f = np.fft.rfftfreq(seg, word)
+        s = np.mean(spectra, axis=0)
+        for at in (1e4, 1e5, 1e6):
+            m = (f > at / 1.25) & (f < at * 1.25)
+            ratio = np.mean(s[m]) / np.mean(f1 * (1e6 / f[m]) ** alpha)
+            # a word's mean is sinc-shaped: 0.96 at 1 MHz
+            ratio /= np.mean(np.sinc(f[m] * word) ** 2)
+            self.assertAlmostEqual(ratio, 1.0, delta=0.15, msg=f"{at:g} Hz")
+        want = flicker_var(f1, alpha, 1.6e-6, 1e3, top)
+        self.assertGreater(got["flicker_var_800_s2"] / want, 1.0)
+        self.assertLess(got["flicker_var_800_s2"] / want, 1.4)
+
+    def test_factor_of_two(self):
+        """Twice the density gives twice the variance, same seed."""
+        one, _ = self.noise("dco_flicker_rel 4e-14 1.0 7e6", bits=1e6)
+        two, _ = self.noise("dco_flicker_rel 8e-14 1.0 7e6", bits=1e6)
+        for name in ("flicker_var_8_s2", "flicker_var_800_s2"):
+            self.assertAlmostEqual(two[name] / one[name], 2.0, delta=1e-4, msg=name)
+
+    def test_zero_turns_it_off(self):
+        got, y = self.noise("dco_flicker_rel 0 1 0", bits=1e5)
+        self.assertEqual(got["flicker_var_8_s2"], 0.0)
+        self.assertFalse(y.any())
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(flicker_params(folder, "dco_flicker_rel 0 1 0"), "margin", "--bits", "1e5",
+                         "--scan-samples", "1000")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures(result.stdout)["array_flicker_word_rms_ps"], 0.0)
+
+    def test_in_the_margin_case(self):
+        """The margin case's edges carry it: its word rms as dco-noise gives it."""
+        record = "dco_flicker_rel 2e-13 1.0 7e6"
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(flicker_params(folder, record), "margin", "--bits", "4e5", "--scan-samples", "1000")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        got = figures(result.stdout)
+        alone, _ = self.noise(record, bits=4e6)
+        self.assertAlmostEqual(got["array_flicker_word_rms_ps"] / alone["flicker_word_ps"], 1.0, delta=0.2)
+
+    def test_missing_or_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for record, why in ((None, "record dco_flicker_rel is missing"),
+                                ("dco_flicker_rel 4e-14 1.0", "dco_flicker_rel has 2 values"),
+                                ("dco_flicker_rel 4e-14 x 7e6", "not a number"),
+                                ("dco_flicker_rel -4e-14 1.0 7e6", "must be 0 to 1e-9"),
+                                ("dco_flicker_rel 4e-4 1.0 7e6", "must be 0 to 1e-9"),
+                                ("dco_flicker_rel 4e-14 3.0 7e6", "slope"),
+                                ("dco_flicker_rel 4e-14 1.0 10", "top of the band")):
+                result = run(flicker_params(folder, record), "decode", "--r", 0, "--c", 0)
+                self.assertNotEqual(result.returncode, 0, record)
+                self.assertIn(why, result.stderr, record)
+
+
 class Superposition(unittest.TestCase):
     def test_against_hand_sum(self):
         victim = [0.0, 0.02, 0.10, 0.06, 0.01, 0.0]

@@ -45,11 +45,12 @@ def follow(folder, first_bit, *more, params=None):
 def test_lane_params_without_ring_walk():
     with tempfile.TemporaryDirectory() as folder:
         path = lane.without_ring_walk(FIRSTCUT, folder)
-        given = [line for line in FIRSTCUT.read_text().splitlines() if not line.startswith("dco_rw_c_s")]
+        noise = ("dco_rw_c_s", "dco_flicker_rel")
+        given = [line for line in FIRSTCUT.read_text().splitlines() if not line.startswith(noise)]
         kept = [line for line in path.read_text().splitlines() if not line.startswith("#")]
         assert "dco_rw_c_s 2.6e-15" in FIRSTCUT.read_text().splitlines(), "the first cut's walk is 2.6e-15 s"
-        walk = [line for line in kept if line.startswith("dco_rw_c_s")]
-        assert walk == ["dco_rw_c_s 0"], walk
+        walk = [line for line in kept if line.startswith(noise)]
+        assert walk == ["dco_rw_c_s 0", "dco_flicker_rel 0 1 0"], walk
         assert [line for line in kept if line not in walk] == [x for x in given if not x.startswith("#")]
         done = model(folder, "train", "--state-file", "state.txt", params=path)
         assert done.returncode == 0, done.stderr

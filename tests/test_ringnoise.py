@@ -81,6 +81,86 @@ def test_white_samples_refuse_nonsense():
     checks.raises(ValueError, ringnoise.white_samples, rng, 1, 2e-11, 1e-22)
 
 
+# the array's source synthesised from its measured density
+
+def mirror_like(f):
+    """A density like the array's (A/rtHz): a white floor, flicker of slope 0.9 and a pole at
+    150 MHz."""
+    s = (4e-22 + 1.6e-21 * (1e6 / f) ** 0.9) / (1 + (f / 1.5e8) ** 2)
+    return np.sqrt(s)
+
+
+def measured_back(samples, dt, seg):
+    """Averaged periodogram (A^2/Hz, one-sided) of records of seg samples, Hann window."""
+    w = np.hanning(seg)
+    spectra = [np.abs(np.fft.rfft(x[:seg] * w)) ** 2 * 2 * dt / np.sum(w * w) for x in samples]
+    return np.fft.rfftfreq(seg, dt), np.mean(spectra, axis=0)
+
+
+def test_coloured_samples_read_back_their_density():
+    """Records of the block run's size (3600 samples of 40 ps): the periodogram of 400 seeded
+    records reads the coloured density within 12 % in each band from the floor up to 2 GHz, and
+    the white floor below it; a density doubled reads twice."""
+    freq = np.logspace(5, 10, 26)
+    dens = mirror_like(freq)
+    dt, n, floor = 40e-12, 3600, 1 / 136e-9
+    rng = np.random.default_rng(41)
+    runs = [ringnoise.coloured_samples(rng, n, dt, freq, dens, floor, 9e-22) for _ in range(400)]
+    f, got = measured_back(runs, dt, n)
+    want = ringnoise.shaped_density(f, freq, dens, floor, 9e-22)
+    for lo, hi in ((1.4e7, 4e7), (4e7, 1.2e8), (1.2e8, 4e8), (4e8, 2e9)):
+        m = (f >= lo) & (f < hi)
+        checks.close(np.mean(got[m]) / np.mean(want[m]), 1.0, 0.12, f"{lo / 1e6:g}-{hi / 1e6:g} MHz")
+    # the flicker's rise: 14-40 MHz over 0.4-2 GHz, as the table says
+    a = (f >= 1.4e7) & (f < 4e7)
+    b = (f >= 4e8) & (f < 2e9)
+    checks.close((np.mean(got[a]) / np.mean(got[b])) / (np.mean(want[a]) / np.mean(want[b])), 1.0,
+                 0.15, "the shape")
+    doubled = [ringnoise.coloured_samples(rng, n, dt, freq, dens * math.sqrt(2), floor, 9e-22)
+               for _ in range(400)]
+    _, got2 = measured_back(doubled, dt, n)
+    m = (f >= 1.4e7) & (f < 2e9)
+    assert np.mean(got2[m]) / np.mean(want[m]) > 1.7, np.mean(got2[m]) / np.mean(want[m])
+
+
+def test_coloured_samples_flat_is_white():
+    """A flat density gives samples of variance S / (2 dt), as white_samples."""
+    freq = np.logspace(5, 10, 11)
+    rng = np.random.default_rng(42)
+    x = np.concatenate([ringnoise.coloured_samples(rng, 3600, 40e-12, freq,
+                                                   np.full_like(freq, 3e-11), 1e6, 9e-22)
+                        for _ in range(200)])
+    checks.close(np.var(x) / (9e-22 / 80e-12), 1.0, 0.03, "variance over S/(2 dt)")
+
+
+def test_coloured_samples_garbled_density_fails():
+    rng = np.random.default_rng(1)
+    freq = np.logspace(5, 10, 11)
+    good = mirror_like(freq)
+    bad = good.copy()
+    bad[3] = np.nan
+    for f, d in ((freq, bad), (freq, -good), (freq[::-1], good), (freq[:3], good[:3]),
+                 (freq, good[:-1]), (np.zeros_like(freq), good)):
+        checks.raises(ValueError, ringnoise.coloured_samples, rng, 100, 40e-12, f, d, 1e6, 1e-22)
+    checks.raises(ValueError, ringnoise.coloured_samples, rng, 100, 0.0, freq, good, 1e6, 1e-22)
+    checks.raises(ValueError, ringnoise.coloured_samples, rng, 100, 40e-12, freq, good, 1e6,
+                  float("nan"))
+
+
+def test_word_density():
+    """A flat density is its own word density; flicker above the floor raises it, a pole lowers
+    it, and doubling the table doubles it."""
+    freq = np.logspace(5, 10, 26)
+    flat = np.full_like(freq, 2e-11)
+    checks.close(ringnoise.word_density(freq, flat, 7e6, 4e-22) / 4e-22, 1.0, 0.01, "flat")
+    dens = mirror_like(freq)
+    s = ringnoise.word_density(freq, dens, 7.35e6, 4e-22)
+    s2 = ringnoise.word_density(freq, dens * math.sqrt(2), 7.35e6, 8e-22)
+    checks.close(s2 / s, 2.0, 1e-6, "doubled")
+    # white 4e-22 below 150 MHz, flicker 1.6e-21 (1 MHz / f)^0.9 on it: between the two
+    assert 4e-22 < s < 4e-22 + 1.6e-21 * (1 / 7.35) ** 0.9, s
+
+
 def test_pwl_text():
     text = ringnoise.pwl_text([1e-6, -2e-6], 2e-11)
     assert text == "0.00000e+00 1.00000e-06 2.00000e-11 -2.00000e-06", text
@@ -274,19 +354,31 @@ def summary_inputs(c_isf):
     hv = np.full(phases, -4e3)
     s_array = 2 * c_isf / 16e6
     dens = {kind: (np.zeros(phases), np.zeros(phases), np.ones(phases)) for kind in "np"}
-    return (np.zeros(phases), hv), dens, (s_array, 5e-22, 0.9)
+    freq = np.logspace(5, 10, 26)
+    shape = (freq, np.full_like(freq, math.sqrt(s_array)), 1 / 136e-9)
+    return (np.zeros(phases), hv), dens, (s_array, 5e-22, 0.9), shape
 
 
 def test_summary_agrees_and_prints_its_figures():
     c = 3e-15
     edges, reference = walk_runs(c, 4, 68, seed=31, drift=0.4e-12, tau_c=0.6e-9)
-    sens, dens, array = summary_inputs(c)
-    out = ringnoise.summary(edges, reference, 64, T, 9e-4, sens, dens, array)
+    sens, dens, array, shape = summary_inputs(c)
+    out = ringnoise.summary(edges, reference, 64, T, 9e-4, sens, dens, array, shape)
     checks.close(out["c_s"] / c, 1.0, 0.5, "c of the synthetic runs")
-    checks.close(out["c_isf_s"], c, 1e-27, "the estimate")
-    checks.close(out["c_isf_array_s"], c, 1e-27, "all of it the array's")
+    # a flat table's word density is its density to 0.05 % (the integral stops at the PWL's
+    # 12.5 GHz)
+    checks.close(out["c_isf_s"] / c, 1.0, 1e-3, "the estimate")
+    checks.close(out["c_isf_array_s"], out["c_isf_s"], 1e-27, "all of it the array's")
     checks.close(out["word_jitter_s"], math.sqrt(out["c_s"] * 16e-9), 1e-20, "word jitter")
     assert out["flicker_array_s2"] > 0 and out["flicker_ring_s2"] == 0.0
+    # the flicker below the runs' span alone: 5e-22 A^2/Hz at 1 MHz, slope 0.9, h = -4e3 s/C,
+    # from 1 MHz to 1 / 136 ns
+    want = ringnoise.flicker_sigma2(5e-22, 0.9, -4e3, 16e-9, 1e6, 1 / 136e-9)
+    checks.close(out["flicker_array_s2"] / want, 1.0, 1e-9, "the array's flicker below the span")
+    checks.close(out["walk_s"], math.sqrt(out["c_s"] * 16e-9 + want), 1e-20, "the combined walk")
+    f_rel, alpha, top = ringnoise.flicker_record(out)
+    checks.close(f_rel, 5e-22 * 16e6, 1e-30, "flicker as relative frequency, F h^2")
+    assert alpha == 0.9 and top == 1 / 136e-9
 
 
 def test_summary_fails_when_the_estimate_disagrees():
@@ -294,9 +386,9 @@ def test_summary_fails_when_the_estimate_disagrees():
     c = 3e-15
     edges, reference = walk_runs(c, 4, 68, seed=32)
     for wrong in (c / 3, 3 * c):
-        sens, dens, array = summary_inputs(wrong)
+        sens, dens, array, shape = summary_inputs(wrong)
         checks.raises(ringnoise.RingNoiseError, ringnoise.summary, edges, reference, 64, T, 9e-4,
-                      sens, dens, array)
+                      sens, dens, array, shape)
 
 
 # the devices and decks
@@ -431,12 +523,14 @@ def test_figures_printed():
             "fom_db": -150.0, "l_df_dbc": -90.0, "power_w": 1e-3, "c_se_s": 2.5e-16,
             "c_isf_s": 2.4e-15, "c_cyclo_s": 2.2e-15, "c_isf_array_s": 1.8e-15,
             "flicker_ring_s2": 0.0, "flicker_array_s2": 1e-23, "periods": 160,
-            "core_fom_db": -160.0, "core_power_w": 2.3e-4}
+            "core_fom_db": -160.0, "core_power_w": 2.3e-4, "s_array_word": 5e-22,
+            "s_array": 4e-22, "walk_s": math.sqrt(2.5e-15 * 16e-9 + 1e-23)}
     got = dict(ringnoise.figures(ring))
     checks.close(got["ring_jitter_ps_word"], 6.3246, 1e-3, "ring_jitter_ps_word")
     checks.close(got["ring_c_over_isf"], 2.5 / 2.4, 1e-12, "c over the ISF estimate")
     checks.close(got["ring_array_share_pct"], 75.0, 1e-9, "the array's share")
     checks.close(got["array_flicker_ps_word"], math.sqrt(10.0), 1e-9, "the array's flicker")
+    checks.close(got["dco_walk_ps_word"], math.sqrt(40.0 + 10.0), 1e-9, "the combined walk")
     assert got["ring_flicker_ps_word"] == 0.0
 
 

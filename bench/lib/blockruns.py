@@ -1070,7 +1070,8 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
     """Every block run at the corner; returns the record for the parameter file and the notes.
     At most three ngspice at a time (SLOTS); the DCO law first, as the clock, aperture and
     hand-off runs wait for it. Each run's CPU is printed as it ends. ring_noise: the ring's
-    random-walk constant as well (dco_rw_c_s; bench model's, the lane bench has no use for it)."""
+    random-walk constant and the array's flicker below the noisy runs' span as well (dco_rw_c_s
+    and dco_flicker_rel; bench model's, the lane bench has no use for them)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = Path(header).resolve(), Path(cells).resolve()
@@ -1146,6 +1147,7 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
             "kick": kick, "kick_down": kick_down, "aperture": aperture}
     if ring is not None:
         record["dco_rw_c_s"] = ring["c_s"]
+        record["dco_flicker_rel"] = ringnoise.flicker_record(ring)
         runs["ring_noise"] = ring
         notes["ring"] = ring
     notes.update(period_s=period, duty_s=clock["duty_s"], edge_10_90_s=clock["edge_10_90_s"],

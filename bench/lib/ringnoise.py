@@ -10,9 +10,11 @@ timing error of the ring's edges after tau seconds has the variance c * tau. One
 2. densities: `.noise` of every ring device on o0 at each of the 16 biases, the N devices'
    drain current and the P devices' apart, and of the array at the lock code with vring held
    (its output current into vring); each fitted as a white floor plus flicker;
-3. noisy runs: the reference deck with seeded PWL current sources, white at the thermal
-   densities averaged over the period: one N and one P source on each of the four ring nodes and
-   the array's on vring; several runs side by side;
+3. noisy runs: the reference deck with seeded PWL current sources: one N and one P source on
+   each of the four ring nodes, white at the thermal densities averaged over the period, and the
+   array's on vring, synthesised from the array's own `.noise` density (its shape up to the
+   PWL's bandwidth) from the run's span up and at its white floor below; several runs side by
+   side;
 4. the fit: sigma^2(m) of the edge-time error (noisy less reference, the runs' common drift
    taken out) over m = 1 .. LAGS periods, weighted least squares of sigma^2 = s0 + c m T;
 5. the impulse-sensitivity check, one run: charge injected at 16 points of the period on o0 and
@@ -20,10 +22,12 @@ timing error of the ring's edges after tau seconds has the variance c * tau. One
    and from the densities at each bias (the cyclostationary estimate), and the flicker's share
    over a word from the sensitivities' means.
 
-Flicker is not in the noisy runs: c is the white part, a random walk. The ring devices' flicker
-reaches the phase only through the mean of o0's sensitivity, which is small; the array's is
-frequency noise. Step 5 prints what both add over a 16 ns word above FLICKER_FROM_HZ (the loop
-tracks what is slower) beside c.
+The ring devices' flicker is not in the noisy runs: it reaches the phase only through the mean
+of o0's sensitivity, which is small. The array's flicker above 1 / run_span is in them, and so in
+c; below it a run cannot hold it, and step 5 prints what it adds over a 16 ns word from
+FLICKER_FROM_HZ (the loop tracks what is slower) up to 1 / run_span, and the whole walk over a
+word, sqrt(c * 16 ns + that flicker^2). The model takes the array's fitted flicker below
+1 / run_span as frequency noise (`flicker_record`).
 """
 import math
 import sys
@@ -89,6 +93,61 @@ def white_samples(rng, n, dt, density):
     if not density >= 0 or not dt > 0 or n < 2:
         raise ValueError("white_samples: a density >= 0, a step > 0 and two samples or more")
     return rng.normal(0.0, math.sqrt(density / (2.0 * dt)), n)
+
+
+def density_table(freq, density):
+    """(f, S) of a .noise output: frequencies rising and above 0, densities (A/rtHz) finite and
+    above 0, four points or more; returns S in A^2/Hz."""
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    if (freq.ndim != 1 or freq.shape != density.shape or len(freq) < 4
+            or not np.all(np.isfinite(freq)) or not np.all(np.isfinite(density))
+            or np.any(freq <= 0) or np.any(np.diff(freq) <= 0) or np.any(density <= 0)):
+        raise ValueError("density_table: a density needs four points or more, frequencies "
+                         "rising and above 0, values finite and above 0")
+    return freq, density ** 2
+
+
+def shaped_density(f, freq, density, floor_hz, white):
+    """One-sided density (A^2/Hz) at the frequencies f: the .noise density (freq, A/rtHz)
+    interpolated in log-log and held beyond its ends, from floor_hz up; `white` (A^2/Hz) below."""
+    freq, s = density_table(freq, density)
+    f = np.asarray(f, float)
+    out = np.exp(np.interp(np.log(np.maximum(f, freq[0])), np.log(freq), np.log(s)))
+    return np.where(f >= floor_hz, out, white)
+
+
+def coloured_samples(rng, n, dt, freq, density, floor_hz, white):
+    """n samples of a seeded current of the one-sided density shaped_density (A^2/Hz) as a PWL
+    of step dt. Synthesised in frequency over m >= 4 n samples, of which the first n are kept:
+    bin k at k / (m dt) gets a complex amplitude of mean square S m / (2 dt) (real at 0 and m/2),
+    the rfft of white samples of variance S / (2 dt) (white_samples); the PWL adds sinc^4(f dt)
+    as it does to white samples. The bins below floor_hz, which a run of n dt cannot tell from
+    a frequency offset, get the white floor."""
+    if not dt > 0 or n < 2 or not white >= 0:
+        raise ValueError("coloured_samples: a step > 0, two samples or more and a white floor "
+                         ">= 0")
+    m = 1 << int(math.ceil(math.log2(4 * n)))
+    f = np.arange(m // 2 + 1) / (m * dt)
+    s = shaped_density(f, freq, density, floor_hz, white)
+    scale = np.sqrt(s * m / (2 * dt))
+    spectrum = scale * (rng.normal(size=len(f)) + 1j * rng.normal(size=len(f))) / math.sqrt(2)
+    spectrum[0] = scale[0] * rng.normal()
+    spectrum[-1] = scale[-1] * rng.normal()
+    return np.fft.irfft(spectrum, m)[:n]
+
+
+def word_density(freq, density, floor_hz, white, tau=None, f_top=None, points=4000):
+    """The white density (A^2/Hz) that gives the same timing variance over tau (WORD) through a
+    flat sensitivity as shaped_density does: (2 / tau) times the integral of
+    S(f) |sin(pi f tau) / (pi f)|^2 from 0 to f_top (the PWL's 0.5 / NOISE_DT); a flat density
+    gives itself."""
+    tau = WORD if tau is None else tau
+    f_top = 0.5 / NOISE_DT if f_top is None else f_top
+    f = np.exp(np.linspace(math.log(1e3), math.log(f_top), points))
+    g = shaped_density(f, freq, density, floor_hz, white) * (np.sin(np.pi * f * tau) /
+                                                             (np.pi * f)) ** 2
+    low = white * tau ** 2 * 1e3          # below 1 kHz, where the transfer is tau^2
+    return float(2 / tau * (np.trapezoid(g * f, np.log(f)) + low))
 
 
 def pwl_text(samples, dt):
@@ -548,7 +607,8 @@ def ring_noise(folder, header, cells, dco_text, lock, slots=None, runs=RUNS, run
         _, sub = run("array_noise", array_noise_deck(header, cells, lock["band"], lock["code"],
                                                      vring0, lock["levels"]), need=("result_ok",))
         data = np.loadtxt(sub / "dens_array.txt")
-        return white_flicker(data[:, 0], data[:, 1], ARRAY_BAND)
+        density_table(data[:, 0], data[:, 1])
+        return white_flicker(data[:, 0], data[:, 1], ARRAY_BAND) + (data[:, 0], data[:, 1])
 
     def injected():
         times, charges, on_o0, on_node, on_vring = injection_schedule(ref_edges, period, INJECT_Q)
@@ -568,25 +628,30 @@ def ring_noise(folder, header, cells, dco_text, lock, slots=None, runs=RUNS, run
         dens_f = pool.submit(densities)
         arr_f = pool.submit(array_density)
         inj_f = pool.submit(injected)
-        dens, (s_array, f_array, a_array) = dens_f.result(), arr_f.result()
+        dens, (s_array, f_array, a_array, arr_freq, arr_dens) = dens_f.result(), arr_f.result()
+        floor_hz = 1 / run_span
         s_n, s_p = float(np.mean(dens["n"][0])), float(np.mean(dens["p"][0]))
         say(f"densities: N {math.sqrt(s_n) * 1e12:.3f} pA/rtHz, P {math.sqrt(s_p) * 1e12:.3f}"
-            f" pA/rtHz a node (period mean), array {math.sqrt(s_array) * 1e12:.3f} pA/rtHz")
+            f" pA/rtHz a node (period mean), array {math.sqrt(s_array) * 1e12:.3f} pA/rtHz "
+            f"white, its measured shape injected from {floor_hz / 1e6:.2f} MHz up")
 
         def noisy(r):
             tstop = START + run_span + period
             n = int(math.ceil(tstop / NOISE_DT)) + 2
             rng = np.random.default_rng(SEED + r)
 
-            def source(name, plus, minus, density):
-                samples = white_samples(rng, n, NOISE_DT, density)
+            def source(name, plus, minus, samples):
                 return f"{name} {plus} {minus} pwl({pwl_text(samples, NOISE_DT)})"
             # N devices from the node to vss, P devices from vring to the node
             lines = []
             for node in ("o0", "o90", "o180", "o270"):
-                lines += [source(f"inn_{node}", "vss", node, s_n),
-                          source(f"inp_{node}", "vring", node, s_p)]
-            lines.append(source("inarr", "vss", "vring", s_array))
+                lines += [source(f"inn_{node}", "vss", node,
+                                 white_samples(rng, n, NOISE_DT, s_n)),
+                          source(f"inp_{node}", "vring", node,
+                                 white_samples(rng, n, NOISE_DT, s_p))]
+            lines.append(source("inarr", "vss", "vring",
+                                coloured_samples(rng, n, NOISE_DT, arr_freq, arr_dens, floor_hz,
+                                                 s_array)))
             name = f"noisy_{r}"
             d, _ = run(name, ring_deck(f"DCO ring with seeded noise, seed {SEED + r}", header,
                                        cells, deck_file(name, lines), vring0, tstop, SAVES[:2]),
@@ -600,7 +665,7 @@ def ring_noise(folder, header, cells, dco_text, lock, slots=None, runs=RUNS, run
         edges = [f.result() for f in noisy_f]
 
     out = summary(edges, ref_edges, lags, period, power, (h_node, h_vring), dens,
-                  (s_array, f_array, a_array))
+                  (s_array, f_array, a_array), (arr_freq, arr_dens, floor_hz))
     # the ring devices' share against the ring's own power, as published rings are quoted
     core_power = float(lock["i_a"]) * vdd
     out.update(h_asym=h_asym, runs=runs, cpu_s=run.cpu, core_power_w=core_power,
@@ -609,20 +674,24 @@ def ring_noise(folder, header, cells, dco_text, lock, slots=None, runs=RUNS, run
     return out
 
 
-def summary(edges, ref_edges, lags, period, power, sens, dens, array):
+def summary(edges, ref_edges, lags, period, power, sens, dens, array, shape):
     """Steps 4 and 5 from the runs' results: the noisy runs' edges and the reference's, the
     sensitivities (h on o0, h on vring, PHASES each), the devices' densities ({n, p}: white,
-    flicker at 1 MHz, slope; PHASES each) and the array's (white, flicker, slope). A c that the
-    impulse-sensitivity estimate from the same densities misses by more than ISF_AGREE fails."""
+    flicker at 1 MHz, slope; PHASES each), the array's fit (white, flicker, slope) and what was
+    injected for it (the .noise table's frequencies and A/rtHz, and the floor in Hz below which
+    the white fit stood for it). A c that the impulse-sensitivity estimate from the same
+    densities (the array's as word_density) misses by more than ISF_AGREE fails."""
     h_node, h_vring = (np.asarray(x, float) for x in sens)
     s_array, f_array, a_array = array
+    arr_freq, arr_dens, floor_hz = shape
+    s_word = word_density(arr_freq, arr_dens, floor_hz, s_array)
     s_n, s_p = float(np.mean(dens["n"][0])), float(np.mean(dens["p"][0]))
     var, periods = accumulated(edges, ref_edges, lags)
     c, s0 = fit_random_walk(var, period, periods, periods / len(edges))
     c_se = jackknife(edges, ref_edges, lags, period)
-    c_isf = c_from_isf(h_node, h_vring, s_n, s_p, s_array)
-    c_isf_array = c_from_isf(h_node, h_vring, 0.0, 0.0, s_array)
-    c_cyclo = c_from_isf(h_node, h_vring, dens["n"][0], dens["p"][0], s_array)
+    c_isf = c_from_isf(h_node, h_vring, s_n, s_p, s_word)
+    c_isf_array = c_from_isf(h_node, h_vring, 0.0, 0.0, s_word)
+    c_cyclo = c_from_isf(h_node, h_vring, dens["n"][0], dens["p"][0], s_word)
     say(f"c {c:.4g} s (standard error {c_se / c * 100:.0f} %), impulse-sensitivity estimate "
         f"{c_isf:.4g} s")
     if not 1 / ISF_AGREE <= c / c_isf <= ISF_AGREE:
@@ -635,7 +704,7 @@ def summary(edges, ref_edges, lags, period, power, sens, dens, array):
                        float(np.mean(np.sqrt(dens[kind][1]) * h)), WORD, FLICKER_FROM_HZ, f_hi)
         for kind, h in (("n", h_node), ("p", h_node - h_vring)))
     flicker_array = flicker_sigma2(f_array, a_array, float(np.mean(h_vring)), WORD,
-                                   FLICKER_FROM_HZ, f_hi)
+                                   FLICKER_FROM_HZ, floor_hz) if floor_hz > FLICKER_FROM_HZ else 0.0
     fom, l_df = figure_of_merit(c, 1 / period, power)
     return {"c_s": c, "c_se_s": c_se, "s0_s2": s0, "var_s2": var, "periods": periods,
             "period_s": period, "power_w": power, "period_jitter_s": math.sqrt(var[0]),
@@ -643,7 +712,18 @@ def summary(edges, ref_edges, lags, period, power, sens, dens, array):
             "c_isf_s": c_isf, "c_isf_array_s": c_isf_array, "c_cyclo_s": c_cyclo,
             "h_node": h_node, "h_vring": h_vring, "s_n": s_n, "s_p": s_p, "s_array": s_array,
             "f_array": f_array, "a_array": a_array, "dens": dens, "flicker_ring_s2": flicker_ring,
-            "flicker_array_s2": flicker_array, "edges": len(edges[0])}
+            "flicker_array_s2": flicker_array, "edges": len(edges[0]), "s_array_word": s_word,
+            "floor_hz": floor_hz, "h_vring_mean": float(np.mean(h_vring)),
+            "walk_s": math.sqrt(c * WORD + flicker_array)}
+
+
+def flicker_record(ring):
+    """The model's `dco_flicker_rel` record: the array's fitted flicker as relative frequency
+    noise, F h^2 (1/Hz at FLICKER_AT), its slope alpha, and the top of its band (Hz), the
+    noisy runs' floor, above which c holds it. A current i into vring moves the edges by
+    h i dt (h the mean sensitivity on vring, s/C), so the period's relative change is h i and
+    its density h^2 times the current's."""
+    return [ring["f_array"] * ring["h_vring_mean"] ** 2, ring["a_array"], ring["floor_hz"]]
 
 
 def figures(ring):
@@ -664,6 +744,9 @@ def figures(ring):
         ("ring_core_power_mw", ring["core_power_w"] * 1e3),
         ("ring_flicker_ps_word", math.sqrt(ring["flicker_ring_s2"]) * 1e12),
         ("array_flicker_ps_word", math.sqrt(ring["flicker_array_s2"]) * 1e12),
+        ("dco_walk_ps_word", ring["walk_s"] * 1e12),
+        ("array_word_density_pa2", ring["s_array_word"] * 1e24),
+        ("array_white_pa2", ring["s_array"] * 1e24),
         ("ring_periods", ring["periods"]),
     ]
 

@@ -95,8 +95,8 @@ One record a line, a name and its numbers, SI units, `#` for comments. A missing
 unknown or garbled record stops the model. The records are `corner`, `ui_s`, `pulse_dt_s`,
 `victim_t0_s`, `victim`, `victim_mid_v`, `aggressor_t0_s`, `aggressor`, `dco_f_hz` (512, index
 64 band + fine), `dco_prop_rel`, `dco_kick_s`, `dco_kick_down_s`, `dco_kv_per_mv`, `dco_rw_c_s`,
-`clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v` (4), `trim_v` (63, code
--31..+31), `cal_leak` and `aperture_s`.
+`dco_flicker_rel` (3), `clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v`
+(4), `trim_v` (63, code -31..+31), `cal_leak` and `aperture_s`.
 
 `dco_rw_c_s` is the ring's random-walk constant c in seconds. It is required, and 0 turns the
 walk off and must be written as such. A negative value, or one above 1e-12 s (126 ps rms a word,
@@ -105,6 +105,25 @@ ring (below, "The ring's own noise"); the lane bench's block runs do not, and th
 model 0. The first-cut file `tests/cases/params_firstcut_tt.txt` holds 2.6e-15 s, the upper end of
 the estimate from the ring's power and a figure of merit of -155 to -160 dBc/Hz (3.7 to 6.5 ps
 rms over a word, c = 0.86e-15 to 2.6e-15 s).
+
+`dco_flicker_rel` is the DCO array's flicker below the ring-noise run's span, as relative
+frequency noise: its one-sided density at 1 MHz in 1/Hz (F), its slope α and the top of its band
+in Hz. The model gives each ring period a relative frequency error y of density F (1 MHz / f)^α
+from 1 kHz to that top, so that the period is T (1 − y); c holds the array's noise above the top.
+It is required; a density of 0 turns it off and must be written as such (`dco_flicker_rel 0 1 0`),
+and a density above 1e-9 /Hz, a slope outside 0.5 to 2 or a top outside 10 kHz to 1 GHz stops the
+model. Bench `model`'s block runs write it from the ring-noise run: the array's fitted flicker
+current F_i (A²/Hz at 1 MHz) times h², h the mean sensitivity on vring (s/C) that the same run's
+injections measure, since a current i into vring moves each period by the fraction h·i; the top is
+1 / 136 ns, the noisy runs' span. The lane bench's model runs go without it, as without c.
+
+The generator is a sum of first-order Gauss-Markov terms, two a decade from 1 kHz to the top, each
+of density 4σ²τ / (1 + (2πfτ)²), their variances in proportion to f_c^(1−α) and scaled to the
+target in the log mean over the band. Terms whose corner lies below a hundredth of the word rate
+move once a word. The case `dco-noise --bits N --out FILE` runs it alone and prints the timing
+variance over 8, 80 and 800 periods; `tests/test_model.py` reads its spectrum back within 15 % at
+10 kHz, 100 kHz and 1 MHz, and its variance over 800 periods at 1.0 to 1.4 times that of the hard
+band (the terms' soft edges).
 
 ## What the figures mean
 
