@@ -192,18 +192,20 @@ training-trace: setup
 # frequency of the curve (bench/model.py --jtol-curve) at each corner, after the corner's block
 # runs (three ngspice at a time), into build/jtol/CORNER.csv; then doc/jtol.png
 # (bench/pages/plot_jtol.py). The corners run one after another, each with JTOL_JOBS model runs side
-# by side. JTOL_PARAMS=DIR takes each corner's parameter file from DIR/CORNER.txt instead of its
-# block runs, and JTOL_NOTE says in the plot's title where those files came from.
+# by side. Without JTOL_PARAMS the block runs simulate the schematic of every block. JTOL_PARAMS=DIR
+# takes each corner's parameter file from DIR/CORNER.txt instead of its block runs, and then
+# JTOL_NOTE must say in the plot's title which run wrote those files and which blocks it extracted.
 JTOL_CORNERS := tt_027C_1v80 ss_105C_1v71 ff_n40C_1v89
 JTOL_JOBS ?= $(shell nproc)
 JTOL_PARAMS ?=
 JTOL_NOTE ?=
 .PHONY: jtol
 jtol: setup model
+	$(if $(JTOL_PARAMS),$(if $(JTOL_NOTE),,$(error JTOL_PARAMS needs JTOL_NOTE: the run that wrote the files and the blocks it extracted)))
 	mkdir -p build/jtol
 	set -o pipefail; for c in $(JTOL_CORNERS); do \
 	  $(PY) bench/model.py --corner $$c --jobs $(JTOL_JOBS) --jtol-curve build/jtol/$$c.csv \
 	      $(if $(JTOL_PARAMS),--params $(JTOL_PARAMS)/$$c.txt) | tee build/jtol/$$c.log || exit 1; \
 	done
 	$(PY) bench/pages/plot_jtol.py $(foreach c,$(JTOL_CORNERS),build/jtol/$(c).csv) -o doc/jtol.png \
-	    --title "make jtol$(if $(JTOL_PARAMS), JTOL_PARAMS=$(JTOL_PARAMS)) on commit $$(git describe --always --dirty); model, 1e6 bits a point$(if $(JTOL_NOTE),; $(JTOL_NOTE))"
+	    --title "make jtol$(if $(JTOL_PARAMS), JTOL_PARAMS=DIR) on commit $$(git describe --always --dirty); model, 1e6 bits a point; parameter files: $(if $(JTOL_PARAMS),$(JTOL_NOTE),bench model's block runs at each corner by hand, schematic (no block extracted))"

@@ -28,9 +28,11 @@ WIDE_PPM = 1000           # the offset runs beyond the specification's +/-300 pp
 JTOL_BITS = 1e6
 JTOL_HZ = 1e6
 JTOL_LOW, JTOL_HIGH, JTOL_STEPS = 0.0, 2.0, 6     # UIpp bracket and halvings
-# the tolerance curve (make jtol): its frequencies, and the top of its bracket, which doubles
-# from JTOL_HIGH while a point has no errors
-JTOL_CURVE_HZ = (0.1e6, 0.3e6, 1e6, 3e6, 10e6, 20e6)
+# the tolerance curve (make jtol): its frequencies, six a decade from 0.1 to 20 MHz so that the
+# dip near 300 kHz is resolved, and the top of its bracket, which doubles from JTOL_HIGH while a
+# point has no errors
+JTOL_CURVE_HZ = (0.1e6, 0.15e6, 0.2e6, 0.25e6, 0.3e6, 0.4e6, 0.5e6, 0.7e6, 1e6, 1.5e6, 2e6, 3e6,
+                 5e6, 7e6, 10e6, 15e6, 20e6)
 JTOL_CEILING = 64.0
 BRING_UP = ["trained_us", "t_offset_cal_us", "t_freq_acq_us", "t_phase_lock_us", "restarts",
             "cal_residual_mv", "cal_fail_bits"]

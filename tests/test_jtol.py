@@ -60,22 +60,36 @@ def test_spec_point():
     checks.close(uipp, 0.3, 1e-12, "the row's minimum")
 
 
+TITLE = "make jtol on commit abc1234; model, 1e6 bits a point; parameter files: a test"
+
+
 def test_plot_writes_and_refuses_a_corner_twice():
     folder = tempfile.mkdtemp()
     try:
         png = Path(folder) / "jtol.png"
-        plot_jtol.plot([written(folder, GOOD)], png, "test")
+        plot_jtol.plot([written(folder, GOOD)], png, TITLE)
         assert png.stat().st_size > 1000
         twice = [written(folder, GOOD, "a.csv"), written(folder, GOOD, "b.csv")]
-        checks.raises(ValueError, plot_jtol.plot, twice, png, "test")
+        checks.raises(ValueError, plot_jtol.plot, twice, png, TITLE)
     finally:
         shutil.rmtree(folder)
+
+
+def test_title_names_command_commit_source_and_no_path():
+    plot_jtol.check_title(TITLE)
+    for bad in ("test", TITLE.replace("make jtol", "jtol"), TITLE.replace("commit", "rev"),
+                TITLE.replace("model", "sim"), TITLE + " from /work/x/params",
+                TITLE.replace("a test", "build/jtol/tt.txt"), "make jtol JTOL_PARAMS=/tmp/p on commit x; model",
+                TITLE + " (~/params)"):
+        checks.raises(ValueError, plot_jtol.check_title, bad)
 
 
 def test_curve_from_the_bench():
     # a model whose point fails above a known amplitude at each frequency, one of them above
     # the first bracket's top: the CSV reads back with those amplitudes and the ring's walk
-    threshold = {0.1e6: 9.3, 0.3e6: 3.7, 1e6: 0.81, 3e6: 0.62, 10e6: 0.55, 20e6: 0.5}
+    threshold = {0.1e6: 9.3, 0.15e6: 6.1, 0.2e6: 4.4, 0.25e6: 3.9, 0.3e6: 3.7, 0.4e6: 0.29, 0.5e6: 0.33,
+                 0.7e6: 0.5, 1e6: 0.81, 1.5e6: 0.7, 2e6: 0.66, 3e6: 0.62, 5e6: 0.6, 7e6: 0.57, 10e6: 0.55,
+                 15e6: 0.52, 20e6: 0.5}
     calls = []
 
     def fake(params, case, need, tally=None, **options):
@@ -92,6 +106,9 @@ def test_curve_from_the_bench():
         csv = Path(folder) / "tt.csv"
         bench_model.tolerance_curve("params.txt", "tt_027C_1v80", csv, 2)
         curve = plot_jtol.read_curve(csv)["tt_027C_1v80"]
+        # at least four points a decade from 0.1 to 20 MHz
+        assert len(curve["hz"]) >= 4 * 2.3 and curve["hz"][0] == 1e5 and curve["hz"][-1] == 2e7, curve["hz"]
+        assert max(curve["hz"][1:] / curve["hz"][:-1]) <= 10 ** 0.25 * 1.01, curve["hz"]
         for hz, uipp in zip(curve["hz"], curve["uipp"]):
             # the last bracket is an octave below the threshold, or the first one (0 to 2 UIpp)
             step = max(bench_model.JTOL_HIGH, threshold[hz]) / 2 ** bench_model.JTOL_STEPS

@@ -2,6 +2,7 @@
 """Cirlock jitter tolerance plot"""
 import argparse
 import csv
+import re
 import sys
 import textwrap
 import tomllib
@@ -66,7 +67,17 @@ def spec_point(limits=LIMITS):
     raise ValueError(f"{limits} has no row jitter_tolerance")
 
 
+def check_title(title):
+    """A title names its command, commit and source, and no machine's path."""
+    if re.search(r"(^|[\s=(])(/|~/|\.\./|build/)", title):
+        raise ValueError(f"the title names a path: '{title}'")
+    for word in ("make jtol", "commit", "model"):
+        if word not in title:
+            raise ValueError(f"the title does not say '{word}': '{title}'")
+
+
 def plot(paths, png, title):
+    check_title(title)
     curves = {}
     for path in paths:
         for corner, curve in read_curve(path).items():
