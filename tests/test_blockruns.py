@@ -606,7 +606,7 @@ def fake_ring(folder, header, cells, law):
             "flicker_ring_s2": 0.0, "flicker_array_s2": 1.3e-23, "periods": 400, "cpu_s": 190.0,
             "core_fom_db": -160.0, "core_power_w": 2.3e-4, "f_array": 5e-22, "a_array": 0.9,
             "h_vring_mean": -4e3, "floor_hz": 7.35e6, "s_array_word": 5e-22, "s_array": 4e-22,
-            "walk_s": (3e-15 * 16e-9 + 1.3e-23) ** 0.5}
+            "walk_s": (3e-15 * 16e-9 + 1.3e-23) ** 0.5, "walk_8_s": 7e-12}
 
 
 def test_measure_ring_noise_only_when_asked():

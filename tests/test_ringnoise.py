@@ -376,6 +376,8 @@ def test_summary_agrees_and_prints_its_figures():
     want = ringnoise.flicker_sigma2(5e-22, 0.9, -4e3, 16e-9, 1e6, 1 / 136e-9)
     checks.close(out["flicker_array_s2"] / want, 1.0, 1e-9, "the array's flicker below the span")
     checks.close(out["walk_s"], math.sqrt(out["c_s"] * 16e-9 + want), 1e-20, "the combined walk")
+    var, _ = ringnoise.accumulated(edges, reference, 64)
+    checks.close(out["walk_8_s"], math.sqrt(var[7]), 1e-20, "the walk over 8 periods as the runs read it")
     f_rel, alpha, top = ringnoise.flicker_record(out)
     checks.close(f_rel, 5e-22 * 16e6, 1e-30, "flicker as relative frequency, F h^2")
     assert alpha == 0.9 and top == 1 / 136e-9
@@ -524,13 +526,14 @@ def test_figures_printed():
             "c_isf_s": 2.4e-15, "c_cyclo_s": 2.2e-15, "c_isf_array_s": 1.8e-15,
             "flicker_ring_s2": 0.0, "flicker_array_s2": 1e-23, "periods": 160,
             "core_fom_db": -160.0, "core_power_w": 2.3e-4, "s_array_word": 5e-22,
-            "s_array": 4e-22, "walk_s": math.sqrt(2.5e-15 * 16e-9 + 1e-23)}
+            "s_array": 4e-22, "walk_s": math.sqrt(2.5e-15 * 16e-9 + 1e-23), "walk_8_s": 6.1e-12}
     got = dict(ringnoise.figures(ring))
     checks.close(got["ring_jitter_ps_word"], 6.3246, 1e-3, "ring_jitter_ps_word")
     checks.close(got["ring_c_over_isf"], 2.5 / 2.4, 1e-12, "c over the ISF estimate")
     checks.close(got["ring_array_share_pct"], 75.0, 1e-9, "the array's share")
     checks.close(got["array_flicker_ps_word"], math.sqrt(10.0), 1e-9, "the array's flicker")
     checks.close(got["dco_walk_ps_word"], math.sqrt(40.0 + 10.0), 1e-9, "the combined walk")
+    checks.close(got["ring_walk_8_periods_ps"], 6.1, 1e-9, "the walk over 8 periods")
     assert got["ring_flicker_ps_word"] == 0.0
 
 

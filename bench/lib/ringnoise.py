@@ -714,6 +714,7 @@ def summary(edges, ref_edges, lags, period, power, sens, dens, array, shape):
             "f_array": f_array, "a_array": a_array, "dens": dens, "flicker_ring_s2": flicker_ring,
             "flicker_array_s2": flicker_array, "edges": len(edges[0]), "s_array_word": s_word,
             "floor_hz": floor_hz, "h_vring_mean": float(np.mean(h_vring)),
+            "walk_8_s": math.sqrt(var[7]) if len(var) >= 8 else float("nan"),
             "walk_s": math.sqrt(c * WORD + flicker_array)}
 
 
@@ -745,6 +746,7 @@ def figures(ring):
         ("ring_flicker_ps_word", math.sqrt(ring["flicker_ring_s2"]) * 1e12),
         ("array_flicker_ps_word", math.sqrt(ring["flicker_array_s2"]) * 1e12),
         ("dco_walk_ps_word", ring["walk_s"] * 1e12),
+        ("ring_walk_8_periods_ps", ring["walk_8_s"] * 1e12),
         ("array_word_density_pa2", ring["s_array_word"] * 1e24),
         ("array_white_pa2", ring["s_array"] * 1e24),
         ("ring_periods", ring["periods"]),
