@@ -499,6 +499,40 @@ Each names the block or bench, what was seen, why, and what changed.
   Fix: the jitter starts at a zero of the sine (commit 94d64a6). The same search then read 1.77
   UIpp at 0.1 MHz, 0.73 at 1 MHz (0.80 before) and 0.89 at 20 MHz (as before), by hand with bench
   model's search on `build/model/cirlock_model`, 10^6 bits a point.
+- **The drift across two band boundaries made 19 errors (8 slips) in 10^7 bits at ff_n40C_1v89**
+  (16 with `--seed 7`; 0 at tt and ss). Runs by hand of the model's drift case with its new trace
+  (`cirlock_model PARAMS drift --bits 1e7 --csv FILE`, commit 7e1c786) on the parameter files of
+  block runs by hand at 4cd5379 (the drawn slicer, ring and buffer extracted, the other blocks
+  schematic), about 5 CPU s each. At ff the loop locks in band 0 and the drift slows the DCO, so
+  the fine code climbs to 59 twice: band 0 to 1 (0 errors, the D0 phase within -223 to +97 ps in
+  the 512 words after) and band 1 to 2, where every error falls (the phase runs at +10 ps a word
+  with the vote one-sided, reaches +420 ps in 40 words and slips). Cause: band 2 was never
+  counted. FREQ_ACQ counts the lock band and its neighbours, and a hand-off into any other band
+  loads the step learned last, here band 0 to 1's (fine 59 to 12.66). In the corner's law, band
+  1's code 59 lies at band 2's code 13.23: the loaded code is 0.57 of a fine step (about 950 ppm)
+  slow. The proportional path holds 292 ppm (3 cells), and the integrator at C_INT 11 moves
+  6.5 ppm a word, so the phase slips before the integrator catches up. At tt and ss the steps
+  next to the lock band differ by 0.20 and 0.07 of a fine step. What was run:
+
+  | variant (ff, seed 1 unless named) | errors | slips |
+  |---|---|---|
+  | as measured | 19 | 8 |
+  | seed 7 | 16 | 2 |
+  | kicks 0 (dco_kick_s, dco_kick_down_s) | 0 (the phase still reaches +434 ps) | 0 |
+  | walk 0 (dco_rw_c_s) | 24 | 13 |
+  | kicks and walk 0, seeds 1 to 4 | 29, 16, 8, 9 | 17, 9, 5, 5 |
+  | bands 2 to 7 of the law scaled by 1.00092, so that band 1 to 2 steps as band 0 to 1 | 0 (phase -61 to +41 ps) | 0 |
+  | C_PROP 4, 5 or 6 at C_INT 11, or 5 or 6 at C_INT 10 (seeds 1 and 7) | 0 (phase up to +232 to +438 ps) | 0 |
+  | C_INT 12 with C_PROP 4 or 6 (seeds 1 and 7) | 8, 33; 16, 0 | 5, 14; 9, 0 |
+
+  Neither the kick nor the walk causes the errors: with both off they stay. A larger
+  proportional step hides them in these seeds but leaves the phase within 60 to 270 ps of a slip.
+  Fix: the code loaded at a hand-off must land within about a tenth of a fine step of the band's
+  law. Either FREQ_ACQ also counts the lock band's second neighbours at the codes their hand-offs
+  load (two more counts of N = 256, 33 us), and the logic learns each band's step before it uses
+  it, or the quiet DCO's array holds its band steps equal within a tenth of a fine step at every
+  corner (here they spread over 45.3 to 47.4 fine steps at ff). Not yet built; the drift case's
+  trace shows each hand-off's codes, the phase swing after it and the errors near it.
 
 ## Logic (rtl/)
 
