@@ -9,7 +9,7 @@ package rx_pkg;
     // Loop constants
     localparam logic [17:0] INTEG_TOP  = 18'(63 * 4096);     // integrator clamp, 63.0
     localparam logic [3:0]  C_INT_RST  = 4'd11;              // design review D10
-    localparam logic [3:0]  C_PROP_RST = 4'd3;
+    localparam logic [3:0]  C_PROP_RST = 4'd5;               // doc/logic.md, loop gains
 
     // Frequency detector and acquisition
     localparam int FINE_PPM       = 1620;   // DCO fine step, first-cut median at typical

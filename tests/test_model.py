@@ -325,7 +325,7 @@ class ArrayFlicker(unittest.TestCase):
 
     def test_in_the_margin_case(self):
         """The margin case's edges carry it: its word rms as dco-noise gives it."""
-        record = "dco_flicker_rel 2e-13 1.0 7e6"
+        record = "dco_flicker_rel 1.2e-14 0.83 7.35e6"
         with tempfile.TemporaryDirectory() as folder:
             result = run(flicker_params(folder, record), "margin", "--bits", "4e5", "--scan-samples", "1000")
         self.assertEqual(result.returncode, 0, result.stderr)

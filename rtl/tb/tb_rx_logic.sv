@@ -476,9 +476,9 @@ module tb_rx_logic;
         c_int = 4; c_prop = 2;
         do_start();
         run_loop(NB / 4 - 8, "C_INT 4 C_PROP 2, both ends", nw);
-        c_int = 11; c_prop = 3;
+        c_int = 11; c_prop = 5;
         do_start();
-        run_loop(600, "C_INT 11 C_PROP 3 (reset gains)", nw);
+        run_loop(600, "C_INT 11 C_PROP 5 (reset gains)", nw);
         clk_run = 0;
     endtask
 

@@ -211,10 +211,10 @@
         check({e_hi, e_lo} == 0, $sformatf("system: %0d PRBS errors in 20 us trained", {e_hi, e_lo}));
 
         // Registers
-        y_read(4'd0, v);  check(v == 8'h3B, $sformatf("regs: CTRL reset value %h (C_INT 11, C_PROP 3)", v));
+        y_read(4'd0, v);  check(v == 8'h5B, $sformatf("regs: CTRL reset value %h (C_INT 11, C_PROP 5)", v));
         y_write(4'd0, 8'h3A);
         y_read(4'd0, v);  check(v == 8'h3A, $sformatf("regs: CTRL write and read %h", v));
-        y_write(4'd0, 8'h3B);
+        y_write(4'd0, 8'h5B);
         y_read(4'd2, v);  check(v == 8'h0B, $sformatf("regs: STATUS %h (TRAINED, no watchdog, no restart)", v));
         y_read(4'd3, v);  check(v == 8'h4F, $sformatf("regs: CAL %h", v));
         y_read(4'd4, v);  check(v == {5'd0, y_band}, $sformatf("regs: BAND %h", v));
