@@ -252,7 +252,7 @@ started at its operating point, dco_rst released at 0.5 ns.
 |---|---|---|
 | reference | 202 ns, no noise | the edges every other run is measured against; the ring's bias at 16 points of the period; the ring and buffers' power from vddo |
 | densities | `.noise` of every ring device on o0 (main and keeper inverters, the off reset device) at each of the 16 biases; `.noise` of `dco_array` at the lock code with vring held | each density fitted as W + F (1 MHz / f)^α; the N devices' and the P devices' white W averaged over the period |
-| noisy runs | 4 runs of 136 ns (68 periods) from seeds 1101-1104, side by side | ck0's rising edges with seeded PWL noise sources: N devices from each ring node to vss, P devices from vring to each node, the array's into vring |
+| noisy runs | 4 runs of 136 ns (68 periods) from seeds 1101-1104, side by side | ck0's rising edges with seeded PWL noise sources: N devices from each ring node to vss, P devices from vring to each node (white), the array's into vring (its own `.noise` density, shaped) |
 | fit | | σ²(m) of the edge-time error (noisy run less reference), m = 1 to 64 periods, the runs' common drift taken out; c by weighted least squares of σ²(m) = s0 + c·mT |
 | impulse sensitivity | one run: 1 fC at the middle of each sixteenth of the period on o0 and at four on vring, each with both signs | h(t), the edge shift per charge; c from the same densities (the check), from the densities at each bias (cyclostationary), and the flicker's share |
 
@@ -262,12 +262,25 @@ S / (2 dt) for the density S from `.noise`. The noise sources use dt = 40 ps, wh
 density within 2 % up to 1.75 GHz. `tests/test_ringnoise.py` checks the formula on a PWL's
 window means and its periodogram, and a source sized S / dt reads twice S.
 
+The array's source carries the array's own `.noise` density, not a fit of it. Its samples are
+synthesised in frequency over at least four times the run's length (the first part kept): each
+bin at f gets a seeded complex amplitude of mean square S(f)·m / (2 dt), the rfft of white
+samples of variance S / (2 dt), S interpolated in log-log from the `.noise` points. Below
+1 / 136 ns (7.35 MHz), where a run of 136 ns cannot tell flicker from a frequency offset, the bins
+get the white floor W instead; that flicker is the model's (`dco_flicker_rel`, above). The
+impulse-sensitivity check takes the array's density as the white density that gives the same
+walk over a word (`array_word_density_pa2`, beside the white fit `array_white_pa2`).
+`tests/test_ringnoise.py` reads a synthesised density like the array's (white floor, flicker of
+slope 0.9, a pole at 150 MHz) back from 400 records of the block run's size within 12 % in
+each band from 14 MHz to 2 GHz, reads twice the density as such, and makes a garbled table
+(a NaN, a density not above 0, frequencies not rising, too few points) fail.
+
 | noise | in the noisy runs | why |
 |---|---|---|
 | channel thermal noise of the ring's devices | yes: white, the period's mean at each node | the ring's own random walk |
-| the array's output noise, white part (mirrors, legs, poly, fine cells) | yes: white at vring, W fitted below 30 MHz (the mirror's pole cuts it above 100 MHz) | 74 to 91 % of c |
+| the array's output noise (mirrors, legs, poly, fine cells) | yes: at vring, its `.noise` density from 7.35 MHz up (flicker, then the mirror's pole above 100 MHz), its white floor below | 82 to 93 % of c |
 | flicker of the ring's devices | no: printed over a word | it reaches the phase only through the mean of o0's sensitivity: 0.13 ps rms over 16 ns at tt |
-| the array's flicker | no: printed over a word | frequency noise, not a random walk: 3.6 ps rms over 16 ns at tt from 1 MHz up (the loop tracks what is slower) |
+| the array's flicker below 7.35 MHz | no: printed over a word from 1 MHz up (`array_flicker_ps_word`), and the model's frequency noise (`dco_flicker_rel`) | frequency noise that a 136 ns run cannot hold: 2.6 to 2.8 ps rms over 16 ns from 1 MHz to 7.35 MHz |
 | the clock buffers' noise | no | white jitter on each edge that does not accumulate; the model's 2 ps rms on each instant stands for it |
 
 The fit weights each lag's relative error by ((N − m)/m)³, N = 68 periods a run: on synthetic
@@ -284,7 +297,35 @@ ring devices' share of c alone (the impulse-sensitivity estimate less the array'
 ring's own power (the lock current times vddo), as published rings are quoted (−150 to
 −165 dBc/Hz).
 
-### Results
+### Results with the array's density injected
+
+Block runs by hand at each corner on commit 771dc2f (`bench/lib/blockruns.py`'s runs with the ring
+noise, two ngspice at a time, on the netlist that signoff gives bench `model`: the drawn slicer,
+ring and clock buffer extracted, capacitance only, the other blocks schematic), against the same
+runs on commit 4cd5379 (the white fit injected):
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| c, white fit injected (4cd5379) | 2.92e-15 s | 4.03e-15 s | 2.20e-15 s |
+| c, the array's density injected (771dc2f) | 4.11e-15 s | 5.19e-15 s | 3.22e-15 s |
+| c's standard error (jackknife) | 13 % | 13 % | 10 % |
+| impulse-sensitivity estimate; c over it | 3.13e-15 s; 1.31 | 4.25e-15 s; 1.22 | 2.42e-15 s; 1.33 |
+| the array's word density over its white fit (pA²/Hz) | 380 / 346 | 936 / 932 | 182 / 151 |
+| sqrt(c · 16 ns) (`ring_jitter_ps_word`) | 8.11 ps | 9.11 ps | 7.17 ps |
+| the walk over 8 periods as the runs read it | 7.59 ps | 8.88 ps | 6.67 ps |
+| the array's flicker from 1 MHz to 7.35 MHz over a word (`array_flicker_ps_word`) | 2.69 ps | 2.61 ps | 2.78 ps |
+| the whole walk over a word, sqrt(c · 16 ns + flicker²) (`dco_walk_ps_word`) | 8.55 ps | 9.48 ps | 7.69 ps |
+| `dco_flicker_rel`: density at 1 MHz, slope | 1.21e-14 /Hz, 0.83 | 1.11e-14 /Hz, 0.81 | 1.30e-14 /Hz, 0.84 |
+| CPU of the ring noise run | 64 s | 75 s | 87 s |
+
+The noisy runs read c 1.22 to 1.33 times the estimate at every corner, against 0.95 to 1.06
+with the white fit. The seeds explain it: the array's source alone, synthesised with seeds
+1101-1104 as the block run draws them and carried through a flat sensitivity in Python, reads
+1.22 to 1.26 times its estimate at the three corners (0.95 as white), while thirty other sets
+of four seeds read 1.00 on average, 14 % rms. The walk over a word is 8.6 / 9.5 / 7.7 ps at tt /
+ss / ff against the budget's 3 ps: the array's noise is 82 to 93 % of the estimate.
+
+### Results with the white fit injected
 
 Block run alone at each corner (`bench/lib/ringnoise.py --corner C --slots 1`, on commit 19d997d,
 schematic: `spice/dco_ring.sp`, `spice/clkbuf.sp`, `spice/dco_array.sp`; 4 noisy runs of 68
@@ -337,5 +378,6 @@ What the figures say:
   −144 to −146 dB.
 - The stationary sources hold the period's mean density on each node. The estimate with the
   density at each bias is 3 to 12 % lower, so c is slightly pessimistic.
-- The array's flicker adds 3.6 to 3.7 ps rms over a word from 1 MHz up. It is not in c and not
-  in the model. Bench `model` prints it as `array_flicker_ps_word`.
+- The array's flicker adds 3.6 to 3.7 ps rms over a word from 1 MHz up. With the white fit it
+  was in neither c nor the model; the runs above inject it from 7.35 MHz up and the model takes
+  it below.
