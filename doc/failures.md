@@ -533,6 +533,20 @@ Each names the block or bench, what was seen, why, and what changed.
   it, or the quiet DCO's array holds its band steps equal within a tenth of a fine step at every
   corner (here they spread over 45.3 to 47.4 fine steps at ff). Not yet built; the drift case's
   trace shows each hand-off's codes, the phase swing after it and the errors near it.
+- **With the array's measured flicker in the model, the loop slips at ff_n40C_1v89** (bench model
+  by hand with `--params`, commit 0fe7f77, C_INT 11 and C_PROP 5, on the block runs of 771dc2f:
+  30 and 56 errors at +300 and -300 ppm over 10^7 bits, 42 at 0 ppm, jitter tolerance at 1 MHz
+  0.02 UIpp; 0 errors at tt and ss but 0.17 and 0.11 UIpp at 1 MHz; about 40 model CPU s a
+  corner). At C_INT 11 and C_PROP 3 the margin case slips at all three corners (D0 phase 81 to
+  115 ps rms, 202 to 1171 errors in the drift case). Cause: the array's flicker (`dco_flicker_rel`
+  1.1 to 1.3e-14 /Hz at 1 MHz, slope 0.81 to 0.84) is 219 to 235 ppm rms of frequency noise
+  from 100 kHz to 7.35 MHz (264 to 291 ppm from 1 kHz), as much as the proportional path's half
+  step (5 cells: 309 / 265 / 243 ppm at tt / ss / ff; 3 cells: 185 / 159 / 146 ppm), so the
+  bang-bang loop cannot hold the phase; before the model took it, the runs saw only the white
+  walk. Fix: the quiet DCO, whose flicker above 1 MHz is at most 1.5 ps a word (the density times
+  0.16 to 0.17, 91 to 94 ppm rms from 100 kHz): on files edited for it the same loop holds
+  13.5 to 14.6 ps rms and at least 0.39 UIpp at every jitter frequency (`doc/logic.md`, loop
+  gains). Until that array lands, bench `model`'s lock rows at ff read these errors.
 
 ## Logic (rtl/)
 

@@ -96,7 +96,7 @@ the same simulation step as the clk250 flops, before they change.
 | 172:103 | step | step b (band b to b+1) at bits 103 + 10b, fine codes x 16 |
 
 The start state (rx_pkg `START_STATE`, what rst_n gives) is band 0, fine 0, p off, trims 0,
-OFFSET_CAL, C_INT 11, C_PROP 3, no step measured and the nominal step as the last one.
+OFFSET_CAL, C_INT 11, C_PROP 5, no step measured and the nominal step as the last one.
 
 ## Cosimulation wrapper `rx_cosim`
 
@@ -177,8 +177,93 @@ period). With up to one clk250 period in the deserialiser, a slicer decision rea
 
 | gain | reset | why |
 |---|---|---|
-| C_INT | 11 | a one-sided PRBS7 vote moves 19 ppm over the 3-word latency, a fifth of the proportional half step (design review D10) |
-| C_PROP | 3 | 3 of 8 cells, +/-152 ppm |
+| C_INT | 11 | a one-sided PRBS7 vote moves the integrator 0.0127 fine steps (19 to 21 ppm) over the 3.25-word latency, 0.41 of a fifth of the proportional half step at C_PROP 5 (design review D10; loop gains below) |
+| C_PROP | 5 | 5 of 8 cells, a half step of 243 to 309 ppm: at least 0.3 UIpp at every jitter frequency with the quiet DCO's walk and flicker (loop gains below) |
+
+### Loop gains
+
+The reset gains are chosen for the quiet DCO. The stability rule: PRBS7 gives about 8
+transitions a word, so a one-sided vote moves the integrator 8 x 2^-C_INT fine steps a word;
+over the 3.25 words from a slicer decision to r and c that must stay under a fifth of the
+proportional path's half step, C_PROP/8 x 0.5 fine step / 2, that is 26 x 2^-C_INT <= C_PROP / 160
+fine steps. The ppm columns take each corner's fine step (the median of the law, 1518 to 1667
+ppm) and proportional cell (97 to 124 ppm, 0.47 to 0.62 of a fine step for eight cells) from
+the block runs of 771dc2f; the worst ratio is the worst corner's. The last column is the phase
+slope of a one-sided proportional path, half its step over a 16 ns word: a limit cycle over the
+latency moves about 3.25 times that, so the model's margin case, below, gives the dither.
+
+| C_INT, C_PROP | integral drift over 3.25 words (fine steps) | a fifth of the half step (fine steps) | ratio | drift (ppm) | a fifth of the half step (ppm) | worst ratio | phase slope (ps a word) |
+|---|---|---|---|---|---|---|---|
+| 11, 3 (the old reset) | 0.0127 | 0.0187 | 0.68 | 19.3-21.2 | 29-37 | 0.72 | 2.3-3.0 |
+| 11, 4 | 0.0127 | 0.0250 | 0.51 | 19.3-21.2 | 39-49 | 0.54 | 3.1-4.0 |
+| 11, 5 (the reset) | 0.0127 | 0.0312 | 0.41 | 19.3-21.2 | 49-62 | 0.43 | 3.9-4.9 |
+| 11, 6 | 0.0127 | 0.0375 | 0.34 | 19.3-21.2 | 58-74 | 0.36 | 4.7-5.9 |
+| 10, 5 | 0.0254 | 0.0312 | 0.81 | 38.5-42.3 | 49-62 | 0.87 | 3.9-4.9 |
+| 10, 6 | 0.0254 | 0.0375 | 0.68 | 38.5-42.3 | 58-74 | 0.72 | 4.7-5.9 |
+| 12, 4 | 0.0063 | 0.0250 | 0.25 | 9.6-10.6 | 39-49 | 0.27 | 3.1-4.0 |
+| 12, 6 | 0.0063 | 0.0375 | 0.17 | 9.6-10.6 | 58-74 | 0.18 | 4.7-5.9 |
+
+C_INT 10 needs C_PROP 5 or more, C_INT 11 C_PROP 3 or more, C_INT 12 C_PROP 2 or more.
+
+The runs: the model (`cirlock_model`, commit 7e1c786's model with each pair as the reset on a
+copy of `rtl/rx_pkg.sv`) on the parameter files of block runs by hand on commit 771dc2f (the
+drawn slicer, ring and clock buffer extracted, the other blocks schematic), edited by hand for
+the quiet DCO's assumption: c = 3.5e-16 s; the array's flicker density times (1.5 ps over its
+3.67 / 3.59 / 3.76 ps from 1 MHz up)², so that its flicker from 1 MHz up is 1.5 ps a word; both
+band hand-off kicks 20 ps with their measured signs. That is a word walk of sqrt(3.5e-16 s x 16
+ns + 1.5²) = 2.8 ps, inside the 3 ps budget. Jitter tolerance: bench model's search (10^6 bits
+a point, no error or slip, 1/64 of 2 UIpp resolution), the worst of the three corners; dither:
+the margin case's proportional path less its 64-word moving mean, peak, over 2·10^6 bits at
++300 and -300 ppm. About 25 CPU s a pair and corner for the five searches, 10 s a margin run.
+
+| C_INT, C_PROP | 0.1 MHz | 0.3 MHz | 1 MHz | 3 MHz | 10 MHz | dither peak, seed 1 (tt / ss / ff) | D0 phase rms, worst |
+|---|---|---|---|---|---|---|---|
+| 11, 3 | 1.45 | 0.17 (ff) | 0.42 | 0.45 | 0.45 | 47.5 / 40.7 / 37.5 ps | 15.4 ps |
+| 11, 4 | 1.80 | 0.33 | 0.48 | 0.48 | 0.48 | 63.3 / 52.5 / 49.9 ps | 14.1 ps |
+| 11, 5 | 1.95 | 0.39 | 0.48 | 0.52 | 0.52 | 60.7 / 62.0 / 56.2 ps | 14.6 ps |
+| 11, 6 | 2.02 | 0.45 | 0.52 | 0.52 | 0.52 | 65.7 / 61.5 / 60.4 ps | 15.4 ps |
+| 10, 5 | 3.08 | 0.39 | 0.48 | 0.55 | 0.52 | 66.0 / 58.5 / 56.8 ps | 14.9 ps |
+| 10, 6 | 3.45 | 0.45 | 0.48 | 0.55 | 0.52 | 62.7 / 68.9 / 67.4 ps | 15.4 ps |
+| 12, 4 | 0.95 | 0.33 | 0.45 | 0.48 | 0.48 | 58.4 / 53.4 / 49.0 ps | 14.0 ps |
+| 12, 6 | 1.33 | 0.48 | 0.52 | 0.52 | 0.52 | 66.9 / 57.8 / 61.7 ps | 15.4 ps |
+
+Four pairs went on to three seeds of the margin case at each corner and offset (18 runs each),
+the drift case (seeds 1 and 7) and, for the two nearest, 0.3 UIpp at 0.3 and 1 MHz with seeds
+2 to 6:
+
+| C_INT, C_PROP | dither peak over 18 runs | runs over 60 ps | drift errors at ff, seeds 1 and 7 | 0.3 UIpp, seeds 2 to 6, runs with errors |
+|---|---|---|---|---|
+| 11, 3 | 37-48 ps | 0 | 16, 8 | not run |
+| 11, 4 | 47-63 ps | 1 (63.3) | 8, 8 | 1 of 30 (0.3 MHz at ff: 16 errors) |
+| 11, 5 | 51-64 ps | 4 (60.7 to 63.6) | 0, 0 | 0 of 30 |
+| 12, 4 | 47-59 ps | 0 | 8, 50 | not run |
+
+The drift errors at tt and ss were 0 for all four; the drift errors at ff come from the step
+that a hand-off into a band never counted loads (`doc/failures.md`, Bit-level model), which no
+pair removes. C_PROP 3 leaves 0.17 UIpp at 0.3 MHz at ff; C_PROP 4 holds 0.3 UIpp in every search
+but not in every seed; C_INT 12 lowers the 0.1 MHz point to 0.95 UIpp and adds drift errors;
+C_INT 10 and C_PROP 6 raise the dither without raising the 1 MHz point. The reset is C_INT 11,
+C_PROP 5: at least 0.39 UIpp at every point of `make jtol`'s curve at every corner
+(`doc/jtol_quiet.png`), 0.48 UIpp at 1 MHz, and a dither peak of 51 to 64 ps, at the +/-60 ps
+budget and above it by up to 3.6 ps in 4 of 18 runs. No pair reaches the 0.6 UIpp aimed at 1 MHz
+with the flicker in: on the same files with the flicker off, C_INT 11 and C_PROP 3 give 0.77
+UIpp at 1 MHz at tt.
+
+With C_INT 11 and C_PROP 5, `bench/logic.py` passes (1408 Icarus checks, 9 model cases, reset
+test; 72 CPU s, commit 83e3561's tree). Bench model by hand on the block runs of 771dc2f (the
+array's measured flicker, not the quiet DCO's), commit 0fe7f77:
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| errors at +300 / -300 ppm, 10^7 bits | 0 / 0 | 0 / 0 | 30 / 56 |
+| slips at +300 / -300 ppm | 0 / 0 | 0 / 0 | 11 / 27 |
+| errors at +1000 / -1000 ppm | 0 / 0 | 0 / 0 | 16 / 50 |
+| reset to trained | 107.4 us | 75.4 us | 57.9 us |
+| errors across two band hand-offs, 10^7 bits | 0 | 0 | 0 |
+| jitter tolerance at 1 MHz | 0.17 UIpp | 0.11 UIpp | 0.02 UIpp |
+| model CPU | 45 s | 39 s | 37 s |
+
+The ff errors are the array's flicker (`doc/failures.md`): the loop needs the quiet DCO.
 
 ## Resets and the state load
 
@@ -289,7 +374,7 @@ enable, so a read may lag the search by a word.
 
 | addr | name | bits | reset |
 |---|---|---|---|
-| 0 | CTRL | [3:0] c_int, [7:4] c_prop | 0x3B (11, 3) |
+| 0 | CTRL | [3:0] c_int, [7:4] c_prop | 0x5B (11, 5) |
 | 1 | MODE | [0] hold loop, [1] manual codes, [2] restart calibration (self-clearing), [3] clear PRBS count (self-clearing) | 0 |
 | 2 | STATUS | [2:0] state, [3] trained, [4] watchdog fired (sticky), [7:5] restarts | - |
 | 3 | CAL | [3:0] cal_done, [7:4] cal_fail (trim order) | 0 |

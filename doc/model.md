@@ -185,9 +185,61 @@ and 2.4 ps at tt, ss and ff (128.6, 111.8 and 101.1 ppm a cell). That is less th
 6.45 ps rms a word, so the fine code's integral path carries the rest. The half eye at 1e-7 does
 not change (within 0.3 mV).
 
+### The recovered clock with the array's flicker
+
+The margin case by hand (`cirlock_model FILE margin --ppm P --bits 2e6`, +300 and -300 ppm, the
+worse shown; about 10 CPU s a run). The D0 phase rms is the recovered clock's jitter at the data
+slicer; the parts are each path's phase less its 64-word moving mean (the ring's walk with the
+array's flicker in it, the flicker also alone) and the moving means together (slow).
+
+| run | D0 phase rms (tt / ss / ff) | proportional | delta-sigma | ring walk | of it flicker | slow |
+|---|---|---|---|---|---|---|
+| before: block runs of 4cd5379 (white walk, no flicker), commit 4cd5379's model, C_INT 11, C_PROP 3 | 21.6 / 27.4 / 20.2 ps | 15.9 / 15.2 / 13.0 ps | 9.7 / 9.7 / 9.7 ps | 16.0 / 18.8 / 13.9 ps | - | 7.4 / 12.1 / 7.2 ps |
+| block runs of 771dc2f (the array's density and flicker), commit d36c16b's model, C_INT 11, C_PROP 3 | 81 / 99 / 115 ps (slips) | 18.1 / 15.3 / 14.3 ps | 13.3 / 12.7 / 14.2 ps | 28.4 / 29.4 / 27.7 ps | 21.5 / 20.6 / 22.4 ps | 907 / 1329 / 1733 ps |
+| the same files, C_INT 11, C_PROP 5 (commit 0fe7f77) | 40.4 / 49.9 / 56.3 ps (ff slips) | 26.2 / 23.9 / 22.4 ps | 10.8 / 10.5 / 11.8 ps | 28.4 / 29.4 / 27.7 ps | 21.5 / 20.6 / 22.4 ps | 24.7 / 34.0 / 460 ps |
+| the quiet DCO's files (`doc/logic.md`, loop gains), C_INT 11, C_PROP 3 | 14.3 / 14.1 / 15.4 ps | 13.1 / 12.1 / 11.8 ps | 9.0 / 8.5 / 9.4 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 4.5 / 4.9 / 5.7 ps |
+| the quiet DCO's files, C_INT 11, C_PROP 5 | 14.6 / 13.5 / 13.6 ps | 14.6 / 13.8 / 13.2 ps | 7.8 / 7.3 / 7.8 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 3.3 / 3.3 / 3.5 ps |
+
+The array's flicker, as the block run measures it, is 264 to 291 ppm rms of frequency noise
+from 1 kHz to 7.35 MHz, as much as the proportional path's half step: with it the loop slips
+(`doc/failures.md`, Bit-level model). The quiet DCO's assumption brings the recovered clock to
+13.5 to 14.6 ps rms, two thirds of it still the flicker and the walk.
+
 ### Jitter tolerance curve
 
 ![jitter tolerance](jtol.png)
+
+`make jtol` now runs 17 frequencies, six a decade from 0.1 to 20 MHz. `doc/jtol.png`: `make jtol
+JTOL_JOBS=2 JTOL_PARAMS=DIR` on commit 0fe7f77 (C_INT 11, C_PROP 5) with the block runs of
+771dc2f (the array's flicker in the model; 94 / 88 / 82 model CPU s at tt / ss / ff).
+`doc/jtol_quiet.png`: the same on commit 2d90b67 with those files edited for the quiet DCO's
+assumption (c 3.5e-16 s, flicker 1.5 ps a word from 1 MHz, kicks of 20 ps; 97 / 85 / 87 CPU s).
+
+| frequency | tt, measured | ss, measured | ff, measured | tt, quiet | ss, quiet | ff, quiet |
+|---|---|---|---|---|---|---|
+| 0.1 MHz | 1.23 | 0.45 | 0.08 | 2.20 | 1.95 | 2.08 |
+| 0.15 MHz | 0.42 | 0.20 | 0.02 | 1.08 | 0.89 | 0.86 |
+| 0.2 MHz | 0.23 | 0.14 | 0.02 | 0.67 | 0.55 | 0.52 |
+| 0.25 MHz | 0.14 | 0.08 | 0.02 | 0.55 | 0.45 | 0.42 |
+| 0.3 MHz | 0.11 | 0.17 | 0.02 | 0.45 | 0.45 | 0.39 |
+| 0.4 MHz | 0.11 | 0.05 | 0.02 | 0.42 | 0.39 | 0.42 |
+| 0.5 MHz | 0.11 | 0.08 | 0.14 | 0.48 | 0.45 | 0.39 |
+| 0.7 MHz | 0.17 | 0.14 | 0.02 | 0.52 | 0.48 | 0.48 |
+| 1 MHz | 0.17 | 0.11 | 0.02 | 0.48 | 0.48 | 0.48 |
+| 1.5 MHz | 0.17 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
+| 2 MHz | 0.17 | 0.08 | 0.02 | 0.55 | 0.55 | 0.48 |
+| 3 MHz | 0.17 | 0.08 | 0.02 | 0.52 | 0.52 | 0.52 |
+| 5 MHz | 0.11 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
+| 7 MHz | 0.14 | 0.11 | 0.02 | 0.52 | 0.52 | 0.48 |
+| 10 MHz | 0.14 | 0.11 | 0.08 | 0.52 | 0.52 | 0.52 |
+| 15 MHz | 0.14 | 0.11 | 0.02 | 0.55 | 0.52 | 0.48 |
+| 20 MHz | 0.17 | 0.11 | 0.02 | 0.52 | 0.55 | 0.52 |
+
+With the measured flicker the search is not monotonic (errors come without any jitter at ff),
+so those columns read the noise, not the loop. With the quiet DCO the dip sits at 0.3 to 0.5 MHz,
+0.39 UIpp at its lowest.
+
+### Jitter tolerance curve of de1ecd7
 
 Command: `make jtol JTOL_PARAMS=DIR JTOL_JOBS=2` on de1ecd7, the same parameter files, 10^6 bits a
 point, no error or slip allowed.
