@@ -47,7 +47,7 @@ the D0 sampling instant (two successive D0 decisions that are not two bits apart
 | case | what it runs | main figures |
 |---|---|---|
 | `lock` | reset to TRAINED at `--ppm`, then `--bits` counted | `trained_us`, `t_offset_cal_us`, `t_freq_acq_us`, `t_phase_lock_us`, `restarts`, `cal_residual_mv`, `errors_LABEL` |
-| `drift` | after TRAINED the DCO drifts by `--drift` (by default enough for two band hand-offs) over `--bits` | `errors_drift`, `drift_band_steps` |
+| `drift` | after TRAINED the DCO drifts by `--drift` (by default enough for two band hand-offs) over `--bits`; with `--csv`, every word from 64 before each hand-off to 512 after it and 64 on each side of each error (word, time, band, fine, proportional cells, vote, D0 phase, errors so far), and a `#` line for each hand-off with its codes, the phase's swing after it and the errors near it | `errors_drift`, `drift_band_steps` |
 | `phase-step` | a `--step-ps` transmitter step 20 us after TRAINED | `phase_step_slips` |
 | `vddo-step` | a `--mv` step on vddo 20 us after TRAINED | `vddo_step_errors` |
 | `jtol-point` | sinusoidal jitter `--sj-uipp` at `--sj-hz` from 20 us after TRAINED, started at a zero of the sine so that its onset is no phase step; errors and slips counted | `sj_errors` |
@@ -55,7 +55,8 @@ the D0 sampling instant (two successive D0 decisions that are not two bits apart
 | `stop-dco` | the ring latches after TRAINED | `stop_watchdog_trips`, `stop_retrained_us` |
 | `train` | reset to TRAINED and a settle; writes the logic's state (`--state-file`) | `state_hex`, `phase_tx_ps`, `tx_bit`, `band`, `fine`, `prop_cells`, `trim0`-`trim3` |
 | `trace` | bring-up with a CSV of time, state, band, fine code and D0 phase (`--csv`) | `trace_points` |
-| `margin` | after TRAINED at `--ppm`, `--bits` recorded (default 2x10^6): D0's sampling phase split into the proportional path's dither, the fine code's wander, the ring's walk (each less its `--window-words` moving mean) and the slow rest, and the walk as simulated (rms a period and a word); the estimated error rate of the data slicers against an extra phase (`--scan-ps`, `--scan-step-ps`) and an extra offset (`--scan-mv`, `--scan-step-mv`), with `--scan-samples`, at `--ber-level`; the scan to `--csv` | `phase_mean_ps`, `phase_rms_ps`, `dither_bb_rms_ps`, `dither_bb_pk_ps`, `wander_ds_rms_ps`, `wander_ds_pk_ps`, `ring_walk_rms_ps`, `ring_walk_pk_ps`, `ring_walk_period_rms_ps`, `ring_walk_word_rms_ps`, `slow_rms_ps`, `slow_pk_ps`, the scan's edges |
+| `margin` | after TRAINED at `--ppm`, `--bits` recorded (default 2x10^6): D0's sampling phase split into the proportional path's dither, the fine code's wander, the ring's walk (each less its `--window-words` moving mean) and the slow rest, and the walk as simulated (rms a period and a word); the estimated error rate of the data slicers against an extra phase (`--scan-ps`, `--scan-step-ps`) and an extra offset (`--scan-mv`, `--scan-step-mv`), with `--scan-samples`, at `--ber-level`; the scan to `--csv` | `phase_mean_ps`, `phase_rms_ps`, `dither_bb_rms_ps`, `dither_bb_pk_ps`, `wander_ds_rms_ps`, `wander_ds_pk_ps`, `ring_walk_rms_ps`, `ring_walk_pk_ps`, `ring_walk_period_rms_ps`, `ring_walk_word_rms_ps`, `array_flicker_rms_ps`, `array_flicker_word_rms_ps`, `slow_rms_ps`, `slow_pk_ps`, the scan's edges |
+| `dco-noise` | the array's flicker generator alone at the nominal period, `--bits` / 2 periods; with `--out`, each word's mean relative frequency | `flicker_var_8_s2`, `flicker_var_80_s2`, `flicker_var_800_s2`, `flicker_word_ps` |
 | `superpose` | v(t) at the instants of `--pairs` (lines `instant_s bit_index`, counted from the launch of bit 0, bits before 0 held at bit 0's level) | `min_margin_mv` |
 
 Every case prints `name = number` lines and progress lines starting with `#`, and ends with
@@ -72,14 +73,19 @@ the same jitter and noise. It prints each case's model CPU as a `case NAME` line
 
 `make jtol` draws the jitter tolerance curve by hand, outside CI. For each corner it runs
 `bench/model.py --jtol-curve build/jtol/CORNER.csv`, which makes the block runs and then the same
-search at 0.1, 0.3, 1, 3, 10 and 20 MHz, `JTOL_JOBS` model runs at a time. Where a point has no
+search at 17 frequencies, six a decade from 0.1 to 20 MHz (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5,
+0.7, 1, 1.5, 2, 3, 5, 7, 10, 15 and 20 MHz), `JTOL_JOBS` model runs at a time. Where a point has no
 errors at the bracket's top, the bracket moves up an octave, up to 64 UIpp. Each amplitude is run
 once. `bench/pages/plot_jtol.py` then draws `doc/jtol.png` from the three CSV files, with the
 specification's 0.3 UIpp at 1 MHz marked. With `JTOL_PARAMS=DIR` each corner takes its parameter
-file from `DIR/CORNER.txt` instead of its block runs.
+file from `DIR/CORNER.txt` instead of its block runs, and `JTOL_NOTE` must then say which run
+wrote those files and which blocks it extracted. The plot's title names the command (the folder
+as DIR), the commit and the parameter files' source; `plot_jtol.py` refuses a title that names a
+path or leaves out `make jtol`, the commit or the model. Without `JTOL_PARAMS` the block runs
+simulate every block's schematic.
 
 The lane bench (`bench/lane.py`) runs the model's `train` and `follow` cases on a copy of the
-block runs' parameter file with `dco_rw_c_s 0`. The transistor lane runs without device noise,
+block runs' parameter file with `dco_rw_c_s 0` and `dco_flicker_rel 0 1 0`. The transistor lane runs without device noise,
 and the follow case's continuation already has random jitter and slicer noise off. The
 continuation turns the walk off as well, whatever the file gives.
 
@@ -260,7 +266,10 @@ On a copy of the model that counts only after three periods of the jitter, each 
 moved by at most one step of the search (0.03 UIpp), so the dip is the loop's and not the
 jitter's onset.
 
-### A larger proportional step (not taken)
+### A larger proportional step (not taken at de1ecd7)
+
+Since commit 83e3561 the reset is C_PROP 5 (`doc/logic.md`, loop gains); the runs below are
+de1ecd7's.
 
 A copy of de1ecd7's logic with C_PROP 6 at reset instead of 3 (`C_PROP_RST` in `rx_pkg.sv`), the
 same runs with c = 2.6e-15 s:
