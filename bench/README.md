@@ -38,7 +38,7 @@ These run by hand, outside CI:
 | `blockruns.py` | the block runs behind the model's parameter file (`model`, `lane`, `offset`) |
 | `dcolaw.py`, `dcorun.py` | the DCO's law from DC array currents and the ring's f(I); single DCO transients |
 | `slicerrun.py` | the slicer's decks: offset bisection at a trim code, aperture |
-| `ringnoise.py` | the ring's random-walk constant, a block run of `model` |
+| `ringnoise.py` | the ring's random-walk constant with the array's own noise density injected, the whole walk over a word and the array's flicker for the model, a block run of `model` |
 | `spicerun.py`, `rawfile.py`, `measure.py` | the one ngspice runner, the raw-file reader and the shared measurements |
 | `link.sp`, `prbs.py` | the bench transmitter and channel, and seeded PRBS7 sources |
 | `logic_reset.py` | the logic's Icarus reset test, run by `logic` |
