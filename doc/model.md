@@ -383,8 +383,22 @@ The noisy runs read c 1.22 to 1.33 times the estimate at every corner, against 0
 with the white fit. The seeds explain it: the array's source alone, synthesised with seeds
 1101-1104 as the block run draws them and carried through a flat sensitivity in Python, reads
 1.22 to 1.26 times its estimate at the three corners (0.95 as white), while thirty other sets
-of four seeds read 1.00 on average, 14 % rms. The walk over a word is 8.6 / 9.5 / 7.7 ps at tt /
-ss / ff against the budget's 3 ps: the array's noise is 82 to 93 % of the estimate.
+of four seeds read 1.00 on average, 14 % rms. Twelve noisy runs from seed 1201 at each corner
+(`bench/lib/ringnoise.py --corner C --slots 2 --runs 12 --seed 1201` by hand on commit 984be82,
+the same extracted netlist) read it too:
+
+| figure, 12 runs from seed 1201 | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| c; standard error | 3.25e-15 s; 6 % | 4.09e-15 s; 6 % | 2.56e-15 s; 6 % |
+| c over the estimate | 1.04 | 0.96 | 1.06 |
+| sqrt(c · 16 ns); the walk over 8 periods as the runs read it | 7.21 ps; 7.38 ps | 8.09 ps; 8.46 ps | 6.41 ps; 6.54 ps |
+| `dco_walk_ps_word` | 7.70 ps | 8.50 ps | 6.98 ps |
+| CPU: the ring noise run (the law before it) | 165 s (21 s) | 155 s (28 s) | 177 s (20 s) |
+
+Injecting the array's own density instead of its white fit moves c by +12 / +2 / +16 % at tt /
+ss / ff on these runs (the flicker from 7.35 MHz up, less the mirror's pole above 100 MHz). The
+whole walk over a word is 7.7 / 8.5 / 7.0 ps against the budget's 3 ps: the array's noise is 82
+to 93 % of the estimate.
 
 ### Results with the white fit injected
 
