@@ -395,8 +395,10 @@ the same extracted netlist) read it too:
 | `dco_walk_ps_word` | 7.70 ps | 8.50 ps | 6.98 ps |
 | CPU: the ring noise run (the law before it) | 165 s (21 s) | 155 s (28 s) | 177 s (20 s) |
 
-Injecting the array's own density instead of its white fit moves c by +12 / +2 / +16 % at tt /
-ss / ff on these runs (the flicker from 7.35 MHz up, less the mirror's pole above 100 MHz). The
+Injecting the array's own density instead of its white fit moves the array's word density, and
+so the estimate's array part, by +10 / +0.4 / +21 % at tt / ss / ff (the flicker from 7.35 MHz
+up, less the mirror's pole above 100 MHz); the twelve runs read c 11 / 1 / 16 % above the four
+white-fit runs of 4cd5379. The
 whole walk over a word is 7.7 / 8.5 / 7.0 ps against the budget's 3 ps: the array's noise is 82
 to 93 % of the estimate.
 
