@@ -263,7 +263,18 @@ array's measured flicker, not the quiet DCO's), commit 0fe7f77:
 | jitter tolerance at 1 MHz | 0.17 UIpp | 0.11 UIpp | 0.02 UIpp |
 | model CPU | 45 s | 39 s | 37 s |
 
-The ff errors are the array's flicker (`doc/failures.md`): the loop needs the quiet DCO.
+The ff errors are the array's flicker (`doc/failures.md`): the loop needs the quiet DCO. On the
+quiet DCO's files (bench model by hand with `--params`, commit 984be82, C_INT 11 and C_PROP 5)
+every lock row holds:
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| errors and slips at +/-300 and +/-1000 ppm, 10^7 bits each | 0 | 0 | 0 |
+| reset to trained | 100.2 us | 74.3 us | 58.0 us |
+| errors across two band hand-offs, 10^7 bits | 0 | 0 | 0 |
+| errors at 0 ppm, after a 100 ps phase step, after a vddo step | 0 | 0 | 0 |
+| jitter tolerance at 1 MHz | 0.48 UIpp | 0.48 UIpp | 0.48 UIpp |
+| model CPU | 39 s | 35 s | 37 s |
 
 ## Resets and the state load
 
