@@ -47,7 +47,7 @@ the D0 sampling instant (two successive D0 decisions that are not two bits apart
 | case | what it runs | main figures |
 |---|---|---|
 | `lock` | reset to TRAINED at `--ppm`, then `--bits` counted | `trained_us`, `t_offset_cal_us`, `t_freq_acq_us`, `t_phase_lock_us`, `restarts`, `cal_residual_mv`, `errors_LABEL` |
-| `drift` | after TRAINED the DCO drifts by `--drift` (by default enough for two band hand-offs) over `--bits` | `errors_drift`, `drift_band_steps` |
+| `drift` | after TRAINED the DCO drifts by `--drift` (by default enough for two band hand-offs) over `--bits`; with `--csv`, every word from 64 before each hand-off to 512 after it and 64 on each side of each error (word, time, band, fine, proportional cells, vote, D0 phase, errors so far), and a `#` line for each hand-off with its codes, the phase's swing after it and the errors near it | `errors_drift`, `drift_band_steps` |
 | `phase-step` | a `--step-ps` transmitter step 20 us after TRAINED | `phase_step_slips` |
 | `vddo-step` | a `--mv` step on vddo 20 us after TRAINED | `vddo_step_errors` |
 | `jtol-point` | sinusoidal jitter `--sj-uipp` at `--sj-hz` from 20 us after TRAINED, started at a zero of the sine so that its onset is no phase step; errors and slips counted | `sj_errors` |
@@ -55,7 +55,8 @@ the D0 sampling instant (two successive D0 decisions that are not two bits apart
 | `stop-dco` | the ring latches after TRAINED | `stop_watchdog_trips`, `stop_retrained_us` |
 | `train` | reset to TRAINED and a settle; writes the logic's state (`--state-file`) | `state_hex`, `phase_tx_ps`, `tx_bit`, `band`, `fine`, `prop_cells`, `trim0`-`trim3` |
 | `trace` | bring-up with a CSV of time, state, band, fine code and D0 phase (`--csv`) | `trace_points` |
-| `margin` | after TRAINED at `--ppm`, `--bits` recorded (default 2x10^6): D0's sampling phase split into the proportional path's dither, the fine code's wander, the ring's walk (each less its `--window-words` moving mean) and the slow rest, and the walk as simulated (rms a period and a word); the estimated error rate of the data slicers against an extra phase (`--scan-ps`, `--scan-step-ps`) and an extra offset (`--scan-mv`, `--scan-step-mv`), with `--scan-samples`, at `--ber-level`; the scan to `--csv` | `phase_mean_ps`, `phase_rms_ps`, `dither_bb_rms_ps`, `dither_bb_pk_ps`, `wander_ds_rms_ps`, `wander_ds_pk_ps`, `ring_walk_rms_ps`, `ring_walk_pk_ps`, `ring_walk_period_rms_ps`, `ring_walk_word_rms_ps`, `slow_rms_ps`, `slow_pk_ps`, the scan's edges |
+| `margin` | after TRAINED at `--ppm`, `--bits` recorded (default 2x10^6): D0's sampling phase split into the proportional path's dither, the fine code's wander, the ring's walk (each less its `--window-words` moving mean) and the slow rest, and the walk as simulated (rms a period and a word); the estimated error rate of the data slicers against an extra phase (`--scan-ps`, `--scan-step-ps`) and an extra offset (`--scan-mv`, `--scan-step-mv`), with `--scan-samples`, at `--ber-level`; the scan to `--csv` | `phase_mean_ps`, `phase_rms_ps`, `dither_bb_rms_ps`, `dither_bb_pk_ps`, `wander_ds_rms_ps`, `wander_ds_pk_ps`, `ring_walk_rms_ps`, `ring_walk_pk_ps`, `ring_walk_period_rms_ps`, `ring_walk_word_rms_ps`, `array_flicker_rms_ps`, `array_flicker_word_rms_ps`, `slow_rms_ps`, `slow_pk_ps`, the scan's edges |
+| `dco-noise` | the array's flicker generator alone at the nominal period, `--bits` / 2 periods; with `--out`, each word's mean relative frequency | `flicker_var_8_s2`, `flicker_var_80_s2`, `flicker_var_800_s2`, `flicker_word_ps` |
 | `superpose` | v(t) at the instants of `--pairs` (lines `instant_s bit_index`, counted from the launch of bit 0, bits before 0 held at bit 0's level) | `min_margin_mv` |
 
 Every case prints `name = number` lines and progress lines starting with `#`, and ends with
@@ -72,14 +73,19 @@ the same jitter and noise. It prints each case's model CPU as a `case NAME` line
 
 `make jtol` draws the jitter tolerance curve by hand, outside CI. For each corner it runs
 `bench/model.py --jtol-curve build/jtol/CORNER.csv`, which makes the block runs and then the same
-search at 0.1, 0.3, 1, 3, 10 and 20 MHz, `JTOL_JOBS` model runs at a time. Where a point has no
+search at 17 frequencies, six a decade from 0.1 to 20 MHz (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5,
+0.7, 1, 1.5, 2, 3, 5, 7, 10, 15 and 20 MHz), `JTOL_JOBS` model runs at a time. Where a point has no
 errors at the bracket's top, the bracket moves up an octave, up to 64 UIpp. Each amplitude is run
 once. `bench/pages/plot_jtol.py` then draws `doc/jtol.png` from the three CSV files, with the
 specification's 0.3 UIpp at 1 MHz marked. With `JTOL_PARAMS=DIR` each corner takes its parameter
-file from `DIR/CORNER.txt` instead of its block runs.
+file from `DIR/CORNER.txt` instead of its block runs, and `JTOL_NOTE` must then say which run
+wrote those files and which blocks it extracted. The plot's title names the command (the folder
+as DIR), the commit and the parameter files' source; `plot_jtol.py` refuses a title that names a
+path or leaves out `make jtol`, the commit or the model. Without `JTOL_PARAMS` the block runs
+simulate every block's schematic.
 
 The lane bench (`bench/lane.py`) runs the model's `train` and `follow` cases on a copy of the
-block runs' parameter file with `dco_rw_c_s 0`. The transistor lane runs without device noise,
+block runs' parameter file with `dco_rw_c_s 0` and `dco_flicker_rel 0 1 0`. The transistor lane runs without device noise,
 and the follow case's continuation already has random jitter and slicer noise off. The
 continuation turns the walk off as well, whatever the file gives.
 
@@ -95,8 +101,8 @@ One record a line, a name and its numbers, SI units, `#` for comments. A missing
 unknown or garbled record stops the model. The records are `corner`, `ui_s`, `pulse_dt_s`,
 `victim_t0_s`, `victim`, `victim_mid_v`, `aggressor_t0_s`, `aggressor`, `dco_f_hz` (512, index
 64 band + fine), `dco_prop_rel`, `dco_kick_s`, `dco_kick_down_s`, `dco_kv_per_mv`, `dco_rw_c_s`,
-`clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v` (4), `trim_v` (63, code
--31..+31), `cal_leak` and `aperture_s`.
+`dco_flicker_rel` (3), `clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v`
+(4), `trim_v` (63, code -31..+31), `cal_leak` and `aperture_s`.
 
 `dco_rw_c_s` is the ring's random-walk constant c in seconds. It is required, and 0 turns the
 walk off and must be written as such. A negative value, or one above 1e-12 s (126 ps rms a word,
@@ -105,6 +111,25 @@ ring (below, "The ring's own noise"); the lane bench's block runs do not, and th
 model 0. The first-cut file `tests/cases/params_firstcut_tt.txt` holds 2.6e-15 s, the upper end of
 the estimate from the ring's power and a figure of merit of -155 to -160 dBc/Hz (3.7 to 6.5 ps
 rms over a word, c = 0.86e-15 to 2.6e-15 s).
+
+`dco_flicker_rel` is the DCO array's flicker below the ring-noise run's span, as relative
+frequency noise: its one-sided density at 1 MHz in 1/Hz (F), its slope α and the top of its band
+in Hz. The model gives each ring period a relative frequency error y of density F (1 MHz / f)^α
+from 1 kHz to that top, so that the period is T (1 − y); c holds the array's noise above the top.
+It is required; a density of 0 turns it off and must be written as such (`dco_flicker_rel 0 1 0`),
+and a density above 1e-9 /Hz, a slope outside 0.5 to 2 or a top outside 10 kHz to 1 GHz stops the
+model. Bench `model`'s block runs write it from the ring-noise run: the array's fitted flicker
+current F_i (A²/Hz at 1 MHz) times h², h the mean sensitivity on vring (s/C) that the same run's
+injections measure, since a current i into vring moves each period by the fraction h·i; the top is
+1 / 136 ns, the noisy runs' span. The lane bench's model runs go without it, as without c.
+
+The generator is a sum of first-order Gauss-Markov terms, two a decade from 1 kHz to the top, each
+of density 4σ²τ / (1 + (2πfτ)²), their variances in proportion to f_c^(1−α) and scaled to the
+target in the log mean over the band. Terms whose corner lies below a hundredth of the word rate
+move once a word. The case `dco-noise --bits N --out FILE` runs it alone and prints the timing
+variance over 8, 80 and 800 periods; `tests/test_model.py` reads its spectrum back within 15 % at
+10 kHz, 100 kHz and 1 MHz, and its variance over 800 periods at 1.0 to 1.4 times that of the hard
+band (the terms' soft edges).
 
 ## What the figures mean
 
@@ -166,9 +191,61 @@ and 2.4 ps at tt, ss and ff (128.6, 111.8 and 101.1 ppm a cell). That is less th
 6.45 ps rms a word, so the fine code's integral path carries the rest. The half eye at 1e-7 does
 not change (within 0.3 mV).
 
+### The recovered clock with the array's flicker
+
+The margin case by hand (`cirlock_model FILE margin --ppm P --bits 2e6`, +300 and -300 ppm, the
+worse shown; about 10 CPU s a run). The D0 phase rms is the recovered clock's jitter at the data
+slicer; the parts are each path's phase less its 64-word moving mean (the ring's walk with the
+array's flicker in it, the flicker also alone) and the moving means together (slow).
+
+| run | D0 phase rms (tt / ss / ff) | proportional | delta-sigma | ring walk | of it flicker | slow |
+|---|---|---|---|---|---|---|
+| before: block runs of 4cd5379 (white walk, no flicker), commit 4cd5379's model, C_INT 11, C_PROP 3 | 21.6 / 27.4 / 20.2 ps | 15.9 / 15.2 / 13.0 ps | 9.7 / 9.7 / 9.7 ps | 16.0 / 18.8 / 13.9 ps | - | 7.4 / 12.1 / 7.2 ps |
+| block runs of 771dc2f (the array's density and flicker), commit d36c16b's model, C_INT 11, C_PROP 3 | 81 / 99 / 115 ps (slips) | 18.1 / 15.3 / 14.3 ps | 13.3 / 12.7 / 14.2 ps | 28.4 / 29.4 / 27.7 ps | 21.5 / 20.6 / 22.4 ps | 907 / 1329 / 1733 ps |
+| the same files, C_INT 11, C_PROP 5 (commit 0fe7f77) | 40.4 / 49.9 / 56.3 ps (ff slips) | 26.2 / 23.9 / 22.4 ps | 10.8 / 10.5 / 11.8 ps | 28.4 / 29.4 / 27.7 ps | 21.5 / 20.6 / 22.4 ps | 24.7 / 34.0 / 460 ps |
+| the quiet DCO's files (`doc/logic.md`, loop gains), C_INT 11, C_PROP 3 | 14.3 / 14.1 / 15.4 ps | 13.1 / 12.1 / 11.8 ps | 9.0 / 8.5 / 9.4 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 4.5 / 4.9 / 5.7 ps |
+| the quiet DCO's files, C_INT 11, C_PROP 5 | 14.6 / 13.5 / 13.6 ps | 14.6 / 13.8 / 13.2 ps | 7.8 / 7.3 / 7.8 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 3.3 / 3.3 / 3.5 ps |
+
+The array's flicker, as the block run measures it, is 264 to 291 ppm rms of frequency noise
+from 1 kHz to 7.35 MHz, as much as the proportional path's half step: with it the loop slips
+(`doc/failures.md`, Bit-level model). The quiet DCO's assumption brings the recovered clock to
+13.5 to 14.6 ps rms, two thirds of it still the flicker and the walk.
+
 ### Jitter tolerance curve
 
 ![jitter tolerance](jtol.png)
+
+`make jtol` now runs 17 frequencies, six a decade from 0.1 to 20 MHz. `doc/jtol.png`: `make jtol
+JTOL_JOBS=2 JTOL_PARAMS=DIR` on commit 0fe7f77 (C_INT 11, C_PROP 5) with the block runs of
+771dc2f (the array's flicker in the model; 94 / 88 / 82 model CPU s at tt / ss / ff).
+`doc/jtol_quiet.png`: the same on commit 2d90b67 with those files edited for the quiet DCO's
+assumption (c 3.5e-16 s, flicker 1.5 ps a word from 1 MHz, kicks of 20 ps; 97 / 85 / 87 CPU s).
+
+| frequency | tt, measured | ss, measured | ff, measured | tt, quiet | ss, quiet | ff, quiet |
+|---|---|---|---|---|---|---|
+| 0.1 MHz | 1.23 | 0.45 | 0.08 | 2.20 | 1.95 | 2.08 |
+| 0.15 MHz | 0.42 | 0.20 | 0.02 | 1.08 | 0.89 | 0.86 |
+| 0.2 MHz | 0.23 | 0.14 | 0.02 | 0.67 | 0.55 | 0.52 |
+| 0.25 MHz | 0.14 | 0.08 | 0.02 | 0.55 | 0.45 | 0.42 |
+| 0.3 MHz | 0.11 | 0.17 | 0.02 | 0.45 | 0.45 | 0.39 |
+| 0.4 MHz | 0.11 | 0.05 | 0.02 | 0.42 | 0.39 | 0.42 |
+| 0.5 MHz | 0.11 | 0.08 | 0.14 | 0.48 | 0.45 | 0.39 |
+| 0.7 MHz | 0.17 | 0.14 | 0.02 | 0.52 | 0.48 | 0.48 |
+| 1 MHz | 0.17 | 0.11 | 0.02 | 0.48 | 0.48 | 0.48 |
+| 1.5 MHz | 0.17 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
+| 2 MHz | 0.17 | 0.08 | 0.02 | 0.55 | 0.55 | 0.48 |
+| 3 MHz | 0.17 | 0.08 | 0.02 | 0.52 | 0.52 | 0.52 |
+| 5 MHz | 0.11 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
+| 7 MHz | 0.14 | 0.11 | 0.02 | 0.52 | 0.52 | 0.48 |
+| 10 MHz | 0.14 | 0.11 | 0.08 | 0.52 | 0.52 | 0.52 |
+| 15 MHz | 0.14 | 0.11 | 0.02 | 0.55 | 0.52 | 0.48 |
+| 20 MHz | 0.17 | 0.11 | 0.02 | 0.52 | 0.55 | 0.52 |
+
+With the measured flicker the search is not monotonic (errors come without any jitter at ff),
+so those columns read the noise, not the loop. With the quiet DCO the dip sits at 0.3 to 0.5 MHz,
+0.39 UIpp at its lowest.
+
+### Jitter tolerance curve of de1ecd7
 
 Command: `make jtol JTOL_PARAMS=DIR JTOL_JOBS=2` on de1ecd7, the same parameter files, 10^6 bits a
 point, no error or slip allowed.
@@ -189,7 +266,10 @@ On a copy of the model that counts only after three periods of the jitter, each 
 moved by at most one step of the search (0.03 UIpp), so the dip is the loop's and not the
 jitter's onset.
 
-### A larger proportional step (not taken)
+### A larger proportional step (not taken at de1ecd7)
+
+Since commit 83e3561 the reset is C_PROP 5 (`doc/logic.md`, loop gains); the runs below are
+de1ecd7's.
 
 A copy of de1ecd7's logic with C_PROP 6 at reset instead of 3 (`C_PROP_RST` in `rx_pkg.sv`), the
 same runs with c = 2.6e-15 s:
@@ -233,7 +313,7 @@ started at its operating point, dco_rst released at 0.5 ns.
 |---|---|---|
 | reference | 202 ns, no noise | the edges every other run is measured against; the ring's bias at 16 points of the period; the ring and buffers' power from vddo |
 | densities | `.noise` of every ring device on o0 (main and keeper inverters, the off reset device) at each of the 16 biases; `.noise` of `dco_array` at the lock code with vring held | each density fitted as W + F (1 MHz / f)^α; the N devices' and the P devices' white W averaged over the period |
-| noisy runs | 4 runs of 136 ns (68 periods) from seeds 1101-1104, side by side | ck0's rising edges with seeded PWL noise sources: N devices from each ring node to vss, P devices from vring to each node, the array's into vring |
+| noisy runs | 4 runs of 136 ns (68 periods) from seeds 1101-1104, side by side | ck0's rising edges with seeded PWL noise sources: N devices from each ring node to vss, P devices from vring to each node (white), the array's into vring (its own `.noise` density, shaped) |
 | fit | | σ²(m) of the edge-time error (noisy run less reference), m = 1 to 64 periods, the runs' common drift taken out; c by weighted least squares of σ²(m) = s0 + c·mT |
 | impulse sensitivity | one run: 1 fC at the middle of each sixteenth of the period on o0 and at four on vring, each with both signs | h(t), the edge shift per charge; c from the same densities (the check), from the densities at each bias (cyclostationary), and the flicker's share |
 
@@ -243,12 +323,25 @@ S / (2 dt) for the density S from `.noise`. The noise sources use dt = 40 ps, wh
 density within 2 % up to 1.75 GHz. `tests/test_ringnoise.py` checks the formula on a PWL's
 window means and its periodogram, and a source sized S / dt reads twice S.
 
+The array's source carries the array's own `.noise` density, not a fit of it. Its samples are
+synthesised in frequency over at least four times the run's length (the first part kept): each
+bin at f gets a seeded complex amplitude of mean square S(f)·m / (2 dt), the rfft of white
+samples of variance S / (2 dt), S interpolated in log-log from the `.noise` points. Below
+1 / 136 ns (7.35 MHz), where a run of 136 ns cannot tell flicker from a frequency offset, the bins
+get the white floor W instead; that flicker is the model's (`dco_flicker_rel`, above). The
+impulse-sensitivity check takes the array's density as the white density that gives the same
+walk over a word (`array_word_density_pa2`, beside the white fit `array_white_pa2`).
+`tests/test_ringnoise.py` reads a synthesised density like the array's (white floor, flicker of
+slope 0.9, a pole at 150 MHz) back from 400 records of the block run's size within 12 % in
+each band from 14 MHz to 2 GHz, reads twice the density as such, and makes a garbled table
+(a NaN, a density not above 0, frequencies not rising, too few points) fail.
+
 | noise | in the noisy runs | why |
 |---|---|---|
 | channel thermal noise of the ring's devices | yes: white, the period's mean at each node | the ring's own random walk |
-| the array's output noise, white part (mirrors, legs, poly, fine cells) | yes: white at vring, W fitted below 30 MHz (the mirror's pole cuts it above 100 MHz) | 74 to 91 % of c |
+| the array's output noise (mirrors, legs, poly, fine cells) | yes: at vring, its `.noise` density from 7.35 MHz up (flicker, then the mirror's pole above 100 MHz), its white floor below | 82 to 93 % of c |
 | flicker of the ring's devices | no: printed over a word | it reaches the phase only through the mean of o0's sensitivity: 0.13 ps rms over 16 ns at tt |
-| the array's flicker | no: printed over a word | frequency noise, not a random walk: 3.6 ps rms over 16 ns at tt from 1 MHz up (the loop tracks what is slower) |
+| the array's flicker below 7.35 MHz | no: printed over a word from 1 MHz up (`array_flicker_ps_word`), and the model's frequency noise (`dco_flicker_rel`) | frequency noise that a 136 ns run cannot hold: 2.6 to 2.8 ps rms over 16 ns from 1 MHz to 7.35 MHz |
 | the clock buffers' noise | no | white jitter on each edge that does not accumulate; the model's 2 ps rms on each instant stands for it |
 
 The fit weights each lag's relative error by ((N − m)/m)³, N = 68 periods a run: on synthetic
@@ -265,7 +358,51 @@ ring devices' share of c alone (the impulse-sensitivity estimate less the array'
 ring's own power (the lock current times vddo), as published rings are quoted (−150 to
 −165 dBc/Hz).
 
-### Results
+### Results with the array's density injected
+
+Block runs by hand at each corner on commit 771dc2f (`bench/lib/blockruns.py`'s runs with the ring
+noise, two ngspice at a time, on the netlist that signoff gives bench `model`: the drawn slicer,
+ring and clock buffer extracted, capacitance only, the other blocks schematic), against the same
+runs on commit 4cd5379 (the white fit injected):
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| c, white fit injected (4cd5379) | 2.92e-15 s | 4.03e-15 s | 2.20e-15 s |
+| c, the array's density injected (771dc2f) | 4.11e-15 s | 5.19e-15 s | 3.22e-15 s |
+| c's standard error (jackknife) | 13 % | 13 % | 10 % |
+| impulse-sensitivity estimate; c over it | 3.13e-15 s; 1.31 | 4.25e-15 s; 1.22 | 2.42e-15 s; 1.33 |
+| the array's word density over its white fit (pA²/Hz) | 380 / 346 | 936 / 932 | 182 / 151 |
+| sqrt(c · 16 ns) (`ring_jitter_ps_word`) | 8.11 ps | 9.11 ps | 7.17 ps |
+| the walk over 8 periods as the runs read it | 7.59 ps | 8.88 ps | 6.67 ps |
+| the array's flicker from 1 MHz to 7.35 MHz over a word (`array_flicker_ps_word`) | 2.69 ps | 2.61 ps | 2.78 ps |
+| the whole walk over a word, sqrt(c · 16 ns + flicker²) (`dco_walk_ps_word`) | 8.55 ps | 9.48 ps | 7.69 ps |
+| `dco_flicker_rel`: density at 1 MHz, slope | 1.21e-14 /Hz, 0.83 | 1.11e-14 /Hz, 0.81 | 1.30e-14 /Hz, 0.84 |
+| CPU of the ring noise run | 64 s | 75 s | 87 s |
+
+The noisy runs read c 1.22 to 1.33 times the estimate at every corner, against 0.95 to 1.06
+with the white fit. The seeds explain it: the array's source alone, synthesised with seeds
+1101-1104 as the block run draws them and carried through a flat sensitivity in Python, reads
+1.22 to 1.26 times its estimate at the three corners (0.95 as white), while thirty other sets
+of four seeds read 1.00 on average, 14 % rms. Twelve noisy runs from seed 1201 at each corner
+(`bench/lib/ringnoise.py --corner C --slots 2 --runs 12 --seed 1201` by hand on commit 984be82,
+the same extracted netlist) read it too:
+
+| figure, 12 runs from seed 1201 | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| c; standard error | 3.25e-15 s; 6 % | 4.09e-15 s; 6 % | 2.56e-15 s; 6 % |
+| c over the estimate | 1.04 | 0.96 | 1.06 |
+| sqrt(c · 16 ns); the walk over 8 periods as the runs read it | 7.21 ps; 7.38 ps | 8.09 ps; 8.46 ps | 6.41 ps; 6.54 ps |
+| `dco_walk_ps_word` | 7.70 ps | 8.50 ps | 6.98 ps |
+| CPU: the ring noise run (the law before it) | 165 s (21 s) | 155 s (28 s) | 177 s (20 s) |
+
+Injecting the array's own density instead of its white fit moves the array's word density, and
+so the estimate's array part, by +10 / +0.4 / +21 % at tt / ss / ff (the flicker from 7.35 MHz
+up, less the mirror's pole above 100 MHz); the twelve runs read c 11 / 1 / 16 % above the four
+white-fit runs of 4cd5379. The
+whole walk over a word is 7.7 / 8.5 / 7.0 ps against the budget's 3 ps: the array's noise is 82
+to 93 % of the estimate.
+
+### Results with the white fit injected
 
 Block run alone at each corner (`bench/lib/ringnoise.py --corner C --slots 1`, on commit 19d997d,
 schematic: `spice/dco_ring.sp`, `spice/clkbuf.sp`, `spice/dco_array.sp`; 4 noisy runs of 68
@@ -318,5 +455,6 @@ What the figures say:
   −144 to −146 dB.
 - The stationary sources hold the period's mean density on each node. The estimate with the
   density at each bias is 3 to 12 % lower, so c is slightly pessimistic.
-- The array's flicker adds 3.6 to 3.7 ps rms over a word from 1 MHz up. It is not in c and not
-  in the model. Bench `model` prints it as `array_flicker_ps_word`.
+- The array's flicker adds 3.6 to 3.7 ps rms over a word from 1 MHz up. With the white fit it
+  was in neither c nor the model; the runs above inject it from 7.35 MHz up and the model takes
+  it below.
