@@ -127,34 +127,70 @@ echo "result_ok = 1"
     return off
 
 
-def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE,
-             tstep=2e-12):
-    """Aperture delay of the slicer: the instant, relative to ck's rising crossing of vdd/2, at
-    which a differential input step from -20 mV to +20 mV (2 ps ramp, centred on the instant)
-    changes the decision. Positive when the slicer samples after the clock crossing.
+STEP_AMP = 0.020      # the step: -20 mV to +20 mV differential
+STEP_RAMP = 2e-12     # over 2 ps
+RAMP_AMP = 0.130      # the ramp: +/-130 mV differential about its centre, at the given slope
 
-    Two periods a run: the first decision, with -20 mV held, sets q low; the step is placed
-    around the second rising edge. The ends of `window` are run first (the decision must be 1
-    with the step at the early end and 0 at the late end), then `steps` bisection steps.
-    clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with +20 mV well before the
-    edge (the early end's run).
+
+def input_wave(slope=None, centre=0.0):
+    """The aperture deck's input: (low, high, duration) of the differential swing, volts and
+    seconds. A step (slope None) goes from -20 to +20 mV in 2 ps; a ramp from centre - 130 mV to
+    centre + 130 mV at `slope` V/s (the data's crossing slope, so long that a sampling function's
+    tail sees the input change as the data's crossing does)."""
+    if slope is None:
+        return -STEP_AMP + centre, STEP_AMP + centre, STEP_RAMP
+    slope = float(slope)
+    if not (slope > 0 and slope < 1e12 and abs(centre) < RAMP_AMP):
+        raise ValueError(f"aperture: a ramp needs a slope in (0, 1e12) V/s and a centre within "
+                         f"+/-{RAMP_AMP} V (slope {slope}, centre {centre})")
+    return centre - RAMP_AMP, centre + RAMP_AMP, 2 * RAMP_AMP / slope
+
+
+def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE,
+             tstep=2e-12, slope=None, centre=0.0, name="slicer_aperture"):
+    """Sampling instant of the slicer, relative to ck's rising crossing of vdd/2, by bisection of
+    the place of an input change: positive when the slicer samples after the clock crossing.
+
+    The input: a differential step from -20 mV to +20 mV (2 ps ramp, centred on the instant), or
+    with `slope` (V/s) a linear ramp from centre - 130 mV to centre + 130 mV whose midpoint is the
+    instant. A slicer that weights its input over time by a sampling function w decides 1 when the
+    weighted input is above zero: after a step that is when the instant lies before w's median,
+    and on a ramp that covers w when it lies before w's mean. So the step gives the median (the
+    instant of a data slicer, which sees a settled bit) and a ramp the mean (an edge slicer, which
+    sees the data crossing at the channel's slope). centre: the slicer's offset, so that the ramp
+    crosses the level at which the slicer flips (the lane's slicers are trimmed to it).
+
+    Two periods a run: the first decision, with the low level held, sets q low; the input change
+    is placed around the second rising edge. The ends of `window` are run first (the decision
+    must be 1 with the change at the early end and 0 at the late end), then `steps` bisection
+    steps. clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with the high level well
+    before the edge (the early end's run).
     edge: the clock's 0-100 % ramp (the lane's clock buffers give about 125 ps).
-    tstep: the transients' largest step (the step's ramp ends are break points whatever it is).
+    tstep: the transients' largest step (the input's ramp ends are break points whatever it is).
     Returns dict(aperture_s, clk_to_q_s, runs, cpu_s).
     """
-    amp = 0.020
+    d_lo, d_hi, ramp = input_wave(slope, centre)
+    if not (len(window) == 2 and window[0] < window[1]) or steps < 1:
+        raise ValueError(f"aperture: a window (early, late) and at least one step are needed")
     t_edge = TD + PERIOD + edge / 2                    # second rising crossing of vdd/2
     t_read = TD + edge / 2 + PERIOD + 0.45 * PERIOD
-    ramp = 2e-12
-    lo_v, hi_v = vcm - amp / 2, vcm + amp / 2           # inp before/after; inn mirrors it
+    # inp before/after; inn mirrors it
+    lo_v, hi_v, lon_v, hin_v = vcm + d_lo / 2, vcm + d_hi / 2, vcm - d_lo / 2, vcm - d_hi / 2
+    # the earliest change must start after the first decision, once ck has fallen
+    t_first = t_edge + window[0] - ramp / 2
+    if t_first <= TD + PERIOD / 2 + edge:
+        raise ValueError("aperture: the input change reaches back to the first decision; a"
+                         " larger slope or a later window is needed")
+    kind = (f"a ramp of {d_lo * 1e3:+.1f} mV to {d_hi * 1e3:+.1f} mV over {ramp * 1e12:.1f} ps"
+            if slope is not None else "a -20 mV to +20 mV step")
     text = f"""\
-* Cirlock slicer: aperture delay by bisection of a -20 mV to +20 mV step ({steps} steps)
+* Cirlock slicer: sampling instant by bisection of {kind} ({steps} steps)
 {_common(header, cells, 0, vcm, edge)}
-Vp inp 0 pwl(0 {lo_v} 1n {lo_v} 1.002n {hi_v})
-Vn inn 0 pwl(0 {hi_v} 1n {hi_v} 1.002n {lo_v})
+Vp inp 0 pwl(0 {lo_v} {t_first:.6e} {lo_v} {t_first + ramp:.6e} {hi_v})
+Vn inn 0 pwl(0 {lon_v} {t_first:.6e} {lon_v} {t_first + ramp:.6e} {hin_v})
 .control
 let tedge = {t_edge:.6e}
-let ramp = {ramp:g}
+let ramp = {ramp:.6e}
 let lo = {window[0]:g}
 let hi = {window[1]:g}
 let k = -2
@@ -173,7 +209,7 @@ while k < {steps}
   let t0 = tedge + mid - ramp / 2
   let t1 = tedge + mid + ramp / 2
   alter @vp[pwl] = [ 0 {lo_v} $&t0 {lo_v} $&t1 {hi_v} ]
-  alter @vn[pwl] = [ 0 {hi_v} $&t0 {hi_v} $&t1 {lo_v} ]
+  alter @vn[pwl] = [ 0 {lon_v} $&t0 {lon_v} $&t1 {hin_v} ]
   tran {tstep * 1e12:g}p {t_read:g}
   let last = length(v(q)) - 1
   let dq = v(q)[last] - v(qb)[last]
@@ -209,14 +245,25 @@ echo "result_ok = 1"
 .endc
 .end
 """
-    values, cpu = _run(workdir, "slicer_aperture", text)
-    if values.get("clk_to_q", 0) <= 0:
-        raise RuntimeError(f"aperture: no clock-to-q edge; see {workdir}/slicer_aperture.log")
-    if values.get("bracket_bad", 1) != 0:
-        raise RuntimeError("aperture: the decision does not change across the window "
-                           f"{window}; see {workdir}/slicer_aperture.log")
+    values, cpu = _run(workdir, name, text)
+    return instant_from(values, window, f"{workdir}/{name}.log") | {"cpu_s": cpu}
+
+
+def instant_from(values, window, log="the log"):
+    """The aperture deck's printed values -> dict(aperture_s, clk_to_q_s, runs). Raises when a
+    value is missing, the early end's run gave no clock-to-q edge, the decision did not change
+    across the window, or the instant lies at an end of it."""
+    need = ("aperture", "clk_to_q", "bracket_bad", "runs")
+    missing = [k for k in need if k not in values]
+    if missing:
+        raise RuntimeError(f"aperture: {', '.join(missing)} not printed; see {log}")
+    if not values["clk_to_q"] > 0:
+        raise RuntimeError(f"aperture: no clock-to-q edge; see {log}")
+    if values["bracket_bad"] != 0:
+        raise RuntimeError(f"aperture: the decision does not change across the window {window};"
+                           f" see {log}")
     return dict(aperture_s=values["aperture"], clk_to_q_s=values["clk_to_q"],
-                runs=int(values["runs"]), cpu_s=cpu)
+                runs=int(values["runs"]))
 
 
 if __name__ == "__main__":
@@ -228,6 +275,9 @@ if __name__ == "__main__":
     ap.add_argument("--cells", default="spice/slicer.sp")
     ap.add_argument("--codes", default="0")
     ap.add_argument("--aperture", action="store_true")
+    ap.add_argument("--slope", type=float, help="the aperture with a ramp of this slope, mV/ps")
+    ap.add_argument("--centre", type=float, default=0.0, help="the ramp's centre, V")
+    ap.add_argument("--edge", type=float, default=EDGE, help="the clock's 0-100 %% ramp, s")
     a = ap.parse_args()
     for c in [int(x) for x in a.codes.split(",") if x]:
         t = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -237,7 +287,8 @@ if __name__ == "__main__":
         print(f"offset_code_{tag} = {v:.6e}")
         print(f"offset_cpu_s_{tag} = {u.ru_utime + u.ru_stime - t.ru_utime - t.ru_stime:.2f}")
     if a.aperture:
-        r = aperture(a.workdir, a.header, a.cells)
+        r = aperture(a.workdir, a.header, a.cells, edge=a.edge, centre=a.centre,
+                     slope=None if a.slope is None else a.slope * 1e9)
         print(f"aperture_s = {r['aperture_s']:.6e}")
         print(f"clk_to_q_s = {r['clk_to_q_s']:.6e}")
         print(f"aperture_runs = {r['runs']}")
