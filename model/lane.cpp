@@ -146,7 +146,10 @@ void Lane::dco_cycle() {
     // sampling instants and decisions: D0, E90, D180, E270
     uint8_t *decided = history_[cycle_ & 7];
     for (int i = 0; i < 4; ++i) {
-        double t_clean = t_ck0 + 0.25 * i * period_ + par_.clock_path_s + par_.phase_err_s[i];
+        // the edge slicers sample a slow crossing: their instant is the sampling function's
+        // mean (a ramp), the data slicers' its median (a step, in clock_path_s)
+        const double edge = (i & 1) ? par_.edge_aperture_s - par_.aperture_s : 0.0;
+        double t_clean = t_ck0 + 0.25 * i * period_ + par_.clock_path_s + edge + par_.phase_err_s[i];
         double rj = s_.rj_s * random_.normal();
         double t_s = t_clean + rj;
         decided[i] = static_cast<uint8_t>(decide(i, t_s));

@@ -59,6 +59,7 @@ Params read_params(const std::string &path) {
         {"trim_v", {&p.trim_v, nullptr, 63, 63}},
         {"cal_leak", {nullptr, &p.cal_leak, 1, 1}},
         {"aperture_s", {nullptr, &p.aperture_s, 1, 1}},
+        {"edge_aperture_s", {nullptr, &p.edge_aperture_s, 1, 1}},
     };
 
     std::ifstream in(path);
@@ -125,6 +126,8 @@ Params read_params(const std::string &path) {
     const std::map<std::string, std::string> hints = {
         {"dco_kick_down_s", " (the band hand-off's kick down; dco_kick_s is the kick up only)"},
         {"dco_rw_c_s", " (the ring's random-walk constant in s; 0 turns it off and must be given)"},
+        {"edge_aperture_s", " (the edge slicers' instant from a ramp at the data's crossing slope;"
+                            " aperture_s is the data slicers' from a step)"},
     };
     for (const auto &entry : records)
         if (!seen[entry.first]) {
@@ -147,5 +150,9 @@ Params read_params(const std::string &path) {
     // A constant above 1e-12 s (126 ps rms a word) is a unit slip, not a ring.
     if (p.dco_rw_c_s > 1e-12)
         reject(path, 0, "dco_rw_c_s is above 1e-12 s: not a ring's random-walk constant in seconds");
+    // Both instants are one slicer's sampling function, its median and its mean: apart by more
+    // than 50 ps they are not.
+    if (!(std::fabs(p.edge_aperture_s - p.aperture_s) <= 50e-12))
+        reject(path, 0, "edge_aperture_s is over 50 ps from aperture_s: not the same slicer's instants");
     return p;
 }

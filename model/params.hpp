@@ -25,7 +25,8 @@ struct Params {
     std::vector<double> slicer_offset_v;   // 4
     std::vector<double> trim_v;            // 63: code -31..+31
     double cal_leak = 0;
-    double aperture_s = 0;
+    double aperture_s = 0;                 // data slicers' instant (a step), inside clock_path_s
+    double edge_aperture_s = 0;            // edge slicers' instant (a ramp at the data's slope)
 };
 
 // Read a parameter file; throws std::runtime_error naming the file and line on any fault.

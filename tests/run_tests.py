@@ -8,7 +8,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 MODULES = ["test_measure", "test_rawfile", "test_spicerun", "test_channel_post", "test_blockruns",
            "test_lane", "test_lane_table", "test_clock_loads", "test_offset", "test_datasheet",
-           "test_budget", "test_flow", "test_jtol", "test_ring_phase", "test_clkbuf_phase"]
+           "test_budget", "test_flow", "test_jtol", "test_ring_phase", "test_clkbuf_phase",
+           "test_aperture"]
 
 
 def main():

@@ -569,8 +569,13 @@ def test_measure_writes_both_kicks_in_both_orders():
     real = {name: getattr(blockruns, name) for name in names}
     real_aperture = blockruns.slicerrun.aperture
     try:
-        blockruns.slicerrun.aperture = lambda folder, header, cells, **kw: {"aperture_s": 5e-11,
-                                                                            "cpu_s": 15.0}
+        asked = []
+
+        def aperture(folder, header, cells, **kw):
+            asked.append((kw.get("slope"), kw.get("centre")))
+            return {"aperture_s": 5e-11 if kw.get("slope") is None else 5.4e-11, "cpu_s": 15.0}
+
+        blockruns.slicerrun.aperture = aperture
         for up, down in ((7e-12, -3e-12), (-3e-12, 7e-12)):
             made = []
             for name, run in fake_runs({"up": up, "down": down}, made).items():
@@ -589,8 +594,19 @@ def test_measure_writes_both_kicks_in_both_orders():
             checks.close(figures["dco_kick_down_ps"], down * 1e12, 1e-9, "dco_kick_down_ps")
             assert figures["blockruns_kick_cpu_s"] == 17.0, figures
             assert figures["blockruns_kick_down_cpu_s"] == 19.0, figures
-            checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15, 1e-9,
-                         "every run's CPU summed")
+            checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15,
+                         1e-9, "every run's CPU summed")
+            # the data instant from the step, the edge instant from a ramp at the pulses' own
+            # crossing slope through the slicer's offset (the fake trim table's 1 mV)
+            checks.close(back["aperture_s"][0], 5e-11, 1e-21, "aperture_s from the step")
+            checks.close(back["edge_aperture_s"][0], 5.4e-11, 1e-21, "edge_aperture_s from the ramp")
+            checks.close(figures["edge_less_data_aperture_ps"], 4.0, 1e-9, "edge less data")
+            slopes = [a for a in asked[-2:] if a[0] is not None]
+            assert len(slopes) == 1 and slopes[0][1] == 1e-3, asked
+            checks.close(slopes[0][0] * 1e-9, figures["crossing_slope_mv_per_ps"], 1e-5,
+                         "the ramp's slope is the printed crossing slope")
+            checks.close(back["clock_path_s"][0], 1e-10 + 5e-11, 1e-21,
+                         "the clock path holds the data instant")
     finally:
         for name, run in real.items():
             setattr(blockruns, name, run)
@@ -640,8 +656,8 @@ def test_measure_ring_noise_only_when_asked():
                      "ring_jitter_ps_word printed")
         checks.close(figures["ring_fom_db"], -145.0, 1e-9, "ring_fom_db printed")
         assert figures["blockruns_ring_noise_cpu_s"] == 190.0, figures
-        checks.close(figures["blockruns_cpu_s"], 2 * (100 + 30 + 60 + 10 + 20 + 17 + 19 + 15) + 190
-                     - (100 + 30 + 60 + 10 + 20 + 17 + 19 + 15), 1e-9, "the ring's CPU summed")
+        checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15 + 190,
+                     1e-9, "the ring's CPU summed")
     finally:
         for name, run in real.items():
             setattr(blockruns, name, run)

@@ -254,6 +254,45 @@ class RingWalk(unittest.TestCase):
                 self.assertIn(why, result.stderr, record)
 
 
+def edge_params(folder, record):
+    """The first cut with its edge instant record replaced (None: left out)."""
+    lines = [line for line in FIRSTCUT.read_text().splitlines()
+             if not line.startswith("edge_aperture_s")]
+    path = Path(folder) / "edge.txt"
+    path.write_text("\n".join(lines + ([record] if record else [])) + "\n")
+    return path
+
+
+class EdgeInstant(unittest.TestCase):
+    """The edge slicers sample at edge_aperture_s, the data slicers at aperture_s (in
+    clock_path_s): the loop puts the edge instants on the data's crossings, so an edge instant
+    later by d puts D0 earlier by d."""
+
+    def phase(self, edge_s):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(edge_params(folder, f"edge_aperture_s {edge_s:.6e}"), "margin",
+                         "--bits", "1e5", "--scan-samples", "1000")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)["phase_mean_ps"]
+
+    def test_known_answer(self):
+        # the first cut's aperture_s is 47 ps: edge instants 10 ps later and 10 ps earlier
+        same = self.phase(47e-12)
+        self.assertAlmostEqual(self.phase(57e-12) - same, -10.0, delta=2.0)
+        self.assertAlmostEqual(self.phase(37e-12) - same, +10.0, delta=2.0)
+
+    def test_missing_or_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for record, why in ((None, "record edge_aperture_s is missing"),
+                                ("edge_aperture_s 50e-12s", "not a number"),
+                                ("edge_aperture_s", "edge_aperture_s has 0 values"),
+                                ("edge_aperture_s 50e-9", "over 50 ps from aperture_s"),
+                                ("edge_aperture_s -10e-12", "over 50 ps from aperture_s")):
+                result = run(edge_params(folder, record), "decode", "--r", 0, "--c", 0)
+                self.assertNotEqual(result.returncode, 0, record)
+                self.assertIn(why, result.stderr, record)
+
+
 class Superposition(unittest.TestCase):
     def test_against_hand_sum(self):
         victim = [0.0, 0.02, 0.10, 0.06, 0.01, 0.0]

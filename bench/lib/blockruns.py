@@ -170,6 +170,37 @@ def superpose(t, bits, t0, pulse, dt, ui=UI):
     return out
 
 
+def crossing_slope(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12):
+    """The data's crossing slope at the sampler input, as the lane's edge slicers see it: the
+    victim's PRBS7 from 0x7F and the aggressor's from 0x35, half a UI later, superposed from the
+    pulse responses (the model's sum, the lane's patterns), and at each crossing of the slicers'
+    zero (v = mid + the sum) the magnitude of dv/dt. The sum is read from one pulse length in,
+    once every bit it holds has its whole past. Returns dict(slope_v_per_s: the mean over the
+    crossings, spread_v_per_s: their standard deviation, crossings: how many)."""
+    victim, aggressor = np.asarray(victim, float), np.asarray(aggressor, float)
+    if victim.size < 2 or aggressor.size < 2 or not (np.all(np.isfinite(victim)) and
+                                                     np.all(np.isfinite(aggressor))):
+        raise ValueError("crossing_slope: a pulse response is too short or not finite")
+    if not (dt > 0 and np.isfinite(mid)):
+        raise ValueError("crossing_slope: no sample step, or a mid level that is not finite")
+    span = (max(victim.size, aggressor.size) - 1) * dt
+    lead = int(np.ceil(span / ui)) + 1
+    bits_v = prbs.prbs7(lead + nbits, 0x7F)
+    bits_a = prbs.prbs7(lead + nbits, 0x35)
+    grid = np.arange(lead * ui, (lead + nbits) * ui, step)
+    v = mid + superpose(grid, bits_v, 0.0, victim, dt, ui) + \
+        superpose(grid, bits_a, ui / 2, aggressor, dt, ui)
+    slope = np.gradient(v, step)
+    times = np.concatenate([measurement.crossings(grid, v, 0.0),
+                            measurement.crossings(grid, v, 0.0, rising=False)])
+    if len(times) < 8:
+        raise ValueError(f"crossing_slope: the data crosses zero {len(times)} times in {nbits}"
+                         " bits: no eye to cross")
+    at = np.abs(np.interp(times, grid, slope))
+    return {"slope_v_per_s": float(np.mean(at)), "spread_v_per_s": float(np.std(at)),
+            "crossings": int(len(times))}
+
+
 def integrated_noise(freq, density, band, t_int):
     """rms input noise of one decision: sqrt(S / (2 T_int)), S the mean of density^2 over band.
 
@@ -1104,6 +1135,20 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                      edge=clock["edge_10_90_s"] / 0.8, steps=10, window=APERTURE_WINDOW,
                      tstep=10e-12)
 
+    def edge_aperture_job():
+        # the edge slicers' instant: a ramp at the data's own crossing slope through the
+        # slicer's offset, with the same clock edge (design review F7)
+        clock, pulses, trims = clock_f.result(), front_f.result(), trim_f.result()
+        slope = crossing_slope(pulses["victim"], pulses["aggressor"], PULSE_DT,
+                               pulses["victim_mid_v"])
+        say(f"blockruns: data crossing slope {slope['slope_v_per_s'] * 1e-9:.3f} mV/ps over"
+            f" {slope['crossings']} crossings")
+        r = timed("edge aperture", slotted, slicerrun.aperture, folder / "edge_aperture", header,
+                  cells, edge=clock["edge_10_90_s"] / 0.8, steps=10, window=APERTURE_WINDOW,
+                  tstep=10e-12, slope=slope["slope_v_per_s"], centre=trims["offset_v"],
+                  name="slicer_edge_aperture")
+        return dict(r, **slope)
+
     with ThreadPoolExecutor(max_workers=16) as pool:
         say("blockruns: DCO law, pulse responses and calibration leak, slicer trim table, noise")
         law_f = pool.submit(timed, "DCO law", dco_law, folder, header, cells)
@@ -1114,10 +1159,12 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         kick_f = pool.submit(kick_job, "up")
         kick_down_f = pool.submit(kick_job, "down")
         aperture_f = pool.submit(aperture_job)
+        edge_aperture_f = pool.submit(edge_aperture_job)
         ring_f = pool.submit(ring_job) if ring_noise else None
         law, pulses, trims, noise = (f.result() for f in (law_f, front_f, trim_f, noise_f))
         clock, kick, kick_down, aperture = (f.result() for f in (clock_f, kick_f, kick_down_f,
                                                                  aperture_f))
+        edge_aperture = edge_aperture_f.result()
         ring = ring_f.result() if ring_f else None
     period = clock["period_s"]
     record = {
@@ -1141,9 +1188,11 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         "trim_v": trims["trim_v"],
         "cal_leak": pulses["cal_leak"],
         "aperture_s": aperture["aperture_s"],
+        "edge_aperture_s": edge_aperture["aperture_s"],
     }
     runs = {"law": law, "front": pulses, "trim": trims, "noise": noise, "clock": clock,
-            "kick": kick, "kick_down": kick_down, "aperture": aperture}
+            "kick": kick, "kick_down": kick_down, "aperture": aperture,
+            "edge_aperture": edge_aperture}
     if ring is not None:
         record["dco_rw_c_s"] = ring["c_s"]
         runs["ring_noise"] = ring
@@ -1154,7 +1203,10 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                  run_cpu_s={name: x["cpu_s"] for name, x in runs.items()},
                  compose_err_v=trims["compose_err_v"], trim_codes=trims["codes_run"],
                  law_codes=law["codes_run"], kick_from=kick["from"], kick_to=kick["to"],
-                 kick_down_from=kick_down["from"], kick_down_to=kick_down["to"])
+                 kick_down_from=kick_down["from"], kick_down_to=kick_down["to"],
+                 crossing_slope=edge_aperture["slope_v_per_s"],
+                 crossing_spread=edge_aperture["spread_v_per_s"],
+                 crossings=edge_aperture["crossings"])
     return record, notes
 
 
@@ -1189,6 +1241,11 @@ def report(record, notes):
         *[(f"duty_err_{ph}_ps", notes["duty_s"][ph] * 1e12) for ph in (0, 90, 180, 270)],
         ("clock_edge_10_90_ps", notes["edge_10_90_s"] * 1e12),
         ("aperture_ps", record["aperture_s"] * 1e12),
+        ("edge_aperture_ps", record["edge_aperture_s"] * 1e12),
+        ("edge_less_data_aperture_ps", (record["edge_aperture_s"] - record["aperture_s"]) * 1e12),
+        ("crossing_slope_mv_per_ps", notes["crossing_slope"] * 1e-9),
+        ("crossing_slope_spread_mv_per_ps", notes["crossing_spread"] * 1e-9),
+        ("crossings", notes["crossings"]),
         ("slicer_noise_uv", record["slicer_noise_v"] * 1e6),
         ("slicer_noise_density_nv", notes["noise_density"] * 1e9),
         ("slicer_t_int_ps", notes["t_int_s"] * 1e12),
