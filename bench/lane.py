@@ -533,18 +533,36 @@ def read_trajectory(path):
     return words, d0
 
 
-def phase_rms(bits, phases, model_d0):
-    """Rms difference of the lane's D0 phases and the model's, matched by transmitted bit:
-    (rms, bits matched). Every lane bit must be among the model's D0 bits (the same parity and
-    span), else the two did not run the same loop."""
+def phase_differences(bits, phases, model_d0):
+    """The lane's D0 phases less the model's, matched by transmitted bit. Every lane bit must be
+    among the model's D0 bits (the same parity and span), else the two did not run the same
+    loop."""
     if len(bits) == 0:
         raise LaneError("no lane D0 decision in the checked span")
     missing = [int(b) for b in bits if int(b) not in model_d0]
     if missing:
         raise LaneError(f"{len(missing)} of the lane's {len(bits)} D0 bits (first {missing[0]})"
                         " are not among the model's D0 decisions")
-    diff = np.array([ph - model_d0[int(b)] for b, ph in zip(bits, phases)])
+    return np.array([ph - model_d0[int(b)] for b, ph in zip(bits, phases)])
+
+
+def phase_rms(bits, phases, model_d0):
+    """Rms difference of the lane's D0 phases and the model's, matched by transmitted bit:
+    (rms, bits matched)."""
+    diff = phase_differences(bits, phases, model_d0)
     return float(np.sqrt(np.mean(diff ** 2))), len(diff)
+
+
+def phase_offset(bits, phases, model_d0):
+    """Mean of the lane's D0 phases less the model's, matched by transmitted bit (< 0: the lane
+    samples earlier than the model)."""
+    return float(np.mean(phase_differences(bits, phases, model_d0)))
+
+
+def votes_agreeing(pairs):
+    """Words whose lane and model votes have the same sign (both zero counts), of (lane, model)
+    pairs."""
+    return sum(1 for x, y in pairs if np.sign(x) == np.sign(y))
 
 
 def sign_wrong(mean, want):
@@ -773,6 +791,7 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     t_last = captures[whole[-1]["edges"] - 5]
     bits, phases, instants = d0_trajectory(raw, aperture, vdd, place, centre, t_settle, t_last)
     phase_error, matched = phase_rms(bits, phases, model_d0)
+    d0_offset = phase_offset(bits, phases, model_d0)
     all_bits, all_phases, all_instants = d0_trajectory(raw, aperture, vdd, place, centre,
                                                        place["t_release"], tstop)
     lane_words = lane_trajectory(reads, all_bits, all_phases, all_instants, aperture)
@@ -784,6 +803,8 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     model_at = {w["edges"]: w["vote"] for w in model_words}
     pairs = [(w["vote"], model_at[w["edges"]]) for w in lane_words
              if w["edges"] >= WHOLE_EDGE and w["edges"] in model_at]
+    say(f"# votes (lane/model, whole words): {' '.join(f'{x:+d}/{y:+d}' for x, y in pairs)}:"
+        f" the same sign in {votes_agreeing(pairs)} of {len(pairs)}")
     # the model's margin at the lane's own instants, each as its offset from its bit's launch
     model_v = superpose(folder, params_path, np.array(a["indices"]) * UI + a["after_launch"],
                         a["indices"])
@@ -810,9 +831,11 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     say(f"phase_model_ps = {model_phase * 1e12:.2f}")
     say(f"phase_error_ps = {phase_error * 1e12:.2f}")
     say(f"phase_error_bits = {matched}")
+    say(f"d0_offset_ps = {d0_offset * 1e12:.2f}")
     say("# phase_error_ps: rms difference of the lane's and the model's D0 phases, matched by"
         " transmitted bit, over the checked words' span; the model carried on from the handover,"
-        " loaded and released as the lane, with no random jitter or slicer noise")
+        " loaded and released as the lane, with no random jitter or slicer noise; d0_offset_ps:"
+        " their mean difference, lane less model")
     say(f"eye_height_mv = {a['height'] * 1e3:.2f}")
     say(f"eye_width_ui = {a['width']:.3f}")
     say(f"eye_centre_ui = {a['centre_ui']:.3f}")
@@ -834,7 +857,7 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     if lane_votes:
         say(f"vote_mean = {float(np.mean(lane_votes)):.3f}")
     say(f"words_voted = {len(lane_votes)}")
-    say(f"votes_same_sign = {sum(1 for x, y in pairs if np.sign(x) == np.sign(y))}")
+    say(f"votes_same_sign = {votes_agreeing(pairs)}")
     say(f"votes_compared = {len(pairs)}")
 
 

@@ -274,6 +274,25 @@ def test_phase_rms_known_answer_and_parity():
     checks.raises(lane.LaneError, lane.phase_rms, np.array([], dtype=int), np.array([]), model)
 
 
+def test_d0_offset_known_answer_and_sign():
+    bits = np.array([10, 12, 14, 16])
+    model = {10: 1e-12, 12: 0.0, 14: 3e-12, 16: 8e-12, 18: 0.0}
+    # the lane 2 ps earlier than the model on average: lane less model, negative
+    phases = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12
+    checks.close(lane.phase_offset(bits, phases, model), (0 + 2 + 0 - 4) / 4 * 1e-12, 1e-18,
+                 "lane less model")
+    # the other way round: the lane 3 ps later
+    later = np.array([model[b] for b in bits]) + 3e-12
+    checks.close(lane.phase_offset(bits, later, model), 3e-12, 1e-18, "the lane 3 ps later")
+    checks.raises(lane.LaneError, lane.phase_offset, bits, phases, {b + 1: 0.0 for b in range(0, 40, 2)})
+    checks.raises(lane.LaneError, lane.phase_offset, np.array([], dtype=int), np.array([]), model)
+
+
+def test_votes_agreeing():
+    assert lane.votes_agreeing([(-4, 2), (-10, -3), (3, 5), (0, 0), (0, 2), (-1, 0)]) == 3
+    assert lane.votes_agreeing([]) == 0
+
+
 def test_read_trajectory_known_and_garbled():
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "trajectory.txt"
