@@ -393,10 +393,12 @@ def build_logic(folder):
 def placement(figures, start, shift, bit=UI):
     """Where the lane's transmitter goes: model bit j launches ring_edge_after_tx before the
     lane's ring edge K (the first after the fill), plus `shift` (> 0: data later, clock early).
+    K lies K periods after the lane's start, moved by start's edge_shift_s (the edge run's
+    measure of the lane's own first periods) when it has one.
     bit: the transmitter's bit time (UI at 0 ppm)."""
     period = start["period_s"]
     k = int(np.ceil(FILL / period))
-    t_edge = k * period
+    t_edge = k * period + start.get("edge_shift_s", 0.0)
     j = int(figures["tx_bit"])
     t_j = t_edge - figures["ring_edge_after_tx_ps"] * 1e-12 + shift
     back = int(np.floor(t_j / bit))
@@ -660,6 +662,9 @@ def prepare(folder, header, cells, corner, vdd, ppm):
     say(f"start_freq_mhz = {start['freq_hz'] / 1e6:.4f}")
     say(f"start_ck0_after_o0_ps = {start['ck0_after_s'] * 1e12:.2f}")
     build_logic(folder)
+    say("lane: the edge run, the lane's ring edge K from the handed-over state")
+    start["edge_shift_s"] = edge_run(folder, header, cells, start, figures, vdd)
+    say(f"lane_edge_shift_ps = {start['edge_shift_s'] * 1e12:.2f}")
     return params_path, params, figures, start
 
 
@@ -674,6 +679,32 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
     op = re.findall(r"(?i)gmin stepping", done.log)
     say(f"{name}_gmin_stepping = {len(op)}")
     return rawfile.read(folder / f"{name}.raw"), victim
+
+
+def edge_run(folder, header, cells, start, figures, vdd):
+    """The lane's ring edge K from the handed-over state: the lane's deck, transmitter where
+    placement puts it, until just after K. Restarted from the start run's state, the lane's
+    first periods are a few ps shorter than the start run's (the logic's outputs come up from
+    zero through the bridges): the shift of K from K periods, which the placement then takes
+    in."""
+    place = placement(figures, start, 0.0)
+    tstop = place["t_edge"] + 0.4e-9
+    raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, "edge_run", vdd)
+    t = raw["time"]
+    edges = measure.crossings(t, vec(raw, "xlane.xdco.o0") - vec(raw, "xlane.xdco.vring") / 2, 0.0)
+    return ring_edge_shift(edges, place["t_edge"], start["period_s"])
+
+
+def ring_edge_shift(edges, t_edge, period):
+    """The lane's o0 edge nearest t_edge less t_edge; one within a quarter period is needed."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise LaneError("the edge run gave no ring edge: the DCO did not restart")
+    near = float(edges[np.argmin(np.abs(edges - t_edge))])
+    if not abs(near - t_edge) < period / 4:
+        raise LaneError(f"the edge run's ring edge nearest {t_edge * 1e9:.3f} ns lies"
+                        f" {(near - t_edge) * 1e12:+.1f} ps from it: not the start run's ring")
+    return near - t_edge
 
 
 def follow(folder, params_path, place, tstop, ppm):

@@ -30,7 +30,7 @@ def triangle(sa, sb):
     return mean, median
 
 
-def instant(sa, sb, slope=None, centre=0.0, tck=None, cells=SAMPLER):
+def instant(sa, sb, slope=None, centre=0.0, tck=None, cells=SAMPLER, wave=None):
     """The aperture deck on the synthetic sampler: its instant in seconds."""
     tck = slicerrun.TD + slicerrun.PERIOD + EDGE / 2 if tck is None else tck
     with tempfile.TemporaryDirectory() as tmp:
@@ -38,7 +38,7 @@ def instant(sa, sb, slope=None, centre=0.0, tck=None, cells=SAMPLER):
         header.write_text(f".param vdd=1.8\n.param stck={tck:.9e}\n.param sa={sa:.6e}\n"
                           f".param sb={sb:.6e}\n")
         r = slicerrun.aperture(tmp, header, cells, steps=STEPS, window=WINDOW, edge=EDGE,
-                               slope=slope, centre=centre)
+                               slope=slope, centre=centre, wave=wave)
     assert r["runs"] == STEPS + 2 and r["clk_to_q_s"] > 0, r
     return r["aperture_s"]
 
@@ -119,24 +119,67 @@ def trapezoid(h, tr, dt=5e-12, ui=1e-9, span=3e-9):
     return h * (r - r_late)
 
 
-def test_crossing_slope_known_answer():
+def test_crossing_wave_known_answer():
     quiet = np.zeros(4)
     for h, tr in ((0.1, 100e-12), (0.2, 100e-12), (0.1, 50e-12)):
-        s = blockruns.crossing_slope(trapezoid(h, tr), quiet, 5e-12)
+        s = blockruns.crossing_wave(trapezoid(h, tr), quiet, 5e-12)
         checks.close(s["slope_v_per_s"], 2 * h / tr, 0.01 * 2 * h / tr, f"slope of h {h}, tr {tr}")
         assert s["spread_v_per_s"] < 0.01 * 2 * h / tr and s["crossings"] > 40, s
+        # the mean rising crossing: the linear edge, then the levels
+        want = np.clip(s["tau_s"] * 2 * h / tr, -h, h)
+        assert np.max(np.abs(s["wave_v"] - want)) < 0.01 * h, np.max(np.abs(s["wave_v"] - want))
+        checks.close(s["tau_s"][-1], 450e-12, 1e-15, "the wave's span")
     # a mid level inside the swing moves the crossings, not the slope of a linear edge
-    s = blockruns.crossing_slope(trapezoid(0.1, 100e-12), quiet, 5e-12, mid=0.03)
+    s = blockruns.crossing_wave(trapezoid(0.1, 100e-12), quiet, 5e-12, mid=0.03)
     checks.close(s["slope_v_per_s"], 2e9, 0.02e9, "slope with a mid level")
+    checks.close(float(np.interp(0.0, s["tau_s"], s["wave_v"])), 0.0, 1e-3, "zero at tau 0")
 
 
-def test_crossing_slope_garbled_fails():
+def test_crossing_wave_garbled_fails():
     quiet = np.zeros(4)
     p = trapezoid(0.1, 100e-12)
-    checks.raises(ValueError, blockruns.crossing_slope, np.where(np.arange(p.size) == 9, np.nan, p),
+    checks.raises(ValueError, blockruns.crossing_wave, np.where(np.arange(p.size) == 9, np.nan, p),
                   quiet, 5e-12)
-    checks.raises(ValueError, blockruns.crossing_slope, p[:1], quiet, 5e-12)
-    checks.raises(ValueError, blockruns.crossing_slope, p, quiet, 0.0)
+    checks.raises(ValueError, blockruns.crossing_wave, p[:1], quiet, 5e-12)
+    checks.raises(ValueError, blockruns.crossing_wave, p, quiet, 0.0)
     # no eye: a mid level beyond the swing, or no pulse at all
-    checks.raises(ValueError, blockruns.crossing_slope, p, quiet, 5e-12, mid=0.2)
-    checks.raises(ValueError, blockruns.crossing_slope, np.zeros(600), quiet, 5e-12)
+    checks.raises(ValueError, blockruns.crossing_wave, p, quiet, 5e-12, mid=0.2)
+    checks.raises(ValueError, blockruns.crossing_wave, np.zeros(600), quiet, 5e-12)
+
+
+def weighted_root(sa, sb, tau, wave):
+    """Where the triangular w's weighting of the wave, placed at x, is zero (numerically)."""
+    t = np.linspace(0, sb, 4001)
+    mean, _ = triangle(sa, sb)
+    w = np.where(t < sa, 2 * t / (sa * sb), 2 * (sb - t) / (sb * (sb - sa)))
+
+    def weighted(x):
+        return np.trapezoid(w * np.interp(t - x, tau, wave), t)
+
+    lo, hi = -100e-12, 400e-12
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if weighted(mid) > 0 else (lo, mid)
+    return (lo + hi) / 2
+
+
+def test_data_crossing_lies_between_median_and_mean():
+    # the data's own crossing: a 100 ps linear edge between +/-100 mV, shorter than w's tail,
+    # decides between the step's median and the ramp's mean, where the weighting says
+    s = blockruns.crossing_wave(trapezoid(0.1, 100e-12), np.zeros(4), 5e-12)
+    sa, sb = 20e-12, 220e-12
+    mean, median = triangle(sa, sb)
+    want = weighted_root(sa, sb, s["tau_s"], s["wave_v"])
+    assert median + 1e-12 < want < mean - 1e-12, (median, want, mean)
+    got = instant(sa, sb, wave=(s["tau_s"], s["wave_v"]))
+    checks.close(got, want, TOL, "the data's crossing on w")
+
+
+def test_garbled_wave_fails():
+    tau = np.array([-1e-10, 0.0, 1e-10])
+    for wave in ((tau, np.array([0.1, 0.0, -0.1])),          # falls
+                 (tau[::-1], np.array([-0.1, 0.0, 0.1])),    # times fall
+                 (tau, np.array([-0.1, np.nan, 0.1])),
+                 (tau, np.array([-0.1, 0.1])),
+                 (tau + 2e-10, np.array([-0.1, 0.0, 0.1]))):  # its zero is not at tau = 0
+        checks.raises(ValueError, instant, 20e-12, 220e-12, wave=wave)

@@ -572,8 +572,8 @@ def test_measure_writes_both_kicks_in_both_orders():
         asked = []
 
         def aperture(folder, header, cells, **kw):
-            asked.append((kw.get("slope"), kw.get("centre")))
-            return {"aperture_s": 5e-11 if kw.get("slope") is None else 5.4e-11, "cpu_s": 15.0}
+            asked.append((kw.get("wave"), kw.get("centre")))
+            return {"aperture_s": 5e-11 if kw.get("wave") is None else 5.4e-11, "cpu_s": 15.0}
 
         blockruns.slicerrun.aperture = aperture
         for up, down in ((7e-12, -3e-12), (-3e-12, 7e-12)):
@@ -596,15 +596,18 @@ def test_measure_writes_both_kicks_in_both_orders():
             assert figures["blockruns_kick_down_cpu_s"] == 19.0, figures
             checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15,
                          1e-9, "every run's CPU summed")
-            # the data instant from the step, the edge instant from a ramp at the pulses' own
-            # crossing slope through the slicer's offset (the fake trim table's 1 mV)
+            # the data instant from the step, the edge instant from the pulses' own mean
+            # crossing through the slicer's offset (the fake trim table's 1 mV)
             checks.close(back["aperture_s"][0], 5e-11, 1e-21, "aperture_s from the step")
-            checks.close(back["edge_aperture_s"][0], 5.4e-11, 1e-21, "edge_aperture_s from the ramp")
+            checks.close(back["edge_aperture_s"][0], 5.4e-11, 1e-21, "edge_aperture_s, the data's")
             checks.close(figures["edge_less_data_aperture_ps"], 4.0, 1e-9, "edge less data")
-            slopes = [a for a in asked[-2:] if a[0] is not None]
-            assert len(slopes) == 1 and slopes[0][1] == 1e-3, asked
-            checks.close(slopes[0][0] * 1e-9, figures["crossing_slope_mv_per_ps"], 1e-5,
-                         "the ramp's slope is the printed crossing slope")
+            waves = [a for a in asked[-2:] if a[0] is not None]
+            assert len(waves) == 1 and waves[0][1] == 1e-3, asked
+            want = blockruns.crossing_wave(np.array([0.0, 0.1, 0.05]), np.array([0.0, 0.003]),
+                                           blockruns.PULSE_DT)
+            assert np.array_equal(waves[0][0][1], want["wave_v"]), "the wave is the pulses' own"
+            checks.close(want["slope_v_per_s"] * 1e-9, figures["crossing_slope_mv_per_ps"], 1e-5,
+                         "the printed crossing slope")
             checks.close(back["clock_path_s"][0], 1e-10 + 5e-11, 1e-21,
                          "the clock path holds the data instant")
     finally:

@@ -46,6 +46,21 @@ def test_placement_known_answer_and_shift():
     t_late = late["t0"] + (300 - late["j0"]) * UI
     assert abs(t_late - t_300 - 100e-12) < 1e-15
     assert late["t_edge"] == place["t_edge"]
+    # the edge run's shift of ring edge K moves K and the transmitter with it, both ways
+    for shift in (-5e-12, 3e-12):
+        moved = lane.placement(figures, dict(start, edge_shift_s=shift), 0.0)
+        assert abs(moved["t_edge"] - 4e-9 - shift) < 1e-15, moved
+        t_moved = moved["t0"] + (300 - moved["j0"]) * UI
+        assert abs(t_moved - 2.4e-9 - shift) < 1e-15, t_moved
+        assert abs(moved["t_release"] - moved["t_edge"] + 0.3e-9) < 1e-15
+
+
+def test_ring_edge_shift():
+    edges = np.array([1997.5, 3995.4, 5994.9]) * 1e-12
+    checks.close(lane.ring_edge_shift(edges, 4000.4e-12, 2e-9), -5.0e-12, 1e-16, "edge K early")
+    checks.close(lane.ring_edge_shift(edges + 9e-12, 4000.4e-12, 2e-9), 4.0e-12, 1e-16, "late")
+    checks.raises(lane.LaneError, lane.ring_edge_shift, [], 4e-9, 2e-9)
+    checks.raises(lane.LaneError, lane.ring_edge_shift, edges + 0.7e-9, 4000.4e-12, 2e-9)
 
 
 def test_state_decode_known_answer():

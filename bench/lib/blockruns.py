@@ -170,19 +170,22 @@ def superpose(t, bits, t0, pulse, dt, ui=UI):
     return out
 
 
-def crossing_slope(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12):
-    """The data's crossing slope at the sampler input, as the lane's edge slicers see it: the
-    victim's PRBS7 from 0x7F and the aggressor's from 0x35, half a UI later, superposed from the
-    pulse responses (the model's sum, the lane's patterns), and at each crossing of the slicers'
-    zero (v = mid + the sum) the magnitude of dv/dt. The sum is read from one pulse length in,
-    once every bit it holds has its whole past. Returns dict(slope_v_per_s: the mean over the
-    crossings, spread_v_per_s: their standard deviation, crossings: how many)."""
+def crossing_wave(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12, half=0.45,
+                  wave_dt=5e-12):
+    """The data's crossing at the sampler input, as the lane's edge slicers see it: the victim's
+    PRBS7 from 0x7F and the aggressor's from 0x35, half a UI later, superposed from the pulse
+    responses (the model's sum, the lane's patterns), read from one pulse length in, once every
+    bit it holds has its whole past. At each crossing of the slicers' zero (v = mid + the sum):
+    the magnitude of dv/dt, and v within +/-half a UI of it, falling crossings negated.
+    Returns dict(slope_v_per_s: the mean slope, spread_v_per_s: the slopes' standard deviation,
+    crossings: how many, tau_s, wave_v: the mean rising crossing on a wave_dt grid, zero at
+    tau = 0)."""
     victim, aggressor = np.asarray(victim, float), np.asarray(aggressor, float)
     if victim.size < 2 or aggressor.size < 2 or not (np.all(np.isfinite(victim)) and
                                                      np.all(np.isfinite(aggressor))):
-        raise ValueError("crossing_slope: a pulse response is too short or not finite")
+        raise ValueError("crossing_wave: a pulse response is too short or not finite")
     if not (dt > 0 and np.isfinite(mid)):
-        raise ValueError("crossing_slope: no sample step, or a mid level that is not finite")
+        raise ValueError("crossing_wave: no sample step, or a mid level that is not finite")
     span = (max(victim.size, aggressor.size) - 1) * dt
     lead = int(np.ceil(span / ui)) + 1
     bits_v = prbs.prbs7(lead + nbits, 0x7F)
@@ -191,14 +194,20 @@ def crossing_slope(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12)
     v = mid + superpose(grid, bits_v, 0.0, victim, dt, ui) + \
         superpose(grid, bits_a, ui / 2, aggressor, dt, ui)
     slope = np.gradient(v, step)
-    times = np.concatenate([measurement.crossings(grid, v, 0.0),
-                            measurement.crossings(grid, v, 0.0, rising=False)])
-    if len(times) < 8:
-        raise ValueError(f"crossing_slope: the data crosses zero {len(times)} times in {nbits}"
+    rising = measurement.crossings(grid, v, 0.0)
+    falling = measurement.crossings(grid, v, 0.0, rising=False)
+    tau = np.arange(-round(half * ui / wave_dt), round(half * ui / wave_dt) + 1) * wave_dt
+    inside = lambda c: c[(c + tau[0] >= grid[0]) & (c + tau[-1] <= grid[-1])]
+    rising, falling = inside(rising), inside(falling)
+    times = np.concatenate([rising, falling])
+    if len(rising) < 4 or len(falling) < 4:
+        raise ValueError(f"crossing_wave: the data crosses zero {len(times)} times in {nbits}"
                          " bits: no eye to cross")
     at = np.abs(np.interp(times, grid, slope))
+    waves = [np.interp(c + tau, grid, v) for c in rising] + \
+        [-np.interp(c + tau, grid, v) for c in falling]
     return {"slope_v_per_s": float(np.mean(at)), "spread_v_per_s": float(np.std(at)),
-            "crossings": int(len(times))}
+            "crossings": int(len(times)), "tau_s": tau, "wave_v": np.mean(waves, axis=0)}
 
 
 def integrated_noise(freq, density, band, t_int):
@@ -1136,18 +1145,18 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                      tstep=10e-12)
 
     def edge_aperture_job():
-        # the edge slicers' instant: a ramp at the data's own crossing slope through the
-        # slicer's offset, with the same clock edge (design review F7)
+        # the edge slicers' instant: the data's own mean crossing through the slicer's offset,
+        # with the same clock edge (design review F7)
         clock, pulses, trims = clock_f.result(), front_f.result(), trim_f.result()
-        slope = crossing_slope(pulses["victim"], pulses["aggressor"], PULSE_DT,
-                               pulses["victim_mid_v"])
-        say(f"blockruns: data crossing slope {slope['slope_v_per_s'] * 1e-9:.3f} mV/ps over"
-            f" {slope['crossings']} crossings")
+        cross = crossing_wave(pulses["victim"], pulses["aggressor"], PULSE_DT,
+                              pulses["victim_mid_v"])
+        say(f"blockruns: data crossing slope {cross['slope_v_per_s'] * 1e-9:.3f} mV/ps over"
+            f" {cross['crossings']} crossings")
         r = timed("edge aperture", slotted, slicerrun.aperture, folder / "edge_aperture", header,
                   cells, edge=clock["edge_10_90_s"] / 0.8, steps=10, window=APERTURE_WINDOW,
-                  tstep=10e-12, slope=slope["slope_v_per_s"], centre=trims["offset_v"],
+                  tstep=10e-12, wave=(cross["tau_s"], cross["wave_v"]), centre=trims["offset_v"],
                   name="slicer_edge_aperture")
-        return dict(r, **slope)
+        return dict(r, **cross)
 
     with ThreadPoolExecutor(max_workers=16) as pool:
         say("blockruns: DCO law, pulse responses and calibration leak, slicer trim table, noise")

@@ -22,6 +22,8 @@ rises with the code.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
@@ -130,69 +132,102 @@ echo "result_ok = 1"
 STEP_AMP = 0.020      # the step: -20 mV to +20 mV differential
 STEP_RAMP = 2e-12     # over 2 ps
 RAMP_AMP = 0.130      # the ramp: +/-130 mV differential about its centre, at the given slope
+WAVE_POINTS = 2000    # at most this many points in a given input
 
 
-def input_wave(slope=None, centre=0.0):
-    """The aperture deck's input: (low, high, duration) of the differential swing, volts and
-    seconds. A step (slope None) goes from -20 to +20 mV in 2 ps; a ramp from centre - 130 mV to
-    centre + 130 mV at `slope` V/s (the data's crossing slope, so long that a sampling function's
-    tail sees the input change as the data's crossing does)."""
+def input_wave(slope=None, centre=0.0, wave=None):
+    """The aperture deck's input as (tau, v): the differential input in volts against the time in
+    seconds from the instant, held at its first and last value beyond. A step (neither slope nor
+    wave) goes from -20 to +20 mV in 2 ps; with `slope` (V/s) a ramp goes from centre - 130 mV to
+    centre + 130 mV; `wave` is any such (tau, v), such as the data's own crossing, with centre
+    added."""
+    if wave is not None:
+        tau, v = (np.asarray(x, dtype=float) for x in wave)
+        if not (tau.ndim == 1 and tau.shape == v.shape and 2 <= tau.size <= WAVE_POINTS):
+            raise ValueError(f"aperture: a wave needs 2 to {WAVE_POINTS} times and as many values")
+        if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(v)) and np.all(np.diff(tau) > 0)):
+            raise ValueError("aperture: a wave's times must rise and its values be finite")
+        if not (v[0] < 0 < v[-1]) or tau[0] >= 0 or tau[-1] <= 0:
+            raise ValueError("aperture: a wave must rise through zero at its instant, tau = 0")
+        return tau, v + centre
     if slope is None:
-        return -STEP_AMP + centre, STEP_AMP + centre, STEP_RAMP
+        return (np.array([-STEP_RAMP / 2, STEP_RAMP / 2]),
+                np.array([-STEP_AMP, STEP_AMP]) + centre)
     slope = float(slope)
     if not (slope > 0 and slope < 1e12 and abs(centre) < RAMP_AMP):
         raise ValueError(f"aperture: a ramp needs a slope in (0, 1e12) V/s and a centre within "
                          f"+/-{RAMP_AMP} V (slope {slope}, centre {centre})")
-    return centre - RAMP_AMP, centre + RAMP_AMP, 2 * RAMP_AMP / slope
+    return (np.array([-RAMP_AMP / slope, RAMP_AMP / slope]),
+            np.array([-RAMP_AMP, RAMP_AMP]) + centre)
+
+
+def pwl_lines(name, node, tau, v):
+    """A PWL source of the given points on continuation lines, six pairs a line."""
+    pairs = [f"{t:.6e} {x:.6f}" for t, x in zip(tau, v)]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE,
-             tstep=2e-12, slope=None, centre=0.0, name="slicer_aperture"):
+             tstep=2e-12, slope=None, centre=0.0, wave=None, name="slicer_aperture"):
     """Sampling instant of the slicer, relative to ck's rising crossing of vdd/2, by bisection of
     the place of an input change: positive when the slicer samples after the clock crossing.
 
-    The input: a differential step from -20 mV to +20 mV (2 ps ramp, centred on the instant), or
-    with `slope` (V/s) a linear ramp from centre - 130 mV to centre + 130 mV whose midpoint is the
-    instant. A slicer that weights its input over time by a sampling function w decides 1 when the
+    The input (input_wave): a differential step from -20 mV to +20 mV (2 ps ramp, centred on the
+    instant); with `slope` (V/s) a linear ramp from centre - 130 mV to centre + 130 mV whose
+    midpoint is the instant; or a given `wave` (tau, v) that rises through zero at tau = 0, plus
+    centre. A slicer that weights its input over time by a sampling function w decides 1 when the
     weighted input is above zero: after a step that is when the instant lies before w's median,
     and on a ramp that covers w when it lies before w's mean. So the step gives the median (the
-    instant of a data slicer, which sees a settled bit) and a ramp the mean (an edge slicer, which
-    sees the data crossing at the channel's slope). centre: the slicer's offset, so that the ramp
-    crosses the level at which the slicer flips (the lane's slicers are trimmed to it).
+    instant of a data slicer, which sees a settled bit) and a ramp the mean; the data's own
+    crossing, which settles within w's tail, gives what an edge slicer sees. centre: the slicer's
+    offset, so that the input crosses the level at which the slicer flips (the lane's slicers are
+    trimmed to it).
 
-    Two periods a run: the first decision, with the low level held, sets q low; the input change
-    is placed around the second rising edge. The ends of `window` are run first (the decision
-    must be 1 with the change at the early end and 0 at the late end), then `steps` bisection
-    steps. clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with the high level well
-    before the edge (the early end's run).
+    Two periods a run: the first decision, with the first level held, sets q low; the input
+    change is placed around the second rising edge. The ends of `window` are run first (the
+    decision must be 1 with the change at the early end and 0 at the late end), then `steps`
+    bisection steps. clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with the high
+    level well before the edge (the early end's run).
     edge: the clock's 0-100 % ramp (the lane's clock buffers give about 125 ps).
-    tstep: the transients' largest step (the input's ramp ends are break points whatever it is).
+    tstep: the transients' largest step (the input's points are break points whatever it is).
     Returns dict(aperture_s, clk_to_q_s, runs, cpu_s).
     """
-    d_lo, d_hi, ramp = input_wave(slope, centre)
+    tau, dv = input_wave(slope, centre, wave)
     if not (len(window) == 2 and window[0] < window[1]) or steps < 1:
-        raise ValueError(f"aperture: a window (early, late) and at least one step are needed")
+        raise ValueError("aperture: a window (early, late) and at least one step are needed")
     t_edge = TD + PERIOD + edge / 2                    # second rising crossing of vdd/2
     t_read = TD + edge / 2 + PERIOD + 0.45 * PERIOD
-    # inp before/after; inn mirrors it
-    lo_v, hi_v, lon_v, hin_v = vcm + d_lo / 2, vcm + d_hi / 2, vcm - d_lo / 2, vcm - d_hi / 2
     # the earliest change must start after the first decision, once ck has fallen
-    t_first = t_edge + window[0] - ramp / 2
-    if t_first <= TD + PERIOD / 2 + edge:
+    if t_edge + window[0] + tau[0] <= TD + PERIOD / 2 + edge:
         raise ValueError("aperture: the input change reaches back to the first decision; a"
-                         " larger slope or a later window is needed")
-    kind = (f"a ramp of {d_lo * 1e3:+.1f} mV to {d_hi * 1e3:+.1f} mV over {ramp * 1e12:.1f} ps"
-            if slope is not None else "a -20 mV to +20 mV step")
+                         " larger slope, a shorter wave or a later window is needed")
+    if slope is None and wave is None:
+        kind = "a -20 mV to +20 mV step"
+    else:
+        kind = (f"{'a ramp' if wave is None else 'a wave'} of {dv[0] * 1e3:+.1f} mV to"
+                f" {dv[-1] * 1e3:+.1f} mV over {(tau[-1] - tau[0]) * 1e12:.1f} ps")
+    # inp and inn about vcm; the templates hold the input against the instant, and each run
+    # shifts their times to the instant under test
+    vp, vn = vcm + dv / 2, vcm - dv / 2
     text = f"""\
 * Cirlock slicer: sampling instant by bisection of {kind} ({steps} steps)
 {_common(header, cells, 0, vcm, edge)}
-Vp inp 0 pwl(0 {lo_v} {t_first:.6e} {lo_v} {t_first + ramp:.6e} {hi_v})
-Vn inn 0 pwl(0 {lon_v} {t_first:.6e} {lon_v} {t_first + ramp:.6e} {hin_v})
+Vp inp 0 dc {vp[0]:.6f}
+Vn inn 0 dc {vn[0]:.6f}
+* the input's templates, times from the instant
+{pwl_lines("Vtp", "tpl_p", tau, vp)}
+{pwl_lines("Vtn", "tpl_n", tau, vn)}
+Rtp tpl_p 0 1meg
+Rtn tpl_n 0 1meg
 .control
 let tedge = {t_edge:.6e}
-let ramp = {ramp:.6e}
 let lo = {window[0]:g}
 let hi = {window[1]:g}
+let base_p = @vtp[pwl]
+let base_n = @vtn[pwl]
+let idx = vector(length(base_p))
+let mask = 1 - (idx - 2 * floor(idx / 2))
 let k = -2
 let bad = 1
 let cq = 0
@@ -206,10 +241,11 @@ while k < {steps}
       let mid = (lo + hi) / 2
     end
   end
-  let t0 = tedge + mid - ramp / 2
-  let t1 = tedge + mid + ramp / 2
-  alter @vp[pwl] = [ 0 {lo_v} $&t0 {lo_v} $&t1 {hi_v} ]
-  alter @vn[pwl] = [ 0 {lon_v} $&t0 {lon_v} $&t1 {hin_v} ]
+  let t0 = tedge + mid
+  let pw_p = base_p + t0 * mask
+  let pw_n = base_n + t0 * mask
+  alter @vp[pwl] = pw_p
+  alter @vn[pwl] = pw_n
   tran {tstep * 1e12:g}p {t_read:g}
   let last = length(v(q)) - 1
   let dq = v(q)[last] - v(qb)[last]
