@@ -762,6 +762,23 @@ def late_edges(raw, vdd, t_from):
             "least_slack_s": float(np.nanmin(slack)) if moved else float("nan")}
 
 
+def edge_instant(raw, vdd, t_from):
+    """The edge slicers' own sampling instant in the lane, as a point sample of the lane's input
+    after their clock's crossing (measure.decision_instant), E90 and E270 together."""
+    t = raw["time"]
+    vd = vec(raw, "xlane.inp") - vec(raw, "xlane.inn")
+    parts = [measure.decision_instant(t, vd, vec(raw, f"xlane.{q}"), vec(raw, f"xlane.{ck}"),
+                                      vdd, t_from=t_from)
+             for q, ck, _ in EDGE_PATHS]
+    lo, hi = max(r["lo_s"] for r in parts), min(r["hi_s"] for r in parts)
+    if lo > hi:
+        # the two slicers' intervals do not meet: the span of both
+        lo, hi = min(r["lo_s"] for r in parts), max(r["hi_s"] for r in parts)
+    return {"instant_s": (lo + hi) / 2, "width_s": hi - lo,
+            "misses": sum(r["misses"] for r in parts),
+            "decisions": sum(r["decisions"] for r in parts), "near": sum(r["near"] for r in parts)}
+
+
 def handover_phase(samples, place, centre, count=4):
     """The lane's phase as the model states it (data sampling instant less its bit's launch and
     half a bit) over its first `count` data sampling instants after the handover edge."""
@@ -882,6 +899,16 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     say("# late_edge_decisions: E90 and E270 decisions from the load's release on whose q comes"
         " within 10 % of its rail after the deser4 flop that retimes it closes (design review"
         " E8); edge_slack_ps: the least time from q settling to that flop's clock edge")
+    own = edge_instant(raw, vdd, place["t_release"])
+    say(f"edge_instant_lane_ps = {own['instant_s'] * 1e12:.2f}")
+    say(f"edge_instant_lane_width_ps = {own['width_s'] * 1e12:.2f}")
+    say(f"edge_instant_model_ps = {float(params['edge_aperture_s'][0]) * 1e12:.2f}")
+    say(f"edge_instant_misses = {own['misses']}")
+    say(f"edge_instant_near = {own['near']}")
+    say("# edge_instant_lane_ps: where E90 and E270 sample the lane's own input after their"
+        " clock's crossing of vdd/2, as the point sample that misses the fewest of their"
+        f" {own['decisions']} decisions (edge_instant_near of them within 20 mV of zero there);"
+        " edge_instant_model_ps: the block runs' edge_aperture_s")
     say(f"energy_pj = {a['energy_pj']:.3f}")
     say(f"energy_vdd_pj = {a['energy_vdd_pj']:.3f}")
     say(f"energy_vddo_pj = {a['energy_vddo_pj']:.3f}")

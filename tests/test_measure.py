@@ -301,3 +301,36 @@ def test_late_decisions_missing_input_fails():
     # a retiming clock at the slicer's own rate but twice as fast: two edges in a decision
     raises(ValueError, measure.late_decisions, t, q, ck, clocked(t, 1.5e-9, period=UI,
                                                                  high=UI / 2), VDD)
+
+
+# ---- a slicer's own sampling instant from its decisions
+def sampled(a0, period=2 * UI + 0.5e-12, nbits=127):
+    """NRZ of PRBS7 (100 ps ramps), a slicer clock whose edges drift by 0.5 ps a period against
+    the bit boundaries, and q from a point sample a0 after each edge: its samples start 15 ps
+    before boundary 2 and end about 16 ps after boundary 126."""
+    t, v = nrz(prbs.prbs7(nbits), 0.1, ramp=0.1 * UI)
+    first = 2 * UI - 15e-12 - a0
+    ck = clocked(t, first, period=period)
+    edges = first + period * np.arange(int((t[-1] - first - 1e-9) / period))
+    q = decisions(t, [(e + 0.3e-9, VDD if np.interp(e + a0, t, v) > 0 else 0.0) for e in edges])
+    return t, v, q, ck
+
+
+def test_decision_instant_known_answer():
+    for a0 in (91e-12, 62e-12):
+        t, v, q, ck = sampled(a0)
+        r = measure.decision_instant(t, v, q, ck, VDD)
+        assert r["misses"] == 0 and r["decisions"] > 50 and r["near"] > 10, r
+        close((r["lo_s"] + r["hi_s"]) / 2, a0, 1e-12, f"instant at {a0 * 1e12:g} ps")
+        assert r["hi_s"] - r["lo_s"] < 2e-12, r
+    # q of the other polarity: every transition missed at the true instant, no instant found
+    t, v, q, ck = sampled(91e-12)
+    r = measure.decision_instant(t, v, VDD - q, ck, VDD)
+    assert r["misses"] > 20, r
+
+
+def test_decision_instant_missing_input_fails():
+    t, v, q, ck = sampled(91e-12)
+    raises(ValueError, measure.decision_instant, t, v[:-3], q, ck, VDD)
+    raises(ValueError, measure.decision_instant, t, v, q, np.zeros_like(t), VDD)
+    raises(ValueError, measure.decision_instant, t[:1], v[:1], q[:1], ck[:1], VDD)

@@ -187,3 +187,31 @@ def late_decisions(t, q, ck, retime, vdd, t_from=0.0, t_to=None, settle=0.1):
         late += slacks[-1] < 0
     return {"late": int(late), "moved": moved, "decisions": len(edges) - 1,
             "least_slack_s": min(slacks) if slacks else float("nan")}
+
+
+def decision_instant(t, v, q, ck, vdd, t_from=0.0, t_to=None, read=0.9e-9,
+                     span=(40e-12, 160e-12), step=0.1e-12, near=0.02):
+    """Where a slicer samples its own input, as a point sample: the delays a after its clock's
+    rising crossings of vdd/2 (in [t_from, t_to], each with `read` to spare before t_to) for
+    which sign(v(ck + a)) misses the fewest of its decisions (q read `read` after each
+    crossing; q high means v above zero). Only decisions near a crossing of v tell; `near`
+    counts those within that many volts of zero at the interval's middle.
+    Returns {"lo_s", "hi_s": the interval of fewest misses (the span's ends when none tells),
+    "misses", "decisions", "near"}."""
+    t, v, q, ck = (np.asarray(x, dtype=float) for x in (t, v, q, ck))
+    if not (t.shape == v.shape == q.shape == ck.shape) or t.size < 2:
+        raise ValueError("decision_instant: t, v, q and ck must be arrays of the same length")
+    t_to = t[-1] if t_to is None else t_to
+    edges = crossings(t, ck, vdd / 2)
+    edges = edges[(edges >= t_from) & (edges + read <= t_to)]
+    if len(edges) < 2:
+        raise ValueError("decision_instant: fewer than two clock edges in the span")
+    decided = np.interp(edges + read, t, q) > vdd / 2
+    grid = np.arange(span[0], span[1] + step / 2, step)
+    misses = np.array([np.count_nonzero((np.interp(edges + a, t, v) > 0) != decided)
+                       for a in grid])
+    best = grid[misses == misses.min()]
+    mid = (best[0] + best[-1]) / 2
+    return {"lo_s": float(best[0]), "hi_s": float(best[-1]), "misses": int(misses.min()),
+            "decisions": int(len(edges)),
+            "near": int(np.count_nonzero(np.abs(np.interp(edges + mid, t, v)) < near))}

@@ -73,8 +73,8 @@ def main():
         "# leak of 0.5 % and the ring's random walk at the upper end of its estimate from the",
         "# ring's power and a figure of merit of -155 dBc/Hz: 6.5 ps rms over a 16 ns word",
         "# (c = 2.6e-15 s; the lower end, 3.7 ps at -160 dBc/Hz, is 0.86e-15 s). The edge slicers",
-        "# sample 3.4 ps after the data slicers, as a ramp of 1.18 mV/ps against the step showed on",
-        "# the extracted slicer at typical.",
+        "# sample 0.5 ps before the data slicers, as the data's own crossing against the step",
+        "# showed on the extracted slicer at typical (bench lane's block runs on commit 22f728e).",
         "corner tt_027C_1v80",
         f"ui_s {UI:.6e}",
         f"pulse_dt_s {DT:.6e}",
@@ -96,7 +96,7 @@ def main():
         "trim_v " + " ".join(f"{x:.6e}" for x in trim),
         "cal_leak 0.005",
         "aperture_s 47e-12",
-        "edge_aperture_s 50.4e-12",
+        "edge_aperture_s 46.5e-12",
     ]
     print("\n".join(out))
 
