@@ -197,8 +197,8 @@ def crossing_wave(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12, 
     rising = measurement.crossings(grid, v, 0.0)
     falling = measurement.crossings(grid, v, 0.0, rising=False)
     tau = np.arange(-round(half * ui / wave_dt), round(half * ui / wave_dt) + 1) * wave_dt
-    inside = lambda c: c[(c + tau[0] >= grid[0]) & (c + tau[-1] <= grid[-1])]
-    rising, falling = inside(rising), inside(falling)
+    rising, falling = (c[(c + tau[0] >= grid[0]) & (c + tau[-1] <= grid[-1])]
+                       for c in (rising, falling))
     times = np.concatenate([rising, falling])
     if len(rising) < 4 or len(falling) < 4:
         raise ValueError(f"crossing_wave: the data crosses zero {len(times)} times in {nbits}"

@@ -13,7 +13,7 @@ Times are each bench's own CPU seconds at one corner in the clean-clone CI run o
 | `dco_time` | `dco_time.py` | full DCO transients against the law: law error in fine steps, failed starts, supply sensitivity, band hand-off kick | 623 to 752 s |
 | `offset` | `offset.py` | one mismatch sample of the slicer: raw offset, the logic's trim search, residual offset | about 38 s a sample |
 | `model` | `model.py` | block runs at the corner, then the bit-level model's cases: lock at ±300 and ±1000 ppm, time to trained, calibration residual, drift, jitter tolerance | 549 to 604 s |
-| `lane` | `lane.py` | block runs, the model to trained, then the transistor lane with the logic in d_cosim: errors at the deserialiser and the word port, eye, energy, margin and phase against the model | 1452 to 2204 s |
+| `lane` | `lane.py` | block runs, the model to trained, the edge run that finds the lane's own ring edge for the handover, then the transistor lane with the logic in d_cosim: errors at the deserialiser and the word port, eye, energy, margin, phase and votes against the model, the edge slicers' own instant | 1452 to 2204 s |
 | `logic` | `logic.py` | the logic's loops closed around the model, its Icarus bench and its reset test: failed cases, unknown bits after reset | 176 s |
 | `flow` | `flow.py` | the logic through the kit's stock ORFS flow: setup and hold slack at the slow and fast corners, electrical violators, DRC markers, energy | 2672 s on four cores |
 | `decision` | `decision.sp` | the drawn slicer's ck to q for ±1 mV (`signoff/slicer.toml`) | not recorded in that run |
