@@ -450,6 +450,39 @@ Each names the block or bench, what was seen, why, and what changed.
   mirror's pole cuts the density from 100 MHz up. Fix: a white floor and flicker fitted below
   30 MHz: 2.44e-22 A^2/Hz.
 
+- **The lane's whole-word votes were one-sided (−10 to −4 at tt and ss) where the model's changed
+  sign, and the lane held D0 6.4 / 7.4 / 2.0 ps earlier than the model at tt / ss / ff** (the
+  clean-clone CI of 0bf5684, design review F7). The edge instants were blamed first: the block
+  runs took every slicer's instant from a step, the median of a StrongARM's sampling function,
+  where an edge slicer sees the data cross at 1.8 mV/ps. Cause, found in the lane's own raw file
+  at tt: the lane's data crossings lie where the model's pulse sum puts them (0.02 ps apart), its
+  clock phases within 0.3 ps of the block runs', and its edge slicers sample 91.1 ps after
+  their clock's crossing, 1.6 ps before the step's instant, not after it. The offset came from
+  the handover instead: restarted from the start run's node voltages, the lane's first three
+  ring periods are 2.6, 2.3 and 0.7 ps short (the logic's outputs come up from zero through the
+  bridges), so ring edge K fell 4.9 ps early while the transmitter was placed on K periods; the
+  lane's ck0 also comes 1.5 ps sooner after o0 than in the clock run (516.2 against 517.7 ps).
+  Together, the lane started 6.35 ps early (phase_lane_ps 190.14 against the model's 196.49),
+  and its loop spent the span voting the other way. Fix: a short edge run from the handed-over
+  state finds ring edge K, and the transmitter goes on it (K lies −4.89 / +0.18 / −6.84 ps from
+  K periods at tt / ss / ff). D0 offset −1.07 / −3.80 / −1.58 ps, 3.52 / 4.77 / 2.81 ps rms, votes of the same
+  sign in 6 / 8 / 7 of 9 words (`doc/lane.md`). What is left at ss is a drift: the lane and the
+  model part at 0.12 ps a period while running the same codes, the lane's DCO about 60 ppm faster
+  than the model's law over the fine and proportional codes' toggling, where at fixed codes it is
+  65 ppm slower. Not fixed: the model's DCO takes a kick from band hand-offs only.
+- **A linear ramp at the data's crossing slope put the edge instant 2.5 ps after the step's at tt
+  (95.25 against 92.75 ps),** where the lane's edge slicers sample 1.6 ps before it. Cause: the
+  ramp of ±130 mV keeps rising through the sampling function's tail, but the channel's crossing
+  settles within about 100 ps, so the tail sees settled levels as after a step. Fix: the edge
+  instant from the data's own mean crossing (the PRBS7 sum of the pulse responses): 92.25 ps.
+- **The aperture deck's linear clock ramp puts the instants about 3 ps later than the lane's own
+  clock edge does** (tt, a PWL of the clock run's ck90 in the same deck: step 89.4 against
+  92.4 ps, ramp 92.7 against 96.2 ps). It moves all four slicers alike, so the model's phase and
+  votes do not see it; the lane's data instants, reckoned as ck0 plus the step's instant, carry
+  it. Not changed. The same decks with the input's points every 5 ps instead of 2 give instants
+  up to 1.4 ps later: the bisection resolves 0.5 ps, but the transient's steps set the figure to
+  about a picosecond.
+
 ## Bit-level model (model/, bench/model.py, bench/logic.py)
 
 - **The model read band 0 where the logic's start code was expected.** Cause: Verilator applies an

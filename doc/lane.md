@@ -36,3 +36,68 @@ with its outputs open, gives ck90 and ck270 the divider clock inputs that ck0 an
 every phase carries 48.9 fF at tt; and each slicer's `qb` drives a deserialiser flop input
 (`deser4_ff` with its master held open) and 10 fF, as its `q` does.
 The blocks: `doc/term.md`, `doc/slicer.md`, `doc/dco.md` and `doc/deser.md`.
+
+## Against the model
+
+Bench `lane` starts the lane from the state that the logic reached on the model and runs the
+model on from the same handover with the lane's transmitted bits. You compare the two by their D0
+sampling phases, bit by bit, and by their whole-word votes, word by word.
+
+The transmitter goes on the lane's ring edge K, the first after the channel's 3 ns fill. A short
+edge run finds that edge: the lane's own deck, from the handed-over state, until just after K
+(about 33 CPU s). Restarted from the start run's node voltages, the lane's first three ring
+periods are 2.6, 2.3 and 0.7 ps shorter than the start run's, because the logic's outputs come up
+from zero through the bridges. So K falls 4.9 ps before K periods at tt (`lane_edge_shift_ps`).
+Without the edge run, the transmitter sat 4.9 ps late against the ring, and the lane sampled
+that much earlier than the model from the first bit.
+
+The bench prints the vote pairs (lane/model) of every whole word, and these figures:
+
+| figure | what |
+|---|---|
+| `d0_offset_ps` | the mean of the lane's D0 phases less the model's, over the checked bits (< 0: the lane samples earlier) |
+| `phase_error_ps` | their rms difference (row `model_phase`) |
+| `votes_same_sign`, `votes_compared` | whole words whose lane and model votes have the same sign, of those compared |
+| `edge_instant_lane_ps` | where E90 and E270 sample the lane's own input after their clock's crossing of vdd/2, as the point sample that misses the fewest of their decisions; beside it `edge_instant_model_ps`, the block runs' `edge_aperture_s` |
+| `lane_edge_shift_ps` | ring edge K's time in the edge run less K periods |
+
+Results (bench `lane`, `signoff sim signoff/cirlock.toml lane --corner CORNER`, drawn blocks
+extracted, the model on the corner's block runs):
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| D0 offset, lane less model (`d0_offset_ps`) | −1.07 ps | −3.80 ps | −1.58 ps |
+| D0 phase, rms difference (`phase_error_ps`, limit 25 ps) | 3.52 ps | 4.77 ps | 2.81 ps |
+| whole-word votes of the same sign | 6 of 9 | 8 of 9 | 7 of 9 |
+| ring edge K against K periods | −4.89 ps | +0.18 ps | −6.84 ps |
+| edge slicers' own instant in the lane (`edge_instant_lane_ps`); the model's | 91.25 ps; 92.25 ps | 128.85 ps; 130.75 ps | 62.80 ps; 63.25 ps |
+| errors; word errors | 0 of 128; 0 of 128 | 0 of 128; 0 of 128 | 0 of 128; 0 of 128 |
+| commit | 22f728e | 8427a5f | 604203a |
+| before (the clean-clone CI of 0bf5684, design review F7): D0 offset; votes of the same sign | −6.4 ps; 4 of 9 | −7.4 ps; 6 of 9 | −2.0 ps; 8 of 9 |
+
+At tt the same bench on 7a6b270, before the edge run and the edge instant, gave 8.37 ps rms and
+4 of 9 votes of the same sign, with the lane's votes all negative (−10 to −4).
+
+The tt run's edge instant was read from its raw file with the same measure before the bench
+printed it (8427a5f on).
+
+What is left at tt: the lane's ck0 comes 1.2 to 1.5 ps sooner after o0 than in the block runs'
+clock run (516.2 ps in the start run against 517.7 ps), which the model takes into
+`clock_path_s`. The clock run's shortcut is not the cause: by hand, the same run with the real
+array instead of its DC current (band 3, fine 49, three proportional cells, hand header) gives
+517.63 ps; the lane runs with data at its slicers, the clock run without. And the lane's edge slicers sample at 91.2 to 91.3 ps after their clock's
+crossing, 1.0 ps before the block runs' edge instant (92.25 ps). The lane's data crossings lie
+where the model's pulse sum puts them (0.03 ps apart on average over 72 crossings), and its
+clock phases within 0.3 ps of the block runs'.
+
+At ss the lane starts 0.6 ps after the model (`phase_lane_ps` 230.98 against 230.35), and the
+two then part at about 0.12 ps a period while both run the same codes and cast the same votes
+(words 8 to 32: from −2.5 to −8.5 ps). The lane's DCO runs about 60 ppm faster than the model's
+law over the same sequence of fine and proportional codes, where the start run at fixed codes
+(band 7, fine 40, no proportional cell) gives it 65 ppm slower (2001.10 ps against the model's
+2000.97 ps). The model's DCO takes no kick from a change of fine or proportional code, only from a
+band hand-off; this drift is left to the DCO's model.
+
+At ff the edge run and the lane both fell into dynamic gmin stepping at their operating point
+(`edge_run_gmin_stepping` 2, `lane_gmin_stepping` 2; the lane took 951 CPU s against 569 to 616
+at ss and tt); the edge run's ring edges lie within 0.03 ps of the lane's.

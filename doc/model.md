@@ -14,7 +14,7 @@ For each DCO period the model computes, in this order:
 | transmitter | bit j leaves at L_j = j T/(1 + ppm) + A/2 T sin(2 pi f_sj L) (+ a phase step) | case options |
 | sampler input | v(t) = mid + sum_j s_j p(t - L_j) + sum_j a_j x(t - L_j - T/2), times cal_leak while `cal` is high | `victim`, `aggressor`, `cal_leak` |
 | DCO | period 1/(f(band, n) (1 + p dco_prop_rel) (1 + drift) (1 + kv dvddo)) + w, w a Gaussian of variance c P drawn for each period; each band up moves the next edge by dco_kick_s, each band down by dco_kick_down_s (> 0: later) | `dco_f_hz`, `dco_prop_rel`, `dco_rw_c_s` (c), `dco_kick_s`, `dco_kick_down_s`, `dco_kv_per_mv` |
-| sampling | t_i = ring edge + i P/4 + clock_path_s + phase_err_s[i] + random jitter, i = D0, E90, D180, E270 | `clock_path_s`, `phase_err_s` |
+| sampling | t_i = ring edge + i P/4 + clock_path_s + phase_err_s[i] + random jitter, i = D0, E90, D180, E270; E90 and E270 add edge_aperture_s - aperture_s (below) | `clock_path_s`, `phase_err_s`, `aperture_s`, `edge_aperture_s` |
 | decision | 1 when v(t_i) - os_i - trim_v[code_i] + noise > 0 | `slicer_offset_v`, `trim_v`, `slicer_noise_v` |
 | deserialisers | at the clk250 edge after ring edge m that launches a group: d4 = D180(m-3), D0(m-2), D180(m-2), D0(m-1); e4 the edge samples half a UI after each | the transistor deserialiser's order |
 | logic | rx_logic at clk250 = DCO/2 and refclk = 15.625 MHz; its band, r, c, p, trims and `cal` act from the next edge | `rtl/` |
@@ -96,7 +96,12 @@ unknown or garbled record stops the model. The records are `corner`, `ui_s`, `pu
 `victim_t0_s`, `victim`, `victim_mid_v`, `aggressor_t0_s`, `aggressor`, `dco_f_hz` (512, index
 64 band + fine), `dco_prop_rel`, `dco_kick_s`, `dco_kick_down_s`, `dco_kv_per_mv`, `dco_rw_c_s`,
 `clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v` (4), `trim_v` (63, code
--31..+31), `cal_leak` and `aperture_s`.
+-31..+31), `cal_leak`, `aperture_s` and `edge_aperture_s`.
+
+`aperture_s` is the data slicers' sampling instant after their clock's crossing of vdd/2, and it is
+part of `clock_path_s`; `edge_aperture_s` is the edge slicers'. Both are required. A file without
+`edge_aperture_s` stops the model with a line that says what the record is, and so does one whose
+two instants lie more than 50 ps apart (they are one slicer's, under two inputs).
 
 `dco_rw_c_s` is the ring's random-walk constant c in seconds. It is required, and 0 turns the
 walk off and must be written as such. A negative value, or one above 1e-12 s (126 ps rms a word,
@@ -105,6 +110,42 @@ ring (below, "The ring's own noise"); the lane bench's block runs do not, and th
 model 0. The first-cut file `tests/cases/params_firstcut_tt.txt` holds 2.6e-15 s, the upper end of
 the estimate from the ring's power and a figure of merit of -155 to -160 dBc/Hz (3.7 to 6.5 ps
 rms over a word, c = 0.86e-15 to 2.6e-15 s).
+
+## Sampling instants
+
+A StrongARM slicer does not sample at one instant: it weights its input over a sampling function
+w with a long tail after its peak. Which instant stands for it depends on the input it sees. A
+step decides at w's median, and a ramp that covers w at its mean. A data slicer sees a settled
+bit, so its instant (`aperture_s`) comes from a -20 to +20 mV step. An edge slicer sees the data
+cross zero at the channel's own slope, so the block runs measure its instant (`edge_aperture_s`)
+with the data's own crossing as the input: the mean rising crossing of the victim's and
+aggressor's PRBS7 sum from the corner's pulse responses, through the slicer's offset. Both come
+from the same bisection deck (`bench/lib/slicerrun.py`, `aperture`), with the clock buffer's own
+edge time. On a synthetic sampler whose median and mean are 8 ps apart, `tests/test_aperture.py`
+checks that the step finds the median and a ramp the mean, in both orders of the two.
+
+The channel's crossing settles within about 100 ps, inside w's tail. So the tail sees settled
+levels, much as after a step, and the edge instant lies close to the data instant. A linear ramp
+at the crossing slope keeps rising through the tail and reads later:
+
+| figure (extracted slicer, block runs of bench `lane`) | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| data crossing slope at the sampler input | 1.780 mV/ps | 1.932 mV/ps | 1.596 mV/ps |
+| data instant, step (`aperture_s`) | 92.75 ps | 134.75 ps | 62.75 ps |
+| edge instant, the data's own crossing (`edge_aperture_s`) | 92.25 ps | 130.75 ps | 63.25 ps |
+| edge instant, a linear ramp of +/-130 mV at the crossing slope (not used) | 95.25 ps | | |
+
+Runs: `signoff sim signoff/cirlock.toml lane --corner CORNER` on commits 22f728e (tt), 8427a5f (ss) and 604203a (ff);
+the ramp row by hand with the same deck, settings and files as the tt block runs (10 steps of a
+10 ps step transient, about 0.5 ps apart).
+
+In the transistor lane at tt (bench `lane` on 22f728e) the edge slicers decide as a point sample
+of the lane's own input at 91.2 to 91.3 ps after their clock's crossing (no miss in 146
+decisions, 40 of them within 20 mV of zero at 93 ps): 1.0 ps before the edge instant above, and
+4.0 ps before the ramp's. The bench prints this as `edge_instant_lane_ps` since 8427a5f: 128.85 ps
+at ss against 130.75 ps, and 62.80 ps at ff against 63.25 ps (the runs above). The
+tables below predate `edge_aperture_s`: their model sampled the edges at the data instant, 0.5 ps
+later at tt than now.
 
 ## What the figures mean
 
