@@ -393,10 +393,12 @@ def build_logic(folder):
 def placement(figures, start, shift, bit=UI):
     """Where the lane's transmitter goes: model bit j launches ring_edge_after_tx before the
     lane's ring edge K (the first after the fill), plus `shift` (> 0: data later, clock early).
+    K lies K periods after the lane's start, moved by start's edge_shift_s (the edge run's
+    measure of the lane's own first periods) when it has one.
     bit: the transmitter's bit time (UI at 0 ppm)."""
     period = start["period_s"]
     k = int(np.ceil(FILL / period))
-    t_edge = k * period
+    t_edge = k * period + start.get("edge_shift_s", 0.0)
     j = int(figures["tx_bit"])
     t_j = t_edge - figures["ring_edge_after_tx_ps"] * 1e-12 + shift
     back = int(np.floor(t_j / bit))
@@ -533,18 +535,36 @@ def read_trajectory(path):
     return words, d0
 
 
-def phase_rms(bits, phases, model_d0):
-    """Rms difference of the lane's D0 phases and the model's, matched by transmitted bit:
-    (rms, bits matched). Every lane bit must be among the model's D0 bits (the same parity and
-    span), else the two did not run the same loop."""
+def phase_differences(bits, phases, model_d0):
+    """The lane's D0 phases less the model's, matched by transmitted bit. Every lane bit must be
+    among the model's D0 bits (the same parity and span), else the two did not run the same
+    loop."""
     if len(bits) == 0:
         raise LaneError("no lane D0 decision in the checked span")
     missing = [int(b) for b in bits if int(b) not in model_d0]
     if missing:
         raise LaneError(f"{len(missing)} of the lane's {len(bits)} D0 bits (first {missing[0]})"
                         " are not among the model's D0 decisions")
-    diff = np.array([ph - model_d0[int(b)] for b, ph in zip(bits, phases)])
+    return np.array([ph - model_d0[int(b)] for b, ph in zip(bits, phases)])
+
+
+def phase_rms(bits, phases, model_d0):
+    """Rms difference of the lane's D0 phases and the model's, matched by transmitted bit:
+    (rms, bits matched)."""
+    diff = phase_differences(bits, phases, model_d0)
     return float(np.sqrt(np.mean(diff ** 2))), len(diff)
+
+
+def phase_offset(bits, phases, model_d0):
+    """Mean of the lane's D0 phases less the model's, matched by transmitted bit (< 0: the lane
+    samples earlier than the model)."""
+    return float(np.mean(phase_differences(bits, phases, model_d0)))
+
+
+def votes_agreeing(pairs):
+    """Words whose lane and model votes have the same sign (both zero counts), of (lane, model)
+    pairs."""
+    return sum(1 for x, y in pairs if np.sign(x) == np.sign(y))
 
 
 def sign_wrong(mean, want):
@@ -642,6 +662,9 @@ def prepare(folder, header, cells, corner, vdd, ppm):
     say(f"start_freq_mhz = {start['freq_hz'] / 1e6:.4f}")
     say(f"start_ck0_after_o0_ps = {start['ck0_after_s'] * 1e12:.2f}")
     build_logic(folder)
+    say("lane: the edge run, the lane's ring edge K from the handed-over state")
+    start["edge_shift_s"] = edge_run(folder, header, cells, start, figures, vdd)
+    say(f"lane_edge_shift_ps = {start['edge_shift_s'] * 1e12:.2f}")
     return params_path, params, figures, start
 
 
@@ -656,6 +679,32 @@ def run_lane(folder, header, cells, start, figures, place, tstop, name, vdd):
     op = re.findall(r"(?i)gmin stepping", done.log)
     say(f"{name}_gmin_stepping = {len(op)}")
     return rawfile.read(folder / f"{name}.raw"), victim
+
+
+def edge_run(folder, header, cells, start, figures, vdd):
+    """The lane's ring edge K from the handed-over state: the lane's deck, transmitter where
+    placement puts it, until just after K. Restarted from the start run's state, the lane's
+    first periods are a few ps shorter than the start run's (the logic's outputs come up from
+    zero through the bridges): the shift of K from K periods, which the placement then takes
+    in."""
+    place = placement(figures, start, 0.0)
+    tstop = place["t_edge"] + 0.4e-9
+    raw, _ = run_lane(folder, header, cells, start, figures, place, tstop, "edge_run", vdd)
+    t = raw["time"]
+    edges = measure.crossings(t, vec(raw, "xlane.xdco.o0") - vec(raw, "xlane.xdco.vring") / 2, 0.0)
+    return ring_edge_shift(edges, place["t_edge"], start["period_s"])
+
+
+def ring_edge_shift(edges, t_edge, period):
+    """The lane's o0 edge nearest t_edge less t_edge; one within a quarter period is needed."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise LaneError("the edge run gave no ring edge: the DCO did not restart")
+    near = float(edges[np.argmin(np.abs(edges - t_edge))])
+    if not abs(near - t_edge) < period / 4:
+        raise LaneError(f"the edge run's ring edge nearest {t_edge * 1e9:.3f} ns lies"
+                        f" {(near - t_edge) * 1e12:+.1f} ps from it: not the start run's ring")
+    return near - t_edge
 
 
 def follow(folder, params_path, place, tstop, ppm):
@@ -711,6 +760,23 @@ def late_edges(raw, vdd, t_from):
         slack.append(r["least_slack_s"])
     return {"late": late, "moved": moved, "decisions": decisions,
             "least_slack_s": float(np.nanmin(slack)) if moved else float("nan")}
+
+
+def edge_instant(raw, vdd, t_from):
+    """The edge slicers' own sampling instant in the lane, as a point sample of the lane's input
+    after their clock's crossing (measure.decision_instant), E90 and E270 together."""
+    t = raw["time"]
+    vd = vec(raw, "xlane.inp") - vec(raw, "xlane.inn")
+    parts = [measure.decision_instant(t, vd, vec(raw, f"xlane.{q}"), vec(raw, f"xlane.{ck}"),
+                                      vdd, t_from=t_from)
+             for q, ck, _ in EDGE_PATHS]
+    lo, hi = max(r["lo_s"] for r in parts), min(r["hi_s"] for r in parts)
+    if lo > hi:
+        # the two slicers' intervals do not meet: the span of both
+        lo, hi = min(r["lo_s"] for r in parts), max(r["hi_s"] for r in parts)
+    return {"instant_s": (lo + hi) / 2, "width_s": hi - lo,
+            "misses": sum(r["misses"] for r in parts),
+            "decisions": sum(r["decisions"] for r in parts), "near": sum(r["near"] for r in parts)}
 
 
 def handover_phase(samples, place, centre, count=4):
@@ -773,6 +839,7 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     t_last = captures[whole[-1]["edges"] - 5]
     bits, phases, instants = d0_trajectory(raw, aperture, vdd, place, centre, t_settle, t_last)
     phase_error, matched = phase_rms(bits, phases, model_d0)
+    d0_offset = phase_offset(bits, phases, model_d0)
     all_bits, all_phases, all_instants = d0_trajectory(raw, aperture, vdd, place, centre,
                                                        place["t_release"], tstop)
     lane_words = lane_trajectory(reads, all_bits, all_phases, all_instants, aperture)
@@ -784,6 +851,8 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     model_at = {w["edges"]: w["vote"] for w in model_words}
     pairs = [(w["vote"], model_at[w["edges"]]) for w in lane_words
              if w["edges"] >= WHOLE_EDGE and w["edges"] in model_at]
+    say(f"# votes (lane/model, whole words): {' '.join(f'{x:+d}/{y:+d}' for x, y in pairs)}:"
+        f" the same sign in {votes_agreeing(pairs)} of {len(pairs)}")
     # the model's margin at the lane's own instants, each as its offset from its bit's launch
     model_v = superpose(folder, params_path, np.array(a["indices"]) * UI + a["after_launch"],
                         a["indices"])
@@ -810,9 +879,11 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     say(f"phase_model_ps = {model_phase * 1e12:.2f}")
     say(f"phase_error_ps = {phase_error * 1e12:.2f}")
     say(f"phase_error_bits = {matched}")
+    say(f"d0_offset_ps = {d0_offset * 1e12:.2f}")
     say("# phase_error_ps: rms difference of the lane's and the model's D0 phases, matched by"
         " transmitted bit, over the checked words' span; the model carried on from the handover,"
-        " loaded and released as the lane, with no random jitter or slicer noise")
+        " loaded and released as the lane, with no random jitter or slicer noise; d0_offset_ps:"
+        " their mean difference, lane less model")
     say(f"eye_height_mv = {a['height'] * 1e3:.2f}")
     say(f"eye_width_ui = {a['width']:.3f}")
     say(f"eye_centre_ui = {a['centre_ui']:.3f}")
@@ -828,13 +899,23 @@ def report_lane(folder, raw, victim, place, params_path, params, figures, vdd, t
     say("# late_edge_decisions: E90 and E270 decisions from the load's release on whose q comes"
         " within 10 % of its rail after the deser4 flop that retimes it closes (design review"
         " E8); edge_slack_ps: the least time from q settling to that flop's clock edge")
+    own = edge_instant(raw, vdd, place["t_release"])
+    say(f"edge_instant_lane_ps = {own['instant_s'] * 1e12:.2f}")
+    say(f"edge_instant_lane_width_ps = {own['width_s'] * 1e12:.2f}")
+    say(f"edge_instant_model_ps = {float(params['edge_aperture_s'][0]) * 1e12:.2f}")
+    say(f"edge_instant_misses = {own['misses']}")
+    say(f"edge_instant_near = {own['near']}")
+    say("# edge_instant_lane_ps: where E90 and E270 sample the lane's own input after their"
+        " clock's crossing of vdd/2, as the point sample that misses the fewest of their"
+        f" {own['decisions']} decisions (edge_instant_near of them within 20 mV of zero there);"
+        " edge_instant_model_ps: the block runs' edge_aperture_s")
     say(f"energy_pj = {a['energy_pj']:.3f}")
     say(f"energy_vdd_pj = {a['energy_vdd_pj']:.3f}")
     say(f"energy_vddo_pj = {a['energy_vddo_pj']:.3f}")
     if lane_votes:
         say(f"vote_mean = {float(np.mean(lane_votes)):.3f}")
     say(f"words_voted = {len(lane_votes)}")
-    say(f"votes_same_sign = {sum(1 for x, y in pairs if np.sign(x) == np.sign(y))}")
+    say(f"votes_same_sign = {votes_agreeing(pairs)}")
     say(f"votes_compared = {len(pairs)}")
 
 

@@ -60,6 +60,7 @@ Params read_params(const std::string &path) {
         {"trim_v", {&p.trim_v, nullptr, 63, 63}},
         {"cal_leak", {nullptr, &p.cal_leak, 1, 1}},
         {"aperture_s", {nullptr, &p.aperture_s, 1, 1}},
+        {"edge_aperture_s", {nullptr, &p.edge_aperture_s, 1, 1}},
     };
 
     std::ifstream in(path);
@@ -128,6 +129,8 @@ Params read_params(const std::string &path) {
         {"dco_rw_c_s", " (the ring's random-walk constant in s; 0 turns it off and must be given)"},
         {"dco_flicker_rel", " (the array's flicker below the ring-noise run's span: density at 1 MHz in 1/Hz, slope,"
                             " top of its band in Hz; a density of 0 turns it off and must be given)"},
+        {"edge_aperture_s", " (the edge slicers' instant for the data's own crossing;"
+                            " aperture_s is the data slicers' from a step)"},
     };
     for (const auto &entry : records)
         if (!seen[entry.first]) {
@@ -158,5 +161,9 @@ Params read_params(const std::string &path) {
         reject(path, 0, "dco_flicker_rel: the slope must be 0.5 to 2");
     if (f1 > 0 && !(top >= 1e4 && top <= 1e9))
         reject(path, 0, "dco_flicker_rel: the top of the band must be 1e4 to 1e9 Hz");
+    // Both instants are one slicer's sampling function, its median and its mean: apart by more
+    // than 50 ps they are not.
+    if (!(std::fabs(p.edge_aperture_s - p.aperture_s) <= 50e-12))
+        reject(path, 0, "edge_aperture_s is over 50 ps from aperture_s: not the same slicer's instants");
     return p;
 }

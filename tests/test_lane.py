@@ -46,6 +46,21 @@ def test_placement_known_answer_and_shift():
     t_late = late["t0"] + (300 - late["j0"]) * UI
     assert abs(t_late - t_300 - 100e-12) < 1e-15
     assert late["t_edge"] == place["t_edge"]
+    # the edge run's shift of ring edge K moves K and the transmitter with it, both ways
+    for shift in (-5e-12, 3e-12):
+        moved = lane.placement(figures, dict(start, edge_shift_s=shift), 0.0)
+        assert abs(moved["t_edge"] - 4e-9 - shift) < 1e-15, moved
+        t_moved = moved["t0"] + (300 - moved["j0"]) * UI
+        assert abs(t_moved - 2.4e-9 - shift) < 1e-15, t_moved
+        assert abs(moved["t_release"] - moved["t_edge"] + 0.3e-9) < 1e-15
+
+
+def test_ring_edge_shift():
+    edges = np.array([1997.5, 3995.4, 5994.9]) * 1e-12
+    checks.close(lane.ring_edge_shift(edges, 4000.4e-12, 2e-9), -5.0e-12, 1e-16, "edge K early")
+    checks.close(lane.ring_edge_shift(edges + 9e-12, 4000.4e-12, 2e-9), 4.0e-12, 1e-16, "late")
+    checks.raises(lane.LaneError, lane.ring_edge_shift, [], 4e-9, 2e-9)
+    checks.raises(lane.LaneError, lane.ring_edge_shift, edges + 0.7e-9, 4000.4e-12, 2e-9)
 
 
 def test_state_decode_known_answer():
@@ -272,6 +287,25 @@ def test_phase_rms_known_answer_and_parity():
     odd = {b + 1: 0.0 for b in range(0, 40, 2)}
     checks.raises(lane.LaneError, lane.phase_rms, bits, phases, odd)
     checks.raises(lane.LaneError, lane.phase_rms, np.array([], dtype=int), np.array([]), model)
+
+
+def test_d0_offset_known_answer_and_sign():
+    bits = np.array([10, 12, 14, 16])
+    model = {10: 1e-12, 12: 0.0, 14: 3e-12, 16: 8e-12, 18: 0.0}
+    # the lane 2 ps earlier than the model on average: lane less model, negative
+    phases = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12
+    checks.close(lane.phase_offset(bits, phases, model), (0 + 2 + 0 - 4) / 4 * 1e-12, 1e-18,
+                 "lane less model")
+    # the other way round: the lane 3 ps later
+    later = np.array([model[b] for b in bits]) + 3e-12
+    checks.close(lane.phase_offset(bits, later, model), 3e-12, 1e-18, "the lane 3 ps later")
+    checks.raises(lane.LaneError, lane.phase_offset, bits, phases, {b + 1: 0.0 for b in range(0, 40, 2)})
+    checks.raises(lane.LaneError, lane.phase_offset, np.array([], dtype=int), np.array([]), model)
+
+
+def test_votes_agreeing():
+    assert lane.votes_agreeing([(-4, 2), (-10, -3), (3, 5), (0, 0), (0, 2), (-1, 0)]) == 3
+    assert lane.votes_agreeing([]) == 0
 
 
 def test_read_trajectory_known_and_garbled():

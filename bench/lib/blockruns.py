@@ -170,6 +170,46 @@ def superpose(t, bits, t0, pulse, dt, ui=UI):
     return out
 
 
+def crossing_wave(victim, aggressor, dt, mid=0.0, ui=UI, nbits=127, step=1e-12, half=0.45,
+                  wave_dt=5e-12):
+    """The data's crossing at the sampler input, as the lane's edge slicers see it: the victim's
+    PRBS7 from 0x7F and the aggressor's from 0x35, half a UI later, superposed from the pulse
+    responses (the model's sum, the lane's patterns), read from one pulse length in, once every
+    bit it holds has its whole past. At each crossing of the slicers' zero (v = mid + the sum):
+    the magnitude of dv/dt, and v within +/-half a UI of it, falling crossings negated.
+    Returns dict(slope_v_per_s: the mean slope, spread_v_per_s: the slopes' standard deviation,
+    crossings: how many, tau_s, wave_v: the mean rising crossing on a wave_dt grid, zero at
+    tau = 0)."""
+    victim, aggressor = np.asarray(victim, float), np.asarray(aggressor, float)
+    if victim.size < 2 or aggressor.size < 2 or not (np.all(np.isfinite(victim)) and
+                                                     np.all(np.isfinite(aggressor))):
+        raise ValueError("crossing_wave: a pulse response is too short or not finite")
+    if not (dt > 0 and np.isfinite(mid)):
+        raise ValueError("crossing_wave: no sample step, or a mid level that is not finite")
+    span = (max(victim.size, aggressor.size) - 1) * dt
+    lead = int(np.ceil(span / ui)) + 1
+    bits_v = prbs.prbs7(lead + nbits, 0x7F)
+    bits_a = prbs.prbs7(lead + nbits, 0x35)
+    grid = np.arange(lead * ui, (lead + nbits) * ui, step)
+    v = mid + superpose(grid, bits_v, 0.0, victim, dt, ui) + \
+        superpose(grid, bits_a, ui / 2, aggressor, dt, ui)
+    slope = np.gradient(v, step)
+    rising = measurement.crossings(grid, v, 0.0)
+    falling = measurement.crossings(grid, v, 0.0, rising=False)
+    tau = np.arange(-round(half * ui / wave_dt), round(half * ui / wave_dt) + 1) * wave_dt
+    rising, falling = (c[(c + tau[0] >= grid[0]) & (c + tau[-1] <= grid[-1])]
+                       for c in (rising, falling))
+    times = np.concatenate([rising, falling])
+    if len(rising) < 4 or len(falling) < 4:
+        raise ValueError(f"crossing_wave: the data crosses zero {len(times)} times in {nbits}"
+                         " bits: no eye to cross")
+    at = np.abs(np.interp(times, grid, slope))
+    waves = [np.interp(c + tau, grid, v) for c in rising] + \
+        [-np.interp(c + tau, grid, v) for c in falling]
+    return {"slope_v_per_s": float(np.mean(at)), "spread_v_per_s": float(np.std(at)),
+            "crossings": int(len(times)), "tau_s": tau, "wave_v": np.mean(waves, axis=0)}
+
+
 def integrated_noise(freq, density, band, t_int):
     """rms input noise of one decision: sqrt(S / (2 T_int)), S the mean of density^2 over band.
 
@@ -1105,6 +1145,20 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                      edge=clock["edge_10_90_s"] / 0.8, steps=10, window=APERTURE_WINDOW,
                      tstep=10e-12)
 
+    def edge_aperture_job():
+        # the edge slicers' instant: the data's own mean crossing through the slicer's offset,
+        # with the same clock edge (design review F7)
+        clock, pulses, trims = clock_f.result(), front_f.result(), trim_f.result()
+        cross = crossing_wave(pulses["victim"], pulses["aggressor"], PULSE_DT,
+                              pulses["victim_mid_v"])
+        say(f"blockruns: data crossing slope {cross['slope_v_per_s'] * 1e-9:.3f} mV/ps over"
+            f" {cross['crossings']} crossings")
+        r = timed("edge aperture", slotted, slicerrun.aperture, folder / "edge_aperture", header,
+                  cells, edge=clock["edge_10_90_s"] / 0.8, steps=10, window=APERTURE_WINDOW,
+                  tstep=10e-12, wave=(cross["tau_s"], cross["wave_v"]), centre=trims["offset_v"],
+                  name="slicer_edge_aperture")
+        return dict(r, **cross)
+
     with ThreadPoolExecutor(max_workers=16) as pool:
         say("blockruns: DCO law, pulse responses and calibration leak, slicer trim table, noise")
         law_f = pool.submit(timed, "DCO law", dco_law, folder, header, cells)
@@ -1115,10 +1169,12 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         kick_f = pool.submit(kick_job, "up")
         kick_down_f = pool.submit(kick_job, "down")
         aperture_f = pool.submit(aperture_job)
+        edge_aperture_f = pool.submit(edge_aperture_job)
         ring_f = pool.submit(ring_job) if ring_noise else None
         law, pulses, trims, noise = (f.result() for f in (law_f, front_f, trim_f, noise_f))
         clock, kick, kick_down, aperture = (f.result() for f in (clock_f, kick_f, kick_down_f,
                                                                  aperture_f))
+        edge_aperture = edge_aperture_f.result()
         ring = ring_f.result() if ring_f else None
     period = clock["period_s"]
     record = {
@@ -1142,9 +1198,11 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         "trim_v": trims["trim_v"],
         "cal_leak": pulses["cal_leak"],
         "aperture_s": aperture["aperture_s"],
+        "edge_aperture_s": edge_aperture["aperture_s"],
     }
     runs = {"law": law, "front": pulses, "trim": trims, "noise": noise, "clock": clock,
-            "kick": kick, "kick_down": kick_down, "aperture": aperture}
+            "kick": kick, "kick_down": kick_down, "aperture": aperture,
+            "edge_aperture": edge_aperture}
     if ring is not None:
         record["dco_rw_c_s"] = ring["c_s"]
         record["dco_flicker_rel"] = ringnoise.flicker_record(ring)
@@ -1156,7 +1214,10 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                  run_cpu_s={name: x["cpu_s"] for name, x in runs.items()},
                  compose_err_v=trims["compose_err_v"], trim_codes=trims["codes_run"],
                  law_codes=law["codes_run"], kick_from=kick["from"], kick_to=kick["to"],
-                 kick_down_from=kick_down["from"], kick_down_to=kick_down["to"])
+                 kick_down_from=kick_down["from"], kick_down_to=kick_down["to"],
+                 crossing_slope=edge_aperture["slope_v_per_s"],
+                 crossing_spread=edge_aperture["spread_v_per_s"],
+                 crossings=edge_aperture["crossings"])
     return record, notes
 
 
@@ -1191,6 +1252,11 @@ def report(record, notes):
         *[(f"duty_err_{ph}_ps", notes["duty_s"][ph] * 1e12) for ph in (0, 90, 180, 270)],
         ("clock_edge_10_90_ps", notes["edge_10_90_s"] * 1e12),
         ("aperture_ps", record["aperture_s"] * 1e12),
+        ("edge_aperture_ps", record["edge_aperture_s"] * 1e12),
+        ("edge_less_data_aperture_ps", (record["edge_aperture_s"] - record["aperture_s"]) * 1e12),
+        ("crossing_slope_mv_per_ps", notes["crossing_slope"] * 1e-9),
+        ("crossing_slope_spread_mv_per_ps", notes["crossing_spread"] * 1e-9),
+        ("crossings", notes["crossings"]),
         ("slicer_noise_uv", record["slicer_noise_v"] * 1e6),
         ("slicer_noise_density_nv", notes["noise_density"] * 1e9),
         ("slicer_t_int_ps", notes["t_int_s"] * 1e12),

@@ -22,6 +22,8 @@ rises with the code.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
@@ -127,36 +129,105 @@ echo "result_ok = 1"
     return off
 
 
-def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE,
-             tstep=2e-12):
-    """Aperture delay of the slicer: the instant, relative to ck's rising crossing of vdd/2, at
-    which a differential input step from -20 mV to +20 mV (2 ps ramp, centred on the instant)
-    changes the decision. Positive when the slicer samples after the clock crossing.
+STEP_AMP = 0.020      # the step: -20 mV to +20 mV differential
+STEP_RAMP = 2e-12     # over 2 ps
+RAMP_AMP = 0.130      # the ramp: +/-130 mV differential about its centre, at the given slope
+WAVE_POINTS = 2000    # at most this many points in a given input
 
-    Two periods a run: the first decision, with -20 mV held, sets q low; the step is placed
-    around the second rising edge. The ends of `window` are run first (the decision must be 1
-    with the step at the early end and 0 at the late end), then `steps` bisection steps.
-    clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with +20 mV well before the
-    edge (the early end's run).
+
+def input_wave(slope=None, centre=0.0, wave=None):
+    """The aperture deck's input as (tau, v): the differential input in volts against the time in
+    seconds from the instant, held at its first and last value beyond. A step (neither slope nor
+    wave) goes from -20 to +20 mV in 2 ps; with `slope` (V/s) a ramp goes from centre - 130 mV to
+    centre + 130 mV; `wave` is any such (tau, v), such as the data's own crossing, with centre
+    added."""
+    if wave is not None:
+        tau, v = (np.asarray(x, dtype=float) for x in wave)
+        if not (tau.ndim == 1 and tau.shape == v.shape and 2 <= tau.size <= WAVE_POINTS):
+            raise ValueError(f"aperture: a wave needs 2 to {WAVE_POINTS} times and as many values")
+        if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(v)) and np.all(np.diff(tau) > 0)):
+            raise ValueError("aperture: a wave's times must rise and its values be finite")
+        if not (v[0] < 0 < v[-1]) or tau[0] >= 0 or tau[-1] <= 0:
+            raise ValueError("aperture: a wave must rise through zero at its instant, tau = 0")
+        return tau, v + centre
+    if slope is None:
+        return (np.array([-STEP_RAMP / 2, STEP_RAMP / 2]),
+                np.array([-STEP_AMP, STEP_AMP]) + centre)
+    slope = float(slope)
+    if not (slope > 0 and slope < 1e12 and abs(centre) < RAMP_AMP):
+        raise ValueError(f"aperture: a ramp needs a slope in (0, 1e12) V/s and a centre within "
+                         f"+/-{RAMP_AMP} V (slope {slope}, centre {centre})")
+    return (np.array([-RAMP_AMP / slope, RAMP_AMP / slope]),
+            np.array([-RAMP_AMP, RAMP_AMP]) + centre)
+
+
+def pwl_lines(name, node, tau, v):
+    """A PWL source of the given points on continuation lines, six pairs a line."""
+    pairs = [f"{t:.6e} {x:.6f}" for t, x in zip(tau, v)]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def aperture(workdir, header, cells, vcm=0.9, steps=12, window=(-300e-12, 500e-12), edge=EDGE,
+             tstep=2e-12, slope=None, centre=0.0, wave=None, name="slicer_aperture"):
+    """Sampling instant of the slicer, relative to ck's rising crossing of vdd/2, by bisection of
+    the place of an input change: positive when the slicer samples after the clock crossing.
+
+    The input (input_wave): a differential step from -20 mV to +20 mV (2 ps ramp, centred on the
+    instant); with `slope` (V/s) a linear ramp from centre - 130 mV to centre + 130 mV whose
+    midpoint is the instant; or a given `wave` (tau, v) that rises through zero at tau = 0, plus
+    centre. A slicer that weights its input over time by a sampling function w decides 1 when the
+    weighted input is above zero: after a step that is when the instant lies before w's median,
+    and on a ramp that covers w when it lies before w's mean. So the step gives the median (the
+    instant of a data slicer, which sees a settled bit) and a ramp the mean; the data's own
+    crossing, which settles within w's tail, gives what an edge slicer sees. centre: the slicer's
+    offset, so that the input crosses the level at which the slicer flips (the lane's slicers are
+    trimmed to it).
+
+    Two periods a run: the first decision, with the first level held, sets q low; the input
+    change is placed around the second rising edge. The ends of `window` are run first (the
+    decision must be 1 with the change at the early end and 0 at the late end), then `steps`
+    bisection steps. clk_to_q_s: ck crossing of vdd/2 to q rising through vdd/2 with the high
+    level well before the edge (the early end's run).
     edge: the clock's 0-100 % ramp (the lane's clock buffers give about 125 ps).
-    tstep: the transients' largest step (the step's ramp ends are break points whatever it is).
+    tstep: the transients' largest step (the input's points are break points whatever it is).
     Returns dict(aperture_s, clk_to_q_s, runs, cpu_s).
     """
-    amp = 0.020
+    tau, dv = input_wave(slope, centre, wave)
+    if not (len(window) == 2 and window[0] < window[1]) or steps < 1:
+        raise ValueError("aperture: a window (early, late) and at least one step are needed")
     t_edge = TD + PERIOD + edge / 2                    # second rising crossing of vdd/2
     t_read = TD + edge / 2 + PERIOD + 0.45 * PERIOD
-    ramp = 2e-12
-    lo_v, hi_v = vcm - amp / 2, vcm + amp / 2           # inp before/after; inn mirrors it
+    # the earliest change must start after the first decision, once ck has fallen
+    if t_edge + window[0] + tau[0] <= TD + PERIOD / 2 + edge:
+        raise ValueError("aperture: the input change reaches back to the first decision; a"
+                         " larger slope, a shorter wave or a later window is needed")
+    if slope is None and wave is None:
+        kind = "a -20 mV to +20 mV step"
+    else:
+        kind = (f"{'a ramp' if wave is None else 'a wave'} of {dv[0] * 1e3:+.1f} mV to"
+                f" {dv[-1] * 1e3:+.1f} mV over {(tau[-1] - tau[0]) * 1e12:.1f} ps")
+    # inp and inn about vcm; the templates hold the input against the instant, and each run
+    # shifts their times to the instant under test
+    vp, vn = vcm + dv / 2, vcm - dv / 2
     text = f"""\
-* Cirlock slicer: aperture delay by bisection of a -20 mV to +20 mV step ({steps} steps)
+* Cirlock slicer: sampling instant by bisection of {kind} ({steps} steps)
 {_common(header, cells, 0, vcm, edge)}
-Vp inp 0 pwl(0 {lo_v} 1n {lo_v} 1.002n {hi_v})
-Vn inn 0 pwl(0 {hi_v} 1n {hi_v} 1.002n {lo_v})
+Vp inp 0 dc {vp[0]:.6f}
+Vn inn 0 dc {vn[0]:.6f}
+* the input's templates, times from the instant
+{pwl_lines("Vtp", "tpl_p", tau, vp)}
+{pwl_lines("Vtn", "tpl_n", tau, vn)}
+Rtp tpl_p 0 1meg
+Rtn tpl_n 0 1meg
 .control
 let tedge = {t_edge:.6e}
-let ramp = {ramp:g}
 let lo = {window[0]:g}
 let hi = {window[1]:g}
+let base_p = @vtp[pwl]
+let base_n = @vtn[pwl]
+let idx = vector(length(base_p))
+let mask = 1 - (idx - 2 * floor(idx / 2))
 let k = -2
 let bad = 1
 let cq = 0
@@ -170,10 +241,11 @@ while k < {steps}
       let mid = (lo + hi) / 2
     end
   end
-  let t0 = tedge + mid - ramp / 2
-  let t1 = tedge + mid + ramp / 2
-  alter @vp[pwl] = [ 0 {lo_v} $&t0 {lo_v} $&t1 {hi_v} ]
-  alter @vn[pwl] = [ 0 {hi_v} $&t0 {hi_v} $&t1 {lo_v} ]
+  let t0 = tedge + mid
+  let pw_p = base_p + t0 * mask
+  let pw_n = base_n + t0 * mask
+  alter @vp[pwl] = pw_p
+  alter @vn[pwl] = pw_n
   tran {tstep * 1e12:g}p {t_read:g}
   let last = length(v(q)) - 1
   let dq = v(q)[last] - v(qb)[last]
@@ -209,14 +281,25 @@ echo "result_ok = 1"
 .endc
 .end
 """
-    values, cpu = _run(workdir, "slicer_aperture", text)
-    if values.get("clk_to_q", 0) <= 0:
-        raise RuntimeError(f"aperture: no clock-to-q edge; see {workdir}/slicer_aperture.log")
-    if values.get("bracket_bad", 1) != 0:
-        raise RuntimeError("aperture: the decision does not change across the window "
-                           f"{window}; see {workdir}/slicer_aperture.log")
+    values, cpu = _run(workdir, name, text)
+    return instant_from(values, window, f"{workdir}/{name}.log") | {"cpu_s": cpu}
+
+
+def instant_from(values, window, log="the log"):
+    """The aperture deck's printed values -> dict(aperture_s, clk_to_q_s, runs). Raises when a
+    value is missing, the early end's run gave no clock-to-q edge, the decision did not change
+    across the window, or the instant lies at an end of it."""
+    need = ("aperture", "clk_to_q", "bracket_bad", "runs")
+    missing = [k for k in need if k not in values]
+    if missing:
+        raise RuntimeError(f"aperture: {', '.join(missing)} not printed; see {log}")
+    if not values["clk_to_q"] > 0:
+        raise RuntimeError(f"aperture: no clock-to-q edge; see {log}")
+    if values["bracket_bad"] != 0:
+        raise RuntimeError(f"aperture: the decision does not change across the window {window};"
+                           f" see {log}")
     return dict(aperture_s=values["aperture"], clk_to_q_s=values["clk_to_q"],
-                runs=int(values["runs"]), cpu_s=cpu)
+                runs=int(values["runs"]))
 
 
 if __name__ == "__main__":
@@ -228,6 +311,9 @@ if __name__ == "__main__":
     ap.add_argument("--cells", default="spice/slicer.sp")
     ap.add_argument("--codes", default="0")
     ap.add_argument("--aperture", action="store_true")
+    ap.add_argument("--slope", type=float, help="the aperture with a ramp of this slope, mV/ps")
+    ap.add_argument("--centre", type=float, default=0.0, help="the ramp's centre, V")
+    ap.add_argument("--edge", type=float, default=EDGE, help="the clock's 0-100 %% ramp, s")
     a = ap.parse_args()
     for c in [int(x) for x in a.codes.split(",") if x]:
         t = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -237,7 +323,8 @@ if __name__ == "__main__":
         print(f"offset_code_{tag} = {v:.6e}")
         print(f"offset_cpu_s_{tag} = {u.ru_utime + u.ru_stime - t.ru_utime - t.ru_stime:.2f}")
     if a.aperture:
-        r = aperture(a.workdir, a.header, a.cells)
+        r = aperture(a.workdir, a.header, a.cells, edge=a.edge, centre=a.centre,
+                     slope=None if a.slope is None else a.slope * 1e9)
         print(f"aperture_s = {r['aperture_s']:.6e}")
         print(f"clk_to_q_s = {r['clk_to_q_s']:.6e}")
         print(f"aperture_runs = {r['runs']}")
