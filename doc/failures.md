@@ -401,12 +401,6 @@ Each names the block or bench, what was seen, why, and what changed.
   fed the first ring's 500 MHz currents (105.4 / 129.0 / 88.1 µA), about half of what the doubled
   ring needs, and too few o0 periods fell in the measured span. Fix: the currents measured again
   on the schematic, 190.8 / 233.2 / 160.3 µA (doc/dco_ring.md).
-- **The first drawing at twice the widths needed 236.0 / 286.7 / 199.6 µA for 500 MHz** at tt /
-  ss / ff on the extraction, 1.23-1.25 times the schematic's current (commit c0d2dd0, the bench
-  by hand). Cause: the main device and the keeper of each slice had separate diffusions, two
-  drains on each phase in each row, and the slices were 4.6 µm apart. Fix: main and keeper on one
-  diffusion with a shared drain that narrows beside the keeper's top (0.63 of the junction area),
-  slices 4.1 µm apart: 221.7 / 267.8 / 188.7 µA, 1.15-1.18 times (commit 955a55c).
 - **A missing dummy moves the row by 5.1-5.9 ps, not by the 2.3-2.5 ps written before** (the ring
   at its first widths, schematic, the bench of commit 4cd5379 by hand without XD90; 5.4-6.4 ps on
   the ring at twice its widths). LVS still catches the fault first.
