@@ -1,7 +1,7 @@
 * dco_ring: DCO inverter ring
 .subckt dco_ring vring dco_rst o0 o90 o180 o270 vss
-* stage 1; low Vt for a vring of 0.85-1.04 V, L = 0.5 um for 500 ps a stage at 160-268 uA
-* (schematic to drawn); twice the first ring's widths, against its random walk
+* stage 1; low Vt for a vring of 0.85-1.0 V, L = 0.5 um for 500 ps a stage at 160-233 uA;
+* twice the first ring's widths and current, for 1/sqrt(2) of its random walk
 XN1 o270 o0   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XP1 o270 o0   vring vring sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XN2 o90  o180 vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
