@@ -13,9 +13,8 @@
 # from the bottom, so every slice sees its own phases in the same places, and every phase spends
 # the same length in each place and beside each neighbour; the fourth transposition brings the
 # bundle back to its first order at the right edge. Each slice's output line and two gate lines
-# (metal 1) cross the whole bundle. Each device is one finger of the schematic's width, so the
-# rows are as tall as the devices; in each row a slice's main device and keeper share one
-# diffusion and its drain, which has about 0.63 of the junction area of two drains.
+# (metal 1) cross the whole bundle. Each device is one finger of the schematic's width: the rows
+# grow in height with the devices, and the slices and the bundle keep their widths.
 import os
 import klayout.db as db
 
@@ -75,47 +74,19 @@ def head(x, y):
 REGION = 0.29        # contacted source/drain length (licon 0.17 and 0.06 of diffusion a side)
 
 
-def contacts(xc, y, w):
-    """A column of diffusion contacts on li1 at xc over a region w tall from y."""
-    n = max(1, int((w - 0.08 + 0.17) / 0.34))
-    y0 = snap(y + (w - (2 * n - 1) * 0.17) / 2)
-    for k in range(n):
-        square("licon", xc, y0 + k * 0.34 + 0.085, 0.085)
-    box("li1", xc - 0.085, y0 - 0.08, xc + 0.085, y0 + (n - 1) * 0.34 + 0.25)
-
-
 def device(x0, y, w, l):
     """One transistor from x0 rightwards, w tall: left region, gate, right region, contacts on
     li1 over both regions, gate poly 0.13 past the diffusion. Returns (left, gate, right) x."""
     xl, xg, xr = x0 + REGION / 2, x0 + REGION + l / 2, x0 + 1.5 * REGION + l
     box("diff", x0, y, x0 + 2 * REGION + l, y + w)
+    n = max(1, int((w - 0.08 + 0.17) / 0.34))
+    y0 = snap(y + (w - (2 * n - 1) * 0.17) / 2)
     for xc in (xl, xr):
-        contacts(xc, y, w)
+        for k in range(n):
+            square("licon", xc, y0 + k * 0.34 + 0.085, 0.085)
+        box("li1", xc - 0.085, y0 - 0.08, xc + 0.085, y0 + (n - 1) * 0.34 + 0.25)
     box("poly", xg - l / 2, y - 0.13, xg + l / 2, y + w + 0.13)
     return xl, xg, xr
-
-
-DRAIN = 0.34         # shared drain: licon 0.055 from the left gate, 0.04 in from the diffusion's step
-SLICE = 2 * REGION + 2 * 0.5 + DRAIN
-
-
-def pair(x0, y, wm, wk, l):
-    """Main and keeper on one diffusion from x0 rightwards, bottoms aligned: main source, main
-    gate, shared drain, keeper gate, keeper source. Above the keeper's top the drain narrows to
-    0.075 from the keeper's poly and keeps its contacts. Returns (main source, main gate, drain,
-    keeper gate, keeper source) x."""
-    xgm = x0 + REGION + l / 2
-    xd = x0 + REGION + l + 0.14
-    xgk = x0 + REGION + l + DRAIN + l / 2
-    xsk = x0 + REGION + 2 * l + DRAIN + REGION / 2
-    box("diff", x0, y, x0 + REGION + l + DRAIN - 0.075, y + wm)
-    box("diff", x0 + REGION + l, y, x0 + SLICE, y + wk)
-    contacts(x0 + REGION / 2, y, wm)
-    contacts(xd, y, wm)
-    contacts(xsk, y, wk)
-    box("poly", xgm - l / 2, y - 0.13, xgm + l / 2, y + wm + 0.13)
-    box("poly", xgk - l / 2, y - 0.13, xgk + l / 2, y + wk + 0.13)
-    return x0 + REGION / 2, xgm, xd, xgk, xsk
 
 
 def tap_strip(x1, x2, yc, kind):
@@ -132,8 +103,7 @@ def tap_strip(x1, x2, yc, kind):
 
 
 # ================================================================== floor plan
-X_T = SLICE + 0.18                 # a transposition from here in its slice, 1.8 long
-PITCH = X_T + 2.0                  # slice pitch
+PITCH = 4.6                        # slice pitch: a slice 2.43, a transposition 2.17
 Y_VSS = 0.0                        # vss rail (1 um, metal 1 and 2), substrate tap under it
 Y_RST = 1.15                       # dco_rst line (metal 2), hold and dummy gate contacts
 W_R = 4.0                          # hold and dummy
@@ -148,10 +118,10 @@ Y_BT = Y_B + 3 * T_PITCH + 0.2     # top of the bundle's vertical lines
 Y_P = Y_BT + 0.6                   # PMOS row
 Y_VR = Y_P + W_PM + 0.7            # vring rail (1 um, metal 1 and 2), nwell tap under it
 X_A = -0.9                         # cell edges
-X_B = 3 * PITCH + X_T + 1.8 + 1.0
+X_B = 3 * PITCH + 2.6 + 1.8 + 1.0
 # the phase lines end short of the edges, so that their first place (left and right together)
 # is as long as each of the others
-XT_A, XT_B = -0.1, 3 * PITCH + X_T + 1.8 + 0.1
+XT_A, XT_B = -0.1, 3 * PITCH + 2.6 + 1.8 + 0.1
 PHASES = ["o0", "o90", "o180", "o270"]
 # hold (dco_rst) or dummy (vss) gate in each slice
 HOLD = {"o0": "dco_rst", "o90": "vss", "o180": "vss", "o270": "dco_rst"}
@@ -167,9 +137,13 @@ def slice_(k):
     """The devices and lines of the slice that drives phase k."""
     x = k * PITCH
     out, g_main, g_keep = PHASES[k], PHASES[(k + 1) % 4], PHASES[(k + 2) % 4]
-    # NMOS row: main and keeper (vss | gate | out | gate | vss); PMOS row on the same gate lines
-    sm, gm, xo, gk, sk = pair(x, Y_N, W_NM, W_NK, 0.5)
-    pair(x, Y_P, W_PM, W_PK, 0.5)
+    # NMOS row: main (vss | gate | out), keeper (out | gate | vss), drains 0.27 apart
+    sm, gm, dm = device(x, Y_N, W_NM, 0.5)
+    dk, gk, sk = device(x + 1.35, Y_N, W_NK, 0.5)
+    # PMOS row, on the same gate lines
+    device(x, Y_P, W_PM, 0.5)
+    device(x + 1.35, Y_P, W_PK, 0.5)
+    xo = (dm + dk) / 2
     # gates through the gap at minimum width, contacted below the bundle
     box("poly", gm - 0.075, Y_N + W_NM, gm + 0.075, Y_P)
     box("poly", gk - 0.075, Y_N + W_NK, gk + 0.075, Y_P)
@@ -177,10 +151,12 @@ def slice_(k):
         head(xg, Y_GH)
         box("met1", xg - 0.07, Y_GH, xg + 0.07, Y_BT)
         via1(xg, line_y(net, k))
-    # output line on metal 1 from the top of the NMOS drain to the bottom of the PMOS drain
-    for y in (Y_N + W_NM - 0.3, Y_P + 0.3, Y_P + 0.7):
+    # drains: joined on li1 in each row, output line on metal 1 from the top of the NMOS strap
+    box("li1", dm - 0.085, Y_N, dk + 0.085, Y_N + W_NK - 0.1)
+    box("li1", dm - 0.085, Y_P + 0.1, dk + 0.085, Y_P + W_PK - 0.1)
+    for y in (Y_N + W_NK - 0.3, Y_P + 0.3, Y_P + 0.7):
         mcon(xo, y)
-    box("met1", xo - 0.07, Y_N + W_NM - 0.445, xo + 0.07, Y_P + 0.845)
+    box("met1", xo - 0.07, Y_N + W_NK - 0.445, xo + 0.07, Y_P + 0.845)
     box("met1", xo - 0.13, Y_P + 0.155, xo + 0.13, Y_P + 0.845)
     via1(xo, line_y(out, k))
     # sources: li1 down to the vss tap, up to the vring tap
@@ -205,7 +181,7 @@ def transpose(s):
     """After slice s: the lowest line (phase s) rises on metal 1 to the top place, the other
     three step down one place each on metal 2. Returns, for each phase, the metal-2 segments
     (x from, x to) that end and start here."""
-    xb = s * PITCH + X_T
+    xb = s * PITCH + 2.6
     y = [Y_B + T_PITCH * p for p in range(4)]
     ends = {}
     for p in range(4):
@@ -241,7 +217,7 @@ for net in PHASES:
 print("dco_ring layout: bundle drawn")
 
 # ---- implants, low Vt, nwell
-x_end = 3 * PITCH + SLICE
+x_end = 3 * PITCH + 2.43
 box("nsdm", -0.125, Y_R - 0.125, x_end + 0.125, Y_N + W_NM + 0.125)
 box("lvtn", -0.18, Y_N - 0.18, x_end + 0.18, Y_N + W_NM + 0.18)
 box("psdm", -0.125, Y_P - 0.125, x_end + 0.125, Y_P + W_PM + 0.125)
