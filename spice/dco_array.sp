@@ -5,58 +5,58 @@
 *---- reference branch: vddo -> diode (segments) -> pg -> RM -> RPQ -> row ladder -> RB -> vb -> RC -> vss
 * one PMOS diode and one leg: the only devices in the chain; each sits on degeneration poly at
 * 0.12 V (typical, band 3) that divides its noise and flicker by 1 + gm RD
-* the band is the diode's width, 37.49 um at band 0 down to 12.32 um at band 7, so that a band
+* the band is the diode's width, 36.74 um at band 0 down to 12.11 um at band 7, so that a band
 * step moves pg as a fine step does, through the same node at the same edge
 * each segment: a switch at vddo, its poly RD (rho / W) and its diode, at the leg's current density
 * segment 0: base, always on
-XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=12.32 l=0.15 ad=3.574 as=3.574 pd=25.23 ps=25.23
-XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=47.68
-XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=12.32 l=1 ad=3.574 as=3.574 pd=25.23 ps=25.23
+XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=12.11 l=0.15 ad=3.513 as=3.513 pd=24.81 ps=24.81
+XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=48.5
+XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=12.11 l=1 ad=3.513 as=3.513 pd=24.81 ps=24.81
 * segment 1: off when band >= 1
-XSD1 sd1 edn1 vddo vddo sky130_fd_pr__pfet_01v8 w=6.009 l=0.15 ad=1.742 as=1.742 pd=12.6 ps=12.6
-XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=97.79
-XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=6.009 l=1 ad=1.742 as=1.742 pd=12.6 ps=12.6
+XSD1 sd1 edn1 vddo vddo sky130_fd_pr__pfet_01v8 w=6.168 l=0.15 ad=1.789 as=1.789 pd=12.92 ps=12.92
+XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=95.26
+XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=6.168 l=1 ad=1.789 as=1.789 pd=12.92 ps=12.92
 * segment 2: off when band >= 2
-XSD2 sd2 edn2 vddo vddo sky130_fd_pr__pfet_01v8 w=4.803 l=0.15 ad=1.393 as=1.393 pd=10.19 ps=10.19
-XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=122.3
-XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=4.803 l=1 ad=1.393 as=1.393 pd=10.19 ps=10.19
+XSD2 sd2 edn2 vddo vddo sky130_fd_pr__pfet_01v8 w=4.902 l=0.15 ad=1.422 as=1.422 pd=10.38 ps=10.38
+XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=119.9
+XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=4.902 l=1 ad=1.422 as=1.422 pd=10.38 ps=10.38
 * segment 3: off when band >= 3
-XSD3 sd3 edn3 vddo vddo sky130_fd_pr__pfet_01v8 w=3.937 l=0.15 ad=1.142 as=1.142 pd=8.454 ps=8.454
-XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=149.2
-XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=3.937 l=1 ad=1.142 as=1.142 pd=8.454 ps=8.454
+XSD3 sd3 edn3 vddo vddo sky130_fd_pr__pfet_01v8 w=3.97 l=0.15 ad=1.151 as=1.151 pd=8.519 ps=8.519
+XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=148
+XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=3.97 l=1 ad=1.151 as=1.151 pd=8.519 ps=8.519
 * segment 4: off when band >= 4
-XSD4 sd4 edn4 vddo vddo sky130_fd_pr__pfet_01v8 w=3.277 l=0.15 ad=0.9503 as=0.9503 pd=7.134 ps=7.134
-XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=179.3
-XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=3.277 l=1 ad=0.9503 as=0.9503 pd=7.134 ps=7.134
+XSD4 sd4 edn4 vddo vddo sky130_fd_pr__pfet_01v8 w=2.963 l=0.15 ad=0.8593 as=0.8593 pd=6.506 ps=6.506
+XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=198.3
+XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=2.963 l=1 ad=0.8593 as=0.8593 pd=6.506 ps=6.506
 * segment 5: off when band >= 5
-XSD5 sd5 edn5 vddo vddo sky130_fd_pr__pfet_01v8 w=2.765 l=0.15 ad=0.8019 as=0.8019 pd=6.111 ps=6.111
-XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=212.5
-XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=2.765 l=1 ad=0.8019 as=0.8019 pd=6.111 ps=6.111
+XSD5 sd5 edn5 vddo vddo sky130_fd_pr__pfet_01v8 w=2.549 l=0.15 ad=0.7392 as=0.7392 pd=5.678 ps=5.678
+XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=230.5
+XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=2.549 l=1 ad=0.7392 as=0.7392 pd=5.678 ps=5.678
 * segment 6: off when band >= 6
-XSD6 sd6 edn6 vddo vddo sky130_fd_pr__pfet_01v8 w=2.362 l=0.15 ad=0.6851 as=0.6851 pd=5.305 ps=5.305
-XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=248.7
-XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=2.362 l=1 ad=0.6851 as=0.6851 pd=5.305 ps=5.305
+XSD6 sd6 edn6 vddo vddo sky130_fd_pr__pfet_01v8 w=2.196 l=0.15 ad=0.6367 as=0.6367 pd=4.971 ps=4.971
+XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=267.6
+XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=2.196 l=1 ad=0.6367 as=0.6367 pd=4.971 ps=4.971
 * segment 7: off when band >= 7
-XSD7 sd7 edn7 vddo vddo sky130_fd_pr__pfet_01v8 w=2.009 l=0.15 ad=0.5825 as=0.5825 pd=4.597 ps=4.597
-XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=292.5
-XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=2.009 l=1 ad=0.5825 as=0.5825 pd=4.597 ps=4.597
+XSD7 sd7 edn7 vddo vddo sky130_fd_pr__pfet_01v8 w=1.878 l=0.15 ad=0.5445 as=0.5445 pd=4.335 ps=4.335
+XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=312.9
+XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=1.878 l=1 ad=0.5445 as=0.5445 pd=4.335 ps=4.335
 
 *---- the output leg into vring, always on; its switch matches the diode's
-XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=43 l=0.15 ad=12.47 as=12.47 pd=86.58 ps=86.58
-XRL sl tl sky130_fd_pr__res_generic_po w=1 l=13.66
-XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=51.6 l=0.15 ad=14.96 as=14.96 pd=103.8 ps=103.8
+XRL sl tl sky130_fd_pr__res_generic_po w=1 l=11.39
+XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=51.6 l=1 ad=14.96 as=14.96 pd=103.8 ps=103.8
 
 *---- ladder: RM sets I_ref; RS falls 2.3 % a row; each filled row takes about one RS off
-XRM pg nprop sky130_fd_pr__res_generic_po w=0.5 l=35.38
-XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=4.007
-XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=5.205
-XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=5.356
-XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=5.499
-XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=5.633
-XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=5.784
-XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=5.918
-XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=6.06
-XRB row0 vb sky130_fd_pr__res_generic_po w=0.5 l=11.04
+XRM pg nprop sky130_fd_pr__res_generic_po w=0.5 l=35.25
+XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=4.034
+XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=5.24
+XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=5.392
+XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=5.536
+XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=5.671
+XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=5.823
+XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=5.958
+XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=6.101
+XRB row0 vb sky130_fd_pr__res_generic_po w=0.5 l=11.11
 CW0 row0 vss 15f
 CW1 row1 vss 15f
 CW2 row2 vss 15f
@@ -146,52 +146,52 @@ XPI0  pn0 p0 vddo vss dco_array_inv
 XPDA0 row7 pn0 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS0 mp0 p0 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB0 mp0 pn0 mp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI1  pn1 p1 vddo vss dco_array_inv
 XPDA1 row7 pn1 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS1 mp1 p1 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB1 mp1 pn1 mp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI2  pn2 p2 vddo vss dco_array_inv
 XPDA2 row7 pn2 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS2 mp2 p2 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB2 mp2 pn2 mp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI3  pn3 p3 vddo vss dco_array_inv
 XPDA3 row7 pn3 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS3 mp3 p3 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB3 mp3 pn3 mp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI4  pn4 p4 vddo vss dco_array_inv
 XPDA4 row7 pn4 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS4 mp4 p4 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB4 mp4 pn4 mp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI5  pn5 p5 vddo vss dco_array_inv
 XPDA5 row7 pn5 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS5 mp5 p5 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB5 mp5 pn5 mp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI6  pn6 p6 vddo vss dco_array_inv
 XPDA6 row7 pn6 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS6 mp6 p6 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB6 mp6 pn6 mp6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 XPI7  pn7 p7 vddo vss dco_array_inv
 XPDA7 row7 pn7 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS7 mp7 p7 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB7 mp7 pn7 mp7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=84.84
+XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
 
 *---- RC: series poly that falls with the band as the diode's 1/gm + RD rises, so that the
 * reference's resistance, and with it the fine step, is the same in every band
-XRC1 vb vc1 sky130_fd_pr__res_generic_po w=1 l=15.43
-XRC2 vc1 vc2 sky130_fd_pr__res_generic_po w=1 l=12.62
-XRC3 vc2 vc3 sky130_fd_pr__res_generic_po w=1 l=10.54
-XRC4 vc3 vc4 sky130_fd_pr__res_generic_po w=1 l=8.847
-XRC5 vc4 vc5 sky130_fd_pr__res_generic_po w=1 l=7.217
-XRC6 vc5 vc6 sky130_fd_pr__res_generic_po w=1 l=5.828
-XRC7 vc6 vss sky130_fd_pr__res_generic_po w=1 l=7.496
+XRC1 vb vc1 sky130_fd_pr__res_generic_po w=1 l=15.24
+XRC2 vc1 vc2 sky130_fd_pr__res_generic_po w=1 l=12.56
+XRC3 vc2 vc3 sky130_fd_pr__res_generic_po w=1 l=10.57
+XRC4 vc3 vc4 sky130_fd_pr__res_generic_po w=1 l=8.983
+XRC5 vc4 vc5 sky130_fd_pr__res_generic_po w=1 l=7.855
+XRC6 vc5 vc6 sky130_fd_pr__res_generic_po w=1 l=6.215
+XRC7 vc6 vss sky130_fd_pr__res_generic_po w=1 l=7.763
 XSC0 vb edn7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC1 vc1 edn6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC2 vc2 edn5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -218,7 +218,7 @@ XGI7 edn7 ed7 vddo vss dco_array_inv
 
 * vring decap and RFIX (a current that follows neither code: evens the fine step over the bands)
 XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=266
+XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=221.7
 .ends dco_array
 
 * unit fine cell: on = ri OR (rp AND cs); an NMOS switch at vb in series with poly, so that the
@@ -233,7 +233,7 @@ XP3 g ri y vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XN4 on g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 on g vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSW m on vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.42799*(233.8*lsw+96.5)-6.1}
+XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.43087*(233.8*lsw+96.5)-6.1}
 .ends dco_array_cell
 
 * static gates of the decoders (minimum devices: the codes are static within a word)
