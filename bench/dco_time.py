@@ -80,7 +80,7 @@ def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False, ba
     save = ["v(vddo)", "v(ck0)", "v(xdco.o0)", "v(xdco.o180)", "v(xdco.vring)"]
     if save_gates:
         save += ["v(xdco.xarr.xc%d%d.g)" % (i, j) for i in range(8) for j in range(8)]
-        save += ["v(xdco.xarr.en%d)" % k for k in range(1, 8)]
+        save += ["v(xdco.xarr.edn%d)" % k for k in range(1, 8)]
         save += ["v(xdco.xarr.pn%d)" % k for k in range(8)]
     L += [".save " + " ".join(save),
           "* a register output: a small inverter into a sky130hd-sized output stage",
@@ -162,16 +162,17 @@ def ring_phase(d, t_from, t_to):
 
 
 def glitches(d, t_sw, t_end, vdd):
-    """Cells, legs and proportional switches that are off before and after a code change but
-    whose gate crossed its switching level in between (fine cells and legs are PMOS switches:
-    on when their gate is low)."""
+    """Cells, diode segments and proportional switches that are off before and after a code
+    change but whose gate crossed its switching level in between (each is on when the gate
+    saved here is low: a cell's AOI output, a segment's switch gate, a proportional cell's
+    inverted code)."""
     t = d["time"]
     before = t < t_sw - 1e-12
     after = t > t_end
     during = (t >= t_sw) & (t <= t_end)
     out = []
     for name, v in d.items():
-        if not (".g)" in name or ".en" in name or ".pn" in name):
+        if not (".g)" in name or ".edn" in name or ".pn" in name):
             continue
         off_before = np.all(v[before][-5:] > vdd / 2)
         off_after = np.all(v[after][:5] > vdd / 2)

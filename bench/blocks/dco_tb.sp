@@ -56,19 +56,18 @@ Cl180 ck180 0 60f
 Cl270 ck270 0 60f
 
 .options reltol=1e-4 abstol=1e-12 vntol=1e-7
-* ring + array supply current, exactly: the reference branch (its poly RM), the mirror branch and
-* the band legs (their switches) and RFIX; the rest of dco_array on vddo is static CMOS logic
+* ring + array supply current, exactly: the diode's segments and the leg (their switches) and
+* RFIX; the rest of dco_array on vddo is static CMOS logic
 .save all
-+ @m.xdco.xarr.xsw0.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xswb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdco.xarr.xsw7.msky130_fd_pr__pfet_01v8[id]
-+ @r.xdco.xarr.xrm.rsky130_fd_pr__res_generic_po[i]
++ @m.xdco.xarr.xsd0.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd1.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd3.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd4.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd5.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd6.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsd7.msky130_fd_pr__pfet_01v8[id]
++ @m.xdco.xarr.xsl.msky130_fd_pr__pfet_01v8[id]
 + @r.xdco.xarr.xrfix.rsky130_fd_pr__res_generic_po[i]
 
 .control
@@ -104,7 +103,7 @@ let o0_o180_deg = 360*(o180r - o0r)/period
 let start_ns = 1e9*(t_first - 0.55n)
 * supply power over the four periods
 meas tran itot avg i(Vdd) from=$&ta to=$&tb
-let iarr = @r.xdco.xarr.xrm.rsky130_fd_pr__res_generic_po[i] + @r.xdco.xarr.xrfix.rsky130_fd_pr__res_generic_po[i] + @m.xdco.xarr.xsw0.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xswb.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw1.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw2.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw3.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw4.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw5.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw6.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsw7.msky130_fd_pr__pfet_01v8[id]
+let iarr = @m.xdco.xarr.xsd0.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd1.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd2.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd3.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd4.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd5.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd6.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsd7.msky130_fd_pr__pfet_01v8[id] + @m.xdco.xarr.xsl.msky130_fd_pr__pfet_01v8[id] + @r.xdco.xarr.xrfix.rsky130_fd_pr__res_generic_po[i]
 meas tran iarr_avg avg iarr from=$&ta to=$&tb
 let p_total_mw = -1e3*itot*v(vddo)[0]
 let p_ring_array_mw = 1e3*iarr_avg*v(vddo)[0]
