@@ -2,61 +2,75 @@
 .subckt dco_array vddo vring b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
 + p7 p6 p5 p4 p3 p2 p1 p0 vss
 
-*---- reference branch: vddo -> diode (segments) -> pg -> RM -> RPQ -> row ladder -> RB -> vb -> RC -> vss
+*---- reference branch: vddo -> diode (segments) -> pg -> RM -> RC -> RPQ -> row ladder -> RB -> vss
 * one PMOS diode and one leg: the only devices in the chain; each sits on degeneration poly at
 * 0.12 V (typical, band 3) that divides its noise and flicker by 1 + gm RD
-* the band is the diode's width, 36.74 um at band 0 down to 12.11 um at band 7, so that a band
+* the band is the diode's width, 77.93 um at band 0 down to 24.66 um at band 7, so that a band
 * step moves pg as a fine step does, through the same node at the same edge
 * each segment: a switch at vddo, its poly RD (rho / W) and its diode, at the leg's current density
 * segment 0: base, always on
-XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=12.11 l=0.15 ad=3.513 as=3.513 pd=24.81 ps=24.81
-XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=48.5
-XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=12.11 l=1 ad=3.513 as=3.513 pd=24.81 ps=24.81
+XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=24.66 l=0.15 ad=7.151 as=7.151 pd=49.9 ps=49.9
+XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=23.83
+XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=24.66 l=1 ad=7.151 as=7.151 pd=49.9 ps=49.9
 * segment 1: off when band >= 1
-XSD1 sd1 edn1 vddo vddo sky130_fd_pr__pfet_01v8 w=6.168 l=0.15 ad=1.789 as=1.789 pd=12.92 ps=12.92
-XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=95.26
-XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=6.168 l=1 ad=1.789 as=1.789 pd=12.92 ps=12.92
+XRG1 edn1 sg1 sky130_fd_pr__res_generic_po w=0.35 l=120.8
+XGP1 sg1 ed1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD1 sd1 sg1 vddo vddo sky130_fd_pr__pfet_01v8 w=13.29 l=0.15 ad=3.854 as=3.854 pd=27.16 ps=27.16
+XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=44.21
+XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=13.29 l=1 ad=3.854 as=3.854 pd=27.16 ps=27.16
 * segment 2: off when band >= 2
-XSD2 sd2 edn2 vddo vddo sky130_fd_pr__pfet_01v8 w=4.902 l=0.15 ad=1.422 as=1.422 pd=10.38 ps=10.38
-XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=119.9
-XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=4.902 l=1 ad=1.422 as=1.422 pd=10.38 ps=10.38
+XRG2 edn2 sg2 sky130_fd_pr__res_generic_po w=0.35 l=150.1
+XGP2 sg2 ed2 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD2 sd2 sg2 vddo vddo sky130_fd_pr__pfet_01v8 w=10.7 l=0.15 ad=3.102 as=3.102 pd=21.97 ps=21.97
+XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=54.93
+XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=10.7 l=1 ad=3.102 as=3.102 pd=21.97 ps=21.97
 * segment 3: off when band >= 3
-XSD3 sd3 edn3 vddo vddo sky130_fd_pr__pfet_01v8 w=3.97 l=0.15 ad=1.151 as=1.151 pd=8.519 ps=8.519
-XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=148
-XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=3.97 l=1 ad=1.151 as=1.151 pd=8.519 ps=8.519
+XRG3 edn3 sg3 sky130_fd_pr__res_generic_po w=0.35 l=184.7
+XGP3 sg3 ed3 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD3 sd3 sg3 vddo vddo sky130_fd_pr__pfet_01v8 w=8.692 l=0.15 ad=2.521 as=2.521 pd=17.96 ps=17.96
+XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=67.6
+XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=8.692 l=1 ad=2.521 as=2.521 pd=17.96 ps=17.96
 * segment 4: off when band >= 4
-XSD4 sd4 edn4 vddo vddo sky130_fd_pr__pfet_01v8 w=2.963 l=0.15 ad=0.8593 as=0.8593 pd=6.506 ps=6.506
-XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=198.3
-XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=2.963 l=1 ad=0.8593 as=0.8593 pd=6.506 ps=6.506
+XRG4 edn4 sg4 sky130_fd_pr__res_generic_po w=0.35 l=247
+XGP4 sg4 ed4 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD4 sd4 sg4 vddo vddo sky130_fd_pr__pfet_01v8 w=6.498 l=0.15 ad=1.884 as=1.884 pd=13.58 ps=13.58
+XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=90.42
+XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=6.498 l=1 ad=1.884 as=1.884 pd=13.58 ps=13.58
 * segment 5: off when band >= 5
-XSD5 sd5 edn5 vddo vddo sky130_fd_pr__pfet_01v8 w=2.549 l=0.15 ad=0.7392 as=0.7392 pd=5.678 ps=5.678
-XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=230.5
-XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=2.549 l=1 ad=0.7392 as=0.7392 pd=5.678 ps=5.678
+XRG5 edn5 sg5 sky130_fd_pr__res_generic_po w=0.35 l=293.6
+XGP5 sg5 ed5 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD5 sd5 sg5 vddo vddo sky130_fd_pr__pfet_01v8 w=5.466 l=0.15 ad=1.585 as=1.585 pd=11.51 ps=11.51
+XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=107.5
+XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=5.466 l=1 ad=1.585 as=1.585 pd=11.51 ps=11.51
 * segment 6: off when band >= 6
-XSD6 sd6 edn6 vddo vddo sky130_fd_pr__pfet_01v8 w=2.196 l=0.15 ad=0.6367 as=0.6367 pd=4.971 ps=4.971
-XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=267.6
-XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=2.196 l=1 ad=0.6367 as=0.6367 pd=4.971 ps=4.971
+XRG6 edn6 sg6 sky130_fd_pr__res_generic_po w=0.35 l=344.9
+XGP6 sg6 ed6 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD6 sd6 sg6 vddo vddo sky130_fd_pr__pfet_01v8 w=4.654 l=0.15 ad=1.35 as=1.35 pd=9.887 ps=9.887
+XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=126.3
+XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=4.654 l=1 ad=1.35 as=1.35 pd=9.887 ps=9.887
 * segment 7: off when band >= 7
-XSD7 sd7 edn7 vddo vddo sky130_fd_pr__pfet_01v8 w=1.878 l=0.15 ad=0.5445 as=0.5445 pd=4.335 ps=4.335
-XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=312.9
-XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=1.878 l=1 ad=0.5445 as=0.5445 pd=4.335 ps=4.335
+XRG7 edn7 sg7 sky130_fd_pr__res_generic_po w=0.35 l=403.7
+XGP7 sg7 ed7 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD7 sd7 sg7 vddo vddo sky130_fd_pr__pfet_01v8 w=3.976 l=0.15 ad=1.153 as=1.153 pd=8.532 ps=8.532
+XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=147.8
+XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=3.976 l=1 ad=1.153 as=1.153 pd=8.532 ps=8.532
 
 *---- the output leg into vring, always on; its switch matches the diode's
-XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=51.6 l=0.15 ad=14.96 as=14.96 pd=103.8 ps=103.8
-XRL sl tl sky130_fd_pr__res_generic_po w=1 l=11.39
-XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=51.6 l=1 ad=14.96 as=14.96 pd=103.8 ps=103.8
+XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=77.4 l=0.15 ad=22.45 as=22.45 pd=155.4 ps=155.4
+XRL sl tl sky130_fd_pr__res_generic_po w=1 l=7.591
+XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=77.4 l=1 ad=22.45 as=22.45 pd=155.4 ps=155.4
 
 *---- ladder: RM sets I_ref; RS falls 2.3 % a row; each filled row takes about one RS off
-XRM pg nprop sky130_fd_pr__res_generic_po w=0.5 l=35.25
-XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=4.034
-XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=5.24
-XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=5.392
-XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=5.536
-XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=5.671
-XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=5.823
-XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=5.958
-XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=6.101
-XRB row0 vb sky130_fd_pr__res_generic_po w=0.5 l=11.11
+XRM pg ra sky130_fd_pr__res_generic_po w=0.5 l=40.05
+XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=3.069
+XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=3.987
+XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=4.103
+XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=4.212
+XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=4.315
+XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=4.43
+XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=4.533
+XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=4.642
+XRB row0 vss sky130_fd_pr__res_generic_po w=0.5 l=8.456
 CW0 row0 vss 15f
 CW1 row1 vss 15f
 CW2 row2 vss 15f
@@ -66,71 +80,71 @@ CW5 row5 vss 15f
 CW6 row6 vss 15f
 CW7 row7 vss 15f
 
-*---- fine cells, 8 x 8, row to vb: even rows count c from the left, odd rows cb from the right
-Xc00 row0 vb r0 vddo c0 vddo vss dco_array_cell lsw=1.650
-Xc01 row0 vb r0 vddo c1 vddo vss dco_array_cell lsw=1.535
-Xc02 row0 vb r0 vddo c2 vddo vss dco_array_cell lsw=1.420
-Xc03 row0 vb r0 vddo c3 vddo vss dco_array_cell lsw=1.305
-Xc04 row0 vb r0 vddo c4 vddo vss dco_array_cell lsw=1.190
-Xc05 row0 vb r0 vddo c5 vddo vss dco_array_cell lsw=1.075
-Xc06 row0 vb r0 vddo c6 vddo vss dco_array_cell lsw=0.960
-Xc07 row0 vb r0 vddo c7 vddo vss dco_array_cell lsw=0.845
-Xc10 row1 vb r1 r0 cb0 vddo vss dco_array_cell lsw=0.845
-Xc11 row1 vb r1 r0 cb1 vddo vss dco_array_cell lsw=0.960
-Xc12 row1 vb r1 r0 cb2 vddo vss dco_array_cell lsw=1.075
-Xc13 row1 vb r1 r0 cb3 vddo vss dco_array_cell lsw=1.190
-Xc14 row1 vb r1 r0 cb4 vddo vss dco_array_cell lsw=1.305
-Xc15 row1 vb r1 r0 cb5 vddo vss dco_array_cell lsw=1.420
-Xc16 row1 vb r1 r0 cb6 vddo vss dco_array_cell lsw=1.535
-Xc17 row1 vb r1 r0 cb7 vddo vss dco_array_cell lsw=1.650
-Xc20 row2 vb r2 r1 c0 vddo vss dco_array_cell lsw=1.650
-Xc21 row2 vb r2 r1 c1 vddo vss dco_array_cell lsw=1.535
-Xc22 row2 vb r2 r1 c2 vddo vss dco_array_cell lsw=1.420
-Xc23 row2 vb r2 r1 c3 vddo vss dco_array_cell lsw=1.305
-Xc24 row2 vb r2 r1 c4 vddo vss dco_array_cell lsw=1.190
-Xc25 row2 vb r2 r1 c5 vddo vss dco_array_cell lsw=1.075
-Xc26 row2 vb r2 r1 c6 vddo vss dco_array_cell lsw=0.960
-Xc27 row2 vb r2 r1 c7 vddo vss dco_array_cell lsw=0.845
-Xc30 row3 vb r3 r2 cb0 vddo vss dco_array_cell lsw=0.845
-Xc31 row3 vb r3 r2 cb1 vddo vss dco_array_cell lsw=0.960
-Xc32 row3 vb r3 r2 cb2 vddo vss dco_array_cell lsw=1.075
-Xc33 row3 vb r3 r2 cb3 vddo vss dco_array_cell lsw=1.190
-Xc34 row3 vb r3 r2 cb4 vddo vss dco_array_cell lsw=1.305
-Xc35 row3 vb r3 r2 cb5 vddo vss dco_array_cell lsw=1.420
-Xc36 row3 vb r3 r2 cb6 vddo vss dco_array_cell lsw=1.535
-Xc37 row3 vb r3 r2 cb7 vddo vss dco_array_cell lsw=1.650
-Xc40 row4 vb r4 r3 c0 vddo vss dco_array_cell lsw=1.650
-Xc41 row4 vb r4 r3 c1 vddo vss dco_array_cell lsw=1.535
-Xc42 row4 vb r4 r3 c2 vddo vss dco_array_cell lsw=1.420
-Xc43 row4 vb r4 r3 c3 vddo vss dco_array_cell lsw=1.305
-Xc44 row4 vb r4 r3 c4 vddo vss dco_array_cell lsw=1.190
-Xc45 row4 vb r4 r3 c5 vddo vss dco_array_cell lsw=1.075
-Xc46 row4 vb r4 r3 c6 vddo vss dco_array_cell lsw=0.960
-Xc47 row4 vb r4 r3 c7 vddo vss dco_array_cell lsw=0.845
-Xc50 row5 vb r5 r4 cb0 vddo vss dco_array_cell lsw=0.845
-Xc51 row5 vb r5 r4 cb1 vddo vss dco_array_cell lsw=0.960
-Xc52 row5 vb r5 r4 cb2 vddo vss dco_array_cell lsw=1.075
-Xc53 row5 vb r5 r4 cb3 vddo vss dco_array_cell lsw=1.190
-Xc54 row5 vb r5 r4 cb4 vddo vss dco_array_cell lsw=1.305
-Xc55 row5 vb r5 r4 cb5 vddo vss dco_array_cell lsw=1.420
-Xc56 row5 vb r5 r4 cb6 vddo vss dco_array_cell lsw=1.535
-Xc57 row5 vb r5 r4 cb7 vddo vss dco_array_cell lsw=1.650
-Xc60 row6 vb r6 r5 c0 vddo vss dco_array_cell lsw=1.650
-Xc61 row6 vb r6 r5 c1 vddo vss dco_array_cell lsw=1.535
-Xc62 row6 vb r6 r5 c2 vddo vss dco_array_cell lsw=1.420
-Xc63 row6 vb r6 r5 c3 vddo vss dco_array_cell lsw=1.305
-Xc64 row6 vb r6 r5 c4 vddo vss dco_array_cell lsw=1.190
-Xc65 row6 vb r6 r5 c5 vddo vss dco_array_cell lsw=1.075
-Xc66 row6 vb r6 r5 c6 vddo vss dco_array_cell lsw=0.960
-Xc67 row6 vb r6 r5 c7 vddo vss dco_array_cell lsw=0.845
-Xc70 row7 vb r7 r6 cb0 vddo vss dco_array_cell lsw=0.845
-Xc71 row7 vb r7 r6 cb1 vddo vss dco_array_cell lsw=0.960
-Xc72 row7 vb r7 r6 cb2 vddo vss dco_array_cell lsw=1.075
-Xc73 row7 vb r7 r6 cb3 vddo vss dco_array_cell lsw=1.190
-Xc74 row7 vb r7 r6 cb4 vddo vss dco_array_cell lsw=1.305
-Xc75 row7 vb r7 r6 cb5 vddo vss dco_array_cell lsw=1.420
-Xc76 row7 vb r7 r6 cb6 vddo vss dco_array_cell lsw=1.535
-Xc77 row7 vb r7 r6 cb7 vddo vss dco_array_cell lsw=1.650
+*---- fine cells, 8 x 8, row to vss: even rows count c from the left, odd rows cb from the right
+Xc00 row0 r0 vddo c0 vddo vss dco_array_cell lsw=1.650
+Xc01 row0 r0 vddo c1 vddo vss dco_array_cell lsw=1.535
+Xc02 row0 r0 vddo c2 vddo vss dco_array_cell lsw=1.420
+Xc03 row0 r0 vddo c3 vddo vss dco_array_cell lsw=1.305
+Xc04 row0 r0 vddo c4 vddo vss dco_array_cell lsw=1.190
+Xc05 row0 r0 vddo c5 vddo vss dco_array_cell lsw=1.075
+Xc06 row0 r0 vddo c6 vddo vss dco_array_cell lsw=0.960
+Xc07 row0 r0 vddo c7 vddo vss dco_array_cell lsw=0.845
+Xc10 row1 r1 r0 cb0 vddo vss dco_array_cell lsw=0.845
+Xc11 row1 r1 r0 cb1 vddo vss dco_array_cell lsw=0.960
+Xc12 row1 r1 r0 cb2 vddo vss dco_array_cell lsw=1.075
+Xc13 row1 r1 r0 cb3 vddo vss dco_array_cell lsw=1.190
+Xc14 row1 r1 r0 cb4 vddo vss dco_array_cell lsw=1.305
+Xc15 row1 r1 r0 cb5 vddo vss dco_array_cell lsw=1.420
+Xc16 row1 r1 r0 cb6 vddo vss dco_array_cell lsw=1.535
+Xc17 row1 r1 r0 cb7 vddo vss dco_array_cell lsw=1.650
+Xc20 row2 r2 r1 c0 vddo vss dco_array_cell lsw=1.650
+Xc21 row2 r2 r1 c1 vddo vss dco_array_cell lsw=1.535
+Xc22 row2 r2 r1 c2 vddo vss dco_array_cell lsw=1.420
+Xc23 row2 r2 r1 c3 vddo vss dco_array_cell lsw=1.305
+Xc24 row2 r2 r1 c4 vddo vss dco_array_cell lsw=1.190
+Xc25 row2 r2 r1 c5 vddo vss dco_array_cell lsw=1.075
+Xc26 row2 r2 r1 c6 vddo vss dco_array_cell lsw=0.960
+Xc27 row2 r2 r1 c7 vddo vss dco_array_cell lsw=0.845
+Xc30 row3 r3 r2 cb0 vddo vss dco_array_cell lsw=0.845
+Xc31 row3 r3 r2 cb1 vddo vss dco_array_cell lsw=0.960
+Xc32 row3 r3 r2 cb2 vddo vss dco_array_cell lsw=1.075
+Xc33 row3 r3 r2 cb3 vddo vss dco_array_cell lsw=1.190
+Xc34 row3 r3 r2 cb4 vddo vss dco_array_cell lsw=1.305
+Xc35 row3 r3 r2 cb5 vddo vss dco_array_cell lsw=1.420
+Xc36 row3 r3 r2 cb6 vddo vss dco_array_cell lsw=1.535
+Xc37 row3 r3 r2 cb7 vddo vss dco_array_cell lsw=1.650
+Xc40 row4 r4 r3 c0 vddo vss dco_array_cell lsw=1.650
+Xc41 row4 r4 r3 c1 vddo vss dco_array_cell lsw=1.535
+Xc42 row4 r4 r3 c2 vddo vss dco_array_cell lsw=1.420
+Xc43 row4 r4 r3 c3 vddo vss dco_array_cell lsw=1.305
+Xc44 row4 r4 r3 c4 vddo vss dco_array_cell lsw=1.190
+Xc45 row4 r4 r3 c5 vddo vss dco_array_cell lsw=1.075
+Xc46 row4 r4 r3 c6 vddo vss dco_array_cell lsw=0.960
+Xc47 row4 r4 r3 c7 vddo vss dco_array_cell lsw=0.845
+Xc50 row5 r5 r4 cb0 vddo vss dco_array_cell lsw=0.845
+Xc51 row5 r5 r4 cb1 vddo vss dco_array_cell lsw=0.960
+Xc52 row5 r5 r4 cb2 vddo vss dco_array_cell lsw=1.075
+Xc53 row5 r5 r4 cb3 vddo vss dco_array_cell lsw=1.190
+Xc54 row5 r5 r4 cb4 vddo vss dco_array_cell lsw=1.305
+Xc55 row5 r5 r4 cb5 vddo vss dco_array_cell lsw=1.420
+Xc56 row5 r5 r4 cb6 vddo vss dco_array_cell lsw=1.535
+Xc57 row5 r5 r4 cb7 vddo vss dco_array_cell lsw=1.650
+Xc60 row6 r6 r5 c0 vddo vss dco_array_cell lsw=1.650
+Xc61 row6 r6 r5 c1 vddo vss dco_array_cell lsw=1.535
+Xc62 row6 r6 r5 c2 vddo vss dco_array_cell lsw=1.420
+Xc63 row6 r6 r5 c3 vddo vss dco_array_cell lsw=1.305
+Xc64 row6 r6 r5 c4 vddo vss dco_array_cell lsw=1.190
+Xc65 row6 r6 r5 c5 vddo vss dco_array_cell lsw=1.075
+Xc66 row6 r6 r5 c6 vddo vss dco_array_cell lsw=0.960
+Xc67 row6 r6 r5 c7 vddo vss dco_array_cell lsw=0.845
+Xc70 row7 r7 r6 cb0 vddo vss dco_array_cell lsw=0.845
+Xc71 row7 r7 r6 cb1 vddo vss dco_array_cell lsw=0.960
+Xc72 row7 r7 r6 cb2 vddo vss dco_array_cell lsw=1.075
+Xc73 row7 r7 r6 cb3 vddo vss dco_array_cell lsw=1.190
+Xc74 row7 r7 r6 cb4 vddo vss dco_array_cell lsw=1.305
+Xc75 row7 r7 r6 cb5 vddo vss dco_array_cell lsw=1.420
+Xc76 row7 r7 r6 cb6 vddo vss dco_array_cell lsw=1.535
+Xc77 row7 r7 r6 cb7 vddo vss dco_array_cell lsw=1.650
 XCI0 cb0 c0 vddo vss dco_array_inv
 XCI1 cb1 c1 vddo vss dco_array_inv
 XCI2 cb2 c2 vddo vss dco_array_inv
@@ -146,59 +160,59 @@ XPI0  pn0 p0 vddo vss dco_array_inv
 XPDA0 row7 pn0 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS0 mp0 p0 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB0 mp0 pn0 mp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI1  pn1 p1 vddo vss dco_array_inv
 XPDA1 row7 pn1 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS1 mp1 p1 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB1 mp1 pn1 mp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI2  pn2 p2 vddo vss dco_array_inv
 XPDA2 row7 pn2 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS2 mp2 p2 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB2 mp2 pn2 mp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI3  pn3 p3 vddo vss dco_array_inv
 XPDA3 row7 pn3 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS3 mp3 p3 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB3 mp3 pn3 mp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI4  pn4 p4 vddo vss dco_array_inv
 XPDA4 row7 pn4 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS4 mp4 p4 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB4 mp4 pn4 mp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI5  pn5 p5 vddo vss dco_array_inv
 XPDA5 row7 pn5 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS5 mp5 p5 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB5 mp5 pn5 mp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI6  pn6 p6 vddo vss dco_array_inv
 XPDA6 row7 pn6 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS6 mp6 p6 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB6 mp6 pn6 mp6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 XPI7  pn7 p7 vddo vss dco_array_inv
 XPDA7 row7 pn7 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS7 mp7 p7 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB7 mp7 pn7 mp7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=85.42
+XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 
 *---- RC: series poly that falls with the band as the diode's 1/gm + RD rises, so that the
 * reference's resistance, and with it the fine step, is the same in every band
-XRC1 vb vc1 sky130_fd_pr__res_generic_po w=1 l=15.24
-XRC2 vc1 vc2 sky130_fd_pr__res_generic_po w=1 l=12.56
-XRC3 vc2 vc3 sky130_fd_pr__res_generic_po w=1 l=10.57
-XRC4 vc3 vc4 sky130_fd_pr__res_generic_po w=1 l=8.983
-XRC5 vc4 vc5 sky130_fd_pr__res_generic_po w=1 l=7.855
-XRC6 vc5 vc6 sky130_fd_pr__res_generic_po w=1 l=6.215
-XRC7 vc6 vss sky130_fd_pr__res_generic_po w=1 l=7.763
-XSC0 vb edn7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC1 vc1 edn6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC2 vc2 edn5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC3 vc3 edn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC4 vc4 edn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC5 vc5 edn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC6 vc6 edn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1 ra vc1 sky130_fd_pr__res_generic_po w=1 l=7.505
+XRC2 vc1 vc2 sky130_fd_pr__res_generic_po w=1 l=6.238
+XRC3 vc2 vc3 sky130_fd_pr__res_generic_po w=1 l=5.14
+XRC4 vc3 vc4 sky130_fd_pr__res_generic_po w=1 l=4.088
+XRC5 vc4 vc5 sky130_fd_pr__res_generic_po w=1 l=3.218
+XRC6 vc5 vc6 sky130_fd_pr__res_generic_po w=1 l=2.241
+XRC7 vc6 nprop sky130_fd_pr__res_generic_po w=1 l=2.486
+XSC0 ra edn7 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC1 vc1 edn6 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC2 vc2 edn5 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC3 vc3 edn4 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC4 vc4 edn3 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC5 vc5 edn2 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC6 vc6 edn1 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *---- band decoder: ed<k> low when band >= k; edn<k> turns diode segment k off and shorts RC
 XD1 ed1 b2 b1 b0 vddo vss dco_array_nor3
@@ -221,9 +235,9 @@ XCD vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRFIX vddo vring sky130_fd_pr__res_generic_po w=0.35 l=221.7
 .ends dco_array
 
-* unit fine cell: on = ri OR (rp AND cs); an NMOS switch at vb in series with poly, so that the
+* unit fine cell: on = ri OR (rp AND cs); an NMOS switch at vss in series with poly, so that the
 * ladder is a ratio of like resistors; lsw sizes the poly by turn-on position
-.subckt dco_array_cell row vb ri rp cs vddo vss lsw=1
+.subckt dco_array_cell row ri rp cs vddo vss lsw=1
 XN1 g rp x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 x cs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3 g ri vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -232,8 +246,8 @@ XP2 y cs vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XP3 g ri y vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN4 on g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 on g vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSW m on vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.43087*(233.8*lsw+96.5)-6.1}
+XSW m on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.32783*(233.8*lsw+96.5)-6.1}
 .ends dco_array_cell
 
 * static gates of the decoders (minimum devices: the codes are static within a word)
