@@ -369,6 +369,55 @@ Each names the block or bench, what was seen, why, and what changed.
   kit moves res_high_po with the corners differently from res_generic_po (-12.8 % against -1.2 %
   at ss_105C_1v71 with low passives, +8.2 % against +14.6 % at ss_n40C_1v71). Dropped: the ladder
   stays a ratio of like resistors.
+- **The array's noise walked the DCO 6.83 / 8.03 / 5.94 ps rms over a 16 ns word at tt / ss / ff,
+  against 3 ps** (clean-clone CI of 0bf5684, ring and buffer extracted). Cause: the NMOS double
+  mirror MN1/MN2 (16/1 um at 43 uA, near weak inversion) carried 95 % of the array's output noise
+  at 1 MHz and 88 % at 100 MHz; three devices in the chain, each at about 4 10^-15 /Hz of relative
+  current noise, and their flicker (3.6-3.7 ps a word above 1 MHz). Fix: the attempts below.
+- **Noise attempt A (commit fdfb0c9): one PMOS diode and one leg, each on degeneration poly at
+  0.12 V (typical, band 3), the band as the diode's width, the ladder hanging from the diode to
+  vss, a band-switched series poly RC at the ladder's foot.** Block runs by hand
+  (`ringnoise.py --slots 2`, ring and buffer extracted from ring2's c0d2dd0, array schematic):
+  c = 3.65 / 2.77 / 4.39 10^-16 s at tt / ss / ff, 2.42 / 2.11 / 2.65 ps a word, array flicker
+  0.164 / 0.108 / 0.184 ps, combined 2.42 / 2.11 / 2.66 ps; L(1 MHz) -100.4 / -101.6 /
+  -99.6 dBc/Hz; the array's share of c 25 / 21 / 22 %. Array and ring from vddo at lock, tt:
+  336.5 uA (0.606 mW; the old array on the first drawn ring: 244.8 uA, 0.441 mW). Two faults: at
+  ss_105C_1v71, band 7, the leg held 424 mV against a V_dsat of 425 mV at the lock code and 389
+  against 440 mV at code 63 (not held); and bench `dco_time` at tt kicked -48.2 ps up and
+  +67.3 ps down. Cause of the kick: the 64 cell switches sat on the ladder's foot above RC; a
+  hand-off turns about 50 of them on or off, and their gate charge moved that node by 0.23 V for
+  a nanosecond, so the reference current jumped 5-7 %. Fix: attempt B.
+- **Noise attempt B (commit 50d9bfd): A with the cells and RB at vss and RC between RM and RPQ;
+  diode and leg 1.5 times wider at the same degeneration poly per um (0.08 V less on it).**
+  c = 3.96 / 2.99 / 4.47 10^-16 s, 2.52 / 2.19 / 2.67 ps a word, array flicker 0.169 / 0.142 /
+  0.185 ps, combined 2.52 / 2.19 / 2.68 ps (at most 3: met); L(1 MHz) -100.1 / -101.3 /
+  -99.5 dBc/Hz; the array's share of c 28 / 28 / 24 %. At ss_105C_1v71, band 7, the leg holds
+  499 mV against 356 mV at the lock code and 466 against 365 mV at code 63, with 14-15 mV on its
+  switch and 140-148 mV on its poly.
+- **Today's band hand-off kick, +83.70 ps up at ss and -23.36 ps down at ff (bench `dco_time` in
+  the clean-clone CI of 0bf5684), came from two paths that track different things.** The band
+  step went straight to vring through its leg's switch, whose gate turned on through a poly RC
+  into a MIM (about 1.6 ns) and off through a small pull-up (about 0.5 ns), while the
+  equivalent fine change (47 steps) came from the reference through the NMOS mirror's and the
+  PMOS mirror's poles (about 1.8 ns). The RC follows the poly and the MIM, the mirror's poles the
+  devices' gm. The signs fit that: at ss_105C_1v71, where the poly RC is slowest, the leg's
+  current came after the fine change's fall (the ring slow for a while: edges late); at
+  ff_n40C_1v89 the fine change's rise came through the cold, fast mirror before the leg's
+  current had gone (edges early). No one RC matched both at every corner (K1-K3 above). Fix: the band is
+  the width of the mirror's own diode, so that the band step and the fine change both move pg,
+  from the same register edge, and reach vring through the same leg.
+- **Hand-off attempts on B's array alone** (a hand script outside the tree: the array with vring
+  held at the lock voltage, the codes from the register-edge drivers of `dco_time`, the kick
+  taken as -0.57 times the integral of the output current's relative error against an ideal step;
+  on attempt A at tt it gave -46.9 / +64.5 ps against `dco_time`'s -48.2 / +67.3 ps):
+  segment switches driven straight: up / down -0.5 / +9.2 ps at tt, -7.9 / +20.6 ps at ss,
+  about +14 / +6.1 ps at ff, the worst a dip while the ladder settles after the segment has turned
+  on; a MIM of 1.5 fF a um of segment from edn to pg against the segment source's swing: +61.8 /
+  -40.1 ps at ss, +111.5 ps up at ff (a segment turning off lets its source down slowly, so the
+  MIM's charge is not met); the switch at the segment's drain instead of its source: +27.2 ps down
+  at ss, +50.9 ps up at ff; 0.2 or 0.4 ns of poly on the segment's switch gate both ways: at most
+  16.6 or 20.6 ps (ff up grows as ss down falls). Kept: 0.5 ns on the way on and a pull-up on the
+  way off: -2.4 / -4 ps at tt, -13.4 / +5 ps at ss, +10.4 / -5 ps at ff on the array alone.
 
 ## DCO ring layout (layout/dco_ring.py, bench/dco_ring_phase.sp)
 
