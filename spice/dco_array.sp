@@ -2,12 +2,14 @@
 .subckt dco_array vddo vring b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0
 + p7 p6 p5 p4 p3 p2 p1 p0 vss
 
-*---- reference branch: vddo -> diode (segments) -> pg -> RM -> RC -> RPQ -> row ladder -> RB -> vss
-* one PMOS diode and one leg: the only devices in the chain; each sits on degeneration poly at
-* 0.12 V (typical, band 3) that divides its noise and flicker by 1 + gm RD
+*---- reference branch: vddo -> diode (segments) -> pg -> RM -> RBD -> RPQ -> row ladder -> RB -> vss
+* one PMOS diode and one leg: the only devices in the chain; each sits on degeneration poly RD
+* (0.09 V at typical, band 3; 0.15 V at ss_105C_1v71, band 7) that divides its noise and flicker
+* by 1 + gm RD
 * the band is the diode's width, 77.93 um at band 0 down to 24.66 um at band 7, so that a band
 * step moves pg as a fine step does, through the same node at the same edge
-* each segment: a switch at vddo, its poly RD (rho / W) and its diode, at the leg's current density
+* each segment: a switch at vddo, its poly RD (rho / W) and its diode, at the leg's current density;
+* a segment turns on through RG (about 0.5 ns, as the ladder settles) and off through GP at once
 * segment 0: base, always on
 XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=24.66 l=0.15 ad=7.151 as=7.151 pd=49.9 ps=49.9
 XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=23.83
@@ -55,7 +57,7 @@ XSD7 sd7 sg7 vddo vddo sky130_fd_pr__pfet_01v8 w=3.976 l=0.15 ad=1.153 as=1.153 
 XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=147.8
 XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=3.976 l=1 ad=1.153 as=1.153 pd=8.532 ps=8.532
 
-*---- the output leg into vring, always on; its switch matches the diode's
+*---- the output leg into vring, always on; its switch matches the diode's; its width centres the law
 XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=77.4 l=0.15 ad=22.45 as=22.45 pd=155.4 ps=155.4
 XRL sl tl sky130_fd_pr__res_generic_po w=1 l=7.591
 XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=77.4 l=1 ad=22.45 as=22.45 pd=155.4 ps=155.4
@@ -197,24 +199,24 @@ XPS7 mp7 p7 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XPDB7 mp7 pn7 mp7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
 
-*---- RC: series poly that falls with the band as the diode's 1/gm + RD rises, so that the
+*---- RBD: series poly that falls with the band as the diode's 1/gm + RD rises, so that the
 * reference's resistance, and with it the fine step, is the same in every band
-XRC1 ra vc1 sky130_fd_pr__res_generic_po w=1 l=7.505
-XRC2 vc1 vc2 sky130_fd_pr__res_generic_po w=1 l=6.238
-XRC3 vc2 vc3 sky130_fd_pr__res_generic_po w=1 l=5.14
-XRC4 vc3 vc4 sky130_fd_pr__res_generic_po w=1 l=4.088
-XRC5 vc4 vc5 sky130_fd_pr__res_generic_po w=1 l=3.218
-XRC6 vc5 vc6 sky130_fd_pr__res_generic_po w=1 l=2.241
-XRC7 vc6 nprop sky130_fd_pr__res_generic_po w=1 l=2.486
-XSC0 ra edn7 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC1 vc1 edn6 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC2 vc2 edn5 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC3 vc3 edn4 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC4 vc4 edn3 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC5 vc5 edn2 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC6 vc6 edn1 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBD1 ra rk1 sky130_fd_pr__res_generic_po w=1 l=7.505
+XRBD2 rk1 rk2 sky130_fd_pr__res_generic_po w=1 l=6.238
+XRBD3 rk2 rk3 sky130_fd_pr__res_generic_po w=1 l=5.14
+XRBD4 rk3 rk4 sky130_fd_pr__res_generic_po w=1 l=4.088
+XRBD5 rk4 rk5 sky130_fd_pr__res_generic_po w=1 l=3.218
+XRBD6 rk5 rk6 sky130_fd_pr__res_generic_po w=1 l=2.241
+XRBD7 rk6 nprop sky130_fd_pr__res_generic_po w=1 l=2.486
+XSBD0 ra edn7 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD1 rk1 edn6 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD2 rk2 edn5 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD3 rk3 edn4 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD4 rk4 edn3 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD5 rk5 edn2 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBD6 rk6 edn1 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-*---- band decoder: ed<k> low when band >= k; edn<k> turns diode segment k off and shorts RC
+*---- band decoder: ed<k> low when band >= k; edn<k> turns diode segment k off and shorts RBD
 XD1 ed1 b2 b1 b0 vddo vss dco_array_nor3
 XD2 ed2 b2 b1 vddo vss dco_array_nor2
 XD3 ed3 b1 b0 b2 vddo vss dco_array_aoi21
