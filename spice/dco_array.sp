@@ -83,6 +83,7 @@ CW6 row6 vss 15f
 CW7 row7 vss 15f
 
 *---- fine cells, 8 x 8, row to vss: even rows count c from the left, odd rows cb from the right
+* row 0: columns counted from the left (c)
 Xc00 row0 r0 vddo c0 vddo vss dco_array_cell lsw=1.650
 Xc01 row0 r0 vddo c1 vddo vss dco_array_cell lsw=1.535
 Xc02 row0 r0 vddo c2 vddo vss dco_array_cell lsw=1.420
@@ -91,6 +92,7 @@ Xc04 row0 r0 vddo c4 vddo vss dco_array_cell lsw=1.190
 Xc05 row0 r0 vddo c5 vddo vss dco_array_cell lsw=1.075
 Xc06 row0 r0 vddo c6 vddo vss dco_array_cell lsw=0.960
 Xc07 row0 r0 vddo c7 vddo vss dco_array_cell lsw=0.845
+* row 1: columns counted from the right (cb)
 Xc10 row1 r1 r0 cb0 vddo vss dco_array_cell lsw=0.845
 Xc11 row1 r1 r0 cb1 vddo vss dco_array_cell lsw=0.960
 Xc12 row1 r1 r0 cb2 vddo vss dco_array_cell lsw=1.075
@@ -99,6 +101,7 @@ Xc14 row1 r1 r0 cb4 vddo vss dco_array_cell lsw=1.305
 Xc15 row1 r1 r0 cb5 vddo vss dco_array_cell lsw=1.420
 Xc16 row1 r1 r0 cb6 vddo vss dco_array_cell lsw=1.535
 Xc17 row1 r1 r0 cb7 vddo vss dco_array_cell lsw=1.650
+* row 2: columns counted from the left (c)
 Xc20 row2 r2 r1 c0 vddo vss dco_array_cell lsw=1.650
 Xc21 row2 r2 r1 c1 vddo vss dco_array_cell lsw=1.535
 Xc22 row2 r2 r1 c2 vddo vss dco_array_cell lsw=1.420
@@ -107,6 +110,7 @@ Xc24 row2 r2 r1 c4 vddo vss dco_array_cell lsw=1.190
 Xc25 row2 r2 r1 c5 vddo vss dco_array_cell lsw=1.075
 Xc26 row2 r2 r1 c6 vddo vss dco_array_cell lsw=0.960
 Xc27 row2 r2 r1 c7 vddo vss dco_array_cell lsw=0.845
+* row 3: columns counted from the right (cb)
 Xc30 row3 r3 r2 cb0 vddo vss dco_array_cell lsw=0.845
 Xc31 row3 r3 r2 cb1 vddo vss dco_array_cell lsw=0.960
 Xc32 row3 r3 r2 cb2 vddo vss dco_array_cell lsw=1.075
@@ -115,6 +119,7 @@ Xc34 row3 r3 r2 cb4 vddo vss dco_array_cell lsw=1.305
 Xc35 row3 r3 r2 cb5 vddo vss dco_array_cell lsw=1.420
 Xc36 row3 r3 r2 cb6 vddo vss dco_array_cell lsw=1.535
 Xc37 row3 r3 r2 cb7 vddo vss dco_array_cell lsw=1.650
+* row 4: columns counted from the left (c)
 Xc40 row4 r4 r3 c0 vddo vss dco_array_cell lsw=1.650
 Xc41 row4 r4 r3 c1 vddo vss dco_array_cell lsw=1.535
 Xc42 row4 r4 r3 c2 vddo vss dco_array_cell lsw=1.420
@@ -123,6 +128,7 @@ Xc44 row4 r4 r3 c4 vddo vss dco_array_cell lsw=1.190
 Xc45 row4 r4 r3 c5 vddo vss dco_array_cell lsw=1.075
 Xc46 row4 r4 r3 c6 vddo vss dco_array_cell lsw=0.960
 Xc47 row4 r4 r3 c7 vddo vss dco_array_cell lsw=0.845
+* row 5: columns counted from the right (cb)
 Xc50 row5 r5 r4 cb0 vddo vss dco_array_cell lsw=0.845
 Xc51 row5 r5 r4 cb1 vddo vss dco_array_cell lsw=0.960
 Xc52 row5 r5 r4 cb2 vddo vss dco_array_cell lsw=1.075
@@ -131,6 +137,7 @@ Xc54 row5 r5 r4 cb4 vddo vss dco_array_cell lsw=1.305
 Xc55 row5 r5 r4 cb5 vddo vss dco_array_cell lsw=1.420
 Xc56 row5 r5 r4 cb6 vddo vss dco_array_cell lsw=1.535
 Xc57 row5 r5 r4 cb7 vddo vss dco_array_cell lsw=1.650
+* row 6: columns counted from the left (c)
 Xc60 row6 r6 r5 c0 vddo vss dco_array_cell lsw=1.650
 Xc61 row6 r6 r5 c1 vddo vss dco_array_cell lsw=1.535
 Xc62 row6 r6 r5 c2 vddo vss dco_array_cell lsw=1.420
@@ -139,6 +146,7 @@ Xc64 row6 r6 r5 c4 vddo vss dco_array_cell lsw=1.190
 Xc65 row6 r6 r5 c5 vddo vss dco_array_cell lsw=1.075
 Xc66 row6 r6 r5 c6 vddo vss dco_array_cell lsw=0.960
 Xc67 row6 r6 r5 c7 vddo vss dco_array_cell lsw=0.845
+* row 7: columns counted from the right (cb)
 Xc70 row7 r7 r6 cb0 vddo vss dco_array_cell lsw=0.845
 Xc71 row7 r7 r6 cb1 vddo vss dco_array_cell lsw=0.960
 Xc72 row7 r7 r6 cb2 vddo vss dco_array_cell lsw=1.075
@@ -147,6 +155,7 @@ Xc74 row7 r7 r6 cb4 vddo vss dco_array_cell lsw=1.305
 Xc75 row7 r7 r6 cb5 vddo vss dco_array_cell lsw=1.420
 Xc76 row7 r7 r6 cb6 vddo vss dco_array_cell lsw=1.535
 Xc77 row7 r7 r6 cb7 vddo vss dco_array_cell lsw=1.650
+* column inverse for the odd rows
 XCI0 cb0 c0 vddo vss dco_array_inv
 XCI1 cb1 c1 vddo vss dco_array_inv
 XCI2 cb2 c2 vddo vss dco_array_inv
