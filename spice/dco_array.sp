@@ -6,56 +6,56 @@
 * one PMOS diode and one leg: the only devices in the chain; each sits on degeneration poly RD
 * (0.09 V at typical, band 3; 0.15 V at ss_105C_1v71, band 7) that divides its noise and flicker
 * by 1 + gm RD
-* the band is the diode's width, 77.93 um at band 0 down to 24.66 um at band 7, so that a band
+* the band is the diode's width, 78.23 um at band 0 down to 24.68 um at band 7, so that a band
 * step moves pg as a fine step does, through the same node at the same edge
 * each segment: a switch at vddo, its poly RD (rho / W) and its diode, at the leg's current density;
 * a segment turns on through RG (about 0.5 ns, as the ladder settles) and off through GP at once
 * segment 0: base, always on
-XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=24.66 l=0.15 ad=7.151 as=7.151 pd=49.9 ps=49.9
-XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=23.83
-XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=24.66 l=1 ad=7.151 as=7.151 pd=49.9 ps=49.9
+XSD0 sd0 vss vddo vddo sky130_fd_pr__pfet_01v8 w=24.68 l=0.15 ad=7.157 as=7.157 pd=49.94 ps=49.94
+XRD0 sd0 td0 sky130_fd_pr__res_generic_po w=1 l=23.81
+XMD0 pg pg td0 vddo sky130_fd_pr__pfet_01v8_lvt w=24.68 l=1 ad=7.157 as=7.157 pd=49.94 ps=49.94
 * segment 1: off when band >= 1
-XRG1 edn1 sg1 sky130_fd_pr__res_generic_po w=0.35 l=120.8
+XRG1 edn1 sg1 sky130_fd_pr__res_generic_po w=0.35 l=120
 XGP1 sg1 ed1 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD1 sd1 sg1 vddo vddo sky130_fd_pr__pfet_01v8 w=13.29 l=0.15 ad=3.854 as=3.854 pd=27.16 ps=27.16
-XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=44.21
-XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=13.29 l=1 ad=3.854 as=3.854 pd=27.16 ps=27.16
+XSD1 sd1 sg1 vddo vddo sky130_fd_pr__pfet_01v8 w=13.38 l=0.15 ad=3.88 as=3.88 pd=27.34 ps=27.34
+XRD1 sd1 td1 sky130_fd_pr__res_generic_po w=1 l=43.91
+XMD1 pg pg td1 vddo sky130_fd_pr__pfet_01v8_lvt w=13.38 l=1 ad=3.88 as=3.88 pd=27.34 ps=27.34
 * segment 2: off when band >= 2
-XRG2 edn2 sg2 sky130_fd_pr__res_generic_po w=0.35 l=150.1
+XRG2 edn2 sg2 sky130_fd_pr__res_generic_po w=0.35 l=149.3
 XGP2 sg2 ed2 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD2 sd2 sg2 vddo vddo sky130_fd_pr__pfet_01v8 w=10.7 l=0.15 ad=3.102 as=3.102 pd=21.97 ps=21.97
-XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=54.93
-XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=10.7 l=1 ad=3.102 as=3.102 pd=21.97 ps=21.97
+XSD2 sd2 sg2 vddo vddo sky130_fd_pr__pfet_01v8 w=10.75 l=0.15 ad=3.118 as=3.118 pd=22.08 ps=22.08
+XRD2 sd2 td2 sky130_fd_pr__res_generic_po w=1 l=54.65
+XMD2 pg pg td2 vddo sky130_fd_pr__pfet_01v8_lvt w=10.75 l=1 ad=3.118 as=3.118 pd=22.08 ps=22.08
 * segment 3: off when band >= 3
-XRG3 edn3 sg3 sky130_fd_pr__res_generic_po w=0.35 l=184.7
+XRG3 edn3 sg3 sky130_fd_pr__res_generic_po w=0.35 l=183.8
 XGP3 sg3 ed3 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD3 sd3 sg3 vddo vddo sky130_fd_pr__pfet_01v8 w=8.692 l=0.15 ad=2.521 as=2.521 pd=17.96 ps=17.96
-XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=67.6
-XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=8.692 l=1 ad=2.521 as=2.521 pd=17.96 ps=17.96
+XSD3 sd3 sg3 vddo vddo sky130_fd_pr__pfet_01v8 w=8.735 l=0.15 ad=2.533 as=2.533 pd=18.05 ps=18.05
+XRD3 sd3 td3 sky130_fd_pr__res_generic_po w=1 l=67.27
+XMD3 pg pg td3 vddo sky130_fd_pr__pfet_01v8_lvt w=8.735 l=1 ad=2.533 as=2.533 pd=18.05 ps=18.05
 * segment 4: off when band >= 4
-XRG4 edn4 sg4 sky130_fd_pr__res_generic_po w=0.35 l=247
+XRG4 edn4 sg4 sky130_fd_pr__res_generic_po w=0.35 l=245.2
 XGP4 sg4 ed4 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD4 sd4 sg4 vddo vddo sky130_fd_pr__pfet_01v8 w=6.498 l=0.15 ad=1.884 as=1.884 pd=13.58 ps=13.58
-XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=90.42
-XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=6.498 l=1 ad=1.884 as=1.884 pd=13.58 ps=13.58
+XSD4 sd4 sg4 vddo vddo sky130_fd_pr__pfet_01v8 w=6.545 l=0.15 ad=1.898 as=1.898 pd=13.67 ps=13.67
+XRD4 sd4 td4 sky130_fd_pr__res_generic_po w=1 l=89.77
+XMD4 pg pg td4 vddo sky130_fd_pr__pfet_01v8_lvt w=6.545 l=1 ad=1.898 as=1.898 pd=13.67 ps=13.67
 * segment 5: off when band >= 5
-XRG5 edn5 sg5 sky130_fd_pr__res_generic_po w=0.35 l=293.6
+XRG5 edn5 sg5 sky130_fd_pr__res_generic_po w=0.35 l=292.7
 XGP5 sg5 ed5 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD5 sd5 sg5 vddo vddo sky130_fd_pr__pfet_01v8 w=5.466 l=0.15 ad=1.585 as=1.585 pd=11.51 ps=11.51
-XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=107.5
-XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=5.466 l=1 ad=1.585 as=1.585 pd=11.51 ps=11.51
+XSD5 sd5 sg5 vddo vddo sky130_fd_pr__pfet_01v8 w=5.485 l=0.15 ad=1.591 as=1.591 pd=11.55 ps=11.55
+XRD5 sd5 td5 sky130_fd_pr__res_generic_po w=1 l=107.1
+XMD5 pg pg td5 vddo sky130_fd_pr__pfet_01v8_lvt w=5.485 l=1 ad=1.591 as=1.591 pd=11.55 ps=11.55
 * segment 6: off when band >= 6
-XRG6 edn6 sg6 sky130_fd_pr__res_generic_po w=0.35 l=344.9
+XRG6 edn6 sg6 sky130_fd_pr__res_generic_po w=0.35 l=344.2
 XGP6 sg6 ed6 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD6 sd6 sg6 vddo vddo sky130_fd_pr__pfet_01v8 w=4.654 l=0.15 ad=1.35 as=1.35 pd=9.887 ps=9.887
-XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=126.3
-XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=4.654 l=1 ad=1.35 as=1.35 pd=9.887 ps=9.887
+XSD6 sd6 sg6 vddo vddo sky130_fd_pr__pfet_01v8 w=4.664 l=0.15 ad=1.352 as=1.352 pd=9.908 ps=9.908
+XRD6 sd6 td6 sky130_fd_pr__res_generic_po w=1 l=126
+XMD6 pg pg td6 vddo sky130_fd_pr__pfet_01v8_lvt w=4.664 l=1 ad=1.352 as=1.352 pd=9.908 ps=9.908
 * segment 7: off when band >= 7
-XRG7 edn7 sg7 sky130_fd_pr__res_generic_po w=0.35 l=403.7
+XRG7 edn7 sg7 sky130_fd_pr__res_generic_po w=0.35 l=402.4
 XGP7 sg7 ed7 vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSD7 sd7 sg7 vddo vddo sky130_fd_pr__pfet_01v8 w=3.976 l=0.15 ad=1.153 as=1.153 pd=8.532 ps=8.532
-XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=147.8
-XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=3.976 l=1 ad=1.153 as=1.153 pd=8.532 ps=8.532
+XSD7 sd7 sg7 vddo vddo sky130_fd_pr__pfet_01v8 w=3.989 l=0.15 ad=1.157 as=1.157 pd=8.558 ps=8.558
+XRD7 sd7 td7 sky130_fd_pr__res_generic_po w=1 l=147.3
+XMD7 pg pg td7 vddo sky130_fd_pr__pfet_01v8_lvt w=3.989 l=1 ad=1.157 as=1.157 pd=8.558 ps=8.558
 
 *---- the output leg into vring, always on; its switch matches the diode's; its width centres the law
 XSL sl vss vddo vddo sky130_fd_pr__pfet_01v8 w=77.4 l=0.15 ad=22.45 as=22.45 pd=155.4 ps=155.4
@@ -63,16 +63,16 @@ XRL sl tl sky130_fd_pr__res_generic_po w=1 l=7.591
 XML vring pg tl vddo sky130_fd_pr__pfet_01v8_lvt w=77.4 l=1 ad=22.45 as=22.45 pd=155.4 ps=155.4
 
 *---- ladder: RM sets I_ref; RS falls 2.3 % a row; each filled row takes about one RS off
-XRM pg ra sky130_fd_pr__res_generic_po w=0.5 l=40.05
-XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=3.069
-XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=3.987
-XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=4.103
-XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=4.212
-XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=4.315
-XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=4.43
-XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=4.533
-XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=4.642
-XRB row0 vss sky130_fd_pr__res_generic_po w=0.5 l=8.456
+XRM pg ra sky130_fd_pr__res_generic_po w=0.5 l=40.75
+XRPQ nprop row7 sky130_fd_pr__res_generic_po w=1 l=2.928
+XRS6 row7 row6 sky130_fd_pr__res_generic_po w=1 l=3.804
+XRS5 row6 row5 sky130_fd_pr__res_generic_po w=1 l=3.914
+XRS4 row5 row4 sky130_fd_pr__res_generic_po w=1 l=4.018
+XRS3 row4 row3 sky130_fd_pr__res_generic_po w=1 l=4.116
+XRS2 row3 row2 sky130_fd_pr__res_generic_po w=1 l=4.226
+XRS1 row2 row1 sky130_fd_pr__res_generic_po w=1 l=4.324
+XRS0 row1 row0 sky130_fd_pr__res_generic_po w=1 l=4.429
+XRB row0 vss sky130_fd_pr__res_generic_po w=0.5 l=8.067
 CW0 row0 vss 15f
 CW1 row1 vss 15f
 CW2 row2 vss 15f
@@ -171,52 +171,52 @@ XPI0  pn0 p0 vddo vss dco_array_inv
 XPDA0 row7 pn0 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS0 mp0 p0 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB0 mp0 pn0 mp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR0 mp0 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI1  pn1 p1 vddo vss dco_array_inv
 XPDA1 row7 pn1 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS1 mp1 p1 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB1 mp1 pn1 mp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR1 mp1 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI2  pn2 p2 vddo vss dco_array_inv
 XPDA2 row7 pn2 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS2 mp2 p2 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB2 mp2 pn2 mp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR2 mp2 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI3  pn3 p3 vddo vss dco_array_inv
 XPDA3 row7 pn3 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS3 mp3 p3 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB3 mp3 pn3 mp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR3 mp3 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI4  pn4 p4 vddo vss dco_array_inv
 XPDA4 row7 pn4 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS4 mp4 p4 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB4 mp4 pn4 mp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR4 mp4 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI5  pn5 p5 vddo vss dco_array_inv
 XPDA5 row7 pn5 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS5 mp5 p5 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB5 mp5 pn5 mp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR5 mp5 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI6  pn6 p6 vddo vss dco_array_inv
 XPDA6 row7 pn6 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS6 mp6 p6 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB6 mp6 pn6 mp6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR6 mp6 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 XPI7  pn7 p7 vddo vss dco_array_inv
 XPDA7 row7 pn7 row7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS7 mp7 p7 row7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPDB7 mp7 pn7 mp7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=64.99
+XPR7 mp7 nprop sky130_fd_pr__res_generic_po w=0.35 l=62
 
 *---- RBD: series poly that falls with the band as the diode's 1/gm + RD rises, so that the
 * reference's resistance, and with it the fine step, is the same in every band
-XRBD1 ra rk1 sky130_fd_pr__res_generic_po w=1 l=7.505
-XRBD2 rk1 rk2 sky130_fd_pr__res_generic_po w=1 l=6.238
-XRBD3 rk2 rk3 sky130_fd_pr__res_generic_po w=1 l=5.14
-XRBD4 rk3 rk4 sky130_fd_pr__res_generic_po w=1 l=4.088
-XRBD5 rk4 rk5 sky130_fd_pr__res_generic_po w=1 l=3.218
-XRBD6 rk5 rk6 sky130_fd_pr__res_generic_po w=1 l=2.241
-XRBD7 rk6 nprop sky130_fd_pr__res_generic_po w=1 l=2.486
+XRBD1 ra rk1 sky130_fd_pr__res_generic_po w=1 l=7.488
+XRBD2 rk1 rk2 sky130_fd_pr__res_generic_po w=1 l=6.24
+XRBD3 rk2 rk3 sky130_fd_pr__res_generic_po w=1 l=5.138
+XRBD4 rk3 rk4 sky130_fd_pr__res_generic_po w=1 l=4.064
+XRBD5 rk4 rk5 sky130_fd_pr__res_generic_po w=1 l=3.197
+XRBD6 rk5 rk6 sky130_fd_pr__res_generic_po w=1 l=2.238
+XRBD7 rk6 nprop sky130_fd_pr__res_generic_po w=1 l=2.424
 XSBD0 ra edn7 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBD1 rk1 edn6 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBD2 rk2 edn5 nprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -258,7 +258,7 @@ XP3 g ri y vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XN4 on g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 on g vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSW m on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.32783*(233.8*lsw+96.5)-6.1}
+XR  row m sky130_fd_pr__res_generic_po w=0.35 l={0.31275*(233.8*lsw+96.5)-6.1}
 .ends dco_array_cell
 
 * static gates of the decoders (minimum devices: the codes are static within a word)
