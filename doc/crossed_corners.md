@@ -274,13 +274,37 @@ divider delay runs from ck0's rising edge to clk250's.
 ## DCO (`spice/dco_array.sp`, `dco_ring.sp`, `clkbuf.sp`, bench `dco`)
 
 You run the DCO's law at every crossed corner with `make dco-crossed` (bench `dco`, the DC array
-currents composed with the ring's f(I); Cirlock architecture, DCO). The design is the centred DCO
-(design review D1) with three mends recorded below: fine cells of poly behind their switches,
-mirror diodes MN1 and MN2 four times wider with the ladder rescaled, and filtered band-leg gates.
-Every figure below is schematic. The three signed-off corners come from `signoff sim
-signoff/cirlock.toml dco --corner CORNER`, the crossed ones from one run of `bench/dco.py
---workers 2` at the corner with the hand header of `bench/hand/header.sh`; the CPU column is that
-run's ngspice CPU time.
+currents composed with the ring's f(I); Cirlock architecture, DCO). The design is the quiet array
+(`doc/dco.md`: one degenerated PMOS diode whose width is the band, one leg, the ladder hung from
+the diode) of commit 3335e51, with the ring at twice its widths and the clock buffer extracted:
+the run was `SIGNOFF_NETLIST=... make dco-crossed`, the netlist being signoff's extraction of the
+ring (the drawing of c0d2dd0) and of the buffer with `spice/dco_array.sp`, and the hand header
+of `bench/hand/header.sh` at each corner. The three signed-off corners come from `signoff sim
+signoff/cirlock.toml dco --corner CORNER` on the same commit. The CPU column is each run's
+ngspice CPU time.
+
+| corner | band of 500 MHz | code | margin (%) | max fine step (%) | max / median | least overlap (fine steps) | least fine range (%) | proportional step (fine steps) | range (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 3 | 43.4 | 3.09 | 0.158 | 1.03 | **8.8** | 9.8 | 0.55 | 368.1-693.9 | 97 |
+| ss_105C_1v71 | 7 | 38.1 | 3.62 | 0.151 | 1.03 | **8.1** | **9.3** | 0.51 | 280.2-518.1 | 119 |
+| ff_n40C_1v89 | 0 | 19.1 | 2.79 | 0.166 | 1.04 | **9.2** | 10.2 | 0.53 | 486.0-936.9 | 107 |
+| ss_n40C_1v71 | 6 | 26.6 | 4.71 | 0.197 | 1.03 | **7.9** | 12.1 | 0.50 | 264.8-585.5 | 134 |
+| ff_105C_1v71 | 3 | 53.9 | 1.31 | 0.147 | 1.05 | **9.6** | **8.0** | 0.58 | 371.7-654.6 | 115 |
+| ff_105C_1v89 | 2 | 48.2 | 2.15 | 0.146 | 1.04 | **9.6** | **8.6** | 0.58 | 403.5-716.7 | 109 |
+| ss_105C_1v71_rclow | 5 | 53.2 | 1.36 | 0.144 | 1.04 | **7.6** | **8.0** | 0.51 | 324.0-576.4 | 111 |
+| ff_n40C_1v89_rchigh | 2 | 10.9 | 1.71 | 0.177 | 1.03 | **9.3** | 10.7 | 0.53 | 413.7-823.2 | 105 |
+
+Every corner is monotonic, holds 500 MHz 1.31 % or more inside a band and keeps its fine step
+within 0.2 %. Bold figures miss the plan's rule (design review R1: at least 12 fine steps of
+overlap, a fine range of at least 9.5 %): the fine step was made 4.5 % smaller to bring
+ss_n40C_1v71 from 0.208 % to 0.197 % (the diode's 1/gm, a quarter of the reference's resistance,
+falls when cold; `doc/failures.md`), and the hot corners' fine range fell with it. The ring's
+mismatch was not run again on the ring at twice its widths.
+
+### The array before the quiet array
+
+The NMOS double mirror and its band legs, every figure schematic (the ring not yet drawn); the three signed-off corners from `signoff sim signoff/cirlock.toml dco --corner CORNER`,
+the crossed ones from one run of `bench/dco.py --workers 2` with the hand header:
 
 | corner | band of 500 MHz | code | margin (%) | max fine step (%) | max / median | least overlap (fine steps) | least fine range (%) | proportional step (fine steps) | range (MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|

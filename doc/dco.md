@@ -38,69 +38,141 @@ Every code is a CMOS level on `vddo`, high = 1.
 | `vring` | out | the ring's supply, fed as a current |
 | `b2`..`b0`, `r7`..`r0`, `c7`..`c0`, `p7`..`p0` | in | the codes, as for `dco` |
 
-**The reference and the bands.** A reference branch carries I_ref = (vddo − Vgs(MN1)) / R_ref,
-43 µA at fine code 32. R_ref is mostly res_generic_po, so that poly, not a PMOS, sets the current
-(design review R1); it holds the fine ladder and the proportional cells. A double mirror
-(MN1 → MN2 → MP1) copies I_ref into the band legs, which feed `vring`:
-I_ring = M(band) · I_ref + I_fix. The band is a current ratio, so a fine or proportional step is
-the same percentage of the mirrored current in every band. A band made of series resistance would
-change the fine step by the band span, about 1.7× from band 0 to 7. The 3-bit band is decoded to a
-thermometer of 7 legs; M(b), leg width over MP1's width, runs from 1.60 to 4.43, each increment
-sized from the measured f(b, 32) for an 8 % frequency step. Each leg has its own series switch at
-the same current density as the always-on dummy in the MP1 diode, so that widths alone set the
-ratio. Each leg's gate turns on through an RC of about 1.6 ns, with the mirror's own 1.8 ns, and
-off through a small pull-up, so that a band hand-off kicks the phase little.
+The port list is the one the array has always had; only its inside changed (design review F3 and
+F4: the quiet array and hitless band hand-offs).
 
-**RFIX.** The ring's f goes as I^0.64 at band 0 and as I^0.55 at band 7 (`vring` from 0.90 to
-1.14 V), which alone would leave band 7's fine step 14 % below band 0's. RFIX, a 69 kΩ poly from
-`vddo` to `vring`, adds a current that follows neither code: about 15 % of band 0's ring current
-and 5 % of band 7's. It dilutes the low bands' steps more than the high ones' and evens them out.
+**The reference and the bands.** One PMOS diode at `vddo` carries the reference current I_ref
+from its drain, the gate node `pg`, through the poly ladder to `vss`. One leg on `pg`, ML
+(77.4 µm, L = 1 µm, low Vt), feeds `vring`:
+
+I_ring = (W_L / W_D(b)) · I_ref + I_RFIX
+
+The band b is the diode's width W_D(b): eight segments MD0..MD7 side by side, 77.93 µm in band 0
+down to 24.66 µm in band 7; segment k is off when b ≥ k. A band step changes the mirror ratio, so
+it is the same percentage at every fine code, and it moves `pg` as a fine step does: both come
+from one register edge into the same node and reach the ring through the same leg. The diode
+carries 129 µA at typical (band 3, the lock code), 91 µA at ss_105C_1v71 (band 7) and 170 µA at
+ff_n40C_1v89 (band 0).
+
+**Noise.** The diode and the leg are the only devices in the chain. Each sits on its own
+degeneration poly RD, 30 kΩ·µm over its width (388 Ω under the leg), 0.09 V at typical in band 3
+and 0.15 V at ss_105C_1v71 in band 7. A device's drain noise and flicker reach `vring` divided by
+(1 + gm·RD), and RD's own noise is 4kT/(V_RD · I) relative to the current, so the leg's current
+density, not its size, sets the noise. At ss_105C_1v71 in band 7 the leg keeps its V_dsat:
+
+| ss_105C_1v71, band 7, `vring` held | switch | RD | leg V_sd | leg V_dsat |
+|---|---|---|---|---|
+| lock code 38, 1.056 V | 14 mV | 138 mV | 501 mV | 353 mV |
+| code 63, 1.08 V | 15 mV | 147 mV | 467 mV | 365 mV |
+
+(DC operating points by hand of commit 3335e51's array, schematic; V_dsat as the kit's model
+gives it.)
+
+**RBD.** The diode's 1/gm + RD grows as its width falls, so the reference's resistance would rise
+from band 0 to band 7 and the fine step, a fixed poly change over that resistance, would fall.
+RBD, 1.57 kΩ of poly between RM and the rows, is shorted a segment at a time as the band rises
+(NMOS switches SBD0..SBD6 on the band decoder's `edn`), so that the reference's resistance, and
+the fine step with it, is the same in every band.
+
+**RFIX**, 36 kΩ of poly (221.7 µm) from `vddo` to `vring`, adds a current that follows neither
+code: a larger share of band 0's ring current than of band 7's. The ring's f goes as I^0.64 at
+band 0 and I^0.55 at band 7; RFIX dilutes the low bands' steps and evens them out.
 
 **The fine ladder** follows the reference paper ("A 2.8Gb/s All-Digital CDR with a 10b Monotonic
-DCO", ISSCC, session 12.1, Fig. 12.1.2). Row node `row<i>` is fed from `vddo` through the cells of
-row i and from `row<i-1>` through a series poly resistor RS; row 0 is fed through RB. Row 0 fills
-first. With RB at the ladder's fixed point, filling a row moves the ladder by one row, so each
-cell takes about RS/8 off R_ref: poly sets the step, steady over process, voltage and
-temperature, and the cells only set the fixed point. The row-to-row elements are
-res_generic_po rather than the paper's PMOS for that reason, and each cell is a small switch in
-series with poly, so that the ladder is a ratio of like resistors. RS falls by 2.3 % a row and
-the cell conductance rises by about 9 % a turn-on position, against the compression within a
+DCO", ISSCC, session 12.1, Fig. 12.1.2), hung from the diode: `pg` → RM → RBD → RPQ → `row7` →
+RS → ... → `row0` → RB → `vss`. Row node `row<i>` is tied to `vss` through the cells of row i and
+to the row above through a series poly RS; row 0 fills first. With RB at the ladder's fixed point,
+filling a row moves the ladder by one row, so each cell takes about RS/8 off the reference's
+resistance: poly sets the step, and the cells only set the fixed point. Each cell is an NMOS
+switch at `vss` in series with poly (14.1 to 23.7 kΩ by turn-on position), so that the ladder is a
+ratio of like resistors and the switch's charge stays off the row node. RS falls by 2.3 % a row
+and the cell conductance rises by about 9 % a turn-on position, against the compression within a
 row, which makes the law exponential: equal percentage steps.
 
 Cell (i, j) is on when r[i] OR (r[i−1] AND c′[j]), with c′ = c in even rows and NOT c in odd
-rows, and r[−1] = 1: an AOI21 whose low output turns the cell's switch on. Code n = 8 · row + col;
+rows, and r[−1] = 1: an AOI21 and an inverter drive the cell's switch. Code n = 8 · row + col;
 one cell switches a step, across row boundaries too.
 
-**The proportional cells** are eight switched PMOS paths that bypass a 478 Ω poly (RPQ) in series
-with the ladder. A local bypass of a series element makes a step that does not depend on the fine
-code.
+**The proportional cells** are eight NMOS-switched poly paths of 10.2 kΩ that bypass a 150 Ω poly
+(RPQ) in series with the ladder. A local bypass of a series element makes a step that does not
+depend on the fine code. Half-size dummies driven by the inverse code cancel each switch's
+channel charge on both of its nodes.
 
-**Centring** (design review D1). The law was first centred on the schematic ring with 5 fF on
-each ring node: MP1 and RFIX 6 % larger than the first cut (10.6 µm, 418.9 µm), so that 500 MHz
-lay 3.1 % inside band 0 at ff_n40C_1v89 and 3.0 % inside band 7 at ss_105C_1v71. The drawn ring
-(`doc/dco_ring.md`) carries 8.5 fF of wiring on each phase, 4.7 fF of it to the other phases, and
-runs 17 to 19 % slower than the schematic ring without the 5 fF at the same current. MP1 and its
-switch are now 8.69 µm and RFIX 343.4 µm, 1/1.22 of before, so every ring current is 1.22 times
-what it was:
+**Band hand-offs.** The logic changes the band and the fine code from one register edge. The
+segment's switch turns on through a poly RG (about 0.5 ns, as long as the ladder takes to settle
+after some 50 cells switch) and off at once through a small pull-up GP; a segment turning off
+lets its source down slowly by itself. The kick is what is left of the charge that the segment's
+source and the ladder move through `pg`.
 
-| corner | schematic ring with 5 fF a node, MP1 10.6 µm | drawn ring, MP1 7.57 µm | drawn ring, MP1 8.69 µm |
-|---|---|---|---|
-| tt_027C_1v80 | band 3, 1.53 % | band 2, 2.29 % | band 3, 2.25 % |
-| ss_105C_1v71 | band 7, 3.01 % | band 6, 2.75 % | band 7, 3.37 % |
-| ff_n40C_1v89 | band 0, 3.06 % | none: f_min 530.0 MHz, −5.99 % | band 0, 2.33 % |
+**The proportional step** moves I_ref through the ladder, `pg` and the leg: no filter lies on its
+way, only the mirror's own pole. On the array alone (`vring` held at the lock voltage, all eight
+cells from one register edge through the drivers of bench `dco_time`, DC operating point then a
+transient by hand, commit 3335e51, schematic), the output current made half its step 1.0 ns after
+the edge and 87 % at 2.0 ns at typical; at ss_105C_1v71, after a 0.5 ns glitch of the switches'
+charge, 62 % at 2.0 ns and 83 % at 3.0 ns.
 
-Runs: bench `dco` (`signoff sim -j 3 signoff/cirlock.toml dco`), ring and buffer extracted, on
-the tree of ee46b49 with `bench/lib/dcolaw.py`'s ring deck corrected (`doc/failures.md`) and the mirror of
-each column; the first column is the clean-clone CI of a12daab. Over the three corners the drawn
-ring leaves 500 MHz less room than the schematic one did: f_max at ss_105C_1v71 over f_min at
-ff_n40C_1v89 is 1.058 with MP1 8.69 µm, so the margins cannot both exceed about 2.9 %. Two
-earlier scales (MP1 7.91 and 7.57 µm) were set against a law whose ring deck still carried the
-ring nodes' 5 fF on top of the extraction (`doc/failures.md`).
+**Centring** (design review D1). The leg's width sets every ring current; RFIX scales with it.
+With the ring at twice its widths (`doc/dco_ring.md`) the leg is 77.4 µm, and the band steps 1-3
+are about 0.4 % larger than steps 4-7, so that 500 MHz lies near the middle of band 3 at typical
+while bands 7 and 0 still hold it at ss_105C_1v71 and ff_n40C_1v89.
 
-At typical, bench `dco` gave a median fine step of 0.157 % in band 0, 0.161 % in band 3 and
-0.160 % in band 7, a largest step of 1.03 times the median, and all eight proportional cells
-together 0.64 of a fine step (schematic, commit 6041960); the band steps measured 7.90 to 8.00 %
-(commit c6528eb).
+### Figures at three corners
+
+Every figure below is of commit 3335e51: the array schematic, the ring at twice its widths and the
+clock buffer extracted (the ring's drawing of c0d2dd0, merged at 4dbc98b). The runs:
+
+- law: `signoff sim signoff/cirlock.toml dco --corner CORNER`;
+- transients: `signoff sim signoff/cirlock.toml dco_time --corner CORNER`;
+- noise: the ring-noise block run by hand, `build/venv/bin/python bench/lib/ringnoise.py
+  --corner CORNER --slots 2`, with `SIGNOFF_NETLIST` set to signoff's extraction of the ring and
+  buffer and `spice/dco_array.sp` (it composes the law, then injects the array's white density;
+  the array's flicker above 1 MHz is `array_flicker_ps_word`, from the fitted density);
+- power and headroom: DC operating points of the array alone at the lock code by hand, `vring`
+  held at the drawn ring's 500 MHz voltage (0.964 / 1.056 / 0.894 V).
+
+| figure | limit | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| band, code of 500 MHz | | 3, 43.4 | 7, 38.1 | 0, 19.1 |
+| `band_margin_pct` | ≥ 0.5 (about 2 kept) | 3.09 | 3.62 | 2.79 |
+| `nonmonotonic_steps` | 0 | 0 | 0 | 0 |
+| `max_fine_step_pct` | ≤ 0.2 | 0.158 | 0.151 | 0.166 |
+| `fine_step_ratio` | ≤ 2 | 1.032 | 1.033 | 1.039 |
+| `prop_to_fine` | 0.1 to 1 | 0.547 | 0.506 | 0.530 |
+| least overlap of bands (fine steps) | | 8.8 | 8.1 | 9.2 |
+| range (MHz) | | 368.1-693.9 | 280.2-518.1 | 486.0-936.9 |
+| `law_error_steps` | ≤ 0.25 | 0.058 | 0.136 | 0.055 |
+| `start_failures` | 0 | 0 | 0 | 0 |
+| `handoff_kick_up_ps` | ±20 | −2.0 | −16.2 | +8.3 |
+| `handoff_kick_down_ps` | ±20 | −7.2 | +4.1 | −6.3 |
+| `supply_ppm_per_mv` | | 551.8 | 567.1 | 543.2 |
+| c, `dco_rw_c_s` (10⁻¹⁶ s; standard error) | | 3.93 (20 %) | 3.06 (24 %) | 4.46 (20 %) |
+| `ring_jitter_ps_word` | | 2.51 | 2.21 | 2.67 |
+| `array_flicker_ps_word` | | 0.170 | 0.141 | 0.184 |
+| word walk, √(c · 16 ns + flicker²) (ps) | ≤ 3 | 2.51 | 2.22 | 2.68 |
+| `ring_flicker_ps_word` | | 0.090 | 0.098 | 0.107 |
+| L(1 MHz) from c (dBc/Hz) | | −100.1 | −101.2 | −99.5 |
+| the array's share of c (%) | | 27.7 | 27.7 | 23.3 |
+| array output density: white W (A²/Hz) | | 3.24·10⁻²³ | 4.72·10⁻²³ | 2.13·10⁻²³ |
+| flicker F at 1 MHz (A²/Hz) | | 4.49·10⁻²⁴ | 5.14·10⁻²⁴ | 3.70·10⁻²⁴ |
+| flicker slope α | | 0.87 | 0.84 | 0.88 |
+| ring from `vring` (mW) | | 0.435 | 0.501 | 0.388 |
+| the array's own current: diode and logic (mW) | | 0.232 | 0.156 | 0.321 |
+| ring and array from `vddo` (mW) | | 0.668 | 0.657 | 0.710 |
+| ring, array and clock buffers (mW) | | 1.393 | 1.308 | 1.521 |
+| CPU s: `dco` / `dco_time` / ring noise with its law | | 97 / 320 / 95 | 119 / 245 / 90 | 107 / 331 / 98 |
+
+The word walk's limit is design review F4's budget; the kick's and the law's are the plan's
+(Cirlock architecture, Quiet DCO and hitless band hand-offs). Before this array (clean-clone CI
+of 0bf5684, the first drawn ring) the word walk was 6.83 / 8.03 / 5.94 ps, the array's flicker
+3.62 / 3.58 / 3.70 ps a word, the kick +83.70 ps up at ss and −23.36 ps down at ff, and the array
+and ring took 0.441 / 0.431 / 0.459 mW from `vddo` (DC operating points by hand of the old array
+at its lock codes); the new array and the ring at twice its widths take 0.23 / 0.23 / 0.25 mW
+more, 0.23-0.25 pJ a bit at 1 Gb/s. The array's own output noise relative to its current fell
+about 27 times (white) and 460 times (flicker at 1 MHz) at typical; the ring's own devices now
+carry about three quarters of c. The planted faults on this netlist: row 3 not inverted gives
+`nonmonotonic_steps` 56 (bench `dco` by hand at tt_027C_1v80, ring and buffer extracted, on the
+patched copy); the proportional switches driven by pn give `prop_to_fine` −0.546 there (the
+model's lock row was not run).
 
 ## dco_ring: the ring
 

@@ -418,6 +418,24 @@ Each names the block or bench, what was seen, why, and what changed.
   at ss, +50.9 ps up at ff; 0.2 or 0.4 ns of poly on the segment's switch gate both ways: at most
   16.6 or 20.6 ps (ff up grows as ss down falls). Kept: 0.5 ns on the way on and a pull-up on the
   way off: -2.4 / -4 ps at tt, -13.4 / +5 ps at ss, +10.4 / -5 ps at ff on the array alone.
+  Bench `dco_time` on that array (commit 50d9bfd's circuit, ring and buffer extracted): up / down
+  -3.0 / -4.2 ps at tt, -13.2 / +5.9 ps at ss, +8.3 / -6.0 ps at ff (at most 20 ps: met).
+- **`make dco-crossed` on attempt B's array (ring and buffer extracted) gave a largest fine step of
+  0.208 % at ss_n40C_1v71** (0.2 % is the plan's rule at every corner). Cause: the diode's 1/gm,
+  now a quarter of the reference's resistance rather than a twentieth, falls when cold, so the
+  fine step grows there beside the cold ring's steeper f(I). Fix (commit 173dbaf): the ladder's
+  scale 0.313 instead of 0.328, every fine step 4.5 % smaller: 0.197 % at ss_n40C_1v71, at the
+  cost of overlap between bands (7.9 fine steps there instead of 10.5; 8.1-9.2 at the three
+  signed-off corners). On commit 3335e51: word walk 2.51 / 2.22 / 2.68 ps (c = 3.93 / 3.06 /
+  4.46 10^-16 s, array flicker 0.170 / 0.141 / 0.184 ps); `dco_time` kicks up / down -2.0 / -7.2,
+  -16.2 / +4.1 and +8.3 / -6.3 ps; the law's rows met at the three corners (doc/dco.md).
+- **Bench `dco` at ss_105C_1v71 first stopped on the ring deck: no ck0 edge at 80.4 µA.** The ring
+  at twice its widths (ring2, schematic) sat at `vring` 0.767 V without oscillating at that
+  current, and ran at 97.4 µA (297 MHz). Cause: the array was still centred for the schematic ring,
+  and band 0's code 0 over the deck's margin of 1.04 squared fell below the ring's least running
+  current. Fix: the law centred on the drawn ring, which needs about 1.2 times the current; bench
+  `dco` runs through at ss_105C_1v71 again, and `dco_time` starts the ring from rest at band 0,
+  code 0 there.
 
 ## DCO ring layout (layout/dco_ring.py, bench/dco_ring_phase.sp)
 
