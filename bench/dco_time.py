@@ -26,9 +26,10 @@ T_RELEASE = 0.5e-9       # dco_rst falls here, after an operating point with the
 SETTLE_START = 6e-9      # from the release to the first measured period, and at least
 SETTLE_PERIODS = 3       # this many periods: a start settles with a tail of about 0.9 ns at ss
                          # (0.1 % left at 4 ns) and over about 3 periods at the slowest code
-SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's 1.7 ns settles to 99 %
-SETTLE_HANDOFF = 24e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns, with a
-                         # slower tail at ss (0.14 fine steps left at 16 ns)
+SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's pole (1.0-1.3 ns)
+                         # settles to 99 %
+SETTLE_HANDOFF = 24e-9   # from a hand-off: the band's diode segment and 47 fine steps move pg
+                         # together; a segment turning off lets its source down with a slow tail
 CYCLES = 2               # periods measured in each window
 DCO_RING_POINTS = 14     # the law's ring currents: within 0.005 fine steps of bench dco's 20
 EDGE = 50e-12            # 0-100 % edge of the bench's register outputs, before the CMOS drivers
