@@ -57,8 +57,9 @@ ff_n40C_1v89 (band 0).
 **Noise.** The diode and the leg are the only devices in the chain. Each sits on its own
 degeneration poly RD, 30 kΩ·µm over its width (388 Ω under the leg), 0.09 V at typical in band 3
 and 0.15 V at ss_105C_1v71 in band 7. A device's drain noise and flicker reach `vring` divided by
-(1 + gm·RD), and RD's own noise is 4kT/(V_RD · I) relative to the current, so the leg's current
-density, not its size, sets the noise. At ss_105C_1v71 in band 7 the leg keeps its V_dsat:
+(1 + gm·RD), and RD's own noise is 4kT/(V_RD · I) relative to the current: the noise falls
+with the current and with the voltage on RD, which the leg's headroom bounds. At ss_105C_1v71
+in band 7 the leg keeps its V_dsat:
 
 | ss_105C_1v71, band 7, `vring` held | switch | RD | leg V_sd | leg V_dsat |
 |---|---|---|---|---|
