@@ -436,6 +436,16 @@ Each names the block or bench, what was seen, why, and what changed.
   current. Fix: the law centred on the drawn ring, which needs about 1.2 times the current; bench
   `dco` runs through at ss_105C_1v71 again, and `dco_time` starts the ring from rest at band 0,
   code 0 there.
+- **Not mended: on the ring's shared-drain drawing (955a55c, 6 % less current at 500 MHz) the law
+  needs the leg and RFIX scaled by 0.94 (72.8 um, 235.8 um: 500 MHz 3.21 % inside band 3 at tt and
+  3.06 % inside band 0 at ff, bench `dco` with that ring merged), and then bench `dco` stops at
+  ss_105C_1v71 on its ring deck.** That ring holds still at 94 uA (`vring` 0.792 V) and runs at
+  98 uA at ss_105C_1v71 (hand runs of the bench's ring deck on its extraction), while the deck
+  asks for 92.0 uA, the array's least current there (99.5 uA at band 0, code 0) over its margin
+  of 1.04 squared. The DCO's own least current is 3-7 % above the ring's, too little for mismatch.
+  Cause: the array's current at ss_105C_1v71 is 0.74 of typical while the ring needs 1.21 times
+  it, so band 0 at the slow corner lies far below lock; a larger RFIX cannot lift band 0 there
+  without taking band 7 off 500 MHz. The mend left is the ring's least running current.
 
 ## DCO ring layout (layout/dco_ring.py, bench/dco_ring_phase.sp)
 
