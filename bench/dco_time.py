@@ -26,9 +26,10 @@ T_RELEASE = 0.5e-9       # dco_rst falls here, after an operating point with the
 SETTLE_START = 6e-9      # from the release to the first measured period, and at least
 SETTLE_PERIODS = 3       # this many periods: a start settles with a tail of about 0.9 ns at ss
                          # (0.1 % left at 4 ns) and over about 3 periods at the slowest code
-SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's 1.7 ns settles to 99 %
-SETTLE_HANDOFF = 24e-9   # from a hand-off: 47 fine steps come through the mirror's 1.7 ns, with a
-                         # slower tail at ss (0.14 fine steps left at 16 ns)
+SETTLE_CODE = 8e-9       # from a row change or a vddo step: the mirror's pole (1.0-1.3 ns)
+                         # settles to 99 %
+SETTLE_HANDOFF = 24e-9   # from a hand-off: the band's diode segment and 47 fine steps move pg
+                         # together; a segment turning off lets its source down with a slow tail
 CYCLES = 2               # periods measured in each window
 DCO_RING_POINTS = 14     # the law's ring currents: within 0.005 fine steps of bench dco's 20
 EDGE = 50e-12            # 0-100 % edge of the bench's register outputs, before the CMOS drivers
@@ -80,7 +81,7 @@ def deck(header, cells, segments, t_stop, vdd, supply=None, save_gates=False, ba
     save = ["v(vddo)", "v(ck0)", "v(xdco.o0)", "v(xdco.o180)", "v(xdco.vring)"]
     if save_gates:
         save += ["v(xdco.xarr.xc%d%d.g)" % (i, j) for i in range(8) for j in range(8)]
-        save += ["v(xdco.xarr.en%d)" % k for k in range(1, 8)]
+        save += ["v(xdco.xarr.edn%d)" % k for k in range(1, 8)]
         save += ["v(xdco.xarr.pn%d)" % k for k in range(8)]
     L += [".save " + " ".join(save),
           "* a register output: a small inverter into a sky130hd-sized output stage",
@@ -162,16 +163,17 @@ def ring_phase(d, t_from, t_to):
 
 
 def glitches(d, t_sw, t_end, vdd):
-    """Cells, legs and proportional switches that are off before and after a code change but
-    whose gate crossed its switching level in between (fine cells and legs are PMOS switches:
-    on when their gate is low)."""
+    """Cells, diode segments and proportional switches that are off before and after a code
+    change but whose gate crossed its switching level in between (each is on when the gate
+    saved here is low: a cell's AOI output, a segment's switch gate, a proportional cell's
+    inverted code)."""
     t = d["time"]
     before = t < t_sw - 1e-12
     after = t > t_end
     during = (t >= t_sw) & (t <= t_end)
     out = []
     for name, v in d.items():
-        if not (".g)" in name or ".en" in name or ".pn" in name):
+        if not (".g)" in name or ".edn" in name or ".pn" in name):
             continue
         off_before = np.all(v[before][-5:] > vdd / 2)
         off_after = np.all(v[after][:5] > vdd / 2)
