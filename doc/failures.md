@@ -481,6 +481,15 @@ Each names the block or bench, what was seen, why, and what changed.
 - **A missing dummy moves the row by 5.1-5.9 ps, not by the 2.3-2.5 ps written before** (the ring
   at its first widths, schematic, the bench of commit 4cd5379 by hand without XD90; 5.4-6.4 ps on
   the ring at twice its widths). LVS still catches the fault first.
+- **A second drawing of the doubled ring, each slice's main device and keeper on one diffusion
+  with a shared drain, needed 6 % less current for 500 MHz (221.7 / 267.8 / 188.7 µA at tt / ss /
+  ff, extracted) but was not taken.** With the DCO's law re-centred on it (leg and RFIX 0.94 times),
+  bench `dco` stopped at ss_105C_1v71: its ring deck asked for 92.0 µA, the lowest current of band
+  0 code 0 with the deck's margin, and that ring stalls below 94 µA (vring 0.792 V) and runs from
+  98 µA. The array's own lowest current there, 99.5 µA, leaves no room for mismatch, and a larger
+  RFIX lifts band 0 only by losing 500 MHz in band 7. Kept: the first drawing of the doubled
+  ring (commit c0d2dd0), on which the array was designed and every DCO row was measured. The
+  shared drain comes back once the ring's least running current is lowered.
 
 ## Block runs and the lane from the model's state (bench/lib/blockruns.py, bench/lane.py)
 
