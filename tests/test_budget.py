@@ -58,6 +58,27 @@ def test_ring_word_known_answer():
         checks.raises(budget.BudgetError, budget.ring_word_ps, printed, c, 1e-9, "tt")
 
 
+def test_dco_walk_known_answer():
+    # 2.4 ps white and 1.8 ps flicker make 3.0 ps; either part alone, or their sum, fails
+    checks.close(budget.dco_walk_ps(2.4, 1.8, 3.0, "tt"), 3.0, 0, "white and flicker")
+    checks.close(budget.dco_walk_ps(2.4, 0.0, 2.4, "tt"), 2.4, 0, "no flicker")
+    for white, flicker, walk in ((2.4, 1.8, 2.4), (2.4, 1.8, 4.2), (2.4, 1.8, 1.8), (1.8, 2.4, 6.0),
+                                 (2.4, float("nan"), 3.0), (2.4, -1.8, 3.0), (2.4, 1.8, -3.0)):
+        checks.raises(budget.BudgetError, budget.dco_walk_ps, white, flicker, walk, "tt")
+
+
+def test_walk_in_the_budget():
+    # the budget's walk entry is the whole walk, not its white part
+    params = budget.blockruns.read_params(PARAMS)
+    blocks = {f"phase_err_{ph}_ps": 0.0 for ph in (0, 90, 180, 270)}
+    blocks.update({f"duty_err_{ph}_ps": 0.0 for ph in (0, 90, 180, 270)})
+    blocks.update(ring_jitter_ps_word=6.44981, array_flicker_ps_word=2.0,
+                  dco_walk_ps_word=float(np.hypot(6.44981, 2.0)))
+    m = {"p300": margins(10.0, 0.9), "m300": margins(10.0, 0.9)}
+    rows = budget.corner_budget("tt_027C_1v80", params, blocks, m, {"residual_mv": 2.0}, 100, 0.6)
+    checks.close(entry(rows, "ring_rms")[2], float(np.hypot(6.44981, 2.0)), 1e-12, "whole walk")
+
+
 def test_cursors_known_answer():
     main, isi = budget.cursors(pulse(), DT, UI)
     checks.close(main, 0.1, 1e-9, "main cursor")
@@ -110,6 +131,8 @@ def test_corner_budget_picks_the_worse_run():
     blocks = {f"phase_err_{ph}_ps": 0.0 for ph in (0, 90, 180, 270)}
     blocks.update({f"duty_err_{ph}_ps": 0.0 for ph in (0, 90, 180, 270)})
     blocks["ring_jitter_ps_word"] = 6.44981        # the first cut's c, 2.6e-15 s
+    blocks["array_flicker_ps_word"] = 0.0
+    blocks["dco_walk_ps_word"] = 6.44981
     offset = {"residual_mv": 2.0}
     for first, second in ((10.0, 20.0), (20.0, 10.0)):
         m = {"p300": margins(first, 0.9 if first < second else 0.7),
@@ -131,7 +154,7 @@ def test_corner_budget_picks_the_worse_run():
     # the walk's 7 sigma comes off both sides of the eye; a log from another run than the
     # parameter file fails
     quiet = dict(params, dco_rw_c_s=np.array([0.0]))
-    still = budget.corner_budget("tt_027C_1v80", quiet, dict(blocks, ring_jitter_ps_word=0.0), m, offset, 100, 0.6)
+    still = budget.corner_budget("tt_027C_1v80", quiet, dict(blocks, ring_jitter_ps_word=0.0, dco_walk_ps_word=0.0), m, offset, 100, 0.6)
     checks.close(entry(still, "t_left")[2] - entry(rows, "t_left")[2], 2 * 7 * 6.44981e-3, 1e-9,
                  "eye width spent on the ring's walk")
     checks.raises(budget.BudgetError, budget.corner_budget, "tt_027C_1v80", quiet, blocks, m, offset, 100, 0.6)

@@ -187,6 +187,19 @@ def ring_word_ps(printed_ps, c_s, ui_s, where):
     return printed_ps
 
 
+def dco_walk_ps(white_ps, flicker_ps, walk_ps, where):
+    """The DCO's whole walk over a word (ps rms) as bench model printed it, checked against its
+    parts: sqrt(white^2 + flicker^2), the white part from c and the array's flicker."""
+    parts = (white_ps, flicker_ps, walk_ps)
+    if not all(np.isfinite(x) and x >= 0 for x in parts):
+        raise BudgetError(f"{where}: walk {walk_ps} ps from {white_ps} ps white and {flicker_ps} ps flicker")
+    expected = float(np.hypot(white_ps, flicker_ps))
+    if abs(walk_ps - expected) > 1e-3 * max(expected, 1e-3):
+        raise BudgetError(f"{where}: bench model printed a whole walk of {walk_ps:g} ps a word, its parts"
+                          f" {white_ps:g} and {flicker_ps:g} ps give {expected:g} ps")
+    return walk_ps
+
+
 def quad_duty_ps(figures):
     """Largest |phase error| of the four clocks plus the largest |duty error|, both in full."""
     phase, _ = worst([figures[f"phase_err_{ph}_ps"] for ph in (0, 90, 180, 270)])
@@ -205,7 +218,8 @@ def spec_limit(name, key="min", limits=LIMITS):
 # the runs
 
 BLOCK_FIGURES = ["pulse_peak_mv", "aggressor_peak_mv", "slicer_noise_uv", "aperture_ps",
-                 "blockruns_cpu_s", "model_cpu_s", "trim_lsb_mv", "ring_jitter_ps_word"] + \
+                 "blockruns_cpu_s", "model_cpu_s", "trim_lsb_mv", "ring_jitter_ps_word",
+                 "array_flicker_ps_word", "dco_walk_ps_word"] + \
     [f"phase_err_{ph}_ps" for ph in (0, 90, 180, 270)] + [f"duty_err_{ph}_ps" for ph in (0, 90, 180, 270)]
 MARGIN_FIGURES = ["phase_mean_ps", "phase_rms_ps", "phase_pk_ps", "phase_rj_pk_ps", "dither_bb_rms_ps",
                   "dither_bb_pk_ps", "wander_ds_rms_ps", "wander_ds_pk_ps", "slow_rms_ps", "slow_pk_ps",
@@ -324,7 +338,8 @@ def corner_budget(corner, params, blocks, margins, offset, eye_mv, width_ui):
         value, k = worst([margins[label][name] for label in PPMS])
         pick[name] = (value, list(PPMS)[k])
     mean_ps, _ = worst([margins[label]["phase_mean_ps"] for label in PPMS])
-    ring = ring_word_ps(blocks["ring_jitter_ps_word"], float(params["dco_rw_c_s"][0]), ui, corner)
+    white = ring_word_ps(blocks["ring_jitter_ps_word"], float(params["dco_rw_c_s"][0]), ui, corner)
+    ring = dco_walk_ps(white, blocks["array_flicker_ps_word"], blocks["dco_walk_ps_word"], corner)
     width_ps = pulse_eye_width(params["victim"], dt, ui) * 1e12
     v_left = vertical_left(main_mv, isi_mv, xtalk_mv, offset["residual_mv"], noise_mv)
     t_left = timing_left(width_ps, qd, pick["dither_bb_pk_ps"][0], pick["wander_ds_pk_ps"][0],
@@ -354,8 +369,9 @@ def corner_budget(corner, params, blocks, margins, offset, eye_mv, width_ui):
          pick["wander_ds_pk_ps"][0], "ps", ALLOCATION["wander"]),
         ("slow", "slow rest of the loop's phase (not split)", pick["slow_pk_ps"][0], "ps", None),
         ("rj", f"random jitter, {SIGMAS} sigma of {RJ_PS:g} ps rms", SIGMAS * RJ_PS, "ps", ALLOCATION["rj"]),
-        ("ring_rms", "ring's random walk over a word, rms", ring, "ps", ALLOCATION["ring_rms"]),
-        ("ring", f"ring's random walk over a word, {SIGMAS} sigma", SIGMAS * ring, "ps", None),
+        ("ring_rms", "DCO's whole walk over a word (white and the array's flicker), rms", ring, "ps",
+         ALLOCATION["ring_rms"]),
+        ("ring", f"DCO's whole walk over a word, {SIGMAS} sigma", SIGMAS * ring, "ps", None),
         ("t_left", "eye width left", t_left, "UI", width_ui),
         ("scan_v", "model scan: half eye at 1e-7", v_scan, "mV",
          eye_mv / 2),
