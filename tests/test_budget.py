@@ -79,6 +79,20 @@ def test_walk_in_the_budget():
     checks.close(entry(rows, "ring_rms")[2], float(np.hypot(6.44981, 2.0)), 1e-12, "whole walk")
 
 
+def test_blocks_kind_reads_the_netlist():
+    with tempfile.TemporaryDirectory() as folder:
+        run = Path(folder)
+        cells = run / "spec" / "model" / "tt_027C_1v80" / "cells.spice"
+        offset = {"run": run}
+        checks.raises(budget.BudgetError, budget.blocks_kind, offset)
+        cells.parent.mkdir(parents=True)
+        cells.write_text("* The cells of bench model\n* slicer, extracted by Magic\n* dco_ring, extracted by Magic\n"
+                         "* clkbuf\n* dco_array\n")
+        assert budget.blocks_kind(offset) == "schematic, slicer and DCO ring extracted", budget.blocks_kind(offset)
+        cells.write_text("* The cells of bench model\n* slicer\n* dco_ring\n")
+        assert budget.blocks_kind(offset) == "schematic"
+
+
 def test_cursors_known_answer():
     main, isi = budget.cursors(pulse(), DT, UI)
     checks.close(main, 0.1, 1e-9, "main cursor")

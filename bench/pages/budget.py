@@ -440,9 +440,21 @@ def scan_centre(figures):
     return (figures["h_left_ps"] + figures["h_right_ps"]) / 2
 
 
+DRAWN_LABELS = {"slicer": "slicer", "dco_ring": "DCO ring", "clkbuf": "clock buffer"}
+
+
 def blocks_kind(offset):
-    """The block runs' source: the blocks' schematics, with the slicer the run's."""
-    return "schematic, slicer extracted" if offset["kind"] == "extracted slicer" else "schematic"
+    """The block runs' source: the blocks' schematics, with the blocks that the model run's own
+    netlist (cells.spice of bench model at typical) says were extracted."""
+    cells = Path(offset["run"]) / "spec" / "model" / TT / "cells.spice"
+    if not cells.exists():
+        raise BudgetError(f"{cells} is missing, so the block runs' netlist is unknown")
+    text = cells.read_text(errors="replace")
+    drawn = [label for cell, label in DRAWN_LABELS.items() if f"* {cell}, extracted" in text]
+    if not drawn:
+        return "schematic"
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return f"schematic, {names} extracted"
 
 
 def run_name(offset):

@@ -20,13 +20,20 @@ import numpy as np  # noqa: E402
 UI = 1e-9
 
 
+LABELS = {"slicer": "slicer", "dco_ring": "DCO ring", "clkbuf": "clock buffer"}
+
+
 def source(folder):
-    """'extracted slicer' where signoff's netlist of the run says the slicer was extracted."""
+    """The blocks that signoff's netlist of the run says were extracted, and the rest schematic."""
     cells = folder / "cells.spice"
     if not cells.exists():
         raise SystemExit(f"plot_eye: {cells} is missing, so the run's netlist is unknown")
-    extracted = "* slicer, extracted" in cells.read_text()
-    return "extracted slicer, other blocks schematic" if extracted else "schematic"
+    text = cells.read_text()
+    drawn = [label for cell, label in LABELS.items() if f"* {cell}, extracted" in text]
+    if not drawn:
+        return "schematic"
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return f"{names} extracted, other blocks schematic"
 
 
 def main():
