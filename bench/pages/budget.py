@@ -412,7 +412,7 @@ SOURCES = {
     "wander": ("model", "margin case, fine code's phase less its 64-word moving mean, peak; worse of +/-300 ppm"),
     "slow": ("model", "margin case, the paths' and the ring walk's moving means together, peak; worse of +/-300 ppm"),
     "rj": ("specification", "2 ps rms on every sampling instant"),
-    "ring_rms": ("schematic", "block runs' ring noise run (dco_rw_c_s = c), as bench `model` prints it: sqrt(c 16 ns)"),
+    "ring_rms": ("schematic", "block runs' ring noise run, as bench `model` prints it (dco_walk_ps_word): sqrt(c 16 ns + array_flicker_ps_word^2), c = dco_rw_c_s"),
     "ring": ("schematic", "the same at 7 sigma: the walk within a word, before the loop's next update"),
     "t_left": ("sum", "pulse eye width less twice each timing entry"),
     "scan_v": ("model", "margin case, estimated error rate against an extra slicer offset; worse of +/-300 ppm"),
