@@ -658,8 +658,28 @@ Each names the block or bench, what was seen, why, and what changed.
   law. Either FREQ_ACQ also counts the lock band's second neighbours at the codes their hand-offs
   load (two more counts of N = 256, 33 us), and the logic learns each band's step before it uses
   it, or the quiet DCO's array holds its band steps equal within a tenth of a fine step at every
-  corner (here they spread over 45.3 to 47.4 fine steps at ff). Not yet built; the drift case's
-  trace shows each hand-off's codes, the phase swing after it and the errors near it.
+  corner (here they spread over 45.3 to 47.4 fine steps at ff). The drift case's trace shows
+  each hand-off's codes, the phase swing after it and the errors near it.
+
+  On the quiet array (bench model, `signoff sim signoff/cirlock.toml model` on b7b3623; the drawn
+  blocks extracted, the rest schematic) the case makes 8 errors at ff with seed 1 and 0 with
+  seed 7, and 0 at tt and ss with both: the law's steps in fine codes (pairs 0-1 .. 6-7) are
+  53.57, 52.91, 52.90, 48.15, 47.81, 47.84, 48.36 at ff, so the load into band 2 falls 0.66 of a
+  fine step (about 1000 ppm) off, beyond the proportional path's 0.33 at C_PROP 5.
+
+  Attempt 1, not taken (branch commit ea0d994, outside the product): FREQ_ACQ also counts each
+  second neighbour's pair the way the first neighbours are counted (the band above at code 59
+  with the band two above at its hand-off's load, the band below at code 4 with the band two
+  below; N = 256 each). Bench model at the three corners then made 0 drift errors with seeds 1
+  and 7, every lock row 0, reset to trained 165.6 / 107.5 / 92.1 us, and bench logic passed. But
+  the count of the band above at code 59 runs the DCO at 579.1 MHz at ff (clk250 3.454 ns, 10-17 %
+  above lock) against the flow's clk250 of 3.5 ns, which the routed logic is timed for; bench
+  flow with clk250 at 3.4 ns misses setup by 0.077 ns at the slow corner (hold +0.110 ns,
+  electrical 0, DRC 0; `bench/flow.py --cores 4` on ea0d994 with the constraint at 3.4 ns). The
+  count of any band two above lock runs 10 to 15 % above lock whatever its code, so the next
+  attempt lies on the array's side (band steps equal within a group, or one step for all seven
+  pairs) or in a logic that counts the second neighbours with only the frequency detector
+  clocked. Pending: `drift-errors-ff`.
 - **With the array's measured flicker in the model, the loop slips at ff_n40C_1v89** (bench model
   by hand with `--params`, commit 0fe7f77, C_INT 11 and C_PROP 5, on the block runs of 771dc2f:
   30 and 56 errors at +300 and -300 ppm over 10^7 bits, 42 at 0 ppm, jitter tolerance at 1 MHz
