@@ -4,7 +4,9 @@ Cirlock design review
 The plan was read by reviewers who had no part in it, three times for the first version
 (findings R1-R10: ordinary operation; limits, errors and mode changes; budgets), once more for
 its second reading (cases S1-S3), again after the first transistor lane (findings D1-D13), and
-a third time once every part of the specification was built (findings E1-E16).
+a third time once every part of the specification was built (findings E1-E16), and a fourth
+time for the work beyond it: the quiet DCO, the logic at the word rate and the second lane
+(findings F1-F7).
 Each row gives the failing case, its severity, the fix now in the plan or the reason for none,
 and the test or run that covers it.
 
@@ -336,9 +338,9 @@ clarity.
        (2.98e-15, 4.40e-15, 2.36e-15 s at tt, ss, ff: 6.90, 8.39, 6.14 ps rms a word, schematic),
        and the model's DCO adds a seeded Gaussian of variance c·T to each period. In the
        clean-clone CI of e618794 the lock rows make no error at ±300 and ±1000 ppm at any corner
-       and ``jitter_tolerance`` is 0.48, 0.42, 0.48 UIpp; the walk misses the budget's 3 ps and
-       the worst-case timing sum leaves 0.521 UI at ss (``signoff/pending``:
-       ``ring-jitter-budget``).
+       and ``jitter_tolerance`` is 0.48, 0.42, 0.48 UIpp. That walk missed the budget's 3 ps;
+       the quiet array and the ring at twice its power (F3, F4) bring the whole walk to 2.64,
+       2.36, 2.77 ps a word, and the budget's worst-case timing sum leaves 0.787 to 0.790 UI.
    * - E7
      - The extracted trim range is ±42.7 mV at ss_105C_1v71 and +26.8/−24.6 mV at ss_n40C_1v71
        against a raw sigma of 10 mV; the model's calibration at ss flags slicers it cannot trim.
@@ -453,3 +455,87 @@ clarity.
      - Built: the eyes, the DCO law and the training trace redrawn from the clean-clone CI of
        e618794, with that run in each title; the trace reaches TRAINED at 101.5 µs with no
        restart, as the row does.
+   * - F1
+     - A lane with no signal passes PHASE_LOCK on random votes (27 sign changes in 64 words on
+       average, never fewer than 13, against the 16 asked) and then blocks every shared band
+       hand-off; the leading lane runs into its clamp and slips.
+     - high
+     - A lane counts as trained only once its PRBS7 checker has locked on the training pattern; a
+       refused hand-off is taken at code 62, and a lane that would leave [0, 63] goes back to its
+       own N = 256 count.
+     - The two-lane model with lane B silent, drifting across two band boundaries: lane A no
+       error, lane B's status bit set and never trained.
+     - Planned with the second lane (``signoff/pending``: ``second-lane``); this tree has one lane.
+   * - F2
+     - The shared band is sized on one DCO's spread; two DCOs differ by √2 × 0.49 % (4.3-4.7 fine
+       steps, one sigma) against hand-off windows of 3.9-6.2 steps, so 15-41 % of untrimmed pairs
+       hand off late and 1.9-9.4 % strand at the clamp.
+     - medium
+     - Lane B's DCO gets a static frequency trim (at least ±2.1 % plus the array's share, a step
+       of at most one fine step), set once in acquisition; the mismatch run draws pairs of whole
+       DCOs.
+     - The two-lane model's drift case at ss_105C_1v71 and on the rclow law with lane B's table
+       scaled by 1 ± 1.4 % and 1 ± 2.1 %, trim on and off.
+     - Planned with the second lane (``second-lane``).
+   * - F3
+     - The gate low-pass was sized on frequency-noise power: R = 3 kΩ and C = 10 pF cut the power
+       above 1 MHz 16-22 times but leave 0.30 of the word walk (4.0-4.7 ps a word against 3), and
+       the block run injected only the white fit of the array's density.
+     - medium
+     - Candidates judged by the walk over a word and the phase noise above 1 MHz; the quieter-device
+       route taken (one degenerated PMOS diode whose width is the band, one leg, no NMOS mirror,
+       no gate filter); the ring-noise run injects the array's own measured density.
+     - The ring-noise block run of bench ``model`` on each candidate (``doc/failures.md``, DCO),
+       with the walk over 8 periods printed beside c.
+     - Built: ``spice/dco_array.sp`` (``doc/dco.md``); the ring-noise run synthesises the array's
+       source from its ``.noise`` density above the run's span (``tests/test_ringnoise.py``). On the
+       quiet array c = 4.35 / 3.47 / 4.77e-16 s at tt / ss / ff, the array 27 / 27 / 23 % of it
+       (``signoff sim signoff/cirlock.toml model`` on b7b3623; slicer, ring and buffer extracted,
+       array schematic).
+   * - F4
+     - The array's flicker above 1 MHz (3.6-3.7 ps a word) was in neither c nor the model, so a DCO
+       that met c alone still walked 4.7 ps a word, and ``make jtol`` and ``make budget`` read
+       optimistic.
+     - high
+     - The budget is the whole walk, √(c·16 ns + flicker²) ≤ 3 ps at every corner; the model takes
+       the array's fitted 1/f term; the ring runs at twice its power.
+     - The block run prints ``array_flicker_ps_word`` and ``dco_walk_ps_word``; the model's
+       ``dco_flicker_rel`` record (``tests/test_model.py``); ``make jtol`` and ``make budget`` on the
+       new parameter files.
+     - Built: the whole walk 2.64 / 2.36 / 2.77 ps a word (flicker 0.13 / 0.10 / 0.14 ps); the
+       jitter tolerance at least 0.55 UIpp at every point of ``make jtol`` from 0.1 to 20 MHz and
+       0.73 UIpp at 1 MHz; the budget's eye width left 0.787 / 0.790 / 0.787 UI
+       (``doc/budget.md``).
+   * - F5
+     - A two-lane transistor deck costs nearer four times the lane's transient (about 4300 CPU s
+       at tt) than two, and would end CI 41-57 minutes in.
+     - medium
+     - The full two-lane deck is a make target whose results are recorded; CI runs the two-lane
+       model and a short supply-coupling block run.
+     - The CI run of the commit that adds the bench stays under 40 minutes; ``make pair`` timed
+       on a 20 ns cut first.
+     - Planned with the second lane (``second-lane``).
+   * - F6
+     - Lane B's registers at addresses 16-31 do not fit a 4-bit ``reg_addr``: a write to 16 lands
+       on lane A's CTRL.
+     - low
+     - ``reg_addr`` is 5 bits on the pair's top.
+     - The Icarus bench writes CTRL at 0 and 16 with different values and reads both back.
+     - Planned with the second lane (``second-lane``).
+   * - F7
+     - The edge slicers' sampling instant came from a step (the median of the slicer's sampling
+       function), while they sample a slow crossing: the lane's whole-word votes were one-sided at
+       tt and ss while the model's changed sign, and the lane held D0 6.4 / 7.4 / 2.0 ps earlier
+       than the model.
+     - medium
+     - The edge instant measured with the data's own crossing at the corner (the victim's and
+       aggressor's PRBS7 sum through the slicer), the data instant with the step; the model takes
+       both. The lane places its transmitter on its own ring edge from the handed-over state, and
+       the model's DCO table is anchored at the lock code by transients of the whole DCO.
+     - ``tests/test_aperture.py`` (a synthetic sampler whose median and mean lie 8 ps apart: the
+       step finds the median, a ramp the mean, in both orders); bench ``lane`` prints
+       ``d0_offset_ps`` and the words whose votes agree in sign.
+     - Built: block runs print ``edge_aperture_ps`` beside ``aperture_ps``; the lane's D0 offset
+       and the votes' agreement at the three corners are in the README. Most of the old offset
+       came from the hand-over (the lane's ring edge 4.9 ps early), not from the instant
+       (``doc/failures.md``, Lane).
