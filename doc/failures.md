@@ -279,6 +279,23 @@ Each names the block or bench, what was seen, why, and what changed.
   clock path ran 11.3 ps longer than the lane's and their edges 19 ps slower. Cause: the loads of
   two slicers a phase that clkbuf.sp was sized for. Fix: one capacitor of the lane's load
   (dcorun.CLOCK_LOAD_F), 1.4 ps from the lane's clock path.
+- **On the quiet DCO the transistor lane ran ahead of the model at tt: `d0_offset_ps` −14.72,
+  `phase_error_ps` 15.83, votes of the same sign in 6 of 9 words** (bench `lane`, a8b7d7d's
+  design, slicer, ring and clock buffer extracted). The lane's D0 phase fell from 206 to 179 ps
+  over 160 ns while the model's stayed at 192 to 217 ps. Cause: the whole DCO in transient runs
+  faster than the law that the model takes. The law composes the array's DC operating points
+  with the ring's f(I) under a bench current source. The lane's own ring periods, code by code,
+  run 120 to 210 ppm above the law, with or without the proportional cells. From rest, in the
+  lane without data (`blockruns.clock_run` with the real array), band 3 runs 119 ppm above the
+  law at code 43 (2001.145 ps against 2001.384 ps), 107 ppm at code 44, 138 ppm at code 43 with
+  five proportional cells and 115 ppm with eight. The block runs' clock run, the same deck with
+  the array replaced by the law's DC current, gives the law's period (2001.38 ps), so the ring's
+  f(I) holds and the difference is the array's current in transient. The proportional step is
+  not the cause: in transient it is 108.7 ppm a cell with the five cells that the logic sets and
+  104.4 ppm with eight, against 104.96 ppm from the law's DC points with eight.
+  Over the lane's own codes, these static transient frequencies take 20 of the 29 ps by which
+  the lane's edges ran ahead of the law over its 85 periods; 9 ps (about 55 ppm) are left.
+  Runs by hand on the tt run's header and cells (build/evidence), one ngspice each.
 
 ## DCO (spice/dco_array.sp)
 
