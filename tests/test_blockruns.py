@@ -559,13 +559,64 @@ def fake_runs(kicks, made):
             "period_s": 2e-9, "o0_to_ck0_s": 1e-10, "phase_s": {0: 0.0, 90: 1e-12, 180: 0.0, 270: 0.0},
             "duty_s": {0: 0.0, 90: 0.0, 180: 0.0, 270: 0.0}, "edge_10_90_s": 1e-10, "cpu_s": 20.0},
         "dco_kick": dco_kick,
+        # the transient 200 ppm above the law at the lock code, 1.1e-4 a cell
+        "dco_anchor": lambda folder, header, cells, law_: dict(
+            zip(("f_hz", "prop_rel", "scale"), blockruns.anchored_law(
+                law_["f_hz"], law_["band"], law_["n_int"],
+                law_["f_hz"][3][33] * 1.0002, law_["f_hz"][3][33] * 1.0002 * (1 + 5 * 1.1e-4),
+                5)),
+            f0_hz=law_["f_hz"][3][33] * 1.0002, law_prop_rel=law_["prop_rel"], cpu_s=11.0),
     }
+
+
+def test_anchored_law_known_answer():
+    f = law_table()
+    f0 = f[3][40] * (1 + 120e-6)
+    table, prop_rel, scale = blockruns.anchored_law(f, 3, 40, f0, f0 * (1 + 8 * 108e-6), 8)
+    checks.close(scale, 1 + 120e-6, 1e-12, "scale")
+    checks.close(prop_rel, 108e-6, 1e-12, "proportional step a cell")
+    checks.close(table[3][40], f0, 1e-3, "the lock code holds the transient")
+    assert np.allclose(table / f, 1 + 120e-6, rtol=1e-12), "every code scaled alike"
+    # a slower transient scales down; five cells read as five
+    table, prop_rel, scale = blockruns.anchored_law(f, 2, 10, f[2][10] * 0.9997,
+                                                    f[2][10] * 0.9997 * (1 + 5 * 90e-6), cells=5)
+    checks.close(scale, 0.9997, 1e-12, "scale below the law")
+    checks.close(prop_rel, 90e-6, 1e-12, "five cells")
+
+
+def test_anchored_law_swapped_or_missing_fails():
+    f = law_table()
+    f0 = f[3][40]
+    # the pair swapped: the cells would lower the frequency
+    checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, f0 * 1.001, f0, 5)
+    for bad in (float("nan"), 0.0, -1.0):
+        checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, bad, f0, 5)
+        checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, f0, bad, 5)
+    garbled = f.copy()
+    garbled[3][40] = float("nan")
+    checks.raises(blockruns.BlockRunError, blockruns.anchored_law, garbled, 3, 40, f0, f0 * 1.001, 5)
+    checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 9, 40, f0, f0 * 1.001, 5)
+    checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, f0, f0 * 1.001, 0)
+
+
+def test_reset_prop_cells_read_from_the_logic():
+    assert 1 <= blockruns.reset_prop_cells() <= 8
+    with tempfile.TemporaryDirectory() as folder:
+        pkg = Path(folder) / "rx_pkg.sv"
+        pkg.write_text("localparam logic [3:0]  C_PROP_RST = 4'd3;   // gains\n")
+        assert blockruns.reset_prop_cells(pkg) == 3
+        for text in ("localparam logic [3:0] C_INT_RST = 4'd11;\n",
+                     "localparam logic [3:0] C_PROP_RST = 4'd0;\n",
+                     "localparam logic [3:0] C_PROP_RST = 4'd12;\n"):
+            pkg.write_text(text)
+            checks.raises(blockruns.BlockRunError, blockruns.reset_prop_cells, pkg)
 
 
 def test_measure_writes_both_kicks_in_both_orders():
     import contextlib
     import io
-    names = ("dco_law", "front_run", "trim_table", "noise_run", "clock_run", "dco_kick")
+    names = ("dco_law", "front_run", "trim_table", "noise_run", "clock_run", "dco_kick",
+             "dco_anchor")
     real = {name: getattr(blockruns, name) for name in names}
     real_aperture = blockruns.slicerrun.aperture
     try:
@@ -594,7 +645,7 @@ def test_measure_writes_both_kicks_in_both_orders():
             checks.close(figures["dco_kick_down_ps"], down * 1e12, 1e-9, "dco_kick_down_ps")
             assert figures["blockruns_kick_cpu_s"] == 17.0, figures
             assert figures["blockruns_kick_down_cpu_s"] == 19.0, figures
-            checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15,
+            checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15 + 11,
                          1e-9, "every run's CPU summed")
             # the data instant from the step, the edge instant from the pulses' own mean
             # crossing through the slicer's offset (the fake trim table's 1 mV)
@@ -610,6 +661,12 @@ def test_measure_writes_both_kicks_in_both_orders():
                          "the printed crossing slope")
             checks.close(back["clock_path_s"][0], 1e-10 + 5e-11, 1e-21,
                          "the clock path holds the data instant")
+            # the model takes the law anchored in transient, not the law's DC composition
+            f = law_table()
+            assert np.allclose(np.reshape(back["dco_f_hz"], (8, 64)), f * 1.0002, rtol=1e-8)
+            checks.close(back["dco_prop_rel"][0], 1.1e-4, 1e-12, "dco_prop_rel from the anchor")
+            checks.close(figures["dco_anchor_less_law_ppm"], 200.0, 1e-6, "anchor less law")
+            checks.close(figures["dco_prop_rel_dc_ppm"], 100.0, 1e-9, "the DC step printed")
     finally:
         for name, run in real.items():
             setattr(blockruns, name, run)
@@ -633,7 +690,7 @@ def test_measure_ring_noise_only_when_asked():
     import functools
     import io
     names = ("dco_law", "front_run", "trim_table", "noise_run", "clock_run", "dco_kick",
-             "dco_ring_noise")
+             "dco_ring_noise", "dco_anchor")
     real = {name: getattr(blockruns, name) for name in names}
     real_aperture = blockruns.slicerrun.aperture
     try:
@@ -664,7 +721,7 @@ def test_measure_ring_noise_only_when_asked():
                      "dco_walk_ps_word printed")
         checks.close(figures["ring_fom_db"], -145.0, 1e-9, "ring_fom_db printed")
         assert figures["blockruns_ring_noise_cpu_s"] == 190.0, figures
-        checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15 + 190,
+        checks.close(figures["blockruns_cpu_s"], 100 + 30 + 60 + 10 + 20 + 17 + 19 + 15 + 15 + 190 + 11,
                      1e-9, "the ring's CPU summed")
     finally:
         for name, run in real.items():

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -779,6 +780,61 @@ def dco_law(folder, header, cells):
             "slopes_s": res["slopes_s"], "bands_run": res["bands_run"]}
 
 
+# the law's anchor in transient: the whole DCO inside the lane, array included, at the lock code
+# without and with the logic's proportional cells, from rest. Periods settle within 0.01 ps by
+# SETTLE at tt; eight periods hold the ring's 8-period ripple of 0.05 ps whole.
+ANCHOR_CYCLES = 8
+
+
+def reset_prop_cells(path=ROOT / "rtl" / "rx_pkg.sv"):
+    """The proportional cells the logic sets from reset (C_PROP_RST): the step that the anchor
+    measures, as a cell's share is not the same at every count (the cells bypass RPQ in
+    parallel: 4 % more a cell at 5 than at 8, tt)."""
+    m = re.search(r"C_PROP_RST\s*=\s*\d*'d(\d+)\s*;", Path(path).read_text())
+    if not m or not 0 < int(m.group(1)) <= 8:
+        raise BlockRunError(f"{path} holds no C_PROP_RST of 1 to 8 cells")
+    return int(m.group(1))
+
+
+def anchored_law(f_hz, band, n, f0, f_prop, cells):
+    """The law's table scaled so that its lock code holds the transient's f0, and the
+    proportional step per cell from the transient pair (f0 without, f_prop with `cells` cells):
+    (table, prop_rel, scale). The DC composition misses part of the array's current in
+    transient (doc/failures.md, Lane); the law's shape between codes stays."""
+    f_hz = np.array(f_hz, dtype=float)
+    law0 = (float(f_hz[band][n]) if f_hz.ndim == 2 and 0 <= band < f_hz.shape[0]
+            and 0 <= n < f_hz.shape[1] else float("nan"))
+    if not all(math.isfinite(x) and x > 0 for x in (law0, f0, f_prop)) or cells < 1:
+        raise BlockRunError(f"the law's anchor has no frequency (law {law0}, transient {f0} and"
+                            f" {f_prop} Hz)")
+    prop_rel = (f_prop / f0 - 1.0) / cells
+    if not prop_rel > 0:
+        raise BlockRunError(f"the proportional cells lowered the DCO's frequency in transient"
+                            f" ({f0} to {f_prop} Hz)")
+    scale = f0 / law0
+    return f_hz * scale, prop_rel, scale
+
+
+def dco_anchor(folder, header, cells, law):
+    """The DCO's frequency in transient at the law's lock code (band, n_int), without and with
+    the logic's reset count of proportional cells: the whole DCO in the lane from rest
+    (clock_run without the law's shortcut), two slots side by side."""
+    band, n = law["band"], law["n_int"]
+    cells_on = reset_prop_cells()
+
+    def one(prop):
+        return clock_run(folder, header, cells, band, n, prop=prop, cycles=ANCHOR_CYCLES,
+                         name=f"anchor_p{prop}", options=" klu")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(one, (0, cells_on)))
+    f0, f_prop = runs[0]["freq_hz"], runs[1]["freq_hz"]
+    table, prop_rel, scale = anchored_law(law["f_hz"], band, n, f0, f_prop, cells_on)
+    return {"f_hz": table, "prop_rel": prop_rel, "scale": scale, "f0_hz": f0,
+            "f_prop_hz": f_prop, "law_f0_hz": float(np.asarray(law["f_hz"])[band][n]),
+            "law_prop_rel": law["prop_rel"], "cpu_s": sum(r["cpu_s"] for r in runs)}
+
+
 def source_dco(current, norton=None):
     """spice/dco.sp with its array replaced by a current into vring and the array's 0.2 pF vring
     decap, as in the law's ring transients. current: amperes, or a source's value ("pwl(...)");
@@ -1111,7 +1167,9 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
     At most three ngspice at a time (SLOTS); the DCO law first, as the clock, aperture and
     hand-off runs wait for it. Each run's CPU is printed as it ends. ring_noise: the ring's
     random-walk constant and the array's flicker below the noisy runs' span as well (dco_rw_c_s
-    and dco_flicker_rel; bench model's, the lane bench has no use for them)."""
+    and dco_flicker_rel; bench model's, the lane bench has no use for them). The model's code
+    table and proportional step are the law's, anchored at the lock code by two transients of
+    the whole DCO (dco_anchor)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = Path(header).resolve(), Path(cells).resolve()
@@ -1137,6 +1195,14 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
 
     def ring_job():
         return timed("ring noise", dco_ring_noise, folder, header, cells, law_f.result())
+
+    def anchor_job():
+        anchor = timed("law's anchor in transient", dco_anchor, folder, header, cells,
+                       law_f.result())
+        say(f"blockruns: at the lock code the transient runs {(anchor['scale'] - 1) * 1e6:+.1f} ppm"
+            f" from the law; proportional step {anchor['prop_rel'] * 1e6:.2f} ppm a cell against"
+            f" {anchor['law_prop_rel'] * 1e6:.2f} ppm at DC")
+        return anchor
 
     def aperture_job():
         clock = clock_f.result()
@@ -1166,6 +1232,7 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         trim_f = pool.submit(timed, "trim table", trim_table, folder, header, cells)
         noise_f = pool.submit(timed, "noise", noise_run, folder, header, cells)
         clock_f = pool.submit(clock_job)
+        anchor_f = pool.submit(anchor_job)
         kick_f = pool.submit(kick_job, "up")
         kick_down_f = pool.submit(kick_job, "down")
         aperture_f = pool.submit(aperture_job)
@@ -1175,6 +1242,7 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         clock, kick, kick_down, aperture = (f.result() for f in (clock_f, kick_f, kick_down_f,
                                                                  aperture_f))
         edge_aperture = edge_aperture_f.result()
+        anchor = anchor_f.result()
         ring = ring_f.result() if ring_f else None
     period = clock["period_s"]
     record = {
@@ -1186,8 +1254,8 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
         "victim_mid_v": pulses["victim_mid_v"],
         "aggressor_t0_s": 0.0,
         "aggressor": pulses["aggressor"],
-        "dco_f_hz": law["f_hz"],
-        "dco_prop_rel": law["prop_rel"],
+        "dco_f_hz": anchor["f_hz"],
+        "dco_prop_rel": anchor["prop_rel"],
         "dco_kick_s": kick["kick_s"],
         "dco_kick_down_s": kick_down["kick_s"],
         "dco_kv_per_mv": law["kv_per_mv"],
@@ -1202,7 +1270,7 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
     }
     runs = {"law": law, "front": pulses, "trim": trims, "noise": noise, "clock": clock,
             "kick": kick, "kick_down": kick_down, "aperture": aperture,
-            "edge_aperture": edge_aperture}
+            "edge_aperture": edge_aperture, "anchor": anchor}
     if ring is not None:
         record["dco_rw_c_s"] = ring["c_s"]
         record["dco_flicker_rel"] = ringnoise.flicker_record(ring)
@@ -1217,7 +1285,8 @@ def measure_all(folder, header, cells, corner, ring_noise=False):
                  kick_down_from=kick_down["from"], kick_down_to=kick_down["to"],
                  crossing_slope=edge_aperture["slope_v_per_s"],
                  crossing_spread=edge_aperture["spread_v_per_s"],
-                 crossings=edge_aperture["crossings"])
+                 crossings=edge_aperture["crossings"], law_prop_rel=law["prop_rel"],
+                 anchor_scale=anchor["scale"], anchor_f0=anchor["f0_hz"])
     return record, notes
 
 
@@ -1243,6 +1312,9 @@ def report(record, notes):
         ("victim_mid_mv", record["victim_mid_v"] * 1e3),
         ("dco_lock_band", notes["lock_band"]), ("dco_lock_code", notes["lock_code"]),
         ("dco_prop_rel_ppm", record["dco_prop_rel"] * 1e6),
+        ("dco_prop_rel_dc_ppm", notes["law_prop_rel"] * 1e6),
+        ("dco_anchor_freq_mhz", notes["anchor_f0"] * 1e-6),
+        ("dco_anchor_less_law_ppm", (notes["anchor_scale"] - 1.0) * 1e6),
         ("dco_kv_ppm_per_mv", record["dco_kv_per_mv"] * 1e6),
         ("dco_kick_ps", record["dco_kick_s"] * 1e12),
         ("dco_kick_down_ps", record["dco_kick_down_s"] * 1e12),
