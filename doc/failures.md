@@ -290,7 +290,13 @@ Each names the block or bench, what was seen, why, and what changed.
   law at code 43 (2001.145 ps against 2001.384 ps), 107 ppm at code 44, 138 ppm at code 43 with
   five proportional cells and 115 ppm with eight. The block runs' clock run, the same deck with
   the array replaced by the law's DC current, gives the law's period (2001.38 ps), so the ring's
-  f(I) holds and the difference is the array's current in transient. The proportional step is
+  f(I) holds for the ring as the law runs it. What the law's ring transients lack is the array's
+  own output capacitance: an ac run of the array at that point (vring 0.9695 V) gives 240.4 fF
+  and 40 to 48 uS, of which the MIM decap that the ring transients carry is 206.0 fF. With the
+  law's DC current, its output conductance and the missing 34.4 fF on vring, the lane's DCO
+  runs at 2001.158 ps (the real array: 2001.145 ps); with the conductance alone, at 2001.372 ps.
+  The array's mean current under the ring's 12.7 mV of vring ripple is its DC current (241.537
+  against 241.538 uA, the array alone with vring replayed from the transient). The proportional step is
   not the cause: in transient it is 108.7 ppm a cell with the five cells that the logic sets and
   104.4 ppm with eight, against 104.96 ppm from the law's DC points with eight.
   Over the lane's own codes, these static transient frequencies take 20 of the 29 ps by which
