@@ -301,7 +301,18 @@ Each names the block or bench, what was seen, why, and what changed.
   104.4 ppm with eight, against 104.96 ppm from the law's DC points with eight.
   Over the lane's own codes, these static transient frequencies take 20 of the 29 ps by which
   the lane's edges ran ahead of the law over its 85 periods; 9 ps (about 55 ppm) are left.
-  Runs by hand on the tt run's header and cells (build/evidence), one ngspice each.
+  Runs by hand on the tt run's header and cells (build/evidence), one ngspice each: the static
+  codes through `blockruns.clock_run` (18 or 10 periods from SETTLE, klu), the conductance and
+  capacitance through `blockruns.source_dco` with its norton and one capacitor added.
+  Fix: the block runs anchor the law in transient (`blockruns.dco_anchor`). They run the whole
+  DCO in the lane at the law's lock code, without and with the logic's reset proportional cells
+  (C_PROP_RST, five), and scale the model's table by the first run's frequency over the law's.
+  The proportional step comes from the pair. At tt the anchor reads +118.1 ppm and 108.93 ppm a
+  cell, and bench `lane` gave −1.48 ps offset, 2.94 ps rms and 8 of 9 votes of the same sign
+  (c5dbed3, `signoff sim signoff/cirlock.toml lane --corner tt_027C_1v80`, 1483 CPU s). The
+  code changes are not the cause: a fine or proportional step acts about 1.6 ns late and gives
+  the time back on the step back (within 0.15 ps over the lane's sequence, without data). The
+  50 ppm left is the data's load on the clock (doc/lane.md).
 
 ## DCO (spice/dco_array.sp)
 

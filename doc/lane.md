@@ -78,6 +78,37 @@ extracted, the model on the corner's block runs):
 At tt the same bench on 7a6b270, before the edge run and the edge instant, gave 8.37 ps rms and
 4 of 9 votes of the same sign, with the lane's votes all negative (−10 to −4).
 
+### The quiet DCO at tt
+
+On the quiet DCO (quiet array, the ring at twice its widths, C_PROP 5), the lane ran ahead of
+the model until the model's DCO table was anchored in transient (`doc/model.md`, Parameter file;
+`doc/failures.md`, Lane). Bench `lane` at tt_027C_1v80, slicer, ring and clock buffer extracted,
+the array on its schematic:
+
+| figure | a8b7d7d (the law's DC table) | c5dbed3 (the table anchored in transient) |
+|---|---|---|
+| D0 offset, lane less model (`d0_offset_ps`) | −14.72 ps | −1.48 ps |
+| D0 phase, rms difference (`phase_error_ps`, limit 25 ps) | 15.83 ps | 2.94 ps |
+| whole-word votes of the same sign | 6 of 9 | 8 of 9 |
+| the anchor at band 3 code 43: transient less law (`dco_anchor_less_law_ppm`) | - | +118.1 ppm |
+| proportional step a cell (`dco_prop_rel_ppm`), transient with 5 cells; the law's DC step with 8 | 104.96 ppm (DC) | 108.93 ppm; 104.96 ppm |
+| ring edge K against K periods (`lane_edge_shift_ps`) | −0.07 ps | +4.14 ps |
+| errors; word errors | 0 of 128; 0 of 128 | 0 of 128; 0 of 128 |
+| block runs' CPU; the whole bench's | 131 s; - | 329 s (the anchor 180 s); 1483 s |
+
+Every lane row stayed met in the c5dbed3 run (eye 214.8 mV and 0.96 UI, margin error 0.23 %,
+no late edge decision). In that run the model hands over at another state (band 3, fine 43,
+five proportional cells) than in a8b7d7d's, so the two runs' bits differ. The D0 phases of
+c5dbed3's run stay within 5.3 ps of each other at every fourth clk250 edge (lane 184.5 to
+217.4 ps, model 189.7 to 217.7 ps). One whole-word vote differs in sign (−6 against +2, at
+62.9 ns).
+
+What is left is the data's load on the clock. The lane's ring periods at fixed codes scatter by
+0.39 ps rms about the static transient frequencies at the same codes, and are 0.10 ps short on
+average (about 50 ppm). Without data, the same DCO with the lane's code sequence scatters by
+0.02 ps and is 0.004 ps short. These figures come from a8b7d7d's lane raw file and a run by hand
+on its tt header and cells. The anchor runs without data, so the model keeps this 50 ppm.
+
 The tt run's edge instant was read from its raw file with the same measure before the bench
 printed it (8427a5f on).
 

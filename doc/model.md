@@ -104,6 +104,17 @@ unknown or garbled record stops the model. The records are `corner`, `ui_s`, `pu
 `dco_flicker_rel` (3), `clock_path_s`, `phase_err_s` (4), `slicer_noise_v`, `slicer_offset_v`
 (4), `trim_v` (63, code -31..+31), `cal_leak`, `aperture_s` and `edge_aperture_s`.
 
+`dco_f_hz` and `dco_prop_rel` are the DCO law's, anchored in transient. The law composes the
+array's DC operating points with the ring's f(I) under a bench current source. Those ring
+transients carry the array's MIM decap but not the array's own output capacitance, 34 fF at tt,
+so the whole DCO runs 107 to 138 ppm faster than the law near lock (`doc/failures.md`, Lane). The
+block runs therefore run the whole DCO inside the lane from rest at the law's lock code, once
+without and once with the proportional cells that the logic sets from reset (`C_PROP_RST`,
+read from `rtl/rx_pkg.sv`), about 27 ns each (`blockruns.dco_anchor`). They scale the whole table
+by the first run's frequency over the law's, and take the proportional step from the pair. They
+print `dco_anchor_freq_mhz`, `dco_anchor_less_law_ppm`, and `dco_prop_rel_ppm` beside the law's
+DC step `dco_prop_rel_dc_ppm`.
+
 `aperture_s` is the data slicers' sampling instant after their clock's crossing of vdd/2, and it is
 part of `clock_path_s`; `edge_aperture_s` is the edge slicers'. Both are required. A file without
 `edge_aperture_s` stops the model with a line that says what the record is, and so does one whose
@@ -176,7 +187,11 @@ later at tt than now.
 Every error count from the model is an estimate at 2 ps rms random jitter, the parameter file's
 ring walk and the corner's slicer noise, over the bits it prints. The model holds no transistor
 dynamics beyond its parameters: the DCO changes frequency at the next edge after a code change,
-the slicer decides at one instant, and the channel is linear.
+the slicer decides at one instant, and the channel is linear. The transistor DCO takes a fine or
+proportional step about 1.6 ns late, and gives the time back when the code steps back. At tt,
+in the lane without data, code 43 to 44 put its edges 2.5 ps late, and five proportional cells
+0.87 ps late. After the codes returned, the edges were within 0.15 ps of the static
+frequencies' (a run by hand, build/evidence's tt header and cells).
 
 ## Results
 
