@@ -781,7 +781,7 @@ def dco_law(folder, header, cells):
 
 
 # the law's anchor in transient: the whole DCO inside the lane, array included, at the lock code
-# without and with the logic's proportional cells, from rest. Periods settle within 0.01 ps by
+# without and with the logic's proportional cells, from rest. Periods settle within 0.02 ps by
 # SETTLE at tt; eight periods hold the ring's 8-period ripple of 0.05 ps whole.
 ANCHOR_CYCLES = 8
 
