@@ -312,7 +312,10 @@ Each names the block or bench, what was seen, why, and what changed.
   (c5dbed3, `signoff sim signoff/cirlock.toml lane --corner tt_027C_1v80`, 1483 CPU s). The
   code changes are not the cause: a fine or proportional step acts about 1.6 ns late and gives
   the time back on the step back (within 0.15 ps over the lane's sequence, without data). The
-  50 ppm left is the data's load on the clock (doc/lane.md).
+  50 ppm left is the data's load on the clock (doc/lane.md). At ss_105C_1v71 the anchor reads
+  +100.7 ppm, and the same bench then gave +3.34 ps offset, 3.81 ps rms and 9 of 9 votes of the
+  same sign, against −1.36 ps, 2.26 ps and 8 of 9 before: there the anchored model runs about
+  50 ppm ahead of the lane.
 
 ## DCO (spice/dco_array.sp)
 

@@ -78,7 +78,7 @@ extracted, the model on the corner's block runs):
 At tt the same bench on 7a6b270, before the edge run and the edge instant, gave 8.37 ps rms and
 4 of 9 votes of the same sign, with the lane's votes all negative (−10 to −4).
 
-### The quiet DCO at tt
+### The quiet DCO
 
 On the quiet DCO (quiet array, the ring at twice its widths, C_PROP 5), the lane ran ahead of
 the model until the model's DCO table was anchored in transient (`doc/model.md`, Parameter file;
@@ -103,11 +103,30 @@ c5dbed3's run stay within 5.3 ps of each other at every fourth clk250 edge (lane
 217.4 ps, model 189.7 to 217.7 ps). One whole-word vote differs in sign (−6 against +2, at
 62.9 ns).
 
-What is left is the data's load on the clock. The lane's ring periods at fixed codes scatter by
+The same bench at ss_105C_1v71 (`--corner ss_105C_1v71`, a8b7d7d's figures from its log):
+
+| figure | a8b7d7d (the law's DC table) | c5dbed3 (the table anchored in transient) |
+|---|---|---|
+| D0 offset, lane less model (`d0_offset_ps`) | −1.36 ps | +3.34 ps |
+| D0 phase, rms difference (`phase_error_ps`) | 2.26 ps | 3.81 ps |
+| whole-word votes of the same sign | 8 of 9 | 9 of 9 |
+| the anchor at band 7 code 38: transient less law | - | +100.7 ppm |
+| proportional step a cell, transient with 5 cells; the law's DC step with 8 | 90.00 ppm (DC) | 92.59 ppm; 90.00 ppm |
+| errors; word errors | 0 of 128; 0 of 128 | 0 of 128; 0 of 128 |
+| the whole bench's CPU | - | 1032 s |
+
+At ss the anchored model now runs ahead of the lane. The D0 phases part from 0.2 to 7.1 ps
+over 144 ns (about 50 ppm, lane later) while both run the same codes and cast the same votes.
+At tt the lane ran about 50 ppm ahead of the anchored model. Every lane row stayed met at both
+corners; ff_n40C_1v89 was not rerun on c5dbed3.
+
+What is left at tt is the data's load on the clock. The lane's ring periods at fixed codes scatter by
 0.39 ps rms about the static transient frequencies at the same codes, and are 0.10 ps short on
 average (about 50 ppm). Without data, the same DCO with the lane's code sequence scatters by
 0.02 ps and is 0.004 ps short. These figures come from a8b7d7d's lane raw file and a run by hand
-on its tt header and cells. The anchor runs without data, so the model keeps this 50 ppm.
+on its tt header and cells. The anchor runs without data, so the model keeps this 50 ppm. At ss
+the lane instead ran about 50 ppm slower than the anchored model; no run here separates the data's
+share there.
 
 The tt run's edge instant was read from its raw file with the same measure before the bench
 printed it (8427a5f on).
