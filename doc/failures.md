@@ -279,6 +279,43 @@ Each names the block or bench, what was seen, why, and what changed.
   clock path ran 11.3 ps longer than the lane's and their edges 19 ps slower. Cause: the loads of
   two slicers a phase that clkbuf.sp was sized for. Fix: one capacitor of the lane's load
   (dcorun.CLOCK_LOAD_F), 1.4 ps from the lane's clock path.
+- **On the quiet DCO the transistor lane ran ahead of the model at tt: `d0_offset_ps` −14.72,
+  `phase_error_ps` 15.83, votes of the same sign in 6 of 9 words** (bench `lane`, a8b7d7d's
+  design, slicer, ring and clock buffer extracted). The lane's D0 phase fell from 206 to 179 ps
+  over 160 ns while the model's stayed at 192 to 217 ps. Cause: the whole DCO in transient runs
+  faster than the law that the model takes. The law composes the array's DC operating points
+  with the ring's f(I) under a bench current source. The lane's own ring periods, code by code,
+  run 120 to 210 ppm above the law, with or without the proportional cells. From rest, in the
+  lane without data (`blockruns.clock_run` with the real array), band 3 runs 119 ppm above the
+  law at code 43 (2001.145 ps against 2001.384 ps), 107 ppm at code 44, 138 ppm at code 43 with
+  five proportional cells and 115 ppm with eight. The block runs' clock run, the same deck with
+  the array replaced by the law's DC current, gives the law's period (2001.38 ps), so the ring's
+  f(I) holds for the ring as the law runs it. What the law's ring transients lack is the array's
+  own output capacitance: an ac run of the array at that point (vring 0.9695 V) gives 240.4 fF
+  and 40 to 48 uS, of which the MIM decap that the ring transients carry is 206.0 fF. With the
+  law's DC current, its output conductance and the missing 34.4 fF on vring, the lane's DCO
+  runs at 2001.158 ps (the real array: 2001.145 ps); with the conductance alone, at 2001.372 ps.
+  The array's mean current under the ring's 12.7 mV of vring ripple is its DC current (241.537
+  against 241.538 uA, the array alone with vring replayed from the transient). The proportional step is
+  not the cause: in transient it is 108.7 ppm a cell with the five cells that the logic sets and
+  104.4 ppm with eight, against 104.96 ppm from the law's DC points with eight.
+  Over the lane's own codes, these static transient frequencies take 20 of the 29 ps by which
+  the lane's edges ran ahead of the law over its 85 periods; 9 ps (about 55 ppm) are left.
+  Runs by hand on the tt run's header and cells (build/evidence), one ngspice each: the static
+  codes through `blockruns.clock_run` (18 or 10 periods from SETTLE, klu), the conductance and
+  capacitance through `blockruns.source_dco` with its norton and one capacitor added.
+  Fix: the block runs anchor the law in transient (`blockruns.dco_anchor`). They run the whole
+  DCO in the lane at the law's lock code, without and with the logic's reset proportional cells
+  (C_PROP_RST, five), and scale the model's table by the first run's frequency over the law's.
+  The proportional step comes from the pair. At tt the anchor reads +118.1 ppm and 108.93 ppm a
+  cell, and bench `lane` gave −1.48 ps offset, 2.94 ps rms and 8 of 9 votes of the same sign
+  (c5dbed3, `signoff sim signoff/cirlock.toml lane --corner tt_027C_1v80`, 1483 CPU s). The
+  code changes are not the cause: a fine or proportional step acts about 1.6 ns late and gives
+  the time back on the step back (within 0.15 ps over the lane's sequence, without data). The
+  50 ppm left is the data's load on the clock (doc/lane.md). At ss_105C_1v71 the anchor reads
+  +100.7 ppm, and the same bench then gave +3.34 ps offset, 3.81 ps rms and 9 of 9 votes of the
+  same sign, against −1.36 ps, 2.26 ps and 8 of 9 before: there the anchored model runs about
+  50 ppm ahead of the lane.
 
 ## DCO (spice/dco_array.sp)
 
