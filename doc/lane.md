@@ -117,8 +117,13 @@ The same bench at ss_105C_1v71 (`--corner ss_105C_1v71`, a8b7d7d's figures from 
 
 At ss the anchored model now runs ahead of the lane. The D0 phases part from 0.2 to 7.1 ps
 over 144 ns (about 50 ppm, lane later) while both run the same codes and cast the same votes.
-At tt the lane ran about 50 ppm ahead of the anchored model. Every lane row stayed met at both
-corners; ff_n40C_1v89 was not rerun on c5dbed3.
+At tt the lane ran about 50 ppm ahead of the anchored model.
+
+At ff_n40C_1v89 on c5dbed3 (no run of the quiet DCO's table before it): the anchor at band 0
+code 19 reads +103.2 ppm and 107.27 ppm a cell (103.57 at DC), and the bench gave −4.64 ps
+offset, 5.19 ps rms and 8 of 9 votes of the same sign, 0 errors, 1964 CPU s (the lane and the
+edge run in gmin stepping, 1125 CPU s for the lane). Every lane row stayed met at all three
+corners.
 
 What is left at tt is the data's load on the clock. The lane's ring periods at fixed codes scatter by
 0.39 ps rms about the static transient frequencies at the same codes, and are 0.10 ps short on
