@@ -584,11 +584,12 @@ def test_anchored_law_known_answer():
     checks.close(prop_rel, 90e-6, 1e-12, "five cells")
 
 
-def test_anchored_law_swapped_or_missing_fails():
+def test_anchored_law_reversed_or_missing():
     f = law_table()
     f0 = f[3][40]
-    # the pair swapped: the cells would lower the frequency
-    checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, f0 * 1.001, f0, 5)
+    # cells that lower the frequency give a step below zero, carried as measured
+    _, prop_rel, _ = blockruns.anchored_law(f, 3, 40, f0 * 1.001, f0, 5)
+    checks.close(prop_rel, (1 / 1.001 - 1) / 5, 1e-15, "a reversed step keeps its sign")
     for bad in (float("nan"), 0.0, -1.0):
         checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, bad, f0, 5)
         checks.raises(blockruns.BlockRunError, blockruns.anchored_law, f, 3, 40, f0, bad, 5)

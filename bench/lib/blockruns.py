@@ -798,8 +798,8 @@ def reset_prop_cells(path=ROOT / "rtl" / "rx_pkg.sv"):
 
 def anchored_law(f_hz, band, n, f0, f_prop, cells):
     """The law's table scaled so that its lock code holds the transient's f0, and the
-    proportional step per cell from the transient pair (f0 without, f_prop with `cells` cells):
-    (table, prop_rel, scale). The DC composition misses part of the array's current in
+    proportional step per cell from the transient pair (f0 without, f_prop with `cells` cells),
+    negative where the cells lower the frequency: (table, prop_rel, scale). The DC composition misses part of the array's current in
     transient (doc/failures.md, Lane); the law's shape between codes stays."""
     f_hz = np.array(f_hz, dtype=float)
     law0 = (float(f_hz[band][n]) if f_hz.ndim == 2 and 0 <= band < f_hz.shape[0]
@@ -807,10 +807,9 @@ def anchored_law(f_hz, band, n, f0, f_prop, cells):
     if not all(math.isfinite(x) and x > 0 for x in (law0, f0, f_prop)) or cells < 1:
         raise BlockRunError(f"the law's anchor has no frequency (law {law0}, transient {f0} and"
                             f" {f_prop} Hz)")
+    # A step below zero is carried as measured: cells that lower the frequency are the
+    # circuit's fault, and the model's lock rows are what show it.
     prop_rel = (f_prop / f0 - 1.0) / cells
-    if not prop_rel > 0:
-        raise BlockRunError(f"the proportional cells lowered the DCO's frequency in transient"
-                            f" ({f0} to {f_prop} Hz)")
     scale = f0 / law0
     return f_hz * scale, prop_rel, scale
 
