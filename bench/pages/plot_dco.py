@@ -19,6 +19,8 @@ def main():
     parser.add_argument("law", help="law.json written by bench/dco.py")
     parser.add_argument("-o", "--out", required=True)
     parser.add_argument("--run", default="bench dco", help="the run that wrote the law, for the title")
+    parser.add_argument("--source", default="schematic",
+                        help="what the run simulated, for the title (schematic, or the blocks it extracted)")
     args = parser.parse_args()
     law = json.load(open(args.law))
     f = np.array(law["f_hz"], float)
@@ -31,7 +33,7 @@ def main():
         bottom.plot(n[1:] + 0.5, (f[b, 1:] / f[b, :-1] - 1) * 100, label="band %d" % b)
     top.axhline(500, color="k", lw=0.8, ls="--")
     fg = law.get("figures", {})
-    top.set_title("Cirlock DCO law at %s (schematic)\n%s" % (law.get("corner", "?"), args.run), fontsize=10)
+    top.set_title("Cirlock DCO law at %s (%s)\n%s" % (law.get("corner", "?"), args.source, args.run), fontsize=10)
     top.set_ylabel("frequency (MHz)")
     if "band_500" in fg and fg.get("code_500") == fg.get("code_500"):
         top.plot([fg["code_500"]], [500], "ko")

@@ -702,7 +702,10 @@ Each names the block or bench, what was seen, why, and what changed.
   blocks extracted, the rest schematic) the case makes 8 errors at ff with seed 1 and 0 with
   seed 7, and 0 at tt and ss with both: the law's steps in fine codes (pairs 0-1 .. 6-7) are
   53.57, 52.91, 52.90, 48.15, 47.81, 47.84, 48.36 at ff, so the load into band 2 falls 0.66 of a
-  fine step (about 1000 ppm) off, beyond the proportional path's 0.33 at C_PROP 5.
+  fine step (about 1000 ppm) off, beyond the proportional path's 0.33 at C_PROP 5. With the
+  model's table anchored in transient (the clean-clone CI of 9622fd3, and by hand on its
+  parameter files) the case makes 0 errors at ff with seeds 1, 3 and 7 and 24 with seed 2: the
+  load is as far off, and whether the loop slips depends on the draw.
 
   Attempt 1, not taken (branch commit ea0d994, outside the product): FREQ_ACQ also counts each
   second neighbour's pair the way the first neighbours are counted (the band above at code 59
