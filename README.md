@@ -39,7 +39,7 @@ Python venv under `build/`, the hand-run headers, the model and the drawn blocks
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, its progress as it runs, its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 37 to 43 minutes on 8 cores alone (37 min 58 s in the clean-clone CI of d141368) |
+| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 32 to 40 minutes on 8 cores alone (32 min 17 s in the clean-clone CI of 9622fd3) |
 
 ## What the specification asks
 
@@ -81,13 +81,14 @@ wire loads. The source column says which:
 signoff's table calls the last "on the schematic", because the other blocks have no layout.
 
 Unless the row names another run, the figures come from the sign-off run of `.ci/run` on a clean
-clone of commit d141368 (2026-12-21, 37 min 58 s; a hand run of bench `lane` shared the machine
-for its first 7 minutes: see the CPU table below). The clean-clone CI of da0baf3, whose design
-files are the same, printed the same figures to the last digit (38 min 40 s alone on the machine;
-rows 1908 s, faults 336 s). The run of d141368 printed:
+clone of commit 9622fd3 (2026-12-22, 32 min 17 s): the quiet DCO array, the ring at twice its
+current, the model's DCO table anchored in transient and the edge slicers' own instant. That run
+printed:
 
-- for `signoff/cirlock.toml`: SIGNOFF PASS, 29 of 29 rows met at every corner, all 3 faults
-  caught;
+- for `signoff/cirlock.toml`: 32 of 32 rows met at every corner, and 2 of its 3 faults caught,
+  so SIGNOFF FAIL: the proportional-switch fault stopped bench model's block runs instead of
+  failing its lock row (`doc/failures.md`, Block runs). Commit b06a252 mends the measurement;
+  the clean-clone CI of f60cf28, the same design with that mend, is reported under Sign-off;
 - for `signoff/slicer.toml`, `signoff/dco_ring.toml` and `signoff/clkbuf.toml`: SIGNOFF PASS
   each (DRC, LVS, extraction, the block's row at the three corners and its layout fault).
 
@@ -103,107 +104,114 @@ off), and the bench compares the two D0 sampling phases bit by bit.
 |---|---|---|---|---|---|---|
 | word errors at the word port (word[15:0] on word_clk) | 0 of 128 | 0 of 128 | 0 of 128 | drawn blocks extracted | bench `lane` | `lane_word_errors` (max 0), `lane_word_bits` (min 127) |
 | errors at the deserialiser (d0-d3) | 0 of 128 | 0 of 128 | 0 of 128 | drawn blocks extracted | bench `lane` | `lane_errors` (max 0), `lane_bits` (min 127) |
-| word_clk period in the lane | 16.003 ns | 16.001 ns | 15.998 ns | drawn blocks extracted | bench `lane` | |
-| eye height at the sampler input | 215.0 mV | 251.2 mV | 185.6 mV | drawn blocks extracted | bench `lane` | `eye_height` (min 100) |
-| eye width at 0 V; eye centre against the data instant | 0.98 UI; +0.010 UI | 0.97 UI; +0.005 UI | 0.98 UI; 0.000 UI | drawn blocks extracted | bench `lane` | `eye_width` (min 0.6) |
-| smallest \|v\| at the lane's data instants; model against lane | 107.6 mV, 0.23 % | 126.0 mV, 0.49 % | 92.9 mV, 0.32 % | drawn blocks extracted and model | bench `lane` | `model_margin` (max 20 %) |
-| D0 sampling phase, lane against model (rms over the checked bits) | 8.37 ps | 6.51 ps | 4.33 ps | drawn blocks extracted and model | bench `lane` | `model_phase` (max 25 ps) |
-| energy per bit, the lane's 1.8 V supplies (logic apart; with the clock phases' dummy loads) | 2.123 pJ | 1.934 pJ | 2.336 pJ | drawn blocks extracted | bench `lane` | `energy_per_bit` (max 20, at tt) |
-| sign runs (lanes started 100 ps early and late, 45 ns each): mean whole-word vote | +7.0 early, −9.0 late; 0 wrong | | | drawn blocks extracted | bench `lane` at tt | held by `.ci/run` (wrong sign or weaker than 2) |
-| edge decisions settling after deser4's retiming flop closes (of 168); least slack | 0; 383.4 ps | 0; 281.6 ps | 0; 519.2 ps | drawn blocks extracted | bench `lane` | printed (`late_edge_decisions`; design review E8) |
+| word_clk period in the lane | 15.999 ns | 16.002 ns | 15.999 ns | drawn blocks extracted | bench `lane` | |
+| eye height at the sampler input | 214.8 mV | 251.2 mV | 185.0 mV | drawn blocks extracted | bench `lane` | `eye_height` (min 100) |
+| eye width at 0 V; eye centre against the data instant | 0.96 UI; 0.000 UI | 0.96 UI; 0.000 UI | 0.97 UI; +0.005 UI | drawn blocks extracted | bench `lane` | `eye_width` (min 0.6) |
+| smallest \|v\| at the lane's data instants; model against lane | 107.3 mV, 0.23 % | 125.4 mV, 0.49 % | 92.3 mV, 0.23 % | drawn blocks extracted and model | bench `lane` | `model_margin` (max 20 %) |
+| D0 sampling phase, lane against model (rms over the checked bits); mean offset, lane less model; whole words whose votes agree in sign | 2.94 ps; −1.48 ps; 8 of 9 | 3.81 ps; +3.34 ps; 9 of 9 | 5.19 ps; −4.64 ps; 8 of 9 | drawn blocks extracted and model | bench `lane` | `model_phase` (max 25 ps); the offset against the plan's aim of 3 ps (`signoff/pending`: `lane-d0-offset`) |
+| energy per bit, the lane's 1.8 V supplies (logic apart; with the clock phases' dummy loads) | 2.359 pJ | 2.175 pJ | 2.603 pJ | drawn blocks extracted | bench `lane` | `energy_per_bit` (max 20, at tt) |
+| sign runs (lanes started 100 ps early and late, 45 ns each): mean whole-word vote | +5.0 early, −7.0 late; 0 wrong | | | drawn blocks extracted | bench `lane` at tt | held by `.ci/run` (wrong sign or weaker than 2) |
+| edge decisions settling after deser4's retiming flop closes (of 168); least slack | 0; 428.5 ps | 0; 110.1 ps | 0; 596.1 ps | drawn blocks extracted | bench `lane` | `lane_late_edges` (max 0; design review E8) |
 | slicer ck to q, ±1 mV, slower sign | 587.9 ps | 780.7 ps | 445.0 ps | extracted slicer | bench `decision` of `signoff/slicer.toml` | `slicer_decision` (max 800) |
 | slicer trim: range at ±31, LSB (bit 4 switches a current as well as varactors) | ±53.0 mV, 2.05 mV | ±45.8 mV, 1.84 mV | ±62.1 mV, 2.37 mV | extracted slicer | block runs of bench `model` | (plan ±50 mV: `signoff/pending`) |
-| slicer noise (one decision, rms); aperture | 0.38 mV; 93 ps | 0.46 mV; 135 ps | 0.33 mV; 63 ps | extracted slicer | block runs of bench `model` | |
+| slicer noise (one decision, rms); aperture for a step (data slicers); instant for the data's own crossing (edge slicers) | 0.38 mV; 92.75 ps; 92.25 ps | 0.46 mV; 134.75 ps; 130.75 ps | 0.33 mV; 62.75 ps; 63.25 ps | extracted slicer | block runs of bench `model` | |
 | residual offset after the trim search, 30 samples (raw offset) | 1.97 mV (−24.5 to +15.0 mV) | | | extracted slicer | bench `offset` | `offset_trimmed` (max 12), `offset_untrimmed` (stretch) |
 | residual offset after the trim search, 200 samples (raw sigma); 30 samples at the slow corners by hand | 1.78 mV (9.98 mV), before bit 4's current trim | 1.84 mV (8.75 mV), before the wider xp/xn precharge | | extracted slicer | `make offset` on commit 0a80768; bench `offset` by hand at ss on 6777b56 (`doc/offset.md`) | |
 | errors over 10^7 bits at +300 / −300 ppm after training (estimate: 2 ps rms jitter and the ring's random walk) | 0 / 0 | 0 / 0 | 0 / 0 | model | bench `model` | `lock_plus_300ppm`, `lock_minus_300ppm` (max 0), `lock_bits` |
-| errors over 10^7 bits at +1000 / −1000 ppm after training (estimate, as above); time to trained | 0 / 0; 104.3 / 110.5 µs | 0 / 0; 82.5 / 85.6 µs | 0 / 0; 65.1 / 70.2 µs | model | bench `model` | printed (`errors_p1000ppm`, `errors_m1000ppm`) |
-| reset to trained (calibration, acquisition, lock) | 100.2 µs | 76.4 µs | 63.0 µs | model | bench `model` | `reset_to_trained` (max 200) |
+| errors over 10^7 bits at +1000 / −1000 ppm after training (estimate, as above); time to trained | 0 / 0; 99.2 / 110.5 µs | 0 / 0; 75.3 / 86.5 µs | 0 / 0; 61.0 / 65.1 µs | model | bench `model` | `lock_plus_1000ppm`, `lock_minus_1000ppm` (max 0) |
+| reset to trained (calibration, acquisition, lock) | 100.2 µs | 77.3 µs | 56.9 µs | model | bench `model` | `reset_to_trained` (max 200) |
 | worst slicer offset left by calibration, far end sending; slicers flagged untrimmable | 1.76 mV; none | 1.38 mV; none | 1.59 mV; none | model | bench `model` | `cal_in_traffic` (max 12); the flag `cal_fail_bits` (design review E7) |
-| errors over 10^7 bits drifting across two band boundaries (estimate) | 0 | 0 | 19 | model | bench `model` | `drift_errors` (stretch) |
-| sinusoidal jitter tolerated at 1 MHz, with the ring's walk (the curve: `doc/jtol.png`) | 0.48 UIpp | 0.45 UIpp | 0.48 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
+| errors over 10^7 bits drifting across two band boundaries (estimate), seed 1; seeds 2, 3 and 7 by hand on the run's parameter files | 0; 0, 0, 0 | 0; 0, 0, 0 | 0; 24, 0, 0 | model | bench `model` | `drift_errors` (stretch; `signoff/pending`: `drift-errors-ff`) |
+| sinusoidal jitter tolerated at 1 MHz, with the DCO's walk and the array's flicker (the curve: `doc/jtol.png`) | 0.77 UIpp | 0.67 UIpp | 0.70 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
 | sinusoidal jitter tolerated at 0.1 / 0.3 / 3 / 10 / 20 MHz | 1.95 / 0.33 / 0.52 / 0.52 / 0.52 UIpp | 1.42 / 0.27 / 0.42 / 0.45 / 0.45 UIpp | 1.80 / 0.30 / 0.52 / 0.48 / 0.52 UIpp | model | `make jtol` on the parameter files of the clean-clone CI of e618794 (before bit 4's current trim, the clock loads and the drawn ring and buffer) | |
-| DCO: margin of 500 MHz inside its band (band 3 / 7 / 0) | 2.25 % | 3.37 % | 2.33 % | ring and buffer extracted, array schematic | bench `dco` | `dco_band` (min 0.5 %) |
-| DCO: largest fine step, max/median, falling steps | 0.165 %, 1.03, 0 | 0.158 %, 1.04, 0 | 0.173 %, 1.03, 0 | ring and buffer extracted, array schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
-| DCO: eight proportional cells | 0.62 fine step | 0.58 | 0.47 | ring and buffer extracted, array schematic | bench `dco` | `dco_prop` (0.1 to 1) |
-| DCO: law against full transients; failed starts | 0.045 steps; 0 | 0.236; 0 | 0.040; 0 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
-| DCO: supply sensitivity | 569 ppm/mV | 572 | 576 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_supply` (stretch) |
-| DCO: band hand-off kick, up / down (the worse printed) | +1.53 / −2.86 ps | +83.70 / −5.06 ps | −12.90 / −23.36 ps | ring and buffer extracted, array schematic | bench `dco_time` | |
-| DCO: random walk over a 16 ns word (c); period jitter; the array's share | 6.83 ps (2.92e-15 s); 2.17 ps; 87 % | 8.03 ps (4.03e-15 s); 2.52 ps; 93 % | 5.94 ps (2.20e-15 s); 1.92 ps; 79 % | ring and buffer extracted, array schematic | block runs of bench `model` (`bench/lib/ringnoise.py`) | (plan ≤ 3 ps a word: `signoff/pending`, `ring-jitter-budget`) |
-| DCO: figure of merit, ring and buffers; the ring's devices alone | −145.4; −159.9 dB | −144.1; −160.1 dB | −146.4; −159.7 dB | ring and buffer extracted, array schematic | block runs of bench `model` | |
+| DCO: margin of 500 MHz inside its band (band 3 / 7 / 0) | 3.09 % | 3.62 % | 2.79 % | ring and buffer extracted, array schematic | bench `dco` | `dco_band` (min 0.5 %) |
+| DCO: largest fine step, max/median, falling steps | 0.158 %, 1.03, 0 | 0.151 %, 1.03, 0 | 0.166 %, 1.04, 0 | ring and buffer extracted, array schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
+| DCO: eight proportional cells | 0.55 fine step | 0.51 | 0.53 | ring and buffer extracted, array schematic | bench `dco` | `dco_prop` (0.1 to 1) |
+| DCO: law against full transients; failed starts | 0.058 steps; 0 | 0.136; 0 | 0.055; 0 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_law_agreement` (max 0.25), `dco_start` (max 0) |
+| DCO: supply sensitivity | 552 ppm/mV | 567 | 543 | ring and buffer extracted, array schematic | bench `dco_time` | `dco_supply` (stretch) |
+| DCO: band hand-off kick, up / down | −1.98 / −7.22 ps | −16.16 / +4.06 ps | +8.30 / −6.35 ps | ring and buffer extracted, array schematic | bench `dco_time` | (the plan's 20 ps: met) |
+| DCO: whole walk over a 16 ns word, √(c·16 ns + flicker²); its white part (c); the array's flicker above 1 MHz; period jitter; the array's share of c | 2.64 ps; 2.64 ps (4.35e-16 s); 0.13 ps; 0.89 ps; 28 % | 2.36 ps; 2.36 ps (3.47e-16 s); 0.10 ps; 0.79 ps; 27 % | 2.77 ps; 2.76 ps (4.77e-16 s); 0.14 ps; 0.96 ps; 23 % | ring and buffer extracted, array schematic | block runs of bench `model` (`bench/lib/ringnoise.py`) | (the plan's 3 ps a word: met) |
+| DCO: figure of merit, ring and buffers; the ring's devices alone | −153.0; −159.4 dB | −154.0; −159.6 dB | −152.4; −159.1 dB | ring and buffer extracted, array schematic | block runs of bench `model` | |
 | channel loss at 500 MHz; pulse against IFFT; crosstalk | 5.24 dB; 0.084 %; 3.38 mV | | | bench model | bench `channel` | `channel_loss` (5 to 5.5), `channel_pulse` (max 5), `crosstalk` (stretch) |
 | logic bench: failed cases; unknown output bits after reset | 0 of 1417; 0 | | | RTL and model | bench `logic` | `logic_failures` (stretch), `logic_reset_unknown` (max 0) |
-| link budget: half eye left; eye width left, worst case; eye width at 1e-7, model scan (`doc/budget.md`) | 104.7 mV; 0.612 UI; 0.785 UI | 122.8 mV; 0.521 UI; 0.693 UI | 90.0 mV; 0.632 UI; 0.774 UI | model and extracted slicer | `make budget` on the clean-clone CI of e618794 (before bit 4's current trim, the clock loads and the drawn ring and buffer) | against 50 mV and 0.6 UI; loss and ISI at ff, the ring's walk, the width at ss (`signoff/pending`) |
-| logic flow: setup / hold slack at the slow and fast Liberty | +0.157 / +0.280 ns (slow), +1.660 / +0.127 ns (fast) | | | routed logic | bench `flow` | `flow_setup_slack`, `flow_hold_slack` (min 0) |
+| link budget: half eye left; eye width left, worst case (`doc/budget.md`) | 104.3 mV; 0.762 UI | 122.4 mV; 0.793 UI | 89.7 mV; 0.781 UI | model and drawn blocks extracted | `make budget` on the sign-off run of the clean-clone CI of 9622fd3 | against 50 mV and 0.6 UI; loss and ISI at ff over its allocation (`signoff/pending`: `budget-loss-ff`) |
+| logic flow: setup / hold slack at the slow and fast Liberty | +0.169 / +0.271 ns (slow), +1.653 / +0.114 ns (fast) | | | routed logic | bench `flow` | `flow_setup_slack`, `flow_hold_slack` (min 0) |
 | logic flow: slew, capacitance and fanout violators at both corners; DRC markers | 0; 0 | | | routed logic | bench `flow` | `flow_electrical`, `flow_drc` (max 0) |
-| logic flow: energy at typical | 13.93 pJ/bit | | | routed logic | bench `flow` | `logic_energy` (stretch; `signoff/pending`: `logic-energy`) |
-| the lane's total energy per bit at typical: analog lane (bench `lane`) and routed logic (bench `flow`) | 16.05 pJ (2.123 + 13.93) | | | drawn blocks extracted and routed logic | benches `lane` and `flow` | (the plan's design aim of 4 pJ/bit for the lane: `signoff/pending`, `logic-energy`) |
+| logic flow: energy at typical | 14.08 pJ/bit | | | routed logic | bench `flow` | `logic_energy` (stretch; `signoff/pending`: `logic-energy`) |
+| the lane's total energy per bit at typical: analog lane (bench `lane`) and routed logic (bench `flow`) | 16.44 pJ (2.359 + 14.08) | | | drawn blocks extracted and routed logic | benches `lane` and `flow` | (the plan's design aim of 4 pJ/bit for the lane: `signoff/pending`, `logic-energy`) |
 | slicer layout: area, wiring capacitance | 2259.4 µm², 185.8 fF | | | extracted slicer | `signoff/slicer.toml` | |
-| DCO ring alone: phase error of o90 and o180 against o0 at its 500 MHz current | 0.11 ps | 0.07 ps | 0.13 ps | extracted ring | bench `ring` of `signoff/dco_ring.toml` | `ring_phase_error` (max 5) |
-| DCO ring layout: area, wiring capacitance | 341.7 µm², 44.7 fF | | | extracted ring | `signoff/dco_ring.toml` | |
+| DCO ring alone: phase error of o90 and o180 against o0 at its 500 MHz current | 0.10 ps | 0.07 ps | 0.15 ps | extracted ring | bench `ring` of `signoff/dco_ring.toml` | `ring_phase_error` (max 5) |
+| DCO ring layout (twice the first ring's widths): area, wiring capacitance | 526.6 µm², 62.6 fF | | | extracted ring | `signoff/dco_ring.toml` | |
 | clock buffer alone: worst quadrature or duty error of ck0..ck270 | 0.48 ps | 5.03 ps | 4.88 ps | extracted buffer | bench `clkbuf` of `signoff/clkbuf.toml` | `clkbuf_phase_error` (max 10) |
 | clock buffer layout: area, wiring capacitance | 375.8 µm², 66.7 fF | | | extracted buffer | `signoff/clkbuf.toml` | |
-| the clocks in the DCO (clock run of the lane's block runs, 500 MHz): phase error of ck90 / ck180 / ck270 against ck0 | −0.11 / +0.15 / −0.17 ps | −0.09 / +0.17 / −0.11 ps | −0.11 / +0.16 / −0.21 ps | ring and buffer extracted, array schematic | bench `lane` | printed (design review E15) |
-| the clocks in the DCO: duty error of ck0 / ck90 / ck180 / ck270; o0 to ck0 plus the slicer's aperture; 10-90 % edge | −2.61 / −2.81 / −2.77 / −2.58 ps; 610 ps; 130 ps | −7.74 / −7.92 / −7.90 / −7.75 ps; 710 ps; 155 ps | +3.07 / +2.80 / +2.86 / +3.11 ps; 529 ps; 109 ps | ring and buffer extracted, array schematic | bench `lane` | printed |
+| the clocks in the DCO (clock run of the lane's block runs, 500 MHz): phase error of ck90 / ck180 / ck270 against ck0 | −0.04 / +0.14 / −0.08 ps | −0.04 / +0.16 / −0.04 ps | −0.03 / +0.13 / −0.12 ps | ring and buffer extracted, array schematic | bench `lane` | printed (design review E15) |
+| the clocks in the DCO: duty error of ck0 / ck90 / ck180 / ck270; o0 to ck0 plus the slicer's aperture; 10-90 % edge | −2.83 / −3.01 / −2.97 / −2.79 ps; 660 ps; 130 ps | −7.73 / −7.88 / −7.87 / −7.72 ps; 753 ps; 155 ps | +2.64 / +2.43 / +2.49 / +2.71 ps; 578 ps; 109 ps | ring and buffer extracted, array schematic | bench `lane` | printed |
 
-The model's rates are estimates at 2 ps rms random jitter on each sampling instant, the ring's
-random walk measured at the corner (each DCO period a seeded Gaussian of variance c·T), and the
-corner's slicer noise from the block runs' noise run, over the bits printed. The walk takes the
-jitter tolerance at 1 MHz from about 0.77 to 0.42-0.48 UIpp, and the curve dips to 0.27-0.33 UIpp
-at 0.3 MHz, where the loop's own response is weakest (0.45 UIpp there without the walk; bench
-`model` by hand, `doc/model.md`). The link budget's worst-case timing sum with the walk at
-7 sigma leaves 0.521 UI at ss against 0.6 (`signoff/pending`: `ring-jitter-budget`); the model's
-statistical scan leaves 0.693 UI at 1e-7 there. A short run proves no low error rate. The model
-states the slicers' offsets as a spread of ±45 mV and ±15 mV across the four slicers. Bit 4 of
+The model's rates are estimates at 2 ps rms random jitter on each sampling instant, the DCO's
+random walk measured at the corner (each DCO period a seeded Gaussian of variance c·T), the DCO
+array's flicker below the ring-noise run's span (seeded relative frequency noise of the fitted
+1/f density, `dco_flicker_rel`), and the corner's slicer noise from the block runs' noise run,
+over the bits printed. A short run proves no low error rate.
+
+The DCO is quiet since its array was redesigned (`doc/dco.md`): one degenerated PMOS diode, whose
+width is the band, and one leg feed the ring, with no NMOS mirror in the chain, and the ring runs
+at twice its current with every device twice as wide (`doc/dco_ring.md`). The whole walk over a
+word is 2.64 / 2.36 / 2.77 ps at tt / ss / ff against the plan's 3 ps, where the old array walked
+6.83 / 8.03 / 5.94 ps and its flicker added 3.6-3.7 ps. A band hand-off moves the diode's gate as
+a fine step does, so its kick is at most 16.2 ps (it was +83.7 ps). The DCO costs 0.24 pJ/bit more
+than before at tt (2.359 against 2.123 pJ/bit for the lane). The jitter tolerance holds at least
+0.55 UIpp at every point of `make jtol` from 0.1 to 20 MHz, with its dip at 250-300 kHz, and the
+proportional gain is now 5 cells (CTRL resets to C_INT 11, C_PROP 5; the stability rule's numbers
+are in `doc/logic.md`). Three things stay open in `signoff/pending`: the band overlap is 8-9 fine
+steps against the plan's 12 (`dco-crossed-overlap`), the drift case still makes errors at ff with
+one seed of four (`drift-errors-ff`), and the proportional step takes longer than 2 ns to reach the
+ring at ss (`prop-step-settling`).
+
+The model states the slicers' offsets as a spread of ±45 mV and ±15 mV across the four slicers. Bit 4 of
 the trim switches a current as well as its varactors, so the range holds ±4.5 sigma of the raw
 offset at both slow corners (±45.8 mV at ss_105C_1v71 and ±48.1 mV at ss_n40C_1v71, the latter a
 hand run of the trim table, against a raw sigma of 8.75 and 8.66 mV, bench `offset` by hand
 before the wider xp/xn precharge, `doc/offset.md`, `doc/slicer.md`) and the calibration flags no
 slicer at any corner. The xp/xn precharge is 0.84 µm, so the slicer no longer keeps its previous
-decision at the slow corners (`doc/slicer.md`, Memory). The drift case's errors, 0 / 48 / 100 in
-the CI of a12daab, are 0 / 0 / 19 in this run; the cause of either is not isolated (a stretch
-row without a limit). The
+decision at the slow corners (`doc/slicer.md`, Memory). The
 crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
-run by hand on each block's own bench, outside CI. The whole lane, word port and all, ran at the
+run by hand on each block's own bench, outside CI; the DCO's law on the quiet array at all of
+them with `make dco-crossed` (`doc/crossed_corners.md`, DCO). The whole lane, word port and all, ran at the
 seven crossed corners with no error and no word error (`make lane-crossed` on commit f79ed58, by
 hand, slicer extracted, other blocks schematic; before bit 4's current trim, the clock loads, the
-retiming delay, the wider xp/xn precharge and the drawn ring and buffer): eyes of at least 195.3 mV and 0.96 UI, the model's
+retiming delay, the wider xp/xn precharge, the drawn ring and buffer and the quiet DCO): eyes of at least 195.3 mV and 0.96 UI, the model's
 margin within 3.04 % and its phase within 20.4 ps rms of the lane's (25 allowed), the closest at
 ff_027C_1v80. `doc/crossed_corners.md` has them, and `doc/slicer.md` has the extracted slicer's trim at
 ss_n40C_1v71. What they miss stands in `signoff/pending`.
 
 The bench prints each word's vote, fine code, proportional cells and D0 phase for the lane and for
-the model side by side. At tt the lane's votes stay negative for all nine whole words (−10 to
-−4), while the model's are positive in five of them, its D0 phase up to 14 ps later than the
-lane's; they agree in sign in four of the nine.
+the model side by side. The edge slicers sample at their instant for the data's own crossing,
+the lane's transmitter starts on the lane's own ring edge from the handed-over state, and the
+model's DCO table is anchored at the lock code by transients of the whole DCO (the law's ring
+deck leaves out the array's output capacitance, 100-118 ppm). The whole-word votes then agree in
+sign in 8 / 9 / 8 of 9 words and D0 sits −1.48 / +3.34 / −4.64 ps from the model's (`doc/lane.md`;
+before, the votes agreed in 4 / 6 / 8 and D0 sat 6.4 / 7.4 / 2.0 ps early).
 
 CPU time of each bench, in seconds (each bench's own process and children), in the clean-clone CI
-of d141368, with the clean-clone CI of a12daab (before the drawn ring and buffer, the retiming
-delay and the wider xp/xn precharge; 37 min 0 s alone) in brackets:
+of 9622fd3, with the clean-clone CI of d141368 (the old array and ring; 37 min 58 s) in brackets:
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| lane | 2170 (2154), with the two sign runs (block runs 294, DCO start run 89, sign runs about 355 each) | 1315 (1319; block runs 302, start 81) | 1999 (1749; block runs 319, start 112) | block runs at most 300 a set |
-| model | 560 (676) | 560 (643) | 602 (724) | block runs at most 300 a set, besides the ring noise run |
-| dco | 199 (199) | 199 (203) | 214 (224) | |
-| dco_time | 634 (774) | 568 (662) | 663 (816) | |
-| logic | 195 (220) | | | |
-| flow | 2544 (2665) on four cores | | | 1800 |
-| offset | 896 over 30 samples (893), 32.9 at most a sample | | | |
+| lane | 1592 (2170), with the two sign runs (block runs 403, sign runs 215 each) | 1031 (1315; block runs 394) | 1786 (1999; block runs 430) | block runs at most 300 a set |
+| model | 504 (560) | 492 (560) | 560 (602) | block runs at most 300 a set, besides the ring noise run |
+| dco | 111 (199) | 115 (199) | 116 (214) | |
+| dco_time | 382 (634) | 339 (568) | 380 (663) | |
+| logic | 78 (195) | | | |
+| flow | 1233 (2544) on four cores | | | 1800 |
+| offset | 394 over 30 samples (896), 15.7 at most a sample | | | |
 
-The drawn blocks' own configurations ran beside the lane's: `signoff/slicer.toml` 164 s of rows
-and 12 s of fault, `signoff/dco_ring.toml` 16 s and 8 s, `signoff/clkbuf.toml` 15 s and 13 s.
-The run is bound by CPU: 15,673 CPU s of user time, 32.7 minutes of eight cores at full use. The
-lanes and the flow run at nice −10 (root, as in CI) and the other benches at nice 19, so the
-lanes' transistor runs start 4 to 5 minutes in and the flow 5 minutes in (12 and 8 minutes in the
-run of fa03774, where crowding also cost each process about a third more CPU); the offset samples
-run at normal priority, since signoff starts the flow when the thirtieth ends. The rows took
-1885 s and the three faults 312 s after them (the faults rerun bench `model` and bench `dco` at
-every corner and the Icarus bench's block cases). Each bench makes its own block runs and
-simulates what it prints; no file carries a result from one bench to another. The whole run took
-37 min 58 s, under design review E4's 40 minutes and over the specification's aim of 30
-(`signoff/pending`: `bench-cpu`); a hand run of bench `lane` at tt shared the machine for its
-first 7 minutes.
+The block runs of bench `lane` and bench `model` now include the anchor of the DCO's table, two
+transients of the whole DCO (about 180 CPU s a corner), and run over the aim of 300 CPU s a set.
+The rows took 1631 s and the three faults 220 s after them (the faults rerun bench `model` and
+bench `dco` at every corner and the Icarus bench's block cases). Each bench makes its own block
+runs and simulates what it prints; no file carries a result from one bench to another. The whole
+run took 32 min 17 s, under design review E4's 40 minutes and over the specification's aim of 30
+(`signoff/pending`: `bench-cpu`).
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
@@ -218,21 +226,21 @@ first 7 minutes.
 ![slicer layout](doc/slicer_layout.png) ![DCO ring layout](doc/dco_ring_layout.png) ![clock buffer layout](doc/clkbuf_layout.png)
 
 The eyes are drawn by `bench/pages/plot_eye.py` from the lane's run folders of the clean-clone CI
-of d141368 (drawn blocks extracted). The DCO law is drawn by `bench/pages/plot_dco.py` from bench
-`dco` at tt in the same run (ring and buffer extracted, array schematic). The training trace is
-drawn by `bench/pages/plot_training.py` from the trace that bench `model` at tt wrote in the same
-run: the model's bring-up from reset at +300 ppm, on the block runs' parameters (drawn blocks
-extracted); it reaches TRAINED at 96.2 µs with no restart (the row `reset_to_trained`, 100.2 µs,
-comes from another of the model's cases). The link budget's margin scan (`doc/margin_scan.png`, in
-`doc/budget.md`) is drawn by `make budget` on the clean-clone CI of e618794, and the jitter
-tolerance curve (`doc/jtol.png`) by `bench/pages/plot_jtol.py` from `make jtol` on that run's
-parameter files (model), both before bit 4's current trim, the clock loads and the drawn ring and
-buffer; they were not drawn again. The ring's noise plot (`doc/ring_noise_tt.png`, in
-`doc/model.md`) is drawn by `bench/pages/plot_ringnoise.py` from 32 noisy runs at tt by hand
-(schematic ring, before it was drawn). The channel is drawn by `bench/pages/plot_channel.py` from a run of bench `channel` at tt. The
-layouts are drawn by `layout/slicer.py`, `layout/dco_ring.py` and `layout/clkbuf.py`, and the offset histogram
-(`doc/offset_histogram.png`, in `doc/offset.md`) by `bench/pages/plot_offset.py`. Each plot's title
-names its run.
+of 9622fd3 (the slicer, DCO ring and clock buffer extracted, the other blocks schematic). The DCO
+law is drawn by `bench/pages/plot_dco.py` from bench `dco` at tt in the same run (ring and buffer
+extracted, array schematic). The training trace is drawn by `bench/pages/plot_training.py` from
+the trace that bench `model` at tt wrote in the same run: the model's bring-up from reset at
++300 ppm, on the block runs' parameters (drawn blocks extracted). The link budget's margin scan
+(`doc/margin_scan.png`, in `doc/budget.md`) is drawn by `make budget` on that run's sign-off
+folder, and the jitter tolerance curve (`doc/jtol.png`) by `bench/pages/plot_jtol.py` from `make
+jtol` on that run's parameter files (model). `doc/jtol_quiet.png` (in `doc/logic.md`) is the curve
+on which the loop's gains were chosen, on parameter files edited to the quiet DCO's aim before
+the array was built. The ring's noise plot (`doc/ring_noise_tt.png`, in `doc/model.md`) is drawn
+by `bench/pages/plot_ringnoise.py` from 32 noisy runs at tt by hand (schematic ring at its first
+widths, old array); it was not drawn again. The channel is drawn by `bench/pages/plot_channel.py`
+from a run of bench `channel` at tt. The layouts are drawn by `layout/slicer.py`,
+`layout/dco_ring.py` and `layout/clkbuf.py`, and the offset histogram (`doc/offset_histogram.png`,
+in `doc/offset.md`) by `bench/pages/plot_offset.py`. Each plot's title names its run.
 
 Rows of the specification that are not met, or not built yet, are listed with their reasons in
 `signoff/pending`. CI prints that list after every run.

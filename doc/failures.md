@@ -613,6 +613,13 @@ Each names the block or bench, what was seen, why, and what changed.
   it. Not changed. The same decks with the input's points every 5 ps instead of 2 give instants
   up to 1.4 ps later: the bisection resolves 0.5 ps, but the transient's steps set the figure to
   about a picosecond.
+- **The fault prop_switch_polarity was not caught in the clean-clone CI of 9622fd3** (SIGNOFF
+  FAIL: the faults' item, 2 of 3; every row met). Cause: with the proportional switches driven
+  the wrong way, the block runs' new anchor of the DCO table in transient measured the cells
+  lowering the frequency and stopped the bench with an error, so bench model printed no figure
+  and the row `lock_plus_300ppm` could not go from pass to fail. Fix: the anchor carries a step
+  below zero as measured (commit b06a252), as the law's DC step always did, and the model's
+  lock rows show the fault.
 
 ## Bit-level model (model/, bench/model.py, bench/logic.py)
 
