@@ -439,13 +439,16 @@ clarity.
        ring and buffer's quadrature at the clocks.
      - LVS of the ring's configuration; the clock run.
      - Built: ``layout/dco_ring.py`` and ``layout/clkbuf.py``, each signed off on its own
-       (``signoff/dco_ring.toml``: ``ring_phase_error`` 0.11 / 0.07 / 0.13 ps; ``signoff/clkbuf.toml``:
+       (``signoff/dco_ring.toml``: ``ring_phase_error`` 0.10 / 0.07 / 0.15 ps on the ring at twice its
+       first widths, the clean-clone CI of 9622fd3; ``signoff/clkbuf.toml``:
        ``clkbuf_phase_error`` 0.48 / 5.03 / 4.88 ps at tt / ss / ff, extracted); the missing o90
        dummy (``ring_dummy_missing``) and a cross-wired buffer pair (``clkbuf_pair_cross_wired``)
        fail LVS; the lane's configuration simulates both extractions in every bench, and the
        clock run prints the quadrature and duty errors at the clocks at every corner: ck90 / ck180 /
        ck270 within 0.21 ps of their places and duty errors of -2.8 to +3.1 ps at tt and ff, -7.9 ps
-       at ss (the clean-clone CI of d141368; README).
+       at ss (the clean-clone CI of d141368; README). A missing dummy moves the ring's row by
+       5.1-5.9 ps at its first widths and 5.4-6.4 ps at twice them, not 2.3-2.5 ps
+       (``doc/dco_ring.md``, schematic, by hand), so the row itself would now catch it too.
    * - E16
      - The committed training trace predated PHASE_LOCK's done test: two restarts and TRAINED at
        about 485 µs, against the row's 100.5 µs and 0 restarts, with no run in its title.
