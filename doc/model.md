@@ -260,11 +260,14 @@ array's flicker in it, the flicker also alone) and the moving means together (sl
 | the same files, C_INT 11, C_PROP 5 (commit 0fe7f77) | 40.4 / 49.9 / 56.3 ps (ff slips) | 26.2 / 23.9 / 22.4 ps | 10.8 / 10.5 / 11.8 ps | 28.4 / 29.4 / 27.7 ps | 21.5 / 20.6 / 22.4 ps | 24.7 / 34.0 / 460 ps |
 | the quiet DCO's files (`doc/logic.md`, loop gains), C_INT 11, C_PROP 3 | 14.3 / 14.1 / 15.4 ps | 13.1 / 12.1 / 11.8 ps | 9.0 / 8.5 / 9.4 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 4.5 / 4.9 / 5.7 ps |
 | the quiet DCO's files, C_INT 11, C_PROP 5 | 14.6 / 13.5 / 13.6 ps | 14.6 / 13.8 / 13.2 ps | 7.8 / 7.3 / 7.8 ps | 10.3 / 10.2 / 10.4 ps | 8.8 / 8.6 / 8.9 ps | 3.3 / 3.3 / 3.5 ps |
+| the quiet DCO built: the parameter files of the clean-clone CI of 9622fd3 (drawn blocks extracted), C_INT 11, C_PROP 5, `make budget`'s margin case | 12.0 / 10.4 / 13.9 ps | 11.8 / 8.3 / 10.2 ps | 7.6 / 6.1 / 6.8 ps | 6.2 / 5.6 / 6.6 ps | 0.24 / 0.19 / 0.26 ps | 1.8 / 1.4 / 2.1 ps |
 
 The array's flicker, as the block run measures it, is 264 to 291 ppm rms of frequency noise
 from 1 kHz to 7.35 MHz, as much as the proportional path's half step: with it the loop slips
 (`doc/failures.md`, Bit-level model). The quiet DCO's assumption brings the recovered clock to
-13.5 to 14.6 ps rms, two thirds of it still the flicker and the walk.
+13.5 to 14.6 ps rms, two thirds of it still the flicker and the walk. The quiet DCO as built
+has far less flicker than that assumption (0.19 to 0.26 ps a word), and its recovered clock is
+10.4 to 13.9 ps rms, mostly the proportional path's dither.
 
 ### Jitter tolerance curve
 
