@@ -123,7 +123,7 @@ off), and the bench compares the two D0 sampling phases bit by bit.
 | worst slicer offset left by calibration, far end sending; slicers flagged untrimmable | 1.76 mV; none | 1.38 mV; none | 1.59 mV; none | model | bench `model` | `cal_in_traffic` (max 12); the flag `cal_fail_bits` (design review E7) |
 | errors over 10^7 bits drifting across two band boundaries (estimate), seed 1; seeds 2, 3 and 7 by hand on the run's parameter files | 0; 0, 0, 0 | 0; 0, 0, 0 | 0; 24, 0, 0 | model | bench `model` | `drift_errors` (stretch; `signoff/pending`: `drift-errors-ff`) |
 | sinusoidal jitter tolerated at 1 MHz, with the DCO's walk and the array's flicker (the curve: `doc/jtol.png`) | 0.77 UIpp | 0.67 UIpp | 0.70 UIpp | model | bench `model` | `jitter_tolerance` (stretch, min 0.3) |
-| sinusoidal jitter tolerated at 0.1 / 0.3 / 3 / 10 / 20 MHz | 1.95 / 0.33 / 0.52 / 0.52 / 0.52 UIpp | 1.42 / 0.27 / 0.42 / 0.45 / 0.45 UIpp | 1.80 / 0.30 / 0.52 / 0.48 / 0.52 UIpp | model | `make jtol` on the parameter files of the clean-clone CI of e618794 (before bit 4's current trim, the clock loads and the drawn ring and buffer) | |
+| sinusoidal jitter tolerated at 0.1 / 0.3 / 3 / 10 / 20 MHz; least over the 17 points (at 250 kHz) | 2.17 / 0.58 / 0.77 / 0.77 / 0.80 UIpp; 0.55 | 2.08 / 0.58 / 0.80 / 0.77 / 0.77 UIpp; 0.58 | 2.14 / 0.58 / 0.73 / 0.73 / 0.77 UIpp; 0.55 | model | `make jtol` (six points a decade) on the parameter files of the clean-clone CI of 9622fd3 | (the plan's 0.3 UIpp at every point: met) |
 | DCO: margin of 500 MHz inside its band (band 3 / 7 / 0) | 3.09 % | 3.62 % | 2.79 % | ring and buffer extracted, array schematic | bench `dco` | `dco_band` (min 0.5 %) |
 | DCO: largest fine step, max/median, falling steps | 0.158 %, 1.03, 0 | 0.151 %, 1.03, 0 | 0.166 %, 1.04, 0 | ring and buffer extracted, array schematic | bench `dco` | `dco_fine_step` (max 0.2 %), `dco_step_uniformity`, `dco_monotonic` |
 | DCO: eight proportional cells | 0.55 fine step | 0.51 | 0.53 | ring and buffer extracted, array schematic | bench `dco` | `dco_prop` (0.1 to 1) |

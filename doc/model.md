@@ -273,31 +273,34 @@ has far less flicker than that assumption (0.19 to 0.26 ps a word), and its reco
 
 ![jitter tolerance](jtol.png)
 
-`make jtol` now runs 17 frequencies, six a decade from 0.1 to 20 MHz. `doc/jtol.png`: `make jtol
-JTOL_JOBS=2 JTOL_PARAMS=DIR` on commit 0fe7f77 (C_INT 11, C_PROP 5) with the block runs of
-771dc2f (the array's flicker in the model; 94 / 88 / 82 model CPU s at tt / ss / ff).
-`doc/jtol_quiet.png`: the same on commit 2d90b67 with those files edited for the quiet DCO's
-assumption (c 3.5e-16 s, flicker 1.5 ps a word from 1 MHz, kicks of 20 ps; 97 / 85 / 87 CPU s).
+`make jtol` runs 17 frequencies, six a decade from 0.1 to 20 MHz. `doc/jtol.png` is the quiet DCO
+as built: `make jtol JTOL_PARAMS=DIR` on commit 582b559 (C_INT 11, C_PROP 5) with the parameter
+files of the clean-clone CI of 9622fd3 (slicer, DCO ring and clock buffer extracted, the array
+schematic). The other columns come from earlier runs: the old array with its flicker in the model
+(`make jtol JTOL_JOBS=2 JTOL_PARAMS=DIR` on commit 0fe7f77 with the block runs of 771dc2f; 94 /
+88 / 82 model CPU s at tt / ss / ff), and those files edited for the quiet DCO's assumption
+(`doc/jtol_quiet.png`: commit 2d90b67, c 3.5e-16 s, flicker 1.5 ps a word from 1 MHz, kicks of
+20 ps; 97 / 85 / 87 CPU s).
 
-| frequency | tt, measured | ss, measured | ff, measured | tt, quiet | ss, quiet | ff, quiet |
-|---|---|---|---|---|---|---|
-| 0.1 MHz | 1.23 | 0.45 | 0.08 | 2.20 | 1.95 | 2.08 |
-| 0.15 MHz | 0.42 | 0.20 | 0.02 | 1.08 | 0.89 | 0.86 |
-| 0.2 MHz | 0.23 | 0.14 | 0.02 | 0.67 | 0.55 | 0.52 |
-| 0.25 MHz | 0.14 | 0.08 | 0.02 | 0.55 | 0.45 | 0.42 |
-| 0.3 MHz | 0.11 | 0.17 | 0.02 | 0.45 | 0.45 | 0.39 |
-| 0.4 MHz | 0.11 | 0.05 | 0.02 | 0.42 | 0.39 | 0.42 |
-| 0.5 MHz | 0.11 | 0.08 | 0.14 | 0.48 | 0.45 | 0.39 |
-| 0.7 MHz | 0.17 | 0.14 | 0.02 | 0.52 | 0.48 | 0.48 |
-| 1 MHz | 0.17 | 0.11 | 0.02 | 0.48 | 0.48 | 0.48 |
-| 1.5 MHz | 0.17 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
-| 2 MHz | 0.17 | 0.08 | 0.02 | 0.55 | 0.55 | 0.48 |
-| 3 MHz | 0.17 | 0.08 | 0.02 | 0.52 | 0.52 | 0.52 |
-| 5 MHz | 0.11 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 |
-| 7 MHz | 0.14 | 0.11 | 0.02 | 0.52 | 0.52 | 0.48 |
-| 10 MHz | 0.14 | 0.11 | 0.08 | 0.52 | 0.52 | 0.52 |
-| 15 MHz | 0.14 | 0.11 | 0.02 | 0.55 | 0.52 | 0.48 |
-| 20 MHz | 0.17 | 0.11 | 0.02 | 0.52 | 0.55 | 0.52 |
+| frequency | tt, old array | ss, old array | ff, old array | tt, quiet assumed | ss, quiet assumed | ff, quiet assumed | tt, built | ss, built | ff, built |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.1 MHz | 1.23 | 0.45 | 0.08 | 2.20 | 1.95 | 2.08 | 2.17 | 2.08 | 2.14 |
+| 0.15 MHz | 0.42 | 0.20 | 0.02 | 1.08 | 0.89 | 0.86 | 1.11 | 0.98 | 1.08 |
+| 0.2 MHz | 0.23 | 0.14 | 0.02 | 0.67 | 0.55 | 0.52 | 0.67 | 0.61 | 0.67 |
+| 0.25 MHz | 0.14 | 0.08 | 0.02 | 0.55 | 0.45 | 0.42 | 0.55 | 0.58 | 0.55 |
+| 0.3 MHz | 0.11 | 0.17 | 0.02 | 0.45 | 0.45 | 0.39 | 0.58 | 0.58 | 0.58 |
+| 0.4 MHz | 0.11 | 0.05 | 0.02 | 0.42 | 0.39 | 0.42 | 0.64 | 0.61 | 0.64 |
+| 0.5 MHz | 0.11 | 0.08 | 0.14 | 0.48 | 0.45 | 0.39 | 0.64 | 0.58 | 0.64 |
+| 0.7 MHz | 0.17 | 0.14 | 0.02 | 0.52 | 0.48 | 0.48 | 0.70 | 0.58 | 0.73 |
+| 1 MHz | 0.17 | 0.11 | 0.02 | 0.48 | 0.48 | 0.48 | 0.77 | 0.67 | 0.70 |
+| 1.5 MHz | 0.17 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 | 0.77 | 0.73 | 0.73 |
+| 2 MHz | 0.17 | 0.08 | 0.02 | 0.55 | 0.55 | 0.48 | 0.73 | 0.73 | 0.73 |
+| 3 MHz | 0.17 | 0.08 | 0.02 | 0.52 | 0.52 | 0.52 | 0.77 | 0.80 | 0.73 |
+| 5 MHz | 0.11 | 0.11 | 0.05 | 0.52 | 0.52 | 0.48 | 0.73 | 0.77 | 0.73 |
+| 7 MHz | 0.14 | 0.11 | 0.02 | 0.52 | 0.52 | 0.48 | 0.73 | 0.80 | 0.73 |
+| 10 MHz | 0.14 | 0.11 | 0.08 | 0.52 | 0.52 | 0.52 | 0.77 | 0.77 | 0.73 |
+| 15 MHz | 0.14 | 0.11 | 0.02 | 0.55 | 0.52 | 0.48 | 0.77 | 0.80 | 0.80 |
+| 20 MHz | 0.17 | 0.11 | 0.02 | 0.52 | 0.55 | 0.52 | 0.80 | 0.77 | 0.77 |
 
 With the measured flicker the search is not monotonic (errors come without any jitter at ff),
 so those columns read the noise, not the loop. With the quiet DCO the dip sits at 0.3 to 0.5 MHz,
