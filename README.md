@@ -39,7 +39,7 @@ Python venv under `build/`, the hand-run headers, the model and the drawn blocks
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, its progress as it runs, its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 32 to 40 minutes on 8 cores alone (32 min 17 s in the clean-clone CI of 9622fd3) |
+| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 29 to 33 minutes on 8 cores (28 min 47 s in the clean-clone CI of f60cf28) |
 
 ## What the specification asks
 
@@ -87,8 +87,10 @@ printed:
 
 - for `signoff/cirlock.toml`: 32 of 32 rows met at every corner, and 2 of its 3 faults caught,
   so SIGNOFF FAIL: the proportional-switch fault stopped bench model's block runs instead of
-  failing its lock row (`doc/failures.md`, Block runs). Commit b06a252 mends the measurement;
-  the clean-clone CI of f60cf28, the same design with that mend, is reported under Sign-off;
+  failing its lock row (`doc/failures.md`, Block runs). Commit b06a252 mends the measurement.
+  The clean-clone CI of f60cf28, the same design with that mend, printed SIGNOFF PASS for all
+  four configurations (32 of 32 rows, 3 of 3 faults) and a `values.csv` identical to 9622fd3's,
+  in 28 min 47 s (`make jtol` ran beside it at nice 19);
 - for `signoff/slicer.toml`, `signoff/dco_ring.toml` and `signoff/clkbuf.toml`: SIGNOFF PASS
   each (DRC, LVS, extraction, the block's row at the three corners and its layout fault).
 
@@ -210,8 +212,9 @@ transients of the whole DCO (about 180 CPU s a corner), and run over the aim of 
 The rows took 1631 s and the three faults 220 s after them (the faults rerun bench `model` and
 bench `dco` at every corner and the Icarus bench's block cases). Each bench makes its own block
 runs and simulates what it prints; no file carries a result from one bench to another. The whole
-run took 32 min 17 s, under design review E4's 40 minutes and over the specification's aim of 30
-(`signoff/pending`: `bench-cpu`).
+run took 32 min 17 s, with a hand run of bench `lane` at ff beside it for its first 15 minutes;
+the clean-clone CI of f60cf28 took 28 min 47 s (rows 1431 s, faults 252 s), under the
+specification's aim of 30 minutes and design review E4's 40.
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
@@ -262,6 +265,11 @@ after another:
 
 `.ci/run` also holds the typical lane's sign runs at no wrong vote, and prints each bench's CPU
 time, the four verdicts and the run's time.
+
+The last clean-clone CI, of commit f60cf28 (`.ci/run`, 28 min 47 s), printed SIGNOFF PASS for
+`signoff/cirlock.toml` (spec 32 of 32 in 1431 s, faults 3 of 3 in 252 s), `signoff/slicer.toml`,
+`signoff/dco_ring.toml` and `signoff/clkbuf.toml`, and 0 wrong sign runs. No release run
+(`--release`) was made on the quiet DCO; the ones below are of earlier designs.
 
 Before the ring and buffer were drawn, the release runs (`--release`: the release bars; nothing
 may be open) ran by hand on a clean clone of commit e495333 (the logic fault's short command after 7c5c956; the lane's files are the

@@ -4,7 +4,7 @@
 
 Cirlock is a 1.0 Gb/s NRZ receiver slice for chiplet links on SKY130 at 1.8 V ±5 %, −40 to 105 °C. It consists of a 100 Ω termination with isolation switches, four half-rate StrongARM slicers with sign and 5-bit capacitive offset trim, two 1:4 deserialisers, and an all-digital bang-bang CDR around a ring DCO (3-bit bands, a 6-bit segmented-thermometer fine array, eight proportional cells). It delivers a 16-bit word at 62.5 MHz. The logic trains the lane by itself: offset calibration, frequency acquisition against a 15.625 MHz reference, then phase lock.
 
-Every figure on this page comes from the sign-off run on commit d141368 (cirlock: SIGNOFF PASS, slicer: SIGNOFF PASS, dco_ring: SIGNOFF PASS, clkbuf: SIGNOFF PASS). The source column says what each bench simulates:
+Every figure on this page comes from the sign-off run on commit f60cf28 (cirlock: SIGNOFF PASS, slicer: SIGNOFF PASS, dco_ring: SIGNOFF PASS, clkbuf: SIGNOFF PASS). The source column says what each bench simulates:
 
 - **model:** the bit-level model (C++ around the Verilated logic), on parameters measured by block runs of the transistors;
 - **schematic:** hand-written SPICE;
@@ -19,40 +19,43 @@ Drawn and extracted in every bench of the lane: slicer, ring and clock buffer; t
 | `lane_errors_typical` | ≤ 0 | bits | 0 |  |  | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
 | `lane_errors` | ≤ 0 | bits | 0 | 0 | 0 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
 | `lane_bits` | ≥ 127 | bits | 128 | 128 | 128 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
-| `eye_height` | ≥ 100 | mV | 215 | 251.2 | 185.6 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
-| `eye_width` | ≥ 0.6 | UI | 0.98 | 0.97 | 0.98 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
-| `energy_per_bit` | ≤ 20 | pJ/bit | 2.123 |  |  | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
-| `model_margin` | ≤ 20 | % | 0.23 | 0.49 | 0.32 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
-| `model_phase` | ≤ 25 | ps rms | 8.37 | 6.51 | 4.33 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `eye_height` | ≥ 100 | mV | 214.8 | 251.2 | 184.9 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `eye_width` | ≥ 0.6 | UI | 0.96 | 0.96 | 0.97 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `energy_per_bit` | ≤ 20 | pJ/bit | 2.359 |  |  | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `model_margin` | ≤ 20 | % | 0.23 | 0.49 | 0.23 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `model_phase` | ≤ 25 | ps rms | 2.94 | 3.81 | 5.19 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
 | `lane_word_errors` | ≤ 0 | bits | 0 | 0 | 0 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
 | `lane_word_bits` | ≥ 127 | bits | 128 | 128 | 128 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
+| `lane_late_edges` | ≤ 0 | decisions | 0 | 0 | 0 | transistor lane, slicer, ring and clock buffer extracted, logic in d_cosim | `lane` | met on the schematic |
 | `offset_trimmed` | ≤ 12 | mV | 1.969 (worst of 30 samples; 0.0312 to 1.969) |  |  | extracted slicer, mismatch samples | `offset` | met |
 | `offset_untrimmed (stretch)` | printed | mV | -24.53 (worst of 30 samples; -24.53 to 15.03) |  |  | extracted slicer, mismatch samples | `offset` | measured (stretch) |
 | `dco_monotonic` | ≤ 0 | steps | 0 | 0 | 0 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
 | `dco_start` | ≤ 0 | starts | 0 | 0 | 0 | DCO: ring and clock buffer extracted, array schematic | `dco_time` | met on the schematic |
-| `dco_fine_step` | ≤ 0.2 | % | 0.1646 | 0.158 | 0.1729 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
-| `dco_band` | ≥ 0.5 | % | 2.247 | 3.369 | 2.334 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
-| `dco_prop` | 0.1 to 1 | fine steps | 0.6155 | 0.5779 | 0.4722 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
-| `dco_law_agreement` | ≤ 0.25 | fine steps | 0.04484 | 0.2364 | 0.04037 | DCO: ring and clock buffer extracted, array schematic | `dco_time` | met on the schematic |
-| `dco_step_uniformity (stretch)` | ≤ 2 | x median | 1.032 | 1.039 | 1.031 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic (stretch) |
-| `dco_supply (stretch)` | printed | ppm/mV | 569.4 | 572.1 | 575.7 | DCO: ring and clock buffer extracted, array schematic | `dco_time` | measured on the schematic (stretch) |
+| `dco_fine_step` | ≤ 0.2 | % | 0.1576 | 0.1512 | 0.1661 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
+| `dco_band` | ≥ 0.5 | % | 3.088 | 3.617 | 2.792 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
+| `dco_prop` | 0.1 to 1 | fine steps | 0.5475 | 0.5059 | 0.5302 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic |
+| `dco_law_agreement` | ≤ 0.25 | fine steps | 0.05774 | 0.1359 | 0.05451 | DCO: ring and clock buffer extracted, array schematic | `dco_time` | met on the schematic |
+| `dco_step_uniformity (stretch)` | ≤ 2 | x median | 1.032 | 1.033 | 1.038 | DCO: ring and clock buffer extracted, array schematic | `dco` | met on the schematic (stretch) |
+| `dco_supply (stretch)` | printed | ppm/mV | 551.8 | 567.1 | 543.2 | DCO: ring and clock buffer extracted, array schematic | `dco_time` | measured on the schematic (stretch) |
 | `lock_plus_300ppm` | ≤ 0 | bits | 0 | 0 | 0 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
 | `lock_minus_300ppm` | ≤ 0 | bits | 0 | 0 | 0 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
+| `lock_plus_1000ppm` | ≤ 0 | bits | 0 | 0 | 0 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
+| `lock_minus_1000ppm` | ≤ 0 | bits | 0 | 0 | 0 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
 | `lock_bits` | ≥ 1e+07 | bits | 1e+07 | 1e+07 | 1e+07 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
-| `reset_to_trained` | ≤ 200 | us | 100.2 | 76.36 | 63.03 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
+| `reset_to_trained` | ≤ 200 | us | 100.2 | 77.32 | 56.95 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
 | `cal_in_traffic` | ≤ 12 | mV | 1.76 | 1.38 | 1.588 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic |
-| `drift_errors (stretch)` | printed | bits | 0 | 0 | 19 | model, on block runs, slicer, ring and clock buffer extracted | `model` | measured on the schematic (stretch) |
-| `jitter_tolerance (stretch)` | ≥ 0.3 | UIpp | 0.4844 | 0.4531 | 0.4844 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic (stretch) |
+| `drift_errors (stretch)` | printed | bits | 0 | 0 | 0 | model, on block runs, slicer, ring and clock buffer extracted | `model` | measured on the schematic (stretch) |
+| `jitter_tolerance (stretch)` | ≥ 0.3 | UIpp | 0.7656 | 0.6719 | 0.7031 | model, on block runs, slicer, ring and clock buffer extracted | `model` | met on the schematic (stretch) |
 | `channel_loss` | 5 to 5.5 | dB | 5.24 |  |  | bench model of the channel | `channel` | met |
 | `channel_pulse` | ≤ 5 | % of peak | 0.08402 |  |  | bench model of the channel | `channel` | met |
 | `crosstalk (stretch)` | printed | mV | 3.377 |  |  | bench model of the channel | `channel` | measured (stretch) |
 | `logic_failures (stretch)` | printed | cases | 0 |  |  | RTL (Icarus) and model | `logic` | measured (stretch) |
 | `logic_reset_unknown` | ≤ 0 | bits | 0 |  |  | RTL (Icarus) and model | `logic` | met |
-| `flow_setup_slack` | ≥ 0 | ns | 0.1567 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
-| `flow_hold_slack` | ≥ 0 | ns | 0.1269 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
+| `flow_setup_slack` | ≥ 0 | ns | 0.1694 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
+| `flow_hold_slack` | ≥ 0 | ns | 0.1135 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
 | `flow_electrical` | ≤ 0 | violators | 0 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
 | `flow_drc` | ≤ 0 | markers | 0 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | met |
-| `logic_energy (stretch)` | printed | pJ/bit | 13.93 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | measured (stretch) |
+| `logic_energy (stretch)` | printed | pJ/bit | 14.08 |  |  | routed logic (OpenROAD, sky130hd) | `flow` | measured (stretch) |
 
 ## Slicer on its own (`signoff/slicer.toml`)
 
@@ -66,9 +69,9 @@ Layout (`layout/slicer.py`): 2259.4 µm²; wiring 185.8 fF (extraction). DRC (th
 
 | row | limit | unit | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| `ring_phase_error` | ≤ 5 | ps | 0.1103 | 0.0715 | 0.1325 | extracted ring | `ring` | met |
+| `ring_phase_error` | ≤ 5 | ps | 0.09675 | 0.0745 | 0.152 | extracted ring | `ring` | met |
 
-Layout (`layout/dco_ring.py`): 341.7 µm²; wiring 44.7 fF (extraction). DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and the planted layout fault are judged by that run.
+Layout (`layout/dco_ring.py`): 526.6 µm²; wiring 62.6 fF (extraction). DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and the planted layout fault are judged by that run.
 
 ## DCO clock buffer on its own (`signoff/clkbuf.toml`)
 
@@ -111,9 +114,9 @@ Each plot's title names its run; plots are redrawn by their own commands, not by
 
 | figure | reference paper | Cirlock, worst corner |
 |---|---|---|
-| DCO fine step | 0.2 % (10b) | 0.1729 % (row `dco_fine_step`) |
-| energy per bit | 5.28 pJ/bit (13.2 mW at 2.5 Gb/s, 1.2 V, 0.13 um) | 2.123 pJ/bit (row `energy_per_bit`) |
-| jitter | 7.2 ps rms, 47.2 ps pp at 2.5 Gb/s (recovered clock) | 27.8 ps rms at 1.0 Gb/s: the spread of the data sampling instant about its mean, worst over the budget's runs (model, `doc/budget.md`) |
+| DCO fine step | 0.2 % (10b) | 0.1661 % (row `dco_fine_step`) |
+| energy per bit | 5.28 pJ/bit (13.2 mW at 2.5 Gb/s, 1.2 V, 0.13 um) | 2.359 pJ/bit (row `energy_per_bit`) |
+| jitter | 7.2 ps rms, 47.2 ps pp at 2.5 Gb/s (recovered clock) | 14 ps rms at 1.0 Gb/s: the spread of the data sampling instant about its mean, worst over the budget's runs (model, `doc/budget.md`) |
 
 ## Not met, or not built
 
@@ -125,7 +128,9 @@ The rows that `signoff/pending` lists as open, with their reasons:
 - `term-switch-ss-cold`: the series isolation switch is 143.5 ohm at 0.9 V and 1.52 kohm at 1.0 V at ss_n40C_1v71 against the plan's 100 ohm at ss, tau 23.5 ps (bench/crossed.py, schematic); three attempts: a low-Vt pfet (130.3 ohm, 554 ohm, tau 22.9 ps), a 150 um nfet (96.3 ohm, 1.12 kohm, 19.4 ps), the switched p-well (41.2 ohm, 169 ohm, 7.0 ps, leak 0.45 mV); best the switched p-well, which meets at every corner run but is not in spice/term.sp (its junction is a stand-in capacitor and it needs an ESD review, as for term-switch-rc-ss); the lane at ss_n40C_1v71 with the product switch ran with 0 errors, 0 word errors and a 226.1 mV eye (make lane-crossed on f79ed58, doc/crossed_corners.md, the lane at the crossed corners)
 - `slicer-trim-extracted`: the extracted slicer's trim range is +45.8/-45.7 mV at ss_105C_1v71 against the plan's +/-50 mV since the xp/xn precharge was widened against the slicer's memory (trim table on the extraction of 0d60a80, doc/slicer.md, Memory; +53.1/-53.0 mV and LSB 2.06 mV at tt_027C_1v80); before it +46.7/-46.8 mV (block runs' trim table, bench/lib/blockruns.py --trim-table, on the extraction of layout/slicer.py, design of 6777b56; +54.1/-54.1 mV at tt_027C_1v80, +63.6/-63.3 mV at ff_n40C_1v89, +51.1/-51.0 mV at ss_027C_1v80, so met there); it holds +/-4.5 sigma of the raw offset there (42.1 mV, bench offset, 30 samples, doc/offset.md) and the model's calibration flags no slicer there (cal_fail_bits 0, bench model by hand); attempts: e3cae24 +/-37.8 mV at tt (compact redraw), f69906d +/-39.6 mV (shorter varactor column), ddb8ecf +/-46.4 mV (varactors 1.4 times wider; 1.8 times levelled off at +/-47 mV, 2.6 times left near-threshold decisions unfinished at the 0.9 ns read), then bit 4's current trim (doc/failures.md): the varactor trim gave +/-42.7 mV at ss_105C_1v71; the same design's LSB is 2.13 mV at tt_027C_1v80 and 2.41 to 2.68 mV at the fast corners against the plan's 2 mV (1.57 mV before it), the price of bits 0-3 1.4 times wider beside bit 4's current
 - `slicer-trim-ss-cold`: the extracted slicer's trim range is +48.1/-48.2 mV at ss_n40C_1v71 against the plan's +/-50 mV since the xp/xn precharge was widened against the slicer's memory (codes +/-31 as measured by the trim table on the extraction of 0d60a80, which now stops at its composition check there: code +31 1.01 mV below its composition, over half an LSB of 1.34 mV; doc/slicer.md, Memory); before it +49.0/-49.1 mV, and code 16 lay 7.6 mV beyond code 15 there (a gap: an offset in it keeps up to 7.6 mV after the search); it holds +/-4.5 sigma of the raw offset (41.4 mV, bench offset, 30 samples, at ss_105C_1v71 with --at temp=-40; doc/offset.md), with a worst residual of 1.47 mV over 30 samples; cause isolated: the varactors' offset follows the input pair's I/gm, which falls from 167 to 101 mV (range 0.69 of tt's, extracted); six attempts, each on its own extraction: e3cae24 +23.7/-22.8 mV, f69906d +24.5/-25.1 mV, ddb8ecf +26.5/-24.3 mV (slicer_trim.sp deck; +/-32.2 mV in the block runs' trim table on e52c243), then (doc/failures.md) a current device's offset measured against a capacitor's at five corners (schematic), current devices on bits 3 and 4 with bits 0-2 1.5 times wider (+92.9/-92.5 mV but 17-18 mV gaps at codes +/-8, +/-24), bit 4's current device alone with bits 0-3 1.4 times wider (the design of 6777b56, best)
-- `dco-crossed-overlap`: band overlap 11.9 fine steps and fine range 9.2 % at ss_105C_1v71_rclow against design review R1's 12 steps and 9.5 % (met at ff_105C_1v71: 12.5 steps, 9.6 %; bench dco by hand, schematic); three attempts: A poly fine cells (11.0 steps, 9.1 %), B A with 16 um mirror diodes and the ladder rescaled (11.9, 9.2 %), C B with 64 um diodes and 1.68 um cell switches (11.9, 9.2 %); best 11.9 steps and 9.23 % (B, in spice/dco_array.sp); the slow cold corner's ring exponent (0.65-0.77) holds its fine step at 0.199 %, so the mend left is a ring whose f(I) exponent moves less with temperature (doc/crossed_corners.md, DCO)
-- `bench-cpu`: the clean-clone CI of d141368 took 37 min 58 s (a hand run of bench lane beside it for its first 7 minutes), under design review E4's limit of 40 minutes but over the specification's aim of 30 (the four configurations SIGNOFF PASS; rows 1885 s, faults 312 s; 15,673 CPU s of user time, 32.7 minutes of eight cores at full use); the CPU is the limit: lanes 2170 / 1315 / 1999 CPU s (each lane's transistor run 930 to 1570, the longest single runs), flow 2544, model 560 / 560 / 602, dco_time 634 / 568 / 663, dco 199 / 199 / 214, offsets 896 over 30 samples, logic 195, the drawn blocks' own configurations about 230, and the faults' reruns of bench model and bench dco at every corner about 2400; attempts: the sign runs beside the typical lane (cb8b2ba, 45 min 47 s), the flow at 50 % utilisation without the state load, sixteen sign-off slots so that the flow starts sooner (7c5c956), the logic fault on the Icarus bench's block cases alone (faults 448 s to 320 s), the model and flow at nice 5 (fe335a2, reverted), then on this tree: the clean-clone CI of fa03774 alone 42 min 54 s (the lanes' transistor runs began 12 minutes in, the flow 8 minutes in at a third of its cores, an offset sample 32 to 35 CPU s against 20 alone), the lane's DCO start run with KLU (75 against 124 CPU s), antennas at a 50 % margin (no second detailed route, but a diode put a net past the fanout limit: not taken), the lanes and flow at full priority and the rest at nice 10 (2185d47: 38 min 24 s; twenty nice-10 processes took a quarter of the cores from the lanes), the lanes and flow at nice -10 and the rest at nice 19 (a12daab: 37 min 0 s, the lanes' transistor runs 4 to 5 minutes in, the flow 5 minutes in)
-- `ring-jitter-budget`: the DCO's random walk is 6.90 / 8.39 / 6.14 ps rms over a 16 ns word at tt / ss / ff (c = 2.98e-15 / 4.40e-15 / 2.36e-15 s, bench model's ring noise block run in the clean-clone CI of e618794, schematic) against the plan's 3 ps (Cirlock architecture, Budgets; design review E6), and with it the budget's worst-case timing sum leaves 0.521 UI at ss_105C_1v71 against 0.6 (0.612 / 0.632 UI at tt / ff; the model's statistical scan leaves 0.785 / 0.693 / 0.774 UI at 1e-7; make budget on that run); cause isolated by the block run: the array's output noise is 74 to 91 % of c, the ring's devices alone sit at a figure of merit of -159 to -160 dB; the loop holds the walk (0 errors at +/-300 and +/-1000 ppm over 10^7 bits at every corner, jitter tolerance 0.48 / 0.42 / 0.48 UIpp at 1 MHz); one attempt: C_PROP 6 on a copy of the logic (model by hand, c = 2.6e-15 s) raised the tolerance to 0.55-0.61 UIpp and cut the phase peak from 110-124 to 80-88 ps, but put the bang-bang dither at 71-77 ps over its 60 ps; next: a quieter array (its mirror's gate filtered, or larger mirror devices); the array's flicker (3.6 to 3.7 ps rms a word above 1 MHz) is not in the model
+- `dco-crossed-overlap`: band overlap 8.1 to 9.2 fine steps at the three signed-off corners and 7.6 to 9.6 at the crossed ones, fine range 8.0 to 8.6 % at the hot crossed corners and 9.3 % at ss_105C_1v71, against design review R1's 12 steps and 9.5 % (make dco-crossed and bench dco on the quiet array of 3335e51, ring and buffer extracted, array schematic; doc/crossed_corners.md); cause: the quiet array's diode 1/gm, a quarter of the reference's resistance, falls when cold and raised the fine step at ss_n40C_1v71 to 0.208 %, so the ladder was scaled 4.5 % down (0.197 % there) and the bands were stretched to keep 500 MHz at least 2.6 % inside a band at the three corners (band steps 52.9 to 54.9 fine codes for pairs 0-1 to 2-3, 47.8 to 50.5 for 3-4 to 6-7); every hand-off still lands at code 4.1 or above; before the quiet array three attempts on the old array: poly fine cells (11.0 steps, 9.1 %), 16 um mirror diodes with the ladder rescaled (11.9, 9.2 %), 64 um diodes and 1.68 um switches (11.9, 9.2 %); next: a ring whose f(I) exponent moves less with temperature, which would let the fine step grow back
 - `logic-energy`: the routed logic draws 13.93 pJ/bit at typical (bench flow in the clean-clone CIs of fa03774 and a12daab, stretch row logic_energy, power from a trained window of the behavioural lane: 5 us after trained, 8 us of PRBS7) against the stretch aim of 3 (Cirlock architecture, Budgets; design review E11); the rise from 10.02 was mostly the measurement beginning to count the word gate's clock (doc/failures.md); three attempts at clock gating the idle 250 MHz registers, on commits of a branch of the sources (energy) that is not in the product (doc/failures.md, Logic's flow): 7.62 pJ/bit with setup -1.157 ns (the tree's delay buffers), 5.14 with setup -0.334 ns at slow (offset_cal's state register), 5.97 with hold -0.079 ns at fast (a port register to a written register); none meets setup and hold at both corners, so the product keeps the ungated logic; best 5.14 pJ/bit
+- `drift-errors-ff`: the model's drift case across two band boundaries makes 24 errors in 10^7 bits at ff_n40C_1v89 with seed 2 (0 with seeds 1, 3 and 7; 0 at tt and ss with seeds 1, 2, 3 and 7; seed 1 is the stretch row drift_errors: 0 / 0 / 0 in the clean-clone CI of 9622fd3, the others by hand on that run's parameter files) against no error at every corner (Cirlock architecture, Quiet DCO); cause: the hand-off into band 2, never counted, loads the step learned for band 0 to 1, 0.66 of a fine step off, and whether the loop slips depends on the walk's and flicker's draw (doc/failures.md, Bit-level model); attempt 1: FREQ_ACQ counting the second neighbours (0 errors at every corner with seeds 1 and 7, reset to trained 165.6 us at tt) runs clk250 at 3.454 ns during its count against the flow's 3.5 ns, and the routed logic at 3.4 ns misses setup by 0.077 ns at the slow corner: not taken; next: band steps equal within a group on the array's side
+- `prop-step-settling`: the proportional step reaches 87 % of its change 2.0 ns after the code edge at tt_027C_1v80 and 62 % at ss_105C_1v71 (83 % at 3 ns), against the plan's 'reaches the ring within 2 ns' (Cirlock architecture, Quiet DCO); the array alone with vring held, by hand on 3335e51, schematic; not yet attempted; the loop's rows hold with it (lock at +/-300 and +/-1000 ppm 0 errors at every corner, jitter tolerance at least 0.55 UIpp from 0.1 to 20 MHz, bang-bang dither 36 to 42 ps in the budget)
+- `second-lane`: not built: the second lane that shares the DCO bands (the specification's later work; Cirlock architecture, Second lane): the DCO pair's mismatch run, lane B's static frequency trim, the logic as a lane slice and a pair top with a 5-bit reg_addr, the two-lane model, the supply-coupling block run and make pair; design review F1, F2, F5 and F6 are planned with it
+- `lane-d0-offset`: the lane holds D0 -1.48 / +3.34 / -4.64 ps from the model at tt / ss / ff (d0_offset_ps, bench lane in the clean-clone CI of 9622fd3; model_phase 2.94 / 3.81 / 5.19 ps rms against its limit of 25) against the plan's aim of 3 ps (design review F7); one attempt: the model's DCO table anchored at the lock code by transients of the whole DCO (the law left out the array's own output capacitance, 118 / 101 / 103 ppm; tt from -14.72 to -1.48 ps); cause of the rest at tt measured: the data's load on the clock shortens the lane's periods by about 50 ppm, which the anchor, run without data, does not see (doc/failures.md, Lane); not separated at ss and ff; next: the array's output capacitance in the law's ring deck
