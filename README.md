@@ -39,7 +39,7 @@ Python venv under `build/`, the hand-run headers, the model and the drawn blocks
 | command | what you get | time |
 |---|---|---|
 | `make lane` | the transistor lane at tt_027C_1v80, its progress as it runs, its figures and `doc/eye_tt.png` | about 30 CPU minutes |
-| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 29 to 33 minutes on 8 cores (28 min 47 s in the clean-clone CI of f60cf28) |
+| `make test` | the project's tests and the four sign-off runs at every corner, then the pending list; what `.ci/run` runs | 29 to 33 minutes on 8 cores (28 min 47 s and 32 min 33 s in the clean-clone CIs of f60cf28 and f2470ae) |
 
 ## What the specification asks
 
@@ -213,8 +213,9 @@ The rows took 1631 s and the three faults 220 s after them (the faults rerun ben
 bench `dco` at every corner and the Icarus bench's block cases). Each bench makes its own block
 runs and simulates what it prints; no file carries a result from one bench to another. The whole
 run took 32 min 17 s, with a hand run of bench `lane` at ff beside it for its first 15 minutes;
-the clean-clone CI of f60cf28 took 28 min 47 s (rows 1431 s, faults 252 s), under the
-specification's aim of 30 minutes and design review E4's 40.
+the clean-clone CI of f60cf28 took 28 min 47 s (rows 1431 s, faults 252 s) and that of f2470ae,
+alone on the machine, 32 min 33 s: under design review E4's 40 minutes, and not reliably under
+the specification's aim of 30 (`signoff/pending`: `bench-cpu`).
 
 ![eye at tt](doc/eye_tt.png) ![eye at ss](doc/eye_ss.png) ![eye at ff](doc/eye_ff.png)
 
