@@ -134,3 +134,4 @@ The rows that `signoff/pending` lists as open, with their reasons:
 - `prop-step-settling`: the proportional step reaches 87 % of its change 2.0 ns after the code edge at tt_027C_1v80 and 62 % at ss_105C_1v71 (83 % at 3 ns), against the plan's 'reaches the ring within 2 ns' (Cirlock architecture, Quiet DCO); the array alone with vring held, by hand on 3335e51, schematic; not yet attempted; the loop's rows hold with it (lock at +/-300 and +/-1000 ppm 0 errors at every corner, jitter tolerance at least 0.55 UIpp from 0.1 to 20 MHz, bang-bang dither 36 to 42 ps in the budget)
 - `second-lane`: not built: the second lane that shares the DCO bands (the specification's later work; Cirlock architecture, Second lane): the DCO pair's mismatch run, lane B's static frequency trim, the logic as a lane slice and a pair top with a 5-bit reg_addr, the two-lane model, the supply-coupling block run and make pair; design review F1, F2, F5 and F6 are planned with it
 - `lane-d0-offset`: the lane holds D0 -1.48 / +3.34 / -4.64 ps from the model at tt / ss / ff (d0_offset_ps, bench lane in the clean-clone CI of 9622fd3; model_phase 2.94 / 3.81 / 5.19 ps rms against its limit of 25) against the plan's aim of 3 ps (design review F7); one attempt: the model's DCO table anchored at the lock code by transients of the whole DCO (the law left out the array's own output capacitance, 118 / 101 / 103 ppm; tt from -14.72 to -1.48 ps); cause of the rest at tt measured: the data's load on the clock shortens the lane's periods by about 50 ppm, which the anchor, run without data, does not see (doc/failures.md, Lane); not separated at ss and ff; next: the array's output capacitance in the law's ring deck
+- `bench-cpu`: the clean-clone CI of f2470ae took 32 min 33 s alone on the machine (rows 1645 s, faults 266 s) and that of f60cf28 28 min 47 s (make jtol beside it at nice 19; rows 1431 s, faults 252 s), under design review E4's limit of 40 minutes but not reliably under the specification's aim of 30; the CPU is the limit: lanes 1425 to 1786 CPU s at tt and ff (their block runs 394 to 430 a set since they anchor the DCO's table with two whole-DCO transients), flow 1189 to 1233 on four cores, model 434 to 560, dco_time 293 to 382, offsets 355 to 394 over 30 samples; earlier attempts (priorities, slots, the logic fault's short command, KLU start run) are in doc/failures.md and the README's history; the clean-clone CI of d141368 took 37 min 58 s
